@@ -1,0 +1,1 @@
+"""Measurements, fits and simulation helpers of the veesampleclock PLL."""
