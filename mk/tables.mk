@@ -1,0 +1,5 @@
+# DEVICE TABLES
+
+.PHONY: tables
+tables:
+	$(PYTHON) -m veesample.devtables --out build/tables

@@ -1,0 +1,158 @@
+// Register, preset and metric crossing test of pll_ctrl on a recorded TDC stream.
+`timescale 1ps / 1ps
+
+module pll_ctrl_tb;
+
+    localparam longint HIGH_TIME = 2000;
+    localparam int FLUSH_CYCLES = 100;
+
+    logic        clk_ref = 1'b0;
+    logic        clk_fb = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        early = 1'b0;
+    logic [3:0]  fb_count = '0;
+    logic [8:0]  tdc_state = '0;
+    logic [4:0]  tdc_count_a = '0;
+    logic [4:0]  tdc_count_b = '0;
+    logic [3:0]  reg_addr = '0;
+    logic [15:0] reg_wdata = '0;
+    logic        reg_write = 1'b0;
+    logic [15:0] reg_rdata;
+    logic [4:0]  band;
+    logic [10:0] dac_code;
+    logic [4:0]  pump_code;
+    logic [1:0]  swallow;
+    logic        mod;
+    logic        tdc_en;
+    logic        vco_en;
+    logic        locked;
+    logic        cal_done;
+    logic        cal_fail;
+
+    pll_ctrl dut (.*);
+
+    // The reference runs 700 ps away from the stream's edges, as a loop under modulation would.
+    initial #700 forever #2000 clk_ref = !clk_ref;
+
+    int failures = 0;
+    int mod_edges = 0;
+    logic stream_over = 1'b0;
+
+    always @(mod) mod_edges++;
+
+    task automatic write_register(input logic [3:0] address, input logic [15:0] value);
+        @(negedge clk_ref);
+        reg_addr = address;
+        reg_wdata = value;
+        reg_write = 1'b1;
+        @(negedge clk_ref);
+        reg_write = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [3:0] address, output logic [15:0] value);
+        @(negedge clk_ref);
+        reg_addr = address;
+        #1 value = reg_rdata;
+    endtask
+
+    task automatic expect_value(input string name, input int value, input int expected);
+        $display("%s = %0d", name, value);
+        if (value != expected) begin
+            $display("%s: expected %0d", name, expected);
+            failures++;
+        end
+    endtask
+
+    // STREAM
+    string  path;
+    int     file;
+    int     fields;
+    int     line = 0;
+    longint edge_time;
+    longint last_time = 0;
+    logic [31:0] state_read;
+    int     count_a_read;
+    int     count_b_read;
+
+    initial begin
+        if (!$value$plusargs("stream=%s", path)) $fatal(1, "no +stream=PATH given");
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "cannot open %s", path);
+        while (!$feof(file)) begin
+            fields = $fscanf(file, "%d %b %d %d\n", edge_time, state_read, count_a_read, count_b_read);
+            if (fields == -1) break;
+            if (fields != 4 || $isunknown(state_read) || edge_time <= $time)
+                $fatal(1, "line %0d of %s is not a stream record in time order", line + 1, path);
+            #(edge_time - $time);
+            tdc_state = 9'(state_read);
+            tdc_count_a = 5'(count_a_read);
+            tdc_count_b = 5'(count_b_read);
+            clk_fb = 1'b1;
+            #(HIGH_TIME);
+            clk_fb = 1'b0;
+            last_time = edge_time;
+            line++;
+        end
+        $fclose(file);
+
+        // Edges after the stream repeat the last outputs, which only a finished measurement can ignore.
+        if (dut.calibration.phase != dut.calibration.DIVIDE && dut.calibration.phase != dut.calibration.DONE)
+            $fatal(1, "stream of %0d edges ended before the measurement did", line);
+        for (int cycle = 0; cycle < FLUSH_CYCLES; cycle++) begin
+            #(last_time + 4000 * (cycle + 1) - $time);
+            clk_fb = 1'b1;
+            #(HIGH_TIME);
+            clk_fb = 1'b0;
+        end
+        stream_over = 1'b1;
+    end
+
+    // CONTROL
+    logic [15:0] value;
+
+    initial begin
+        // The register port is live once the reset synchronizer has released, two cycles on.
+        #1 rst_n = 1'b0;
+        #20000 rst_n = 1'b1;
+        repeat (3) @(posedge clk_ref);
+
+        // RESET VALUES
+        read_register(4'd2, value);
+        expect_value("pump_code_register", int'(value), 18);
+        expect_value("swallow", int'(swallow), 2);
+
+        // PRESET LOAD
+        write_register(4'd0, 16'h0004);             // hold
+        write_register(4'd4, 16'd1500);
+        repeat (3) @(posedge clk_ref);
+        #1 expect_value("dac_code_after_preset", int'(dac_code), 1500);
+
+        // CALIBRATION
+        write_register(4'd0, 16'h0016);             // cal_start, hold, tdc_en
+        wait (cal_done || stream_over);
+        repeat (2) @(posedge clk_ref);
+
+        read_register(4'd6, value);
+        expect_value("metric_register", int'(value), int'(dut.calibration.metric));
+        $display("metric = %.6f", value / 32768.0);
+        read_register(4'd7, value);
+        $display("mean_period = %.6f", value / 64.0);
+        read_register(4'd9, value);
+        expect_value("extrema", int'(value), int'(dut.calibration.extrema));
+        read_register(4'd8, value);
+        expect_value("cal_done", int'(value[0]), 1);
+        expect_value("timeout", int'(value[1]), 0);
+        $display("mod_edges = %0d", mod_edges);
+        expect_value("dac_code_held", int'(dac_code), 1500);
+
+        // START CLEARED
+        write_register(4'd0, 16'h0004);
+        repeat (2) @(posedge clk_ref);
+        #1 expect_value("cal_done_after_clear", int'(cal_done), 0);
+
+        $display("failures = %0d", failures);
+        if (failures != 0) $fatal(1, "pll_ctrl failed");
+        $finish;
+    end
+
+endmodule
