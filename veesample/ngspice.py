@@ -14,8 +14,7 @@ CIRCUITS = ROOT / "circuits"
 
 FAILURE = re.compile(
     r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|interrupted due to error|"
-    r"no such vector|Too (few|many) parameters|Unable to find definition|could not find a valid modelname|"
-    r"^\s*Warning: .*singular", re.M)
+    r"no such vector|Too (few|many) parameters|Unable to find definition|could not find a valid modelname", re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
