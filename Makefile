@@ -4,10 +4,17 @@ export PYTHONPATH := $(CURDIR)
 BUILD_TARGETS :=
 include $(sort $(wildcard mk/*.mk))
 
-.PHONY: all build loop vco test clean
+.PHONY: all build deps loop vco test clean
 all: build
 
-build: $(BUILD_TARGETS)
+build: deps $(BUILD_TARGETS)
+
+deps: build/.deps
+
+build/.deps: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 loop: build
 	signoff sim signoff/pll.toml loop --corner tt
