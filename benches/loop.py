@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from veesample import measure, ngspice, vco
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from veesample import measure, ngspice, vco  # noqa: E402
 
 ROOT = ngspice.ROOT
 COSIM = ROOT / "build" / "cosim" / "integral_cosim.so"
@@ -44,7 +45,7 @@ def bits(value, width):
 
 def presets(work, vdd):
     """Band and DAC code for 4.5 GHz from a short run of the loaded oscillator, offset for a known static error."""
-    tuned = vco.tune(TARGET, work / "presets")
+    tuned = vco.tune(TARGET, work / "presets", step=MAX_STEP)
     loop_gain = tuned["kvp_hz_per_v"] * PUMP_CODE * PUMP_UNIT * FILTER_R * FREF
     offset = round(STATIC_ERROR * loop_gain / tuned["hz_per_code"])
     tuned["dac_preset"] = int(np.clip(tuned["dac_code"] - offset, 0, 2047))
@@ -151,6 +152,9 @@ def deck(tuned, vdd, first_edge, stop, record):
         ".ic v(out_p)=0 v(xvco.p1)=0.5 v(out_n)=0.5 v(xvco.n1)=0",
         f".ic v(early)=0 v(xbbpd.early_b)={vdd} v(xdiv.c1)=0 v(xdiv.c0)=0",
         f".ic v(xpfd.up_x)=0 v(xpfd.up_y)={vdd} v(xpfd.dn_x)=0 v(xpfd.dn_y)={vdd}",
+        "* The DAC's inputs hold the preset at the operating point too. Left to the bridges' undefined level, the",
+        "* regulator's set node came up 5 mV off and took back the step with its 0.47 us time constant.",
+        ".ic " + " ".join(f"v(code{index})={level * vdd}" for index, level in zip(reversed(range(11)), preset)),
         "",
         "* XSPICE devices switch ngspice to its older solver, whose operating point fails on this deck. The",
         "* operating point also needs a path to ground on every node, 1 nA/V, well under a DAC step.",
@@ -197,7 +201,7 @@ def main():
     errors = measure.phase_error(ref_edges, fb_edges)
     judged_from = ref_edges[0] + (JUDGED_FROM - 0.5) * PERIOD
     worst = measure.worst_after(ref_edges, errors, judged_from)
-    power = measure.supply_power(time_axis, -current, vdd, stop - POWER_CYCLES * PERIOD, stop)
+    power = measure.supply_power(time_axis, -current, vdd, time_axis[-1] - POWER_CYCLES * PERIOD, time_axis[-1])
 
     print(f"band = {tuned['band']}")
     print(f"dac_code_for_target = {tuned['dac_code']}")

@@ -64,9 +64,11 @@ def netlist():
     """Path of the cells: signoff's netlist, else every subcircuit under circuits/."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return Path(os.environ["SIGNOFF_NETLIST"])
-    path = ROOT / "build" / "headers" / "cells.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(file.read_text() for file in sorted(CIRCUITS.glob("*.sp"))))
+    # One copy a process, taken once, so that every deck of a run sees the same cells.
+    path = ROOT / "build" / "headers" / f"cells_{corner()}_{os.getpid()}.spice"
+    if not path.exists():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(file.read_text() for file in sorted(CIRCUITS.glob("*.sp"))))
     return path
 
 

@@ -197,7 +197,7 @@ def kvp(band, code, work=None, **options):
 
 # PRESET SEARCH
 
-def tune(target, work=None):
+def tune(target, work=None, step=MAX_STEP):
     """Band and DAC code that put the loaded chain nearest target, with Kvp and the local DAC step there.
 
     Bands are bracketed at mid code from five coarse bands, then the nearest band is picked from three, and
@@ -205,7 +205,7 @@ def tune(target, work=None):
     """
     work = Path(work) if work else folder()
     coarse = [0, 8, 16, 24, BANDS - 1]
-    found = sweep(coarse, [MID_CODE], work, name="coarse")[0]
+    found = sweep(coarse, [MID_CODE], work, name="coarse", step=step)[0]
     if not (found[-1] <= target <= found[0]):
         raise ngspice.SimulationError(f"{target / 1e9:.3f} GHz lies outside {found[-1] / 1e9:.3f} to "
                                       f"{found[0] / 1e9:.3f} GHz at mid code")
@@ -213,13 +213,13 @@ def tune(target, work=None):
     # Capacitance, so 1/f, is near linear in the band code.
     guess = int(round(np.interp(1 / target, 1 / found, coarse)))
     near = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < BANDS]
-    found = sweep(near, [MID_CODE], work, name="bands")[0]
+    found = sweep(near, [MID_CODE], work, name="bands", step=step)[0]
     band = near[int(np.argmin(np.abs(found - target)))]
     at_mid = found[near.index(band)]
 
     points = [(band, MID_CODE - SLOPE_CODES), (band, MID_CODE + SLOPE_CODES)]
     for attempt in range(2):
-        low_hz, high_hz = frequencies(points, work, name=f"secant{attempt}")
+        low_hz, high_hz = frequencies(points, work, name=f"secant{attempt}", step=step)
         slope = (high_hz - low_hz) / (points[1][1] - points[0][1])
         if slope <= 0:
             raise ngspice.SimulationError(f"frequency does not rise with the DAC code in band {band}")
@@ -227,7 +227,7 @@ def tune(target, work=None):
         lower = int(np.clip(code - SLOPE_CODES // 2, 0, CODES - 2))
         points = [(band, lower), (band, min(lower + SLOPE_CODES, CODES - 1))]
 
-    final = simulate([(band, code)], work, offsets=(-KVP_OFFSET, 0.0, KVP_OFFSET), name="final")[0]
+    final = simulate([(band, code)], work, offsets=(-KVP_OFFSET, 0.0, KVP_OFFSET), name="final", step=step)[0]
     return {
         "band": band,
         "dac_code": code,
