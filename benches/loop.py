@@ -193,7 +193,9 @@ def main():
     first_fb = first_feedback_edge(tuned, vdd, work)
     first_edge = first_fb - STEP
     stop = first_edge + CYCLES * PERIOD
+    deck_started = time.time()
     ngspice.run(deck(tuned, vdd, first_edge, stop, "loop.dat"), work, "loop", minutes=70)
+    deck_minutes = (time.time() - deck_started) / 60
 
     time_axis, reference, feedback, vprop, current, vreg, early, vcm, down = ngspice.wrdata(work / "loop.dat", 8)
     ref_edges = measure.crossings(time_axis, reference, vdd / 2, "rise")
@@ -212,6 +214,7 @@ def main():
     print(f"final_error_ps = {errors[-1] * 1e12:.2f}")
     print(f"phase_error_ps = {worst * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"deck_minutes = {deck_minutes:.1f}")
     print(f"loop_minutes = {(time.time() - started) / 60:.1f}")
     np.savetxt(work / "errors.txt", np.column_stack([ref_edges[:len(errors)], errors]), header="ref_edge_s error_s")
 

@@ -21,6 +21,11 @@ def outputs(position):
     return state, count_a, count_b
 
 
+def valid(state):
+    """True for a thermometer code, which changes value at most once along the ring. A bubble changes it more often."""
+    return sum(int(a) != int(b) for a, b in zip(state, state[1:])) <= 1
+
+
 def fine(state):
     """Position within the ring cycle, 0 to 2M-1, from the thermometer code."""
     ones = int(sum(state))
