@@ -37,7 +37,7 @@ is built.
      - TDC decoding and the calibration datapath run on clk_fb and capture on its falling edge. Only the
        averaged metric crosses to clk_ref, by request and acknowledge.
      - ``benches/tdc_capture.sp`` sweeps fb over a reference period in 50 ps steps and prints
-       ``capture_errors``. The logic bench case at loop gain 0.6 is pending.
+       ``capture_errors`` (0 at tt, ss and ff). The logic bench case at loop gain 0.6 is pending.
    * - DR-4
      - ``early`` settles between tens of ps and 1 ns after the reference edge that also samples it, so the
        integral path and the lock detector can decide differently.
@@ -50,8 +50,9 @@ is built.
      - high
      - The pump current is vref over a resistor of the same kind as R, so Icp R does not move with rscale. Kvp
        stays within 0.65 to 1.5 times its tt value. An end code within +/-5% of bandwidth is accepted.
-     - ``benches/bias.sp`` prints the bias current against rscale. The crossed Kvp extremes in the model and
-       the logic bench cases at codes 10 and 31 are pending.
+     - ``benches/bias.sp`` prints the bias currents at each corner, which follow 1/rscale as the filter R
+       follows rscale. The crossed Kvp extremes in the model and the logic bench cases at codes 10 and 31 are
+       pending.
    * - DR-6
      - A 1 MHz DAC step once every 2 cycles gives 1.6 to 3.5 ps rms of limit cycle and 10 to 23 ps of lock
        error at cycle 30.
@@ -113,7 +114,9 @@ is built.
      - The polarity of ``early`` and ``dac_code`` is defined in the logic's port table. The lock run starts in
        the acquisition gear with the DAC preset 15 ps of static error away from target, so only a working
        integral path meets the row.
-     - The loop bench (``dac_preset`` and ``dac_code_for_target`` are printed).
+     - The loop bench (``dac_preset`` and ``dac_code_for_target`` are printed). With the detector reversed by
+       ``tests/faults/bbpd_swapped.patch`` on a copy, run once at tt outside CI, the error ends at 45.8 ps
+       against 0.7 ps, so the row fails.
    * - R2-4
      - ``locked`` rises after the first lock at N = 18, before calibration and the final relock at the
        requested N, so the ADC starts on the wrong clock.

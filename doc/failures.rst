@@ -22,6 +22,12 @@ Frequency moved with the time step
    is 6 ps of static error against a preset found at 1 ps. Fix: the preset search and the loop run use the same
    step.
 
+DAC preset lost at the operating point
+   At the operating point the DAC's inputs sat at the bridges' undefined level, so the regulator's set node came
+   up for the wrong code. Its filter then took the code step back over 0.47 us, vreg sat 5 mV high and the ring
+   ran 56 MHz fast (4556.6 against 4497.6 MHz at code 905, tt), which left -200 ps of static error. Fix: the DAC
+   inputs hold the preset at the operating point too.
+
 Loop logic
 ----------
 
@@ -36,6 +42,81 @@ Two d_cosim instances of one library
 Preset register reset by the same event as the load
    ``dac_code`` was unknown when reset was applied with no clock running. Fix: the preset register is reset by
    the raw ``rst_n``.
+
+Oscillator chain
+----------------
+
+Kvp too low
+   A vprop stack of 3 fins on each device gave 1.8 GHz/V, because the input device limited the stack. Fix: 6 fins
+   on the input and 3 on vprop (2.8 GHz/V at tt).
+
+Regulator set point 12% low
+   With RVT l=100n mirrors, the PMOS diode and its copy differed by 0.2 V in drain voltage. Fix: an 8-fin SLVT
+   pair whose diode drops about 0.22 V, close to the copy's.
+
+Slow vcm recovery
+   With 0.5 pF of compensation and a 10 uA tail, a 155 uA step pushed vcm 63 mV off for about 10 ns. Fix:
+   0.15 pF and a 20 uA tail.
+
+Pushing of 1.9 GHz/V at 10 MHz
+   The set node followed vdd at -15 dB through the copy's output conductance. Fix: 10 pF across the top resistor
+   and l=42n copies (0.12 GHz/V). The same filter leaves 10% of each iint step with a 0.47 us time constant.
+
+Band overlap 1.6% at ss
+   The DAC span was only 6% at ss because the pass device was in triode at 0.665 V. Fix: a 64-fin pass device and
+   a 1.5 k bottom resistor (span 8.2%, overlap 3.7%).
+
+Lowest band too fast at ff
+   With vreg near 0.5 V at every corner the ring runs 1.54 times its tt speed at ff and 0.69 times at ss, and
+   the bank's 2.6:1 range cannot span both. The lowest band at ff is 4.287 GHz. Open.
+
+Bang-bang detector and integral DAC
+-----------------------------------
+
+Detector offset against a fixed threshold
+   Comparing fb against vdd/2 put the flip point at +15 ps at tt, because the latch goes on integrating for about
+   15 ps after the clock edge. Fix: fb is compared against a replica of the reference edge through equal chains.
+
+Detector stuck at ff -40 C
+   With the replica clocked together with the inputs, the replica ramp finished before the latch integrated.
+   Fix: the inputs run two inverters behind the clock.
+
+Hysteresis from the hold latch
+   A NAND latch straight on the latch outputs loaded them by the state of early (0.79 ps of hysteresis). Fix:
+   inverter buffers and a NOR latch, then a dummy gate load on the fb side (0.003 ps of offset).
+
+RVT logic returned nan
+   A nor3 of RVT devices with all inputs high failed at a tight reltol. Fix: LVT for the logic.
+
+DAC sources failed to converge
+   l=2u sources failed at about 1% of operating points. Fix: l=500n. Floating drains of switch-only units also
+   failed, and LVT dump switches leaked 1.7 nA each at ss 125 C. Fix: nmos_sram dump switches.
+
+TDC and output buffer
+---------------------
+
+Keeper too strong
+   A capture flip-flop's slave node stuck at 0.27 V because the pass gate could not overwrite its keeper.
+   The keepers were later dropped with a smaller flip-flop.
+
+Counters too late
+   Pass-gate counters clocked from node 5 stepped about 8 stages after the clock, inside the read window, and
+   periods came out 146 instead of 434. Fix: TSPC toggle flip-flops clocked from node 3.
+
+Capture bubble at tt
+   The two capture clocks were 7 ps apart, so a rising node was sampled after a falling one had been cut off.
+   Fix: each clock from its own NAND, within 2.5 ps.
+
+Counter bit lost at ss 125 C
+   An all-SLVT counter's bit 4 floats for about 2 ns and leaked past the threshold. Fix: LVT for bits 3 and 4.
+
+TDC too large for the loop deck
+   The first TDC had 604 devices, nearly half of the loop deck. Fix: keeper-less C2MOS capture flip-flops and
+   ripple counters, 296 devices.
+
+Buffer duty cycle
+   Equal fins at each stage gave 47.7% at tt and 43.2% at ss. Fix: a 4/3 predriver with a 15/12 driver (50.6 to
+   52.1%).
 
 PFD and charge pump
 -------------------

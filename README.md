@@ -33,7 +33,35 @@ of wire load on every local net. No layout exists, and nothing here is extracted
 
 | Quantity | tt | ss | ff | Limit | Source and run |
 |---|---|---|---|---|---|
-| RESULTS_TABLE |
+| Lowest frequency, GHz | 2.810 | 1.923 | 4.287 (missed) | at most 4.0 | schematic, vco bench (ss by `benches/vco.py` by hand) |
+| Highest frequency, GHz | 7.423 | 5.103 | 10.907 | at least 4.75 | schematic, vco bench |
+| Least band overlap in 4.0 to 4.75 GHz, % | 9.01 | 3.68 | 12.05 | at least 3 | schematic, vco bench |
+| Kvp at 4.5 GHz, GHz/V | 2.80 | 2.42 | | | schematic, loop bench preset search |
+| DAC step at 4.5 GHz, MHz | 0.27 | 0.18 | | at most 0.5 | schematic, loop bench preset search |
+| Phase error from cycle 30 on, ps | 5.05 | 18.98 (missed) | not run | at most 10 | schematic, loop bench (tt by `signoff sim`, ss by `benches/loop.py` by hand) |
+| Power in lock, TDC off, mW | 0.784 | | | at most 20 | schematic, loop bench |
+| Loop bench wall time, min | 22.5 | 22.1 | | | whole bench, preset search included |
+| Transistor deck wall time, min | 18.9 | | | two-run method above 30 | the closed-loop deck alone, run of the reversed-detector check below |
+| Phase error from cycle 30 on, ps | 0.50 | | | | model, `make model-lock` |
+| Calibration metric at pump code 12, 18, 28 | 0.497, 0.344, 0.223 | | | falls as the code rises | model with the RTL datapath and the tt TDC stage delay of 10.60 ps, `make model-cal` |
+| PFD reset pulse, ps | 39.6 | 52.4 | 32.1 | 30 to 60 | schematic, pfd bench |
+| Pump up/dn mismatch, % | 0.25 | 1.42 | 0.24 | at most 5 | schematic, pump_match bench (nominal devices) |
+| BBPD offset, ps / slowest decision, ps | 0.003 / 67 | 0.003 / 92 | 0.002 / 50 | 1 / 1000 | schematic, bbpd bench |
+| TDC stage delay, ps | 10.60 | 14.44 | 8.21 | 8 to 15 | schematic, tdc bench |
+| TDC capture errors over one reference period | 0 | 0 | 0 | 0 | schematic, tdc_capture bench |
+| Divider periods other than 17 or 18 with mod toggled | 0 | 0 | 0 | 0 | schematic, divider bench |
+| Output buffer duty cycle, % | 51.8 | 50.6 | 52.1 | 47 to 53 | schematic, buffer bench |
+
+The loop bench starts from preset codes found by a short run of the loaded oscillator at the same corner, with
+the DAC preset 15 ps of static error below target and the integral path in its acquisition gear. The first
+reference edge comes 100 ps ahead of the first feedback edge. At tt the error falls from 99.6 ps to -5.5 ps at cycle 28 and ends at 0.7 ps at cycle
+40. The whole transistor deck ran within 30 minutes at tt, so the two-run method of the specification is not
+used.
+
+The same run with the detector's hold latch reversed (`tests/faults/bbpd_swapped.patch`, applied to a copy
+and run once by hand at tt, outside CI) ends 45.8 ps off, so the row catches a reversed integral path.
+`doc/plots/lock_tt.png` shows the tt run; `doc/plots/lock.py` generated it from that run's
+`errors.txt`. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending`.
 
 ## Set-up and use
 
