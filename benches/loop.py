@@ -1,5 +1,3 @@
-"""Closed loop on transistors at one corner: preset codes from a short oscillator run, then a 100 ps phase step."""
-
 import os
 import sys
 import time

@@ -1,5 +1,3 @@
-"""Band table of the loaded oscillator chain at one corner: range, overlap across 4.0 to 4.75 GHz, Kvp."""
-
 import sys
 from pathlib import Path
 

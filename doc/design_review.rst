@@ -106,7 +106,8 @@ is built.
      - high
      - The model's oscillator and pump are fitted over the whole calibration swing at each corner, and the
        bandwidth is computed from the slope at vcm, with a budget on the difference.
-     - Pending: the fitted model is not built yet.
+     - Pending: the fitted model is not built yet. The case holds for this ring: a tt sweep of vprop gave
+       3.0 GHz/V from 0.2 to 0.33 V and 1.6 GHz/V from 0.37 to 0.5 V (comment in ``circuits/ring_vco.sp``).
    * - R2-3
      - A reversed or dead integral path passes a lock run that starts from exact preset codes, because the
        proportional path alone removes the 100 ps step.

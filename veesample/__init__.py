@@ -1,1 +1,0 @@
-"""Measurements, fits and simulation helpers of the veesampleclock PLL."""

@@ -1,5 +1,3 @@
-"""Overlap of adjacent bands of the oscillator across the output range."""
-
 import numpy as np
 
 WINDOW = (4.0, 4.75)           # GHz, the range N = 16 to 19 needs

@@ -1,5 +1,3 @@
-"""gm/ID and inverter delay tables of the kit's devices at each corner, from ngspice sweeps."""
-
 import argparse
 import contextlib
 import csv

@@ -1,5 +1,3 @@
-"""Figures measured on simulated waveforms and edge lists."""
-
 import numpy as np
 
 

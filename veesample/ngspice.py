@@ -1,5 +1,3 @@
-"""Runs ngspice decks in folders of their own and reads back what they wrote."""
-
 import os
 import re
 import subprocess

@@ -1,5 +1,3 @@
-"""Output code of the ring-oscillator TDC, and its decoding into absolute ring position."""
-
 import numpy as np
 
 STAGES = 9          # odd ring, M

@@ -1,5 +1,3 @@
-"""The loaded oscillator chain at the current corner: frequency against band, DAC code and vprop."""
-
 import os
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Writes lock_tt.png, the phase error of a loop bench run, from that run's errors.txt."""
-
 import sys
 from pathlib import Path
 

@@ -63,6 +63,30 @@ and run once by hand at tt, outside CI) ends 45.8 ps off, so the row catches a r
 `doc/plots/lock_tt.png` shows the tt run; `doc/plots/lock.py` generated it from that run's
 `errors.txt`. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending`.
 
+## Logic ports
+
+The logic is `rtl/pll_ctrl.sv`, clocked by clk_ref and, for the TDC datapath, clk_fb. The sequencer, the band and
+code searches and lock detection are not built yet, so band, pump_code, swallow, the gates and the status bits
+come from registers for now.
+
+| Port | Width | Direction | Use |
+|---|---|---|---|
+| clk_ref, rst_n | 1 | in | reference clock, asynchronous reset |
+| clk_fb | 1 | in | feedback clock; the TDC outputs are captured on its falling edge |
+| early | 1 | in | BBPD decision, 1 when the fb edge comes before the reference edge (oscillator fast); sampled on the falling edge of clk_ref |
+| fb_count | 4 | in | Gray-coded count of fb edges |
+| tdc_state, tdc_count_a, tdc_count_b | 9, 5, 5 | in | TDC outputs, held for one fb period |
+| reg_addr, reg_wdata, reg_write, reg_rdata | 4, 16, 1, 16 | in, in, in, out | register port |
+| band | 5 | out | band code; a higher code switches in more capacitance and lowers the frequency |
+| dac_code | 11 | out | integral DAC; a higher code raises iint, vreg and the frequency; early = 1 steps it down |
+| pump_code | 5 | out | charge pump code, 18 at reset |
+| swallow, mod | 2, 1 | out | N = 16 + S - mod |
+| tdc_en, vco_en | 1 | out | gates |
+| locked, cal_done, cal_fail | 1 | out | status |
+
+In tracking the integral path steps dac_code at most once every 16 reference cycles, and once every 2 in the
+acquisition gear. dac_code saturates at 0 and 2047.
+
 ## Set-up and use
 
 Two commands do everything, each from a fresh clone. They install the Python packages in `requirements.txt`
