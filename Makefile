@@ -16,11 +16,12 @@ build/.deps: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
+# The benches run by hand at tt; `signoff sim signoff/pll.toml BENCH --corner tt` holds them to the rows.
 loop: build
-	signoff sim signoff/pll.toml loop --corner tt
+	$(PYTHON) benches/loop.py
 
 vco: build
-	signoff sim signoff/pll.toml vco --corner tt
+	$(PYTHON) benches/vco.py
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -41,7 +41,7 @@ of wire load on every local net. No layout exists, and nothing here is extracted
 | Phase error from cycle 30 on, ps | 5.05 | 18.98 (missed) | not run | at most 10 | schematic, loop bench (tt by `signoff sim`, ss by `benches/loop.py` by hand) |
 | Power in lock, TDC off, mW | 0.784 | | | at most 20 | schematic, loop bench |
 | Loop bench wall time, min | 22.5 | 22.1 | | | whole bench, preset search included |
-| Transistor deck wall time, min | 18.9 | | | two-run method above 30 | the closed-loop deck alone, run of the reversed-detector check below |
+| Transistor deck wall time, min | 18.9 | | | two-run method above 30 | the closed-loop deck alone, run of the reversed-detector check below; 25.7 in a fresh clone's `signoff sim` run with CI sharing the cores |
 | Phase error from cycle 30 on, ps | 0.50 | | | | model, `make model-lock` |
 | Calibration metric at pump code 12, 18, 28 | 0.497, 0.344, 0.223 | | | falls as the code rises | model with the RTL datapath and the tt TDC stage delay of 10.60 ps, `make model-cal` |
 | PFD reset pulse, ps | 39.6 | 52.4 | 32.1 | 30 to 60 | schematic, pfd bench |
@@ -97,7 +97,9 @@ make loop     # the closed loop on transistors at tt, with its lock and power fi
 make test     # the unit tests of the measurements, the logic and the model
 ```
 
-Other targets: `make vco` (the band table at tt), `make model-cal` (the behavioural loop and the calibration
+`make loop` runs `benches/loop.py` at tt and prints its figures, and its runs land in `build/loop/tt`.
+`signoff sim signoff/pll.toml loop --corner tt` runs the same bench under the sign-off command and holds it to
+the rows. Other targets: `make vco` (the band table at tt), `make model-cal` (the behavioural loop and the calibration
 metric at three pump codes), `make tables` (gm/ID and delay tables of the kit's devices), `make rtl-reset`,
 `make rtl-lint`, `make rtl-synth` and `make cosim-test`.
 
