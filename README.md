@@ -38,10 +38,10 @@ of wire load on every local net. No layout exists, and nothing here is extracted
 | Least band overlap in 4.0 to 4.75 GHz, % | 9.01 | 3.68 | 12.05 | at least 3 | schematic, vco bench |
 | Kvp at 4.5 GHz, GHz/V | 2.80 | 2.42 | | | schematic, loop bench preset search |
 | DAC step at 4.5 GHz, MHz | 0.27 | 0.18 | | at most 0.5 | schematic, loop bench preset search |
-| Phase error from cycle 30 on, ps | 5.05 | 18.98 (missed) | not run | at most 10 | schematic, loop bench (tt by `signoff sim`, ss by `benches/loop.py` by hand) |
+| Phase error from cycle 30 on, ps | 5.05 | 18.98 (missed) | does not run | at most 10 | schematic, loop bench in CI's `signoff run` (ff: no band reaches 4.5 GHz at mid DAC code) |
 | Power in lock, TDC off, mW | 0.784 | | | at most 20 | schematic, loop bench |
-| Loop bench wall time, min | 22.5 | 22.1 | | | whole bench, preset search included |
-| Transistor deck wall time, min | 18.9 | | | two-run method above 30 | the closed-loop deck alone, run of the reversed-detector check below; 25.7 in a fresh clone's `signoff sim` run with CI sharing the cores |
+| Loop bench wall time, min | 30.5 | 30.1 | | | whole bench with the preset search, CI's `signoff run` on a clean clone |
+| Transistor deck wall time, min | 25.2 | 24.7 | | two-run method above 30 | the closed-loop deck alone, CI's `signoff run` with the corners sharing the cores; 18.9 at tt on a quiet machine |
 | Phase error from cycle 30 on, ps | 0.50 | | | | model, `make model-lock` |
 | Calibration metric at pump code 12, 18, 28 | 0.497, 0.344, 0.223 | | | falls as the code rises | model with the RTL datapath and the tt TDC stage delay of 10.60 ps, `make model-cal` |
 | PFD reset pulse, ps | 39.6 | 52.4 | 32.1 | 30 to 60 | schematic, pfd bench |
