@@ -41,7 +41,7 @@ of wire load on every local net. No layout exists, and nothing here is extracted
 | Phase error from cycle 30 on, ps | 5.05 | 18.98 (missed) | does not run | at most 10 | schematic, loop bench in CI's `signoff run` (ff: no band reaches 4.5 GHz at mid DAC code) |
 | Power in lock, TDC off, mW | 0.784 | | | at most 20 | schematic, loop bench |
 | Loop bench wall time, min | 30.5 | 30.1 | | | whole bench with the preset search, CI's `signoff run` on a clean clone |
-| Transistor deck wall time, min | 25.2 | 24.7 | | two-run method above 30 | the closed-loop deck alone, CI's `signoff run` with the corners sharing the cores; 18.9 at tt on a quiet machine |
+| Transistor deck wall time, min | 25.2 | 24.7 | | two-run method above 30 | the closed-loop deck alone, CI's `signoff run` with the corners sharing the cores; 18.9 at tt in the reversed-detector run below, with the machine otherwise quiet |
 | Phase error from cycle 30 on, ps | 0.50 | | | | model, `make model-lock` |
 | Calibration metric at pump code 12, 18, 28 | 0.497, 0.344, 0.223 | | | falls as the code rises | model with the RTL datapath and the tt TDC stage delay of 10.60 ps, `make model-cal` |
 | PFD reset pulse, ps | 39.6 | 52.4 | 32.1 | 30 to 60 | schematic, pfd bench |
