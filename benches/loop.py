@@ -195,7 +195,7 @@ def main():
     ngspice.run(deck(tuned, vdd, first_edge, stop, "loop.dat"), work, "loop", minutes=70)
     deck_minutes = (time.time() - deck_started) / 60
 
-    time_axis, reference, feedback, vprop, current, vreg, early, vcm, down = ngspice.wrdata(work / "loop.dat", 8)
+    time_axis, reference, feedback, _, current, *_ = ngspice.wrdata(work / "loop.dat", 8)
     ref_edges = measure.crossings(time_axis, reference, vdd / 2, "rise")
     fb_edges = measure.crossings(time_axis, feedback, vdd / 2, "rise")
     errors = measure.phase_error(ref_edges, fb_edges)
