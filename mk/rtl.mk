@@ -33,9 +33,9 @@ cal-stream: build/rtl/cal_stream.vvp
 	@test -n "$(STREAM)" || (echo "usage: make cal-stream STREAM=path"; exit 1)
 	vvp -n $< +stream=$(STREAM)
 
-build/rtl/pll_ctrl.vvp: rtl/tb/pll_ctrl_tb.sv $(RTL_SOURCES)
+build/rtl/pll_ctrl.vvp: rtl/tb/pll_ctrl_tb.sv $(RTL_SOURCES) rtl/tb/pll_ctrl_dut.svh
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+	iverilog -g2012 -Wall -Wno-timescale -I rtl/tb -o $@ $(filter-out %.svh,$^)
 
 rtl-ctrl: build/rtl/pll_ctrl.vvp
 	@test -n "$(STREAM)" || (echo "usage: make rtl-ctrl STREAM=path"; exit 1)
@@ -49,9 +49,9 @@ build/rtl/integral.vvp: rtl/tb/integral_path_tb.sv rtl/integral_path.sv
 rtl-integral: build/rtl/integral.vvp
 	vvp -n $<
 
-build/rtl/reset.vvp: rtl/tb/reset_tb.sv $(RTL_SOURCES)
+build/rtl/reset.vvp: rtl/tb/reset_tb.sv $(RTL_SOURCES) rtl/tb/pll_ctrl_dut.svh
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+	iverilog -g2012 -Wall -Wno-timescale -I rtl/tb -o $@ $(filter-out %.svh,$^)
 
 rtl-reset: build/rtl/reset.vvp
 	vvp -n $<

@@ -6,30 +6,7 @@ module pll_ctrl_tb;
     localparam longint HIGH_TIME = 2000;
     localparam int FLUSH_CYCLES = 100;
 
-    logic        clk_ref = 1'b0;
-    logic        clk_fb = 1'b0;
-    logic        rst_n = 1'b1;
-    logic        early = 1'b0;
-    logic [3:0]  fb_count = '0;
-    logic [8:0]  tdc_state = '0;
-    logic [4:0]  tdc_count_a = '0;
-    logic [4:0]  tdc_count_b = '0;
-    logic [3:0]  reg_addr = '0;
-    logic [15:0] reg_wdata = '0;
-    logic        reg_write = 1'b0;
-    logic [15:0] reg_rdata;
-    logic [4:0]  band;
-    logic [10:0] dac_code;
-    logic [4:0]  pump_code;
-    logic [1:0]  swallow;
-    logic        mod;
-    logic        tdc_en;
-    logic        vco_en;
-    logic        locked;
-    logic        cal_done;
-    logic        cal_fail;
-
-    pll_ctrl dut (.*);
+    `include "pll_ctrl_dut.svh"
 
     // The reference runs 700 ps away from the stream's edges, as a loop under modulation would.
     initial #700 forever #2000 clk_ref = !clk_ref;
