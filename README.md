@@ -33,9 +33,9 @@ of wire load on every local net. No layout exists, and nothing here is extracted
 
 | Quantity | tt | ss | ff | Limit | Source and run |
 |---|---|---|---|---|---|
-| Lowest frequency, GHz | 2.810 | 1.923 | 4.287 (missed) | at most 4.0 | schematic, vco bench (ss by `benches/vco.py` by hand) |
-| Highest frequency, GHz | 7.423 | 5.103 | 10.907 | at least 4.75 | schematic, vco bench |
-| Least band overlap in 4.0 to 4.75 GHz, % | 9.01 | 3.68 | 12.05 | at least 3 | schematic, vco bench |
+| Lowest frequency, GHz | 2.810 | 1.923 | 4.287 (missed) | at most 4.0 | schematic, vco bench in CI's `signoff run` |
+| Highest frequency, GHz | 7.423 | 5.103 | 10.907 | at least 4.75 | schematic, vco bench in CI's `signoff run` |
+| Least band overlap in 4.0 to 4.75 GHz, % | 9.01 | 3.68 | 12.05 | at least 3 | schematic, vco bench in CI's `signoff run` |
 | Kvp at 4.5 GHz, GHz/V | 2.80 | 2.42 | | | schematic, loop bench preset search |
 | DAC step at 4.5 GHz, MHz | 0.27 | 0.18 | | at most 0.5 | schematic, loop bench preset search |
 | Phase error from cycle 30 on, ps | 5.05 | 18.98 (missed) | does not run | at most 10 | schematic, loop bench in CI's `signoff run` (ff: no band reaches 4.5 GHz at mid DAC code) |
@@ -60,8 +60,10 @@ used.
 
 The same run with the detector's hold latch reversed (`tests/faults/bbpd_swapped.patch`, applied to a copy
 and run once by hand at tt, outside CI) ends 45.8 ps off, so the row catches a reversed integral path.
-`doc/plots/lock_tt.png` shows the tt run; `doc/plots/lock.py` generated it from that run's
-`errors.txt`. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending`.
+`doc/plots/lock_tt.png` shows the tt run of `signoff sim signoff/pll.toml loop --corner tt`, whose
+figures equal CI's (5.048 ps); `doc/plots/lock.py` generated it from that run's `errors.txt`.
+`doc/plots/tuning.png` shows the band table at tt, ss and ff from CI's vco bench runs;
+`doc/plots/tuning.py` generated it from their logs. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending`.
 
 ## Logic ports
 
