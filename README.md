@@ -41,7 +41,7 @@ of wire load on every local net. No layout exists, and nothing here is extracted
 | Phase error from cycle 30 on, ps | 5.05 | 18.98 (missed) | does not run | at most 10 | schematic, loop bench in CI's `signoff run` (ff: no band reaches 4.5 GHz at mid DAC code) |
 | Power in lock, TDC off, mW | 0.784 | | | at most 20 | schematic, loop bench |
 | Loop bench wall time, min | 30.5 | 30.1 | | | whole bench with the preset search, CI's `signoff run` on a clean clone |
-| Transistor deck wall time, min | 25.2 | 24.7 | | two-run method above 30 | the closed-loop deck alone, CI's `signoff run` with the corners sharing the cores; 18.9 at tt in the reversed-detector run below, with the machine otherwise quiet |
+| Transistor deck wall time, min | 25.2 to 30.0 | 24.7 to 29.2 | | two-run method above 30 | the closed-loop deck alone, two clean-clone CI runs of `signoff run` with the corners sharing the cores; 18.9 at tt in the reversed-detector run below, with the machine otherwise quiet |
 | Phase error from cycle 30 on, ps | 0.50 | | | | model, `make model-lock` |
 | Calibration metric at pump code 12, 18, 28 | 0.497, 0.344, 0.223 | | | falls as the code rises | model with the RTL datapath and the tt TDC stage delay of 10.60 ps, `make model-cal` |
 | PFD reset pulse, ps | 39.6 | 52.4 | 32.1 | 30 to 60 | schematic, pfd bench |
@@ -56,7 +56,7 @@ The loop bench starts from preset codes found by a short run of the loaded oscil
 the DAC preset 15 ps of static error below target and the integral path in its acquisition gear. The first
 reference edge comes 100 ps ahead of the first feedback edge. At tt the error falls from 99.6 ps to -5.5 ps at cycle 28 and ends at 0.7 ps at cycle
 40. The whole transistor deck ran within 30 minutes at tt, so the two-run method of the specification is not
-used.
+used. Under CI's load it reached exactly 30.0 minutes once, so that margin is listed in `signoff/pending`.
 
 The same run with the detector's hold latch reversed (`tests/faults/bbpd_swapped.patch`, applied to a copy
 and run once by hand at tt, outside CI) ends 45.8 ps off, so the row catches a reversed integral path.
