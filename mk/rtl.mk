@@ -1,9 +1,9 @@
-RTL_SOURCES := rtl/integral_path.sv rtl/cal_datapath.sv rtl/pll_ctrl.sv
+RTL_SOURCES := rtl/integral_path.sv rtl/cal_datapath.sv rtl/cal_control.sv rtl/pll_ctrl.sv
 COSIM_LIBRARY := build/cosim/integral_cosim.so
 
 BUILD_TARGETS += cosim
 
-.PHONY: cosim cosim-test cal-stream rtl-ctrl rtl-integral rtl-reset rtl-lint rtl-synth
+.PHONY: cosim cosim-test cal-stream cal-control rtl-ctrl rtl-integral rtl-reset rtl-lint rtl-synth
 
 # COSIMULATION LIBRARY
 # Verilator sees no edge on a reset that is low from time zero, so --x-initial-edge is passed to load the
@@ -33,6 +33,14 @@ cal-stream: build/rtl/cal_stream.vvp
 	@test -n "$(STREAM)" || (echo "usage: make cal-stream STREAM=path"; exit 1)
 	vvp -n $< +stream=$(STREAM)
 
+# CODE SEARCH
+build/rtl/cal_control.vvp: rtl/tb/cal_control_tb.sv rtl/cal_control.sv rtl/cal_datapath.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
+cal-control: build/rtl/cal_control.vvp
+	vvp -n $<
+
 build/rtl/pll_ctrl.vvp: rtl/tb/pll_ctrl_tb.sv $(RTL_SOURCES) rtl/tb/pll_ctrl_dut.svh
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -Wno-timescale -I rtl/tb -o $@ $(filter-out %.svh,$^)
@@ -59,6 +67,7 @@ rtl-reset: build/rtl/reset.vvp
 # LINT AND SYNTHESIS
 rtl-lint:
 	verilator --lint-only -Wall --top-module pll_ctrl $(RTL_SOURCES)
+	verilator --lint-only -Wall --top-module cal_control rtl/cal_control.sv rtl/cal_datapath.sv
 	verilator --lint-only -Wall --top-module integral_cosim rtl/cosim/integral_cosim.v rtl/integral_path.sv
 
 rtl-synth:

@@ -255,3 +255,11 @@ def test_cosimulation_rates():
     assert found["track_cycles_per_step"] == 16
     assert found["early_cycles_per_step"] == -16
     assert found["hold_steps"] == 0
+
+
+def test_code_search():
+    found = figures(make("cal-control"))
+    assert found["failures"] == 0
+    assert found["up_code"] == 22 and found["down_code"] == 14
+    assert found["beyond_high_fail"] == 1 and found["beyond_high_code"] == 18
+    assert found["no_feedback_fail"] == 1
