@@ -1,4 +1,4 @@
-// Control logic of the sampling-clock PLL, with registers, integral path and calibration datapath.
+// Control logic of the sampling-clock PLL, with start-up sequencer, searches, lock detection and calibration.
 module pll_ctrl (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -24,6 +24,7 @@ module pll_ctrl (
     output logic        cal_fail
 );
 
+    // REGISTER MAP
     localparam logic [3:0] CONTROL = 4'd0;
     localparam logic [3:0] BAND = 4'd1;
     localparam logic [3:0] PUMP_CODE = 4'd2;
@@ -31,63 +32,121 @@ module pll_ctrl (
     localparam logic [3:0] DAC_PRESET = 4'd4;
     localparam logic [3:0] DAC_CODE = 4'd5;
     localparam logic [3:0] METRIC = 4'd6;
-    localparam logic [3:0] MEAN_PERIOD = 4'd7;
+    localparam logic [3:0] A_TARGET = 4'd7;
     localparam logic [3:0] STATUS = 4'd8;
-    localparam logic [3:0] EXTREMA = 4'd9;
+    localparam logic [3:0] WINDOW = 4'd9;
+    localparam logic [3:0] CODES = 4'd10;
+    localparam logic [3:0] SEQUENCE = 4'd11;
 
-    // RESET SYNCHRONIZERS
-    // Reset asserts at once in both domains and is released on each domain's own clock.
+    // The metric of the loop at 8 MHz closed-loop bandwidth, UQ1.15. Placeholder from the behavioural
+    // model's metric of 0.344 at code 18, tt.
+    localparam logic [15:0] A_TARGET_RESET = 16'd11272;
+    localparam logic [15:0] WINDOW_RESET = A_TARGET_RESET / 16'd20;
+
+    localparam logic [4:0] CODE_LOW = 5'd10;
+    localparam logic [4:0] CODE_HIGH = 5'd31;
+    localparam logic [4:0] CODE_RESET = 5'd18;
+    localparam logic [1:0] SWALLOW_CALIBRATION = 2'd2;
+
+    // SEQUENCER TIMING
+    localparam int POWER_UP_CYCLES = 250;
+    localparam int SETTLE_CYCLES = 16;
+    localparam int BAND_WINDOW = 64;
+    localparam int BRACKET_WINDOW = 512;
+    localparam int DAC_WINDOW = 256;
+    localparam int LOCK_CYCLES = 256;
+    localparam int LOCK_LIMIT = 8191;
+    localparam int RAIL_CYCLES = 255;
+    localparam int TDC_START_CYCLES = 8;
+    localparam logic [10:0] DAC_MID = 11'd1024;
+    localparam logic [10:0] DAC_LOW = 11'd205;        // outer 10% of the DAC's range
+    localparam logic [10:0] DAC_HIGH = 11'd1842;
+
+    // RESET SYNCHRONIZER
     logic [1:0] reset_ref_chain;
-    logic [1:0] reset_fb_chain;
     logic       reset_ref_n;
-    logic       reset_fb_n;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) reset_ref_chain <= '0;
         else reset_ref_chain <= {reset_ref_chain[0], 1'b1};
     end
 
-    always_ff @(posedge clk_fb or negedge rst_n) begin
-        if (!rst_n) reset_fb_chain <= '0;
-        else reset_fb_chain <= {reset_fb_chain[0], 1'b1};
-    end
-
     assign reset_ref_n = reset_ref_chain[1];
-    assign reset_fb_n = reset_fb_chain[1];
 
     // REGISTERS
-    logic        hold;
-    logic        acquire;
-    logic        cal_start;
-    logic [10:0] dac_preset;
+    logic        manual;
+    logic        manual_vco_en;
+    logic        manual_tdc_en;
+    logic        manual_hold;
+    logic        manual_acquire;
+    logic        cal_start_request;
+    logic        restart_request;
+    logic        swallow_written;
     logic        preset_written;
-    logic [4:0]  unused_wdata;
+    logic        write_error;
+    logic [4:0]  band_register;
+    logic [4:0]  default_code;
+    logic [1:0]  swallow_register;
+    logic [10:0] dac_preset;
+    logic [15:0] a_target;
+    logic [15:0] window;
 
-    // No register uses the top five bits of the 16-bit port.
-    assign unused_wdata = reg_wdata[15:11];
-
+    // Out-of-range writes are refused, except the pump code, which is clamped into 10 to 31. Both set
+    // write_error until STATUS is written.
     always_ff @(posedge clk_ref or negedge reset_ref_n) begin
         if (!reset_ref_n) begin
-            vco_en <= 1'b0;
-            tdc_en <= 1'b0;
-            hold <= 1'b0;
-            acquire <= 1'b1;
-            cal_start <= 1'b0;
-            locked <= 1'b0;
-            cal_fail <= 1'b0;
-            band <= 5'd16;
-            pump_code <= 5'd18;
-            swallow <= 2'd2;
+            manual <= 1'b0;
+            manual_vco_en <= 1'b0;
+            manual_tdc_en <= 1'b0;
+            manual_hold <= 1'b0;
+            manual_acquire <= 1'b1;
+            cal_start_request <= 1'b0;
+            restart_request <= 1'b0;
+            swallow_written <= 1'b0;
             preset_written <= 1'b0;
+            write_error <= 1'b0;
+            band_register <= 5'd16;
+            default_code <= CODE_RESET;
+            swallow_register <= SWALLOW_CALIBRATION;
+            a_target <= A_TARGET_RESET;
+            window <= WINDOW_RESET;
         end else begin
-            preset_written <= reg_write && reg_addr == DAC_PRESET;
+            cal_start_request <= 1'b0;
+            restart_request <= 1'b0;
+            swallow_written <= 1'b0;
+            preset_written <= 1'b0;
             if (reg_write) begin
                 case (reg_addr)
-                    CONTROL: {cal_fail, locked, cal_start, acquire, hold, tdc_en, vco_en} <= reg_wdata[6:0];
-                    BAND: band <= reg_wdata[4:0];
-                    PUMP_CODE: pump_code <= reg_wdata[4:0];
-                    SWALLOW: swallow <= reg_wdata[1:0];
-                    default: ;
+                    CONTROL:
+                        if (reg_wdata[15:7] == '0)
+                            {restart_request, cal_start_request, manual_acquire, manual_hold, manual_tdc_en,
+                             manual_vco_en, manual} <= reg_wdata[6:0];
+                        else write_error <= 1'b1;
+                    BAND:
+                        if (reg_wdata < 16'd32) band_register <= reg_wdata[4:0];
+                        else write_error <= 1'b1;
+                    PUMP_CODE:
+                        if (reg_wdata < 16'(CODE_LOW)) begin
+                            default_code <= CODE_LOW;
+                            write_error <= 1'b1;
+                        end else if (reg_wdata > 16'(CODE_HIGH)) begin
+                            default_code <= CODE_HIGH;
+                            write_error <= 1'b1;
+                        end else begin
+                            default_code <= reg_wdata[4:0];
+                        end
+                    SWALLOW:
+                        if (reg_wdata < 16'd4) begin
+                            swallow_register <= reg_wdata[1:0];
+                            swallow_written <= 1'b1;
+                        end else write_error <= 1'b1;
+                    DAC_PRESET:
+                        if (reg_wdata < 16'd2048) preset_written <= 1'b1;
+                        else write_error <= 1'b1;
+                    A_TARGET: a_target <= reg_wdata;
+                    WINDOW: window <= reg_wdata;
+                    STATUS: write_error <= 1'b0;
+                    default: write_error <= 1'b1;
                 endcase
             end
         end
@@ -97,39 +156,21 @@ module pll_ctrl (
     // into the integral path, even when no clock runs during reset. Its release needs no synchronizer
     // because it holds its value until a write, and writes wait for the register port's release.
     always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n) dac_preset <= 11'd1024;
-        else if (reg_write && reg_addr == DAC_PRESET) dac_preset <= reg_wdata[10:0];
+        if (!rst_n) dac_preset <= DAC_MID;
+        else if (reg_write && reg_addr == DAC_PRESET && reg_wdata < 16'd2048) dac_preset <= reg_wdata[10:0];
     end
-
-    // INTEGRAL PATH
-    // A preset write reloads the code through the path's reset. The load is timed from the falling
-    // edge so that its release sits half a cycle away from the path's rising edge.
-    logic preset_load_n;
-    logic integral_reset_n;
-
-    always_ff @(negedge clk_ref or negedge reset_ref_n) begin
-        if (!reset_ref_n) preset_load_n <= 1'b1;
-        else preset_load_n <= !preset_written;
-    end
-
-    assign integral_reset_n = reset_ref_n && preset_load_n;
-
-    integral_path integral (
-        .clk_ref (clk_ref),
-        .rst_n   (integral_reset_n),
-        .early   (early),
-        .acquire (acquire),
-        .hold    (hold),
-        .preset  (dac_preset),
-        .dac_code(dac_code)
-    );
 
     // FEEDBACK COUNT
+    // fb_count changes just after fb, which sits on the rising edge of clk_ref in lock, so it is sampled
+    // on the falling edge, half a cycle from any edge of a locked or calibrating loop.
     logic [3:0] fb_gray_meta;
     logic [3:0] fb_gray;
     logic [3:0] fb_binary;
+    logic [3:0] fb_last;
+    logic [3:0] increment;
+    logic       count_error;
 
-    always_ff @(posedge clk_ref or negedge reset_ref_n) begin
+    always_ff @(negedge clk_ref or negedge reset_ref_n) begin
         if (!reset_ref_n) begin
             fb_gray_meta <= '0;
             fb_gray <= '0;
@@ -141,100 +182,348 @@ module pll_ctrl (
 
     assign fb_binary = {fb_gray[3], ^fb_gray[3:2], ^fb_gray[3:1], ^fb_gray[3:0]};
 
-    // CALIBRATION DATAPATH
-    logic [1:0]  start_chain;
-    logic        measure_done;
-    logic        measure_timeout;
-    logic [15:0] measure_metric;
-    logic [15:0] measure_mean;
-    logic [7:0]  measure_extrema;
-
-    always_ff @(posedge clk_fb or negedge reset_fb_n) begin
-        if (!reset_fb_n) start_chain <= '0;
-        else start_chain <= {start_chain[0], cal_start};
+    always_ff @(posedge clk_ref or negedge reset_ref_n) begin
+        if (!reset_ref_n) fb_last <= '0;
+        else fb_last <= fb_binary;
     end
 
-    cal_datapath calibration (
-        .clk_fb     (clk_fb),
-        .rst_n      (reset_fb_n),
-        .start      (start_chain[1]),
-        .tdc_state  (tdc_state),
-        .tdc_count_a(tdc_count_a),
-        .tdc_count_b(tdc_count_b),
-        .mod        (mod),
-        .done       (measure_done),
-        .timeout    (measure_timeout),
-        .metric     (measure_metric),
-        .mean_period(measure_mean),
-        .extrema    (measure_extrema)
+    assign increment = fb_binary - fb_last;
+    assign count_error = increment != 4'd1;
+
+    // CALIBRATION
+    logic        cal_start;
+    logic [4:0]  cal_code_trial;
+    logic        cal_busy;
+    logic [15:0] metric;
+
+    cal_control calibration (
+        .clk_ref     (clk_ref),
+        .clk_fb      (clk_fb),
+        .rst_n       (rst_n),
+        .start       (cal_start),
+        .default_code(default_code),
+        .a_target    (a_target),
+        .window      (window),
+        .tdc_state   (tdc_state),
+        .tdc_count_a (tdc_count_a),
+        .tdc_count_b (tdc_count_b),
+        .mod         (mod),
+        .code        (cal_code_trial),
+        .busy        (cal_busy),
+        .done        (cal_done),
+        .fail        (cal_fail),
+        .metric      (metric)
     );
 
-    // METRIC CROSSING
-    // The result is held in the feedback domain while request is high, and read in the reference
-    // domain once the synchronized request arrives.
-    logic        done_seen;
-    logic        request;
-    logic [1:0]  acknowledge_chain;
-    logic [40:0] result_held;
-    logic [1:0]  request_chain;
-    logic        acknowledge;
-    logic [15:0] metric;
-    logic [15:0] mean_period;
-    logic [7:0]  extrema;
-    logic        measure_failed;
+    // OPERATING CODE
+    // The loop gain goes as the pump current over N, so the code found at N = 18 is scaled by N / 18.
+    logic [4:0] cal_code;
+    logic [9:0] code_product;
+    logic [9:0] code_scaled;
+    logic [4:0] operating_code;
 
-    always_ff @(posedge clk_fb or negedge reset_fb_n) begin
-        if (!reset_fb_n) begin
-            done_seen <= 1'b0;
-            request <= 1'b0;
-            acknowledge_chain <= '0;
-            result_held <= '0;
-        end else begin
-            done_seen <= measure_done;
-            acknowledge_chain <= {acknowledge_chain[0], acknowledge};
-            if (measure_done && !done_seen && !request && !acknowledge_chain[1]) begin
-                result_held <= {measure_timeout, measure_extrema, measure_mean, measure_metric};
-                request <= 1'b1;
-            end else if (acknowledge_chain[1]) begin
-                request <= 1'b0;
-            end
-        end
+    assign code_product = 10'(cal_code) * (10'd16 + 10'(swallow_register));
+    assign code_scaled = (code_product + 10'd9) / 10'd18;
+    assign operating_code = code_scaled < 10'(CODE_LOW) ? CODE_LOW
+                          : code_scaled > 10'(CODE_HIGH) ? CODE_HIGH : code_scaled[4:0];
+
+    // SEQUENCER
+    typedef enum logic [3:0] {
+        POWER_UP, BAND_SEARCH, BRACKET_LOW, BRACKET_HIGH, DAC_SEARCH, CLOSE, TRACK, TDC_START, CALIBRATE, MANUAL
+    } state_t;
+
+    state_t      state;
+    logic        operating;           // calibrated, at the requested N
+    logic [9:0]  timer;
+    logic [10:0] edges;
+    logic [10:0] edges_low;
+    logic [4:0]  band_trial;
+    logic [4:0]  band_bit;
+    logic [10:0] dac_trial;
+    logic [10:0] dac_bit;
+    logic [8:0]  clean_cycles;
+    logic [12:0] close_cycles;
+    logic [7:0]  rail_cycles;
+    logic [9:0]  window_cycles;
+    logic        measured;
+    logic        too_fast;
+    logic        too_slow;
+    logic [4:0]  band_kept;
+    logic [10:0] dac_kept;
+    logic [10:0] distance_low;
+    logic [10:0] distance_high;
+    logic        searching;
+    logic        on_rail;
+
+    always_comb begin
+        case (state)
+            BRACKET_LOW, BRACKET_HIGH: window_cycles = 10'(BRACKET_WINDOW);
+            DAC_SEARCH: window_cycles = 10'(DAC_WINDOW);
+            default: window_cycles = 10'(BAND_WINDOW);
+        endcase
     end
+
+    assign searching = state == BAND_SEARCH || state == BRACKET_LOW || state == BRACKET_HIGH
+                    || state == DAC_SEARCH;
+    assign measured = searching && timer == '0;
+    assign too_fast = edges > 11'(window_cycles);
+    assign too_slow = edges < 11'(window_cycles);
+
+    // A higher band code lowers the frequency, a higher DAC code raises it.
+    assign band_kept = too_fast ? band_trial : band_trial & ~band_bit;
+    assign dac_kept = too_slow ? dac_trial : dac_trial & ~dac_bit;
+    assign distance_low = edges_low > 11'(BRACKET_WINDOW) ? edges_low - 11'(BRACKET_WINDOW)
+                                                         : 11'(BRACKET_WINDOW) - edges_low;
+    assign distance_high = edges > 11'(BRACKET_WINDOW) ? edges - 11'(BRACKET_WINDOW)
+                                                      : 11'(BRACKET_WINDOW) - edges;
+    assign on_rail = dac_code < DAC_LOW || dac_code > DAC_HIGH;
+
+    assign cal_start = manual ? cal_start_request
+                              : (state == TDC_START && timer == '0) || (state == CALIBRATE && cal_start_request);
 
     always_ff @(posedge clk_ref or negedge reset_ref_n) begin
         if (!reset_ref_n) begin
-            request_chain <= '0;
-            acknowledge <= 1'b0;
-            metric <= '0;
-            mean_period <= '0;
-            extrema <= '0;
-            measure_failed <= 1'b0;
-            cal_done <= 1'b0;
+            state <= POWER_UP;
+            operating <= 1'b0;
+            timer <= 10'(POWER_UP_CYCLES);
+            edges <= '0;
+            edges_low <= '0;
+            band_trial <= 5'd16;
+            band_bit <= 5'd16;
+            dac_trial <= DAC_MID;
+            dac_bit <= DAC_MID;
+            clean_cycles <= '0;
+            close_cycles <= '0;
+            rail_cycles <= '0;
+            cal_code <= CODE_RESET;
         end else begin
-            request_chain <= {request_chain[0], request};
-            acknowledge <= request_chain[1];
-            if (request_chain[1] && !acknowledge) begin
-                {measure_failed, extrema, mean_period, metric} <= result_held;
-                cal_done <= 1'b1;
-            end else if (!cal_start) begin
-                cal_done <= 1'b0;
+            if (timer != '0) timer <= timer - 1'b1;
+            if (timer != '0 && timer <= window_cycles) edges <= edges + 11'(increment);
+
+            if (manual) begin
+                state <= MANUAL;
+                operating <= 1'b0;
+            end else if (restart_request || state == MANUAL) begin
+                state <= POWER_UP;
+                operating <= 1'b0;
+                timer <= 10'(POWER_UP_CYCLES);
+            end else begin
+                case (state)
+                    POWER_UP:
+                        if (timer == '0) begin
+                            state <= BAND_SEARCH;
+                            band_trial <= 5'd16;
+                            band_bit <= 5'd16;
+                            dac_trial <= DAC_MID;
+                            timer <= 10'(SETTLE_CYCLES + BAND_WINDOW);
+                            edges <= '0;
+                        end
+
+                    // BAND SEARCH
+                    BAND_SEARCH:
+                        if (measured) begin
+                            edges <= '0;
+                            if (band_bit == 5'd1) begin
+                                band_trial <= band_kept;
+                                state <= BRACKET_LOW;
+                                timer <= 10'(SETTLE_CYCLES + BRACKET_WINDOW);
+                            end else begin
+                                band_trial <= band_kept | (band_bit >> 1);
+                                band_bit <= band_bit >> 1;
+                                timer <= 10'(SETTLE_CYCLES + BAND_WINDOW);
+                            end
+                        end
+
+                    // The search ends on the lowest band still above the target. It and the band below are
+                    // counted again over a longer window, and the nearer is kept.
+                    BRACKET_LOW:
+                        if (measured) begin
+                            edges <= '0;
+                            edges_low <= edges;
+                            if (band_trial == 5'd31) begin
+                                state <= DAC_SEARCH;
+                                dac_trial <= DAC_MID;
+                                dac_bit <= DAC_MID;
+                                timer <= 10'(SETTLE_CYCLES + DAC_WINDOW);
+                            end else begin
+                                band_trial <= band_trial + 5'd1;
+                                state <= BRACKET_HIGH;
+                                timer <= 10'(SETTLE_CYCLES + BRACKET_WINDOW);
+                            end
+                        end
+
+                    BRACKET_HIGH:
+                        if (measured) begin
+                            edges <= '0;
+                            if (distance_low <= distance_high) band_trial <= band_trial - 5'd1;
+                            state <= DAC_SEARCH;
+                            dac_trial <= DAC_MID;
+                            dac_bit <= DAC_MID;
+                            timer <= 10'(SETTLE_CYCLES + DAC_WINDOW);
+                        end
+
+                    // DAC SEARCH
+                    // The four upper bits are searched. The count's resolution over the window is about one
+                    // step of bit 7, and the acquisition gear takes the rest.
+                    DAC_SEARCH:
+                        if (measured) begin
+                            edges <= '0;
+                            if (dac_bit == 11'd128) begin
+                                dac_trial <= dac_kept | 11'd64;
+                                state <= CLOSE;
+                                clean_cycles <= '0;
+                                close_cycles <= '0;
+                            end else begin
+                                dac_trial <= dac_kept | (dac_bit >> 1);
+                                dac_bit <= dac_bit >> 1;
+                                timer <= 10'(SETTLE_CYCLES + DAC_WINDOW);
+                            end
+                        end
+
+                    // LOCK
+                    CLOSE: begin
+                        clean_cycles <= count_error ? '0 : clean_cycles + 1'b1;
+                        close_cycles <= close_cycles + 1'b1;
+                        if (!count_error && clean_cycles == 9'(LOCK_CYCLES - 1)) begin
+                            state <= TRACK;
+                            rail_cycles <= '0;
+                        end else if (close_cycles == 13'(LOCK_LIMIT)) begin
+                            state <= BAND_SEARCH;
+                            band_trial <= 5'd16;
+                            band_bit <= 5'd16;
+                            dac_trial <= DAC_MID;
+                            timer <= 10'(SETTLE_CYCLES + BAND_WINDOW);
+                            edges <= '0;
+                        end
+                    end
+
+                    TRACK: begin
+                        rail_cycles <= on_rail ? rail_cycles + 1'b1 : '0;
+                        if (!operating) begin
+                            state <= TDC_START;
+                            timer <= 10'(TDC_START_CYCLES);
+                        end else if (cal_start_request) begin
+                            operating <= 1'b0;
+                            state <= BAND_SEARCH;
+                            band_trial <= 5'd16;
+                            band_bit <= 5'd16;
+                            dac_trial <= DAC_MID;
+                            timer <= 10'(SETTLE_CYCLES + BAND_WINDOW);
+                            edges <= '0;
+                        end else if (count_error || swallow_written || rail_cycles == 8'(RAIL_CYCLES)) begin
+                            state <= BAND_SEARCH;
+                            band_trial <= 5'd16;
+                            band_bit <= 5'd16;
+                            dac_trial <= DAC_MID;
+                            timer <= 10'(SETTLE_CYCLES + BAND_WINDOW);
+                            edges <= '0;
+                        end
+                    end
+
+                    // CALIBRATION
+                    TDC_START:
+                        if (timer == '0) state <= CALIBRATE;
+
+                    CALIBRATE:
+                        if (!cal_busy && cal_done && !cal_start) begin
+                            cal_code <= cal_code_trial;
+                            operating <= 1'b1;
+                            state <= BAND_SEARCH;
+                            band_trial <= 5'd16;
+                            band_bit <= 5'd16;
+                            dac_trial <= DAC_MID;
+                            timer <= 10'(SETTLE_CYCLES + BAND_WINDOW);
+                            edges <= '0;
+                        end
+
+                    default: state <= POWER_UP;
+                endcase
             end
         end
     end
+
+    // GATES AND CODES
+    always_ff @(posedge clk_ref or negedge reset_ref_n) begin
+        if (!reset_ref_n) vco_en <= 1'b0;
+        else vco_en <= manual ? manual_vco_en : 1'b1;
+    end
+
+    assign band = manual ? band_register : band_trial;
+    assign swallow = manual || operating ? swallow_register : SWALLOW_CALIBRATION;
+    assign tdc_en = manual ? manual_tdc_en : state == TDC_START || state == CALIBRATE;
+    assign locked = !manual && operating && state == TRACK;
+
+    // The pump is off during the searches, so vprop rests at vcm and the counts see the band and DAC alone.
+    always_comb begin
+        if (manual) pump_code = cal_busy ? cal_code_trial : default_code;
+        else if (searching) pump_code = '0;
+        else if (state == CALIBRATE) pump_code = cal_code_trial;
+        else if (operating) pump_code = operating_code;
+        else pump_code = default_code;
+    end
+
+    // INTEGRAL PATH
+    // The path is held in reset with the searched code as its preset until the loop closes. The preset is
+    // a flop on the raw reset, so it has settled before the synchronized reset loads it, even when no
+    // clock runs during reset. The path's reset is held a cycle longer than the load, so that the last
+    // searched or written code reaches the preset before the release, and every release is timed from the falling
+    // edge, half a cycle away from the path's rising edge.
+    logic integral_acquire;
+    logic integral_hold;
+    logic dac_forced;
+    logic preset_load;
+    logic preset_load_last;
+    logic release_n;
+    logic integral_reset_n;
+    logic [10:0] integral_preset;
+
+    assign dac_forced = !manual && (state == POWER_UP || searching);
+    assign preset_load = dac_forced || (manual && preset_written);
+    assign integral_acquire = manual ? manual_acquire : state == CLOSE;
+    assign integral_hold = manual ? manual_hold : state == TDC_START || state == CALIBRATE;
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) integral_preset <= DAC_MID;
+        else integral_preset <= manual ? dac_preset : dac_trial;
+    end
+
+    always_ff @(posedge clk_ref or negedge reset_ref_n) begin
+        if (!reset_ref_n) preset_load_last <= 1'b1;
+        else preset_load_last <= preset_load;
+    end
+
+    always_ff @(negedge clk_ref or negedge reset_ref_n) begin
+        if (!reset_ref_n) release_n <= 1'b1;
+        else release_n <= !preset_load && !preset_load_last;
+    end
+
+    assign integral_reset_n = reset_ref_n && release_n;
+
+    integral_path integral (
+        .clk_ref (clk_ref),
+        .rst_n   (integral_reset_n),
+        .early   (early),
+        .acquire (integral_acquire),
+        .hold    (integral_hold),
+        .preset  (integral_preset),
+        .dac_code(dac_code)
+    );
 
     // READ BACK
     always_comb begin
         case (reg_addr)
-            CONTROL: reg_rdata = {9'd0, cal_fail, locked, cal_start, acquire, hold, tdc_en, vco_en};
-            BAND: reg_rdata = {11'd0, band};
-            PUMP_CODE: reg_rdata = {11'd0, pump_code};
-            SWALLOW: reg_rdata = {14'd0, swallow};
+            CONTROL: reg_rdata = {11'd0, manual_acquire, manual_hold, manual_tdc_en, manual_vco_en, manual};
+            BAND: reg_rdata = {11'd0, band_register};
+            PUMP_CODE: reg_rdata = {11'd0, default_code};
+            SWALLOW: reg_rdata = {14'd0, swallow_register};
             DAC_PRESET: reg_rdata = {5'd0, dac_preset};
             DAC_CODE: reg_rdata = {5'd0, dac_code};
             METRIC: reg_rdata = metric;
-            MEAN_PERIOD: reg_rdata = mean_period;
-            STATUS: reg_rdata = {10'd0, fb_binary, measure_failed, cal_done};
-            EXTREMA: reg_rdata = {8'd0, extrema};
+            A_TARGET: reg_rdata = a_target;
+            STATUS: reg_rdata = {11'd0, write_error, cal_busy, locked, cal_fail, cal_done};
+            WINDOW: reg_rdata = window;
+            CODES: reg_rdata = {1'b0, band, pump_code, cal_code};
+            SEQUENCE: reg_rdata = {7'd0, fb_binary, operating, state};
             default: reg_rdata = '0;
         endcase
     end

@@ -223,7 +223,7 @@ def test_pll_ctrl_delivers_metric(stream_bench, tmp_path):
     make("build/rtl/pll_ctrl.vvp")
     top = run_stream(BUILD / "pll_ctrl.vvp", lines, tmp_path)
     assert top["failures"] == 0
-    assert top["cal_done"] == 1 and top["timeout"] == 0
+    assert top["measured"] == 1 and top["timeout"] == 0
     assert top["metric"] == pytest.approx(alone["metric"], rel=0.02)
     assert top["dac_code_held"] == 1500
 
