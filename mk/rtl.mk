@@ -3,7 +3,7 @@ COSIM_LIBRARY := build/cosim/integral_cosim.so
 
 BUILD_TARGETS += cosim
 
-.PHONY: cosim cosim-test cal-stream cal-control rtl-ctrl rtl-integral rtl-reset rtl-lint rtl-synth
+.PHONY: cosim cosim-test cal-stream cal-control logic-bench rtl-ctrl rtl-integral rtl-reset rtl-lint rtl-synth
 
 # COSIMULATION LIBRARY
 # Verilator sees no edge on a reset that is low from time zero, so --x-initial-edge is passed to load the
@@ -62,6 +62,12 @@ build/rtl/reset.vvp: rtl/tb/reset_tb.sv $(RTL_SOURCES) rtl/tb/pll_ctrl_dut.svh
 	iverilog -g2012 -Wall -Wno-timescale -I rtl/tb -o $@ $(filter-out %.svh,$^)
 
 rtl-reset: build/rtl/reset.vvp
+	vvp -n $<
+
+# LOGIC BENCH
+# The cocotb cases around the loop model, then the reset test.
+logic-bench: build/rtl/reset.vvp
+	python3 tests/logic/run_bench.py
 	vvp -n $<
 
 # LINT AND SYNTHESIS

@@ -190,6 +190,32 @@ module pll_ctrl (
     assign increment = fb_binary - fb_last;
     assign count_error = increment != 4'd1;
 
+    // SETTLING
+    // The acquisition gear is kept until the bang-bang decision has changed sign within the last 16
+    // cycles, so the gear drops to tracking only once the DAC has reached the static frequency error.
+    logic       early_sampled;
+    logic       early_last;
+    logic [4:0] steady_cycles;
+    logic       settled;
+
+    always_ff @(negedge clk_ref or negedge reset_ref_n) begin
+        if (!reset_ref_n) early_sampled <= 1'b0;
+        else early_sampled <= early;
+    end
+
+    always_ff @(posedge clk_ref or negedge reset_ref_n) begin
+        if (!reset_ref_n) begin
+            early_last <= 1'b0;
+            steady_cycles <= '1;
+        end else begin
+            early_last <= early_sampled;
+            if (early_sampled != early_last) steady_cycles <= '0;
+            else if (steady_cycles != '1) steady_cycles <= steady_cycles + 1'b1;
+        end
+    end
+
+    assign settled = steady_cycles < 5'd16;
+
     // CALIBRATION
     logic        cal_start;
     logic [4:0]  cal_code_trial;
@@ -382,9 +408,10 @@ module pll_ctrl (
 
                     // LOCK
                     CLOSE: begin
-                        clean_cycles <= count_error ? '0 : clean_cycles + 1'b1;
+                        if (count_error) clean_cycles <= '0;
+                        else if (clean_cycles != 9'(LOCK_CYCLES)) clean_cycles <= clean_cycles + 1'b1;
                         close_cycles <= close_cycles + 1'b1;
-                        if (!count_error && clean_cycles == 9'(LOCK_CYCLES - 1)) begin
+                        if (!count_error && clean_cycles == 9'(LOCK_CYCLES) && settled) begin
                             state <= TRACK;
                             rail_cycles <= '0;
                         end else if (close_cycles == 13'(LOCK_LIMIT)) begin
