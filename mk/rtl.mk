@@ -67,7 +67,7 @@ rtl-reset: build/rtl/reset.vvp
 # LOGIC BENCH
 # The cocotb cases around the loop model, then the reset test.
 logic-bench: build/rtl/reset.vvp
-	python3 tests/logic/run_bench.py
+	$(PYTHON) tests/logic/run_bench.py
 	vvp -n $<
 
 # LINT AND SYNTHESIS

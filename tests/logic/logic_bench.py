@@ -183,6 +183,7 @@ def expect(bench, name, value, expected):
 async def settled_lock(bench, swallow, expected_code=None, cal_fail=0):
     """The common end of a start: calibration done, the scaled code in use, and a quiet lock."""
     if not bench.locked():
+        bench.problem("not locked at the end of the start")
         return
     expect(bench, "cal_done", bench.outputs["cal_done"], 1)
     expect(bench, "cal_fail", bench.outputs["cal_fail"], cal_fail)
