@@ -307,6 +307,15 @@ module pll_ctrl (
     assign cal_start = manual ? cal_start_request
                               : (state == TDC_START && timer == '0) || (state == CALIBRATE && cal_start_request);
 
+    task automatic start_band_search;
+        state <= BAND_SEARCH;
+        band_trial <= 5'd16;
+        band_bit <= 5'd16;
+        dac_trial <= DAC_MID;
+        timer <= 10'(SETTLE_CYCLES + BAND_WINDOW);
+        edges <= '0;
+    endtask
+
     always_ff @(posedge clk_ref or negedge reset_ref_n) begin
         if (!reset_ref_n) begin
             state <= POWER_UP;
@@ -333,17 +342,12 @@ module pll_ctrl (
                 state <= POWER_UP;
                 operating <= 1'b0;
                 timer <= 10'(POWER_UP_CYCLES);
+            end else if (operating && swallow_written) begin
+                start_band_search();
             end else begin
                 case (state)
                     POWER_UP:
-                        if (timer == '0) begin
-                            state <= BAND_SEARCH;
-                            band_trial <= 5'd16;
-                            band_bit <= 5'd16;
-                            dac_trial <= DAC_MID;
-                            timer <= 10'(SETTLE_CYCLES + BAND_WINDOW);
-                            edges <= '0;
-                        end
+                        if (timer == '0) start_band_search();
 
                     // BAND SEARCH
                     BAND_SEARCH:
@@ -360,8 +364,9 @@ module pll_ctrl (
                             end
                         end
 
-                    // The search ends on the lowest band still above the target. It and the band below are
-                    // counted again over a longer window, and the nearer is kept.
+                    // The search ends on the slowest band still above the target. It and the next slower band
+                    // are counted again over 512 cycles, where one edge of count error is 0.2%, within the
+                    // margin between half a band step and the DAC's middle 80%, and the nearer is kept.
                     BRACKET_LOW:
                         if (measured) begin
                             edges <= '0;
@@ -415,12 +420,7 @@ module pll_ctrl (
                             state <= TRACK;
                             rail_cycles <= '0;
                         end else if (close_cycles == 13'(LOCK_LIMIT)) begin
-                            state <= BAND_SEARCH;
-                            band_trial <= 5'd16;
-                            band_bit <= 5'd16;
-                            dac_trial <= DAC_MID;
-                            timer <= 10'(SETTLE_CYCLES + BAND_WINDOW);
-                            edges <= '0;
+                            start_band_search();
                         end
                     end
 
@@ -431,19 +431,9 @@ module pll_ctrl (
                             timer <= 10'(TDC_START_CYCLES);
                         end else if (cal_start_request) begin
                             operating <= 1'b0;
-                            state <= BAND_SEARCH;
-                            band_trial <= 5'd16;
-                            band_bit <= 5'd16;
-                            dac_trial <= DAC_MID;
-                            timer <= 10'(SETTLE_CYCLES + BAND_WINDOW);
-                            edges <= '0;
-                        end else if (count_error || swallow_written || rail_cycles == 8'(RAIL_CYCLES)) begin
-                            state <= BAND_SEARCH;
-                            band_trial <= 5'd16;
-                            band_bit <= 5'd16;
-                            dac_trial <= DAC_MID;
-                            timer <= 10'(SETTLE_CYCLES + BAND_WINDOW);
-                            edges <= '0;
+                            start_band_search();
+                        end else if (count_error || rail_cycles == 8'(RAIL_CYCLES)) begin
+                            start_band_search();
                         end
                     end
 
@@ -455,12 +445,7 @@ module pll_ctrl (
                         if (!cal_busy && cal_done && !cal_start) begin
                             cal_code <= cal_code_trial;
                             operating <= 1'b1;
-                            state <= BAND_SEARCH;
-                            band_trial <= 5'd16;
-                            band_bit <= 5'd16;
-                            dac_trial <= DAC_MID;
-                            timer <= 10'(SETTLE_CYCLES + BAND_WINDOW);
-                            edges <= '0;
+                            start_band_search();
                         end
 
                     default: state <= POWER_UP;
