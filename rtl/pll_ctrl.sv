@@ -57,7 +57,7 @@ module pll_ctrl (
     localparam int LOCK_CYCLES = 256;
     localparam int LOCK_LIMIT = 8191;
     localparam int RAIL_CYCLES = 255;
-    localparam int TDC_START_CYCLES = 8;
+    localparam int TDC_START_CYCLES = 64;       // the proportional loop settles with the DAC held
     localparam logic [10:0] DAC_MID = 11'd1024;
     localparam logic [10:0] DAC_LOW = 11'd205;        // outer 10% of the DAC's range
     localparam logic [10:0] DAC_HIGH = 11'd1842;
@@ -260,6 +260,7 @@ module pll_ctrl (
 
     state_t      state;
     logic        operating;           // calibrated, at the requested N
+    logic        centring;            // searching for 17.5 fref ahead of calibration
     logic [9:0]  timer;
     logic [10:0] edges;
     logic [10:0] edges_low;
@@ -276,8 +277,11 @@ module pll_ctrl (
     logic        too_slow;
     logic [4:0]  band_kept;
     logic [10:0] dac_kept;
-    logic [10:0] distance_low;
-    logic [10:0] distance_high;
+    logic [16:0] edges_scaled;
+    logic [16:0] edges_low_scaled;
+    logic [16:0] target_scaled;
+    logic [16:0] distance_low;
+    logic [16:0] distance_high;
     logic        searching;
     logic        on_rail;
 
@@ -292,16 +296,21 @@ module pll_ctrl (
     assign searching = state == BAND_SEARCH || state == BRACKET_LOW || state == BRACKET_HIGH
                     || state == DAC_SEARCH;
     assign measured = searching && timer == '0;
-    assign too_fast = edges > 11'(window_cycles);
-    assign too_slow = edges < 11'(window_cycles);
+
+    // Counts are compared in 36ths of an edge a cycle, so that the calibration's target of 17.5 fref at
+    // N = 18 is exactly 35 of them.
+    assign edges_scaled = 17'(edges) * 17'd36;
+    assign edges_low_scaled = 17'(edges_low) * 17'd36;
+    assign target_scaled = 17'(window_cycles) * (centring ? 17'd35 : 17'd36);
+    assign too_fast = edges_scaled > target_scaled;
+    assign too_slow = edges_scaled < target_scaled;
 
     // A higher band code lowers the frequency, a higher DAC code raises it.
     assign band_kept = too_fast ? band_trial : band_trial & ~band_bit;
     assign dac_kept = too_slow ? dac_trial : dac_trial & ~dac_bit;
-    assign distance_low = edges_low > 11'(BRACKET_WINDOW) ? edges_low - 11'(BRACKET_WINDOW)
-                                                         : 11'(BRACKET_WINDOW) - edges_low;
-    assign distance_high = edges > 11'(BRACKET_WINDOW) ? edges - 11'(BRACKET_WINDOW)
-                                                      : 11'(BRACKET_WINDOW) - edges;
+    assign distance_low = edges_low_scaled > target_scaled ? edges_low_scaled - target_scaled
+                                                           : target_scaled - edges_low_scaled;
+    assign distance_high = too_fast ? edges_scaled - target_scaled : target_scaled - edges_scaled;
     assign on_rail = dac_code < DAC_LOW || dac_code > DAC_HIGH;
 
     assign cal_start = manual ? cal_start_request
@@ -320,6 +329,7 @@ module pll_ctrl (
         if (!reset_ref_n) begin
             state <= POWER_UP;
             operating <= 1'b0;
+            centring <= 1'b0;
             timer <= 10'(POWER_UP_CYCLES);
             edges <= '0;
             edges_low <= '0;
@@ -338,9 +348,11 @@ module pll_ctrl (
             if (manual) begin
                 state <= MANUAL;
                 operating <= 1'b0;
+                centring <= 1'b0;
             end else if (restart_request || state == MANUAL) begin
                 state <= POWER_UP;
                 operating <= 1'b0;
+                centring <= 1'b0;
                 timer <= 10'(POWER_UP_CYCLES);
             end else if (operating && swallow_written) begin
                 start_band_search();
@@ -395,15 +407,21 @@ module pll_ctrl (
 
                     // DAC SEARCH
                     // The four upper bits are searched. The count's resolution over the window is about one
-                    // step of bit 7, and the acquisition gear takes the rest.
+                    // step of bit 7, and the acquisition gear takes the rest. Ahead of calibration the code is
+                    // kept, so that the proportional path alone holds the loop with vprop at vcm on average.
                     DAC_SEARCH:
                         if (measured) begin
                             edges <= '0;
                             if (dac_bit == 11'd128) begin
                                 dac_trial <= dac_kept | 11'd64;
-                                state <= CLOSE;
                                 clean_cycles <= '0;
                                 close_cycles <= '0;
+                                if (centring) begin
+                                    state <= TDC_START;
+                                    timer <= 10'(TDC_START_CYCLES);
+                                end else begin
+                                    state <= CLOSE;
+                                end
                             end else begin
                                 dac_trial <= dac_kept | (dac_bit >> 1);
                                 dac_bit <= dac_bit >> 1;
@@ -427,8 +445,8 @@ module pll_ctrl (
                     TRACK: begin
                         rail_cycles <= on_rail ? rail_cycles + 1'b1 : '0;
                         if (!operating) begin
-                            state <= TDC_START;
-                            timer <= 10'(TDC_START_CYCLES);
+                            centring <= 1'b1;
+                            start_band_search();
                         end else if (cal_start_request) begin
                             operating <= 1'b0;
                             start_band_search();
@@ -445,6 +463,7 @@ module pll_ctrl (
                         if (!cal_busy && cal_done && !cal_start) begin
                             cal_code <= cal_code_trial;
                             operating <= 1'b1;
+                            centring <= 1'b0;
                             start_band_search();
                         end
 

@@ -43,6 +43,7 @@ class Bench:
         self.problems = []
         self.locked_before_calibration = False
         self.unknown = False
+        self.swing_centres = []
 
     def problem(self, text):
         if len(self.problems) < 20:
@@ -71,8 +72,31 @@ class Bench:
         self.state = int(top.dut.state.value)
         self.operating = bool(int(top.dut.operating.value))
 
+    def calibration_swing(self):
+        """Mean phase error and half swing over the modulated half periods of a calibration."""
+        runs, current = [], []
+        for _, error, divide in self.loop.trace:
+            if current and divide != current[0][1]:
+                runs.append(current)
+                current = []
+            current.append((error, divide))
+        halves = [run for run in runs if 28 <= len(run) <= 36]
+        if len(halves) < 8:
+            self.problem(f"{len(halves)} modulated half periods in calibration")
+            return
+        errors = np.array([error for run in halves for error, _ in run]) * 1e12
+        centre, half_swing = errors.mean(), (errors.max() - errors.min()) / 2
+        self.swing_centres.append((centre, half_swing))
+        if abs(centre) > 0.2 * half_swing:
+            self.problem(f"calibration swing centred at {centre:.0f} ps, half swing {half_swing:.0f} ps")
+
     def monitor(self):
         outputs = self.outputs
+        if self.state == CALIBRATE and self.loop.trace is None:
+            self.loop.trace = []
+        elif self.state != CALIBRATE and self.loop.trace is not None:
+            self.calibration_swing()
+            self.loop.trace = None
         if self.state in SEARCHES and outputs["pump_code"] != 0:
             self.problem(f"pump code {outputs['pump_code']} during a search")
         if self.state != TRACK and outputs["locked"]:
@@ -151,6 +175,8 @@ class Bench:
         return max(errors) * 1e12 if errors else float("inf")
 
     def finish(self, name):
+        for centre, half_swing in self.swing_centres:
+            self.top._log.info(f"{name}: calibration swing centred at {centre:.0f} ps, half swing {half_swing:.0f} ps")
         if self.locked_before_calibration:
             self.problem("locked before calibration ended")
         for line in self.problems:

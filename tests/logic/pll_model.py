@@ -43,6 +43,7 @@ class Loop:
         self.count = 0
         self.tdc_start = None
         self.record = None              # list of (time, phase error, divide) while recording
+        self.trace = None               # the same, for the bench's own monitors
 
     def reference_time(self, index):
         return self.first_rising + index * self.period
@@ -116,6 +117,8 @@ class Loop:
             edges.append((logic_time - start, *self.tdc_outputs(logic_time), self.count ^ (self.count >> 1)))
             if self.record is not None:
                 self.record.append((time, error, divide))
+            if self.trace is not None:
+                self.trace.append((time, error, divide))
             self.last_edge = time
             if time <= rising:
                 latest = time
