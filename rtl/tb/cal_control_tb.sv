@@ -81,11 +81,13 @@ module cal_control_tb;
     endtask
 
     task automatic search(input string name, input int target_code, input int expected_code,
-                          input int expected_fail);
+                          input int expected_fail, input int start_cycles = 1);
         int cycles;
         a_target = 16'(expected_metric(target_code));
         window = 16'(a_target / 20);
-        pulse_start();
+        @(negedge clk_ref) start = 1'b1;
+        repeat (start_cycles) @(negedge clk_ref);
+        start = 1'b0;
         cycles = 0;
         while (!done && cycles < 40000) begin
             @(posedge clk_ref);
@@ -120,6 +122,10 @@ module cal_control_tb;
         pulse_start();
         repeat (300) @(posedge clk_ref);
         search("restart", 20, 20, 0);
+
+        // STARTS ON SUCCESSIVE CYCLES
+        // The request steps twice within one clk_fb period, so the feedback domain may see both bits move.
+        search("double_start", 16, 16, 0, 2);
 
         // WATCHDOG
         feedback_on = 1'b0;
