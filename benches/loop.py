@@ -19,10 +19,11 @@ STEP = 100e-12                 # initial phase error, fb lagging
 CYCLES = 40                    # reference edges simulated
 JUDGED_FROM = 30               # row counts from this reference cycle on
 POWER_CYCLES = 8               # last cycles averaged for power
-PUMP_CODE = 18
+PUMP_CODE = 18                 # the register's default: the row holds whether or not calibration ran
 PUMP_UNIT = 5e-6
 FILTER_R = 2.7e3
-STATIC_ERROR = 15e-12          # DAC preset offset, as static phase error of the proportional path alone
+STATIC_ERROR = 15e-12          # least static phase error of the DAC preset, proportional path alone
+PRESET_ATTEMPTS = 3
 EDGE = 20e-12
 SOURCE_OHMS = 500
 LOGIC_OHMS = 1e3
@@ -41,14 +42,39 @@ def bits(value, width):
 
 # PRESET CODES
 
-def presets(work, vdd):
-    """Band and DAC code for 4.5 GHz from a short run of the loaded oscillator, offset for a known static error."""
+def static_error(tuned, code, work, name):
+    """Static phase error in s that the proportional path alone must hold with the DAC at code.
+
+    The chain runs at code with vprop at vcm and 20 mV either side; the vprop offset that brings it to the
+    target comes from a quadratic through the three points, so the port's own curve is used and no chord.
+    The pump's mean current over a period then has to carry that offset through R.
+    """
+    offsets = (-vco.KVP_OFFSET, 0.0, vco.KVP_OFFSET)
+    found = vco.simulate([(tuned["band"], code)], work / "presets", offsets=offsets, name=name, step=MAX_STEP)[0, :, 0]
+    curve = np.polynomial.Polynomial.fit(found - TARGET, offsets, 2)
+    needed = float(curve(0.0))
+    if abs(needed) > 2 * vco.KVP_OFFSET:
+        raise ngspice.SimulationError(f"DAC code {code} needs {needed * 1e3:.1f} mV on vprop, outside the fit")
+    return needed / (PUMP_CODE * PUMP_UNIT * FILTER_R * FREF), found[1]
+
+
+def presets(work):
+    """Band and DAC code for 4.5 GHz from a short run of the loaded oscillator, then a DAC preset whose measured
+    static error is at least STATIC_ERROR, so that a dead or reversed integral path fails the row."""
     tuned = vco.tune(TARGET, work / "presets", step=MAX_STEP)
     loop_gain = tuned["kvp_hz_per_v"] * PUMP_CODE * PUMP_UNIT * FILTER_R * FREF
-    offset = round(STATIC_ERROR * loop_gain / tuned["hz_per_code"])
-    tuned["dac_preset"] = int(np.clip(tuned["dac_code"] - offset, 0, 2047))
-    tuned["dac_offset"] = tuned["dac_code"] - tuned["dac_preset"]
-    tuned["loop_gain"] = loop_gain
+    offset = max(1, round(1.2 * STATIC_ERROR * loop_gain / tuned["hz_per_code"]))
+    for attempt in range(PRESET_ATTEMPTS):
+        preset = int(np.clip(tuned["dac_code"] - offset, 0, 2047))
+        error, frequency = static_error(tuned, preset, work, f"static{attempt}")
+        if error >= STATIC_ERROR:
+            break
+        offset = int(np.ceil(offset * 1.1 * STATIC_ERROR / max(error, STATIC_ERROR / 10)))
+    else:
+        raise ngspice.SimulationError(f"no DAC preset gave {STATIC_ERROR * 1e12:.0f} ps of static error "
+                                      f"in {PRESET_ATTEMPTS} attempts (last {error * 1e12:.1f} ps)")
+    tuned |= {"dac_preset": preset, "dac_offset": tuned["dac_code"] - preset, "loop_gain": loop_gain,
+              "static_error": error, "preset_frequency_hz": frequency}
     return tuned
 
 
@@ -96,8 +122,8 @@ def deck(tuned, vdd, first_edge, stop, record):
         "",
         "* ANALOG BLOCKS",
         "xbias vdd 0 vref en ibias_cp ibias_dac ibias_reg vcm bias",
-        "xreg vdd 0 ibias_reg iint en vreg vco_regulator",
-        "xvco vreg 0 vprop band4 band3 band2 band1 band0 out_p out_n ring_vco",
+        "xreg vdd 0 ibias_reg en vreg vco_regulator",
+        "xvco vreg 0 vprop band4 band3 band2 band1 band0 iint out_p out_n ring_vco",
         "xbuffer vdd 0 out_p out_n clk_p clk_n output_buffer",
         "cclk_p clk_p 0 40f",
         "cclk_n clk_n 0 40f",
@@ -187,7 +213,7 @@ def main():
     if not COSIM.exists():
         sys.exit(f"{COSIM} is missing: run make cosim")
 
-    tuned = presets(work, vdd)
+    tuned = presets(work)
     first_fb = first_feedback_edge(tuned, vdd, work)
     first_edge = first_fb - STEP
     stop = first_edge + CYCLES * PERIOD
@@ -206,6 +232,8 @@ def main():
     print(f"band = {tuned['band']}")
     print(f"dac_code_for_target = {tuned['dac_code']}")
     print(f"dac_preset = {tuned['dac_preset']}")
+    print(f"preset_static_error_ps = {tuned['static_error'] * 1e12:.2f}")
+    print(f"pump_code = {PUMP_CODE}")
     print(f"kvp_ghz_per_v = {tuned['kvp_hz_per_v'] / 1e9:.4f}")
     print(f"dac_step_mhz = {tuned['hz_per_code'] / 1e6:.4f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.2f}")

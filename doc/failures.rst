@@ -43,6 +43,25 @@ Preset register reset by the same event as the load
    ``dac_code`` was unknown when reset was applied with no clock running. Fix: the preset register is reset by
    the raw ``rst_n``.
 
+DAC code unknown in the reset test
+   Once the preset became a multiplexer of the sequencer and the register, the integral path's asynchronous load
+   raced the preset's own reset in the same time step. Fix: a preset flop on the raw reset.
+
+Manual preset writes loaded the old value
+   The preset flop updated on the same edge as the load. Fix: the path's reset is held one cycle past the load.
+
+Lock declared with the DAC still slewing
+   At S = 0 the sequencer declared lock with 59 ps of error still being worked off in the tracking gear (logic
+   bench). Fix: lock also needs a change of sign of the bang-bang decision within the last 16 cycles.
+
+Logic bench sampled the TDC phase at the wrong time
+   At loop gain 0.6 the feedback edges crossed the bench's reference-cycle window, which left a 221 ps
+   residual. Fix: the accumulator is sampled at each clk_fb edge.
+
+Logic bench passed a start that lost lock at once
+   The end-of-start check returned without failing when lock fell just after it rose. A copy with fb_count
+   sampled on the rising edge showed it. Fix: that case now fails.
+
 Oscillator chain
 ----------------
 
