@@ -1,99 +1,213 @@
-PFD reset pulse and phase transfer
+PFD pulse count, reset pulse and phase transfer over offsets
 .include ../circuits/pfd.sp
+.include ../circuits/charge_pump.sp
 
-* SUPPLY AND DRIVE
+* As in the pump bench, a 10 GOhm shunt on every node lets the pump's operating point converge at ff
+.option rshunt=1e10
+
+* SUPPLY
 Vdd vdd 0 {vdd}
-Vref ref_src 0 pulse(0 {vdd} 0.5n 20p 20p 1.98n 4n)
-Vfb_zero fb_src_zero 0 pulse(0 {vdd} 500p 20p 20p 1.98n 4n)
-Vfb_p5 fb_src_p5 0 pulse(0 {vdd} 505p 20p 20p 1.98n 4n)
-Vfb_m5 fb_src_m5 0 pulse(0 {vdd} 495p 20p 20p 1.98n 4n)
-Vfb_p100 fb_src_p100 0 pulse(0 {vdd} 600p 20p 20p 1.98n 4n)
-Vfb_m100 fb_src_m100 0 pulse(0 {vdd} 400p 20p 20p 1.98n 4n)
 
-* ONE PFD A PHASE OFFSET (fb late is positive)
-* Each output carries 3 fF for the pump switch gates
-Rref_zero ref_src ref_zero 500
-Rfb_zero fb_src_zero fb_zero 500
-Xpfd_zero vdd 0 ref_zero fb_zero up_zero upb_zero dn_zero dnb_zero pfd
-Cload_up_zero up_zero 0 3f
-Cload_upb_zero upb_zero 0 3f
-Cload_dn_zero dn_zero 0 3f
-Cload_dnb_zero dnb_zero 0 3f
-Rref_p5 ref_src ref_p5 500
-Rfb_p5 fb_src_p5 fb_p5 500
-Xpfd_p5 vdd 0 ref_p5 fb_p5 up_p5 upb_p5 dn_p5 dnb_p5 pfd
-Cload_up_p5 up_p5 0 3f
-Cload_upb_p5 upb_p5 0 3f
-Cload_dn_p5 dn_p5 0 3f
-Cload_dnb_p5 dnb_p5 0 3f
-Rref_m5 ref_src ref_m5 500
-Rfb_m5 fb_src_m5 fb_m5 500
-Xpfd_m5 vdd 0 ref_m5 fb_m5 up_m5 upb_m5 dn_m5 dnb_m5 pfd
-Cload_up_m5 up_m5 0 3f
-Cload_upb_m5 upb_m5 0 3f
-Cload_dn_m5 dn_m5 0 3f
-Cload_dnb_m5 dnb_m5 0 3f
-Rref_p100 ref_src ref_p100 500
-Rfb_p100 fb_src_p100 fb_p100 500
-Xpfd_p100 vdd 0 ref_p100 fb_p100 up_p100 upb_p100 dn_p100 dnb_p100 pfd
-Cload_up_p100 up_p100 0 3f
-Cload_upb_p100 upb_p100 0 3f
-Cload_dn_p100 dn_p100 0 3f
-Cload_dnb_p100 dnb_p100 0 3f
-Rref_m100 ref_src ref_m100 500
-Rfb_m100 fb_src_m100 fb_m100 500
-Xpfd_m100 vdd 0 ref_m100 fb_m100 up_m100 upb_m100 dn_m100 dnb_m100 pfd
-Cload_up_m100 up_m100 0 3f
-Cload_upb_m100 upb_m100 0 3f
-Cload_dn_m100 dn_m100 0 3f
-Cload_dnb_m100 dnb_m100 0 3f
+* REFERENCE
+* 44 periods of 4 ns, rising from 2 ns
+Vref ref_ideal 0 pulse(0 {vdd} 1.985n 30p 30p 1.97n 4n 44)
 
-.tran 0.5p 5.2n
+* FEEDBACK
+* Four periods at each offset in turn, fb late positive: -1.5, -1, -0.5, -0.1, -0.01, 0, 0.01, 0.1, 0.5, 1 and 1.5 ns.
+* The sources are in series and each is low outside its own four pulses.
+Vfb_m1500 fb_ideal fb_1 pulse(0 {vdd} {1.985n-1.5n} 30p 30p 1.97n 4n 4)
+Vfb_m1000 fb_1 fb_2 pulse(0 {vdd} {1.985n+16n-1n} 30p 30p 1.97n 4n 4)
+Vfb_m500 fb_2 fb_3 pulse(0 {vdd} {1.985n+32n-0.5n} 30p 30p 1.97n 4n 4)
+Vfb_m100 fb_3 fb_4 pulse(0 {vdd} {1.985n+48n-0.1n} 30p 30p 1.97n 4n 4)
+Vfb_m10 fb_4 fb_5 pulse(0 {vdd} {1.985n+64n-0.01n} 30p 30p 1.97n 4n 4)
+Vfb_0 fb_5 fb_6 pulse(0 {vdd} {1.985n+80n} 30p 30p 1.97n 4n 4)
+Vfb_p10 fb_6 fb_7 pulse(0 {vdd} {1.985n+96n+0.01n} 30p 30p 1.97n 4n 4)
+Vfb_p100 fb_7 fb_8 pulse(0 {vdd} {1.985n+112n+0.1n} 30p 30p 1.97n 4n 4)
+Vfb_p500 fb_8 fb_9 pulse(0 {vdd} {1.985n+128n+0.5n} 30p 30p 1.97n 4n 4)
+Vfb_p1000 fb_9 fb_10 pulse(0 {vdd} {1.985n+144n+1n} 30p 30p 1.97n 4n 4)
+Vfb_p1500 fb_10 0 pulse(0 {vdd} {1.985n+160n+1.5n} 30p 30p 1.97n 4n 4)
 
-* WIDTHS ON THE SECOND EDGE
-.meas tran up_rise_zero when v(up_zero)='vdd/2' rise=1 td=4.2n
-.meas tran up_fall_zero when v(up_zero)='vdd/2' fall=1 td=4.2n
-.meas tran dn_rise_zero when v(dn_zero)='vdd/2' rise=1 td=4.2n
-.meas tran dn_fall_zero when v(dn_zero)='vdd/2' fall=1 td=4.2n
-.meas tran up_zero_ps param='(up_fall_zero-up_rise_zero)*1e12'
-.meas tran dn_zero_ps param='(dn_fall_zero-dn_rise_zero)*1e12'
-.meas tran net_zero_ps param='up_zero_ps-dn_zero_ps'
-.meas tran up_rise_p5 when v(up_p5)='vdd/2' rise=1 td=4.2n
-.meas tran up_fall_p5 when v(up_p5)='vdd/2' fall=1 td=4.2n
-.meas tran dn_rise_p5 when v(dn_p5)='vdd/2' rise=1 td=4.2n
-.meas tran dn_fall_p5 when v(dn_p5)='vdd/2' fall=1 td=4.2n
-.meas tran up_p5_ps param='(up_fall_p5-up_rise_p5)*1e12'
-.meas tran dn_p5_ps param='(dn_fall_p5-dn_rise_p5)*1e12'
-.meas tran net_p5_ps param='up_p5_ps-dn_p5_ps'
-.meas tran up_rise_m5 when v(up_m5)='vdd/2' rise=1 td=4.2n
-.meas tran up_fall_m5 when v(up_m5)='vdd/2' fall=1 td=4.2n
-.meas tran dn_rise_m5 when v(dn_m5)='vdd/2' rise=1 td=4.2n
-.meas tran dn_fall_m5 when v(dn_m5)='vdd/2' fall=1 td=4.2n
-.meas tran up_m5_ps param='(up_fall_m5-up_rise_m5)*1e12'
-.meas tran dn_m5_ps param='(dn_fall_m5-dn_rise_m5)*1e12'
-.meas tran net_m5_ps param='up_m5_ps-dn_m5_ps'
-.meas tran up_rise_p100 when v(up_p100)='vdd/2' rise=1 td=4.2n
-.meas tran up_fall_p100 when v(up_p100)='vdd/2' fall=1 td=4.2n
-.meas tran dn_rise_p100 when v(dn_p100)='vdd/2' rise=1 td=4.2n
-.meas tran dn_fall_p100 when v(dn_p100)='vdd/2' fall=1 td=4.2n
-.meas tran up_p100_ps param='(up_fall_p100-up_rise_p100)*1e12'
-.meas tran dn_p100_ps param='(dn_fall_p100-dn_rise_p100)*1e12'
-.meas tran net_p100_ps param='up_p100_ps-dn_p100_ps'
-.meas tran up_rise_m100 when v(up_m100)='vdd/2' rise=1 td=4.2n
-.meas tran up_fall_m100 when v(up_m100)='vdd/2' fall=1 td=4.2n
-.meas tran dn_rise_m100 when v(dn_m100)='vdd/2' rise=1 td=4.2n
-.meas tran dn_fall_m100 when v(dn_m100)='vdd/2' fall=1 td=4.2n
-.meas tran up_m100_ps param='(up_fall_m100-up_rise_m100)*1e12'
-.meas tran dn_m100_ps param='(dn_fall_m100-dn_rise_m100)*1e12'
-.meas tran net_m100_ps param='up_m100_ps-dn_m100_ps'
+* INPUT DRIVERS
+* ref and fb arrive through the divider's output stage, a 4-fin RVT inverter, behind a 2-fin one for a real edge
+Nref_p1 ref_b ref_ideal vdd vdd pmos_rvt l=21n nfin=2  $ as the divider's inverter before its output stage
+Nref_n1 ref_b ref_ideal 0 0 nmos_rvt l=21n nfin=2  $ as Nref_p1
+Nref_p2 ref ref_b vdd vdd pmos_rvt l=21n nfin=4  $ as the divider's 4-fin fb output stage
+Nref_n2 ref ref_b 0 0 nmos_rvt l=21n nfin=4  $ as Nref_p2
+Nfb_p1 fb_b fb_ideal vdd vdd pmos_rvt l=21n nfin=2  $ as Nref_p1
+Nfb_n1 fb_b fb_ideal 0 0 nmos_rvt l=21n nfin=2  $ as Nref_p1
+Nfb_p2 fb fb_b vdd vdd pmos_rvt l=21n nfin=4  $ as Nref_p2
+Nfb_n2 fb fb_b 0 0 nmos_rvt l=21n nfin=4  $ as Nref_p2
 
-* OVERLAP AND COMPLEMENT SKEW
-.meas tran reset_ps param='(min(up_fall_zero,dn_fall_zero)-max(up_rise_zero,dn_rise_zero))*1e12'
-.meas tran upb_fall_zero when v(upb_zero)='vdd/2' fall=1 td=4.2n
-.meas tran dnb_fall_zero when v(dnb_zero)='vdd/2' fall=1 td=4.2n
-.meas tran upb_rise_zero when v(upb_zero)='vdd/2' rise=1 td=4.2n
-.meas tran dnb_rise_zero when v(dnb_zero)='vdd/2' rise=1 td=4.2n
-.meas tran skew_up_ps param='max(abs(upb_fall_zero-up_rise_zero),abs(upb_rise_zero-up_fall_zero))*1e12'
-.meas tran skew_dn_ps param='max(abs(dnb_fall_zero-dn_rise_zero),abs(dnb_rise_zero-dn_fall_zero))*1e12'
+* OTHER CONSUMERS OF REF AND FB
+* The BBPD's 2-fin input inverter on each, and 1 fF for the TDC and the divider's flops on fb and for wire on ref
+Nref_lp ref_l ref vdd vdd pmos_rvt l=21n nfin=2  $ the BBPD's input inverter
+Nref_ln ref_l ref 0 0 nmos_rvt l=21n nfin=2  $ as Nref_lp
+Nfb_lp fb_l fb vdd vdd pmos_rvt l=21n nfin=2  $ as Nref_lp
+Nfb_ln fb_l fb 0 0 nmos_rvt l=21n nfin=2  $ as Nref_lp
+Cref ref 0 {1f*cscale}  $ wire to the other blocks
+Cfb fb 0 {1f*cscale}  $ TDC gates, the divider's flops and wire
+Cw_ref_b ref_b 0 {cwire}
+Cw_fb_b fb_b 0 {cwire}
+Cw_ref_l ref_l 0 {cwire}
+Cw_fb_l fb_l 0 {cwire}
+
+* DEVICE UNDER TEST
+Xpfd vdd 0 ref fb up upb dn dnb pfd
+
+* PUMP LOAD
+* The real pump at code 18 holds its output at vcm, so every switch gate sees its loop load
+Ibias vdd ibias 10u  $ the pump's reference current
+Vcm vcm 0 0.35
+Vout out 0 0.35
+Xpump vdd 0 up upb dn dnb vdd 0 0 vdd 0 ibias vcm out charge_pump
+
+.control
+tran 2p 176n
+
+* EDGES
+* Timing from crossings of half the supply, interpolated in the step. Pulses are counted where an output leaves
+* its idle level by a quarter of the supply, so that a runt which half-opens a pump switch counts as well; up and
+* upb are counted apart and a period's count is the larger.
+let half = v(vdd)[0]/2
+let quarter = v(vdd)[0]/4
+let samples = length(time)
+let t0 = time[0,samples-2]
+let t1 = time[1,samples-1]
+let dt = t1 - t0
+
+let u0 = v(up)[0,samples-2]
+let u1 = v(up)[1,samples-1]
+let up_rise = (u0 lt half) and (u1 ge half)
+let up_fall = (u0 ge half) and (u1 lt half)
+let up_rise_t = t0 + dt*(half - u0)/(u1 - u0 + 1 - up_rise)
+let up_fall_t = t0 + dt*(half - u0)/(u1 - u0 - 1 + up_fall)
+let w0 = v(upb)[0,samples-2]
+let w1 = v(upb)[1,samples-1]
+let upb_fall = (w0 ge half) and (w1 lt half)
+let up_start = (u0 lt quarter) and (u1 ge quarter)
+let upb_start = (w0 gt 3*quarter) and (w1 le 3*quarter)
+
+let d0 = v(dn)[0,samples-2]
+let d1 = v(dn)[1,samples-1]
+let dn_rise = (d0 lt half) and (d1 ge half)
+let dn_fall = (d0 ge half) and (d1 lt half)
+let dn_rise_t = t0 + dt*(half - d0)/(d1 - d0 + 1 - dn_rise)
+let dn_fall_t = t0 + dt*(half - d0)/(d1 - d0 - 1 + dn_fall)
+let e0 = v(dnb)[0,samples-2]
+let e1 = v(dnb)[1,samples-1]
+let dnb_fall = (e0 ge half) and (e1 lt half)
+let dn_start = (d0 lt quarter) and (d1 ge quarter)
+let dnb_start = (e0 gt 3*quarter) and (e1 le 3*quarter)
+
+let up_high = u1 ge half
+let dn_high = d1 ge half
+
+let r0 = v(ref)[0,samples-2]
+let r1 = v(ref)[1,samples-1]
+let ref_rise = (r0 lt half) and (r1 ge half)
+let ref_rise_t = t0 + dt*(half - r0)/(r1 - r0 + 1 - ref_rise)
+
+* PERIODS
+* Period k spans 2 ns either side of the ideal reference edge at 2 + 4k ns
+compose offsets values (-1.5n) (-1n) (-0.5n) (-0.1n) (-0.01n) 0 0.01n 0.1n 0.5n 1n 1.5n
+let periods = 44
+let per_offset = 4
+let never = 1
+let up_pulses_extra = 0
+let dn_pulses_extra = 0
+let missing_pulses = 0
+let reset_pulse_min_ps = 1e6
+let reset_pulse_max_ps = -1e6
+let delay_ref_up_ps = -1e6
+let net_ps = vector(periods)
+let reset_ps = vector(periods)
+let k = 0
+while k < periods
+  let edge = 2n + 4n*k
+  let opening = edge - 2n
+  let closing = edge + 2n
+  let inside = (t0 ge opening) and (t0 lt closing)
+  let entering = (t0 lt opening) and (t1 ge opening)
+  let leaving = (t0 lt closing) and (t1 ge closing)
+  let up_most = max(mean(up_start*inside), mean(upb_start*inside))*(samples-1)
+  let dn_most = max(mean(dn_start*inside), mean(dnb_start*inside))*(samples-1)
+  let up_least = min(mean(up_rise*inside), mean(upb_fall*inside))*(samples-1)
+  let dn_least = min(mean(dn_rise*inside), mean(dnb_fall*inside))*(samples-1)
+  if up_most > 1
+    let up_pulses_extra = up_pulses_extra + up_most - 1
+  end
+  if dn_most > 1
+    let dn_pulses_extra = dn_pulses_extra + dn_most - 1
+  end
+  if up_least < 1
+    let missing_pulses = missing_pulses + 1
+  end
+  if dn_least < 1
+    let missing_pulses = missing_pulses + 1
+  end
+
+  * widths as the sum of falls less the sum of rises, closed at the ends of the period where an output is high
+  let up_width = mean((up_fall*up_fall_t - up_rise*up_rise_t)*inside + (closing*leaving - opening*entering)*up_high)*(samples-1)
+  let dn_width = mean((dn_fall*dn_fall_t - dn_rise*dn_rise_t)*inside + (closing*leaving - opening*entering)*dn_high)*(samples-1)
+  let net_ps[k] = (up_width - dn_width)*1e12
+
+  let up_first = vecmin(up_rise_t*up_rise*inside + never*(1 - up_rise*inside))
+  let dn_first = vecmin(dn_rise_t*dn_rise*inside + never*(1 - dn_rise*inside))
+  let up_end = vecmin(up_fall_t*up_fall*inside + never*(1 - up_fall*inside))
+  let dn_end = vecmin(dn_fall_t*dn_fall*inside + never*(1 - dn_fall*inside))
+  let ref_first = vecmin(ref_rise_t*ref_rise*inside + never*(1 - ref_rise*inside))
+  let overlap_ps = (min(up_end, dn_end) - max(up_first, dn_first))*1e12
+  let reset_ps[k] = overlap_ps
+  let reset_pulse_min_ps = min(reset_pulse_min_ps, overlap_ps)
+  let reset_pulse_max_ps = max(reset_pulse_max_ps, overlap_ps)
+  let delay_ref_up_ps = max(delay_ref_up_ps, (up_first - ref_first)*1e12)
+  let k = k + 1
+end
+
+* FIGURES
+* Net width against the offset, mean of the four periods at each, less the offset
+let net_error_ps = vector(11)
+let block = 0
+while block < 11
+  let first = per_offset*block
+  let net_error_ps[block] = mean(net_ps[first,first+per_offset-1]) - offsets[block]*1e12
+  let block = block + 1
+end
+* offset 0 is the sixth block
+let reset_pulse_ps = mean(reset_ps[20,23])
+let net_error_m1500_ps = net_error_ps[0]
+let net_error_m1000_ps = net_error_ps[1]
+let net_error_m500_ps = net_error_ps[2]
+let net_error_m100_ps = net_error_ps[3]
+let net_error_m10_ps = net_error_ps[4]
+let net_error_0_ps = net_error_ps[5]
+let net_error_p10_ps = net_error_ps[6]
+let net_error_p100_ps = net_error_ps[7]
+let net_error_p500_ps = net_error_ps[8]
+let net_error_p1000_ps = net_error_ps[9]
+let net_error_p1500_ps = net_error_ps[10]
+let net_error_max_ps = vecmax(abs(net_error_ps))
+let gain_error_pct = ((net_error_ps[10] - net_error_ps[0])/3000)*100
+print up_pulses_extra
+print dn_pulses_extra
+print missing_pulses
+print reset_pulse_ps
+print reset_pulse_min_ps
+print reset_pulse_max_ps
+print delay_ref_up_ps
+print net_error_m1500_ps
+print net_error_m1000_ps
+print net_error_m500_ps
+print net_error_m100_ps
+print net_error_m10_ps
+print net_error_0_ps
+print net_error_p10_ps
+print net_error_p100_ps
+print net_error_p500_ps
+print net_error_p1000_ps
+print net_error_p1500_ps
+print net_error_max_ps
+print gain_error_pct
+.endc
 
 .end

@@ -1,0 +1,156 @@
+import pytest
+
+from veesample.ngspice import ROOT, SimulationError, run, values
+
+BENCH = ROOT / "benches" / "pfd.sp"
+VDD = 0.7
+OFFSETS_PS = [-1500, -1000, -500, -100, -10, 0, 10, 100, 500, 1000, 1500]
+PER_OFFSET = 4
+PERIOD_PS = 4000
+FIRST_EDGE_PS = 2000
+EDGE_PS = 20
+
+
+def control():
+    text = BENCH.read_text()
+    return text[text.index(".control"):text.index(".endc") + len(".endc")]
+
+
+def ideal_pulses(delay_ps=40.0, reset_ps=35.0):
+    """Per period, the up and dn pulses of an ideal PFD as (rise, fall) in ps, crossing half the supply."""
+    up, dn = [], []
+    for period in range(len(OFFSETS_PS) * PER_OFFSET):
+        offset = OFFSETS_PS[period // PER_OFFSET]
+        edge = FIRST_EDGE_PS + PERIOD_PS * period
+        delay = delay_ps(period) if callable(delay_ps) else delay_ps
+        reset = reset_ps(period) if callable(reset_ps) else reset_ps
+        fall = max(edge, edge + offset) + delay + reset
+        up.append([(edge + delay, fall)])
+        dn.append([(edge + offset + delay, fall)])
+    return up, dn
+
+
+def pwl(name, node, periods):
+    points = [(0.0, 0.0)]
+    for pulses in periods:
+        for rise, fall, *height in sorted(pulses):
+            level = height[0] if height else VDD
+            points += [(rise - EDGE_PS / 2, 0.0), (rise + EDGE_PS / 2, level),
+                       (fall - EDGE_PS / 2, level), (fall + EDGE_PS / 2, 0.0)]
+    text = " ".join(f"{when}p {level}" for when, level in points)
+    return f"{name} {node} 0 pwl({text})"
+
+
+def measure(tmp_path, up, dn, drop=None):
+    """Runs the bench's own measurement on these output waveforms and returns its figures."""
+    lines = ["PFD bench measurement on set waveforms",
+             f"Vdd vdd 0 {VDD}",
+             f"Vref ref 0 pulse(0 {VDD} {FIRST_EDGE_PS - EDGE_PS / 2}p {EDGE_PS}p {EDGE_PS}p "
+             f"{PERIOD_PS / 2 - EDGE_PS}p {PERIOD_PS}p 44)",
+             pwl("Vup", "up", up), pwl("Vdn", "dn", dn),
+             "Bupb upb 0 v=v(vdd)-v(up)", "Bdnb dnb 0 v=v(vdd)-v(dn)"]
+    lines = [line for line in lines if not (drop and line.startswith(drop))]
+    return values(run("\n".join(lines + [control(), ".end"]) + "\n", tmp_path, "pfd_measure"))
+
+
+# KNOWN ANSWERS
+
+def test_ideal_pfd(tmp_path):
+    figures = measure(tmp_path, *ideal_pulses())
+    assert figures["up_pulses_extra"] == 0
+    assert figures["dn_pulses_extra"] == 0
+    assert figures["missing_pulses"] == 0
+    assert figures["reset_pulse_ps"] == pytest.approx(35, abs=0.5)
+    assert figures["reset_pulse_min_ps"] == pytest.approx(35, abs=0.5)
+    assert figures["reset_pulse_max_ps"] == pytest.approx(35, abs=0.5)
+    assert figures["delay_ref_up_ps"] == pytest.approx(40, abs=0.5)
+    assert figures["net_error_max_ps"] < 0.5
+    assert figures["gain_error_pct"] == pytest.approx(0, abs=0.05)
+
+
+def test_second_pair_after_each_edge_is_counted(tmp_path):
+    up, dn = ideal_pulses()
+    for period in range(20, 24):
+        edge = FIRST_EDGE_PS + PERIOD_PS * period
+        up[period].append((edge + 1570, edge + 1670))
+        dn[period].append((edge + 1570, edge + 1640))
+    figures = measure(tmp_path, up, dn)
+    assert figures["up_pulses_extra"] == 4
+    assert figures["dn_pulses_extra"] == 4
+    assert figures["missing_pulses"] == 0
+    assert figures["net_error_0_ps"] == pytest.approx(30, abs=0.5)
+
+
+def test_wrong_sign_pulse_cuts_the_net_width(tmp_path):
+    up, dn = ideal_pulses()
+    for period in range(36, 40):
+        edge = FIRST_EDGE_PS + PERIOD_PS * period
+        dn[period].append((edge + 1500, edge + 1938))
+    figures = measure(tmp_path, up, dn)
+    assert figures["dn_pulses_extra"] == 4
+    assert figures["up_pulses_extra"] == 0
+    assert figures["net_error_p1000_ps"] == pytest.approx(-438, abs=0.5)
+
+
+def test_runt_is_counted(tmp_path):
+    up, dn = ideal_pulses()
+    for period in range(40, 44):
+        edge = FIRST_EDGE_PS + PERIOD_PS * period
+        up[period].append((edge + 1700, edge + 1800, 0.25))
+    figures = measure(tmp_path, up, dn)
+    assert figures["up_pulses_extra"] == 4
+    assert figures["dn_pulses_extra"] == 0
+    assert figures["missing_pulses"] == 0
+    assert figures["net_error_p1500_ps"] == pytest.approx(0, abs=0.5)
+
+
+def test_swapped_outputs_turn_the_sign(tmp_path):
+    up, dn = ideal_pulses()
+    figures = measure(tmp_path, dn, up)
+    assert figures["net_error_p1500_ps"] == pytest.approx(-3000, abs=1)
+    assert figures["net_error_m1500_ps"] == pytest.approx(3000, abs=1)
+    assert figures["gain_error_pct"] == pytest.approx(-200, abs=0.1)
+
+
+# WORST CASES IN BOTH ORDERS
+
+@pytest.mark.parametrize("first, last", [(30, 50), (50, 30)])
+def test_reset_pulse_extremes(tmp_path, first, last):
+    def reset(period):
+        return first if period < 4 else last if period >= 40 else 40
+    figures = measure(tmp_path, *ideal_pulses(reset_ps=reset))
+    assert figures["reset_pulse_min_ps"] == pytest.approx(30, abs=0.5)
+    assert figures["reset_pulse_max_ps"] == pytest.approx(50, abs=0.5)
+    assert figures["reset_pulse_ps"] == pytest.approx(40, abs=0.5)
+
+
+@pytest.mark.parametrize("first, last", [(40, 60), (60, 40)])
+def test_delay_worst(tmp_path, first, last):
+    def delay(period):
+        return first if period < 4 else last if period >= 40 else 45
+    figures = measure(tmp_path, *ideal_pulses(delay_ps=delay))
+    assert figures["delay_ref_up_ps"] == pytest.approx(60, abs=0.5)
+
+
+# MISSING AND BROKEN INPUTS
+
+def test_missing_pulses_are_counted(tmp_path):
+    up, dn = ideal_pulses()
+    dn[5] = []
+    up[30] = []
+    figures = measure(tmp_path, up, dn)
+    assert figures["missing_pulses"] == 2
+    assert figures["up_pulses_extra"] == 0
+    assert figures["dn_pulses_extra"] == 0
+
+
+def test_silent_outputs_fail(tmp_path):
+    up, dn = ideal_pulses()
+    figures = measure(tmp_path, [[] for _ in up], dn)
+    assert figures["missing_pulses"] == 44
+    assert figures["delay_ref_up_ps"] > 1e9
+
+
+def test_absent_output_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        measure(tmp_path, *ideal_pulses(), drop=("Vdn", "Bdnb"))
