@@ -31,15 +31,15 @@ Ndn_k1 dn_x dn_s vdd vdd pmos_slvt l=42n nfin=1  $ as Nup_k1
 Ndn_k2 dn_x dn_s vss vss nmos_slvt l=42n nfin=1  $ as Nup_k2
 
 * RESET
-* Three times the fins of a minimum gate, so that doubled wire load moves the overlap little. The pmos pair is
-* split in two stacks of opposite order, so that up and dn reach the reset alike whichever comes last.
+* Three times the fins of a minimum gate against wire load; doubled wire load adds 6 ps of overlap at ss. The pmos
+* pair is split in two stacks of opposite order, so that up and dn reach the reset alike whichever comes last.
 Nnor_p1 nor_m up_y vdd vdd pmos_slvt l=21n nfin=3  $ half of a 6-fin series pair
 Nnor_p2 both dn_y nor_m vdd pmos_slvt l=21n nfin=3  $ as Nnor_p1
 Nnor_p3 nor_w dn_y vdd vdd pmos_slvt l=21n nfin=3  $ as Nnor_p1, order swapped
 Nnor_p4 both up_y nor_w vdd pmos_slvt l=21n nfin=3  $ as Nnor_p1, order swapped
 Nnor_n1 both up_y vss vss nmos_slvt l=21n nfin=3  $ 3 fins: its fall only ends the reset
 Nnor_n2 both dn_y vss vss nmos_slvt l=21n nfin=3  $ as Nnor_n1
-Ndly_p1 dly1 both vdd vdd pmos_slvt l=84n nfin=2  $ l=84n sets the overlap; 2 fins keep the NOR's load light
+Ndly_p1 dly1 both vdd vdd pmos_slvt l=84n nfin=2  $ l=84n sets the overlap, 34 ps at ff to 53 ps at ss; 2 fins keep the NOR's load light
 Ndly_n1 dly1 both vss vss nmos_slvt l=84n nfin=2  $ as Ndly_p1
 Ndly_p2 rst dly1 vdd vdd pmos_slvt l=84n nfin=8  $ l=84n as Ndly_p1; 8 fins start the reset steeply, which narrows the corner spread
 Ndly_n2 rst dly1 vss vss nmos_slvt l=84n nfin=6  $ l=84n as Ndly_p1, 6 fins end the reset
