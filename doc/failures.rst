@@ -156,6 +156,17 @@ Replica amplifier offset
 Up sources in triode at ss
    2 fins a unit at l=126n gave 76 uA at code 18 against 90. Fix: 4 fins a unit at l=63n (88.7 uA).
 
+Spurious PFD pulses at ss and ff hot
+   After each reset up_x and dn_x floated low for the rest of the input's high phase, and the SLVT devices
+   leaked them up at 125 C. The pulse-counting bench on that PFD gave 32 extra up and 31 extra dn pulses at ss
+   and 36 and 35 at ff hot over 44 periods. Fix: keepers on the x nodes and a pull-up from x on the y nodes, so
+   no node floats (no extra pulse at any corner).
+
+Reset pulse too short at ff with the real pump load
+   The reset NOR took 6.5 ps for one late edge but 13.8 ps for coincident edges, because up_y and dn_y fell
+   slowly through 2-fin stacks, so the shortest pulse over offsets was 24.8 ps at ff. Fix: 4-fin pull-downs on
+   the y nodes, then the reset delay centred again (33.6 to 53.2 ps over the corners).
+
 Divider
 -------
 
