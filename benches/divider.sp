@@ -1,27 +1,35 @@
-divider: prescaler and counters from a 4.5 GHz ring swing
+divider: prescaler and counters from a ring swing at 4.5, 3.4 and 2 GHz
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1.0 cscale=1.0 cwire=0.15f
 .include ../circuits/prescaler.sp
 .include ../circuits/divider_counters.sp
+.options klu
 
-.param fvco=4.5e9 tvco={1/fvco}
 .param vring=0.5
+.param ffast=4.5e9 tfast={1/ffast}
+.param fslow=3.4e9 tslow={1/fslow}
+.param ffloor=2e9 tfloor={1/ffloor}
 
 * SOURCES
+* The ring runs at 4.5 GHz, then at 3.4 GHz from 90 ns and at 2 GHz from 115 ns. Each switch falls on
+* the end of a whole cycle, where both swings are at 0, so no runt cycle reaches the prescaler.
 vdd vdd 0 {vdd}
-vck ring 0 pulse(0 {vring} 0 {0.2*tvco} {0.2*tvco} {0.3*tvco} {tvco})
+vfast ringfast 0 pulse(0 {vring} 0 {0.2*tfast} {0.2*tfast} {0.3*tfast} {tfast})
+vslow ringslow 0 pulse(0 {vring} 90n {0.2*tslow} {0.2*tslow} {0.3*tslow} {tslow})
+vfloor ringfloor 0 pulse(0 {vring} 115n {0.2*tfloor} {0.2*tfloor} {0.3*tfloor} {tfloor})
+bring ring 0 v = time < 90n ? v(ringfast) : (time < 115n ? v(ringslow) : v(ringfloor))
 rck ring clk 200
 
-* swallow setting S = 0, 1, 3, then 2 from 20, 34 and 48 ns
-vs1 s1src 0 pwl(0 0 34n 0 34.03n {vdd})
-vs0 s0src 0 pwl(0 0 20n 0 20.03n {vdd} 48n {vdd} 48.03n 0)
+* swallow setting S = 0, 1, 3, then 2 from 16, 28 and 41 ns
+vs1 s1src 0 pwl(0 0 28n 0 28.03n {vdd})
+vs0 s0src 0 pwl(0 0 16n 0 16.03n {vdd} 41n {vdd} 41.03n 0)
 rs1 s1src s1 1k
 rs0 s0src s0 1k
 
-* mod 0, then 1 from 62 ns, then toggled every 1.33 ns from 76 ns
-* The toggle interval is not a fraction of the period, so its edges walk across the whole
+* mod 0, then 1 from 53 ns, then toggled every 1.33 ns from 65 ns to the end
+* The toggle interval is not a fraction of any period, so its edges walk across the whole
 * reload cycle; the figures below say which offsets were reached.
-vmod modsrc 0 pwl(0 0 62n 0 62.03n {vdd} 76n {vdd} 76.03n 0 77.33n 0 77.36n {vdd} 78.66n {vdd} 78.69n 0 r=76.03n)
+vmod modsrc 0 pwl(0 0 53n 0 53.03n {vdd} 65n {vdd} 65.03n 0 66.33n 0 66.36n {vdd} 67.66n {vdd} 67.69n 0 r=65.03n)
 rmod modsrc mod 1k
 
 * DEVICES
@@ -35,23 +43,49 @@ cc2 count2 0 0.5f
 cc1 count1 0 0.5f
 cc0 count0 0 0.5f
 
-* The counters' flip-flops are dynamic and float at DC, so the run starts from zero without an operating point.
-.tran 2p 190n 0 2p uic
+* The TSPC flip-flops float at DC, so the run starts from zero without an operating point.
+.tran 2p 135n 0 2p uic
 
 .control
 run
 let half = mean(v(vdd))/2
-meas tran ring_first when v(ring)=0.25 rise=10
-meas tran ring_last when v(ring)=0.25 rise=810
-let tcycle = (ring_last - ring_first)/800
+let supply = mean(v(vdd))
 
-* S sweep, the two periods after the first edge of each setting
+* VCO CYCLE OF EACH SEGMENT
+let segment_start = vector(3)
+let segment_start[0] = 0
+let segment_start[1] = 90n
+let segment_start[2] = 115n
+let segment_end = vector(3)
+let segment_end[0] = 90n
+let segment_end[1] = 115n
+let segment_end[2] = 135n
+let cycles_counted = vector(3)
+let cycles_counted[0] = 350
+let cycles_counted[1] = 70
+let cycles_counted[2] = 35
+let tcycle = vector(3)
+let i = 0
+while i lt 3
+  let td = segment_start[i] + 1n
+  let last = cycles_counted[i] + 1
+  meas tran ring_first when v(ring)=0.25 rise=1 td=$&td
+  meas tran ring_last when v(ring)=0.25 rise=$&last td=$&td
+  let tcycle[i] = (ring_last - ring_first)/cycles_counted[i]
+  let i = i + 1
+end
+let cycle_fast_ps = tcycle[0]*1e12
+let cycle_slow_ps = tcycle[1]*1e12
+let cycle_floor_ps = tcycle[2]*1e12
+
+* S SWEEP AT 4.5 GHZ
+* the two periods after the first edge of each setting
 let starts = vector(5)
-let starts[0] = 8n
-let starts[1] = 20n
-let starts[2] = 34n
-let starts[3] = 48n
-let starts[4] = 62n
+let starts[0] = 5n
+let starts[1] = 16n
+let starts[2] = 28n
+let starts[3] = 41n
+let starts[4] = 53n
 let ratios = vector(5)
 let sweep_errors = 0
 let i = 0
@@ -60,8 +94,8 @@ while i lt 5
   meas tran edge1 when v(fb)=$&half rise=1 td=$&start
   meas tran edge2 when v(fb)=$&half rise=2 td=$&start
   meas tran edge3 when v(fb)=$&half rise=3 td=$&start
-  let ratios[i] = (edge2 - edge1)/tcycle
-  if abs((edge3 - edge2)/tcycle - ratios[i]) gt 0.25
+  let ratios[i] = (edge2 - edge1)/tcycle[0]
+  if abs((edge3 - edge2)/tcycle[0] - ratios[i]) gt 0.25
     let sweep_errors = sweep_errors + 1
   end
   let i = i + 1
@@ -69,63 +103,83 @@ end
 let ratio_s0 = ratios[0]
 let ratio_s1 = ratios[1]
 let ratio_s3 = ratios[2]
-let period_mod0 = ratios[3]
-let period_mod1 = ratios[4]
+let period_mod0_cycles = ratios[3]
+let period_mod1_cycles = ratios[4]
 
-* every period while mod toggles
-let edges = vector(60)
+* FB EDGES FROM 5 NS
+let edges = vector(80)
 let count = 0
 let last = 0
-while last lt 186n
+while last lt 125n
   let k = count + 1
-  meas tran edge when v(fb)=$&half rise=$&k td=76n
+  meas tran edge when v(fb)=$&half rise=$&k td=5n
   let edges[count] = edge
   let last = edge
   let count = count + 1
 end
-let periods_checked = 0
+
+* PERIODS WHILE MOD TOGGLES
+* A period that spans a change of ring frequency is not judged.
+let periods_checked = vector(3)*0
 let bad_periods = 0
 let i = 1
-while i lt count - 1
-  let cycles = (edges[i] - edges[i-1])/tcycle
-  if abs(cycles - 17) gt 0.25
-    if abs(cycles - 18) gt 0.25
-      let bad_periods = bad_periods + 1
+while i lt count
+  let segment = -1
+  let j = 0
+  while j lt 3
+    if edges[i-1] gt segment_start[j] + 1n
+      if edges[i] lt segment_end[j]
+        let segment = j
+      end
+    end
+    let j = j + 1
+  end
+  if edges[i-1] gt 65.5n
+    if segment ge 0
+      let cycles = (edges[i] - edges[i-1])/tcycle[segment]
+      if abs(cycles - 17) gt 0.25
+        if abs(cycles - 18) gt 0.25
+          let bad_periods = bad_periods + 1
+        end
+      end
+      let periods_checked[segment] = periods_checked[segment] + 1
     end
   end
-  let periods_checked = periods_checked + 1
   let i = i + 1
 end
+let periods_fast = periods_checked[0]
+let periods_slow = periods_checked[1]
+let periods_floor = periods_checked[2]
 
-* offsets of the mod edges from the reload before them, in 100 ps bins over one 4 ns reference period
+* offsets of the mod edges from the reload before them, in 40 bins of the period they fall in
 let bins = vector(40)*0
 let offsets_tested = 0
 let j = 0
-let toggle = 76.03n
-while toggle lt edges[count-2]
+let toggle = 65.03n
+while toggle lt edges[count-1]
   if toggle gt edges[0]
     let i = 1
     while edges[i] le toggle
       let i = i + 1
     end
-    let offset = toggle - edges[i-1]
-    let bin = floor(offset/100p)
+    let bin = floor(40*(toggle - edges[i-1])/(edges[i] - edges[i-1]))
     if bin lt 40
       let bins[bin] = 1
     end
     let offsets_tested = offsets_tested + 1
   end
   let j = j + 1
-  let toggle = 76.03n + j*1.33n
+  let toggle = 65.03n + j*1.33n
 end
 let offset_bins_reached = mean(bins)*length(bins)
 
-* gray sequence, read 1 ns after each fb edge
+* GRAY SEQUENCE
+* read 1 ns after each fb edge
 let gray_errors = 0
 let gray_steps = 0
 let previous = -1
 let i = 0
-while i lt count - 1
+while i lt count
   let at = edges[i] + 1n
   meas tran bit3 find v(count3) at=$&at
   meas tran bit2 find v(count2) at=$&at
@@ -148,26 +202,73 @@ while i lt count - 1
   let i = i + 1
 end
 
-meas tran fb_high max v(fb) from=76n to=186n
-meas tran fb_low min v(fb) from=76n to=186n
+* HELD LEVELS OF THE FB FLIP-FLOPS
+* Each output's level is read 0.3 ns after an fb edge. Its worst excursion is taken from there to the
+* next edge, and on to 0.3 ns after it when the output holds through that edge, so a dip at the
+* edge itself counts.
+let held_high_min = supply
+let held_low_max = 0
+let settle = 0.3n
+let i = 0
+while i lt count - 1
+  let from = edges[i] + settle
+  let to_edge = edges[i+1]
+  let to_after = edges[i+1] + settle
+  foreach node xdiv.g0 xdiv.g0b xdiv.g1 xdiv.g1b xdiv.g2 xdiv.g2b xdiv.g3 xdiv.g3b xdiv.modb xdiv.modr
+    meas tran level_from find v($node) at=$&from
+    meas tran level_after find v($node) at=$&to_after
+    let to = to_edge
+    if (level_from gt half) eq (level_after gt half)
+      let to = to_after
+    end
+    if level_from gt half
+      meas tran level min v($node) from=$&from to=$&to
+      if level lt held_high_min
+        let held_high_min = level
+      end
+    else
+      meas tran level max v($node) from=$&from to=$&to
+      if level gt held_low_max
+        let held_low_max = level
+      end
+    end
+  end
+  let i = i + 1
+end
+let held_high_min_pct = 100*held_high_min/supply
+let held_low_max_pct = 100*held_low_max/supply
+let held_level_min_pct = held_high_min_pct
+if 100 - held_low_max_pct lt held_level_min_pct
+  let held_level_min_pct = 100 - held_low_max_pct
+end
 
-* supply power of prescaler and counters at S = 2
-meas tran supply_current avg i(vdd) from=48n to=62n
-let power_uw = -supply_current*mean(v(vdd))*1e6
+meas tran fb_high max v(fb) from=65n to=135n
+meas tran fb_low min v(fb) from=65n to=135n
 
+* supply power of prescaler and counters at S = 2 and 4.5 GHz
+meas tran supply_current avg i(vdd) from=41n to=53n
+let power_uw = -supply_current*supply*1e6
+
+echo "cycle_fast_ps = $&cycle_fast_ps"
+echo "cycle_slow_ps = $&cycle_slow_ps"
+echo "cycle_floor_ps = $&cycle_floor_ps"
 echo "ratio_s0 = $&ratio_s0"
 echo "ratio_s1 = $&ratio_s1"
 echo "ratio_s3 = $&ratio_s3"
-echo "ratio_s2 = $&period_mod0"
-echo "period_mod0 = $&period_mod0"
-echo "period_mod1 = $&period_mod1"
+echo "period_mod0_cycles = $&period_mod0_cycles"
+echo "period_mod1_cycles = $&period_mod1_cycles"
 echo "sweep_errors = $&sweep_errors"
-echo "periods_checked = $&periods_checked"
+echo "periods_fast = $&periods_fast"
+echo "periods_slow = $&periods_slow"
+echo "periods_floor = $&periods_floor"
 echo "bad_periods = $&bad_periods"
 echo "offsets_tested = $&offsets_tested"
 echo "offset_bins_reached = $&offset_bins_reached"
 echo "gray_steps = $&gray_steps"
 echo "gray_errors = $&gray_errors"
+echo "held_high_min_pct = $&held_high_min_pct"
+echo "held_low_max_pct = $&held_low_max_pct"
+echo "held_level_min_pct = $&held_level_min_pct"
 echo "power_uw = $&power_uw"
 .endc
 .end

@@ -1,8 +1,9 @@
 * TSPC FLIP-FLOP
 * q = not d, taken on the rising edge of clk
 * q is dynamic while clk is low and dips by up to a third of vdd at a rising edge when it stays high,
-* so every q is read by a gate that trips low (see divider_counters_sense).
-* RVT and 1 fin unless noted: the counters run at 1.2 GHz at most, and RVT leaks least from the dynamic nodes
+* so every q is read by a gate that trips low (see divider_counters_sense). Only the program counter
+* uses it, clocked by pre, which holds q for about two VCO cycles.
+* RVT and 1 fin unless noted: the counters run at 1.3 GHz at most, and RVT leaks least from the dynamic nodes
 .subckt divider_counters_flop vdd vss clk d q
 Np1 p1 d vdd vdd pmos_rvt l=21n nfin=2      $ 2 fins: two PMOS in series charge x
 Np2 x clk p1 vdd pmos_rvt l=21n nfin=2
@@ -19,6 +20,57 @@ Cw_y y vss {cwire}
 Cw_n2 n2 vss {cwire}
 Cw_n4 n4 vss {cwire}
 .ends divider_counters_flop
+
+* STATIC FLIP-FLOP
+* q = not d and qb = d, taken on the rising edge of clk, with clkb the block's inverted fb
+* Both latches are clocked inverters with clocked inverter feedback, so every node is driven in both
+* phases and nothing decays while fb is low. The slave takes m itself rather than its inverse: then an
+* overlap of clk and clkb can only pull m and s the same way, and no edge races through.
+* RVT and 1 fin: the fb rate leaves 4 ns for a 0.1 ns flip-flop, and RVT leaks least
+.subckt divider_counters_static_flop vdd vss clk clkb d q qb
+
+* master, open while clk is low
+Nmp1 m1 d vdd vdd pmos_rvt l=21n nfin=1
+Nmp2 m clk m1 vdd pmos_rvt l=21n nfin=1
+Nmn2 m clkb m2 vss nmos_rvt l=21n nfin=1
+Nmn1 m2 d vss vss nmos_rvt l=21n nfin=1
+Nbp mb m vdd vdd pmos_rvt l=21n nfin=1
+Nbn mb m vss vss nmos_rvt l=21n nfin=1
+Nhp1 h1 mb vdd vdd pmos_rvt l=21n nfin=1
+Nhp2 m clkb h1 vdd pmos_rvt l=21n nfin=1
+Nhn2 m clk h2 vss nmos_rvt l=21n nfin=1
+Nhn1 h2 mb vss vss nmos_rvt l=21n nfin=1
+
+* slave, open while clk is high
+Nsp1 s1 m vdd vdd pmos_rvt l=21n nfin=1
+Nsp2 s clkb s1 vdd pmos_rvt l=21n nfin=1
+Nsn2 s clk s2 vss nmos_rvt l=21n nfin=1
+Nsn1 s2 m vss vss nmos_rvt l=21n nfin=1
+Nqp q s vdd vdd pmos_rvt l=21n nfin=1
+Nqn q s vss vss nmos_rvt l=21n nfin=1
+Nkp1 k1 q vdd vdd pmos_rvt l=21n nfin=1
+Nkp2 s clk k1 vdd pmos_rvt l=21n nfin=1
+Nkn2 s clkb k2 vss nmos_rvt l=21n nfin=1
+Nkn1 k2 q vss vss nmos_rvt l=21n nfin=1
+
+* output
+* qb is buffered from q rather than taken from s: each clock edge shares s with a floating stack node,
+* a dip of about 60 mV that the two inverters remove.
+Nop qb q vdd vdd pmos_rvt l=21n nfin=1
+Non qb q vss vss nmos_rvt l=21n nfin=1
+
+Cw_m1 m1 vss {cwire}
+Cw_m2 m2 vss {cwire}
+Cw_m m vss {cwire}
+Cw_mb mb vss {cwire}
+Cw_s s vss {cwire}
+Cw_h1 h1 vss {cwire}
+Cw_h2 h2 vss {cwire}
+Cw_s1 s1 vss {cwire}
+Cw_s2 s2 vss {cwire}
+Cw_k1 k1 vss {cwire}
+Cw_k2 k2 vss {cwire}
+.ends divider_counters_static_flop
 
 * GATES
 * RVT, 1 fin, and 2 fins where three devices or a slow PMOS pair are in series
@@ -115,14 +167,15 @@ Xc1b vdd vss c1 c1b divider_counters_sense
 * feedback output
 * fb rises as c1 falls, at the reload
 Xfb1 vdd vss c1b fbm divider_counters_inv
-Nnf fb fbm vss vss nmos_rvt l=21n nfin=4    $ 4 fins: PFD, BBPD, TDC and five flops in this block
+Nnf fb fbm vss vss nmos_rvt l=21n nfin=4    $ 4 fins: PFD, BBPD, TDC and five flip-flops in this block
 Npf fb fbm vdd vdd pmos_rvt l=21n nfin=4
+Nnfb fbb fb vss vss nmos_rvt l=21n nfin=2   $ 2 fins: 20 one-fin clock gates, so clkb lags fb by a few ps
+Npfb fbb fb vdd vdd pmos_rvt l=21n nfin=2
 
 * mod retimed at the reload
 * mod is taken on the fb edge and used from the next prescaler cycle on, so a change at any instant
 * moves a whole period and never splits one.
-Xmod vdd vss fb mod modb divider_counters_flop
-Xmodr vdd vss modb modr divider_counters_sense
+Xmod vdd vss fb fbb mod modb modr divider_counters_static_flop
 
 * swallow enables
 * load = s - mod, limited at 0; the swallow runs in states 0 .. load-1 of the program counter
@@ -143,14 +196,10 @@ Xmc vdd vss swallow0 swallow1 swallow2 mc divider_counters_nand3
 * gray counter of fb edges
 * The parity of g3..g0 picks the bit to flip. It is taken from the bits themselves rather than from
 * a flip-flop of its own, so no start-up state can leave the two out of step.
-Xg0 vdd vss fb parity123 g0 divider_counters_flop
-Xg1 vdd vss fb d1 g1 divider_counters_flop
-Xg2 vdd vss fb d2 g2 divider_counters_flop
-Xg3 vdd vss fb d3 g3 divider_counters_flop
-Xg0b vdd vss g0 g0b divider_counters_sense
-Xg1b vdd vss g1 g1b divider_counters_sense
-Xg2b vdd vss g2 g2b divider_counters_sense
-Xg3b vdd vss g3 g3b divider_counters_sense
+Xg0 vdd vss fb fbb parity123 g0 g0b divider_counters_static_flop
+Xg1 vdd vss fb fbb d1 g1 g1b divider_counters_static_flop
+Xg2 vdd vss fb fbb d2 g2 g2b divider_counters_static_flop
+Xg3 vdd vss fb fbb d3 g3 g3b divider_counters_static_flop
 
 * parity of g3 g2 g1
 Xx23 vdd vss g2 g3 g2b g3b x23 divider_counters_aoi22
@@ -184,6 +233,7 @@ Cw_c1 c1 vss {cwire}
 Cw_c0b c0b vss {cwire}
 Cw_c1b c1b vss {cwire}
 Cw_fbm fbm vss {cwire}
+Cw_fbb fbb vss {cwire}
 Cw_modb modb vss {cwire}
 Cw_modr modr vss {cwire}
 Cw_s1b s1b vss {cwire}
