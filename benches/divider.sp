@@ -26,10 +26,12 @@ vs0 s0src 0 pwl(0 0 16n 0 16.03n {vdd} 41n {vdd} 41.03n 0)
 rs1 s1src s1 1k
 rs0 s0src s0 1k
 
-* mod 0, then 1 from 53 ns, then toggled every 1.33 ns from 65 ns to the end
+* mod 0, then 1 from 53 ns, then toggled every 0.73 ns from 65.365 ns to the end
 * The toggle interval is not a fraction of any period, so its edges walk across the whole
-* reload cycle; the figures below say which offsets were reached.
-vmod modsrc 0 pwl(0 0 53n 0 53.03n {vdd} 65n {vdd} 65.03n 0 66.33n 0 66.36n {vdd} 67.66n {vdd} 67.69n 0 r=65.03n)
+* reload cycle; the figures below say which offsets were reached. The toggles are tanh edges of
+* about 30 ps, which add no breakpoints.
+vmodstep modstep 0 pwl(0 0 53n 0 53.03n {vdd})
+bmod modsrc 0 v = v(modstep)*(time < 65n ? 1 : 0.5 + 0.5*tanh(20*cos(pi*(time - 65n)/0.73n)))
 rmod modsrc mod 1k
 
 * DEVICES
@@ -44,7 +46,7 @@ cc1 count1 0 0.5f
 cc0 count0 0 0.5f
 
 * The TSPC flip-flops float at DC, so the run starts from zero without an operating point.
-.tran 2p 135n 0 2p uic
+.tran 2p 140n 0 2p uic
 
 .control
 run
@@ -59,11 +61,11 @@ let segment_start[2] = 115n
 let segment_end = vector(3)
 let segment_end[0] = 90n
 let segment_end[1] = 115n
-let segment_end[2] = 135n
+let segment_end[2] = 140n
 let cycles_counted = vector(3)
 let cycles_counted[0] = 350
 let cycles_counted[1] = 70
-let cycles_counted[2] = 35
+let cycles_counted[2] = 45
 let tcycle = vector(3)
 let i = 0
 while i lt 3
@@ -110,7 +112,7 @@ let period_mod1_cycles = ratios[4]
 let edges = vector(80)
 let count = 0
 let last = 0
-while last lt 125n
+while last lt 130n
   let k = count + 1
   meas tran edge when v(fb)=$&half rise=$&k td=5n
   let edges[count] = edge
@@ -155,7 +157,7 @@ let periods_floor = periods_checked[2]
 let bins = vector(40)*0
 let offsets_tested = 0
 let j = 0
-let toggle = 65.03n
+let toggle = 65.365n
 while toggle lt edges[count-1]
   if toggle gt edges[0]
     let i = 1
@@ -169,7 +171,7 @@ while toggle lt edges[count-1]
     let offsets_tested = offsets_tested + 1
   end
   let j = j + 1
-  let toggle = 65.03n + j*1.33n
+  let toggle = 65.365n + j*0.73n
 end
 let offset_bins_reached = mean(bins)*length(bins)
 
@@ -242,8 +244,8 @@ if 100 - held_low_max_pct lt held_level_min_pct
   let held_level_min_pct = 100 - held_low_max_pct
 end
 
-meas tran fb_high max v(fb) from=65n to=135n
-meas tran fb_low min v(fb) from=65n to=135n
+meas tran fb_high max v(fb) from=65n to=140n
+meas tran fb_low min v(fb) from=65n to=140n
 
 * supply power of prescaler and counters at S = 2 and 4.5 GHz
 meas tran supply_current avg i(vdd) from=41n to=53n

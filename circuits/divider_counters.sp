@@ -30,34 +30,34 @@ Cw_n4 n4 vss {cwire}
 .subckt divider_counters_static_flop vdd vss clk clkb d q qb
 
 * master, open while clk is low
-Nmp1 m1 d vdd vdd pmos_rvt l=21n nfin=1
-Nmp2 m clk m1 vdd pmos_rvt l=21n nfin=1
-Nmn2 m clkb m2 vss nmos_rvt l=21n nfin=1
-Nmn1 m2 d vss vss nmos_rvt l=21n nfin=1
-Nbp mb m vdd vdd pmos_rvt l=21n nfin=1
-Nbn mb m vss vss nmos_rvt l=21n nfin=1
-Nhp1 h1 mb vdd vdd pmos_rvt l=21n nfin=1
-Nhp2 m clkb h1 vdd pmos_rvt l=21n nfin=1
-Nhn2 m clk h2 vss nmos_rvt l=21n nfin=1
-Nhn1 h2 mb vss vss nmos_rvt l=21n nfin=1
+Nmp1 m1 d vdd vdd pmos_rvt l=21n nfin=1     $ 1 fin: d settles nanoseconds before the edge
+Nmp2 m clk m1 vdd pmos_rvt l=21n nfin=1     $ 1 fin: as Nmp1
+Nmn2 m clkb m2 vss nmos_rvt l=21n nfin=1    $ 1 fin: as Nmp1
+Nmn1 m2 d vss vss nmos_rvt l=21n nfin=1     $ 1 fin: as Nmp1
+Nbp mb m vdd vdd pmos_rvt l=21n nfin=1      $ 1 fin: drives the hold gates alone
+Nbn mb m vss vss nmos_rvt l=21n nfin=1      $ 1 fin: as Nbp
+Nhp1 h1 mb vdd vdd pmos_rvt l=21n nfin=1    $ 1 fin: off while the input drives m, so nothing to overpower
+Nhp2 m clkb h1 vdd pmos_rvt l=21n nfin=1    $ 1 fin: as Nhp1
+Nhn2 m clk h2 vss nmos_rvt l=21n nfin=1     $ 1 fin: as Nhp1
+Nhn1 h2 mb vss vss nmos_rvt l=21n nfin=1    $ 1 fin: as Nhp1
 
 * slave, open while clk is high
-Nsp1 s1 m vdd vdd pmos_rvt l=21n nfin=1
-Nsp2 s clkb s1 vdd pmos_rvt l=21n nfin=1
-Nsn2 s clk s2 vss nmos_rvt l=21n nfin=1
-Nsn1 s2 m vss vss nmos_rvt l=21n nfin=1
-Nqp q s vdd vdd pmos_rvt l=21n nfin=1
-Nqn q s vss vss nmos_rvt l=21n nfin=1
-Nkp1 k1 q vdd vdd pmos_rvt l=21n nfin=1
-Nkp2 s clk k1 vdd pmos_rvt l=21n nfin=1
-Nkn2 s clkb k2 vss nmos_rvt l=21n nfin=1
-Nkn1 k2 q vss vss nmos_rvt l=21n nfin=1
+Nsp1 s1 m vdd vdd pmos_rvt l=21n nfin=1     $ 1 fin: s loads only the q inverter
+Nsp2 s clkb s1 vdd pmos_rvt l=21n nfin=1    $ 1 fin: as Nsp1
+Nsn2 s clk s2 vss nmos_rvt l=21n nfin=1     $ 1 fin: as Nsp1
+Nsn1 s2 m vss vss nmos_rvt l=21n nfin=1     $ 1 fin: as Nsp1
+Nqp q s vdd vdd pmos_rvt l=21n nfin=1       $ 1 fin: up to three gates, the hold gates and the qb inverter
+Nqn q s vss vss nmos_rvt l=21n nfin=1       $ 1 fin: as Nqp
+Nkp1 k1 q vdd vdd pmos_rvt l=21n nfin=1     $ 1 fin: off while the slave is open, so nothing to overpower
+Nkp2 s clk k1 vdd pmos_rvt l=21n nfin=1     $ 1 fin: as Nkp1
+Nkn2 s clkb k2 vss nmos_rvt l=21n nfin=1    $ 1 fin: as Nkp1
+Nkn1 k2 q vss vss nmos_rvt l=21n nfin=1     $ 1 fin: as Nkp1
 
 * output
-* qb is buffered from q rather than taken from s: each clock edge shares s with a floating stack node,
-* a dip of about 60 mV that the two inverters remove.
-Nop qb q vdd vdd pmos_rvt l=21n nfin=1
-Non qb q vss vss nmos_rvt l=21n nfin=1
+* qb is buffered from q rather than taken from s. Each clock edge shares s with a floating stack node
+* and moves it by 60 to 95 mV, which the two inverters remove.
+Nop qb q vdd vdd pmos_rvt l=21n nfin=1      $ 1 fin: up to four gates, 4 ns of slack
+Non qb q vss vss nmos_rvt l=21n nfin=1      $ 1 fin: as Nop
 
 Cw_m1 m1 vss {cwire}
 Cw_m2 m2 vss {cwire}

@@ -21,7 +21,7 @@ def cycle_at(time):
 def fb_edges(long_period_at=None):
     """Rising fb edges 18 VCO cycles apart, or 19 for the period that starts at long_period_at."""
     edges = [2 * NS]
-    while edges[-1] < 134 * NS:
+    while edges[-1] < 139 * NS:
         cycles = 19 if long_period_at is not None and abs(edges[-1] - long_period_at) < 1 * PS else 18
         edges.append(edges[-1] + cycles * cycle_at(edges[-1]))
     return edges
