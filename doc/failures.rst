@@ -174,6 +174,19 @@ No DC operating point
    The TSPC nodes of the counters float at DC, so gmin stepping, source stepping and the transient operating
    point all failed. Fix: the benches start from zero with ``uic``. The loop deck uses ``rshunt``.
 
+Held levels of the fb-clocked flops decayed at hot corners
+   The Gray counter and the mod flop held q dynamically while fb was low. A held high fell to 0.40 V in 0.5 ns
+   at ff 0.665 V 125 C and to 0.24 V at ss 125 C with fb at 107 MHz. Fix: static flip-flops clocked from one
+   shared inverted fb (held level 97% of vdd or better at every corner and at ff hot).
+
+Dip on the first static flop's output
+   qb was taken straight from the slave's stored node, and each fb edge shared that node with a floating node
+   inside a stack, a 60 mV dip (91.5% held level at tt). Fix: qb buffered from q through two inverters.
+
+Divider bench too slow
+   With the larger counters three separate frequency runs took over 10 minutes a corner. Fix: one run that
+   switches the ring frequency at whole-cycle boundaries (7 to 8 minutes).
+
 Behavioural model
 -----------------
 
