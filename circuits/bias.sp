@@ -38,7 +38,7 @@ Nreg_cas ibias_reg mirror reg_d vdd pmos_slvt l=63n nfin=32  $ as the force casc
 Rcentre_s vdd centre_s {5k*rscale}
 Ncentre centre_d mirror centre_s vdd pmos_rvt l=252n nfin=256  $ as the force device
 Ncentre_cas centre mirror centre_d vdd pmos_slvt l=63n nfin=32  $ as the force cascode
-Nreplica centre centre vss vss nmos_slvt l=21n nfin=3  $ the port's input device
+Nreplica centre centre vss vss nmos_lvt l=21n nfin=3  $ stand-in for the port device: 0.33 V at tt
 Ccentre centre vss {1p*cscale}  $ filters the replica's noise ahead of the buffer
 
 * VCM BUFFER
