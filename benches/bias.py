@@ -10,7 +10,7 @@ SEEDS = (101, 202, 303, 404, 505, 606, 707, 808, 909, 1010)
 VREF = 0.35
 CONSUMERS = {"cp": "charge_pump", "dac": "integral_dac", "reg": "vco_regulator"}
 MATCHED = {"bias", "charge_pump", "integral_dac", "vco_regulator"}
-FOLDER = Path(os.environ.get("SIGNOFF_DIR", ngspice.ROOT / "build" / "bias"))
+FOLDER = Path(os.environ.get("SIGNOFF_DIR", ngspice.ROOT / "build" / "bias" / ngspice.corner()))
 
 
 def deck(netlist_path, text, vdd):
@@ -26,6 +26,10 @@ def deck(netlist_path, text, vdd):
         "Bias currents into their consumers",
         f".include {ngspice.header()}",
         f".include {netlist_path}",
+        "",
+        "* The operating point at ff fails on some seeds without a shunt on every node. 10 GOhm moves a copy by",
+        "* under 0.001%.",
+        ".option rshunt=1e10",
         "",
         "* SUPPLY, REFERENCE AND ENABLE",
         f"Vdd vdd 0 {vdd}",

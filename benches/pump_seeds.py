@@ -35,6 +35,8 @@ def deck(netlist_path, text, codes, vdd):
 
     The sweep rides on a copy of the bias block's vcm, so the window follows the port's centre."""
     lines = ["Charge pump up and down currents", f".include {ngspice.header()}", f".include {netlist_path}", "",
+             "* As in the bias bench, a 10 GOhm shunt on every node lets every seed's operating point converge.",
+             ".option rshunt=1e10", "",
              f"Vdd vdd 0 {vdd}", "Vref_source vref_source 0 0.35", "Rref vref_source vref 1k", f"Ven en 0 {vdd}",
              "Xbias vdd 0 vref en spare_cp vcm_spare_dac vcm_spare_reg vcm bias",
              "Rspare_cp spare_cp 0 30k", "Rspare_vcm_dac vcm_spare_dac 0 30k", "Rspare_vcm_reg vcm_spare_reg 0 30k",

@@ -33,12 +33,14 @@ Nreg reg_d mirror reg_s vdd pmos_rvt l=252n nfin=256  $ as the force device
 Nreg_cas ibias_reg mirror reg_d vdd pmos_slvt l=63n nfin=32  $ as the force cascode
 
 * VCM CENTRE
-* A replica of the proportional port's input device carries the port's bias current, so its gate sits at the
-* centre of the port's range and moves with the port's threshold.
-Rcentre_s vdd centre_s {5k*rscale}
-Ncentre centre_d mirror centre_s vdd pmos_rvt l=252n nfin=256  $ as the force device
-Ncentre_cas centre mirror centre_d vdd pmos_slvt l=63n nfin=32  $ as the force cascode
-Nreplica centre centre vss vss nmos_lvt l=21n nfin=3  $ stand-in for the port device: 0.33 V at tt
+* A replica of the proportional port's input device, degenerated alike, carries the port's current at the centre
+* of its range, so its gate sits at that centre and moves with the port's threshold. 5/8 of the bias current
+* through 16 k drops 0.1 V at every corner, as the port does at its centre (6.4 uA at 0.29 V, tt op).
+Rcentre_s vdd centre_s {8k*rscale}
+Ncentre centre_d mirror centre_s vdd pmos_rvt l=252n nfin=160  $ 5/8 of the force device: 6.25 uA
+Ncentre_cas centre mirror centre_d vdd pmos_slvt l=63n nfin=20  $ 5/8 of the force cascode
+Nreplica centre centre replica_s vss nmos_slvt l=42n nfin=16  $ the port's input device
+Rreplica replica_s vss {16k*rscale}  $ the port's degeneration
 Ccentre centre vss {1p*cscale}  $ filters the replica's noise ahead of the buffer
 
 * VCM BUFFER
@@ -75,6 +77,7 @@ Cw_reg_d reg_d vss {cwire}
 Cw_centre_s centre_s vss {cwire}
 Cw_centre_d centre_d vss {cwire}
 Cw_centre centre vss {cwire}
+Cw_replica_s replica_s vss {cwire}
 Cw_stage stage vss {cwire}
 Cw_buf_tail buf_tail vss {cwire}
 Cw_buf_load buf_load vss {cwire}

@@ -95,17 +95,21 @@ Rrepdn repdnsrc repdnen {0.375k*rscale}
 Nrepdnen repdnen vdd vss vss nmos_lvt l=21n nfin=32
 
 * AMPLIFIER
-* The pair compares the replica with out, and a PMOS stage turns its output into a current that a diode at the
-* sinks' density turns into their gate. The pair's drains then sit near vdd - 0.2 V, clear of triode with out at
-* 0.5 V, while the sink gate can sit wherever the sinks need. 20 k from the replica to idle holds the replica's
-* gain down to keep the loop stable and carries no current once the replica sits at out.
-Namptail ampsrc ibias vss vss nmos_slvt l=252n nfin=8  $ 5 uA
-Nampin_replica ampstage replica ampsrc vss nmos_slvt l=21n nfin=32  $ 32 SLVT fins: 2.5 mV offset sigma, 0.12 V of VGS with out at 0.15 V
-Nampin_out ampdiode out ampsrc vss nmos_slvt l=21n nfin=32
-Nampload_diode ampdiode ampdiode vdd vdd pmos_slvt l=63n nfin=4
-Nampload ampstage ampdiode vdd vdd pmos_slvt l=63n nfin=4
-Camp ampstage vdd {0.5p*cscale}  $ dominant pole
-Nampdrive ngate ampstage vdd vdd pmos_slvt l=63n nfin=16  $ four times the load: 10 uA at balance
+* A PMOS pair compares the replica with out, so it keeps its gain with out down at 0.11 V (vcm - 150 mV at ss),
+* where an NMOS pair's tail runs out of voltage. A common-source stage and a PMOS mirror turn its output into a
+* current that a diode at the sinks' density turns into their gate, so the sink gate sits wherever the sinks
+* need. 20 k from the replica to out holds the replica's gain down to keep the loop stable and carries no
+* current once the replica sits at out.
+Ramptail vdd amptail_s {6k*rscale}
+Namptail ampsrc pbias amptail_s vdd pmos_slvt l=252n nfin=32  $ one unit: 5 uA
+Nampin_replica ampdiode replica ampsrc vdd pmos_slvt l=21n nfin=128  $ 128 SLVT fins: 1.3 mV offset sigma, 0.1 V of VSG
+Nampin_out ampstage out ampsrc vdd pmos_slvt l=21n nfin=128
+Nampload_diode ampdiode ampdiode vss vss nmos_slvt l=21n nfin=64  $ 64 fins: 1.8 mV offset sigma, 0.1 V of VGS keeps the pair saturated
+Nampload ampstage ampdiode vss vss nmos_slvt l=21n nfin=64
+Camp ampstage vss {0.5p*cscale}  $ dominant pole
+Nampcs ampmirror ampstage vss vss nmos_slvt l=21n nfin=256  $ four times the load: 10 uA at balance
+Nampmirror_diode ampmirror ampmirror vdd vdd pmos_slvt l=63n nfin=8
+Nampdrive ngate ampmirror vdd vdd pmos_slvt l=63n nfin=8  $ 10 uA into the sink diode
 Rsinkdiode sinkdiode_s vss {3k*rscale}
 Nsinkdiode ngate ngate sinkdiode_s vss nmos_lvt l=252n nfin=64  $ two units
 Cngate ngate vss {0.5p*cscale}  $ holds the sink gates against switching kicks
@@ -170,9 +174,11 @@ Cw_replica replica vss {cwire}
 Cw_repdnnode repdnnode vss {cwire}
 Cw_repdnsrc repdnsrc vss {cwire}
 Cw_repdnen repdnen vss {cwire}
+Cw_amptail_s amptail_s vss {cwire}
 Cw_ampsrc ampsrc vss {cwire}
 Cw_ampdiode ampdiode vss {cwire}
 Cw_ampstage ampstage vss {cwire}
+Cw_ampmirror ampmirror vss {cwire}
 Cw_sinkdiode_s sinkdiode_s vss {cwire}
 Cw_ngate ngate vss {cwire}
 Cw_fol_src fol_src vss {cwire}
