@@ -17,7 +17,7 @@ Noff mirror en vdd vdd pmos_rvt l=21n nfin=1  $ en low turns every copy off
 * Each branch is a degenerated RVT mirror device under an SLVT cascode that shares its gate. The RVT device's
 * threshold sits about 0.1 V above the SLVT cascode's, so the mirror drains all sit near 0.09 V below their
 * sources at every corner, and the output can rise to vdd - 0.24 V. 5 k carries 50 mV, which with the weak
-* inversion of 256 fins at 252 nm brings a copy's mismatch to about 1.1% sigma.
+* inversion of 256 fins at 252 nm brings a copy's mismatch to about 1.1% sigma by hand estimate.
 Rforce_s vdd force_s {5k*rscale}
 Nforce force_d mirror force_s vdd pmos_rvt l=252n nfin=256  $ 256 fins at 252 nm: matching, weak inversion
 Nforce_cas force mirror force_d vdd pmos_slvt l=63n nfin=32  $ 32 fins: 0.3 uA a fin, VSG 0.1 V under the mirror's
@@ -44,8 +44,8 @@ Rreplica replica_s vss {16k*rscale}  $ the port's degeneration
 Ccentre centre vss {1p*cscale}  $ filters the replica's noise ahead of the buffer
 
 * VCM BUFFER
-* A moderate-gain stage drives a class A source follower into 50 pF. 400 k across the stage sets the gain so that
-* the stage's pole stays above the loop's 100 MHz crossover, and the capacitor carries the pump's pulses.
+* A moderate-gain stage drives a class A PMOS source into 50 pF. 400 k across the stage limits its gain, so the
+* stage's pole stays above the buffer's crossover with the large capacitor, and the capacitor carries the pulses.
 Nbuf_ref stage centre buf_tail vss nmos_slvt l=252n nfin=32  $ 32 fins: 2.5 mV offset sigma
 Nbuf_fb buf_load vcm buf_tail vss nmos_slvt l=252n nfin=32  $ pair to Nbuf_ref
 Nbuf_load buf_load buf_load vdd vdd pmos_lvt l=63n nfin=4  $ scaled to the drive device at 1:60
@@ -55,7 +55,7 @@ Rbuf_tail buf_tail buf_switch {5k*rscale}
 Nbuf_switch buf_switch en vss vss nmos_slvt l=21n nfin=4  $ off when en is low
 Ndrive vcm stage vdd vdd pmos_lvt l=63n nfin=240  $ 60 times the load: 290 uA, sources and sinks the filter's 35 uA
 Rsink vcm vss {1.2k*rscale}
-Cvcm vcm vss {50p*cscale}  $ below 40 ohm from 100 MHz up
+Cvcm vcm vss {50p*cscale}  $ 50 pF: vcm stays under 60 ohm at every frequency (ac run, each corner)
 Noff_stage stage en vdd vdd pmos_rvt l=21n nfin=1  $ en low turns the drive off
 
 * WIRE LOADS

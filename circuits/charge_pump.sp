@@ -116,8 +116,8 @@ Cngate ngate vss {0.5p*cscale}  $ holds the sink gates against switching kicks
 Rreplica replica out {20k*rscale}
 
 * IDLE FOLLOWER
-* A two-stage amplifier in unity gain holds idle at out. The class A output sinks 40 uA and the capacitor
-* carries a one-sided pulse, so idle stays within a few mV of out while the pump is steered.
+* A two-stage amplifier in unity gain holds idle at out. The class A output sinks 40 uA, and the capacitor
+* carries the rest of a one-sided pulse until the amplifier catches up.
 Nfol_tail fol_src ibias vss vss nmos_slvt l=252n nfin=16  $ 10 uA
 Nfol_in fol_stage out fol_src vss nmos_lvt l=21n nfin=8  $ as the replica amplifier's pair
 Nfol_fb fol_load idle fol_src vss nmos_lvt l=21n nfin=8
@@ -125,8 +125,8 @@ Nfol_load fol_load fol_load vdd vdd pmos_slvt l=63n nfin=4
 Nfol_mirror fol_stage fol_load vdd vdd pmos_slvt l=63n nfin=4
 Nfol_drive idle fol_stage vdd vdd pmos_slvt l=63n nfin=16  $ four times the load: 40 uA at balance
 Nfol_sink idle ibias vss vss nmos_slvt l=252n nfin=64  $ 40 uA
-Cfol_comp fol_stage idle {0.3p*cscale}  $ Miller, about 50 MHz of unity gain
-Cidle idle vss {2p*cscale}  $ 155 uA for 0.3 ns moves idle by 23 mV
+Cfol_comp fol_stage idle {0.3p*cscale}  $ Miller compensation
+Cidle idle vss {2p*cscale}  $ 155 uA for 0.3 ns would move it by 23 mV
 
 * WIRE LOADS
 Cw_pbias pbias vss {cwire}
