@@ -167,6 +167,28 @@ Reset pulse too short at ff with the real pump load
    slowly through 2-fin stacks, so the shortest pulse over offsets was 24.8 ps at ff. Fix: 4-fin pull-downs on
    the y nodes, then the reset delay centred again (33.6 to 53.2 ps over the corners).
 
+Pump idle current into vcm
+   The pump steered its idle current into vcm, and vcm jumped by up to 40 mV for about 1 ns at each pulse (tt
+   loop waveforms). Fix: the idle current goes to a node that a two-stage follower holds at the pump's output,
+   and vcm comes from a port replica through a buffer into 50 pF (at most 1.3 mV at a pulse, ff).
+
+Pump replica tied to the idle node
+   In a static one-direction bench the follower cannot sink 155 uA, so the idle node rose and pulled the
+   replica, and the mismatch reached 22%. Fix: the replica's resistor goes to the output.
+
+Pump replica amplifier out of headroom
+   A single-stage NMOS amplifier went into triode at the top of the window (3.5% nominal at ss), and a
+   two-stage one lost its tail at 0.11 V on the output (worst seed 7.6% at ss). Fix: a PMOS pair of 128 fins
+   (worst of 10 seeds 3.3 to 4.2%).
+
+Pump unit 5 to 6% high
+   The up bias diode's drain sat about 0.1 V from the sources' drains. Fix: the diode is 4.2 units wide.
+
+Bias copies 6% low at ss
+   4-fin LVT force and copies at 21 nm left the DAC's copy 6.1% low at ss through DIBL, and a 4-fin pair's
+   threshold spread is about 10% a copy. Fix: 256-fin 252 nm RVT mirrors with degeneration under shared-gate
+   cascodes (1.6% at ss, worst of 10 seeds 3.1%).
+
 Divider
 -------
 
