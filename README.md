@@ -65,26 +65,53 @@ figures equal CI's (5.048 ps); `doc/plots/lock.py` generated it from that run's 
 `doc/plots/tuning.png` shows the band table at tt, ss and ff from CI's vco bench runs;
 `doc/plots/tuning.py` generated it from their logs. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending`.
 
-## Logic ports
+## Logic
 
-The logic is `rtl/pll_ctrl.sv`, clocked by clk_ref and, for the TDC datapath, clk_fb. The sequencer, the band and
-code searches and lock detection are not built yet, so band, pump_code, swallow, the gates and the status bits
-come from registers for now.
+The logic is `rtl/pll_ctrl.sv`, clocked by clk_ref and, for the TDC datapath, clk_fb. After reset the sequencer
+enables bias and regulator, waits 1 us, searches the band at N = 18 over 64-cycle windows with the pump code at 0,
+recounts the two bracketing bands over 512 cycles and keeps the nearer, then searches the DAC's upper bits over
+256-cycle windows and closes the loop in the acquisition gear. Lock needs 256 cycles without a count error and a
+change of sign of the bang-bang decision within the last 16. Before calibration the band and DAC are searched
+again for 17.5 fref with the DAC then held, so the modulated swing is centred on vcm. Calibration runs at N = 18
+with the TDC on and the integral path held, one pump code a step from the default toward A_target, and keeps the
+code of least |A - A_target|. The operating S is then set, the code is scaled by N/18, band and DAC are searched
+again and the loop relocks, and only then does `locked` rise. A count error, 255 cycles with the DAC in its outer
+10% or a SWALLOW write restarts the band search with the calibrated code kept.
+
+fb_count and early are sampled on the falling edge of clk_ref. A calibration request crosses to clk_fb as a step
+of a 2-bit Gray sequence and its answer comes back the same way, so a one-cycle restart is never lost, and a
+clk_ref watchdog allows 4096 cycles a measurement. Manual mode (CONTROL bit 0) hands band, pump code, swallow,
+DAC preset and the gates to the registers, which the transistor loop bench uses.
 
 | Port | Width | Direction | Use |
 |---|---|---|---|
 | clk_ref, rst_n | 1 | in | reference clock, asynchronous reset |
 | clk_fb | 1 | in | feedback clock; the TDC outputs are captured on its falling edge |
-| early | 1 | in | BBPD decision, 1 when the fb edge comes before the reference edge (oscillator fast); sampled on the falling edge of clk_ref |
+| early | 1 | in | BBPD decision, 1 when the fb edge comes before the reference edge (oscillator fast) |
 | fb_count | 4 | in | Gray-coded count of fb edges |
 | tdc_state, tdc_count_a, tdc_count_b | 9, 5, 5 | in | TDC outputs, held for one fb period |
 | reg_addr, reg_wdata, reg_write, reg_rdata | 4, 16, 1, 16 | in, in, in, out | register port |
 | band | 5 | out | band code; a higher code switches in more capacitance and lowers the frequency |
-| dac_code | 11 | out | integral DAC; a higher code raises iint, vreg and the frequency; early = 1 steps it down |
-| pump_code | 5 | out | charge pump code, 18 at reset |
+| dac_code | 11 | out | integral DAC; a higher code raises iint and the frequency; early = 1 steps it down |
+| pump_code | 5 | out | charge pump code, 0 during the searches |
 | swallow, mod | 2, 1 | out | N = 16 + S - mod |
 | tdc_en, vco_en | 1 | out | gates |
 | locked, cal_done, cal_fail | 1 | out | status |
+
+| Address | Register | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0 | CONTROL | rw | 0x0010 | [0] manual, [1] vco_en, [2] tdc_en, [3] hold, [4] acquire (these act in manual mode), [5] cal_start and [6] restart (write 1, read 0); a write with bits 15:7 set is refused |
+| 1 | BAND | rw | 16 | manual band; above 31 refused |
+| 2 | PUMP_CODE | rw | 18 | default code, used before calibration, after a failed one and in manual mode; below 10 or above 31 clamped |
+| 3 | SWALLOW | rw | 2 | operating S; above 3 refused; once calibrated, a write searches again at the new N |
+| 4 | DAC_PRESET | rw | 1024 | in manual mode a write loads the integral path; above 2047 refused |
+| 5 | DAC_CODE | r | | integral DAC code |
+| 6 | METRIC | r | 0 | last measured metric, UQ1.15 |
+| 7 | A_TARGET | rw | `A_TARGET_RESET` | search target |
+| 8 | STATUS | r, a write clears [4] | | [0] cal_done, [1] cal_fail, [2] locked, [3] calibration busy, [4] write_error, set by any refused or clamped write |
+| 9 | WINDOW | rw | A_TARGET_RESET / 20 | largest error accepted at code 10 or 31 |
+| 10 | CODES | r | | [4:0] calibrated code, [9:5] pump_code, [14:10] band |
+| 11 | SEQUENCE | r | | [3:0] state, [4] operating, [8:5] feedback count in binary |
 
 In tracking the integral path steps dac_code at most once every 16 reference cycles, and once every 2 in the
 acquisition gear. dac_code saturates at 0 and 2047.
