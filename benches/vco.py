@@ -35,20 +35,32 @@ def main():
     print(f"span_low_ghz = {low.min():.4f}")
     print(f"span_high_ghz = {high.max():.4f}")
     print(f"overlap_min_pct = {min(percent for _, _, percent in pairs):.3f}")
-    print(f"dac_span_min_pct = {min(100 * (high[band] / low[band] - 1) for band in reaching):.3f}")
+    span = min(100 * (high[band] / low[band] - 1) for band in reaching)
+    print(f"dac_span_min_pct = {span:.3f}")
     print(f"band_step_max_pct = {max(steps):.3f}")
+    print(f"dac_span_margin_pct = {span - max(steps):.3f}")
+    print(f"range_low_margin_pct = {100 * (1 - low.min() / start):.3f}")
+    print(f"range_high_margin_pct = {100 * (high.max() / stop - 1):.3f}")
 
-    # PROPORTIONAL GAIN
-    # Kvp is taken at mid code in the band whose mid-code frequency is nearest 4.5 GHz.
-    middle = np.sqrt(low * high)
-    band = int(np.argmin(np.abs(middle - TARGET / 1e9)))
-    result = vco.simulate([(band, vco.MID_CODE)], work, offsets=(-vco.KVP_OFFSET, 0.0, vco.KVP_OFFSET), name="kvp")
-    frequency, vreg, current = result[0, 1]
-    print(f"kvp_band = {band}")
-    print(f"kvp_frequency_ghz = {frequency / 1e9:.4f}")
-    print(f"kvp_ghz_per_v = {(result[0, 2, 0] - result[0, 0, 0]) / (2 * vco.KVP_OFFSET) / 1e9:.4f}")
-    print(f"vreg_mid_code_v = {vreg:.4f}")
-    print(f"chain_supply_ma = {current * 1e3:.4f}")
+    # OPERATING POINT
+    tuned = vco.tune(TARGET, work, step=STEP)
+    print(f"kvp_band = {tuned['band']}")
+    print(f"kvp_dac_code = {tuned['dac_code']}")
+    print(f"kvp_frequency_ghz = {tuned['frequency_hz'] / 1e9:.4f}")
+    print(f"dac_step_mhz = {tuned['hz_per_code'] / 1e6:.4f}")
+    print(f"vreg_operating_v = {tuned['vreg_v']:.4f}")
+    print(f"chain_supply_ma = {tuned['supply_a'] * 1e3:.4f}")
+    print(f"core_power_mw = {tuned['core_supply_a'] * ngspice.supply() * 1e3:.4f}")
+
+    # PROPORTIONAL PORT
+    # The port is swept over the calibration swing at the operating point.
+    offsets, found = vco.port_sweep(tuned["band"], tuned["dac_code"], work, step=STEP)
+    centre, mean, deviation = vco.port_slopes(offsets, found)
+    print(f"kvp_ghz_per_v = {centre / 1e9:.4f}")
+    print(f"port_mean_slope_ghz_per_v = {mean / 1e9:.4f}")
+    print(f"port_slope_dev_pct = {abs(deviation):.3f}")
+    local = np.diff(found) / np.diff(offsets)
+    print(f"port_local_dev_max_pct = {100 * np.max(np.abs(local - mean)) / mean:.3f}")
 
 
 if __name__ == "__main__":

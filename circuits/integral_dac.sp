@@ -69,13 +69,13 @@ Cw_low low vss {cwire}
 .subckt integral_dac vdd vss ibias code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iint
 
 * REFERENCE
-* The sources run at 19.5 nA a fin, where a 500 nm lvt PMOS sits at VSG 0.23 V and gm/ID 29 (tt sweep,
-* 0.175 V at ss). That leaves over 0.1 V of saturation headroom below vdd - 0.45 V. The channel is 24 times
+* The sources run at 9.8 nA a fin, so full scale is 20 uA into the ring's integral port, whose diode sits
+* near 0.3 V. A 500 nm lvt PMOS at that density leaves over 0.1 V of saturation headroom above the port. The channel is 24 times
 * the minimum for matching and output resistance. 2 um devices matched better but made the operating
 * point fail to converge at some codes. Every source, the diode included, has this density, so codes add in fins.
 Nnd ibias ibias vss vss nmos_lvt l=500n nfin=8  $ terminates the 10 uA from the bias block
-Nnm bias_p ibias vss vss nmos_lvt l=500n nfin=8  $ 1:1 copy into the PMOS diode
-Npd bias_p bias_p vdd vdd pmos_lvt l=500n nfin=512  $ 10 uA at the unit density
+Nnm bias_p ibias vss vss nmos_lvt l=500n nfin=4  $ 2:1, 5 uA into the PMOS diode: 20 uA full scale for the ring's low-gain port
+Npd bias_p bias_p vdd vdd pmos_lvt l=500n nfin=512  $ 5 uA at the unit density
 Cw_bias_p bias_p vss {cwire}
 
 * DECODE

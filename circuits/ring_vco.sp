@@ -1,142 +1,173 @@
-.subckt ring_vco vreg vss vprop band4 band3 band2 band1 band0 out_p out_n
+.subckt ring_vco vreg vss vprop band4 band3 band2 band1 band0 iint out_p out_n
 
 * RING
-* Two three-inverter rings, out_p -> p1 -> p2 -> out_p and out_n -> n1 -> n2 -> out_n. SLVT devices keep
-* the stage delay moving little with corner at the 0.45 to 0.6 V supply.
-Npp0 p1 out_p vreg vreg pmos_slvt l=21n nfin=8  $ 8 fins: PMOS about 20% weaker a fin than NMOS
-Nnp0 p1 out_p vss vss nmos_slvt l=21n nfin=6  $ 6 fins: 0.23 mA ring current at 4.5 GHz, 12 fF a node
-Npp1 p2 p1 vreg vreg pmos_slvt l=21n nfin=8
-Nnp1 p2 p1 vss vss nmos_slvt l=21n nfin=6
-Npp2 out_p p2 vreg vreg pmos_slvt l=21n nfin=8
-Nnp2 out_p p2 vss vss nmos_slvt l=21n nfin=6
-Npn0 n1 out_n vreg vreg pmos_slvt l=21n nfin=8
-Nnn0 n1 out_n vss vss nmos_slvt l=21n nfin=6
-Npn1 n2 n1 vreg vreg pmos_slvt l=21n nfin=8
-Nnn1 n2 n1 vss vss nmos_slvt l=21n nfin=6
-Npn2 out_n n2 vreg vreg pmos_slvt l=21n nfin=8
-Nnn2 out_n n2 vss vss nmos_slvt l=21n nfin=6
+* Two three-inverter rings, out_p -> p1 -> p2 -> out_p and out_n -> n1 -> n2 -> out_n, on the regulated vreg.
+* 42 nm SLVT devices: the stage delay leaves room for twice the minimum length, which quarters the flicker
+* area penalty of 21 nm and puts more of each node's capacitance in devices that cscale does not move.
+Npp0 p1 out_p vreg vreg pmos_slvt l=42n nfin=16  $ 16 fins: PMOS about 20% weaker a fin than NMOS
+Nnp0 p1 out_p vss vss nmos_slvt l=42n nfin=12  $ 12 fins: 0.3 mA ring current at 4.5 GHz
+Npp1 p2 p1 vreg vreg pmos_slvt l=42n nfin=16
+Nnp1 p2 p1 vss vss nmos_slvt l=42n nfin=12
+Npp2 out_p p2 vreg vreg pmos_slvt l=42n nfin=16
+Nnp2 out_p p2 vss vss nmos_slvt l=42n nfin=12
+Npn0 n1 out_n vreg vreg pmos_slvt l=42n nfin=16
+Nnn0 n1 out_n vss vss nmos_slvt l=42n nfin=12
+Npn1 n2 n1 vreg vreg pmos_slvt l=42n nfin=16
+Nnn1 n2 n1 vss vss nmos_slvt l=42n nfin=12
+Npn2 out_n n2 vreg vreg pmos_slvt l=42n nfin=16
+Nnn2 out_n n2 vss vss nmos_slvt l=42n nfin=12
 
 * CROSS COUPLING
 * A third of the main inverter, enough to hold the two rings in antiphase.
-Npx_out_n out_n out_p vreg vreg pmos_slvt l=21n nfin=3
-Nnx_out_n out_n out_p vss vss nmos_slvt l=21n nfin=2
-Npx_out_p out_p out_n vreg vreg pmos_slvt l=21n nfin=3
-Nnx_out_p out_p out_n vss vss nmos_slvt l=21n nfin=2
-Npx_n1 n1 p1 vreg vreg pmos_slvt l=21n nfin=3
-Nnx_n1 n1 p1 vss vss nmos_slvt l=21n nfin=2
-Npx_p1 p1 n1 vreg vreg pmos_slvt l=21n nfin=3
-Nnx_p1 p1 n1 vss vss nmos_slvt l=21n nfin=2
-Npx_n2 n2 p2 vreg vreg pmos_slvt l=21n nfin=3
-Nnx_n2 n2 p2 vss vss nmos_slvt l=21n nfin=2
-Npx_p2 p2 n2 vreg vreg pmos_slvt l=21n nfin=3
-Nnx_p2 p2 n2 vss vss nmos_slvt l=21n nfin=2
+Npx_out_n out_n out_p vreg vreg pmos_slvt l=42n nfin=6
+Nnx_out_n out_n out_p vss vss nmos_slvt l=42n nfin=4
+Npx_out_p out_p out_n vreg vreg pmos_slvt l=42n nfin=6
+Nnx_out_p out_p out_n vss vss nmos_slvt l=42n nfin=4
+Npx_n1 n1 p1 vreg vreg pmos_slvt l=42n nfin=6
+Nnx_n1 n1 p1 vss vss nmos_slvt l=42n nfin=4
+Npx_p1 p1 n1 vreg vreg pmos_slvt l=42n nfin=6
+Nnx_p1 p1 n1 vss vss nmos_slvt l=42n nfin=4
+Npx_n2 n2 p2 vreg vreg pmos_slvt l=42n nfin=6
+Nnx_n2 n2 p2 vss vss nmos_slvt l=42n nfin=4
+Npx_p2 p2 n2 vreg vreg pmos_slvt l=42n nfin=6
+Nnx_p2 p2 n2 vss vss nmos_slvt l=42n nfin=4
 
 * PROPORTIONAL PORT
-* vprop sets the strength of an extra pull-down in each stage. Raising it speeds the falling edges and raises
-* the frequency. The gate-driven port has no pole of its own below the ring's frequency. A tt sweep with top and
-* bottom at 6 and 3 fins gave 2.8 GHz/V at 4.45 GHz (3.0 GHz/V from 0.2 to 0.33 V, 1.6 from 0.37 to 0.5 V),
-* where 3 and 3 fins gave 1.8 GHz/V.
-Nbp0 p1 out_p boost_p0 vss nmos_slvt l=21n nfin=6
-Nvp0 boost_p0 vprop vss vss nmos_slvt l=21n nfin=3  $ 3 fins: bottom device sets the gain
-Nbp1 p2 p1 boost_p1 vss nmos_slvt l=21n nfin=6
-Nvp1 boost_p1 vprop vss vss nmos_slvt l=21n nfin=3  $ 3 fins: bottom device sets the gain
-Nbp2 out_p p2 boost_p2 vss nmos_slvt l=21n nfin=6
-Nvp2 boost_p2 vprop vss vss nmos_slvt l=21n nfin=3  $ 3 fins: bottom device sets the gain
-Nbn0 n1 out_n boost_n0 vss nmos_slvt l=21n nfin=6
-Nvn0 boost_n0 vprop vss vss nmos_slvt l=21n nfin=3  $ 3 fins: bottom device sets the gain
-Nbn1 n2 n1 boost_n1 vss nmos_slvt l=21n nfin=6
-Nvn1 boost_n1 vprop vss vss nmos_slvt l=21n nfin=3  $ 3 fins: bottom device sets the gain
-Nbn2 out_n n2 boost_n2 vss nmos_slvt l=21n nfin=6
-Nvn2 boost_n2 vprop vss vss nmos_slvt l=21n nfin=3  $ 3 fins: bottom device sets the gain
+* vprop drives a source-degenerated NMOS, whose current is mirrored into ctrl and from there into a current-
+* limited pull-down beside each stage. The degeneration makes the current linear in vprop, and ctrl's pole is
+* above 1 GHz. The mirror hangs from vreg, so vprop much above 0.4 V starves the input device of drain voltage;
+* vcm is centred near 0.29 V by a replica of the input device and its resistor.
+Nin prop_drain vprop prop_source vss nmos_slvt l=42n nfin=16  $ 13 uA at vcm, weak inversion so gm Rdegen is near 5
+Rdegen prop_source vss {16k*rscale}  $ 0.2 V across it at vcm: slope 92 uA/V within 3% over vcm +/- 80 mV
+Nmirror_diode prop_drain prop_drain vreg vreg pmos_slvt l=42n nfin=32  $ low density keeps 0.17 V of VSG for headroom
+Nmirror_out ctrl prop_drain vreg vreg pmos_slvt l=42n nfin=36  $ 36:32 sets Kvp near 3 GHz/V at 4.5 GHz
+Nctrl_diode ctrl ctrl vss vss nmos_slvt l=42n nfin=16
+Nbpp0 p1 out_p push_p0 vss nmos_slvt l=21n nfin=32  $ switch, wide so the source stays saturated
+Ncpp0 push_p0 ctrl vss vss nmos_slvt l=42n nfin=64  $ four times ctrl; at twice the density the gain fell 35% over the swing
+Nbpp1 p2 p1 push_p1 vss nmos_slvt l=21n nfin=32  $ switch, wide so the source stays saturated
+Ncpp1 push_p1 ctrl vss vss nmos_slvt l=42n nfin=64  $ four times ctrl; at twice the density the gain fell 35% over the swing
+Nbpp2 out_p p2 push_p2 vss nmos_slvt l=21n nfin=32  $ switch, wide so the source stays saturated
+Ncpp2 push_p2 ctrl vss vss nmos_slvt l=42n nfin=64  $ four times ctrl; at twice the density the gain fell 35% over the swing
+Nbpn0 n1 out_n push_n0 vss nmos_slvt l=21n nfin=32  $ switch, wide so the source stays saturated
+Ncpn0 push_n0 ctrl vss vss nmos_slvt l=42n nfin=64  $ four times ctrl; at twice the density the gain fell 35% over the swing
+Nbpn1 n2 n1 push_n1 vss nmos_slvt l=21n nfin=32  $ switch, wide so the source stays saturated
+Ncpn1 push_n1 ctrl vss vss nmos_slvt l=42n nfin=64  $ four times ctrl; at twice the density the gain fell 35% over the swing
+Nbpn2 out_n n2 push_n2 vss nmos_slvt l=21n nfin=32  $ switch, wide so the source stays saturated
+Ncpn2 push_n2 ctrl vss vss nmos_slvt l=42n nfin=64  $ four times ctrl; at twice the density the gain fell 35% over the swing
+
+* INTEGRAL PORT
+* The DAC's current ends in its own diode and is copied into a current-limited pull-up beside each stage, so
+* the integral path speeds rising edges and the proportional path falling ones, and neither moves the other's
+* gain much. The pull-ups hang from vreg, so the DAC never loads the regulator's set point.
+Niint_diode iint iint vss vss nmos_slvt l=42n nfin=8  $ 0.28 V at 15 uA, within the DAC sources' headroom
+Nint_copy int_p iint vss vss nmos_slvt l=42n nfin=8
+Nint_diode int_p int_p vreg vreg pmos_slvt l=42n nfin=8
+Nbip0 p1 out_p pull_p0 vreg pmos_slvt l=21n nfin=12
+Ncip0 pull_p0 int_p vreg vreg pmos_slvt l=42n nfin=16  $ twice the DAC current: span near 12% at 4.5 GHz
+Nbip1 p2 p1 pull_p1 vreg pmos_slvt l=21n nfin=12
+Ncip1 pull_p1 int_p vreg vreg pmos_slvt l=42n nfin=16  $ twice the DAC current: span near 12% at 4.5 GHz
+Nbip2 out_p p2 pull_p2 vreg pmos_slvt l=21n nfin=12
+Ncip2 pull_p2 int_p vreg vreg pmos_slvt l=42n nfin=16  $ twice the DAC current: span near 12% at 4.5 GHz
+Nbin0 n1 out_n pull_n0 vreg pmos_slvt l=21n nfin=12
+Ncin0 pull_n0 int_p vreg vreg pmos_slvt l=42n nfin=16  $ twice the DAC current: span near 12% at 4.5 GHz
+Nbin1 n2 n1 pull_n1 vreg pmos_slvt l=21n nfin=12
+Ncin1 pull_n1 int_p vreg vreg pmos_slvt l=42n nfin=16  $ twice the DAC current: span near 12% at 4.5 GHz
+Nbin2 out_n n2 pull_n2 vreg pmos_slvt l=21n nfin=12
+Ncin2 pull_n2 int_p vreg vreg pmos_slvt l=42n nfin=16  $ twice the DAC current: span near 12% at 4.5 GHz
 
 * BAND BANK
-* A 1 bit switches its capacitor in. Each capacitor is sized so that its on minus off value, with the switch
-* node's wire load and drain in series when off, is binary: 0.4 fF a unit. With the fixed 6.5 fF the loaded
-* chain spans 6.61 to 7.42 GHz in band 0 and 2.81 to 3.18 GHz in band 31 over the DAC at tt, with steps of
-* 2 to 4%. Switches take one fin a unit.
-Cfix_out_p out_p vss {6.5f*cscale}
-Cband0_out_p out_p bank0_out_p {0.54f*cscale}
-Nband0_out_p bank0_out_p band0 vss vss nmos_slvt l=21n nfin=1
-Cband1_out_p out_p bank1_out_p {0.99f*cscale}
-Nband1_out_p bank1_out_p band1 vss vss nmos_slvt l=21n nfin=2
-Cband2_out_p out_p bank2_out_p {1.87f*cscale}
-Nband2_out_p bank2_out_p band2 vss vss nmos_slvt l=21n nfin=4
-Cband3_out_p out_p bank3_out_p {3.62f*cscale}
-Nband3_out_p bank3_out_p band3 vss vss nmos_slvt l=21n nfin=8
-Cband4_out_p out_p bank4_out_p {7.11f*cscale}
-Nband4_out_p bank4_out_p band4 vss vss nmos_slvt l=21n nfin=16
-Cfix_p1 p1 vss {6.5f*cscale}
-Cband0_p1 p1 bank0_p1 {0.54f*cscale}
+* A 1 bit switches its capacitor in. Units of 0.5 fF, binary, over 5.7 fF fixed: the bank spans about 2.4:1,
+* which the 1.55:1 speed spread from ss to ff at a tracked ring current, the 4.0 to 4.75 GHz range and 5%
+* margin at each end need. Capacitors scale with cscale while the ring current scales with 1/rscale, so the
+* replica cannot remove this part of the spread. Switches take one fin a unit.
+Cfix_p1 p1 vss {5.7f*cscale}
+Cband0_p1 p1 bank0_p1 {0.5f*cscale}
 Nband0_p1 bank0_p1 band0 vss vss nmos_slvt l=21n nfin=1
-Cband1_p1 p1 bank1_p1 {0.99f*cscale}
+Cband1_p1 p1 bank1_p1 {1f*cscale}
 Nband1_p1 bank1_p1 band1 vss vss nmos_slvt l=21n nfin=2
-Cband2_p1 p1 bank2_p1 {1.87f*cscale}
+Cband2_p1 p1 bank2_p1 {2f*cscale}
 Nband2_p1 bank2_p1 band2 vss vss nmos_slvt l=21n nfin=4
-Cband3_p1 p1 bank3_p1 {3.62f*cscale}
+Cband3_p1 p1 bank3_p1 {4f*cscale}
 Nband3_p1 bank3_p1 band3 vss vss nmos_slvt l=21n nfin=8
-Cband4_p1 p1 bank4_p1 {7.11f*cscale}
+Cband4_p1 p1 bank4_p1 {8f*cscale}
 Nband4_p1 bank4_p1 band4 vss vss nmos_slvt l=21n nfin=16
-Cfix_p2 p2 vss {6.5f*cscale}
-Cband0_p2 p2 bank0_p2 {0.54f*cscale}
+Cfix_p2 p2 vss {5.7f*cscale}
+Cband0_p2 p2 bank0_p2 {0.5f*cscale}
 Nband0_p2 bank0_p2 band0 vss vss nmos_slvt l=21n nfin=1
-Cband1_p2 p2 bank1_p2 {0.99f*cscale}
+Cband1_p2 p2 bank1_p2 {1f*cscale}
 Nband1_p2 bank1_p2 band1 vss vss nmos_slvt l=21n nfin=2
-Cband2_p2 p2 bank2_p2 {1.87f*cscale}
+Cband2_p2 p2 bank2_p2 {2f*cscale}
 Nband2_p2 bank2_p2 band2 vss vss nmos_slvt l=21n nfin=4
-Cband3_p2 p2 bank3_p2 {3.62f*cscale}
+Cband3_p2 p2 bank3_p2 {4f*cscale}
 Nband3_p2 bank3_p2 band3 vss vss nmos_slvt l=21n nfin=8
-Cband4_p2 p2 bank4_p2 {7.11f*cscale}
+Cband4_p2 p2 bank4_p2 {8f*cscale}
 Nband4_p2 bank4_p2 band4 vss vss nmos_slvt l=21n nfin=16
-Cfix_out_n out_n vss {6.5f*cscale}
-Cband0_out_n out_n bank0_out_n {0.54f*cscale}
-Nband0_out_n bank0_out_n band0 vss vss nmos_slvt l=21n nfin=1
-Cband1_out_n out_n bank1_out_n {0.99f*cscale}
-Nband1_out_n bank1_out_n band1 vss vss nmos_slvt l=21n nfin=2
-Cband2_out_n out_n bank2_out_n {1.87f*cscale}
-Nband2_out_n bank2_out_n band2 vss vss nmos_slvt l=21n nfin=4
-Cband3_out_n out_n bank3_out_n {3.62f*cscale}
-Nband3_out_n bank3_out_n band3 vss vss nmos_slvt l=21n nfin=8
-Cband4_out_n out_n bank4_out_n {7.11f*cscale}
-Nband4_out_n bank4_out_n band4 vss vss nmos_slvt l=21n nfin=16
-Cfix_n1 n1 vss {6.5f*cscale}
-Cband0_n1 n1 bank0_n1 {0.54f*cscale}
+Cfix_out_p out_p vss {5.7f*cscale}
+Cband0_out_p out_p bank0_out_p {0.5f*cscale}
+Nband0_out_p bank0_out_p band0 vss vss nmos_slvt l=21n nfin=1
+Cband1_out_p out_p bank1_out_p {1f*cscale}
+Nband1_out_p bank1_out_p band1 vss vss nmos_slvt l=21n nfin=2
+Cband2_out_p out_p bank2_out_p {2f*cscale}
+Nband2_out_p bank2_out_p band2 vss vss nmos_slvt l=21n nfin=4
+Cband3_out_p out_p bank3_out_p {4f*cscale}
+Nband3_out_p bank3_out_p band3 vss vss nmos_slvt l=21n nfin=8
+Cband4_out_p out_p bank4_out_p {8f*cscale}
+Nband4_out_p bank4_out_p band4 vss vss nmos_slvt l=21n nfin=16
+Cfix_n1 n1 vss {5.7f*cscale}
+Cband0_n1 n1 bank0_n1 {0.5f*cscale}
 Nband0_n1 bank0_n1 band0 vss vss nmos_slvt l=21n nfin=1
-Cband1_n1 n1 bank1_n1 {0.99f*cscale}
+Cband1_n1 n1 bank1_n1 {1f*cscale}
 Nband1_n1 bank1_n1 band1 vss vss nmos_slvt l=21n nfin=2
-Cband2_n1 n1 bank2_n1 {1.87f*cscale}
+Cband2_n1 n1 bank2_n1 {2f*cscale}
 Nband2_n1 bank2_n1 band2 vss vss nmos_slvt l=21n nfin=4
-Cband3_n1 n1 bank3_n1 {3.62f*cscale}
+Cband3_n1 n1 bank3_n1 {4f*cscale}
 Nband3_n1 bank3_n1 band3 vss vss nmos_slvt l=21n nfin=8
-Cband4_n1 n1 bank4_n1 {7.11f*cscale}
+Cband4_n1 n1 bank4_n1 {8f*cscale}
 Nband4_n1 bank4_n1 band4 vss vss nmos_slvt l=21n nfin=16
-Cfix_n2 n2 vss {6.5f*cscale}
-Cband0_n2 n2 bank0_n2 {0.54f*cscale}
+Cfix_n2 n2 vss {5.7f*cscale}
+Cband0_n2 n2 bank0_n2 {0.5f*cscale}
 Nband0_n2 bank0_n2 band0 vss vss nmos_slvt l=21n nfin=1
-Cband1_n2 n2 bank1_n2 {0.99f*cscale}
+Cband1_n2 n2 bank1_n2 {1f*cscale}
 Nband1_n2 bank1_n2 band1 vss vss nmos_slvt l=21n nfin=2
-Cband2_n2 n2 bank2_n2 {1.87f*cscale}
+Cband2_n2 n2 bank2_n2 {2f*cscale}
 Nband2_n2 bank2_n2 band2 vss vss nmos_slvt l=21n nfin=4
-Cband3_n2 n2 bank3_n2 {3.62f*cscale}
+Cband3_n2 n2 bank3_n2 {4f*cscale}
 Nband3_n2 bank3_n2 band3 vss vss nmos_slvt l=21n nfin=8
-Cband4_n2 n2 bank4_n2 {7.11f*cscale}
+Cband4_n2 n2 bank4_n2 {8f*cscale}
 Nband4_n2 bank4_n2 band4 vss vss nmos_slvt l=21n nfin=16
+Cfix_out_n out_n vss {5.7f*cscale}
+Cband0_out_n out_n bank0_out_n {0.5f*cscale}
+Nband0_out_n bank0_out_n band0 vss vss nmos_slvt l=21n nfin=1
+Cband1_out_n out_n bank1_out_n {1f*cscale}
+Nband1_out_n bank1_out_n band1 vss vss nmos_slvt l=21n nfin=2
+Cband2_out_n out_n bank2_out_n {2f*cscale}
+Nband2_out_n bank2_out_n band2 vss vss nmos_slvt l=21n nfin=4
+Cband3_out_n out_n bank3_out_n {4f*cscale}
+Nband3_out_n bank3_out_n band3 vss vss nmos_slvt l=21n nfin=8
+Cband4_out_n out_n bank4_out_n {8f*cscale}
+Nband4_out_n bank4_out_n band4 vss vss nmos_slvt l=21n nfin=16
 
 * WIRE LOAD
 Cw_p1 p1 vss {cwire}
 Cw_p2 p2 vss {cwire}
 Cw_n1 n1 vss {cwire}
 Cw_n2 n2 vss {cwire}
-Cw_boost_p0 boost_p0 vss {cwire}
-Cw_boost_p1 boost_p1 vss {cwire}
-Cw_boost_p2 boost_p2 vss {cwire}
-Cw_boost_n0 boost_n0 vss {cwire}
-Cw_boost_n1 boost_n1 vss {cwire}
-Cw_boost_n2 boost_n2 vss {cwire}
-Cw_bank0_out_p bank0_out_p vss {cwire}
-Cw_bank1_out_p bank1_out_p vss {cwire}
-Cw_bank2_out_p bank2_out_p vss {cwire}
-Cw_bank3_out_p bank3_out_p vss {cwire}
-Cw_bank4_out_p bank4_out_p vss {cwire}
+Cw_prop_drain prop_drain vss {cwire}
+Cw_prop_source prop_source vss {cwire}
+Cw_ctrl ctrl vss {cwire}
+Cw_int_p int_p vss {cwire}
+Cw_push_p0 push_p0 vss {cwire}
+Cw_push_p1 push_p1 vss {cwire}
+Cw_push_p2 push_p2 vss {cwire}
+Cw_push_n0 push_n0 vss {cwire}
+Cw_push_n1 push_n1 vss {cwire}
+Cw_push_n2 push_n2 vss {cwire}
+Cw_pull_p0 pull_p0 vss {cwire}
+Cw_pull_p1 pull_p1 vss {cwire}
+Cw_pull_p2 pull_p2 vss {cwire}
+Cw_pull_n0 pull_n0 vss {cwire}
+Cw_pull_n1 pull_n1 vss {cwire}
+Cw_pull_n2 pull_n2 vss {cwire}
 Cw_bank0_p1 bank0_p1 vss {cwire}
 Cw_bank1_p1 bank1_p1 vss {cwire}
 Cw_bank2_p1 bank2_p1 vss {cwire}
@@ -147,11 +178,11 @@ Cw_bank1_p2 bank1_p2 vss {cwire}
 Cw_bank2_p2 bank2_p2 vss {cwire}
 Cw_bank3_p2 bank3_p2 vss {cwire}
 Cw_bank4_p2 bank4_p2 vss {cwire}
-Cw_bank0_out_n bank0_out_n vss {cwire}
-Cw_bank1_out_n bank1_out_n vss {cwire}
-Cw_bank2_out_n bank2_out_n vss {cwire}
-Cw_bank3_out_n bank3_out_n vss {cwire}
-Cw_bank4_out_n bank4_out_n vss {cwire}
+Cw_bank0_out_p bank0_out_p vss {cwire}
+Cw_bank1_out_p bank1_out_p vss {cwire}
+Cw_bank2_out_p bank2_out_p vss {cwire}
+Cw_bank3_out_p bank3_out_p vss {cwire}
+Cw_bank4_out_p bank4_out_p vss {cwire}
 Cw_bank0_n1 bank0_n1 vss {cwire}
 Cw_bank1_n1 bank1_n1 vss {cwire}
 Cw_bank2_n1 bank2_n1 vss {cwire}
@@ -162,4 +193,9 @@ Cw_bank1_n2 bank1_n2 vss {cwire}
 Cw_bank2_n2 bank2_n2 vss {cwire}
 Cw_bank3_n2 bank3_n2 vss {cwire}
 Cw_bank4_n2 bank4_n2 vss {cwire}
+Cw_bank0_out_n bank0_out_n vss {cwire}
+Cw_bank1_out_n bank1_out_n vss {cwire}
+Cw_bank2_out_n bank2_out_n vss {cwire}
+Cw_bank3_out_n bank3_out_n vss {cwire}
+Cw_bank4_out_n bank4_out_n vss {cwire}
 .ends ring_vco

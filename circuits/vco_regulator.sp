@@ -1,42 +1,55 @@
-.subckt vco_regulator vdd vss ibias iint en vreg
+.subckt vco_regulator vdd vss ibias en vreg
 
-* SET POINT
-* The bias current crosses 49 k into the set node and iint joins it across the bottom 1.5 k, so vreg is
-* about 0.48 V plus 1 mV a uA of iint. Both currents are vref over a resistor of the same kind, so vreg does not
-* move with rscale. The PMOS pair is SLVT at 8 fins so that its diode drops about 0.22 V, close to the copy's
-* 0.2 V. With RVT at 100 nm the two drains differed by 0.2 V and the set point fell 12% (tt op). At 42 nm the
-* copy's output conductance lets 1/3 of a vdd change into the set node at DC, against 0.4 at 21 nm.
-Nbias_diode ibias ibias vss vss nmos_rvt l=21n nfin=2  $ terminates the 10 uA from the bias block
-Nbias_copy copy_p ibias vss vss nmos_rvt l=21n nfin=2
-Ncopy_diode copy_p copy_p vdd vdd pmos_slvt l=42n nfin=8
-Ncopy_set set copy_p vdd vdd pmos_slvt l=42n nfin=8
-Rtop set iint {47.5k*rscale}
-Rbottom iint vss {1.5k*rscale}
-* The 10 pF across the top resistor keeps its noise, the mirror's and supply ripple coupled through the copy
-* out of the set node above 340 kHz, yet passes a step of iint straight through. The copy's output resistance
-* takes back about 10% of a step with the 0.47 us time constant of Rtop and Cset.
-Cset set iint {10p*cscale}
+* REFERENCE MIRROR
+* ibias is vref over a resistor of the same kind as the loop filter's. Long devices keep the mirrors' flicker
+* and their drain-voltage dependence low.
+Nbias_diode ibias ibias vss vss nmos_lvt l=210n nfin=8  $ terminates the 10 uA from the bias block
+Nbias_copy source_diode ibias vss vss nmos_lvt l=210n nfin=72  $ 9:1, 90 uA for the replica
+Nsource_diode source_diode source_diode vdd vdd pmos_lvt l=210n nfin=64  $ low density: saturated with 0.2 V across at ss
+Nreplica_source replica source_diode vdd vdd pmos_lvt l=210n nfin=64  $ 10 times the minimum length: vdd reaches the replica through its drain conductance only
+
+* REPLICA STAGE
+* A quarter of a ring stage with both devices on, the NMOS with its gate at the supply and the PMOS with its gate
+* at vss, as each is at the middle of an edge. The replica's supply settles where the stage carries 90 uA, 0.43 V
+* at tt, so the ring's current, and with it its speed, follows vref/Rb through process and temperature rather
+* than a voltage.
+Nreplica_n replica replica vss vss nmos_slvt l=42n nfin=3  $ a quarter of the ring's 12-fin NMOS
+Nreplica_p vss vss replica replica pmos_slvt l=42n nfin=4  $ a quarter of the ring's 16-fin PMOS
+
+* SET NODE FILTER
+* The 10 uA reference carries about 2e-7 of its own value per rtHz, which the replica turns into 15 nV/rtHz, so
+* the set node is filtered at 32 kHz. A switch shorts the resistor for the first microsecond after en rises, so
+* vreg still settles in about a microsecond, then opens with no voltage across it.
+Rfilter replica set {50k*rscale}
+Cfilter set vss {100p*cscale}
+Nbypass replica bypass_gate set vss nmos_slvt l=21n nfin=8  $ 8 fins: 100 pF in 0.1 us through the replica's 1 k
+Rdelay en delayed {1meg*rscale}
+Cdelay delayed vss {1p*cscale}
+Ndelay_p bypass_gate delayed vdd vdd pmos_rvt l=21n nfin=1  $ inverter: the bypass is on while delayed is low
+Ndelay_n bypass_gate delayed vss vss nmos_rvt l=21n nfin=1
 
 * ERROR AMPLIFIER
-* The output sits on the diode-free side, so a rise of vreg lifts the pass gate. 20 uA of tail, twice the
-* bias current, keeps the amplifier's pole well above the loop's crossover.
-Ntail tail ibias tail_switch vss nmos_rvt l=21n nfin=4
-Ntail_switch tail_switch en vss vss nmos_slvt l=21n nfin=4
-Nin_set gate set tail vss nmos_rvt l=21n nfin=4
-Nin_vreg sense vreg tail vss nmos_rvt l=21n nfin=4
-Nload_sense sense sense vdd vdd pmos_rvt l=21n nfin=4
-Nload_gate gate sense vdd vdd pmos_rvt l=21n nfin=4
+* 2 mA of tail gives each input device about 17 mS and the amplifier under 2 nV/rtHz of input noise. The
+* output sits on the diode-free side, so a rise of vreg lifts the pass gate.
+Ntail tail ibias tail_switch vss nmos_lvt l=210n nfin=1600  $ 200 times the bias diode: 2 mA
+Ntail_switch tail_switch en vss vss nmos_slvt l=21n nfin=256  $ 30 mV at 2 mA
+Nin_set gate set tail vss nmos_slvt l=84n nfin=256  $ 4 uA a fin, moderate inversion; 84 nm for the flicker corner
+Nin_vreg sense vreg tail vss nmos_slvt l=84n nfin=256
+Nload_sense sense sense vdd vdd pmos_slvt l=84n nfin=256  $ SLVT at 4 uA a fin: LVT, or 210 nm, held sense so low that the vreg input went into triode
+Nload_gate gate sense vdd vdd pmos_slvt l=84n nfin=256
 
 * PASS DEVICE
-* 64 fins keep the pass device out of deep triode at ss, where 0.665 V leaves 0.15 V across it at full code.
-* With 32 the loop gain fell there and vreg moved 22 mV for the DAC's 30 mV of set point. en low pulls the gate
-* to vdd.
-Npass vreg gate vdd vdd pmos_slvt l=21n nfin=64
+* The amplifier's load holds the pass gate a fixed VSG below vdd, so supply ripple reaches vreg through the pass
+* device's drain conductance only, against the decoupling and the loop gain. en low pulls the gate to vdd.
+Npass vreg gate vdd vdd pmos_slvt l=42n nfin=64  $ 42 nm halves the drain conductance that carries ripple
 Noff gate en vdd vdd pmos_rvt l=21n nfin=2
-Cdecouple vreg vss {100p*cscale}
+Cdecouple vreg vss {150p*cscale}
 
-Cw_copy_p copy_p vss {cwire}
+Cw_source_diode source_diode vss {cwire}
+Cw_replica replica vss {cwire}
 Cw_set set vss {cwire}
+Cw_bypass_gate bypass_gate vss {cwire}
+Cw_delayed delayed vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_tail_switch tail_switch vss {cwire}
 Cw_gate gate vss {cwire}

@@ -8,7 +8,10 @@ from veesample import measure, ngspice
 BANDS = 32
 CODES = 2048
 MID_CODE = 1024
-KVP_OFFSET = 0.02              # vprop steps either side of vcm for Kvp
+KVP_OFFSET = 0.02              # vprop steps either side of the port's centre for Kvp
+SWING = 0.08                   # calibration swing either side of the port's centre
+# vprop at the centre of the proportional port's linear range, from a sweep of the port at each corner
+PORT_CENTRE = {"tt": 0.29, "ss": 0.29, "ff": 0.29}
 SETTLE = 6e-9                  # regulator and band nodes settle after the ring starts
 WINDOW = 4e-9                  # about 18 cycles at 4.5 GHz averaged
 MAX_STEP = "1p"
@@ -50,20 +53,24 @@ def chain(vdd):
         ".options rshunt=1e10",
         "",
         "* SUPPLIES AND REFERENCE",
+        "* The regulator, so ring plus regulator, has a supply of its own for its current.",
         f"vdd vdd 0 {vdd}",
+        f"vdd_core vdd_core 0 {vdd}",
         "vvref vref_source 0 0.35",
         "rvref vref_source vref 1k",
         f"ven en 0 {vdd}",
         "vmc mc 0 0",
         "",
         "* CHAIN",
-        "* vprop is held at vcm, plus an offset for Kvp, through 1 k.",
+        "* vprop is held at the port's centre, plus an offset, through 1 k. The centre is an ideal source until",
+        "* the bias block's vcm comes from a replica of the port's input device.",
         "xbias vdd 0 vref en ibias_cp ibias_dac ibias_reg vcm bias",
         "ncp_diode ibias_cp ibias_cp 0 0 nmos_rvt l=21n nfin=2",
+        f"vcentre centre 0 {PORT_CENTRE[ngspice.corner()]}",
         "xdac vdd 0 ibias_dac " + " ".join(f"code{index}" for index in reversed(range(11))) + " iint integral_dac",
-        "xreg vdd 0 ibias_reg iint en vreg vco_regulator",
+        "xreg vdd_core 0 ibias_reg en vreg vco_regulator",
         "rprop prop_source vprop 1k",
-        "xvco vreg 0 vprop band4 band3 band2 band1 band0 out_p out_n ring_vco",
+        "xvco vreg 0 vprop band4 band3 band2 band1 band0 iint out_p out_n ring_vco",
         "",
         "* NEXT STAGES",
         "xpre vdd 0 out_p mc pre prescaler",
@@ -82,7 +89,7 @@ def deck(points, offsets, vdd, settle, window, prefix, step=MAX_STEP):
     lines = chain(vdd) + ["", "* CONTROLS"]
     lines += [f"vband{index} band{index} 0 0" for index in range(5)]
     lines += [f"vcode{index} code{index} 0 0" for index in range(11)]
-    lines += ["voffset prop_source vcm 0", "", ".control"]
+    lines += ["voffset prop_source centre 0", "", ".control"]
     run = 0
     for band, code in points:
         for offset in offsets:
@@ -91,7 +98,7 @@ def deck(points, offsets, vdd, settle, window, prefix, step=MAX_STEP):
             lines += [
                 f"alter voffset {offset}",
                 f"tran {step} {settle + window:.4g} {settle:.4g} {step}",
-                f"wrdata {prefix}{run}.dat v(out_p) v(vreg) i(vdd)",
+                f"wrdata {prefix}{run}.dat v(out_p) v(vreg) i(vdd) i(vdd_core)",
                 f"echo run {run} done",
                 "destroy all",
             ]
@@ -111,7 +118,7 @@ def sweep_deck(bands, codes, vdd, settle, dwell, prefix, step=MAX_STEP):
         text = " ".join(f"{when:.6g} {level * vdd:g}" for when, level in points)
         lines.append(f"vband{index} band{index} 0 pwl({text})")
     lines += [f"vcode{index} code{index} 0 0" for index in range(11)]
-    lines += ["voffset prop_source vcm 0", "", ".control"]
+    lines += ["voffset prop_source centre 0", "", ".control"]
     stop = settle + (len(bands) - 1) * dwell
     for run, code in enumerate(codes):
         lines += [f"alter vcode{index} {level * vdd}" for index, level in zip(reversed(range(11)), bits(code, 11))]
@@ -128,9 +135,10 @@ def sweep_deck(bands, codes, vdd, settle, dwell, prefix, step=MAX_STEP):
 # RUNS
 
 def simulate(points, work=None, offsets=(0.0,), settle=SETTLE, window=WINDOW, name="chain", step=MAX_STEP):
-    """Frequency, mean vreg and supply current of each (band, code) point at each vprop offset.
+    """Frequency, mean vreg, chain supply current and ring plus regulator current of each (band, code) point
+    at each vprop offset.
 
-    Returns an array of shape (points, offsets, 3) in Hz, V and A. One ngspice process runs them all.
+    Returns an array of shape (points, offsets, 4) in Hz, V, A and A. One ngspice process runs them all.
     """
     points = [(int(band), int(code)) for band, code in points]
     if not points:
@@ -140,15 +148,16 @@ def simulate(points, work=None, offsets=(0.0,), settle=SETTLE, window=WINDOW, na
     work = Path(work) if work else folder()
     vdd = ngspice.supply()
     log = ngspice.run(deck(points, offsets, vdd, settle, window, name, step), work, name, minutes=30)
-    results = np.empty((len(points), len(offsets), 3))
+    results = np.empty((len(points), len(offsets), 4))
     run = 0
     for point in range(len(points)):
         for offset in range(len(offsets)):
             if f"run {run} done" not in log:
                 raise ngspice.SimulationError(f"{name}: run {run} did not finish")
-            time, out_p, vreg, current = ngspice.wrdata(work / f"{name}{run}.dat", 3)
+            time, out_p, vreg, current, core = ngspice.wrdata(work / f"{name}{run}.dat", 4)
             supply = float(np.mean(vreg))
-            results[point, offset] = (measure.frequency(time, out_p, supply / 2), supply, -float(np.mean(current)))
+            results[point, offset] = (measure.frequency(time, out_p, supply / 2), supply, -float(np.mean(current)),
+                                      -float(np.mean(core)))
             run += 1
     return results
 
@@ -235,4 +244,120 @@ def tune(target, work=None, step=MAX_STEP):
         "kvp_hz_per_v": (final[2, 0] - final[0, 0]) / (2 * KVP_OFFSET),
         "vreg_v": final[1, 1],
         "supply_a": final[1, 2],
+        "core_supply_a": final[1, 3],
     }
+
+
+# PROPORTIONAL PORT
+
+def port_slopes(offsets, frequencies):
+    """Slope of frequency against vprop at the centre, its mean over the swing, and their difference.
+
+    offsets are vprop offsets from the port's centre in V, strictly increasing, with points on both sides of 0.
+    The centre slope is the secant between the nearest points either side of 0, the mean the secant between the
+    ends. Returns (centre, mean, deviation in percent of the mean). Raises when frequency does not rise with vprop.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != frequencies.shape or offsets.size < 3:
+        raise ValueError(f"need at least three offsets with one frequency each, got {offsets.shape} and "
+                         f"{frequencies.shape}")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(frequencies))):
+        raise ValueError("the port sweep holds NaN or infinite values")
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("offsets are not strictly increasing")
+    below, above = np.flatnonzero(offsets < 0), np.flatnonzero(offsets > 0)
+    if below.size == 0 or above.size == 0:
+        raise ValueError("the sweep does not straddle the centre")
+    low, high = below[-1], above[0]
+    centre = (frequencies[high] - frequencies[low]) / (offsets[high] - offsets[low])
+    mean = (frequencies[-1] - frequencies[0]) / (offsets[-1] - offsets[0])
+    if mean <= 0 or centre <= 0:
+        raise ValueError("frequency does not rise with vprop")
+    local = np.diff(frequencies) / np.diff(offsets)
+    if np.any(local <= 0):
+        raise ValueError("frequency falls with vprop within the swing")
+    return centre, mean, 100 * (centre - mean) / mean
+
+
+def port_sweep(band, code, work=None, swing=SWING, points=9, step=MAX_STEP):
+    """Frequency in Hz at (band, code) over vprop offsets evenly spaced across the port's centre +/- swing."""
+    offsets = np.linspace(-swing, swing, points)
+    found = simulate([(band, code)], work, offsets=tuple(offsets), name="port", step=step)[0, :, 0]
+    return offsets, found
+
+
+# SUPPLY
+
+def tone(times, values, frequency):
+    """Amplitude and phase of the component of values at frequency, by a least-squares fit.
+
+    The fit carries an offset and a straight-line drift beside the sine and cosine, so a slow settling tail does
+    not leak into the tone. Needs at least one whole period of samples, which may be unevenly spaced.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 8:
+        raise ValueError(f"need at least 8 samples with one value each, got {times.shape} and {values.shape}")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise ValueError("the samples hold NaN or infinite values")
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"the frequency must be positive, got {frequency}")
+    if (times[-1] - times[0]) * frequency < 1:
+        raise ValueError("the samples cover less than one period of the tone")
+    angle = 2 * np.pi * frequency * times
+    middle = times - times.mean()
+    basis = np.column_stack([np.ones_like(times), middle, np.cos(angle), np.sin(angle)])
+    (offset, drift, cosine, sine), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(np.hypot(cosine, sine)), float(np.arctan2(-sine, cosine))
+
+
+def pushing(time, out, vreg, frequency, amplitude, level):
+    """Frequency modulation of out and the ripple on vreg for a supply ripple of amplitude at frequency.
+
+    Returns (pushing in Hz/V, vreg over vdd as a ratio). The frequency is taken cycle by cycle from the rising
+    crossings of level and placed at the middle of each cycle.
+    """
+    if not (np.isfinite(amplitude) and amplitude > 0):
+        raise ValueError(f"the ripple amplitude must be positive, got {amplitude}")
+    edges = measure.crossings(time, out, level, "rise", minimum=8)
+    middles = (edges[1:] + edges[:-1]) / 2
+    cycle = 1 / np.diff(edges)
+    deviation, _ = tone(middles, cycle, frequency)
+    ripple, _ = tone(time, vreg, frequency)
+    return deviation / amplitude, ripple / amplitude
+
+
+# REGULATOR NOISE
+
+LOOP_BANDWIDTH = 8e6
+JITTER_BAND = (1e4, 125e6)
+
+
+def jitter_share(frequency, noise, gain, carrier, bandwidth=LOOP_BANDWIDTH, band=JITTER_BAND):
+    """Integrated jitter in s rms that supply noise causes through the loop's 1 - T.
+
+    noise is the one-sided spectral density of vreg in V/rtHz at each frequency (Hz, increasing), gain the
+    oscillator's Hz/V on vreg, carrier the output frequency. The phase spectrum is (gain noise / f)^2, shaped by
+    1 - T of a first-order closed loop with its -3 dB point at bandwidth, and integrated over band on a log grid
+    interpolated from the given points.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    noise = np.asarray(noise, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != noise.shape or frequency.size < 2:
+        raise ValueError(f"need a noise value at each of at least two frequencies, got {frequency.shape} and "
+                         f"{noise.shape}")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(noise))):
+        raise ValueError("the noise spectrum holds NaN or infinite values")
+    if np.any(np.diff(frequency) <= 0) or np.any(noise < 0):
+        raise ValueError("frequencies must increase and noise must not be negative")
+    start, stop = band
+    if frequency[0] > start or frequency[-1] < stop:
+        raise ValueError(f"the spectrum {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {start:g} to {stop:g} Hz")
+    if not (gain > 0 and carrier > 0 and bandwidth > 0):
+        raise ValueError("gain, carrier and bandwidth must be positive")
+    grid = np.logspace(np.log10(start), np.log10(stop), 4000)
+    density = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(noise, 1e-30))))
+    shaping = grid ** 2 / (grid ** 2 + bandwidth ** 2)
+    phase = (gain * density / grid) ** 2 * shaping
+    return float(np.sqrt(np.trapezoid(phase, grid)) / (2 * np.pi * carrier))
