@@ -10,7 +10,7 @@ LOW_CODE = 0
 HIGH_CODE = vco.CODES - 1
 TARGET = 4.5e9
 STEP = "2p"                    # 0.02% from a 1 ps run at 4.3 GHz, half the time
-DWELL = 2.5e-9                 # two periods of the lowest band at ss in each window
+DWELL = 2.0e-9                 # three periods of the lowest band at ss in each window
 
 
 def main():
@@ -43,23 +43,26 @@ def main():
     print(f"range_high_margin_pct = {100 * (high.max() / stop - 1):.3f}")
 
     # OPERATING POINT
-    tuned = vco.tune(TARGET, work, step=STEP)
+    # The port sweep's run at the centre is the operating point.
+    tuned = vco.tune(TARGET, work, step=STEP, final=False)
+    offsets = np.array(vco.PORT_OFFSETS)
+    found = vco.port_sweep(tuned["band"], tuned["dac_code"], work, step=STEP)
+    frequency, vreg, chain, core, ring = found[list(offsets).index(0.0)]
     print(f"kvp_band = {tuned['band']}")
     print(f"kvp_dac_code = {tuned['dac_code']}")
-    print(f"kvp_frequency_ghz = {tuned['frequency_hz'] / 1e9:.4f}")
+    print(f"kvp_frequency_ghz = {frequency / 1e9:.4f}")
     print(f"dac_step_mhz = {tuned['hz_per_code'] / 1e6:.4f}")
-    print(f"vreg_operating_v = {tuned['vreg_v']:.4f}")
-    print(f"chain_supply_ma = {tuned['supply_a'] * 1e3:.4f}")
-    print(f"core_power_mw = {tuned['core_supply_a'] * ngspice.supply() * 1e3:.4f}")
+    print(f"vreg_operating_v = {vreg:.4f}")
+    print(f"chain_supply_ma = {chain * 1e3:.4f}")
+    print(f"ring_supply_ma = {ring * 1e3:.4f}")
+    print(f"core_power_mw = {core * ngspice.supply() * 1e3:.4f}")
 
     # PROPORTIONAL PORT
-    # The port is swept over the calibration swing at the operating point.
-    offsets, found = vco.port_sweep(tuned["band"], tuned["dac_code"], work, step=STEP)
-    centre, mean, deviation = vco.port_slopes(offsets, found)
+    centre, mean, deviation = vco.port_slopes(offsets, found[:, 0])
     print(f"kvp_ghz_per_v = {centre / 1e9:.4f}")
     print(f"port_mean_slope_ghz_per_v = {mean / 1e9:.4f}")
     print(f"port_slope_dev_pct = {abs(deviation):.3f}")
-    local = np.diff(found) / np.diff(offsets)
+    local = np.diff(found[:, 0]) / np.diff(offsets)
     print(f"port_local_dev_max_pct = {100 * np.max(np.abs(local - mean)) / mean:.3f}")
 
 

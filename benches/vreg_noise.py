@@ -31,7 +31,7 @@ def controls(tuned, vdd):
 
 def gain(tuned, vdd, work):
     """Hz/V of the ring on vreg at the operating point, with vreg forced by a source in place of the regulator."""
-    lines = [line for line in vco.chain(vdd) if not line.startswith("xreg ")]
+    lines = [line for line in vco.chain(vdd) if not line.startswith(("xreg ", "vring "))]
     lines += ["", "* CONTROLS", f"vforce vreg 0 {tuned['vreg_v']:.5f}"] + controls(tuned, vdd) + ["", ".control"]
     for run, offset in enumerate((-FORCE_OFFSET, FORCE_OFFSET)):
         lines += [f"alter vforce {tuned['vreg_v'] + offset:.5f}",
@@ -81,19 +81,11 @@ def main():
     tuned = vco.tune(TARGET, work / "presets", step=STEP)
 
     # RING AS A LOAD
-    # The regulator's own current, with no ring, is taken from the operating point and the rest of the
-    # operating point's current is the ring's.
-    log = ngspice.run(regulator_deck(vdd, 1e9, ["op", "let quiet = -i(vdd_core)", "echo quiet_a = $&quiet"]),
-                      work, "quiet", minutes=5)
-    quiet = ngspice.values(log).get("quiet_a")
-    if quiet is None:
-        raise ngspice.SimulationError("quiet: no quiescent current printed")
-    ring = tuned["core_supply_a"] - quiet
+    ring = tuned["ring_supply_a"]
     if ring <= 0:
         raise ngspice.SimulationError(f"the ring's current comes out at {ring * 1e3:.3f} mA")
     load = tuned["vreg_v"] / ring
     print(f"ring_current_ma = {ring * 1e3:.4f}")
-    print(f"regulator_quiescent_ma = {quiet * 1e3:.4f}")
 
     # GAIN ON VREG
     kvreg = gain(tuned, vdd, work)

@@ -17,13 +17,14 @@ Nreplica_n replica replica vss vss nmos_slvt l=42n nfin=3  $ a quarter of the ri
 Nreplica_p vss vss replica replica pmos_slvt l=42n nfin=4  $ a quarter of the ring's 16-fin PMOS
 
 * SET NODE FILTER
-* The 10 uA reference carries about 2e-7 of its own value per rtHz, which the replica turns into 15 nV/rtHz, so
-* the set node is filtered at 32 kHz. A switch shorts the resistor for the first microsecond after en rises, so
-* vreg still settles in about a microsecond, then opens with no voltage across it.
-Rfilter replica set {50k*rscale}
-Cfilter set vss {100p*cscale}
-Nbypass replica bypass_gate set vss nmos_slvt l=21n nfin=8  $ 8 fins: 100 pF in 0.1 us through the replica's 1 k
-Rdelay en delayed {1meg*rscale}
+* The 10 uA reference carries about 2e-7 of its own value per rtHz, which the replica turns into 15 nV/rtHz, and
+* through an 8 MHz loop the noise from 10 kHz to 1 MHz counts as much as the rest, so the set node is filtered at
+* 0.8 kHz. A switch shorts the resistor for the first 1.4 us after en rises, so vreg settles in well under a
+* microsecond, then opens with no voltage across it. The amplifier's gate leakage across 1 Mohm is under 1 mV.
+Rfilter replica set {1meg*rscale}
+Cfilter set vss {200p*cscale}
+Nbypass replica bypass_gate set vss nmos_slvt l=21n nfin=32  $ 32 fins: 200 pF in about 0.3 us
+Rdelay en delayed {2meg*rscale}
 Cdelay delayed vss {1p*cscale}
 Ndelay_p bypass_gate delayed vdd vdd pmos_rvt l=21n nfin=1  $ inverter: the bypass is on while delayed is low
 Ndelay_n bypass_gate delayed vss vss nmos_rvt l=21n nfin=1

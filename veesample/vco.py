@@ -68,7 +68,8 @@ def chain(vdd):
         "ncp_diode ibias_cp ibias_cp 0 0 nmos_rvt l=21n nfin=2",
         f"vcentre centre 0 {PORT_CENTRE[ngspice.corner()]}",
         "xdac vdd 0 ibias_dac " + " ".join(f"code{index}" for index in reversed(range(11))) + " iint integral_dac",
-        "xreg vdd_core 0 ibias_reg en vreg vco_regulator",
+        "xreg vdd_core 0 ibias_reg en vreg_out vco_regulator",
+        "vring vreg_out vreg 0",
         "rprop prop_source vprop 1k",
         "xvco vreg 0 vprop band4 band3 band2 band1 band0 iint out_p out_n ring_vco",
         "",
@@ -98,7 +99,7 @@ def deck(points, offsets, vdd, settle, window, prefix, step=MAX_STEP):
             lines += [
                 f"alter voffset {offset}",
                 f"tran {step} {settle + window:.4g} {settle:.4g} {step}",
-                f"wrdata {prefix}{run}.dat v(out_p) v(vreg) i(vdd) i(vdd_core)",
+                f"wrdata {prefix}{run}.dat v(out_p) v(vreg) i(vdd) i(vdd_core) i(vring)",
                 f"echo run {run} done",
                 "destroy all",
             ]
@@ -135,10 +136,10 @@ def sweep_deck(bands, codes, vdd, settle, dwell, prefix, step=MAX_STEP):
 # RUNS
 
 def simulate(points, work=None, offsets=(0.0,), settle=SETTLE, window=WINDOW, name="chain", step=MAX_STEP):
-    """Frequency, mean vreg, chain supply current and ring plus regulator current of each (band, code) point
-    at each vprop offset.
+    """Frequency, mean vreg, chain supply current, ring plus regulator current and the ring's own current of
+    each (band, code) point at each vprop offset.
 
-    Returns an array of shape (points, offsets, 4) in Hz, V, A and A. One ngspice process runs them all.
+    Returns an array of shape (points, offsets, 5) in Hz, V, A, A and A. One ngspice process runs them all.
     """
     points = [(int(band), int(code)) for band, code in points]
     if not points:
@@ -148,16 +149,16 @@ def simulate(points, work=None, offsets=(0.0,), settle=SETTLE, window=WINDOW, na
     work = Path(work) if work else folder()
     vdd = ngspice.supply()
     log = ngspice.run(deck(points, offsets, vdd, settle, window, name, step), work, name, minutes=30)
-    results = np.empty((len(points), len(offsets), 4))
+    results = np.empty((len(points), len(offsets), 5))
     run = 0
     for point in range(len(points)):
         for offset in range(len(offsets)):
             if f"run {run} done" not in log:
                 raise ngspice.SimulationError(f"{name}: run {run} did not finish")
-            time, out_p, vreg, current, core = ngspice.wrdata(work / f"{name}{run}.dat", 4)
+            time, out_p, vreg, current, core, ring = ngspice.wrdata(work / f"{name}{run}.dat", 5)
             supply = float(np.mean(vreg))
             results[point, offset] = (measure.frequency(time, out_p, supply / 2), supply, -float(np.mean(current)),
-                                      -float(np.mean(core)))
+                                      -float(np.mean(core)), float(np.mean(ring)))
             run += 1
     return results
 
@@ -204,11 +205,12 @@ def kvp(band, code, work=None, **options):
 
 # PRESET SEARCH
 
-def tune(target, work=None, step=MAX_STEP):
+def tune(target, work=None, step=MAX_STEP, final=True):
     """Band and DAC code that put the loaded chain nearest target, with Kvp and the local DAC step there.
 
     Bands are bracketed at mid code from five coarse bands, then the nearest band is picked from three, and
-    the code is found by two secant steps on the DAC.
+    the code is found by two secant steps on the DAC. Without final, the closing run at the code (frequency,
+    Kvp, vreg and currents) is left to the caller.
     """
     work = Path(work) if work else folder()
     coarse = [0, 8, 16, 24, BANDS - 1]
@@ -234,6 +236,8 @@ def tune(target, work=None, step=MAX_STEP):
         lower = int(np.clip(code - SLOPE_CODES // 2, 0, CODES - 2))
         points = [(band, lower), (band, min(lower + SLOPE_CODES, CODES - 1))]
 
+    if not final:
+        return {"band": band, "dac_code": code, "band_mid_code_hz": at_mid, "hz_per_code": slope}
     final = simulate([(band, code)], work, offsets=(-KVP_OFFSET, 0.0, KVP_OFFSET), name="final", step=step)[0]
     return {
         "band": band,
@@ -245,6 +249,7 @@ def tune(target, work=None, step=MAX_STEP):
         "vreg_v": final[1, 1],
         "supply_a": final[1, 2],
         "core_supply_a": final[1, 3],
+        "ring_supply_a": final[1, 4],
     }
 
 
@@ -280,11 +285,12 @@ def port_slopes(offsets, frequencies):
     return centre, mean, 100 * (centre - mean) / mean
 
 
-def port_sweep(band, code, work=None, swing=SWING, points=9, step=MAX_STEP):
-    """Frequency in Hz at (band, code) over vprop offsets evenly spaced across the port's centre +/- swing."""
-    offsets = np.linspace(-swing, swing, points)
-    found = simulate([(band, code)], work, offsets=tuple(offsets), name="port", step=step)[0, :, 0]
-    return offsets, found
+PORT_OFFSETS = (-SWING, -SWING / 2, -KVP_OFFSET, 0.0, KVP_OFFSET, SWING / 2, SWING)
+
+
+def port_sweep(band, code, work=None, offsets=PORT_OFFSETS, step=MAX_STEP):
+    """simulate's figures at (band, code) over vprop offsets across the port's centre, shape (offsets, 5)."""
+    return simulate([(band, code)], work, offsets=tuple(offsets), name="port", step=step)[0]
 
 
 # SUPPLY
