@@ -10,7 +10,7 @@ from veesample import ngspice, vco  # noqa: E402
 TARGET = 4.5e9
 STEP = "2p"
 AMPLITUDE = 10e-3              # supply ripple, well inside the regulator's linear range
-START = 5e-9                   # the ring is running and the regulator settled from its operating point
+START = 20e-9                  # vreg settles by about 1 mV over 15 ns after the ring starts from its operating point
 RIPPLES = {10e6: 1, 30e6: 2, 100e6: 4}   # ripple frequency and whole periods fitted
 
 
@@ -49,7 +49,8 @@ def main():
     worst = 0.0
     for ripple, periods in RIPPLES.items():
         name = f"ripple{int(ripple / 1e6)}"
-        log = ngspice.run(deck(tuned, vdd, ripple, START + periods / ripple, name), work, name, minutes=30)
+        # A nanosecond past the whole periods, so the cycle-by-cycle samples still span them.
+        log = ngspice.run(deck(tuned, vdd, ripple, START + periods / ripple + 1e-9, name), work, name, minutes=30)
         if "run done" not in log:
             raise ngspice.SimulationError(f"{name} did not finish")
         time, out_p, vreg = ngspice.wrdata(work / f"{name}.dat", 2)

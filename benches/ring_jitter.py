@@ -36,7 +36,7 @@ def head(title, vdd, tuned):
         "* vreg is held at the regulator's operating value and vprop at the port's centre, so only the ring's",
         "* own devices move its phase.",
         f"vvreg vreg 0 {tuned['vreg_v']:.5f}",
-        f"vprop prop_source 0 {vco.PORT_CENTRE[ngspice.corner()]}",
+        f"vcentre prop_source 0 {vco.PORT_CENTRE[ngspice.corner()]}",
         "rprop prop_source vprop 1k",
     ] + [f"vband{index} band{index} 0 {level * vdd}" for index, level in zip(reversed(range(5)), band)]
 
@@ -92,7 +92,7 @@ def noise_deck(tuned, vdd, current, points):
     lines += ["", "* HOLDS", "* Each ring node is held at its value at the bias point through 1 ohm, so the noise",
               "* voltage across the holder of out_p is its noise current."]
     for node, name in zip(NODES, HOLDS):
-        lines += [f"vhold_{name} hold_{name} 0 0", f"rhold_{name} {node.replace('xring.', 'xring.')} hold_{name} 1"]
+        lines += [f"vhold_{name} hold_{name} 0 0", f"rhold_{name} {node} hold_{name} 1"]
     lines += [".options sparse", ".control"]
     for index, values in enumerate(points):
         lines += [f"alter vhold_{name} {value:.5f}" for name, value in zip(HOLDS, values)]
