@@ -5,7 +5,7 @@
 * 42 nm SLVT devices: the stage delay leaves room for twice the minimum length, which quarters the flicker
 * area penalty of 21 nm and puts more of each node's capacitance in devices that cscale does not move.
 Npp0 p1 out_p vreg vreg pmos_slvt l=42n nfin=16  $ 16 fins: PMOS about 20% weaker a fin than NMOS
-Nnp0 p1 out_p vss vss nmos_slvt l=42n nfin=12  $ 12 fins: 0.3 mA ring current at 4.5 GHz
+Nnp0 p1 out_p vss vss nmos_slvt l=42n nfin=12  $ 12 fins: 0.25 mA ring current at 4.5 GHz (tt)
 Npp1 p2 p1 vreg vreg pmos_slvt l=42n nfin=16
 Nnp1 p2 p1 vss vss nmos_slvt l=42n nfin=12
 Npp2 out_p p2 vreg vreg pmos_slvt l=42n nfin=16
@@ -40,40 +40,44 @@ Nnx_p2 p2 n2 vss vss nmos_slvt l=42n nfin=4
 Nin prop_drain vprop prop_source vss nmos_slvt l=42n nfin=16  $ 13 uA at vcm, weak inversion so gm Rdegen is near 5
 Rdegen prop_source vss {16k*rscale}  $ 0.2 V across it at vcm: slope 92 uA/V within 3% over vcm +/- 80 mV
 Nmirror_diode prop_drain prop_drain vreg vreg pmos_slvt l=42n nfin=32  $ low density keeps 0.17 V of VSG for headroom
-Nmirror_out ctrl prop_drain vreg vreg pmos_slvt l=42n nfin=36  $ 36:32 sets Kvp near 3 GHz/V at 4.5 GHz
+Nmirror_out ctrl prop_drain vreg vreg pmos_slvt l=42n nfin=36  $ 36:32 sets Kvp to 3.3 GHz/V at 4.5 GHz (tt)
 Nctrl_diode ctrl ctrl vss vss nmos_slvt l=42n nfin=16
 Nbpp0 p1 out_p push_p0 vss nmos_slvt l=21n nfin=32  $ switch, wide so the source stays saturated
-Ncpp0 push_p0 ctrl vss vss nmos_slvt l=42n nfin=64  $ four times ctrl; at twice the density the gain fell 35% over the swing
-Nbpp1 p2 p1 push_p1 vss nmos_slvt l=21n nfin=32  $ switch, wide so the source stays saturated
-Ncpp1 push_p1 ctrl vss vss nmos_slvt l=42n nfin=64  $ four times ctrl; at twice the density the gain fell 35% over the swing
-Nbpp2 out_p p2 push_p2 vss nmos_slvt l=21n nfin=32  $ switch, wide so the source stays saturated
-Ncpp2 push_p2 ctrl vss vss nmos_slvt l=42n nfin=64  $ four times ctrl; at twice the density the gain fell 35% over the swing
-Nbpn0 n1 out_n push_n0 vss nmos_slvt l=21n nfin=32  $ switch, wide so the source stays saturated
-Ncpn0 push_n0 ctrl vss vss nmos_slvt l=42n nfin=64  $ four times ctrl; at twice the density the gain fell 35% over the swing
-Nbpn1 n2 n1 push_n1 vss nmos_slvt l=21n nfin=32  $ switch, wide so the source stays saturated
-Ncpn1 push_n1 ctrl vss vss nmos_slvt l=42n nfin=64  $ four times ctrl; at twice the density the gain fell 35% over the swing
-Nbpn2 out_n n2 push_n2 vss nmos_slvt l=21n nfin=32  $ switch, wide so the source stays saturated
-Ncpn2 push_n2 ctrl vss vss nmos_slvt l=42n nfin=64  $ four times ctrl; at twice the density the gain fell 35% over the swing
+Ncpp0 push_p0 ctrl vss vss nmos_slvt l=42n nfin=64  $ four times ctrl; with half the fins the gain fell 35% from 0.21 to 0.41 V, against 17%
+Nbpp1 p2 p1 push_p1 vss nmos_slvt l=21n nfin=32
+Ncpp1 push_p1 ctrl vss vss nmos_slvt l=42n nfin=64
+Nbpp2 out_p p2 push_p2 vss nmos_slvt l=21n nfin=32
+Ncpp2 push_p2 ctrl vss vss nmos_slvt l=42n nfin=64
+Nbpn0 n1 out_n push_n0 vss nmos_slvt l=21n nfin=32
+Ncpn0 push_n0 ctrl vss vss nmos_slvt l=42n nfin=64
+Nbpn1 n2 n1 push_n1 vss nmos_slvt l=21n nfin=32
+Ncpn1 push_n1 ctrl vss vss nmos_slvt l=42n nfin=64
+Nbpn2 out_n n2 push_n2 vss nmos_slvt l=21n nfin=32
+Ncpn2 push_n2 ctrl vss vss nmos_slvt l=42n nfin=64
 
 * INTEGRAL PORT
 * The DAC's current ends in its own diode and is copied into a current-limited pull-up beside each stage, so
 * the integral path speeds rising edges and the proportional path falling ones, and neither moves the other's
 * gain much. The pull-ups hang from vreg, so the DAC never loads the regulator's set point.
 Niint_diode iint iint vss vss nmos_slvt l=42n nfin=8  $ 0.28 V at 15 uA, within the DAC sources' headroom
+* The DAC's sources couple supply ripple into iint through their drain capacitance, 22 uA/V at 100 MHz, which
+* alone pushed the ring by 0.7 GHz/V. 5 pF across the diode shunts it above 7 MHz at mid code (23 ns of settling
+* for a DAC step there, longer at low codes where the diode's gm is smaller).
+Cint iint vss {5p*cscale}
 Nint_copy int_p iint vss vss nmos_slvt l=42n nfin=8
 Nint_diode int_p int_p vreg vreg pmos_slvt l=42n nfin=8
 Nbip0 p1 out_p pull_p0 vreg pmos_slvt l=21n nfin=12
-Ncip0 pull_p0 int_p vreg vreg pmos_slvt l=42n nfin=16  $ twice the DAC current: span near 12% at 4.5 GHz
+Ncip0 pull_p0 int_p vreg vreg pmos_slvt l=42n nfin=16  $ twice the DAC current: a span of 14 to 15% of frequency
 Nbip1 p2 p1 pull_p1 vreg pmos_slvt l=21n nfin=12
-Ncip1 pull_p1 int_p vreg vreg pmos_slvt l=42n nfin=16  $ twice the DAC current: span near 12% at 4.5 GHz
+Ncip1 pull_p1 int_p vreg vreg pmos_slvt l=42n nfin=16
 Nbip2 out_p p2 pull_p2 vreg pmos_slvt l=21n nfin=12
-Ncip2 pull_p2 int_p vreg vreg pmos_slvt l=42n nfin=16  $ twice the DAC current: span near 12% at 4.5 GHz
+Ncip2 pull_p2 int_p vreg vreg pmos_slvt l=42n nfin=16
 Nbin0 n1 out_n pull_n0 vreg pmos_slvt l=21n nfin=12
-Ncin0 pull_n0 int_p vreg vreg pmos_slvt l=42n nfin=16  $ twice the DAC current: span near 12% at 4.5 GHz
+Ncin0 pull_n0 int_p vreg vreg pmos_slvt l=42n nfin=16
 Nbin1 n2 n1 pull_n1 vreg pmos_slvt l=21n nfin=12
-Ncin1 pull_n1 int_p vreg vreg pmos_slvt l=42n nfin=16  $ twice the DAC current: span near 12% at 4.5 GHz
+Ncin1 pull_n1 int_p vreg vreg pmos_slvt l=42n nfin=16
 Nbin2 out_n n2 pull_n2 vreg pmos_slvt l=21n nfin=12
-Ncin2 pull_n2 int_p vreg vreg pmos_slvt l=42n nfin=16  $ twice the DAC current: span near 12% at 4.5 GHz
+Ncin2 pull_n2 int_p vreg vreg pmos_slvt l=42n nfin=16
 
 * BAND BANK
 * A 1 bit switches its capacitor in. Units of 0.5 fF, binary, over 5.7 fF fixed: the bank spans about 2.4:1,
