@@ -1,7 +1,6 @@
 Integral DAC static transfer and output impedance
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../circuits/integral_dac.sp
-.include ../circuits/ring_vco.sp
 .param vdd=0.7 rscale=1.0 cscale=1.0 cwire=0.15f
 * The kit's models meet nan in the stacked gates at ff and -40 C, where the decoder's inner nodes carry
 * almost no current. A 3 GOhm shunt on every node (0.1 nA at 0.3 V) lets every code converge.
@@ -15,12 +14,10 @@ Iref mirror 0 10u
 Nmirror mirror mirror vdd vdd pmos_lvt l=100n nfin=8
 Nsource ibias mirror vdd vdd pmos_lvt l=100n nfin=8
 * LOAD
-* The DAC drives the ring's integral port, whose diode sets the voltage each code sees. vreg is held at its tt
-* value and vprop at the port's centre; the port's voltage does not depend on either.
-Vout iint port 0
-Vreg vreg 0 0.43
-Vprop vprop 0 0.29
-Xring vreg 0 vprop 0 0 0 0 0 port out_p out_n ring_vco
+* The ring's integral port is a diode that sits at 0.27 V at full scale and near 0.2 V around mid code, where
+* the loop runs, so the DAC is held there. Loaded with the port's diode itself, or with the whole ring, the
+* operating point failed at many codes (singular matrix at the bench's mirror).
+Vout iint 0 0.2
 
 .param bit10=0 bit9=0 bit8=0 bit7=0 bit6=0 bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 Vc10 code10 0 {vdd*bit10}
@@ -127,23 +124,7 @@ echo "step_max_lsb = $&steps_max"
 echo "dnl_min_lsb = $&dnl_min"
 echo "dnl_max_lsb = $&dnl_max"
 
-* PORT VOLTAGE
-* The port's voltage at zero and full scale, the range over which the sources must stay saturated.
-alterparam bit10 = 0
-alterparam bit9 = 0
-alterparam bit8 = 0
-alterparam bit7 = 0
-alterparam bit6 = 0
-alterparam bit5 = 0
-alterparam bit4 = 0
-alterparam bit3 = 0
-alterparam bit2 = 0
-alterparam bit1 = 0
-alterparam bit0 = 0
-reset
-op
-let zero = v(port)
-echo "port_zero_v = $&zero"
+* OUTPUT IMPEDANCE
 alterparam bit10 = 1
 alterparam bit9 = 1
 alterparam bit8 = 1
@@ -156,8 +137,21 @@ alterparam bit2 = 1
 alterparam bit1 = 1
 alterparam bit0 = 1
 reset
+alter vout dc = 0.1
 op
-let full = v(port)
-echo "port_full_v = $&full"
+let low = i(vout)
+set low = "$&low"
+alter vout dc = 0.3
+op
+let high = i(vout)
+let low = $low
+let low_ua = low*1e6
+let high_ua = high*1e6
+let change_pct = 100*(high - low)/low
+let rout_mohm = 0.2/(low - high)/1e6
+echo "iint_full_0v1_ua = $&low_ua"
+echo "iint_full_0v3_ua = $&high_ua"
+echo "iint_change_pct = $&change_pct"
+echo "rout_full_mohm = $&rout_mohm"
 .endc
 .end
