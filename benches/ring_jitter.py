@@ -106,12 +106,7 @@ def noise_deck(tuned, vdd, current, points):
 def main():
     work = folder()
     vdd = ngspice.supply()
-    # An operating point from the vco bench (band code vreg frequency) may be given instead of a new search.
-    if len(sys.argv) == 5:
-        band, code, vreg, frequency = sys.argv[1:]
-        tuned = {"band": int(band), "dac_code": int(code), "vreg_v": float(vreg), "frequency_hz": float(frequency)}
-    else:
-        tuned = vco.tune(TARGET, work / "presets", step="2p")
+    tuned = vco.tune(TARGET, work / "presets", step="2p")
     current = dac_current(tuned, vdd, work)
     print(f"ring_jitter_band = {tuned['band']}")
     print(f"ring_jitter_dac_code = {tuned['dac_code']}")

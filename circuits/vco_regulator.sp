@@ -41,13 +41,10 @@ Nload_gate gate sense vdd vdd pmos_slvt l=84n nfin=256
 
 * PASS DEVICE
 * The amplifier's load holds the pass gate a fixed VSG below vdd, so supply ripple reaches vreg through the pass
-* device's drain conductance only, against the decoupling and the loop gain. At ss the pass device has 0.22 V
-* across it and runs in triode, and the loop gain falls to about 12, so the decoupling carries the rejection:
-* 150 pF left vreg/vdd at -27 dB at 10 MHz there (small-signal, resistive ring), 1 nF gives about -40 dB.
-* en low pulls the gate to vdd.
+* device's drain conductance only, against the decoupling and the loop gain. en low pulls the gate to vdd.
 Npass vreg gate vdd vdd pmos_slvt l=42n nfin=64  $ 42 nm halves the drain conductance that carries ripple
 Noff gate en vdd vdd pmos_rvt l=21n nfin=2
-Cdecouple vreg vss {1n*cscale}
+Cdecouple vreg vss {150p*cscale}
 
 Cw_source_diode source_diode vss {cwire}
 Cw_replica replica vss {cwire}
