@@ -19,8 +19,8 @@ Nreplica_p vss vss replica replica pmos_slvt l=42n nfin=4  $ a quarter of the ri
 * SET NODE FILTER
 * The 10 uA reference carries about 2e-7 of its own value per rtHz, which the replica turns into 15 nV/rtHz, and
 * through an 8 MHz loop the noise from 10 kHz to 1 MHz counts as much as the rest, so the set node is filtered at
-* 0.8 kHz. A switch shorts the resistor for the first 1.4 us after en rises, so vreg settles in well under a
-* microsecond, then opens with no voltage across it. The amplifier's gate leakage across 1 Mohm is under 1 mV.
+* 0.8 kHz. A switch shorts the resistor for the first 1.4 us after en rises, so the set node follows the replica
+* at start-up, then opens with no voltage across it. The amplifier's gate leakage across 1 Mohm is under 0.1 mV.
 Rfilter replica set {1meg*rscale}
 Cfilter set vss {200p*cscale}
 Nbypass replica bypass_gate set vss nmos_slvt l=21n nfin=32  $ 32 fins: 200 pF in about 0.3 us
