@@ -13,7 +13,11 @@ Vdd vdd 0 {vdd}
 Iref mirror 0 10u
 Nmirror mirror mirror vdd vdd pmos_lvt l=100n nfin=8
 Nsource ibias mirror vdd vdd pmos_lvt l=100n nfin=8
-Vout iint 0 0.3  $ the regulator's integral node
+* LOAD
+* The ring's integral port is a diode that sits at 0.27 V at full scale and near 0.2 V around mid code, where
+* the loop runs, so the DAC is held there. Loaded with the port's diode itself, or with the whole ring, the
+* operating point failed at many codes (singular matrix at the bench's mirror).
+Vout iint 0 0.2
 
 .param bit10=0 bit9=0 bit8=0 bit7=0 bit6=0 bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 Vc10 code10 0 {vdd*bit10}
@@ -133,20 +137,20 @@ alterparam bit2 = 1
 alterparam bit1 = 1
 alterparam bit0 = 1
 reset
-alter vout dc = 0.2
+alter vout dc = 0.1
 op
 let low = i(vout)
 set low = "$&low"
-alter vout dc = 0.45
+alter vout dc = 0.3
 op
 let high = i(vout)
 let low = $low
 let low_ua = low*1e6
 let high_ua = high*1e6
 let change_pct = 100*(high - low)/low
-let rout_mohm = 0.25/(low - high)/1e6
-echo "iint_full_0v2_ua = $&low_ua"
-echo "iint_full_0v45_ua = $&high_ua"
+let rout_mohm = 0.2/(low - high)/1e6
+echo "iint_full_0v1_ua = $&low_ua"
+echo "iint_full_0v3_ua = $&high_ua"
 echo "iint_change_pct = $&change_pct"
 echo "rout_full_mohm = $&rout_mohm"
 .endc
