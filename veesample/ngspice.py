@@ -54,7 +54,10 @@ def header():
              f".param cwire={wire}"]
     path = ROOT / "build" / "headers" / f"{name}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    # Runs of one corner can start together, so the file is replaced whole rather than rewritten in place.
+    scratch = path.with_name(f"{name}.{os.getpid()}.spice")
+    scratch.write_text("\n".join(lines) + "\n")
+    scratch.replace(path)
     return path
 
 
