@@ -9,10 +9,13 @@ VALUE = re.compile(r"^([a-z_][a-z_0-9]*) = ([-+0-9.eE]+)\s*$", re.M)
 
 # Figures shown for each bench, in order; a bench's other figures stay in its log.
 KEY_FIGURES = {
-    "bias": ["copy_error_max_pct", "vcm_v", "vcm_vdd_mv_per_mv", "supply_ua"],
+    "bias": ["ibias_err_pct", "ibias_seed_err_pct", "vcm_v", "vcm_vdd_mv_per_mv"],
+    "vcm_pulse": ["vcm_pulse_mv"],
+    "pump_seeds": ["pump_mismatch_pct", "pump_seed_mismatch_pct"],
     "regulator": ["vreg_v", "pushing_10mhz_ghz_per_v", "pushing_100mhz_ghz_per_v"],
-    "pfd": ["reset_pulse_ps", "up_pulses_extra", "dn_pulses_extra", "missing_pulses"],
-    "pump_match": ["mismatch_max_pct"],
+    "pfd": ["reset_pulse_min_ps", "reset_pulse_max_ps", "up_pulses_extra", "dn_pulses_extra", "missing_pulses",
+            "net_error_max_ps"],
+    "pump_match": ["mismatch_c10_pct"],
     "bbpd": ["offset_ps", "decision_ps_lead_0p01", "decision_ps_lag_0p01", "early_lead_0p01", "early_lag_0p01"],
     "dac": ["step_max_mhz", "step_min_lsb"],
     "prescaler": ["ratio_mc0_6g", "ratio_mc1_6g"],
