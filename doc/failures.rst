@@ -86,8 +86,45 @@ Band overlap 1.6% at ss
    a 1.5 k bottom resistor (span 8.2%, overlap 3.7%).
 
 Lowest band too fast at ff
-   With vreg near 0.5 V at every corner the ring runs 1.54 times its tt speed at ff and 0.69 times at ss, and
-   the bank's 2.6:1 range cannot span both. The lowest band at ff is 4.287 GHz. Open.
+   With vreg near 0.5 V at every corner the ring ran 1.54 times its tt speed at ff and 0.69 times at ss, and
+   the bank's 2.6:1 range could not span both. The lowest band at ff was 4.287 GHz. Fix: the regulator's set
+   point comes from a replica of a ring stage (lowest band at ff 3.46 GHz, vco bench on the core branch).
+
+Replica stage with its input tied to its output
+   The first replica tracked process the wrong way: at a given supply it carried less current at ff -40 C than
+   at ss 125 C, so the ring would have spread more than with a fixed vreg. Fix: a quarter-size ring stage with
+   both devices fully on, carrying 90 uA.
+
+One boost port for both controls
+   A single set of pull-downs fed by the proportional and the DAC currents saturated, and the gain per uA fell
+   from 45 to 26 MHz/uA across the DAC range, so Kvp moved with the DAC code. Fix: the two ports act on
+   opposite edges (proportional on the falling, integral on the rising), with twice the fins on the pull-downs.
+
+Proportional port out of headroom
+   With an 8-fin LVT mirror diode from vreg, the port current stopped rising above 0.33 V of vprop. Fix: a
+   32-fin SLVT diode and 16 k of degeneration (slope within 2.2 to 4.6% of its mean over +/-80 mV).
+
+Regulator amplifier loads in triode at ss
+   LVT loads put the vreg-side input device in triode, so vreg sat 132 mV above the set point and ss ran nearly
+   as fast as tt. Fix: SLVT loads at 84 nm (error -3 to +1 mV at every corner).
+
+Regulator noise 3 ps
+   The 10 uA reference, copied nine times into the replica, dominated from 10 kHz to 1 MHz and the regulator's
+   share of jitter was 3.05 ps. Fix: the set node filtered at 0.8 kHz (1 Mohm, 200 pF) with a switch that
+   bypasses the filter for 1.4 us after en (0.52 ps at tt).
+
+Pushing through the DAC's drain capacitance
+   Ripple coupled through the DAC sources' drain capacitance into iint (22 uA/V at 100 MHz) gave 0.68 GHz/V of
+   pushing at 100 MHz. Fix: 5 pF across the integral port's diode (0.07 GHz/V at tt).
+
+Pushing at ss
+   At 0.665 V and 125 C the pass device runs in triode and the amplifier's loop gain falls to about 12, so
+   pushing at 10 MHz is 0.78 GHz/V against 0.3. 1 nF of decoupling met it small-signal but left vreg drifting
+   7 mV over 100 ns after start. Open.
+
+Pushing bench read vreg's settling as ripple
+   A fit from 5 ns read the regulator's 1 mV settling tail as a 10 MHz tone. Fix: the fit starts at 20 ns and
+   runs a nanosecond past the last whole ripple period.
 
 Bang-bang detector and integral DAC
 -----------------------------------
