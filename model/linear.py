@@ -1,5 +1,6 @@
+from dataclasses import dataclass, replace
+
 import numpy as np
-import control
 
 # NOMINAL LOOP
 FREF = 250e6            # Hz
@@ -12,28 +13,96 @@ RESISTOR = 2.7e3        # ohm
 CRIP = 1.5e-12          # F
 KINT = 0.1e6            # Hz per DAC step
 DAC_MID = 1024
+MOD_HALF = 32           # reference cycles between mod changes
+TRACK_CYCLES = 16       # reference cycles a DAC step in the tracking gear
+TRACK_ERROR = 1.4e-12   # rms phase error at the BBPD in tracking, the DAC limit cycle of the lock budget
+
+FREQUENCIES = np.logspace(5, 9.3, 4301)
 
 
-def crossover_hz(code=CODE, kvp=KVP, resistor=RESISTOR, divide=DIVIDE):
-    """Open-loop unity-gain frequency of the proportional path, K / (2 pi N) with K = Kvp Icp R."""
-    return kvp * code * UNIT * resistor / (2 * np.pi * divide)
+@dataclass(frozen=True)
+class Loop:
+    """Proportional path with its poles and delays, and the integral path as a zero.
+
+    kvp is the port's slope at vcm in Hz/V and current the pump's mean of up and down in A. The PFD's sampled
+    error is carried as half a reference period of delay on top of its own delay.
+    """
+    kvp: float = KVP
+    current: float = CODE * UNIT
+    resistor: float = RESISTOR
+    crip: float = CRIP
+    port_tau: float = 0.0
+    pfd_delay: float = 0.0
+    divide: float = DIVIDE
+    integral_zero_hz: float = 0.0
+    sampling: bool = True
+
+    def crossover_hz(self):
+        """Unity-gain frequency of the bare proportional path, Kvp Icp R / (2 pi N)."""
+        return self.kvp * self.current * self.resistor / (2 * np.pi * self.divide)
+
+    def open_loop(self, frequencies):
+        s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+        delay = self.pfd_delay + (0.5 / FREF if self.sampling else 0.0)
+        gain = 2 * np.pi * self.crossover_hz() / s
+        gain = gain / (1 + s * self.resistor * self.crip) / (1 + s * self.port_tau) * np.exp(-s * delay)
+        return gain * (1 + 2 * np.pi * self.integral_zero_hz / s)
+
+    def closed_loop(self, frequencies):
+        loop = self.open_loop(frequencies)
+        return loop / (1 + loop)
 
 
-def open_loop(code=CODE, kvp=KVP, resistor=RESISTOR, crip=CRIP, divide=DIVIDE):
-    """Phase transfer around the loop: pump, R with Crip to ground, oscillator as an integrator, divider."""
-    s = control.tf("s")
-    gain = 2 * np.pi * crossover_hz(code, kvp, resistor, divide)
-    return gain / s / (1 + s * resistor * crip)
+def integral_zero_hz(kint, kvp, current, resistor, rms_error=TRACK_ERROR, cycles=TRACK_CYCLES):
+    """Zero of the integral path, the BBPD linearised as a sign detector on a Gaussian error of rms_error.
+
+    The proportional path moves the frequency by Kvp R Icp fref per second of phase error, and the integral path's
+    frequency slews by kint fref / cycles times sqrt(2 / pi) / rms_error per second of error.
+    """
+    if rms_error <= 0 or cycles <= 0:
+        raise ValueError("the rms error and the cycles a step must be positive")
+    proportional = kvp * resistor * current * FREF
+    integral = kint * FREF / cycles * np.sqrt(2 / np.pi) / rms_error
+    return integral / proportional / (2 * np.pi)
 
 
-def bandwidth_hz(loop):
-    """Closed-loop -3 dB frequency of loop / (1 + loop), from its gain at DC."""
-    closed = control.feedback(loop, 1)
-    frequencies = np.logspace(4, 10, 6001)
-    gain = np.abs(closed(2j * np.pi * frequencies))
-    below = np.flatnonzero(gain < gain[0] / np.sqrt(2))
+def bandwidth_and_peaking(loop, frequencies=FREQUENCIES):
+    """Closed-loop -3 dB frequency in Hz from the gain at the lowest frequency, and peaking in dB above it."""
+    gain = np.abs(loop.closed_loop(frequencies))
+    reference = gain[0]
+    below = np.flatnonzero(gain < reference / np.sqrt(2))
     if below.size == 0:
-        raise ValueError("the closed loop does not fall by 3 dB below 10 GHz")
+        raise ValueError(f"the closed loop does not fall by 3 dB below {frequencies[-1]:.3g} Hz")
     first = below[0]
-    level = gain[0] / np.sqrt(2)
-    return float(np.interp(level, [gain[first], gain[first - 1]], [frequencies[first], frequencies[first - 1]]))
+    if first == 0:
+        raise ValueError("the closed loop is already 3 dB down at the lowest frequency")
+    level = reference / np.sqrt(2)
+    bandwidth = np.interp(level, [gain[first], gain[first - 1]], [frequencies[first], frequencies[first - 1]])
+    peaking = 20 * np.log10(np.max(gain) / reference)
+    return float(bandwidth), float(peaking)
+
+
+def current_for_bandwidth(loop, target_hz, low=1e-6, high=1e-3):
+    """Pump current that gives the target closed-loop bandwidth, by bisection on a log scale."""
+    def bandwidth(current):
+        return bandwidth_and_peaking(replace(loop, current=current))[0]
+    if not bandwidth(low) < target_hz < bandwidth(high):
+        raise ValueError(f"{target_hz:.3g} Hz is outside the bandwidths of {low:.3g} to {high:.3g} A")
+    for _ in range(60):
+        middle = np.sqrt(low * high)
+        if bandwidth(middle) < target_hz:
+            low = middle
+        else:
+            high = middle
+    return float(np.sqrt(low * high))
+
+
+def metric_closed_form(kvp, current, resistor, divide=DIVIDE, half=MOD_HALF):
+    """Metric of a type 1 loop, fref / K times tanh(T / 2 tau), in reference periods.
+
+    K = Kvp Icp R fref is the proportional gain in Hz per second of phase error, tau = N / (Kvp Icp R) the loop's
+    time constant and T the modulation's half period.
+    """
+    gain = kvp * current * resistor
+    tau = divide / gain
+    return float(FREF / gain * np.tanh(half / FREF / (2 * tau)))

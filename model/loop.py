@@ -3,12 +3,14 @@ import re
 import subprocess
 import sys
 import time
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from model import linear, metric
-from veesample import measure, ngspice, tdc
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import linear, metric  # noqa: E402
+from veesample import measure, ngspice, reference, tdc  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "model"
@@ -16,29 +18,81 @@ COSIM = ROOT / "build" / "cosim" / "integral_cosim.so"
 TDC_BENCH = ROOT / "benches" / "tdc.sp"
 
 TREF = 1 / linear.FREF
-EDGE = 20e-12           # reference rise and fall time
 PHASE0 = -0.25          # oscillator phase at t = 0 in cycles, output low
-FLOP_DELAY = 2e-12      # clock to output of every flip-flop
-RESET_DELAY = 40e-12    # PFD reset AND
+FLOP_DELAY = 2e-12      # clock to output of the divider's and detector's flip-flops
 GATE_DELAY = 1e-12      # bridges and lookup tables
-
-# RUN A
-STEP_CYCLE = 20         # reference cycle of the phase step
-STEP = 100e-12
-LOCK_CYCLES = 100       # after the step
-SETTLE_CYCLE = 30       # error counted from this cycle after the step
-
-# RUN B
-CAL_CODES = (12, 18, 28)
-ENABLE_CYCLE = 16       # TDC enable, half a cycle before this reference edge
-MOD_HALF = 32           # reference cycles between mod changes
-MOD_PERIODS = 20        # 36 extrema and the detector's lag
+START_EDGES = 4         # oscillator edges before the first reload, so fb first rises near 1 ns
 SWALLOW = 2
+PUMP_CODES = range(10, 32)
 
+# PHASE STEP
+STEP = 100e-12          # fb lagging at the first reference edge
+STEP_CYCLES = 40
+
+# CALIBRATION
+CAL_FREQUENCY = 17.5 * linear.FREF
+ENABLE_CYCLE = 16       # TDC enable, half a cycle before this reference edge
+MOD_PERIODS = 20        # 36 extrema and the detector's lag
+CAL_STEP = "5p"         # moved the metric by 0.02% against 3 ps; the TDC quantises periods to 10 ps stages
 # The calibration datapath starts at stream line 4, primes on the next and averages 64 periods, and raises mod
 # after the last of them, so the divider runs the 17-cycle period from the edge after.
 DATAPATH_START = 4
 MOD_LINE = DATAPATH_START + 1 + metric.MEAN_PERIODS
+A_TARGET = 0.3413       # metric of the fitted model at tt for 8 MHz of closed-loop bandwidth
+WINDOW = 0.05           # largest relative error of A accepted at an end code, 5% of bandwidth
+CODE_LOW, CODE_HIGH = 10, 31
+
+# SMALL SIGNAL
+TONES = (1, 2, 3, 4, 6, 8, 10, 12, 16)      # MHz, whole cycles in the window
+TONE_AMPLITUDE = 4e-12
+SMALL_SETTLE = 120                           # reference cycles before the window
+SMALL_WINDOW = 500                           # reference cycles, 2 us
+
+
+@dataclass(frozen=True)
+class Fit:
+    """Block figures that the model carries, from the corner's block runs or nominal values."""
+    f0: float = linear.F0                    # Hz at vprop = vcm and the preset code
+    kvp: float = linear.KVP                  # Hz/V at vcm
+    kvp2: float = 0.0                        # Hz/V^2
+    kvp3: float = 0.0                        # Hz/V^3
+    swing: float = 0.08                      # V, fitted span either side of vcm
+    port_tau: float = 1e-12                  # s
+    kint: float = linear.KINT                # Hz per DAC step
+    up: tuple = field(default=tuple(linear.UNIT * 2 ** bit for bit in range(5)))     # A a code bit
+    down: tuple = field(default=tuple(linear.UNIT * 2 ** bit for bit in range(5)))
+    pfd_delay: float = FLOP_DELAY            # ref edge to up
+    reset: float = 42e-12                    # up and dn overlap
+    resistor: float = linear.RESISTOR
+    crip: float = linear.CRIP
+    vcm: float = 0.35
+
+    def current(self, code):
+        """Mean of the up and down currents at a pump code."""
+        bits = [(code >> bit) & 1 for bit in range(5)]
+        return 0.5 * float(np.dot(bits, self.up) + np.dot(bits, self.down))
+
+    def proportional_hz(self, offset):
+        """Frequency change of the port curve at vprop - vcm = offset, carried on linearly past the swing."""
+        def cubic(x):
+            return self.kvp * x + self.kvp2 * x ** 2 + self.kvp3 * x ** 3
+        corner = np.clip(offset, -self.swing, self.swing)
+        slope = self.kvp + 2 * self.kvp2 * corner + 3 * self.kvp3 * corner ** 2
+        return cubic(corner) + slope * (offset - corner)
+
+    def offset_for(self, change_hz):
+        """vprop - vcm that moves the frequency by change_hz, by bisection over twice the swing."""
+        low, high = -4 * self.swing, 4 * self.swing
+        if not self.proportional_hz(low) < change_hz < self.proportional_hz(high):
+            raise ValueError(f"{change_hz / 1e6:.1f} MHz is out of the port's reach")
+        for _ in range(60):
+            middle = (low + high) / 2
+            low, high = (middle, high) if self.proportional_hz(middle) < change_hz else (low, middle)
+        return (low + high) / 2
+
+    def loop(self, code, integral_zero_hz=0.0):
+        return linear.Loop(kvp=self.kvp, current=self.current(code), resistor=self.resistor, crip=self.crip,
+                           port_tau=self.port_tau, pfd_delay=self.pfd_delay, integral_zero_hz=integral_zero_hz)
 
 
 # DECK
@@ -52,28 +106,16 @@ def _pwl(name, node, points):
     return "\n".join(lines)
 
 
-def reference_edges(cycles, step_cycle=None, step=0.0):
-    """Rising edge times at mid supply, on the fb edges of a loop that starts in lock."""
-    start = -PHASE0 / linear.F0 + FLOP_DELAY
-    edges = start + TREF * np.arange(cycles)
-    if step_cycle is not None:
-        edges[step_cycle:] += step
-    return edges
-
-
-def reference_source(edges):
-    points = [(0.0, "0")]
-    for edge in edges:
-        points += [(edge - EDGE / 2, "0"), (edge + EDGE / 2, "{vdd}"),
-                   (edge + TREF / 2 - EDGE / 2, "{vdd}"), (edge + TREF / 2 + EDGE / 2, "0")]
-    return _pwl("Vref", "ref_a", points)
+def first_feedback(frequency):
+    """Time of the first fb edge of a deck whose oscillator starts at this frequency."""
+    return (START_EDGES - PHASE0) / frequency + FLOP_DELAY
 
 
 def release_source(release):
     """mod_hold, high until release lets the modulation counter start. Without a release it stays high."""
     points = [(0.0, "{vdd}")]
     if release is not None:
-        points += [(release - EDGE / 2, "{vdd}"), (release + EDGE / 2, "0")]
+        points += [(release - reference.EDGE / 2, "{vdd}"), (release + reference.EDGE / 2, "0")]
     return _pwl("Vmod_hold", "mod_hold_a", points)
 
 
@@ -95,38 +137,49 @@ def divider_tables():
     return {name: "".join(str(value) for value in values) for name, values in tables.items()}
 
 
-def deck(stop, max_step, code, ref_edges, release=None, cosim=True, hold=True):
+def deck(fit, stop, max_step, code, ref_rising, release=None, cosim=True, acquire=False, hold=True,
+         preset=linear.DAC_MID, offset=0.0, watch=None):
+    """The behavioural loop. offset is vprop - vcm at the start; watch = (start, stop) records vprop's range."""
     inputs = "c0 c1 c2 c3 c4 modl s0 s1 mod"
     luts = "\n".join(f"alut_{name} [{inputs}] {name}_next lut_{name}\n"
                      f".model lut_{name} d_lut(table_values=\"{table}\" rise_delay={GATE_DELAY} "
                      f"fall_delay={GATE_DELAY} input_load=1f)"
                      for name, table in divider_tables().items())
-    # The counter starts at N - 1, so the first oscillator edge reloads it and raises fb.
-    start = {f"c{bit}": (15 + SWALLOW) >> bit & 1 for bit in range(5)}
+    # The counter starts START_EDGES short of its reload, which raises fb.
+    start = {f"c{bit}": (15 + SWALLOW - START_EDGES) >> bit & 1 for bit in range(5)}
     flops = "\n".join(f"aflop_{name} {name}_next clk low low {name} {name}_bar flop{'_set' * start.get(name, 0)}"
                       for name in ("c0", "c1", "c2", "c3", "c4", "modl", "fb"))
     stages = ["fb"] + [f"mod_count{stage}" for stage in range(5)] + ["mod"]
     toggles = "\n".join(f"atoggle{stage} high {clock} low mod_hold {out} {out}_bar toggle"
                          for stage, (clock, out) in enumerate(zip(stages, stages[1:])))
-    preset = [(linear.DAC_MID >> bit) & 1 for bit in range(10, -1, -1)]
+    preset_bits = [(preset >> bit) & 1 for bit in range(10, -1, -1)]
     ties = "\n".join(f"apreset{10 - index} p{10 - index} {'tie_high' if value else 'tie_low'}"
-                     for index, value in enumerate(preset))
+                     for index, value in enumerate(preset_bits))
+    pump_ties = "\n".join(f"apcode{bit} pc{bit} {'tie_high' if (code >> bit) & 1 else 'tie_low'}"
+                          for bit in range(5))
     bits = " ".join(f"p{bit}" for bit in range(10, -1, -1))
     code_bits = " ".join(f"d{bit}" for bit in range(10, -1, -1))
     code_nodes = " ".join(f"b{bit}" for bit in range(10, -1, -1))
-    initial = " ".join(f"v(b{10 - index})={'{vdd}' if value else 0}" for index, value in enumerate(preset))
+    initial = " ".join(f"v(b{10 - index})={'{vdd}' if value else 0}" for index, value in enumerate(preset_bits))
     if cosim:
         integral = (f"acos [{bits} acquire hold early ref rst_n] [{code_bits}] integral\n"
                     f".model integral d_cosim simulation=\"{COSIM}\" delay={GATE_DELAY}")
     else:
         integral = "\n".join(f"abuffer{bit} p{bit} d{bit} buffer" for bit in range(11))
+    up = " ".join(f"up{bit}={value:.6e}" for bit, value in enumerate(fit.up))
+    down = " ".join(f"dn{bit}={value:.6e}" for bit, value in enumerate(fit.down))
+    reset_delay = max(fit.reset - fit.pfd_delay, 1e-12)
+    measures = ""
+    if watch:
+        measures = (f"meas tran vprop_high max v(vprop) from={watch[0]:.6e} to={watch[1]:.6e}\n"
+                    f"meas tran vprop_low min v(vprop) from={watch[0]:.6e} to={watch[1]:.6e}\n")
     return f"""Behavioural loop of the sampling clock PLL
 .include {ngspice.header()}
 
 * REFERENCE AND MODULATION
-{reference_source(ref_edges)}
+{reference.source("Vref", "ref_a", ref_rising, "{vdd}")}
 {release_source(release)}
-Vreset reset_a 0 pwl(0 0 1n 0 1.02n {{vdd}})
+Vreset reset_a 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
 abridge_in [ref_a mod_hold_a reset_a] [ref mod_hold rst_n] to_logic
 .model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={GATE_DELAY} fall_delay={GATE_DELAY})
 .model to_analog dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=5p t_fall=5p)
@@ -144,7 +197,8 @@ as0 s0 {'tie_high' if SWALLOW & 1 else 'tie_low'}
 
 * OSCILLATOR
 Nvco vprop vcm {code_nodes} vco_out oscillator
-.model oscillator vco f0={linear.F0} kvp={linear.KVP} kint={linear.KINT} vdd={{vdd}} phase0={PHASE0}
+.model oscillator vco f0={fit.f0:.9e} kvp={fit.kvp:.6e} kvp2={fit.kvp2:.6e} kvp3={fit.kvp3:.6e} swing={fit.swing}
++ tau={fit.port_tau:.4e} kint={fit.kint:.6e} preset={preset} vdd={{vdd}} phase0={PHASE0}
 abridge_vco [vco_out] [clk] to_logic
 
 * DIVIDER
@@ -159,34 +213,36 @@ abridge_vco [vco_out] [clk] to_logic
 + fall_delay=1e-15 ic=0 t_load=1f clk_load=1f set_load=1f reset_load=1f)
 
 * PFD
-aup high ref low reset up up_bar flop
-adn high fb low reset dn dn_bar flop
+aup high ref low reset up up_bar pfd_flop
+adn high fb low reset dn dn_bar pfd_flop
 areset [up dn] reset reset_and
-.model reset_and d_and(rise_delay={RESET_DELAY} fall_delay={RESET_DELAY} input_load=1f)
-abridge_pump [up dn] [up_a dn_a] to_analog
+.model pfd_flop d_dff(clk_delay={fit.pfd_delay:.4e} set_delay={fit.pfd_delay:.4e} reset_delay={fit.pfd_delay:.4e}
++ rise_delay=1e-15 fall_delay=1e-15 ic=0 data_load=1f clk_load=1f set_load=1f reset_load=1f)
+.model reset_and d_and(rise_delay={reset_delay:.4e} fall_delay={reset_delay:.4e} input_load=1f)
+abridge_pump [up dn pc4 pc3 pc2 pc1 pc0] [up_a dn_a pc4_a pc3_a pc2_a pc1_a pc0_a] to_analog
+{pump_ties}
 
 * PUMP AND FILTER
-* The bias sets the unit current as vref over a resistor of the same kind as R.
-Npump up_a dn_a vprop 0 charge_pump
-.model charge_pump pump code={code} unit={{{linear.UNIT}/rscale}} vdd={{vdd}}
-Rprop vprop vcm {{{linear.RESISTOR}*rscale}}
-Crip vprop 0 {{{linear.CRIP}*cscale}}
-Vcm vcm 0 0.35
+Npump up_a dn_a pc4_a pc3_a pc2_a pc1_a pc0_a vprop 0 charge_pump
+.model charge_pump pump {up} {down} vdd={{vdd}}
+Rprop vprop vcm {fit.resistor:.6e}
+Crip vprop 0 {fit.crip:.6e}
+Vcm vcm 0 {fit.vcm}
 
 * BBPD
 abbpd fb ref low low early early_bar flop
 
 * INTEGRAL PATH
 {ties}
-aacquire acquire tie_low
+aacquire acquire {'tie_high' if acquire else 'tie_low'}
 ahold hold {'tie_high' if hold else 'tie_low'}
 {integral}
 abridge_code [{code_bits}] [{code_nodes}] to_analog
-.ic v(vprop)=0.35 {initial}
+.ic v(vprop)={fit.vcm + offset:.6f} {initial}
 
 .control
-tran 1p {stop:.6e} 0 {max_step:.3e} uic
-eprvcd ref fb early up dn mod {code_bits} > events.vcd
+tran 1p {stop:.6e} 0 {max_step} uic
+{measures}eprvcd ref fb early up dn mod {code_bits} > events.vcd
 .endc
 .end
 """
@@ -220,52 +276,56 @@ def rising(events, name):
     return times[index]
 
 
-def dac_codes(events):
-    """The DAC code after each change, as (times, codes)."""
-    moments = sorted({t for bit in range(11) for t in events[f"d{bit}"][0]})
-    codes = []
-    for moment in moments:
-        code = 0
-        for bit in range(11):
-            times, values = events[f"d{bit}"]
-            last = np.searchsorted(times, moment, side="right") - 1
-            code += (values[last] == "1") << bit
-        codes.append(code)
-    return np.array(moments), np.array(codes)
-
-
-def simulate(name, text, minutes=15):
-    folder = BUILD / name
+def simulate(name, text, folder=None, minutes=15):
+    folder = Path(folder or BUILD) / name
     started = time.monotonic()
-    ngspice.run(text, folder, name, minutes=minutes)
+    log = ngspice.run(text, folder, name, minutes=minutes)
     elapsed = time.monotonic() - started
-    return read_vcd(folder / "events.vcd"), elapsed
+    return read_vcd(folder / "events.vcd"), ngspice.values(log), elapsed
 
 
-# RUN A
+# PHASE STEP
 
-def lock(cosim=True):
-    cycles = STEP_CYCLE + LOCK_CYCLES
-    ref_edges = reference_edges(cycles + 1, STEP_CYCLE, STEP)
-    stop = ref_edges[-1]
-    events, elapsed = simulate("lock", deck(stop, 0.25e-12, linear.CODE, ref_edges, cosim=cosim, hold=not cosim))
+def step_response(fit, frequency, pump_code, preset=linear.DAC_MID, step=STEP, cycles=STEP_CYCLES, acquire=True,
+                  folder=None, name="step"):
+    """Per-cycle phase error, fb minus ref, from presets and a phase step, on the transistor bench's stimulus.
 
-    ref, fb = rising(events, "ref"), rising(events, "fb")
-    errors = measure.phase_error(ref, fb)
-    first = ref[STEP_CYCLE + SETTLE_CYCLE]
-    worst = measure.worst_after(ref, errors, first)
-    np.savetxt(BUILD / "lock" / "phase_error.txt", np.column_stack([ref, errors]), header="ref_edge_s error_s")
-    moments, codes = dac_codes(events)
-    print(f"step_error_ps = {errors[STEP_CYCLE] * 1e12:.2f}")
-    print(f"dac_steps = {np.count_nonzero(np.diff(codes[moments > 0]))}")
-    print(f"phase_error_ps = {worst * 1e12:.3f}")
-    print(f"lock_run_s = {elapsed:.1f}")
-    return worst
+    frequency is the oscillator's at the preset DAC code with vprop at vcm, from the fitted band and DAC figures.
+    The integral path runs from the preset in the acquisition gear unless acquire is False.
+    """
+    if not CODE_LOW <= pump_code <= CODE_HIGH:
+        raise ValueError(f"pump code {pump_code} is outside {CODE_LOW}..{CODE_HIGH}")
+    if not COSIM.exists():
+        raise ngspice.SimulationError(f"{COSIM.relative_to(ROOT)} is not built (make cosim)")
+    fitted = replace(fit, f0=frequency)
+    rising_edges = reference.edges(first_feedback(frequency) - step, cycles)
+    stop = rising_edges[-1] + TREF / 2
+    events, _, _ = simulate(name, deck(fitted, stop, "1p", pump_code, rising_edges, acquire=acquire, hold=False,
+                                       preset=preset), folder)
+    return measure.phase_error(rising(events, "ref"), rising(events, "fb"))
 
 
-# RUN B
+def step_mismatch_pct(model_errors, transistor_errors):
+    """RMS of the cycle-by-cycle difference over the transistors' RMS, in percent, over the common cycles."""
+    model_errors = np.asarray(model_errors, dtype=float)
+    transistor_errors = np.asarray(transistor_errors, dtype=float)
+    if model_errors.ndim != 1 or transistor_errors.ndim != 1:
+        raise ValueError("the phase errors must be one-dimensional")
+    cycles = min(model_errors.size, transistor_errors.size)
+    if cycles < 10:
+        raise ValueError(f"{cycles} common cycles, at least 10 are needed")
+    model_errors, transistor_errors = model_errors[:cycles], transistor_errors[:cycles]
+    if not (np.all(np.isfinite(model_errors)) and np.all(np.isfinite(transistor_errors))):
+        raise ValueError("the phase errors hold NaN or infinite values")
+    scale = np.sqrt(np.mean(transistor_errors ** 2))
+    if scale == 0:
+        raise ValueError("the transistors' phase error is zero throughout")
+    return float(100 * np.sqrt(np.mean((model_errors - transistor_errors) ** 2)) / scale)
 
-def stage_delay():
+
+# CALIBRATION
+
+def stage_delay(folder=None):
     """Stage delay that the transistor TDC bench measures at this corner."""
     if not TDC_BENCH.exists():
         raise ngspice.SimulationError(f"{TDC_BENCH.relative_to(ROOT)} is not there")
@@ -281,7 +341,7 @@ def stage_delay():
 
     body = [line for line in lines[1:] if not own(line)]
     text = "\n".join([lines[0], f".include {ngspice.header()}", *body, f".include {ngspice.netlist()}", ""])
-    log = ngspice.run(text, BUILD / "tdc", "tdc")
+    log = ngspice.run(text, Path(folder or BUILD / "tdc"), "tdc")
     found = ngspice.values(log)
     if "stage_delay_ps" not in found:
         raise ngspice.SimulationError("the TDC bench printed no stage_delay_ps")
@@ -311,50 +371,131 @@ def rtl_metric(stream):
     return found["metric"]
 
 
-def calibrate(cosim=True):
-    delay = stage_delay()
-    print(f"stage_delay_ps = {delay * 1e12:.3f}")
+def calibration_run(fit, code, delay, folder=None, cosim=True, max_step=CAL_STEP):
+    """Metric of the datapath and of the Python reference at one pump code, and vprop's range under modulation.
+
+    The oscillator runs at its calibration preset, 17.5 fref with vprop at vcm, and the loop starts in lock at
+    N = 18 with vprop where the curve puts 18 fref.
+    """
     mod_start = ENABLE_CYCLE + MOD_LINE
-    cycles = mod_start + 2 * MOD_HALF * MOD_PERIODS + 2
-    ref_edges = reference_edges(cycles + 1)
-    enable = ref_edges[ENABLE_CYCLE] - TREF / 2
-    release = ref_edges[mod_start - 1] + TREF / 2
+    cycles = mod_start + 2 * linear.MOD_HALF * MOD_PERIODS + 2
+    offset = fit.offset_for(linear.F0 - fit.f0)
+    start = first_feedback(fit.f0 + fit.proportional_hz(offset))
+    rising_edges = reference.edges(start, cycles + 1)
+    enable = rising_edges[ENABLE_CYCLE] - TREF / 2
+    release = rising_edges[mod_start - 1] + TREF / 2
+    watch = (rising_edges[mod_start + 2 * linear.MOD_HALF], rising_edges[-1])
+    name = f"cal_code{code}"
+    events, found, elapsed = simulate(name, deck(fit, rising_edges[-1], max_step, code, rising_edges, release,
+                                                 cosim=cosim, offset=offset, watch=watch), folder)
+    fb = rising(events, "fb")
+    lines, periods = tdc_stream(fb, enable, delay)
+    stream = Path(folder or BUILD) / name / "stream.txt"
+    stream.write_text("\n".join(lines) + "\n")
+    python = metric.metric(periods[DATAPATH_START:])
+    rtl = rtl_metric(stream)
+    if abs(rtl - python) > 0.01 * python:
+        raise ngspice.SimulationError(f"code {code}: the datapath's metric {rtl} and the reference's {python} "
+                                      "differ by more than 1%")
+    if "vprop_high" not in found or "vprop_low" not in found:
+        raise ngspice.SimulationError(f"{name} printed no range of vprop")
+    return {"metric": rtl, "python": python, "seconds": elapsed,
+            "vprop_low_mv": (found["vprop_low"] - fit.vcm) * 1e3, "vprop_high_mv": (found["vprop_high"] - fit.vcm) * 1e3}
 
-    results = {}
-    for code in CAL_CODES:
-        name = f"cal_code{code}"
-        events, elapsed = simulate(name, deck(ref_edges[-1], 1e-12, code, ref_edges, release, cosim=cosim))
-        fb = rising(events, "fb")
-        lines, periods = tdc_stream(fb, enable, delay)
-        stream = BUILD / name / "stream.txt"
-        stream.write_text("\n".join(lines) + "\n")
-        python = metric.metric(periods[DATAPATH_START:])
-        rtl = rtl_metric(stream)
-        print(f"metric_code{code} = {rtl:.4f}")
-        print(f"metric_python_code{code} = {python:.4f}")
-        print(f"cal_run_code{code}_s = {elapsed:.1f}")
-        if abs(rtl - python) > 0.01 * python:
-            raise ngspice.SimulationError(f"code {code}: the datapath's metric {rtl} and the reference's {python} "
-                                          "differ by more than 1%")
-        results[code] = rtl
-    falling = all(results[low] > results[high] for low, high in zip(CAL_CODES, CAL_CODES[1:]))
-    print(f"metric_falls = {int(falling)}")
-    return falling
 
+def search(measure_code, a_target, window, default=linear.CODE):
+    """The one-code search: from default, step toward a_target while A stays on the same side of it.
+
+    Returns (code, metrics by code, failed). An end code is kept when its error is within window, else the
+    search fails and returns default.
+    """
+    found = {default: measure_code(default)}
+    direction = 1 if found[default] > a_target else -1
+    code = default
+    while True:
+        following = code + direction
+        if not CODE_LOW <= following <= CODE_HIGH:
+            if abs(found[code] - a_target) <= window:
+                return code, found, False
+            return default, found, True
+        found[following] = measure_code(following)
+        if (found[following] > a_target) != (direction > 0):
+            best = min((code, following), key=lambda candidate: abs(found[candidate] - a_target))
+            return best, found, False
+        code = following
+
+
+# SMALL SIGNAL
+
+def tone_edges(start, cycles, tones_hz, amplitude):
+    """Reference edges phase-modulated by equal tones with spread phases, and the modulation itself."""
+    count = np.arange(cycles)
+    modulation = sum(amplitude * np.sin(2 * np.pi * tone * count * TREF + 2.0 * index)
+                     for index, tone in enumerate(tones_hz))
+    return start + count * TREF + modulation, modulation
+
+
+def tone_responses(times, signal, tones_hz):
+    """Complex amplitude of each tone in signal sampled at times, by least squares with an offset and a slope."""
+    times = np.asarray(times, dtype=float)
+    columns = [np.ones_like(times), times - times[0]]
+    for tone in tones_hz:
+        columns += [np.cos(2 * np.pi * tone * times), np.sin(2 * np.pi * tone * times)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), np.asarray(signal, dtype=float), rcond=None)
+    return np.array([complex(solution[2 + 2 * k], -solution[3 + 2 * k]) for k in range(len(tones_hz))])
+
+
+def small_signal(fit, code, folder=None, tones_mhz=TONES, amplitude=TONE_AMPLITUDE):
+    """Closed-loop transfer from reference phase to fb phase at each tone, integral path held."""
+    tones = np.array(tones_mhz) * 1e6
+    cycles = SMALL_SETTLE + SMALL_WINDOW
+    rising_edges, modulation = tone_edges(first_feedback(fit.f0), cycles + 1, tones, amplitude)
+    events, _, elapsed = simulate(f"small_code{code}", deck(fit, rising_edges[-1], "1p", code, rising_edges),
+                                  folder)
+    ref, fb = rising(events, "ref"), rising(events, "fb")
+    errors = measure.phase_error(ref, fb)
+    window = slice(SMALL_SETTLE, SMALL_SETTLE + SMALL_WINDOW)
+    ideal = ref[window] - modulation[window]
+    inputs = tone_responses(ideal, ref[window] - ideal, tones)
+    outputs = tone_responses(ideal, ref[window] + errors[window] - ideal, tones)
+    return tones, outputs / inputs, elapsed
+
+
+def bandwidth_from_tones(tones, gains_db):
+    """-3 dB frequency of measured tones, interpolated in log frequency after the first tone below -3 dB."""
+    gains_db = np.asarray(gains_db, dtype=float)
+    below = np.flatnonzero(gains_db < -3)
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the tones do not bracket the -3 dB point")
+    first = below[0]
+    fraction = (-3 - gains_db[first - 1]) / (gains_db[first] - gains_db[first - 1])
+    return float(np.exp(np.log(tones[first - 1]) + fraction * (np.log(tones[first]) - np.log(tones[first - 1]))))
+
+
+# NOMINAL RUNS
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", choices=["lock", "cal", "all"])
-    parser.add_argument("--no-cosim", action="store_true", help="integral path held at mid scale, no RTL")
+    parser.add_argument("run", choices=["lock", "cal", "small", "all"])
     options = parser.parse_args()
-    cosim = not options.no_cosim
-    if cosim and not COSIM.exists():
-        raise ngspice.SimulationError(f"{COSIM.relative_to(ROOT)} is not built (make cosim)")
+    fit = Fit()
     if options.run in ("lock", "all"):
-        lock(cosim)
-    if options.run in ("cal", "all") and not calibrate(cosim):
-        print("the metric does not fall as the pump code rises", file=sys.stderr)
-        return 1
+        errors = step_response(fit, linear.F0, linear.CODE, step=STEP, cycles=STEP_CYCLES + 80)
+        print(f"step_error_ps = {errors[0] * 1e12:.2f}")
+        print(f"phase_error_ps = {np.max(np.abs(errors[30:])) * 1e12:.3f}")
+    if options.run in ("cal", "all"):
+        cal_fit = replace(fit, f0=CAL_FREQUENCY)
+        delay = stage_delay()
+        for code in (12, 18, 28):
+            result = calibration_run(cal_fit, code, delay)
+            closed = linear.metric_closed_form(fit.kvp, fit.current(code), fit.resistor)
+            print(f"metric_code{code} = {result['metric']:.4f}")
+            print(f"metric_closed_form_code{code} = {closed:.4f}")
+    if options.run in ("small", "all"):
+        tones, transfer, _ = small_signal(fit, linear.CODE)
+        expected = fit.loop(linear.CODE).closed_loop(tones)
+        for tone, got, want in zip(tones, transfer, expected):
+            print(f"tone_{tone / 1e6:g}mhz_db = {20 * np.log10(abs(got)):.3f} linear {20 * np.log10(abs(want)):.3f}")
     return 0
 
 

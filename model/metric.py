@@ -6,12 +6,12 @@ DISCARD = 2             # first values of A, taken while the loop settles
 AVERAGED = 32           # values of |A| in the mean, 16 modulation periods
 
 
-def _periods(periods):
+def _periods(periods, name="periods"):
     values = np.asarray(periods, dtype=float)
     if values.ndim != 1:
-        raise ValueError(f"periods must be one-dimensional, got shape {values.shape}")
+        raise ValueError(f"{name} must be one-dimensional, got shape {values.shape}")
     if not np.all(np.isfinite(values)):
-        raise ValueError("periods hold NaN or infinite values")
+        raise ValueError(f"{name} hold NaN or infinite values")
     return values
 
 
@@ -55,9 +55,10 @@ def extrema(accumulator, hysteresis=HYSTERESIS):
 def second_differences(samples):
     """A = 0.5 y3 - y2 + 0.5 y1 for each run of three successive extrema.
 
-    This is the slope-corrected metric of "Design of a Bandwidth Calibration Unit for a PLL", section 4.2.5.
+    This is the slope-corrected metric of "Design of a Bandwidth Calibration Unit for a PLL", section 4.2.5. A
+    straight line under the samples cancels, and alternating extrema of amplitude B give +-2B, signed as the newest.
     """
-    samples = np.asarray(samples, dtype=float)
+    samples = _periods(samples, "samples")
     if samples.size < 3:
         raise ValueError(f"{samples.size} extrema, at least 3 are needed")
     return 0.5 * samples[2:] - samples[1:-1] + 0.5 * samples[:-2]

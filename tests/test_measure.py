@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from veesample.measure import crossings, frequency, metric, phase_error, supply_power, worst_after
+from veesample.measure import crossings, frequency, phase_error, supply_power, worst_after
 
 NS = 1e-9
 PS = 1e-12
@@ -215,32 +215,6 @@ def test_worst_after_includes_edge_at_start():
 def test_worst_after_garbled_input_raises(times, errors, start):
     with pytest.raises(ValueError):
         worst_after(times, errors, start)
-
-
-# METRIC
-
-def test_metric_cancels_slope_under_sine():
-    amplitude, slope, omega = 0.3, 7.0, 2 * np.pi * 1e6
-    extrema = (np.pi / 2 + np.pi * np.arange(12)) / omega
-    samples = amplitude * np.sin(omega * extrema) + slope * 1e6 * extrema
-    expected = 2 * amplitude * (-1.0) ** np.arange(2, 12)
-    assert metric(samples) == pytest.approx(expected, abs=1e-9)
-
-
-def test_metric_newest_sample_weighted_half():
-    assert metric([0.0, 0.0, 1.0]) == pytest.approx([0.5])
-    assert metric([0.0, 1.0, 0.0]) == pytest.approx([-1.0])
-    assert metric([1.0, 0.0, 0.0]) == pytest.approx([0.5])
-
-
-def test_metric_of_straight_line_is_zero():
-    assert metric(3.0 - 0.25 * np.arange(6)) == pytest.approx(np.zeros(4), abs=1e-12)
-
-
-@pytest.mark.parametrize("samples", [[], [1.0, 2.0], [1.0, np.nan, 2.0, 3.0], [[1.0, 2.0, 3.0]]])
-def test_metric_garbled_input_raises(samples):
-    with pytest.raises(ValueError):
-        metric(samples)
 
 
 # SUPPLY POWER

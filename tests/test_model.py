@@ -73,19 +73,103 @@ def test_two_dimensional_input_raises():
         metric.metric(stream().reshape(2, -1))
 
 
-# LOOP
+# SECOND DIFFERENCES
 
-def test_closed_loop_of_first_order_loop_with_pole_at_five_times_crossover():
-    crossover = linear.crossover_hz()
+def test_second_differences_cancel_slope_under_sine():
+    amplitude, slope, omega = 0.3, 7.0, 2 * np.pi * 1e6
+    extrema = (np.pi / 2 + np.pi * np.arange(12)) / omega
+    samples = amplitude * np.sin(omega * extrema) + slope * 1e6 * extrema
+    expected = 2 * amplitude * (-1.0) ** np.arange(2, 12)
+    assert metric.second_differences(samples) == pytest.approx(expected, abs=1e-9)
+
+
+def test_second_differences_weight_the_newest_sample_half():
+    assert metric.second_differences([0.0, 0.0, 1.0]) == pytest.approx([0.5])
+    assert metric.second_differences([0.0, 1.0, 0.0]) == pytest.approx([-1.0])
+    assert metric.second_differences([1.0, 0.0, 0.0]) == pytest.approx([0.5])
+
+
+def test_second_differences_of_straight_line_are_zero():
+    assert metric.second_differences(3.0 - 0.25 * np.arange(6)) == pytest.approx(np.zeros(4), abs=1e-12)
+
+
+@pytest.mark.parametrize("samples", [[], [1.0, 2.0], [1.0, np.nan, 2.0, 3.0], [[1.0, 2.0, 3.0]]])
+def test_second_differences_garbled_input_raises(samples):
+    with pytest.raises(ValueError):
+        metric.second_differences(samples)
+
+
+# LINEAR LOOP
+
+def bare(**changes):
+    return linear.Loop(sampling=False, **changes)
+
+
+def test_first_order_loop_with_pole_at_five_times_crossover():
+    crossover = bare().crossover_hz()
     crip = 1 / (2 * np.pi * 5 * crossover * linear.RESISTOR)
-    bandwidth = linear.bandwidth_hz(linear.open_loop(crip=crip))
+    bandwidth, peaking = linear.bandwidth_and_peaking(bare(crip=crip))
     assert bandwidth / crossover == pytest.approx(np.sqrt((np.sqrt(325) - 15) / 2), rel=0.002)
     assert bandwidth / crossover == pytest.approx(1.23, abs=0.005)
+    assert peaking == pytest.approx(0.0, abs=0.01)
+
+
+def test_pole_at_crossover_peaks_by_the_second_order_closed_form():
+    # L = wc / s / (1 + s / wc) closes to damping 0.5, whose peak is 1 / (2 zeta sqrt(1 - zeta^2)).
+    crossover = bare().crossover_hz()
+    crip = 1 / (2 * np.pi * crossover * linear.RESISTOR)
+    _, peaking = linear.bandwidth_and_peaking(bare(crip=crip))
+    assert peaking == pytest.approx(20 * np.log10(1 / np.sqrt(0.75)), abs=0.01)
+
+
+def test_port_pole_acts_as_the_ripple_pole():
+    crossover = bare().crossover_hz()
+    tau = 1 / (2 * np.pi * crossover)
+    assert linear.bandwidth_and_peaking(bare(crip=1e-18, port_tau=tau)) == pytest.approx(
+        linear.bandwidth_and_peaking(bare(crip=tau / linear.RESISTOR)), rel=1e-3)
+
+
+def test_delay_raises_peaking_and_bandwidth():
+    plain = linear.bandwidth_and_peaking(bare())
+    sampled = linear.bandwidth_and_peaking(linear.Loop())
+    delayed = linear.bandwidth_and_peaking(linear.Loop(pfd_delay=1e-9))
+    late = linear.bandwidth_and_peaking(linear.Loop(pfd_delay=10e-9))
+    assert plain[0] < sampled[0] < delayed[0] < late[0]
+    assert late[1] > 1.0
 
 
 def test_nominal_crossover():
-    assert linear.crossover_hz() == pytest.approx(6.45e6, rel=0.002)
+    assert linear.Loop().crossover_hz() == pytest.approx(6.45e6, rel=0.002)
 
+
+def test_current_for_bandwidth_inverts_the_bandwidth():
+    current = linear.current_for_bandwidth(linear.Loop(), 8e6)
+    assert linear.bandwidth_and_peaking(linear.Loop(current=current))[0] == pytest.approx(8e6, rel=1e-4)
+    assert linear.current_for_bandwidth(linear.Loop(kvp=2 * linear.KVP), 8e6) == pytest.approx(current / 2, rel=0.01)
+
+
+def test_integral_zero_by_hand():
+    # 0.27 MHz a step every 16 cycles, 0.798 / 1.4 ps, over Kvp R Icp fref = 1.82e17 Hz/s
+    zero = linear.integral_zero_hz(0.27e6, 3e9, 90e-6, 2.7e3)
+    assert zero == pytest.approx(0.27e6 * 250e6 / 16 * np.sqrt(2 / np.pi) / 1.4e-12 / 1.8225e17 / (2 * np.pi),
+                                 rel=1e-6)
+    assert zero == pytest.approx(2.10e6, rel=0.01)
+    with pytest.raises(ValueError):
+        linear.integral_zero_hz(0.27e6, 3e9, 90e-6, 2.7e3, rms_error=0)
+
+
+def test_metric_closed_form_at_the_default_code():
+    # 250 MHz / 729 MHz times tanh(128 ns / (2 x 24.7 ns))
+    assert linear.metric_closed_form(3e9, 90e-6, 2.7e3) == pytest.approx(0.3391, abs=2e-4)
+    assert linear.metric_closed_form(3e9, 180e-6, 2.7e3) == pytest.approx(0.1715, abs=2e-4)
+
+
+def test_bandwidth_needs_a_falling_loop():
+    with pytest.raises(ValueError):
+        linear.bandwidth_and_peaking(bare(current=1.0, crip=1e-18))
+
+
+# LOOP
 
 @pytest.mark.parametrize("swallow", [0, 1, 2, 3])
 def test_divider_periods_follow_mod_at_the_reload(swallow):
@@ -102,3 +186,107 @@ def test_divider_periods_follow_mod_at_the_reload(swallow):
             lengths.append(since)
             since = 0
     assert set(lengths[1:]) == {16 + swallow, 15 + swallow}
+
+
+def test_mod_high_divides_by_seventeen():
+    tables = loop.divider_tables()
+    count, modl, lengths, since = 17, 0, [], 0
+    for cycle in range(200):
+        index = count | modl << 5 | 2 << 6 | 1 << 8
+        fb = int(tables["fb"][index])
+        count = sum(int(tables[f"c{bit}"][index]) << bit for bit in range(5))
+        modl = int(tables["modl"][index])
+        since += 1
+        if fb and count == 0:
+            lengths.append(since)
+            since = 0
+    assert set(lengths[1:]) == {17}
+
+
+# FIT
+
+def test_fit_current_is_the_mean_of_up_and_down():
+    fit = loop.Fit(up=(5e-6, 10e-6, 20e-6, 40e-6, 80e-6), down=(6e-6, 12e-6, 24e-6, 48e-6, 96e-6))
+    assert fit.current(18) == pytest.approx(0.5 * (90e-6 + 108e-6))
+    assert fit.current(1) == pytest.approx(5.5e-6)
+
+
+def test_fit_port_curve_and_its_inverse():
+    fit = loop.Fit(kvp=2.8e9, kvp2=-5e9, kvp3=10e9, swing=0.08)
+    assert fit.proportional_hz(0.05) == pytest.approx(2.8e9 * 0.05 - 5e9 * 0.0025 + 10e9 * 0.05 ** 3)
+    slope_at_end = 2.8e9 - 2 * 5e9 * 0.08 + 3 * 10e9 * 0.08 ** 2
+    assert fit.proportional_hz(0.1) == pytest.approx(fit.proportional_hz(0.08) + slope_at_end * 0.02)
+    for change in (-200e6, 125e6):
+        assert fit.proportional_hz(fit.offset_for(change)) == pytest.approx(change, rel=1e-6)
+    with pytest.raises(ValueError, match="reach"):
+        fit.offset_for(10e9)
+
+
+# COMPARISON
+
+def test_step_mismatch_of_a_scaled_response():
+    transistor = 100e-12 * np.exp(-np.arange(40) / 5)
+    assert loop.step_mismatch_pct(1.1 * transistor, transistor) == pytest.approx(10.0, rel=1e-9)
+    assert loop.step_mismatch_pct(transistor, 1.1 * transistor) == pytest.approx(100 * 0.1 / 1.1, rel=1e-9)
+
+
+def test_step_mismatch_counts_a_lag_of_one_cycle():
+    transistor = 100e-12 * np.exp(-np.arange(40) / 5)
+    late = np.concatenate([[100e-12], transistor[:-1]])
+    assert loop.step_mismatch_pct(late, transistor) > 15
+
+
+@pytest.mark.parametrize("model_errors, transistor_errors", [
+    (np.ones(5), np.ones(5)),
+    (np.ones(20), np.zeros(20)),
+    (np.where(np.arange(20) == 3, np.nan, 1.0), np.ones(20)),
+    (np.ones((2, 20)), np.ones(20)),
+])
+def test_step_mismatch_garbled_input_raises(model_errors, transistor_errors):
+    with pytest.raises(ValueError):
+        loop.step_mismatch_pct(model_errors, transistor_errors)
+
+
+# SEARCH
+
+def falling_metric(best):
+    """A falling as the code rises, crossing 0.34 between best - 0.5 and best + 0.5."""
+    return lambda code: 0.34 * (best + 0.2) / code
+
+
+@pytest.mark.parametrize("best", [14, 18, 23])
+def test_search_stops_at_the_least_error(best):
+    code, found, failed = loop.search(falling_metric(best), 0.34, 0.017)
+    assert (code, failed) == (best, False)
+    assert 18 in found and best in found
+
+
+def test_search_accepts_an_end_code_within_the_window():
+    code, _, failed = loop.search(lambda code: 0.34 * 32 / code, 0.34, 0.02)
+    assert (code, failed) == (31, False)
+
+
+def test_search_fails_past_the_end_and_keeps_the_default():
+    code, found, failed = loop.search(lambda code: 0.34 * 40 / code, 0.34, 0.01)
+    assert (code, failed) == (18, True)
+    assert max(found) == 31
+    code, found, failed = loop.search(lambda code: 0.34 * 5 / code, 0.34, 0.01)
+    assert (code, failed) == (18, True)
+    assert min(found) == 10
+
+
+# SMALL SIGNAL
+
+def test_tone_responses_recover_amplitude_and_phase():
+    times = np.arange(500) * 4e-9
+    tones = np.array([2e6, 8e6])
+    signal = 3e-12 * np.cos(2 * np.pi * 2e6 * times - 0.5) + 1e-12 * np.sin(2 * np.pi * 8e6 * times) + 2e-12
+    found = loop.tone_responses(times, signal + 1e-3 * times, tones)
+    assert found == pytest.approx([3e-12 * np.exp(-0.5j), 1e-12 * np.exp(-0.5j * np.pi)], abs=1e-15)
+
+
+def test_bandwidth_from_tones_interpolates_in_log_frequency():
+    tones = np.array([1e6, 4e6, 16e6])
+    assert loop.bandwidth_from_tones(tones, [0.0, -1.0, -5.0]) == pytest.approx(8e6, rel=1e-9)
+    with pytest.raises(ValueError):
+        loop.bandwidth_from_tones(tones, [0.0, -1.0, -2.0])

@@ -123,20 +123,6 @@ def worst_after(edge_times, errors, start):
     return float(np.max(np.abs(chosen)))
 
 
-# BANDWIDTH METRIC
-
-def metric(samples):
-    """A_k = 0.5 y_k - y_(k-1) + 0.5 y_(k-2) over successive extremum samples, one value from the third sample on.
-
-    This is equation 4.65 of "Design of a Bandwidth Calibration Unit for a PLL", chapter 4.2.5. A straight line under
-    the samples cancels. Alternating extrema of amplitude B give A_k = +-2B, signed as the newest extremum.
-    """
-    samples = _vector(samples, "samples")
-    if samples.size < 3:
-        raise ValueError(f"{samples.size} extremum samples, at least 3 are needed")
-    return 0.5 * samples[2:] - samples[1:-1] + 0.5 * samples[:-2]
-
-
 # POWER
 
 def supply_power(time, current, volts, start, stop):

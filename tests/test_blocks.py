@@ -1,0 +1,178 @@
+import numpy as np
+import pytest
+
+from veesample import blocks, ngspice, reference
+
+PS = 1e-12
+NS = 1e-9
+
+
+def lagged_edges(before_hz, after_hz, step_time, tau, stop=12 * NS):
+    """Rising edges of a clock whose frequency moves from before_hz to after_hz with a first-order lag."""
+    time = np.arange(0, stop, 0.05 * PS)
+    late = np.clip(time - step_time, 0, None)
+    phase = before_hz * time + (after_hz - before_hz) * (late - tau * (1 - np.exp(-late / tau)))
+    whole = np.floor(phase)
+    index = np.flatnonzero(np.diff(whole) > 0)
+    fraction = (whole[index + 1] - phase[index]) / (phase[index + 1] - phase[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+# PORT DELAY
+
+@pytest.mark.parametrize("before, after", [(4.4e9, 4.6e9), (4.6e9, 4.4e9)])
+def test_step_delay_finds_the_lag(before, after):
+    edges = lagged_edges(before, after, 5 * NS, 30 * PS)
+    delay = blocks.step_delay(edges, 5 * NS, (2 * NS, 5 * NS), (6 * NS, 12 * NS))
+    assert delay == pytest.approx(30 * PS, abs=1 * PS)
+
+
+def test_step_delay_of_an_instant_step_is_zero():
+    edges = lagged_edges(4.4e9, 4.6e9, 5 * NS, 0.01 * PS)
+    assert blocks.step_delay(edges, 5 * NS, (2 * NS, 5 * NS), (6 * NS, 12 * NS)) == pytest.approx(0, abs=0.5 * PS)
+
+
+def test_step_delay_needs_edges_and_a_change():
+    edges = lagged_edges(4.4e9, 4.4e9, 5 * NS, 30 * PS)
+    with pytest.raises(ValueError, match="does not change"):
+        blocks.step_delay(edges, 5 * NS, (2 * NS, 5 * NS), (6 * NS, 12 * NS))
+    with pytest.raises(ValueError, match="edges between"):
+        blocks.step_delay(edges, 5 * NS, (2 * NS, 2.5 * NS), (6 * NS, 12 * NS))
+
+
+# PORT CURVE
+
+def test_port_curve_slope_at_vcm():
+    offsets = np.array(blocks.OFFSETS)
+    frequencies = 4.4e9 + 2.8e9 * offsets - 8e9 * offsets ** 2 + 20e9 * offsets ** 3
+    slope, coefficients, residual = blocks.port_curve(offsets, frequencies)
+    assert slope == pytest.approx(2.8e9, rel=1e-6)
+    assert coefficients == pytest.approx([20e9, -8e9, 2.8e9, 4.4e9], rel=1e-6)
+    assert residual < 1.0
+
+
+def test_port_curve_rejects_garbled_input():
+    with pytest.raises(ValueError, match="rise"):
+        blocks.port_curve([0.08, 0.04, 0.0, -0.04, -0.08], np.arange(5.0))
+    with pytest.raises(ValueError, match="four points"):
+        blocks.port_curve([0.0, 0.04, 0.08], [1.0, 2.0, 3.0])
+
+
+# BAND PICK
+
+def test_band_for_picks_the_nearest_in_either_order():
+    bands, found = [11, 12, 13], [4.62e9, 4.49e9, 4.36e9]
+    assert blocks.band_for(4.5e9, bands, found) == 12
+    assert blocks.band_for(4.5e9, bands[::-1], found[::-1]) == 12
+    assert blocks.band_for(4.4e9, bands, found) == 13
+    with pytest.raises(ValueError):
+        blocks.band_for(4.5e9, bands, found[:2])
+
+
+# SEGMENTS
+
+def test_segment_frequencies_of_a_stepped_clock():
+    time = np.arange(0, 6 * NS, 0.5 * PS)
+    frequency = np.where(time < 3 * NS, 4e9, 5e9)
+    phase = np.cumsum(frequency) * 0.5 * PS
+    out = 0.25 * (1 + np.sign(np.sin(2 * np.pi * phase)))
+    found = blocks.segment_frequencies(time, out, np.full(time.size, 0.5), np.array([0.0, 3 * NS]), 6 * NS)
+    assert found == pytest.approx([4e9, 5e9], rel=2e-3)
+
+
+# PUMP
+
+def pump_log(codes, offsets, drop=None):
+    lines = []
+    for code in codes:
+        for offset in offsets:
+            if (code, offset) != drop:
+                lines.append(f"pump up {code} {offset} {-5e-6 * code:.6e}")
+                lines.append(f"pump dn {code} {offset} {5.1e-6 * code:.6e}")
+    return "\n".join(lines)
+
+
+def test_parse_pump_signs_and_order():
+    up, down = blocks.parse_pump(pump_log([10, 31], [-0.08, 0.0]), [10, 31], [-0.08, 0.0])
+    assert up == pytest.approx(np.array([[50e-6, 50e-6], [155e-6, 155e-6]]))
+    assert down == pytest.approx(np.array([[51e-6, 51e-6], [158.1e-6, 158.1e-6]]))
+
+
+def test_parse_pump_missing_line_fails():
+    with pytest.raises(ngspice.SimulationError, match="code 31"):
+        blocks.parse_pump(pump_log([10, 31], [0.0], drop=(31, 0.0)), [10, 31], [0.0])
+
+
+def test_bit_currents_recover_the_units():
+    codes = np.arange(10, 32)
+    weights = np.array([5e-6, 10.2e-6, 19.8e-6, 40e-6, 81e-6])
+    currents = np.array([sum(weights[bit] for bit in range(5) if code >> bit & 1) for code in codes])
+    found, residual = blocks.bit_currents(codes, currents)
+    assert found == pytest.approx(weights, rel=1e-9)
+    assert residual < 1e-9
+    bent = currents.copy()
+    bent[5] *= 1.1
+    assert blocks.bit_currents(codes, bent)[1] > 0.02
+
+
+# PFD
+
+def trapezoid(time, rise, fall, vdd=0.7, edge=20 * PS):
+    return vdd * np.clip(np.minimum((time - rise) / edge + 0.5, (fall - time) / edge + 0.5), 0, 1)
+
+
+def test_pfd_timing_reads_overlap_and_delay():
+    time = np.arange(0, 9 * NS, 0.5 * PS)
+    ref = sum(trapezoid(time, start, start + 2 * NS) for start in (1 * NS, 5 * NS))
+    up = sum(trapezoid(time, start + 40 * PS, start + 95 * PS) for start in (1 * NS, 5 * NS))
+    down = sum(trapezoid(time, start + 42 * PS, start + 96 * PS) for start in (1 * NS, 5 * NS))
+    reset, delay = blocks.pfd_timing(time, ref, ref, up, down, 0.7)
+    assert reset == pytest.approx(53 * PS, abs=0.1 * PS)
+    assert delay == pytest.approx(40 * PS, abs=0.1 * PS)
+
+
+def test_pfd_timing_without_overlap_fails():
+    time = np.arange(0, 9 * NS, 0.5 * PS)
+    ref = sum(trapezoid(time, start, start + 2 * NS) for start in (1 * NS, 5 * NS))
+    up = sum(trapezoid(time, start + 40 * PS, start + 95 * PS) for start in (1 * NS, 5 * NS))
+    down = sum(trapezoid(time, start + 200 * PS, start + 300 * PS) for start in (1 * NS, 5 * NS))
+    with pytest.raises(ValueError, match="overlap"):
+        blocks.pfd_timing(time, ref, ref, up, down, 0.7)
+
+
+# FILTER
+
+def test_filter_values_scale_with_the_corner():
+    text = ".subckt prop_filter out vcm vss\nRprop out vcm {2.7k*rscale}\nCripple out vss {1.5p*cscale}\n.ends"
+    assert blocks.filter_values(text, 1.15, 0.85) == pytest.approx((2.7e3 * 1.15, 1.5e-12 * 0.85))
+    with pytest.raises(ngspice.SimulationError):
+        blocks.filter_values(text.replace("Cripple", "* Cripple"), 1.0, 1.0)
+
+
+# REFERENCE
+
+def test_reference_edges_and_step():
+    rising = reference.edges(1 * NS, 10, step_cycle=4, step=100 * PS)
+    assert np.diff(rising) == pytest.approx([4 * NS] * 3 + [4.1 * NS] + [4 * NS] * 5)
+
+
+def test_reference_source_crosses_mid_supply_at_the_edges():
+    rising = reference.edges(1 * NS, 3)
+    corners = reference.points(rising, "0.7")
+    times = np.array([when for when, _ in corners])
+    levels = np.array([float(level) for _, level in corners])
+    grid = np.arange(0, 12 * NS, 0.1 * PS)
+    wave = np.interp(grid, times, levels)
+    found = [edge for edge in np.flatnonzero((wave[:-1] < 0.35) & (wave[1:] >= 0.35))]
+    assert grid[found] == pytest.approx(rising, abs=0.2 * PS)
+    text = reference.source("vref", "ref", rising, "{vdd}")
+    assert text.startswith("vref ref 0 pwl(") and text.endswith("+ )") and "{vdd}" in text
+
+
+def test_reference_rejects_crowded_or_early_edges():
+    with pytest.raises(ValueError, match="closer"):
+        reference.points([1 * NS, 2 * NS], "0.7")
+    with pytest.raises(ValueError, match="before time zero"):
+        reference.points([0.0, 4 * NS], "0.7")
+    with pytest.raises(ValueError):
+        reference.edges(1 * NS, 0)

@@ -1,0 +1,392 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from veesample import measure, ngspice
+
+BANDS = 32
+CODES = 2048
+MID_CODE = 1024
+PUMP_CODES = range(10, 32)
+SWING = 0.08                    # V either side of vcm, the calibration swing
+OFFSETS = (-0.08, -0.04, 0.0, 0.04, 0.08)
+DAC_SPAN = 128                  # codes either side of the operating code for the DAC step
+SETTLE = 5e-9                   # bias, regulator and DAC after the ring starts
+DWELL = 1.5e-9                  # a vprop or band segment
+DAC_DWELL = 3e-9                # a DAC segment, the integral port settles within its first half
+SKIP = 0.5e-9                   # left out at the start of a segment
+EDGE = 20e-12
+PORT_EDGE = 5e-12               # vprop steps, fast against the port
+PORT_OHMS = 100                 # vprop source, 5 ps into the port's gates
+LOGIC_OHMS = 1e3
+MAX_STEP = "1p"
+PFD_LOAD = "3f"
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def _pwl(name, plus, minus, corners, ohms=None):
+    text = " ".join(f"{when:.6e} {level:.6g}" for when, level in corners)
+    node = f"{plus}_drive" if ohms else plus
+    lines = [f"{name} {node} {minus} pwl({text})"]
+    if ohms:
+        lines.append(f"r{name} {node} {plus} {ohms:g}")
+    return lines
+
+
+def _steps(levels, starts, edge):
+    corners = [(0.0, levels[0])]
+    for start, level in zip(starts[1:], levels[1:]):
+        corners += [(start - edge / 2, corners[-1][1]), (start + edge / 2, level)]
+    return corners
+
+
+# OSCILLATOR CHAIN
+
+def chain(vdd):
+    """Bias, DAC, regulator and ring with the prescaler and output buffer as loads; controls left to the caller."""
+    return [
+        "* oscillator chain",
+        f".include {ngspice.header()}",
+        f".include {ngspice.netlist()}",
+        ".options rshunt=1e10",
+        "",
+        "* SUPPLIES AND REFERENCE",
+        f"vdd vdd 0 {vdd}",
+        "vvref vref_source 0 0.35",
+        "rvref vref_source vref 1k",
+        f"ven en 0 {vdd}",
+        "vmc mc 0 0",
+        "",
+        "* CHAIN",
+        "xbias vdd 0 vref en ibias_cp ibias_dac ibias_reg vcm bias",
+        "ncp_diode ibias_cp ibias_cp 0 0 nmos_rvt l=21n nfin=2",
+        "xdac vdd 0 ibias_dac " + " ".join(f"code{index}" for index in reversed(range(11))) + " iint integral_dac",
+        "xreg vdd 0 ibias_reg en vreg vco_regulator",
+        f"rprop prop_source vprop {PORT_OHMS}",
+        "xvco vreg 0 vprop band4 band3 band2 band1 band0 iint out_p out_n ring_vco",
+        "",
+        "* NEXT STAGES",
+        "xpre vdd 0 out_p mc pre prescaler",
+        "cpre pre 0 1f",
+        "xbuffer vdd 0 out_p out_n clk_p clk_n output_buffer",
+        "cclk_p clk_p 0 40f",
+        "cclk_n clk_n 0 40f",
+        "",
+        "* The kick starts the two rings in antiphase rather than at their metastable point.",
+        ".ic v(out_p)=0 v(xvco.p1)=0.5 v(out_n)=0.5 v(xvco.n1)=0",
+    ]
+
+
+def chain_deck(segments, durations, vdd, record, step=MAX_STEP):
+    """One transient through (band, code, offset) segments, each held for its duration."""
+    starts = np.concatenate([[0.0], np.cumsum(durations)[:-1]])
+    stop = float(np.sum(durations))
+    lines = chain(vdd) + ["", "* CONTROLS"]
+    for index in range(5):
+        levels = [bits(band, 5)[4 - index] * vdd for band, _, _ in segments]
+        lines += _pwl(f"vband{index}", f"band{index}", "0", _steps(levels, starts, EDGE), LOGIC_OHMS)
+    for index in range(11):
+        levels = [bits(code, 11)[10 - index] * vdd for _, code, _ in segments]
+        lines += _pwl(f"vcode{index}", f"code{index}", "0", _steps(levels, starts, EDGE), LOGIC_OHMS)
+    lines += _pwl("voffset", "prop_source", "vcm", _steps([offset for *_, offset in segments], starts, PORT_EDGE))
+    lines += ["", ".control", f"tran {step} {stop:.6e} 0 {step}", f"wrdata {record} v(out_p) v(vreg) v(vcm)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", starts, stop
+
+
+def segment_frequencies(time, out, vreg, starts, stop, skip=SKIP):
+    """Mean frequency of out in each segment, leaving out its first skip (one for all or one a segment), at half
+    the segment's mean vreg."""
+    ends = np.append(starts[1:], stop)
+    skips = np.broadcast_to(skip, starts.shape)
+    found = []
+    for start, end, skip in zip(starts, ends, skips):
+        inside = (time >= start + skip) & (time <= end)
+        level = float(np.mean(vreg[inside])) / 2
+        found.append(measure.frequency(time, out, level, start + skip, end))
+    return np.array(found)
+
+
+def run_chain(segments, durations, work, name, step=MAX_STEP, skip=SKIP):
+    """Frequency of every segment, with the out_p edges after the first segment and the segment starts."""
+    for band, code, offset in segments:
+        if not (0 <= band < BANDS and 0 <= code < CODES and abs(offset) < 0.3):
+            raise ValueError(f"segment {(band, code, offset)} is out of range")
+    if len(durations) != len(segments) or np.any(np.asarray(durations) <= skip):
+        raise ValueError("every segment needs a duration longer than the part left out")
+    text, starts, stop = chain_deck(segments, durations, ngspice.supply(), f"{name}.dat", step)
+    ngspice.run(text, work, name, minutes=20)
+    time, out, vreg, vcm = ngspice.wrdata(Path(work) / f"{name}.dat", 3)
+    settled = time > starts[1] if len(starts) > 1 else time > skip
+    edges = measure.crossings(time, out, float(np.mean(vreg[settled])) / 2)
+    return {"frequencies": segment_frequencies(time, out, vreg, starts, stop, skip), "starts": starts, "stop": stop,
+            "edges": edges, "vcm": float(np.mean(vcm[settled]))}
+
+
+def step_delay(edges, step_time, before, after):
+    """Delay of the frequency change after a control step, from the two straight phase lines.
+
+    Edges in before = (start, stop) and after = (start, stop) are fitted with cycle count against time. For a
+    first-order lag of time constant tau, the line after the step crosses the extended line before it tau after
+    the step, however small tau is against a period.
+    """
+    edges = np.asarray(edges, dtype=float)
+    count = np.arange(edges.size)
+    lines = []
+    for start, stop in (before, after):
+        chosen = (edges >= start) & (edges <= stop)
+        if np.count_nonzero(chosen) < 4:
+            raise ValueError(f"{np.count_nonzero(chosen)} edges between {start:.3g} and {stop:.3g} s, 4 are needed")
+        lines.append(np.polyfit(edges[chosen], count[chosen], 1))
+    (slope_before, offset_before), (slope_after, offset_after) = lines
+    if abs(slope_after - slope_before) < 1e-4 * slope_before:
+        raise ValueError("the frequency does not change across the step")
+    crossing = (offset_before - offset_after) / (slope_after - slope_before)
+    return crossing - step_time
+
+
+def port_curve(offsets, frequencies):
+    """Slope at vcm in Hz/V from a cubic through the curve, the cubic's coefficients, and its worst residual."""
+    offsets = np.asarray(offsets, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if offsets.size != frequencies.size or offsets.size < 4:
+        raise ValueError("the port curve needs at least four points, one frequency an offset")
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("offsets must rise")
+    coefficients = np.polyfit(offsets, frequencies, 3)
+    residual = np.max(np.abs(np.polyval(coefficients, offsets) - frequencies))
+    return float(np.polyval(np.polyder(coefficients), 0.0)), coefficients, float(residual)
+
+
+def band_for(target, bands, frequencies):
+    """The band whose frequency at mid code is nearest target, from bands measured in either order."""
+    bands = np.asarray(bands)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if bands.size != frequencies.size or bands.size == 0:
+        raise ValueError("one frequency a band is needed")
+    return int(bands[int(np.argmin(np.abs(frequencies - target)))])
+
+
+def oscillator(targets, work):
+    """Band, DAC code, DAC step and port curve of the loaded ring at each target frequency.
+
+    The DAC code puts the ring on its target with vprop at vcm. The curve, its slope at vcm and the delay of the
+    port are measured at that code over vcm plus and minus the calibration swing, in one transient for all
+    targets. Band and DAC runs take a 2 ps step, which moved frequencies by 0.03% against 1 ps.
+    """
+    work = Path(work)
+    coarse = [0, 8, 16, 24, BANDS - 1]
+    found = run_chain([(band, MID_CODE, 0.0) for band in coarse], [SETTLE] + [DWELL] * (len(coarse) - 1), work,
+                      "coarse", step="2p")["frequencies"]
+    for target in targets:
+        if not (found[-1] <= target <= found[0]):
+            raise ngspice.SimulationError(f"{target / 1e9:.3f} GHz lies outside {found[-1] / 1e9:.3f} to "
+                                          f"{found[0] / 1e9:.3f} GHz at mid code")
+
+    # NEAR BANDS AND DAC STEP
+    # Capacitance, so 1/f, is near linear in the band code.
+    guess = int(round(np.interp(1 / targets[0], 1 / found, coarse)))
+    near = sorted({band for target in targets for center in [int(round(np.interp(1 / target, 1 / found, coarse)))]
+                   for band in (center - 1, center, center + 1) if 0 <= band < BANDS})
+    segments = [(band, MID_CODE, 0.0) for band in near]
+    segments += [(guess, MID_CODE - DAC_SPAN, 0.0), (guess, MID_CODE + DAC_SPAN, 0.0)]
+    durations = [SETTLE] + [DWELL] * (len(near) - 1) + [DAC_DWELL] * 2
+    skips = [SKIP] * len(near) + [DAC_DWELL / 2] * 2
+    result = run_chain(segments, durations, work, "bands", step="2p", skip=skips)
+    at_mid = result["frequencies"][:len(near)]
+    low, high = result["frequencies"][len(near):]
+    step_at_guess = (high - low) / (2 * DAC_SPAN)
+    if step_at_guess <= 0:
+        raise ngspice.SimulationError(f"the frequency does not rise with the DAC code in band {guess}")
+
+    # PORT CURVE
+    # A DAC step moves the ring's frequency in proportion, so the step is carried to a neighbouring band by the
+    # ratio of frequencies.
+    segments, durations, chosen = [], [], []
+    for target in targets:
+        band = band_for(target, near, at_mid)
+        mid = at_mid[near.index(band)]
+        step = step_at_guess * mid / at_mid[near.index(guess)]
+        code = int(np.clip(round(MID_CODE + (target - mid) / step), 0, CODES - 1))
+        chosen.append((band, code, step))
+        segments += [(band, code, 0.0)] + [(band, code, offset) for offset in OFFSETS]
+        durations += [SETTLE if not durations else DAC_DWELL] + [DWELL] * len(OFFSETS)
+    result = run_chain(segments, durations, work, "port")
+    starts, edges = result["starts"], result["edges"]
+    ends = np.append(starts[1:], result["stop"])
+    results = {}
+    for number, (target, (band, code, step)) in enumerate(zip(targets, chosen)):
+        first = number * (len(OFFSETS) + 1)
+        curve = result["frequencies"][first + 1:first + 1 + len(OFFSETS)]
+        slope, coefficients, residual = port_curve(OFFSETS, curve)
+        delays = []
+        for index in range(first + 1, first + 1 + len(OFFSETS)):
+            before = (max(starts[index - 1], ends[index - 1] - DWELL) + SKIP, starts[index] - 20e-12)
+            after = (starts[index] + DWELL / 3, ends[index])
+            delays.append(step_delay(edges, starts[index], before, after))
+        results[target] = {
+            "band": band, "dac_code": code, "hz_per_code": step, "frequency_hz": result["frequencies"][first],
+            "curve_hz": curve, "offsets_v": np.array(OFFSETS), "kvp_hz_per_v": slope, "cubic": coefficients,
+            "cubic_residual_hz": residual, "port_delay_s": float(np.median(delays)), "vcm_v": result["vcm"],
+        }
+    return results
+
+
+# PUMP
+
+def pump_deck(vdd, codes, offsets):
+    lines = [
+        "* charge pump currents",
+        f".include {ngspice.header()}",
+        f".include {ngspice.netlist()}",
+        "",
+        f"vdd vdd 0 {vdd}",
+        "vvref vref_source 0 0.35",
+        "rvref vref_source vref 1k",
+        f"ven en 0 {vdd}",
+        "xbias vdd 0 vref en ibias_cp ibias_dac ibias_reg vcm bias",
+        "ndac_diode ibias_dac ibias_dac 0 0 nmos_rvt l=21n nfin=2",
+        "nreg_diode ibias_reg ibias_reg 0 0 nmos_rvt l=21n nfin=2",
+        "xpump vdd 0 up upb dn dnb code4 code3 code2 code1 code0 ibias_cp vcm out charge_pump",
+        "* out is held at vcm plus an offset, and the meter's current is the pump's output",
+        "vout out_source vcm 0",
+        "vmeter out_source out 0",
+        "vup up 0 0",
+        f"vupb upb 0 {vdd}",
+        "vdn dn 0 0",
+        f"vdnb dnb 0 {vdd}",
+    ]
+    lines += [f"vcode{index} code{index} 0 0" for index in range(5)]
+    lines += ["", ".control", "let run = 0"]
+    for code in codes:
+        lines += [f"alter vcode{index} {level * vdd}" for index, level in zip(reversed(range(5)), bits(code, 5))]
+        for offset in offsets:
+            lines.append(f"alter vout {offset}")
+            for side, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+                lines += [f"alter vup {up * vdd}", f"alter vupb {(1 - up) * vdd}", f"alter vdn {dn * vdd}",
+                          f"alter vdnb {(1 - dn) * vdd}", "op",
+                          "let current = i(vmeter)", f"echo pump {side} {code} {offset} $&current", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_pump(log, codes, offsets):
+    """Up and down currents in A, arrays of shape (codes, offsets), from the echo lines of the pump deck."""
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 5 and fields[0] == "pump":
+            found[(fields[1], int(fields[2]), round(float(fields[3]), 6))] = float(fields[4])
+    currents = {}
+    for side in ("up", "dn"):
+        table = np.empty((len(codes), len(offsets)))
+        for row, code in enumerate(codes):
+            for column, offset in enumerate(offsets):
+                key = (side, code, round(offset, 6))
+                if key not in found:
+                    raise ngspice.SimulationError(f"the pump deck printed no {side} current at code {code}, "
+                                                  f"offset {offset}")
+                table[row, column] = found[key]
+        currents[side] = table
+    # The meter carries current from vcm into out; up sources into out, so its current through the meter is negative.
+    return -currents["up"], currents["dn"]
+
+
+def pump(work, codes=PUMP_CODES, offsets=(-SWING, 0.0, SWING)):
+    """Up and down currents at every code with out at vcm and at the ends of the swing."""
+    codes, offsets = list(codes), list(offsets)
+    log = ngspice.run(pump_deck(ngspice.supply(), codes, offsets), work, "pump", minutes=10)
+    up, down = parse_pump(log, codes, offsets)
+    if np.any(up[:, offsets.index(0.0)] <= 0) or np.any(down[:, offsets.index(0.0)] <= 0):
+        raise ngspice.SimulationError("the pump sources or sinks no current at some code")
+    return {"codes": np.array(codes), "offsets_v": np.array(offsets), "up_a": up, "dn_a": down}
+
+
+def bit_currents(codes, currents):
+    """Current of each of the five code bits by least squares, and the worst relative residual over the codes."""
+    codes = np.asarray(codes, dtype=int)
+    currents = np.asarray(currents, dtype=float)
+    if codes.size != currents.size or codes.size < 5:
+        raise ValueError("at least five codes with one current each are needed")
+    matrix = np.array([[(code >> bit) & 1 for bit in range(5)] for code in codes], dtype=float)
+    weights, *_ = np.linalg.lstsq(matrix, currents, rcond=None)
+    residual = np.max(np.abs(matrix @ weights - currents) / currents)
+    return weights, float(residual)
+
+
+# FILTER
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+
+
+def filter_values(text, rscale, cscale):
+    """R and Crip of prop_filter in a netlist's text, scaled to the corner."""
+    body = re.search(r"(?ims)^\.subckt\s+prop_filter\b(.*?)^\.ends", text)
+    if not body:
+        raise ngspice.SimulationError("the netlist has no prop_filter")
+    found = {}
+    for kind, scale in (("r", rscale), ("c", cscale)):
+        match = re.search(rf"(?im)^{kind}\w*\s+out\s+\w+\s+\{{?\s*([0-9.]+)(meg|[fpnumk]?)\s*(\*\s*[rc]scale)?\s*\}}?",
+                          body[1])
+        if not match:
+            raise ngspice.SimulationError(f"prop_filter has no {kind.upper()} from out")
+        found[kind] = float(match[1]) * SUFFIX[match[2].lower()] * (scale if match[3] else 1.0)
+    return found["r"], found["c"]
+
+
+# PFD
+
+def pfd_deck(vdd, offset, record):
+    """PFD with both pump switch loads, ref and fb through 500 ohm, fb late by offset."""
+    return "\n".join([
+        "* pfd reset pulse and delay",
+        f".include {ngspice.header()}",
+        f".include {ngspice.netlist()}",
+        "",
+        f"vdd vdd 0 {vdd}",
+        f"vref ref_source 0 pulse(0 {vdd} 1n {EDGE} {EDGE} 1.98n 4n)",
+        f"vfb fb_source 0 pulse(0 {vdd} {1e-9 + offset:.6e} {EDGE} {EDGE} 1.98n 4n)",
+        "rref ref_source ref 500",
+        "rfb fb_source fb 500",
+        "xpfd vdd 0 ref fb up upb dn dnb pfd",
+        f"cup up 0 {PFD_LOAD}",
+        f"cupb upb 0 {PFD_LOAD}",
+        f"cdn dn 0 {PFD_LOAD}",
+        f"cdnb dnb 0 {PFD_LOAD}",
+        ".options rshunt=1e9",
+        ".control",
+        "tran 0.5p 9.5n 0 0.5p",
+        f"wrdata {record} v(ref_source) v(fb_source) v(up) v(dn)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def pfd_timing(time, ref, fb, up, down, vdd):
+    """Reset pulse and delay from the second cycle: the overlap of up and dn, and ref's edge to up's rise.
+
+    Returns (reset_s, delay_s) for equal ref and fb, where dn's rise follows fb as up's follows ref.
+    """
+    level = vdd / 2
+    ref_edge = measure.crossings(time, ref, level, "rise", 2)[1]
+    up_rise = measure.crossings(time, up, level, "rise", 2)[1]
+    up_fall = measure.crossings(time, up, level, "fall", 2)[1]
+    down_rise = measure.crossings(time, down, level, "rise", 2)[1]
+    down_fall = measure.crossings(time, down, level, "fall", 2)[1]
+    reset = min(up_fall, down_fall) - max(up_rise, down_rise)
+    delay = up_rise - ref_edge
+    if reset <= 0 or delay <= 0:
+        raise ValueError(f"up and dn do not overlap after the edges (reset {reset:.3g} s, delay {delay:.3g} s)")
+    return reset, delay
+
+
+def pfd(work):
+    vdd = ngspice.supply()
+    ngspice.run(pfd_deck(vdd, 0.0, "pfd.dat"), work, "pfd", minutes=5)
+    time, ref, fb, up, down = ngspice.wrdata(Path(work) / "pfd.dat", 4)
+    reset, delay = pfd_timing(time, ref, fb, up, down, vdd)
+    return {"reset_s": reset, "delay_s": delay}
