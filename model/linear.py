@@ -17,15 +17,18 @@ MOD_HALF = 32           # reference cycles between mod changes
 TRACK_CYCLES = 16       # reference cycles a DAC step in the tracking gear
 TRACK_ERROR = 1.4e-12   # rms phase error at the BBPD in tracking, the DAC limit cycle of the lock budget
 
-FREQUENCIES = np.logspace(5, 9.3, 4301)
+FREQUENCIES = np.logspace(5, np.log10(0.45 * FREF), 1601)
+ALIASES = 1000          # images of the reference on each side in the sampled loop
 
 
 @dataclass(frozen=True)
 class Loop:
     """Proportional path with its poles and delays, and the integral path as a zero.
 
-    kvp is the port's slope at vcm in Hz/V and current the pump's mean of up and down in A. The PFD's sampled
-    error is carried as half a reference period of delay on top of its own delay.
+    kvp is the port's slope at vcm in Hz/V and current the pump's mean of up and down in A. The pump delivers
+    one charge a reference cycle, so with sampling the loop gain is the sum of the continuous gain over every
+    image of the reference, which is exact for phases taken at the edges. A half period of delay in its place
+    left the closed loop 0.2 to 0.6 dB high from 4 to 12 MHz against the behavioural loop at the nominal figures.
     """
     kvp: float = KVP
     current: float = CODE * UNIT
@@ -41,12 +44,20 @@ class Loop:
         """Unity-gain frequency of the bare proportional path, Kvp Icp R / (2 pi N)."""
         return self.kvp * self.current * self.resistor / (2 * np.pi * self.divide)
 
-    def open_loop(self, frequencies):
+    def continuous(self, frequencies):
         s = 2j * np.pi * np.asarray(frequencies, dtype=float)
-        delay = self.pfd_delay + (0.5 / FREF if self.sampling else 0.0)
         gain = 2 * np.pi * self.crossover_hz() / s
-        gain = gain / (1 + s * self.resistor * self.crip) / (1 + s * self.port_tau) * np.exp(-s * delay)
+        gain = gain / (1 + s * self.resistor * self.crip) / (1 + s * self.port_tau) * np.exp(-s * self.pfd_delay)
         return gain * (1 + 2 * np.pi * self.integral_zero_hz / s)
+
+    def open_loop(self, frequencies):
+        frequencies = np.asarray(frequencies, dtype=float)
+        if not self.sampling:
+            return self.continuous(frequencies)
+        if np.any(np.abs(frequencies) >= FREF / 2):
+            raise ValueError("a sampled loop is defined below half the reference frequency")
+        images = FREF * np.arange(-ALIASES, ALIASES + 1)
+        return self.continuous(frequencies[..., None] + images).sum(axis=-1)
 
     def closed_loop(self, frequencies):
         loop = self.open_loop(frequencies)
@@ -82,13 +93,13 @@ def bandwidth_and_peaking(loop, frequencies=FREQUENCIES):
     return float(bandwidth), float(peaking)
 
 
-def current_for_bandwidth(loop, target_hz, low=1e-6, high=1e-3):
+def current_for_bandwidth(loop, target_hz, low=1e-6, high=4e-4):
     """Pump current that gives the target closed-loop bandwidth, by bisection on a log scale."""
     def bandwidth(current):
         return bandwidth_and_peaking(replace(loop, current=current))[0]
     if not bandwidth(low) < target_hz < bandwidth(high):
         raise ValueError(f"{target_hz:.3g} Hz is outside the bandwidths of {low:.3g} to {high:.3g} A")
-    for _ in range(60):
+    for _ in range(40):
         middle = np.sqrt(low * high)
         if bandwidth(middle) < target_hz:
             low = middle

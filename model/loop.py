@@ -43,8 +43,8 @@ WINDOW = 0.05           # largest relative error of A accepted at an end code, 5
 CODE_LOW, CODE_HIGH = 10, 31
 
 # SMALL SIGNAL
-TONES = (1, 2, 3, 4, 6, 8, 10, 12, 16)      # MHz, whole cycles in the window
-TONE_AMPLITUDE = 4e-12
+TONES = (1, 2, 4, 6, 7, 8, 9, 10, 12, 16)   # MHz, whole cycles in the window
+TONE_AMPLITUDE = 8e-12
 SMALL_SETTLE = 120                           # reference cycles before the window
 SMALL_WINDOW = 500                           # reference cycles, 2 us
 

@@ -133,9 +133,19 @@ def test_delay_raises_peaking_and_bandwidth():
     plain = linear.bandwidth_and_peaking(bare())
     sampled = linear.bandwidth_and_peaking(linear.Loop())
     delayed = linear.bandwidth_and_peaking(linear.Loop(pfd_delay=1e-9))
-    late = linear.bandwidth_and_peaking(linear.Loop(pfd_delay=10e-9))
-    assert plain[0] < sampled[0] < delayed[0] < late[0]
-    assert late[1] > 1.0
+    late = linear.bandwidth_and_peaking(linear.Loop(pfd_delay=3e-9, current=3 * linear.CODE * linear.UNIT))
+    assert plain[0] < sampled[0] < delayed[0]
+    assert plain[1] == sampled[1] == 0.0
+    assert late[1] > 0.5
+
+
+def test_sampled_loop_at_the_nominal_figures():
+    # Closed-loop gain that the behavioural loop gave at code 18 with nominal figures (model/loop.py small)
+    tones = np.array([1e6, 4e6, 8e6, 16e6])
+    gains = 20 * np.log10(np.abs(linear.Loop().closed_loop(tones)))
+    assert gains == pytest.approx([-0.070, -1.005, -2.926, -7.415], abs=0.3)
+    with pytest.raises(ValueError):
+        linear.Loop().open_loop([130e6])
 
 
 def test_nominal_crossover():
