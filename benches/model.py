@@ -8,10 +8,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import linear, loop  # noqa: E402
-from veesample import blocks, ngspice  # noqa: E402
+from model import fit, linear, loop  # noqa: E402
+from veesample import ngspice  # noqa: E402
 
-LOCK_FREQUENCY = linear.F0
 ANCHOR_CODES = (12, 18, 28)
 TARGET_BANDWIDTH = 8e6
 LOCK_LIMIT = 10e-12            # worst error over the last cycles of the default-code run
@@ -27,53 +26,10 @@ def folder():
 # BLOCKS AND FIT
 
 def fit_blocks(work):
-    """Both fits of the model, at the lock point (18 fref) and at the calibration preset (17.5 fref)."""
-    oscillator = blocks.oscillator([LOCK_FREQUENCY, loop.CAL_FREQUENCY], work)
-    pump = blocks.pump(work)
-    pfd = blocks.pfd(work)
-    resistor, crip = blocks.filter_values(ngspice.netlist().read_text(), float(ngspice.header_value("rscale")),
-                                          float(ngspice.header_value("cscale")))
-    at_vcm = list(pump["offsets_v"]).index(0.0)
-    up, up_residual = blocks.bit_currents(pump["codes"], pump["up_a"][:, at_vcm])
-    down, down_residual = blocks.bit_currents(pump["codes"], pump["dn_a"][:, at_vcm])
-
-    fits = {}
-    for target, point in oscillator.items():
-        cubic = point["cubic"]
-        fits[target] = loop.Fit(
-            f0=float(cubic[3]), kvp=float(cubic[2]), kvp2=float(cubic[1]), kvp3=float(cubic[0]), swing=blocks.SWING,
-            port_tau=max(point["port_delay_s"], 1e-13), kint=point["hz_per_code"], up=tuple(up), down=tuple(down),
-            pfd_delay=pfd["delay_s"], reset=pfd["reset_s"], resistor=resistor, crip=crip, vcm=point["vcm_v"])
-
-    lock, cal = oscillator[LOCK_FREQUENCY], oscillator[loop.CAL_FREQUENCY]
-    print(f"band = {lock['band']}")
-    print(f"dac_code = {lock['dac_code']}")
-    print(f"cal_band = {cal['band']}")
-    print(f"cal_dac_code = {cal['dac_code']}")
-    print(f"cal_preset_mhz = {fits[loop.CAL_FREQUENCY].f0 / 1e6:.2f}")
-    print(f"kvp_ghz_per_v = {lock['kvp_hz_per_v'] / 1e9:.4f}")
-    print(f"cal_kvp_ghz_per_v = {cal['kvp_hz_per_v'] / 1e9:.4f}")
-    for name, point in (("port", lock), ("cal_port", cal)):
-        for offset, frequency in zip(point["offsets_v"], point["curve_hz"]):
-            print(f"{name}_mhz_at_{round(offset * 1e3):+d}mv = {frequency / 1e6:.2f}".replace("+", "p").replace("-", "m"))
-        secant = (point["curve_hz"][-1] - point["curve_hz"][0]) / (point["offsets_v"][-1] - point["offsets_v"][0])
-        print(f"{name}_slope_over_secant = {point['kvp_hz_per_v'] / secant:.4f}")
-        print(f"{name}_cubic_residual_mhz = {point['cubic_residual_hz'] / 1e6:.3f}")
-        print(f"{name}_delay_ps = {point['port_delay_s'] * 1e12:.2f}")
-    print(f"dac_step_mhz = {lock['hz_per_code'] / 1e6:.4f}")
-    print(f"vcm_v = {lock['vcm_v']:.4f}")
-    for code in (10, 18, 31):
-        row = list(pump["codes"]).index(code)
-        print(f"pump_up_ua_code{code} = {pump['up_a'][row, at_vcm] * 1e6:.3f}")
-        print(f"pump_dn_ua_code{code} = {pump['dn_a'][row, at_vcm] * 1e6:.3f}")
-    swing_change = np.max(np.abs(pump["up_a"] / pump["up_a"][:, [at_vcm]] - 1))
-    print(f"pump_change_over_swing_pct = {100 * swing_change:.2f}")
-    print(f"pump_bit_residual_pct = {100 * max(up_residual, down_residual):.3f}")
-    print(f"pfd_delay_ps = {pfd['delay_s'] * 1e12:.2f}")
-    print(f"pfd_reset_ps = {pfd['reset_s'] * 1e12:.2f}")
-    print(f"resistor_ohm = {resistor:.1f}")
-    print(f"crip_pf = {crip * 1e12:.4f}")
-    return fits[LOCK_FREQUENCY], fits[loop.CAL_FREQUENCY]
+    lock_fit, cal_fit, figures = fit.from_blocks(work)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return lock_fit, cal_fit
 
 
 # A TARGET
@@ -89,11 +45,11 @@ def a_for_bandwidth(lock_fit, codes, metrics, bandwidth=TARGET_BANDWIDTH):
     return float(np.exp(logs)), current
 
 
-def anchors(lock_fit, cal_fit, delay, work):
+def anchors(lock_fit, cal_fit, delay, work, runs):
     """Metric at the anchor codes against the closed form, and A_target for 8 MHz."""
     metrics = []
     for code in ANCHOR_CODES:
-        result = loop.calibration_run(cal_fit, code, delay, work / "anchors")
+        result = runs[code] = loop.calibration_run(cal_fit, code, delay, work / "calibration")
         closed = linear.metric_closed_form(cal_fit.kvp, cal_fit.current(code), cal_fit.resistor)
         print(f"a_metric_code{code} = {result['metric']:.4f}")
         print(f"a_closed_form_code{code} = {closed:.4f}")
@@ -123,18 +79,19 @@ def main():
     print(f"stage_delay_ps = {delay * 1e12:.3f}")
     if options.kvp_scale != 1.0:
         scale = options.kvp_scale
-        lock_fit, cal_fit = (replace(fit, kvp=fit.kvp * scale, kvp2=fit.kvp2 * scale, kvp3=fit.kvp3 * scale)
-                             for fit in (lock_fit, cal_fit))
+        lock_fit, cal_fit = (replace(point, kvp=point.kvp * scale, kvp2=point.kvp2 * scale, kvp3=point.kvp3 * scale)
+                             for point in (lock_fit, cal_fit))
         print(f"kvp_scale = {scale}")
     print(f"blocks_minutes = {(time.time() - started) / 60:.1f}")
 
-    a_target = anchors(lock_fit, cal_fit, delay, work) if options.target else loop.A_TARGET
+    runs = {}
+    a_target = anchors(lock_fit, cal_fit, delay, work, runs) if options.target else loop.A_TARGET
+    print(f"a_target_used = {a_target:.4f}")
 
     # CALIBRATION
-    runs = {}
-
     def measure_code(code):
-        runs[code] = loop.calibration_run(cal_fit, code, delay, work / "calibration")
+        if code not in runs:
+            runs[code] = loop.calibration_run(cal_fit, code, delay, work / "calibration")
         print(f"a_metric_code{code} = {runs[code]['metric']:.4f}")
         return runs[code]["metric"]
 

@@ -305,6 +305,11 @@ def step_response(fit, frequency, pump_code, preset=linear.DAC_MID, step=STEP, c
     return measure.phase_error(rising(events, "ref"), rising(events, "fb"))
 
 
+def preset_frequency(fit, dac_code, dac_preset, target=linear.F0):
+    """Oscillator frequency at a preset DAC code, from the code that puts the ring on target and the DAC step."""
+    return target + (dac_preset - dac_code) * fit.kint
+
+
 def step_mismatch_pct(model_errors, transistor_errors):
     """RMS of the cycle-by-cycle difference over the transistors' RMS, in percent, over the common cycles."""
     model_errors = np.asarray(model_errors, dtype=float)
@@ -479,6 +484,7 @@ def main():
     parser.add_argument("run", choices=["lock", "cal", "small", "all"])
     options = parser.parse_args()
     fit = Fit()
+    failures = []
     if options.run in ("lock", "all"):
         errors = step_response(fit, linear.F0, linear.CODE, step=STEP, cycles=STEP_CYCLES + 80)
         print(f"step_error_ps = {errors[0] * 1e12:.2f}")
@@ -486,18 +492,34 @@ def main():
     if options.run in ("cal", "all"):
         cal_fit = replace(fit, f0=CAL_FREQUENCY)
         delay = stage_delay()
+        print(f"stage_delay_ps = {delay * 1e12:.3f}")
         for code in (12, 18, 28):
             result = calibration_run(cal_fit, code, delay)
             closed = linear.metric_closed_form(fit.kvp, fit.current(code), fit.resistor)
             print(f"metric_code{code} = {result['metric']:.4f}")
             print(f"metric_closed_form_code{code} = {closed:.4f}")
+            print(f"vprop_swing_code{code}_mv = {result['vprop_low_mv']:.1f} {result['vprop_high_mv']:.1f}")
+            if abs(result["metric"] / closed - 1) > 0.03:
+                failures.append(f"the metric at code {code} is more than 3% from the closed form")
     if options.run in ("small", "all"):
         tones, transfer, _ = small_signal(fit, linear.CODE)
         expected = fit.loop(linear.CODE).closed_loop(tones)
         for tone, got, want in zip(tones, transfer, expected):
-            print(f"tone_{tone / 1e6:g}mhz_db = {20 * np.log10(abs(got)):.3f} linear {20 * np.log10(abs(want)):.3f}")
-    return 0
+            print(f"tone_{tone / 1e6:g}mhz_db = {20 * np.log10(abs(got)):.3f}")
+            print(f"tone_{tone / 1e6:g}mhz_linear_db = {20 * np.log10(abs(want)):.3f}")
+        measured = bandwidth_from_tones(tones, 20 * np.log10(np.abs(transfer)))
+        bandwidth, peaking = linear.bandwidth_and_peaking(fit.loop(linear.CODE))
+        print(f"bw_tones_mhz = {measured / 1e6:.3f}")
+        print(f"bw_linear_mhz = {bandwidth / 1e6:.3f}")
+        print(f"peak_tones_db = {np.max(20 * np.log10(np.abs(transfer))):.3f}")
+        print(f"peak_linear_db = {peaking:.3f}")
+    for failure in failures:
+        print(failure, file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (ngspice.SimulationError, ValueError) as error:
+        sys.exit(f"loop model: {error}")

@@ -234,6 +234,12 @@ def test_fit_port_curve_and_its_inverse():
 
 # COMPARISON
 
+def test_preset_frequency_follows_the_dac_step():
+    fit = loop.Fit(kint=0.27e6)
+    assert loop.preset_frequency(fit, 1400, 1391) == pytest.approx(4.5e9 - 9 * 0.27e6)
+    assert loop.preset_frequency(fit, 1391, 1400) == pytest.approx(4.5e9 + 9 * 0.27e6)
+
+
 def test_step_mismatch_of_a_scaled_response():
     transistor = 100e-12 * np.exp(-np.arange(40) / 5)
     assert loop.step_mismatch_pct(1.1 * transistor, transistor) == pytest.approx(10.0, rel=1e-9)
