@@ -14,7 +14,8 @@ from veesample import ngspice  # noqa: E402
 ANCHOR_CODES = (12, 18, 28)
 TARGET_BANDWIDTH = 8e6
 LOCK_LIMIT = 10e-12            # worst error over the last cycles of the default-code run
-LOCK_TAIL = 10
+LOCK_TAIL = 20
+LOCK_CYCLES = 120
 
 
 def folder():
@@ -67,6 +68,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--target", action="store_true", help="also run the anchor codes and derive A_target")
     parser.add_argument("--kvp-scale", type=float, default=1.0, help="scale the fitted port curve")
+    parser.add_argument("--python-search", action="store_true", help="step the search from Python, a run a code")
     options = parser.parse_args()
     started = time.time()
     work = folder()
@@ -89,17 +91,35 @@ def main():
     print(f"a_target_used = {a_target:.4f}")
 
     # CALIBRATION
-    def measure_code(code):
-        if code not in runs:
-            runs[code] = loop.calibration_run(cal_fit, code, delay, work / "calibration")
-        print(f"a_metric_code{code} = {runs[code]['metric']:.4f}")
-        return runs[code]["metric"]
+    # The RTL search runs in the loop when its sources are there; otherwise the same search steps from Python
+    # around the datapath's metric, one run a code.
+    window = loop.WINDOW * a_target
+    try:
+        sources = loop.search_sources()
+    except ngspice.SimulationError:
+        sources = None
+    if sources and not options.python_search:
+        found = loop.rtl_search(cal_fit, delay, a_target, window, work)
+        for number, value in enumerate(found["metrics"]):
+            print(f"a_metric_step{number} = {value:.4f}")
+        cal_code, failed = found["code"], bool(found["fail"])
+        print(f"cal_search_us = {found['done_s'] * 1e6:.2f}")
+        print(f"cal_steps = {len(found['metrics'])}")
+    else:
+        def measure_code(code):
+            if code not in runs:
+                runs[code] = loop.calibration_run(cal_fit, code, delay, work / "calibration")
+            print(f"a_metric_code{code} = {runs[code]['metric']:.4f}")
+            return runs[code]["metric"]
 
-    cal_code, _, failed = loop.search(measure_code, a_target, loop.WINDOW * a_target)
-    swing = runs[cal_code] if cal_code in runs else runs[linear.CODE]
+        cal_code, _, failed = loop.search(measure_code, a_target, window)
+        print(f"cal_steps = {len(runs)}")
     print(f"cal_code = {cal_code}")
     print(f"cal_fail = {int(failed)}")
-    print(f"cal_steps = {len(runs)}")
+    if cal_code not in runs:
+        runs[cal_code] = loop.calibration_run(cal_fit, cal_code, delay, work / "calibration")
+    swing = runs[cal_code]
+    print(f"a_metric_cal = {swing['metric']:.4f}")
     print(f"vprop_low_mv = {swing['vprop_low_mv']:.1f}")
     print(f"vprop_high_mv = {swing['vprop_high_mv']:.1f}")
     print(f"vprop_swing_mv = {max(-swing['vprop_low_mv'], swing['vprop_high_mv']):.1f}")
@@ -118,7 +138,7 @@ def main():
     print(f"peak_cal_tracking_db = {peaking:.3f}")
 
     try:
-        errors = loop.step_response(lock_fit, lock_fit.f0, linear.CODE, folder=work, name="default")
+        errors = loop.step_response(lock_fit, linear.F0, linear.CODE, cycles=LOCK_CYCLES, folder=work, name="default")
         tail = float(np.max(np.abs(errors[-LOCK_TAIL:])))
         locked = tail < LOCK_LIMIT
         print(f"default_tail_error_ps = {tail * 1e12:.3f}")

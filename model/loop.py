@@ -42,6 +42,77 @@ A_TARGET = 0.3413       # metric of the fitted model at tt for 8 MHz of closed-l
 WINDOW = 0.05           # largest relative error of A accepted at an end code, 5% of bandwidth
 CODE_LOW, CODE_HIGH = 10, 31
 
+# RTL CODE SEARCH
+
+def search_sources():
+    """The code search's RTL: the project's rtl/ when it holds cal_control, else the copy under build/."""
+    for folder in (ROOT / "rtl", ROOT / "build" / "logic_rtl"):
+        sources = [folder / "cal_control.sv", folder / "cal_datapath.sv"]
+        if all(path.exists() for path in sources):
+            return sources
+    raise ngspice.SimulationError("no cal_control.sv in rtl/ or build/logic_rtl/")
+
+
+def search_library(folder, delay, a_target, window):
+    """The code search with a behavioural TDC of this stage delay, built for d_cosim in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    wrapper = folder / "cal_cosim.v"
+    wrapper.write_text((ROOT / "model" / "cosim" / "cal_cosim.v").read_text())
+    parameters = [f"-GSTAGE_FS={round(delay * 1e15)}", f"-GA_TARGET={round(a_target * 2 ** 15)}",
+                  f"-GWINDOW={round(window * 2 ** 15)}"]
+    library = folder / "cal_cosim.so"
+    library.unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "--", "vlnggen", "--timing", "--x-initial-edge", *parameters, wrapper.name,
+                           *[str(path) for path in search_sources()]], cwd=folder, capture_output=True, text=True)
+    (folder / "vlnggen.log").write_text(done.stdout + done.stderr)
+    if not library.exists():
+        raise ngspice.SimulationError(f"vlnggen did not build {library}; see {folder / 'vlnggen.log'}")
+    return library
+
+
+def bus_values(events, names):
+    """Value of a bus after each change of any of its bits, names listed most significant first."""
+    moments = sorted({moment for name in names for moment in events[name][0]})
+    values = []
+    for moment in moments:
+        value = 0
+        for name in names:
+            times, levels = events[name]
+            last = np.searchsorted(times, moment, side="right") - 1
+            value = value << 1 | int(levels[last] == "1")
+        values.append(value)
+    return np.array(moments), np.array(values)
+
+
+MEASUREMENT_CYCLES = 1300   # reference cycles a metric takes, with the request's crossings
+
+
+def rtl_search(fit, delay, a_target, window, folder=None, measurements=6, max_step=CAL_STEP):
+    """The calibration in the loop: the RTL search steps the pump code from 18 on the datapath's metric.
+
+    Returns the codes measured with their metrics, the final code, fail, and the run's seconds.
+    """
+    folder = Path(folder or BUILD)
+    library = search_library(folder / "search_build", delay, a_target, window)
+    offset = fit.offset_for(linear.F0 - fit.f0)
+    start = first_feedback(fit.f0 + fit.proportional_hz(offset))
+    cycles = ENABLE_CYCLE + 40 + MEASUREMENT_CYCLES * measurements
+    rising_edges = reference.edges(start, cycles)
+    enable = rising_edges[ENABLE_CYCLE] - TREF / 2
+    events, _, elapsed = simulate("search", deck(fit, rising_edges[-1], max_step, linear.CODE, rising_edges,
+                                                 offset=offset, search=(library, enable)), folder)
+    done_times, done = bus_values(events, ["done"])
+    if not np.any(done == 1):
+        raise ngspice.SimulationError(f"the search did not finish within {measurements} measurements")
+    _, codes = bus_values(events, [f"pc{bit}" for bit in range(4, -1, -1)])
+    metric_times, metrics = bus_values(events, [f"m{bit}" for bit in range(15, -1, -1)])
+    _, fail = bus_values(events, ["fail"])
+    measured = [int(value) / 2 ** 15 for value in metrics if value]
+    return {"code": int(codes[-1]), "fail": int(fail[-1]), "tried": [int(value) for value in codes],
+            "metrics": measured, "seconds": elapsed, "done_s": float(done_times[np.argmax(done == 1)])}
+
+
 # SMALL SIGNAL
 TONES = (1, 2, 4, 6, 7, 8, 9, 10, 12, 16)   # MHz, whole cycles in the window
 TONE_AMPLITUDE = 8e-12
@@ -138,8 +209,12 @@ def divider_tables():
 
 
 def deck(fit, stop, max_step, code, ref_rising, release=None, cosim=True, acquire=False, hold=True,
-         preset=linear.DAC_MID, offset=0.0, watch=None):
-    """The behavioural loop. offset is vprop - vcm at the start; watch = (start, stop) records vprop's range."""
+         preset=linear.DAC_MID, offset=0.0, watch=None, search=None):
+    """The behavioural loop. offset is vprop - vcm at the start; watch = (start, stop) records vprop's range.
+
+    With search = (library, tdc_enable_time) the RTL code search drives mod and the pump code. The run has a
+    fixed length, because a stop on done leaves batch ngspice waiting at its prompt.
+    """
     inputs = "c0 c1 c2 c3 c4 modl s0 s1 mod"
     luts = "\n".join(f"alut_{name} [{inputs}] {name}_next lut_{name}\n"
                      f".model lut_{name} d_lut(table_values=\"{table}\" rise_delay={GATE_DELAY} "
@@ -161,6 +236,22 @@ def deck(fit, stop, max_step, code, ref_rising, release=None, cosim=True, acquir
     code_bits = " ".join(f"d{bit}" for bit in range(10, -1, -1))
     code_nodes = " ".join(f"b{bit}" for bit in range(10, -1, -1))
     initial = " ".join(f"v(b{10 - index})={'{vdd}' if value else 0}" for index, value in enumerate(preset_bits))
+    modulation = f"""* MODULATION
+* A ripple counter of fb edges stands for the calibration datapath, which toggles mod just after an fb edge. Its
+* last stage rises at the first fb edge after release and then toggles every 32 edges.
+{toggles}"""
+    recorded = f"ref fb early up dn mod {code_bits}"
+    if search:
+        library, enable = search
+        metric_bits = " ".join(f"m{bit}" for bit in range(15, -1, -1))
+        pump_ties = ""
+        modulation = f"""* CODE SEARCH
+Vtdc_en tdc_en_a 0 pwl(0 0 {enable - reference.EDGE / 2:.6e} 0 {enable + reference.EDGE / 2:.6e} {{vdd}})
+abridge_tdc [tdc_en_a] [tdc_en] to_logic
+asearch [ref fb rst_n tdc_en] [mod pc4 pc3 pc2 pc1 pc0 busy done fail {metric_bits}] search
+.model search d_cosim simulation="{library}" delay={GATE_DELAY} irreversible=2
+"""
+        recorded += f" pc4 pc3 pc2 pc1 pc0 busy done fail {metric_bits}"
     if cosim:
         integral = (f"acos [{bits} acquire hold early ref rst_n] [{code_bits}] integral\n"
                     f".model integral d_cosim simulation=\"{COSIM}\" delay={GATE_DELAY}")
@@ -205,10 +296,7 @@ abridge_vco [vco_out] [clk] to_logic
 {luts}
 {flops}
 
-* MODULATION
-* A ripple counter of fb edges stands for the calibration datapath, which toggles mod just after an fb edge. Its
-* last stage rises at the first fb edge after release and then toggles every 32 edges.
-{toggles}
+{modulation}
 .model toggle d_tff(clk_delay={FLOP_DELAY} set_delay={FLOP_DELAY} reset_delay={FLOP_DELAY} rise_delay=1e-15
 + fall_delay=1e-15 ic=0 t_load=1f clk_load=1f set_load=1f reset_load=1f)
 
@@ -242,7 +330,7 @@ abridge_code [{code_bits}] [{code_nodes}] to_analog
 
 .control
 tran 1p {stop:.6e} 0 {max_step} uic
-{measures}eprvcd ref fb early up dn mod {code_bits} > events.vcd
+{measures}eprvcd {recorded} > events.vcd
 .endc
 .end
 """
@@ -428,6 +516,77 @@ def search(measure_code, a_target, window, default=linear.CODE):
             best = min((code, following), key=lambda candidate: abs(found[candidate] - a_target))
             return best, found, False
         code = following
+
+
+# RTL CODE SEARCH
+
+def search_sources():
+    """The code search's RTL: the project's rtl/ when it holds cal_control, else the copy under build/."""
+    for folder in (ROOT / "rtl", ROOT / "build" / "logic_rtl"):
+        sources = [folder / "cal_control.sv", folder / "cal_datapath.sv"]
+        if all(path.exists() for path in sources):
+            return sources
+    raise ngspice.SimulationError("no cal_control.sv in rtl/ or build/logic_rtl/")
+
+
+def search_library(folder, delay, a_target, window):
+    """The code search with a behavioural TDC of this stage delay, built for d_cosim in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    wrapper = folder / "cal_cosim.v"
+    wrapper.write_text((ROOT / "model" / "cosim" / "cal_cosim.v").read_text())
+    parameters = [f"-GSTAGE_FS={round(delay * 1e15)}", f"-GA_TARGET={round(a_target * 2 ** 15)}",
+                  f"-GWINDOW={round(window * 2 ** 15)}"]
+    library = folder / "cal_cosim.so"
+    library.unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "--", "vlnggen", "--timing", "--x-initial-edge", *parameters, wrapper.name,
+                           *[str(path) for path in search_sources()]], cwd=folder, capture_output=True, text=True)
+    (folder / "vlnggen.log").write_text(done.stdout + done.stderr)
+    if not library.exists():
+        raise ngspice.SimulationError(f"vlnggen did not build {library}; see {folder / 'vlnggen.log'}")
+    return library
+
+
+def bus_values(events, names):
+    """Value of a bus after each change of any of its bits, names listed most significant first."""
+    moments = sorted({moment for name in names for moment in events[name][0]})
+    values = []
+    for moment in moments:
+        value = 0
+        for name in names:
+            times, levels = events[name]
+            last = np.searchsorted(times, moment, side="right") - 1
+            value = value << 1 | int(levels[last] == "1")
+        values.append(value)
+    return np.array(moments), np.array(values)
+
+
+MEASUREMENT_CYCLES = 1300   # reference cycles a metric takes, with the request's crossings
+
+
+def rtl_search(fit, delay, a_target, window, folder=None, measurements=6, max_step=CAL_STEP):
+    """The calibration in the loop: the RTL search steps the pump code from 18 on the datapath's metric.
+
+    Returns the codes measured with their metrics, the final code, fail, and the run's seconds.
+    """
+    folder = Path(folder or BUILD)
+    library = search_library(folder / "search_build", delay, a_target, window)
+    offset = fit.offset_for(linear.F0 - fit.f0)
+    start = first_feedback(fit.f0 + fit.proportional_hz(offset))
+    cycles = ENABLE_CYCLE + 40 + MEASUREMENT_CYCLES * measurements
+    rising_edges = reference.edges(start, cycles)
+    enable = rising_edges[ENABLE_CYCLE] - TREF / 2
+    events, _, elapsed = simulate("search", deck(fit, rising_edges[-1], max_step, linear.CODE, rising_edges,
+                                                 offset=offset, search=(library, enable)), folder)
+    done_times, done = bus_values(events, ["done"])
+    if not np.any(done == 1):
+        raise ngspice.SimulationError(f"the search did not finish within {measurements} measurements")
+    _, codes = bus_values(events, [f"pc{bit}" for bit in range(4, -1, -1)])
+    metric_times, metrics = bus_values(events, [f"m{bit}" for bit in range(15, -1, -1)])
+    _, fail = bus_values(events, ["fail"])
+    measured = [int(value) / 2 ** 15 for value in metrics if value]
+    return {"code": int(codes[-1]), "fail": int(fail[-1]), "tried": [int(value) for value in codes],
+            "metrics": measured, "seconds": elapsed, "done_s": float(done_times[np.argmax(done == 1)])}
 
 
 # SMALL SIGNAL

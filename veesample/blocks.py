@@ -11,9 +11,17 @@ MID_CODE = 1024
 PUMP_CODES = range(10, 32)
 SWING = 0.08                    # V either side of vcm, the calibration swing
 OFFSETS = (-0.08, -0.04, 0.0, 0.04, 0.08)
-DAC_SPAN = 128                  # codes either side of the operating code for the DAC step
-SETTLE = 5e-9                   # bias, regulator and DAC after the ring starts
-DWELL = 1.5e-9                  # a vprop or band segment
+SETTLE = 5e-9                   # ring start for the coarse band run
+# The regulator starts from an operating point with the ring stopped and settles with about 5 ns once it runs,
+# which moved the frequency by 76 MHz at tt, within 1 MHz after 12 ns.
+REGULATOR_SETTLE = 14e-9
+NOMINAL_DAC_STEP = 0.25e6       # Hz per code, for the first code of each target
+PRESET_TOLERANCE = 3e6          # Hz, the second target's code is corrected beyond this
+BAND_STEP = "2p"
+PORT_STEP = "2p"
+DWELL = 1.5e-9                  # a vprop segment
+BAND_DWELL = 2e-9               # a band segment, three periods of the slowest band at ss after the skip
+BAND_SKIP = 0.3e-9              # a band step settles within a few periods
 DAC_DWELL = 3e-9                # a DAC segment, the integral port settles within its first half
 SKIP = 0.5e-9                   # left out at the start of a segment
 EDGE = 20e-12
@@ -174,66 +182,69 @@ def band_for(target, bands, frequencies):
 def oscillator(targets, work):
     """Band, DAC code, DAC step and port curve of the loaded ring at each target frequency.
 
-    The DAC code puts the ring on its target with vprop at vcm. The curve, its slope at vcm and the delay of the
-    port are measured at that code over vcm plus and minus the calibration swing, in one transient for all
-    targets. Band and DAC runs take a 2 ps step, which moved frequencies by 0.03% against 1 ps.
+    The DAC code puts the ring near its target with vprop at vcm. The curve, its slope at vcm and the delay of
+    the port are measured at that code over vcm plus and minus the calibration swing, one transient a target.
+    Band runs take a 2 ps step, which moved frequencies by 0.03% against 1 ps.
     """
     work = Path(work)
     coarse = [0, 8, 16, 24, BANDS - 1]
-    found = run_chain([(band, MID_CODE, 0.0) for band in coarse], [SETTLE] + [DWELL] * (len(coarse) - 1), work,
-                      "coarse", step="2p")["frequencies"]
+    found = run_chain([(band, MID_CODE, 0.0) for band in coarse], [SETTLE] + [BAND_DWELL] * (len(coarse) - 1),
+                      work, "coarse", step="2p", skip=BAND_SKIP)["frequencies"]
     for target in targets:
         if not (found[-1] <= target <= found[0]):
             raise ngspice.SimulationError(f"{target / 1e9:.3f} GHz lies outside {found[-1] / 1e9:.3f} to "
                                           f"{found[0] / 1e9:.3f} GHz at mid code")
 
-    # NEAR BANDS AND DAC STEP
+    # NEAR BANDS
     # Capacitance, so 1/f, is near linear in the band code.
-    guess = int(round(np.interp(1 / targets[0], 1 / found, coarse)))
-    near = sorted({band for target in targets for center in [int(round(np.interp(1 / target, 1 / found, coarse)))]
-                   for band in (center - 1, center, center + 1) if 0 <= band < BANDS})
-    segments = [(band, MID_CODE, 0.0) for band in near]
-    segments += [(guess, MID_CODE - DAC_SPAN, 0.0), (guess, MID_CODE + DAC_SPAN, 0.0)]
-    durations = [SETTLE] + [DWELL] * (len(near) - 1) + [DAC_DWELL] * 2
-    skips = [SKIP] * len(near) + [DAC_DWELL / 2] * 2
-    result = run_chain(segments, durations, work, "bands", step="2p", skip=skips)
-    at_mid = result["frequencies"][:len(near)]
-    low, high = result["frequencies"][len(near):]
-    step_at_guess = (high - low) / (2 * DAC_SPAN)
-    if step_at_guess <= 0:
-        raise ngspice.SimulationError(f"the frequency does not rise with the DAC code in band {guess}")
+    centers = [int(round(np.interp(1 / target, 1 / found, coarse))) for target in targets]
+    near = sorted({band for center in centers for band in (center - 1, center, center + 1) if 0 <= band < BANDS})
+    first = near.index(centers[0])
+    order = [near[first]] + near[:first] + near[first + 1:]
+    result = run_chain([(band, MID_CODE, 0.0) for band in order], [REGULATOR_SETTLE] + [BAND_DWELL] * (len(near) - 1),
+                       work, "bands", step=BAND_STEP, skip=BAND_SKIP)
+    at_mid = np.array([result["frequencies"][order.index(band)] for band in near])
 
-    # PORT CURVE
-    # A DAC step moves the ring's frequency in proportion, so the step is carried to a neighbouring band by the
-    # ratio of frequencies.
-    segments, durations, chosen = [], [], []
-    for target in targets:
+    # PORT CURVE AND DAC
+    # Each target runs at its own code from the operating point. The DAC step between the two codes corrects
+    # the second target's code once when it lands more than PRESET_TOLERANCE away.
+    results, codes = {}, {}
+    step = NOMINAL_DAC_STEP
+    for number, target in enumerate(targets):
         band = band_for(target, near, at_mid)
-        mid = at_mid[near.index(band)]
-        step = step_at_guess * mid / at_mid[near.index(guess)]
-        code = int(np.clip(round(MID_CODE + (target - mid) / step), 0, CODES - 1))
-        chosen.append((band, code, step))
-        segments += [(band, code, 0.0)] + [(band, code, offset) for offset in OFFSETS]
-        durations += [SETTLE if not durations else DAC_DWELL] + [DWELL] * len(OFFSETS)
-    result = run_chain(segments, durations, work, "port")
+        code = int(np.clip(round(MID_CODE + (target - at_mid[near.index(band)]) / step), 0, CODES - 1))
+        point = port_run(band, code, work, f"port{number}")
+        if number and band == results[targets[0]]["band"] and abs(code - codes[targets[0]]) > 64:
+            step = (point["frequency_hz"] - results[targets[0]]["frequency_hz"]) / (code - codes[targets[0]])
+            if step <= 0:
+                raise ngspice.SimulationError(f"the frequency does not rise with the DAC code in band {band}")
+        if number and abs(point["frequency_hz"] - target) > PRESET_TOLERANCE:
+            code = int(np.clip(round(code + (target - point["frequency_hz"]) / step), 0, CODES - 1))
+            point = port_run(band, code, work, f"port{number}_again")
+        codes[target] = code
+        results[target] = point
+    for point in results.values():
+        point["hz_per_code"] = step
+    return results
+
+
+def port_run(band, code, work, name):
+    """Port curve, slope at vcm and delay of the port at one band and code, with vprop stepped about vcm."""
+    segments = [(band, code, 0.0)] + [(band, code, offset) for offset in OFFSETS]
+    durations = [REGULATOR_SETTLE] + [DWELL] * len(OFFSETS)
+    result = run_chain(segments, durations, work, name, step=PORT_STEP)
     starts, edges = result["starts"], result["edges"]
     ends = np.append(starts[1:], result["stop"])
-    results = {}
-    for number, (target, (band, code, step)) in enumerate(zip(targets, chosen)):
-        first = number * (len(OFFSETS) + 1)
-        curve = result["frequencies"][first + 1:first + 1 + len(OFFSETS)]
-        slope, coefficients, residual = port_curve(OFFSETS, curve)
-        delays = []
-        for index in range(first + 1, first + 1 + len(OFFSETS)):
-            before = (max(starts[index - 1], ends[index - 1] - DWELL) + SKIP, starts[index] - 20e-12)
-            after = (starts[index] + DWELL / 3, ends[index])
-            delays.append(step_delay(edges, starts[index], before, after))
-        results[target] = {
-            "band": band, "dac_code": code, "hz_per_code": step, "frequency_hz": result["frequencies"][first],
-            "curve_hz": curve, "offsets_v": np.array(OFFSETS), "kvp_hz_per_v": slope, "cubic": coefficients,
-            "cubic_residual_hz": residual, "port_delay_s": float(np.median(delays)), "vcm_v": result["vcm"],
-        }
-    return results
+    curve = result["frequencies"][1:]
+    slope, coefficients, residual = port_curve(OFFSETS, curve)
+    delays = []
+    for index in range(1, len(segments)):
+        before = (max(starts[index - 1], ends[index - 1] - DWELL) + SKIP, starts[index] - 20e-12)
+        after = (starts[index] + DWELL / 3, ends[index])
+        delays.append(step_delay(edges, starts[index], before, after))
+    return {"band": band, "dac_code": code, "frequency_hz": float(coefficients[3]), "curve_hz": curve,
+            "offsets_v": np.array(OFFSETS), "kvp_hz_per_v": slope, "cubic": coefficients,
+            "cubic_residual_hz": residual, "port_delay_s": float(np.median(delays)), "vcm_v": result["vcm"]}
 
 
 # PUMP
