@@ -38,80 +38,9 @@ CAL_STEP = "5p"         # moved the metric by 0.02% against 3 ps; the TDC quanti
 # after the last of them, so the divider runs the 17-cycle period from the edge after.
 DATAPATH_START = 4
 MOD_LINE = DATAPATH_START + 1 + metric.MEAN_PERIODS
-A_TARGET = 0.3413       # metric of the fitted model at tt for 8 MHz of closed-loop bandwidth
+A_TARGET = 0.3497       # metric of the fitted model at tt for 8 MHz of closed-loop bandwidth, 11461 in UQ1.15
 WINDOW = 0.05           # largest relative error of A accepted at an end code, 5% of bandwidth
 CODE_LOW, CODE_HIGH = 10, 31
-
-# RTL CODE SEARCH
-
-def search_sources():
-    """The code search's RTL: the project's rtl/ when it holds cal_control, else the copy under build/."""
-    for folder in (ROOT / "rtl", ROOT / "build" / "logic_rtl"):
-        sources = [folder / "cal_control.sv", folder / "cal_datapath.sv"]
-        if all(path.exists() for path in sources):
-            return sources
-    raise ngspice.SimulationError("no cal_control.sv in rtl/ or build/logic_rtl/")
-
-
-def search_library(folder, delay, a_target, window):
-    """The code search with a behavioural TDC of this stage delay, built for d_cosim in folder."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    wrapper = folder / "cal_cosim.v"
-    wrapper.write_text((ROOT / "model" / "cosim" / "cal_cosim.v").read_text())
-    parameters = [f"-GSTAGE_FS={round(delay * 1e15)}", f"-GA_TARGET={round(a_target * 2 ** 15)}",
-                  f"-GWINDOW={round(window * 2 ** 15)}"]
-    library = folder / "cal_cosim.so"
-    library.unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "--", "vlnggen", "--timing", "--x-initial-edge", *parameters, wrapper.name,
-                           *[str(path) for path in search_sources()]], cwd=folder, capture_output=True, text=True)
-    (folder / "vlnggen.log").write_text(done.stdout + done.stderr)
-    if not library.exists():
-        raise ngspice.SimulationError(f"vlnggen did not build {library}; see {folder / 'vlnggen.log'}")
-    return library
-
-
-def bus_values(events, names):
-    """Value of a bus after each change of any of its bits, names listed most significant first."""
-    moments = sorted({moment for name in names for moment in events[name][0]})
-    values = []
-    for moment in moments:
-        value = 0
-        for name in names:
-            times, levels = events[name]
-            last = np.searchsorted(times, moment, side="right") - 1
-            value = value << 1 | int(levels[last] == "1")
-        values.append(value)
-    return np.array(moments), np.array(values)
-
-
-MEASUREMENT_CYCLES = 1300   # reference cycles a metric takes, with the request's crossings
-
-
-def rtl_search(fit, delay, a_target, window, folder=None, measurements=6, max_step=CAL_STEP):
-    """The calibration in the loop: the RTL search steps the pump code from 18 on the datapath's metric.
-
-    Returns the codes measured with their metrics, the final code, fail, and the run's seconds.
-    """
-    folder = Path(folder or BUILD)
-    library = search_library(folder / "search_build", delay, a_target, window)
-    offset = fit.offset_for(linear.F0 - fit.f0)
-    start = first_feedback(fit.f0 + fit.proportional_hz(offset))
-    cycles = ENABLE_CYCLE + 40 + MEASUREMENT_CYCLES * measurements
-    rising_edges = reference.edges(start, cycles)
-    enable = rising_edges[ENABLE_CYCLE] - TREF / 2
-    events, _, elapsed = simulate("search", deck(fit, rising_edges[-1], max_step, linear.CODE, rising_edges,
-                                                 offset=offset, search=(library, enable)), folder)
-    done_times, done = bus_values(events, ["done"])
-    if not np.any(done == 1):
-        raise ngspice.SimulationError(f"the search did not finish within {measurements} measurements")
-    _, codes = bus_values(events, [f"pc{bit}" for bit in range(4, -1, -1)])
-    metric_times, metrics = bus_values(events, [f"m{bit}" for bit in range(15, -1, -1)])
-    _, fail = bus_values(events, ["fail"])
-    measured = [int(value) / 2 ** 15 for value in metrics if value]
-    return {"code": int(codes[-1]), "fail": int(fail[-1]), "tried": [int(value) for value in codes],
-            "metrics": measured, "seconds": elapsed, "done_s": float(done_times[np.argmax(done == 1)])}
-
 
 # SMALL SIGNAL
 TONES = (1, 2, 4, 6, 7, 8, 9, 10, 12, 16)   # MHz, whole cycles in the window
@@ -212,7 +141,7 @@ def deck(fit, stop, max_step, code, ref_rising, release=None, cosim=True, acquir
          preset=linear.DAC_MID, offset=0.0, watch=None, search=None):
     """The behavioural loop. offset is vprop - vcm at the start; watch = (start, stop) records vprop's range.
 
-    With search = (library, tdc_enable_time) the RTL code search drives mod and the pump code. The run has a
+    With search = (library, tdc_enable_time, stage_delay) the RTL code search drives mod and the pump code. The run has a
     fixed length, because a stop on done leaves batch ngspice waiting at its prompt.
     """
     inputs = "c0 c1 c2 c3 c4 modl s0 s1 mod"
@@ -242,13 +171,18 @@ def deck(fit, stop, max_step, code, ref_rising, release=None, cosim=True, acquir
 {toggles}"""
     recorded = f"ref fb early up dn mod {code_bits}"
     if search:
-        library, enable = search
+        library, enable, delay = search
         metric_bits = " ".join(f"m{bit}" for bit in range(15, -1, -1))
         pump_ties = ""
         modulation = f"""* CODE SEARCH
+* The TDC ring stands as a digital oscillator that toggles once a stage delay; the search counts its edges.
 Vtdc_en tdc_en_a 0 pwl(0 0 {enable - reference.EDGE / 2:.6e} 0 {enable + reference.EDGE / 2:.6e} {{vdd}})
 abridge_tdc [tdc_en_a] [tdc_en] to_logic
-asearch [ref fb rst_n tdc_en] [mod pc4 pc3 pc2 pc1 pc0 busy done fail {metric_bits}] search
+Vstage_control stage_control 0 0
+astage stage_control stage stage_ring
+.model stage_ring d_osc(cntl_array=[-1 1] freq_array=[{0.5 / delay:.6e} {0.5 / delay:.6e}] duty_cycle=0.5
++ init_phase=0 rise_delay=1e-13 fall_delay=1e-13)
+asearch [stage ref fb rst_n tdc_en] [mod pc4 pc3 pc2 pc1 pc0 busy done fail {metric_bits}] search
 .model search d_cosim simulation="{library}" delay={GATE_DELAY} irreversible=2
 """
         recorded += f" pc4 pc3 pc2 pc1 pc0 busy done fail {metric_bits}"
@@ -529,17 +463,16 @@ def search_sources():
     raise ngspice.SimulationError("no cal_control.sv in rtl/ or build/logic_rtl/")
 
 
-def search_library(folder, delay, a_target, window):
-    """The code search with a behavioural TDC of this stage delay, built for d_cosim in folder."""
+def search_library(folder, a_target, window):
+    """The code search with a behavioural TDC, built for d_cosim in folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     wrapper = folder / "cal_cosim.v"
     wrapper.write_text((ROOT / "model" / "cosim" / "cal_cosim.v").read_text())
-    parameters = [f"-GSTAGE_FS={round(delay * 1e15)}", f"-GA_TARGET={round(a_target * 2 ** 15)}",
-                  f"-GWINDOW={round(window * 2 ** 15)}"]
+    parameters = [f"-GA_TARGET={round(a_target * 2 ** 15)}", f"-GWINDOW={round(window * 2 ** 15)}"]
     library = folder / "cal_cosim.so"
     library.unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "--", "vlnggen", "--timing", "--x-initial-edge", *parameters, wrapper.name,
+    done = subprocess.run(["ngspice", "--", "vlnggen", "--x-initial-edge", *parameters, wrapper.name,
                            *[str(path) for path in search_sources()]], cwd=folder, capture_output=True, text=True)
     (folder / "vlnggen.log").write_text(done.stdout + done.stderr)
     if not library.exists():
@@ -570,14 +503,14 @@ def rtl_search(fit, delay, a_target, window, folder=None, measurements=6, max_st
     Returns the codes measured with their metrics, the final code, fail, and the run's seconds.
     """
     folder = Path(folder or BUILD)
-    library = search_library(folder / "search_build", delay, a_target, window)
+    library = search_library(folder / "search_build", a_target, window)
     offset = fit.offset_for(linear.F0 - fit.f0)
     start = first_feedback(fit.f0 + fit.proportional_hz(offset))
     cycles = ENABLE_CYCLE + 40 + MEASUREMENT_CYCLES * measurements
     rising_edges = reference.edges(start, cycles)
     enable = rising_edges[ENABLE_CYCLE] - TREF / 2
     events, _, elapsed = simulate("search", deck(fit, rising_edges[-1], max_step, linear.CODE, rising_edges,
-                                                 offset=offset, search=(library, enable)), folder)
+                                                 offset=offset, search=(library, enable, delay)), folder)
     done_times, done = bus_values(events, ["done"])
     if not np.any(done == 1):
         raise ngspice.SimulationError(f"the search did not finish within {measurements} measurements")
@@ -585,7 +518,7 @@ def rtl_search(fit, delay, a_target, window, folder=None, measurements=6, max_st
     metric_times, metrics = bus_values(events, [f"m{bit}" for bit in range(15, -1, -1)])
     _, fail = bus_values(events, ["fail"])
     measured = [int(value) / 2 ** 15 for value in metrics if value]
-    return {"code": int(codes[-1]), "fail": int(fail[-1]), "tried": [int(value) for value in codes],
+    return {"code": int(codes[-1]), "fail": int(fail[-1]),
             "metrics": measured, "seconds": elapsed, "done_s": float(done_times[np.argmax(done == 1)])}
 
 

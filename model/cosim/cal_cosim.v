@@ -1,43 +1,36 @@
 // Pump code search and a behavioural TDC behind one input and one output vector for the d_cosim model.
-`timescale 1ps / 1fs
 
 module cal_cosim #(
-    parameter int STAGE_FS = 10600,           // TDC stage delay
     parameter int A_TARGET = 11902,           // UQ1.15
     parameter int WINDOW = 595,               // UQ1.15
     parameter int START_CYCLE = 40            // clk_ref cycles after reset before the search starts
 ) (
-    input  logic [3:0]  din,
+    input  logic [4:0]  din,
     output logic [24:0] dout
 );
 
-    logic clk_ref, clk_fb, rst_n, tdc_enable;
+    logic clk_ref, clk_fb, rst_n, tdc_enable, stage;
 
+    assign stage = din[4];
     assign clk_ref = din[3];
     assign clk_fb = din[2];
     assign rst_n = din[1];
     assign tdc_enable = din[0];
 
     // TDC
-    // The ring's position is the time since enable over the stage delay, and the outputs change at each
-    // rising fb edge as the transistor TDC's do.
+    // stage toggles once a stage delay, so the ring's position is the count of its edges since enable, and the
+    // outputs change at each rising fb edge as the transistor TDC's do.
     localparam longint STAGES = 9;
     localparam longint SPAN = 2 * STAGES;
 
-    realtime enabled_at;
-    longint  position;
+    longint     position;
     logic [8:0] tdc_state;
     logic [4:0] tdc_count_a;
     logic [4:0] tdc_count_b;
 
-    always @(posedge tdc_enable) enabled_at = $realtime;
-
-    // The model keeps the simulation time only when it holds a delay, so one delay is placed here.
-    logic timed;
-
-    initial begin
-        timed = 1'b0;
-        #1 timed = 1'b1;
+    always @(posedge stage or negedge stage or negedge tdc_enable) begin
+        if (!tdc_enable) position <= 0;
+        else position <= position + 1;
     end
 
     always @(posedge clk_fb or negedge tdc_enable) begin
@@ -46,7 +39,6 @@ module cal_cosim #(
             tdc_count_a <= '0;
             tdc_count_b <= '0;
         end else begin
-            position = longint'(($realtime - enabled_at) * 1000.0 / real'(STAGE_FS));
             for (int k = 0; k < int'(STAGES); k++)
                 tdc_state[k] <= position > longint'(k) ? 1'(((position - longint'(k) + STAGES - 1) / STAGES) % 2)
                                                        : 1'b0;
