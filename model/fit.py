@@ -40,6 +40,7 @@ def from_blocks(work):
         figures[f"{name}_cubic_residual_mhz"] = point["cubic_residual_hz"] / 1e6
         figures[f"{name}_delay_ps"] = point["port_delay_s"] * 1e12
     figures["dac_step_mhz"] = lock["hz_per_code"] / 1e6
+    figures["dac_step_measured"] = int(lock["step_measured"])
     figures["vcm_v"] = lock["vcm_v"]
     for code in (10, 18, 31):
         row = list(pump["codes"]).index(code)

@@ -209,13 +209,14 @@ def oscillator(targets, work):
     # Each target runs at its own code from the operating point. The DAC step between the two codes corrects
     # the second target's code once when it lands more than PRESET_TOLERANCE away.
     results, codes = {}, {}
-    step = NOMINAL_DAC_STEP
+    step, measured = NOMINAL_DAC_STEP, False
     for number, target in enumerate(targets):
         band = band_for(target, near, at_mid)
         code = int(np.clip(round(MID_CODE + (target - at_mid[near.index(band)]) / step), 0, CODES - 1))
         point = port_run(band, code, work, f"port{number}")
         if number and band == results[targets[0]]["band"] and abs(code - codes[targets[0]]) > 64:
             step = (point["frequency_hz"] - results[targets[0]]["frequency_hz"]) / (code - codes[targets[0]])
+            measured = True
             if step <= 0:
                 raise ngspice.SimulationError(f"the frequency does not rise with the DAC code in band {band}")
         if number and abs(point["frequency_hz"] - target) > PRESET_TOLERANCE:
@@ -225,6 +226,7 @@ def oscillator(targets, work):
         results[target] = point
     for point in results.values():
         point["hz_per_code"] = step
+        point["step_measured"] = measured
     return results
 
 
