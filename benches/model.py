@@ -99,7 +99,11 @@ def main():
     except ngspice.SimulationError:
         sources = None
     if sources and not options.python_search:
-        found = loop.rtl_search(cal_fit, delay, a_target, window, work)
+        # The run's length is fixed, so it holds the measurements that the closed form expects and three more.
+        closed = {code: linear.metric_closed_form(cal_fit.kvp, cal_fit.current(code), cal_fit.resistor)
+                  for code in range(loop.CODE_LOW, loop.CODE_HIGH + 1)}
+        expected = min(closed, key=lambda code: abs(closed[code] - a_target))
+        found = loop.rtl_search(cal_fit, delay, a_target, window, work, measurements=abs(expected - linear.CODE) + 3)
         for number, value in enumerate(found["metrics"]):
             print(f"a_metric_step{number} = {value:.4f}")
         cal_code, failed = found["code"], bool(found["fail"])
