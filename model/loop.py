@@ -141,8 +141,8 @@ def deck(fit, stop, max_step, code, ref_rising, release=None, cosim=True, acquir
          preset=linear.DAC_MID, offset=0.0, watch=None, search=None):
     """The behavioural loop. offset is vprop - vcm at the start; watch = (start, stop) records vprop's range.
 
-    With search = (library, tdc_enable_time, stage_delay) the RTL code search drives mod and the pump code. The run has a
-    fixed length, because a stop on done leaves batch ngspice waiting at its prompt.
+    With search = (library, tdc_enable_time, stage_delay) the RTL code search drives mod and the pump code. The
+    run has a fixed length, because a stop on done left batch ngspice waiting at its prompt.
     """
     inputs = "c0 c1 c2 c3 c4 modl s0 s1 mod"
     luts = "\n".join(f"alut_{name} [{inputs}] {name}_next lut_{name}\n"
@@ -427,7 +427,8 @@ def calibration_run(fit, code, delay, folder=None, cosim=True, max_step=CAL_STEP
     if "vprop_high" not in found or "vprop_low" not in found:
         raise ngspice.SimulationError(f"{name} printed no range of vprop")
     return {"metric": rtl, "python": python, "seconds": elapsed,
-            "vprop_low_mv": (found["vprop_low"] - fit.vcm) * 1e3, "vprop_high_mv": (found["vprop_high"] - fit.vcm) * 1e3}
+            "vprop_low_mv": (found["vprop_low"] - fit.vcm) * 1e3,
+            "vprop_high_mv": (found["vprop_high"] - fit.vcm) * 1e3}
 
 
 def search(measure_code, a_target, window, default=linear.CODE):
@@ -515,7 +516,7 @@ def rtl_search(fit, delay, a_target, window, folder=None, measurements=6, max_st
     if not np.any(done == 1):
         raise ngspice.SimulationError(f"the search did not finish within {measurements} measurements")
     _, codes = bus_values(events, [f"pc{bit}" for bit in range(4, -1, -1)])
-    metric_times, metrics = bus_values(events, [f"m{bit}" for bit in range(15, -1, -1)])
+    _, metrics = bus_values(events, [f"m{bit}" for bit in range(15, -1, -1)])
     _, fail = bus_values(events, ["fail"])
     measured = [int(value) / 2 ** 15 for value in metrics if value]
     return {"code": int(codes[-1]), "fail": int(fail[-1]),
