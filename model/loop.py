@@ -141,8 +141,8 @@ def deck(fit, stop, max_step, code, ref_rising, release=None, cosim=True, acquir
          preset=linear.DAC_MID, offset=0.0, watch=None, search=None):
     """The behavioural loop. offset is vprop - vcm at the start; watch = (start, stop) records vprop's range.
 
-    With search = (library, tdc_enable_time, stage_delay) the RTL code search drives mod and the pump code. The
-    run has a fixed length, because a stop on done left batch ngspice waiting at its prompt.
+    With search = (library, tdc_enable_time, stage_delay) the RTL code search drives mod and the pump code, over
+    the run's whole length.
     """
     inputs = "c0 c1 c2 c3 c4 modl s0 s1 mod"
     luts = "\n".join(f"alut_{name} [{inputs}] {name}_next lut_{name}\n"
