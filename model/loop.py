@@ -498,7 +498,7 @@ def bus_values(events, names):
 MEASUREMENT_CYCLES = 1300   # reference cycles a metric takes, with the request's crossings
 
 
-def rtl_search(fit, delay, a_target, window, folder=None, measurements=6, max_step=CAL_STEP):
+def rtl_search(fit, delay, a_target, window, folder=None, measurements=6, max_step=CAL_STEP, finish=True):
     """The calibration in the loop: the RTL search steps the pump code from 18 on the datapath's metric.
 
     Returns the codes measured with their metrics, the final code, fail, and the run's seconds.
@@ -513,14 +513,15 @@ def rtl_search(fit, delay, a_target, window, folder=None, measurements=6, max_st
     events, _, elapsed = simulate("search", deck(fit, rising_edges[-1], max_step, linear.CODE, rising_edges,
                                                  offset=offset, search=(library, enable, delay)), folder)
     done_times, done = bus_values(events, ["done"])
-    if not np.any(done == 1):
+    if finish and not np.any(done == 1):
         raise ngspice.SimulationError(f"the search did not finish within {measurements} measurements")
     _, codes = bus_values(events, [f"pc{bit}" for bit in range(4, -1, -1)])
     _, metrics = bus_values(events, [f"m{bit}" for bit in range(15, -1, -1)])
     _, fail = bus_values(events, ["fail"])
     measured = [int(value) / 2 ** 15 for value in metrics if value]
     return {"code": int(codes[-1]), "fail": int(fail[-1]),
-            "metrics": measured, "seconds": elapsed, "done_s": float(done_times[np.argmax(done == 1)])}
+            "metrics": measured, "seconds": elapsed,
+            "done_s": float(done_times[np.argmax(done == 1)]) if np.any(done == 1) else float("nan")}
 
 
 # SMALL SIGNAL
