@@ -386,10 +386,22 @@ def pfd_timing(time, ref, fb, up, down, vdd):
     """
     level = vdd / 2
     ref_edge = measure.crossings(time, ref, level, "rise", 2)[1]
-    up_rise = measure.crossings(time, up, level, "rise", 2)[1]
-    up_fall = measure.crossings(time, up, level, "fall", 2)[1]
-    down_rise = measure.crossings(time, down, level, "rise", 2)[1]
-    down_fall = measure.crossings(time, down, level, "fall", 2)[1]
+    fb_edge = measure.crossings(time, fb, level, "rise", 2)[1]
+
+    # The first pulse after each input edge is taken, so a spurious pulse later in the cycle is left out.
+    def pulse(signal, edge):
+        rises = measure.crossings(time, signal, level, "rise", 1)
+        rises = rises[rises > edge]
+        if rises.size == 0:
+            raise ValueError("no pulse follows the input edge")
+        falls = measure.crossings(time, signal, level, "fall", 1)
+        falls = falls[falls > rises[0]]
+        if falls.size == 0:
+            raise ValueError("the pulse does not end")
+        return rises[0], falls[0]
+
+    up_rise, up_fall = pulse(up, ref_edge)
+    down_rise, down_fall = pulse(down, fb_edge)
     reset = min(up_fall, down_fall) - max(up_rise, down_rise)
     delay = up_rise - ref_edge
     if reset <= 0 or delay <= 0:
