@@ -510,8 +510,14 @@ def rtl_search(fit, delay, a_target, window, folder=None, measurements=6, max_st
     cycles = ENABLE_CYCLE + 40 + MEASUREMENT_CYCLES * measurements
     rising_edges = reference.edges(start, cycles)
     enable = rising_edges[ENABLE_CYCLE] - TREF / 2
+    # The integral path is held in calibration, so its code comes from the preset ties. With the integral path's
+    # own d_cosim instance beside the search's, its outputs never left zero.
     events, _, elapsed = simulate("search", deck(fit, rising_edges[-1], max_step, linear.CODE, rising_edges,
-                                                 offset=offset, search=(library, enable, delay)), folder)
+                                                 offset=offset, search=(library, enable, delay), cosim=False),
+                                  folder)
+    _, dac = bus_values(events, [f"d{bit}" for bit in range(10, -1, -1)])
+    if dac[-1] != linear.DAC_MID:
+        raise ngspice.SimulationError(f"the DAC code ended at {dac[-1]}, not at its preset")
     done_times, done = bus_values(events, ["done"])
     if finish and not np.any(done == 1):
         raise ngspice.SimulationError(f"the search did not finish within {measurements} measurements")
