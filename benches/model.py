@@ -1,0 +1,160 @@
+import argparse
+import os
+import sys
+import time
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import fit, linear, loop  # noqa: E402
+from veesample import ngspice  # noqa: E402
+
+ANCHOR_CODES = (12, 18, 28)
+TARGET_BANDWIDTH = 8e6
+LOCK_LIMIT = 10e-12            # worst error over the last cycles of the default-code run
+LOCK_TAIL = 20
+LOCK_CYCLES = 120
+
+
+def folder():
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    return ngspice.ROOT / "build" / "model" / ngspice.corner()
+
+
+# BLOCKS AND FIT
+
+def fit_blocks(work):
+    lock_fit, cal_fit, figures = fit.from_blocks(work)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return lock_fit, cal_fit
+
+
+# A TARGET
+
+def a_for_bandwidth(lock_fit, codes, metrics, bandwidth=TARGET_BANDWIDTH):
+    """The metric at the pump current that gives bandwidth, interpolated in log A against log current."""
+    current = linear.current_for_bandwidth(lock_fit.loop(linear.CODE), bandwidth)
+    currents = np.array([lock_fit.current(code) for code in codes])
+    order = np.argsort(currents)
+    if not currents[order[0]] <= current <= currents[order[-1]]:
+        raise ValueError(f"{current * 1e6:.1f} uA lies outside the measured codes' currents")
+    logs = np.interp(np.log(current), np.log(currents[order]), np.log(np.asarray(metrics)[order]))
+    return float(np.exp(logs)), current
+
+
+def anchors(lock_fit, cal_fit, delay, work, runs):
+    """Metric at the anchor codes against the closed form, and A_target for 8 MHz."""
+    metrics = []
+    for code in ANCHOR_CODES:
+        result = runs[code] = loop.calibration_run(cal_fit, code, delay, work / "calibration")
+        closed = linear.metric_closed_form(cal_fit.kvp, cal_fit.current(code), cal_fit.resistor)
+        print(f"a_metric_code{code} = {result['metric']:.4f}")
+        print(f"a_closed_form_code{code} = {closed:.4f}")
+        metrics.append(result["metric"])
+    a_target, current = a_for_bandwidth(lock_fit, ANCHOR_CODES, metrics)
+    print(f"a_target = {a_target:.4f}")
+    print(f"a_target_uq115 = {round(a_target * 2 ** 15)}")
+    print(f"current_for_8mhz_ua = {current * 1e6:.2f}")
+    return a_target
+
+
+# RUNS
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--target", action="store_true", help="also run the anchor codes and derive A_target")
+    parser.add_argument("--kvp-scale", type=float, default=1.0, help="scale the fitted port curve")
+    parser.add_argument("--python-search", action="store_true", help="step the search from Python, a run a code")
+    options = parser.parse_args()
+    started = time.time()
+    work = folder()
+    work.mkdir(parents=True, exist_ok=True)
+    if not loop.COSIM.exists():
+        raise ngspice.SimulationError(f"{loop.COSIM} is missing: run make cosim")
+
+    lock_fit, cal_fit = fit_blocks(work / "blocks")
+    delay = loop.stage_delay(work / "tdc")
+    print(f"stage_delay_ps = {delay * 1e12:.3f}")
+    if options.kvp_scale != 1.0:
+        scale = options.kvp_scale
+        lock_fit, cal_fit = (replace(point, kvp=point.kvp * scale, kvp2=point.kvp2 * scale, kvp3=point.kvp3 * scale)
+                             for point in (lock_fit, cal_fit))
+        print(f"kvp_scale = {scale}")
+    print(f"blocks_minutes = {(time.time() - started) / 60:.1f}")
+
+    runs = {}
+    a_target = anchors(lock_fit, cal_fit, delay, work, runs) if options.target else loop.A_TARGET
+    print(f"a_target_used = {a_target:.4f}")
+
+    # CALIBRATION
+    # The RTL search runs in the loop when its sources are there; otherwise the same search steps from Python
+    # around the datapath's metric, one run a code.
+    window = loop.WINDOW * a_target
+    try:
+        sources = loop.search_sources()
+    except ngspice.SimulationError:
+        sources = None
+    if sources and not options.python_search:
+        # The run's length is fixed, so it holds the measurements that the closed form expects and three more.
+        closed = {code: linear.metric_closed_form(cal_fit.kvp, cal_fit.current(code), cal_fit.resistor)
+                  for code in range(loop.CODE_LOW, loop.CODE_HIGH + 1)}
+        expected = min(closed, key=lambda code: abs(closed[code] - a_target))
+        found = loop.rtl_search(cal_fit, delay, a_target, window, work, measurements=abs(expected - linear.CODE) + 3)
+        for number, value in enumerate(found["metrics"]):
+            print(f"a_metric_step{number} = {value:.4f}")
+        cal_code, failed = found["code"], bool(found["fail"])
+        print(f"cal_search_us = {found['done_s'] * 1e6:.2f}")
+        print(f"cal_steps = {len(found['metrics'])}")
+    else:
+        def measure_code(code):
+            if code not in runs:
+                runs[code] = loop.calibration_run(cal_fit, code, delay, work / "calibration")
+            print(f"a_metric_code{code} = {runs[code]['metric']:.4f}")
+            return runs[code]["metric"]
+
+        cal_code, _, failed = loop.search(measure_code, a_target, window)
+        print(f"cal_steps = {len(runs)}")
+    print(f"cal_code = {cal_code}")
+    print(f"cal_fail = {int(failed)}")
+    if cal_code not in runs:
+        runs[cal_code] = loop.calibration_run(cal_fit, cal_code, delay, work / "calibration")
+    swing = runs[cal_code]
+    print(f"a_metric_cal = {swing['metric']:.4f}")
+    print(f"vprop_low_mv = {swing['vprop_low_mv']:.1f}")
+    print(f"vprop_high_mv = {swing['vprop_high_mv']:.1f}")
+    print(f"vprop_swing_mv = {max(-swing['vprop_low_mv'], swing['vprop_high_mv']):.1f}")
+
+    # LOOP FIGURES
+    bandwidth, peaking = linear.bandwidth_and_peaking(lock_fit.loop(cal_code))
+    print(f"bw_cal_mhz = {bandwidth / 1e6:.3f}")
+    print(f"peak_cal_db = {peaking:.3f}")
+    bandwidth, peaking = linear.bandwidth_and_peaking(lock_fit.loop(linear.CODE))
+    print(f"bw_default_mhz = {bandwidth / 1e6:.3f}")
+    print(f"peak_default_db = {peaking:.3f}")
+    zero = linear.integral_zero_hz(lock_fit.kint, lock_fit.kvp, lock_fit.current(cal_code), lock_fit.resistor)
+    bandwidth, peaking = linear.bandwidth_and_peaking(lock_fit.loop(cal_code, integral_zero_hz=zero))
+    print(f"integral_zero_mhz = {zero / 1e6:.3f}")
+    print(f"bw_cal_tracking_mhz = {bandwidth / 1e6:.3f}")
+    print(f"peak_cal_tracking_db = {peaking:.3f}")
+
+    try:
+        errors = loop.step_response(lock_fit, linear.F0, linear.CODE, cycles=LOCK_CYCLES, folder=work, name="default")
+        tail = float(np.max(np.abs(errors[-LOCK_TAIL:])))
+        locked = tail < LOCK_LIMIT
+        print(f"default_tail_error_ps = {tail * 1e12:.3f}")
+    except ValueError as error:
+        print(f"default code: {error}", file=sys.stderr)
+        locked = False
+    print(f"default_locked = {int(locked)}")
+    print(f"model_minutes = {(time.time() - started) / 60:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        sys.exit(f"model: {error}")
