@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-VALUE = re.compile(r"^([a-z_][a-z_0-9]*) = ([-+0-9.eE]+)\s*$", re.M)
+VALUE = re.compile(r"^([a-z_][a-z_0-9]*)\s*=\s*([-+0-9.eE]+)[ \t]*$", re.M)
 
 # Figures shown for each bench, in order; a bench's other figures stay in its log.
 KEY_FIGURES = {
@@ -35,6 +35,8 @@ def table(folder):
     for bench in sorted(path.name for path in (folder / "spec").iterdir() if path.is_dir()):
         for corner_folder in sorted((folder / "spec" / bench).iterdir()):
             log = corner_folder / "run.log"
+            if not log.exists():
+                log = corner_folder / "command.log"
             if not log.exists():
                 raise SystemExit(f"{log} is missing: the bench did not run")
             found = figures(log.read_text())
