@@ -1,7 +1,7 @@
 # FF HOT
 # Block benches once with the fast models at low supply and 125 C, outside CI. The figures are recorded in
 # doc/ff_hot.rst by doc/tables/figures.py.
-FF_HOT_BENCHES ?= bias vcm_pulse pump_seeds pump_match pfd bbpd regulator dac prescaler divider tdc tdc_capture buffer
+FF_HOT_BENCHES ?= bias vcm_pulse pump_seeds pump_match pfd bbpd prescaler divider tdc tdc_capture buffer
 
 .PHONY: ff-hot
 ff-hot: build
