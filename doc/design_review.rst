@@ -29,7 +29,8 @@ is built.
        input and a cold start never locks.
      - high
      - ``divider_counters`` has a Gray-coded feedback counter in transistors, read through two flops.
-     - ``benches/divider.sp`` prints ``gray_errors``. The cold start in the logic bench is pending.
+     - ``benches/divider.sp`` prints ``gray_errors`` (row divider_gray). The logic bench's cold starts at S = 0
+       to 3 and two bands off centre (row logic_bench).
    * - DR-3
      - TDC outputs read on the falling edge of clk_ref change within 50 ps of the read when the feedback edge
        moves by up to 2 ns during calibration, which corrupts A.
@@ -37,7 +38,8 @@ is built.
      - TDC decoding and the calibration datapath run on clk_fb and capture on its falling edge. Only the
        averaged metric crosses to clk_ref, by request and acknowledge.
      - ``benches/tdc_capture.sp`` sweeps fb over a reference period in 50 ps steps and prints
-       ``capture_errors`` (0 at tt, ss and ff). The logic bench case at loop gain 0.6 is pending.
+       ``capture_errors`` (row tdc_capture_errors). The logic bench case at loop gain 0.6, whose accumulated TDC
+       phase follows the model's PFD phase within 5.4 ps.
    * - DR-4
      - ``early`` settles between tens of ps and 1 ns after the reference edge that also samples it, so the
        integral path and the lock detector can decide differently.
@@ -51,8 +53,9 @@ is built.
      - The pump current is vref over a resistor of the same kind as R, so Icp R does not move with rscale. Kvp
        stays within 0.65 to 1.5 times its tt value. An end code within +/-5% of bandwidth is accepted.
      - ``benches/bias.sp`` prints the bias currents at each corner, which follow 1/rscale as the filter R
-       follows rscale. The crossed Kvp extremes in the model and the logic bench cases at codes 10 and 31 are
-       pending.
+       follows rscale (rows bias_copy and bias_copy_seeds). The model's calibration at 0.65 and 1.5 times the tt
+       Kvp ended at codes 26 and 11 with cal_fail low. The logic bench cases whose best codes are exactly 10 and
+       31.
    * - DR-6
      - A 1 MHz DAC step once every 2 cycles gives 1.6 to 3.5 ps rms of limit cycle and 10 to 23 ps of lock
        error at cycle 30.
@@ -72,15 +75,17 @@ is built.
      - high
      - Calibration always runs at N = 18. The operating S is set afterwards and the calibrated code is scaled
        by N/18.
-     - Cold starts at S = 0 and S = 3 in the model and the logic bench are pending.
+     - The logic bench's cold starts at S = 0 to 3 and its case of `locked` at N = 16. Cold starts in the
+       model are pending.
    * - DR-9
      - A band search that keeps the highest band below target can leave the DAC at its rail and a 0.25 ns
        static error.
      - high
      - The nearer of the two bracketing bands is kept, the accumulator saturates, and a DAC settled in its
        outer 10% restarts the band search.
-     - The saturating accumulator is checked by ``rtl/tb/integral_path_tb.sv``. The band search sweep is
-       pending.
+     - The saturating accumulator is checked by ``rtl/tb/integral_path_tb.sv``. The logic bench sweeps the
+       target across one band step in 0.25% steps at N = 16 (DAC between codes 356 and 1513, static error at
+       most 0.13 ps). N = 19 is not swept.
    * - DR-10
      - Both swallow bits change together at a modulation edge, so a reload between them gives N = 16 or 19 for
        one period and A grows by about 20%.
@@ -99,15 +104,15 @@ is built.
      - high
      - The pump code is held at 0 during both searches (code 0 leaves vprop at vcm) and restored when the loop
        closes.
-     - Pending: the sequencer and searches are not built yet.
+     - The logic bench checks at every cycle of every cold start that the pump code is 0 in each search.
    * - R2-2
      - Calibration measures the gain over an 83 to 128 mV swing of vprop, while the bandwidth in service depends
        on the slope at vcm. A curved port can leave the calibrated bandwidth above 9.2 MHz.
      - high
      - The model's oscillator and pump are fitted over the whole calibration swing at each corner, and the
        bandwidth is computed from the slope at vcm, with a budget on the difference.
-     - Pending: the fitted model is not built yet. The case holds for this ring: a tt sweep of vprop gave
-       3.0 GHz/V from 0.2 to 0.33 V and 1.6 GHz/V from 0.37 to 0.5 V (comment in ``circuits/ring_vco.sp``).
+     - The ring's port is now linear over the swing (row port_curvature), and the model bench fits a cubic
+       over vcm +/- 80 mV and takes the bandwidth at the slope at vcm.
    * - R2-3
      - A reversed or dead integral path passes a lock run that starts from exact preset codes, because the
        proportional path alone removes the 100 ps step.
@@ -124,4 +129,107 @@ is built.
      - high
      - The sequencer's lock state stays internal. The ``locked`` port rises only after the final relock at the
        operating N and falls during any later search.
-     - Pending: the sequencer is not built yet.
+     - The logic bench checks in every cold start that ``locked`` rises only in the final tracking state and
+       never before calibration ends, and its N = 16 case that ``locked`` falls during the new search.
+
+Review of the first loop's netlists
+-----------------------------------
+
+After the first loop locked at tt, its cells, benches and model were read again as a PLL designer would, with a
+few short decks run at tt, ss and the crossing of fast models at 0.665 V and 125 C. The findings below were each
+shown on a simulation or a calculation, and each fix became a block budget and, once met, a row of our own
+configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - NL-1
+     - vreg was fixed near 0.48 V at every corner, so the ring ran 1.54 times its tt speed at ff and 0.69 times
+       at ss, and ff's lowest band was 4.287 GHz.
+     - high
+     - The regulator's set point is a quarter-size ring stage with both devices on, carrying a copy of the
+       reference current.
+     - The vco bench at every corner (rows range_low, range_high, band_overlap, range_low_margin,
+       range_high_margin).
+   * - NL-2
+     - The regulator's own noise was worth 11.2 ps of jitter, and vreg carried the DAC at 13.8 GHz/V.
+     - high
+     - The DAC drives a port of its own on the ring; the set node is filtered at 0.8 kHz with a start-up bypass.
+     - ``benches/vreg_noise.py`` (row regulator_jitter at tt); the vco bench's DAC step (row dac_step).
+   * - NL-3
+     - vreg/vdd was -24.7 dB at 10 MHz, about 0.8 GHz/V of pushing.
+     - high
+     - A 2 mA error amplifier, cascoded copies and the DAC port shunted by 5 pF.
+     - ``benches/pushing.py`` at every corner (row pushing). Met at tt and ff, missed at ss and listed.
+   * - NL-4
+     - vcm sat on the port's knee, and each pump pulse moved vcm by 32 to 56 mV.
+     - high
+     - A degenerated port (linear within 2.2 to 4.6% over the swing), vcm from a replica of its input device,
+       and the pump's idle current into a node held at its output.
+     - The vco bench (row port_curvature), the bias bench (row vcm_supply) and ``benches/vcm_pulse.py`` (row
+       vcm_pulse). The centre of the replica at ss is listed.
+   * - NL-5
+     - The loop bench computed its preset's static error from a chord Kvp, so the ss miss measured the preset.
+     - medium
+     - The preset's static error is measured on the chain at that corner and is at least 15 ps.
+     - The loop bench prints ``preset_static_error_ps``. LOOP_NL5
+   * - NL-6
+     - The PFD's x nodes floated and fired a second pulse pair at ss and ff hot.
+     - high
+     - Keepers on the x nodes and a pull-up from x on the y nodes.
+     - ``benches/pfd.sp`` counts every pulse over offsets up to +/-1.5 ns (rows pfd_extra_up, pfd_extra_dn,
+       pfd_missing, pfd_net_error); ``make ff-hot`` once.
+   * - NL-7
+     - The fb-clocked flops held dynamically and sagged to 0.24 V at ss 125 C.
+     - high
+     - Static flip-flops clocked from one inverted fb.
+     - ``benches/divider.sp`` at 4.5, 3.4 and 2 GHz (rows divider_held_level, divider_periods); ``make
+       ff-hot`` once.
+   * - NL-8
+     - The TDC's stage delay is 14.44 ps at ss against 15, with wire about 0.15 of a node.
+     - medium
+     - Not yet changed.
+     - Row tdc_stage_delay at every corner; the doubled wire-load rerun is pending.
+   * - NL-9
+     - The bias copies were 6% low at ss and about 10% a copy in mismatch.
+     - high
+     - 256-fin 252 nm mirrors with degeneration under shared-gate cascodes.
+     - ``benches/bias.py`` into the real consumers with 10 seeds (rows bias_copy, bias_copy_seeds).
+   * - NL-10
+     - The metric measures K alone while the bandwidth also moves with the ripple pole, port pole and PFD
+       sampling, and the linear model had no peaking.
+     - high
+     - ``model/linear.py`` carries the PFD's sampling, the port pole, the ripple pole and the integral path,
+       and gives peaking.
+     - MODEL_NL10
+   * - NL-11
+     - The 18 to 17 step swung vprop 89 to 137 mV below vcm, past the pump's window.
+     - high
+     - The sequencer searches band and DAC for 17.5 fref before calibration, so the swing is centred on vcm.
+     - MODEL_NL11
+   * - NL-12
+     - fb_count sampled on the rising clk_ref edge hit the aperture every cycle in lock, and a one-cycle restart
+       of calibration could be lost.
+     - high
+     - fb_count is sampled on the falling edge; calibration requests cross as a 2-bit Gray step with the answer
+       returned the same way; a clk_ref watchdog.
+     - The logic bench's fb edge sweep (-400 to +400 ps in 20 ps steps) and one-cycle restart cases (row
+       logic_bench). A copy sampling on the rising edge failed both.
+   * - NL-13
+     - The model was not fitted and shared no stimulus with the transistors.
+     - medium
+     - The model bench fits the oscillator's cubic and port pole and the pump's per-bit currents at each corner.
+     - LOOP_NL13
+   * - NL-14
+     - Nothing anchored the metric, peaking or the divide by 17 absolutely.
+     - medium
+     - Anchor tests.
+     - ``tests/test_model.py`` holds the metric within 3% of fref / K times tanh(T / 2 tau) at codes 12, 18 and
+       28, and linear.py against a reference-modulation run; the divider bench's period_mod1_cycles is 17 (row
+       divider_mod1).
