@@ -62,11 +62,9 @@ def chain(vdd):
         "vmc mc 0 0",
         "",
         "* CHAIN",
-        "* vprop is held at the port's centre, plus an offset, through 1 k. The centre is an ideal source until",
-        "* the bias block's vcm comes from a replica of the port's input device.",
+        "* vprop is held at the bias block's vcm, plus an offset, through 1 k, as the loop filter holds it.",
         "xbias vdd 0 vref en ibias_cp ibias_dac ibias_reg vcm bias",
         "ncp_diode ibias_cp ibias_cp 0 0 nmos_rvt l=21n nfin=2",
-        f"vcentre centre 0 {PORT_CENTRE[ngspice.corner()]}",
         "xdac vdd 0 ibias_dac " + " ".join(f"code{index}" for index in reversed(range(11))) + " iint integral_dac",
         "xreg vdd_core 0 ibias_reg en vreg_out vco_regulator",
         "vring vreg_out vreg 0",
@@ -90,7 +88,7 @@ def deck(points, offsets, vdd, settle, window, prefix, step=MAX_STEP):
     lines = chain(vdd) + ["", "* CONTROLS"]
     lines += [f"vband{index} band{index} 0 0" for index in range(5)]
     lines += [f"vcode{index} code{index} 0 0" for index in range(11)]
-    lines += ["voffset prop_source centre 0", "", ".control"]
+    lines += ["voffset prop_source vcm 0", "", ".control"]
     run = 0
     for band, code in points:
         for offset in offsets:
@@ -119,7 +117,7 @@ def sweep_deck(bands, codes, vdd, settle, dwell, prefix, step=MAX_STEP):
         text = " ".join(f"{when:.6g} {level * vdd:g}" for when, level in points)
         lines.append(f"vband{index} band{index} 0 pwl({text})")
     lines += [f"vcode{index} code{index} 0 0" for index in range(11)]
-    lines += ["voffset prop_source centre 0", "", ".control"]
+    lines += ["voffset prop_source vcm 0", "", ".control"]
     stop = settle + (len(bands) - 1) * dwell
     for run, code in enumerate(codes):
         lines += [f"alter vcode{index} {level * vdd}" for index, level in zip(reversed(range(11)), bits(code, 11))]
