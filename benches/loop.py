@@ -1,3 +1,5 @@
+import argparse
+import json
 import os
 import sys
 import time
@@ -16,9 +18,12 @@ PERIOD = 1 / FREF
 DIVIDE = 18
 TARGET = DIVIDE * FREF
 STEP = 100e-12                 # initial phase error, fb lagging
-CYCLES = 40                    # reference edges simulated
+CYCLES = 40                    # reference edges of the settling run
 JUDGED_FROM = 30               # row counts from this reference cycle on
-POWER_CYCLES = 8               # last cycles averaged for power
+LOCKED_STEP = 20e-12           # fb lagging at the first edge of the transistor run
+LOCKED_CYCLES = 10             # reference cycles of the transistor run
+POWER_CYCLES = 5               # last cycles of the transistor run averaged for power
+SENSE_OHMS = 1e4               # transresistance that hands the DAC current to the behavioural chain
 PUMP_CODE = 18                 # the register's default: the row holds whether or not calibration ran
 PUMP_UNIT = 5e-6
 FILTER_R = 2.7e3
@@ -43,7 +48,8 @@ def bits(value, width):
 # PRESET CODES
 
 def static_error(tuned, code, work, name):
-    """Static phase error in s that the proportional path alone must hold with the DAC at code.
+    """Static phase error in s that the proportional path alone must hold with the DAC at code, and the chain's
+    frequencies at vprop offsets of -20, 0 and +20 mV.
 
     The chain runs at code with vprop at vcm and 20 mV either side; the vprop offset that brings it to the
     target comes from a quadratic through the three points, so the port's own curve is used and no chord.
@@ -55,7 +61,7 @@ def static_error(tuned, code, work, name):
     needed = float(curve(0.0))
     if abs(needed) > 2 * vco.KVP_OFFSET:
         raise ngspice.SimulationError(f"DAC code {code} needs {needed * 1e3:.1f} mV on vprop, outside the fit")
-    return needed / (PUMP_CODE * PUMP_UNIT * FILTER_R * FREF), found[1]
+    return needed / (PUMP_CODE * PUMP_UNIT * FILTER_R * FREF), found
 
 
 def presets(work):
@@ -66,7 +72,7 @@ def presets(work):
     offset = max(1, round(1.2 * STATIC_ERROR * loop_gain / tuned["hz_per_code"]))
     for attempt in range(PRESET_ATTEMPTS):
         preset = int(np.clip(tuned["dac_code"] - offset, 0, 2047))
-        error, frequency = static_error(tuned, preset, work, f"static{attempt}")
+        error, found = static_error(tuned, preset, work, f"static{attempt}")
         if error >= STATIC_ERROR:
             break
         offset = int(np.ceil(offset * 1.1 * STATIC_ERROR / max(error, STATIC_ERROR / 10)))
@@ -74,32 +80,126 @@ def presets(work):
         raise ngspice.SimulationError(f"no DAC preset gave {STATIC_ERROR * 1e12:.0f} ps of static error "
                                       f"in {PRESET_ATTEMPTS} attempts (last {error * 1e12:.1f} ps)")
     tuned |= {"dac_preset": preset, "dac_offset": tuned["dac_code"] - preset, "loop_gain": loop_gain,
-              "static_error": error, "preset_frequency_hz": frequency}
+              "static_error": error, "preset_curve_hz": [float(value) for value in found],
+              "preset_frequency_hz": float(found[1])}
     return tuned
 
 
-# DECK
+# BEHAVIOURAL CHAIN FIT
 
-def reference_source(first_edge, vdd, stop):
-    """Reference as a PWL of real edges; held low when first_edge is None."""
-    if first_edge is None:
-        return "vrefclk refsrc 0 0"
-    points = [(0.0, 0.0)]
-    edge = first_edge
-    while edge < stop:
-        points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd),
-                   (edge + PERIOD / 2 - EDGE / 2, vdd), (edge + PERIOD / 2 + EDGE / 2, 0.0)]
-        edge += PERIOD
-    text = " ".join(f"{when:.6e} {level:g}" for when, level in points)
-    return f"vrefclk refsrc 0 pwl({text})"
+def port_quadratic(offset, frequencies):
+    """f0, slope and curvature of the quadratic through the chain's frequencies at vprop offsets -offset, 0 and
+    +offset. The quadratic passes through all three points, so f0 is the middle one."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != (3,) or not np.all(np.isfinite(frequencies)):
+        raise ValueError(f"need three finite frequencies, got {frequencies}")
+    if not (np.isfinite(offset) and offset > 0):
+        raise ValueError(f"the offset must be positive, got {offset}")
+    low, middle, high = frequencies
+    slope = (high - low) / (2 * offset)
+    if slope <= 0:
+        raise ValueError("frequency does not rise with vprop")
+    return float(middle), float(slope), float((high + low - 2 * middle) / (2 * offset ** 2))
 
 
-def deck(tuned, vdd, first_edge, stop, record):
-    band = bits(tuned["band"], 5)
-    pump = bits(PUMP_CODE, 5)
-    preset = bits(tuned["dac_preset"], 11)
+def dac_deck(codes, vdd):
+    """Bias and DAC into a copy of the ring's integral port diode, one operating point for each code."""
     lines = [
-        "* closed loop on transistors",
+        "* integral DAC into the ring's port diode",
+        f".include {ngspice.header()}",
+        f".include {ngspice.netlist()}",
+        ".options rshunt=1e9",
+        "",
+        "* SUPPLIES",
+        f"vdd vdd 0 {vdd}",
+        "vvref vrefsrc 0 0.35",
+        "rvref vrefsrc vref 1k",
+        f"ven en 0 {vdd}",
+        "",
+        "* BLOCKS",
+        "xbias vdd 0 vref en ibias_cp ibias_dac ibias_reg vcm bias",
+        "ncp_load ibias_cp ibias_cp 0 0 nmos_rvt l=21n nfin=2  $ stands in for the pump's bias input",
+    ] + chain_loads() + [
+        "xdac vdd 0 ibias_dac " + " ".join(f"code{index}" for index in reversed(range(11))) + " iint integral_dac",
+        "",
+        "* CONTROLS",
+    ]
+    lines += [f"vcode{index} code{index} 0 0" for index in range(11)]
+    lines += ["", ".control"]
+    for run, code in enumerate(codes):
+        lines += [f"alter vcode{index} {level * vdd}" for index, level in zip(reversed(range(11)), bits(code, 11))]
+        lines += ["op", f"let current{run} = i(vsense)", f"echo dac_current{run} = $&current{run}", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def chain_loads():
+    """What the behavioural chain leaves of the transistor chain: the loads on the bias outputs it drops, and the
+    ring's integral port, a diode behind a 0 V source whose current the sense CCVS hands on."""
+    return [
+        "nreg_load ibias_reg ibias_reg 0 0 nmos_lvt l=210n nfin=8  $ the regulator's bias diode",
+        "vsense iint iint_diode 0",
+        "nint_diode iint_diode iint_diode 0 0 nmos_slvt l=42n nfin=8  $ the ring's integral port diode",
+        "cint iint 0 {5p*cscale}  $ the ring's shunt across that diode",
+        f"hsense sense 0 vsense {SENSE_OHMS:g}",
+    ]
+
+
+def dac_currents(codes, vdd, work):
+    log = ngspice.run(dac_deck(codes, vdd), work, "dac_current", minutes=10)
+    found = ngspice.values(log)
+    currents = []
+    for run in range(len(codes)):
+        if f"dac_current{run}" not in found:
+            raise ngspice.SimulationError(f"dac_current: no current for code {codes[run]}")
+        currents.append(found[f"dac_current{run}"])
+    return currents
+
+
+def fit_chain(tuned, start, vdd, work):
+    """Parameters of the behavioural ring and divider at this corner from the preset runs and the start run."""
+    preset, target = tuned["dac_preset"], tuned["dac_code"]
+    current_preset, current_target = dac_currents([preset, target], vdd, work)
+    amps_per_code = (current_target - current_preset) / (target - preset)
+    if amps_per_code <= 0:
+        raise ngspice.SimulationError("the DAC current does not rise with the code")
+    f0, slope, curvature = port_quadratic(vco.KVP_OFFSET, tuned["preset_curve_hz"])
+
+    # The first fb edge of the model falls where the transistor chain's did in the start run.
+    phase0 = f0 * (start["delay"] - start["first_fb"])
+    return {"f0": f0, "kvp": slope, "kvp2": curvature, "swing": vco.KVP_OFFSET,
+            "hz_per_amp": tuned["hz_per_code"] / amps_per_code, "current0": current_preset,
+            "current_target": current_target, "amps_per_code": amps_per_code, "delay": start["delay"],
+            "phase0": phase0}
+
+
+# REFERENCE
+
+def reference_source(name, node, rising, high, period=PERIOD, edge=EDGE):
+    """One voltage source from node to ground carrying a 50% clock whose rising edges cross mid supply at the
+    given times; a source held at 0 when there are none."""
+    rising = np.asarray(rising, dtype=float)
+    if rising.size == 0:
+        return f"{name} {node} 0 0"
+    if rising.ndim != 1 or np.any(np.diff(rising) < period / 2 + edge) or rising[0] < edge / 2:
+        raise ValueError("reference edges must be increasing, half a period apart and after time zero")
+    points = [(0.0, "0")]
+    for when in rising:
+        points += [(when - edge / 2, "0"), (when + edge / 2, high),
+                   (when + period / 2 - edge / 2, high), (when + period / 2 + edge / 2, "0")]
+    text = " ".join(f"{when:.6e} {level}" for when, level in points)
+    return f"{name} {node} 0 pwl({text})"
+
+
+def reference_edges(first, stop):
+    return first + PERIOD * np.arange(int(np.floor((stop - first) / PERIOD)) + 1) if first is not None else []
+
+
+# DECKS
+
+def common(vdd, first_edge, stop, title):
+    lines = [
+        f"* {title}",
         f".include {ngspice.header()}",
         f".include {ngspice.netlist()}",
         "",
@@ -108,38 +208,45 @@ def deck(tuned, vdd, first_edge, stop, record):
         "vvref vrefsrc 0 0.35",
         "rvref vrefsrc vref 1k",
         f"ven en 0 {vdd}",
-        reference_source(first_edge, vdd, stop),
+        reference_source("vrefclk", "refsrc", reference_edges(first_edge, stop), f"{vdd:g}"),
         f"rref refsrc ref {SOURCE_OHMS}",
         "",
         "* STATIC CONTROLS",
     ]
-    controls = {f"band{4 - index}": level for index, level in enumerate(band)}
-    controls |= {f"pcode{4 - index}": level for index, level in enumerate(pump)}
-    controls |= {"s1": 1, "s0": 0, "mod": 0, "tdc_en": 0}
-    for name, level in controls.items():
+    return lines
+
+
+def controls(tuned, vdd):
+    band = bits(tuned["band"], 5)
+    pump = bits(PUMP_CODE, 5)
+    levels = {f"band{4 - index}": level for index, level in enumerate(band)}
+    levels |= {f"pcode{4 - index}": level for index, level in enumerate(pump)}
+    levels |= {"s1": 1, "s0": 0, "mod": 0, "tdc_en": 0}
+    lines = []
+    for name, level in levels.items():
         lines += [f"v{name} {name}_drive 0 {level * vdd}", f"r{name} {name}_drive {name} {LOGIC_OHMS:g}"]
-    lines += [
-        "",
-        "* ANALOG BLOCKS",
+    return lines
+
+
+def loop_blocks():
+    """Bias, PFD, pump with its sense source, filter, BBPD, DAC and TDC, the transistor blocks of both runs."""
+    return [
         "xbias vdd 0 vref en ibias_cp ibias_dac ibias_reg vcm bias",
-        "xreg vdd 0 ibias_reg en vreg vco_regulator",
-        "xvco vreg 0 vprop band4 band3 band2 band1 band0 iint out_p out_n ring_vco",
-        "xbuffer vdd 0 out_p out_n clk_p clk_n output_buffer",
-        "cclk_p clk_p 0 40f",
-        "cclk_n clk_n 0 40f",
-        "xpre vdd 0 out_p mc pre prescaler",
-        "xdiv vdd 0 pre s1 s0 mod mc fb fb_count3 fb_count2 fb_count1 fb_count0 divider_counters",
         "xpfd vdd 0 ref fb up upb dn dnb pfd",
-        "xpump vdd 0 up upb dn dnb pcode4 pcode3 pcode2 pcode1 pcode0 ibias_cp vcm vprop charge_pump",
+        "xpump vdd 0 up upb dn dnb pcode4 pcode3 pcode2 pcode1 pcode0 ibias_cp vcm pump_out charge_pump",
+        "vpump pump_out vprop 0",
         "xfilter vprop vcm 0 prop_filter",
         "xbbpd vdd 0 ref fb early bbpd",
         "xdac vdd 0 ibias_dac " + " ".join(f"code{index}" for index in reversed(range(11))) + " iint integral_dac",
         "xtdc vdd 0 tdc_en fb " + " ".join(f"state{index}" for index in reversed(range(9)))
         + " " + " ".join(f"count_a{index}" for index in reversed(range(5)))
         + " " + " ".join(f"count_b{index}" for index in reversed(range(5))) + " tdc",
-        "",
-        "* LOGIC INPUT LOADS",
     ]
+
+
+def logic(preset, acquire, vdd):
+    """Input loads of the logic, and the integral path RTL through d_cosim with the DAC preset and gear."""
+    lines = ["", "* LOGIC INPUT LOADS"]
     lines += [f"cload_fb_count{index} fb_count{index} 0 0.5f" for index in range(4)]
     lines += [f"cload_state{index} state{index} 0 0.5f" for index in range(9)]
     lines += [f"cload_count_{side}{index} count_{side}{index} 0 0.5f" for side in "ab" for index in range(5)]
@@ -150,9 +257,9 @@ def deck(tuned, vdd, first_edge, stop, record):
         "areset [reset_level ref early] [rst_n clk_ref early_sampled] to_logic",
         f".model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)",
         "ahold hold zero",
-        "aacquire acquire one",
+        f"aacquire acquire {'one' if acquire else 'zero'}",
     ]
-    for index, level in zip(reversed(range(11)), preset):
+    for index, level in zip(reversed(range(11)), bits(preset, 11)):
         lines.append(f"apreset{index} preset{index} {'one' if level else 'zero'}")
     lines += [
         ".model one d_pullup(load=1f)",
@@ -166,19 +273,16 @@ def deck(tuned, vdd, first_edge, stop, record):
         f".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20p t_fall=20p)",
     ]
     lines += [f"rcode{index} code{index}_drive code{index} {LOGIC_OHMS:g}" for index in range(11)]
-    lines += [
-        "",
-        "* PRESET VOLTAGES",
-        "* The rings start in antiphase and the BBPD's hold latch in one state, not at their metastable points.",
-        "* The program counter starts just after its reload and the PFD idle, so the first fb edge comes four",
-        "* prescaler cycles later, after the regulator has taken up the ring's current. vprop and vcm are left",
-        "* to the operating point.",
-        ".ic v(out_p)=0 v(xvco.p1)=0.5 v(out_n)=0.5 v(xvco.n1)=0",
-        f".ic v(early)=0 v(xbbpd.early_b)={vdd} v(xdiv.c1)=0 v(xdiv.c0)=0",
+    return lines
+
+
+def closing(preset, vdd, stop, record, probes):
+    return [
+        f".ic v(early)=0 v(xbbpd.early_b)={vdd}",
         f".ic v(xpfd.up_x)=0 v(xpfd.up_y)={vdd} v(xpfd.dn_x)=0 v(xpfd.dn_y)={vdd}",
         "* The DAC's inputs hold the preset at the operating point too. Left to the bridges' undefined level, the",
-        "* regulator's set node came up 5 mV off and took back the step with its 0.47 us time constant.",
-        ".ic " + " ".join(f"v(code{index})={level * vdd}" for index, level in zip(reversed(range(11)), preset)),
+        "* DAC came up off its code and took the step back through the port's slow node.",
+        ".ic " + " ".join(f"v(code{index})={level * vdd}" for index, level in zip(reversed(range(11)), bits(preset, 11))),
         "",
         "* XSPICE devices switch ngspice to its older solver, whose operating point fails on this deck. The",
         "* operating point also needs a path to ground on every node, 1 nA/V, well under a DAC step.",
@@ -187,47 +291,200 @@ def deck(tuned, vdd, first_edge, stop, record):
         f".tran 1p {stop:.6e} 0 {MAX_STEP}",
         ".control",
         "run",
-        f"wrdata {record} v(ref) v(fb) v(vprop) i(vdd) v(vreg) v(early) v(vcm) v(dn)",
+        f"wrdata {record} " + " ".join(probes),
         ".endc",
         ".end",
     ]
+
+
+TRANSISTOR_PROBES = ["v(ref)", "v(fb)", "v(vprop)", "i(vdd)", "i(vpump)", "v(out_p)"] + \
+    [f"v(fb_count{index})" for index in reversed(range(4))]
+SETTLE_PROBES = ["v(ref)", "v(fb)", "v(vprop)", "i(vdd)", "i(vpump)", "v(vcm)", "v(sense)", "v(excess)"]
+
+
+def transistor_deck(tuned, vdd, first_edge, stop, record, preset, acquire):
+    lines = common(vdd, first_edge, stop, "closed loop on transistors") + controls(tuned, vdd) + [
+        "",
+        "* ANALOG BLOCKS",
+        "xreg vdd 0 ibias_reg en vreg vco_regulator",
+        "xvco vreg 0 vprop band4 band3 band2 band1 band0 iint out_p out_n ring_vco",
+        "xbuffer vdd 0 out_p out_n clk_p clk_n output_buffer",
+        "cclk_p clk_p 0 40f",
+        "cclk_n clk_n 0 40f",
+        "xpre vdd 0 out_p mc pre prescaler",
+        "xdiv vdd 0 pre s1 s0 mod mc fb fb_count3 fb_count2 fb_count1 fb_count0 divider_counters",
+    ] + loop_blocks() + logic(preset, acquire, vdd) + [
+        "",
+        "* PRESET VOLTAGES",
+        "* The rings start in antiphase and the BBPD's hold latch in one state, not at their metastable points.",
+        "* The program counter starts just after its reload and the PFD idle, so the first fb edge comes four",
+        "* prescaler cycles later, after the regulator has taken up the ring's current. vprop and vcm are left",
+        "* to the operating point.",
+        ".ic v(out_p)=0 v(xvco.p1)=0.5 v(out_n)=0.5 v(xvco.n1)=0",
+        ".ic v(xdiv.c1)=0 v(xdiv.c0)=0",
+    ] + closing(preset, vdd, stop, record, TRANSISTOR_PROBES)
     return "\n".join(lines) + "\n"
+
+
+def settle_deck(tuned, fit, vdd, first_edge, stop, record):
+    model = " ".join(f"{name}={fit[name]:.9e}" for name in
+                     ("f0", "kvp", "kvp2", "swing", "hz_per_amp", "current0", "delay", "phase0"))
+    lines = common(vdd, first_edge, stop, "closed loop, behavioural ring and divider") + controls(tuned, vdd) + [
+        "",
+        "* BEHAVIOURAL RING AND DIVIDER",
+        "* The ring's frequency follows vprop against vcm and the DAC current into a copy of its port diode.",
+        "nchain vprop vcm sense fb excess ring_divider_fit",
+        f".model ring_divider_fit ring_divider {model} ohms={SENSE_OHMS:g} divide={DIVIDE} vdd={vdd}"
+        " capacitance=1e-10",
+    ] + chain_loads() + ["", "* ANALOG BLOCKS"] + loop_blocks() + logic(tuned["dac_preset"], True, vdd) + [
+        "",
+        "* PRESET VOLTAGES",
+        "* The BBPD's hold latch starts in one state and the PFD idle. vprop and vcm are left to the operating point.",
+        ".ic v(excess)=0",
+    ] + closing(tuned["dac_preset"], vdd, stop, record, SETTLE_PROBES)
+    return "\n".join(lines) + "\n"
+
+
+# MEASUREMENTS
+
+def count_errors(ref_edges, fb_edges, period=PERIOD):
+    """Reference periods, each centred on its reference edge, that hold other than exactly one fb edge."""
+    ref = np.asarray(ref_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    if ref.ndim != 1 or ref.size == 0 or not np.all(np.isfinite(ref)) or not np.all(np.isfinite(fb)):
+        raise ValueError("need finite reference and fb edge times")
+    if not (np.isfinite(period) and period > 0):
+        raise ValueError(f"the period must be positive, got {period}")
+    held = [np.count_nonzero((fb >= edge - period / 2) & (fb < edge + period / 2)) for edge in ref]
+    return int(np.count_nonzero(np.asarray(held) != 1))
+
+
+def gray_errors(codes):
+    """Steps between successive Gray codes, one sampled after each fb edge, that are not one count in the
+    direction most steps take."""
+    codes = [int(code) for code in codes]
+    if len(codes) < 2:
+        raise ValueError("at least two Gray codes are needed")
+    decoded = []
+    for code in codes:
+        if not 0 <= code < 16:
+            raise ValueError(f"{code} is not a 4-bit code")
+        value, shift = code, code >> 1
+        while shift:
+            value ^= shift
+            shift >>= 1
+        decoded.append(value)
+    steps = [(after - before) % 16 for before, after in zip(decoded, decoded[1:])]
+    direction = 1 if steps.count(1) >= steps.count(15) else 15
+    return sum(1 for step in steps if step != direction)
+
+
+def correction(errors, charge):
+    """1 when the phase error has moved toward zero from its start and the first cycle's net pump charge into
+    vprop has the sign that corrects the start (positive, speeding the ring, when fb lags), else 0."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)) or not np.isfinite(charge):
+        raise ValueError("need at least two finite errors and a finite charge")
+    if errors[0] == 0:
+        raise ValueError("the start error is zero, so no correction has a sign")
+    toward = abs(errors[-1]) < abs(errors[0])
+    return int(toward and np.sign(charge) == np.sign(errors[0]))
+
+
+def charge(time, current, start, stop):
+    """Net charge in C of current over [start, stop] by the trapezoid rule."""
+    return measure.supply_power(time, current, 1.0, start, stop) * (stop - start)
 
 
 # RUNS
 
-def first_feedback_edge(tuned, vdd, work):
-    """Time of the first fb edge with the reference held low, so the step can be placed against it."""
+def start_run(tuned, vdd, work):
+    """Time of the first fb edge with the reference held low and the DAC at the target code, and the delay
+    from the oscillator edge before it."""
     stop = 7e-9
-    ngspice.run(deck(tuned, vdd, None, stop, "start.dat"), work, "start", minutes=20)
-    time_axis, _, feedback, *_ = ngspice.wrdata(work / "start.dat", 8)
-    edges = measure.crossings(time_axis, feedback, vdd / 2, "rise")
-    return edges[0]
+    ngspice.run(transistor_deck(tuned, vdd, None, stop, "start.dat", tuned["dac_code"], False), work, "start",
+                minutes=20)
+    table = ngspice.wrdata(work / "start.dat", len(TRANSISTOR_PROBES))
+    time_axis, feedback, out_p = table[0], table[2], table[6]
+    first = measure.crossings(time_axis, feedback, vdd / 2, "rise")[0]
+    ring = measure.crossings(time_axis, out_p, float(np.mean(out_p)), "rise")
+    before = ring[ring < first]
+    if before.size == 0:
+        raise ngspice.SimulationError("no oscillator edge before the first fb edge")
+    return {"first_fb": float(first), "delay": float(first - before[-1])}
+
+
+def settling_run(tuned, fit, start, vdd, work):
+    first_edge = start["first_fb"] - STEP
+    stop = first_edge + (CYCLES - 0.5) * PERIOD
+    started = time.time()
+    ngspice.run(settle_deck(tuned, fit, vdd, first_edge, stop, "settle.dat"), work, "settle", minutes=40)
+    minutes = (time.time() - started) / 60
+    table = ngspice.wrdata(work / "settle.dat", len(SETTLE_PROBES))
+    time_axis, reference, feedback, vcm = table[0], table[1], table[2], table[6]
+    ref_edges = measure.crossings(time_axis, reference, vdd / 2, "rise")
+    fb_edges = measure.crossings(time_axis, feedback, vdd / 2, "rise")
+    errors = measure.phase_error(ref_edges, fb_edges)
+    judged_from = ref_edges[0] + (JUDGED_FROM - 0.5) * PERIOD
+    np.savetxt(work / "settle_errors.txt", np.column_stack([ref_edges, errors]), header="ref_edge_s error_s")
+    return {"phase_error_ps": measure.worst_after(ref_edges, errors, judged_from) * 1e12,
+            "initial_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12,
+            "settle_cycles": len(ref_edges), "settle_vcm_v": float(np.mean(vcm)),
+            "settle_deck_minutes": minutes}
+
+
+def transistor_run(tuned, start, vdd, work):
+    first_edge = start["first_fb"] - LOCKED_STEP
+    stop = first_edge + (LOCKED_CYCLES + 0.25) * PERIOD
+    started = time.time()
+    ngspice.run(transistor_deck(tuned, vdd, first_edge, stop, "locked.dat", tuned["dac_code"], False), work,
+                "locked", minutes=40)
+    minutes = (time.time() - started) / 60
+    table = ngspice.wrdata(work / "locked.dat", len(TRANSISTOR_PROBES))
+    time_axis, reference, feedback, current, pump = table[0], table[1], table[2], table[4], table[5]
+    ref_edges = measure.crossings(time_axis, reference, vdd / 2, "rise")
+    fb_edges = measure.crossings(time_axis, feedback, vdd / 2, "rise")
+    errors = measure.phase_error(ref_edges, fb_edges)
+
+    # Gray count sampled halfway between fb edges
+    middles = fb_edges[:-1] + np.diff(fb_edges) / 2
+    codes = np.zeros(middles.size, dtype=int)
+    for bit, column in zip(reversed(range(4)), table[7:11]):
+        codes |= (np.interp(middles, time_axis, column) > vdd / 2).astype(int) << bit
+
+    first_charge = charge(time_axis, pump, ref_edges[0] - PERIOD / 4, ref_edges[0] + 3 * PERIOD / 4)
+    power = measure.supply_power(time_axis, -current, vdd, time_axis[-1] - POWER_CYCLES * PERIOD, time_axis[-1])
+    np.savetxt(work / "transistor_errors.txt", np.column_stack([ref_edges, errors]), header="ref_edge_s error_s")
+    return {"fb_count_errors": count_errors(ref_edges, fb_edges), "fb_gray_errors": gray_errors(codes),
+            "correction_sign": correction(errors, first_charge),
+            "transistor_error_start_ps": errors[0] * 1e12, "transistor_error_end_ps": errors[-1] * 1e12,
+            "transistor_cycles": len(ref_edges) - 1, "transistor_first_charge_fc": first_charge * 1e15,
+            "power_mw": power * 1e3, "transistor_deck_minutes": minutes}
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--settle-only", action="store_true", help="run the settling run alone")
+    parser.add_argument("--fit", type=Path, help="presets and chain fit of an earlier run at this corner")
+    options = parser.parse_args()
+
     started = time.time()
     work = folder()
     work.mkdir(parents=True, exist_ok=True)
     vdd = ngspice.supply()
     if not COSIM.exists():
         sys.exit(f"{COSIM} is missing: run make cosim")
+    if not (ROOT / "build" / "osdi" / "ring_divider.osdi").exists():
+        sys.exit("build/osdi/ring_divider.osdi is missing: run make osdi")
 
-    tuned = presets(work)
-    first_fb = first_feedback_edge(tuned, vdd, work)
-    first_edge = first_fb - STEP
-    stop = first_edge + CYCLES * PERIOD
-    deck_started = time.time()
-    ngspice.run(deck(tuned, vdd, first_edge, stop, "loop.dat"), work, "loop", minutes=70)
-    deck_minutes = (time.time() - deck_started) / 60
-
-    time_axis, reference, feedback, _, current, *_ = ngspice.wrdata(work / "loop.dat", 8)
-    ref_edges = measure.crossings(time_axis, reference, vdd / 2, "rise")
-    fb_edges = measure.crossings(time_axis, feedback, vdd / 2, "rise")
-    errors = measure.phase_error(ref_edges, fb_edges)
-    judged_from = ref_edges[0] + (JUDGED_FROM - 0.5) * PERIOD
-    worst = measure.worst_after(ref_edges, errors, judged_from)
-    power = measure.supply_power(time_axis, -current, vdd, time_axis[-1] - POWER_CYCLES * PERIOD, time_axis[-1])
+    if options.fit:
+        tuned, start, fit = (json.loads(options.fit.read_text())[key] for key in ("tuned", "start", "fit"))
+    else:
+        tuned = presets(work)
+        start = start_run(tuned, vdd, work)
+        fit = fit_chain(tuned, start, vdd, work)
+        (work / "fit.json").write_text(json.dumps({"tuned": tuned, "start": start, "fit": fit}, indent=1,
+                                                  default=lambda value: value.item()))
 
     print(f"band = {tuned['band']}")
     print(f"dac_code_for_target = {tuned['dac_code']}")
@@ -236,13 +493,21 @@ def main():
     print(f"pump_code = {PUMP_CODE}")
     print(f"kvp_ghz_per_v = {tuned['kvp_hz_per_v'] / 1e9:.4f}")
     print(f"dac_step_mhz = {tuned['hz_per_code'] / 1e6:.4f}")
-    print(f"initial_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"final_error_ps = {errors[-1] * 1e12:.2f}")
-    print(f"phase_error_ps = {worst * 1e12:.3f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"deck_minutes = {deck_minutes:.1f}")
+    print(f"settle_f0_ghz = {fit['f0'] / 1e9:.6f}")
+    print(f"settle_kvp_ghz_per_v = {fit['kvp'] / 1e9:.4f}")
+    print(f"settle_kvp2_ghz_per_v2 = {fit['kvp2'] / 1e9:.3f}")
+    print(f"settle_dac_current_ua = {fit['current0'] * 1e6:.4f}")
+    print(f"settle_dac_na_per_code = {fit['amps_per_code'] * 1e9:.4f}")
+    print(f"settle_fb_delay_ps = {fit['delay'] * 1e12:.1f}")
+    print(f"first_fb_ns = {start['first_fb'] * 1e9:.4f}")
+    sys.stdout.flush()
+
+    figures = settling_run(tuned, fit, start, vdd, work)
+    if not options.settle_only:
+        figures |= transistor_run(tuned, start, vdd, work)
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"loop_minutes = {(time.time() - started) / 60:.1f}")
-    np.savetxt(work / "errors.txt", np.column_stack([ref_edges[:len(errors)], errors]), header="ref_edge_s error_s")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-MODEL_OSDI := build/osdi/vco.osdi build/osdi/pump.osdi
+MODEL_OSDI := build/osdi/vco.osdi build/osdi/pump.osdi build/osdi/ring_divider.osdi
 
 BUILD_TARGETS += osdi
 

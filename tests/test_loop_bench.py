@@ -1,0 +1,137 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(loop)
+
+NS = 1e-9
+PS = 1e-12
+PERIOD = 4 * NS
+GRAY = [0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8]
+
+
+# PORT QUADRATIC
+
+def test_port_quadratic_recovers_curve():
+    offset = 0.02
+    curve = [4.4e9 + 3e9 * x + 5e9 * x * x for x in (-offset, 0.0, offset)]
+    f0, slope, curvature = loop.port_quadratic(offset, curve)
+    assert f0 == pytest.approx(4.4e9)
+    assert slope == pytest.approx(3e9)
+    assert curvature == pytest.approx(5e9, rel=1e-6)
+
+
+def test_port_quadratic_rejects_falling_curve():
+    with pytest.raises(ValueError):
+        loop.port_quadratic(0.02, [4.5e9, 4.45e9, 4.4e9])
+
+
+def test_port_quadratic_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        loop.port_quadratic(0.02, [4.4e9, float("nan"), 4.5e9])
+    with pytest.raises(ValueError):
+        loop.port_quadratic(0.02, [4.4e9, 4.5e9])
+    with pytest.raises(ValueError):
+        loop.port_quadratic(0.0, [4.4e9, 4.45e9, 4.5e9])
+
+
+# COUNT ERRORS
+
+def test_count_errors_none_in_lock():
+    ref = np.arange(10) * PERIOD + 1 * NS
+    assert loop.count_errors(ref, ref + 20 * PS, PERIOD) == 0
+
+
+def test_count_errors_finds_missing_and_extra_edges():
+    ref = np.arange(10) * PERIOD + 1 * NS
+    fb = list(ref[:4] + 20 * PS) + list(ref[5:] + 20 * PS) + [ref[7] + PERIOD / 4]
+    assert loop.count_errors(ref, np.sort(fb), PERIOD) == 2
+
+
+def test_count_errors_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        loop.count_errors([], [1 * NS], PERIOD)
+    with pytest.raises(ValueError):
+        loop.count_errors([1 * NS], [float("nan")], PERIOD)
+
+
+# GRAY COUNT
+
+def test_gray_errors_none_counting_up_or_down():
+    assert loop.gray_errors(GRAY + GRAY[:3]) == 0
+    assert loop.gray_errors(list(reversed(GRAY))) == 0
+
+
+def test_gray_errors_finds_missed_and_double_steps():
+    codes = GRAY[:4] + [GRAY[3]] + GRAY[4:6] + GRAY[7:10]
+    assert loop.gray_errors(codes) == 2
+
+
+def test_gray_errors_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        loop.gray_errors([3])
+    with pytest.raises(ValueError):
+        loop.gray_errors([1, 16])
+
+
+# CORRECTION SIGN
+
+def test_correction_lagging_fb_with_charge_into_vprop():
+    assert loop.correction([20 * PS, 15 * PS, 8 * PS], 5e-15) == 1
+
+
+def test_correction_fails_on_wrong_charge_sign():
+    assert loop.correction([20 * PS, 15 * PS, 8 * PS], -5e-15) == 0
+
+
+def test_correction_fails_when_error_grows():
+    assert loop.correction([20 * PS, 25 * PS, 30 * PS], 5e-15) == 0
+    assert loop.correction([20 * PS, 0, -24 * PS], 5e-15) == 0
+
+
+def test_correction_leading_fb_needs_charge_out_of_vprop():
+    assert loop.correction([-20 * PS, -10 * PS], -5e-15) == 1
+    assert loop.correction([-20 * PS, -10 * PS], 5e-15) == 0
+
+
+def test_correction_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        loop.correction([20 * PS], 5e-15)
+    with pytest.raises(ValueError):
+        loop.correction([20 * PS, float("nan")], 5e-15)
+    with pytest.raises(ValueError):
+        loop.correction([0.0, 1 * PS], 5e-15)
+
+
+# CHARGE
+
+def test_charge_of_square_pulse():
+    time = np.array([0, 1, 1.001, 2, 2.001, 3]) * NS
+    current = np.array([0, 0, 10e-6, 10e-6, 0, 0])
+    assert loop.charge(time, current, 0, 3 * NS) == pytest.approx(10e-6 * 1 * NS, rel=2e-3)
+    assert loop.charge(time, -current, 0, 3 * NS) == pytest.approx(-10e-6 * 1 * NS, rel=2e-3)
+
+
+# REFERENCE
+
+def test_reference_source_edges_cross_mid_supply():
+    line = loop.reference_source("vref", "node", [1 * NS, 5 * NS], "0.7")
+    values = [float(word) for word in line[line.index("(") + 1:-1].split()]
+    times, levels = np.array(values[::2]), np.array(values[1::2])
+    rising = [times[index] + (times[index + 1] - times[index]) / 2 for index in range(len(times) - 1)
+              if levels[index] == 0 and levels[index + 1] == 0.7]
+    assert rising == pytest.approx([1 * NS, 5 * NS], abs=1e-3 * PS)
+
+
+def test_reference_source_held_low_without_edges():
+    assert loop.reference_source("vref", "node", [], "0.7") == "vref node 0 0"
+
+
+def test_reference_source_rejects_close_edges():
+    with pytest.raises(ValueError):
+        loop.reference_source("vref", "node", [1 * NS, 2 * NS], "0.7")
