@@ -102,7 +102,7 @@ def port_quadratic(offset, frequencies):
     return float(middle), float(slope), float((high + low - 2 * middle) / (2 * offset ** 2))
 
 
-def dac_deck(codes, vdd):
+def dac_deck(tuned, codes, vdd):
     """Bias and DAC into a copy of the ring's integral port diode, one operating point for each code."""
     lines = [
         "* integral DAC into the ring's port diode",
@@ -119,7 +119,7 @@ def dac_deck(codes, vdd):
         "* BLOCKS",
         "xbias vdd 0 vref en ibias_cp ibias_dac ibias_reg vcm bias",
         "ncp_load ibias_cp ibias_cp 0 0 nmos_rvt l=21n nfin=2  $ stands in for the pump's bias input",
-    ] + chain_loads() + [
+    ] + chain_loads(tuned) + [
         "xdac vdd 0 ibias_dac " + " ".join(f"code{index}" for index in reversed(range(11))) + " iint integral_dac",
         "",
         "* CONTROLS",
@@ -133,11 +133,15 @@ def dac_deck(codes, vdd):
     return "\n".join(lines) + "\n"
 
 
-def chain_loads():
-    """What the behavioural chain leaves of the transistor chain: the loads on the bias outputs it drops, and the
-    ring's integral port, a diode behind a 0 V source whose current the sense CCVS hands on."""
+def chain_loads(tuned):
+    """What the behavioural chain leaves of the transistor chain: the regulator on a resistor that draws the
+    ring's measured current at vreg, and the ring's integral port, a diode behind a 0 V source whose current the
+    sense CCVS hands on."""
+    ring_ohms = tuned["vreg_v"] / tuned["ring_supply_a"]
     return [
-        "nreg_load ibias_reg ibias_reg 0 0 nmos_lvt l=210n nfin=8  $ the regulator's bias diode",
+        "* A bias block whose regulator output was left on a diode alone found no operating point at ff.",
+        "xreg vdd 0 ibias_reg en vreg vco_regulator",
+        f"rring vreg 0 {ring_ohms:.6g}  $ the ring's current at vreg",
         "vsense iint iint_diode 0",
         "nint_diode iint_diode iint_diode 0 0 nmos_slvt l=42n nfin=8  $ the ring's integral port diode",
         "cint iint 0 {5p*cscale}  $ the ring's shunt across that diode",
@@ -145,8 +149,8 @@ def chain_loads():
     ]
 
 
-def dac_currents(codes, vdd, work):
-    log = ngspice.run(dac_deck(codes, vdd), work, "dac_current", minutes=10)
+def dac_currents(tuned, codes, vdd, work):
+    log = ngspice.run(dac_deck(tuned, codes, vdd), work, "dac_current", minutes=10)
     found = ngspice.values(log)
     currents = []
     for run in range(len(codes)):
@@ -159,7 +163,7 @@ def dac_currents(codes, vdd, work):
 def fit_chain(tuned, start, vdd, work):
     """Parameters of the behavioural ring and divider at this corner from the preset runs and the start run."""
     preset, target = tuned["dac_preset"], tuned["dac_code"]
-    current_preset, current_target = dac_currents([preset, target], vdd, work)
+    current_preset, current_target = dac_currents(tuned, [preset, target], vdd, work)
     amps_per_code = (current_target - current_preset) / (target - preset)
     if amps_per_code <= 0:
         raise ngspice.SimulationError("the DAC current does not rise with the code")
@@ -299,7 +303,7 @@ def closing(preset, vdd, stop, record, probes):
 
 TRANSISTOR_PROBES = ["v(ref)", "v(fb)", "v(vprop)", "i(vdd)", "i(vpump)", "v(out_p)"] + \
     [f"v(fb_count{index})" for index in reversed(range(4))]
-SETTLE_PROBES = ["v(ref)", "v(fb)", "v(vprop)", "i(vdd)", "i(vpump)", "v(vcm)", "v(sense)", "v(excess)"]
+SETTLE_PROBES = ["v(ref)", "v(fb)", "v(vprop)", "i(vdd)", "i(vpump)", "v(vcm)", "v(sense)"]
 
 
 def transistor_deck(tuned, vdd, first_edge, stop, record, preset, acquire):
@@ -333,14 +337,16 @@ def settle_deck(tuned, fit, vdd, first_edge, stop, record):
         "",
         "* BEHAVIOURAL RING AND DIVIDER",
         "* The ring's frequency follows vprop against vcm and the DAC current into a copy of its port diode.",
-        "nchain vprop vcm sense fb excess ring_divider_fit",
+        "* fb reaches the blocks through 100 Ohm, 1 ps on their inputs. Driven straight from the model, the deck",
+        "* found no operating point at ff.",
+        "nchain vprop vcm sense fb_model ring_divider_fit",
+        "rfb fb_model fb 100",
         f".model ring_divider_fit ring_divider {model} ohms={SENSE_OHMS:g} divide={DIVIDE} vdd={vdd}"
         " capacitance=1e-10",
-    ] + chain_loads() + ["", "* ANALOG BLOCKS"] + loop_blocks() + logic(tuned["dac_preset"], True, vdd) + [
+    ] + chain_loads(tuned) + ["", "* ANALOG BLOCKS"] + loop_blocks() + logic(tuned["dac_preset"], True, vdd) + [
         "",
         "* PRESET VOLTAGES",
         "* The BBPD's hold latch starts in one state and the PFD idle. vprop and vcm are left to the operating point.",
-        ".ic v(excess)=0",
     ] + closing(tuned["dac_preset"], vdd, stop, record, SETTLE_PROBES)
     return "\n".join(lines) + "\n"
 

@@ -2,13 +2,11 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-// The excess phase is a port so that the deck can hold it at 0 for the operating point. Left to the DC
-// solution, it sits at the frequency offset times capacitance over leak, far outside the phase's precision.
-module ring_divider(vprop, vcm, sense, fb, excess);
+module ring_divider(vprop, vcm, sense, fb);
     input vprop, vcm, sense;
     output fb;
-    inout excess;                           // oscillator cycles ahead of f0 * t
-    electrical vprop, vcm, sense, fb, excess;
+    electrical vprop, vcm, sense, fb;
+    electrical excess;                      // oscillator cycles ahead of f0 * t
 
     parameter real f0 = 4.5e9;              // Hz at vprop = vcm and the preset DAC current
     parameter real kvp = 3e9;               // Hz/V at vcm
@@ -25,7 +23,7 @@ module ring_divider(vprop, vcm, sense, fb, excess);
     parameter real capacitance = 1e-12;
     parameter real leak = 1e-15;
 
-    real x, corner, proportional, freq, phase, divided, sharpness, gate;
+    real x, corner, proportional, freq, running, phase, divided, sharpness, gate;
 
     analog begin
         // PORT
@@ -47,8 +45,11 @@ module ring_divider(vprop, vcm, sense, fb, excess);
         freq = f0 + proportional + hz_per_amp * (V(sense) / ohms - current0);
 
         // Only the excess phase over f0 * t is a state, so the node stays small over a long run and keeps its
-        // precision. The leak gives the node a DC path and moves the frequency by 1 mHz per cycle of excess.
-        I(excess) <+ capacitance * ddt(V(excess)) - capacitance * (freq - f0) + leak * V(excess);
+        // precision. The leak gives the node a DC path. The drive is off at the operating point: there the node
+        // would sit at the frequency offset times capacitance over leak, and tie vprop and the DAC current into
+        // a solution that failed to converge at ff.
+        running = ($abstime > 0) ? 1 : 0;
+        I(excess) <+ capacitance * ddt(V(excess)) - running * capacitance * (freq - f0) + leak * V(excess);
         phase = phase0 + f0 * $abstime + V(excess);
 
         // FEEDBACK CLOCK
