@@ -1,8 +1,9 @@
 import argparse
+import json
 import os
 import sys
 import time
-from dataclasses import replace
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
@@ -13,9 +14,12 @@ from veesample import ngspice  # noqa: E402
 
 ANCHOR_CODES = (12, 18, 28)
 TARGET_BANDWIDTH = 8e6
+BANDWIDTH_TOLERANCE = 0.05
 LOCK_LIMIT = 10e-12            # worst error over the last cycles of the default-code run
 LOCK_TAIL = 20
 LOCK_CYCLES = 120
+CHECK_AMPLITUDE = 1.8e-12      # each tone, so the BBPD sees about the lock budget's rms error
+CHECK_WINDOW = 2000            # reference cycles, so the DAC's limit cycle moves each tone by under 3%
 
 
 def folder():
@@ -30,14 +34,19 @@ def fit_blocks(work):
     lock_fit, cal_fit, figures = fit.from_blocks(work)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    fits = {"lock": asdict(lock_fit), "calibration": asdict(cal_fit)}
+    (work / "fit.json").write_text(json.dumps(fits, indent=1) + "\n")
     return lock_fit, cal_fit
 
 
 # A TARGET
 
 def a_for_bandwidth(lock_fit, codes, metrics, bandwidth=TARGET_BANDWIDTH):
-    """The metric at the pump current that gives bandwidth, interpolated in log A against log current."""
-    current = linear.current_for_bandwidth(lock_fit.loop(linear.CODE), bandwidth)
+    """The metric at the pump current that gives bandwidth, interpolated in log A against log current.
+
+    The bandwidth is the closed loop's with the integral path linearised at the BBPD's rms error in lock.
+    """
+    current = linear.current_for_bandwidth(lock_fit.loop(linear.CODE, rms_error=linear.LOCK_ERROR), bandwidth)
     currents = np.array([lock_fit.current(code) for code in codes])
     order = np.argsort(currents)
     if not currents[order[0]] <= current <= currents[order[-1]]:
@@ -59,7 +68,33 @@ def anchors(lock_fit, cal_fit, delay, work, runs):
     print(f"a_target = {a_target:.4f}")
     print(f"a_target_uq115 = {round(a_target * 2 ** 15)}")
     print(f"current_for_8mhz_ua = {current * 1e6:.2f}")
+
+    # The search's window in A that a 5% error of bandwidth maps to at either side of the target.
+    for label, scale in (("low", 1 - BANDWIDTH_TOLERANCE), ("high", 1 + BANDWIDTH_TOLERANCE)):
+        moved, _ = a_for_bandwidth(lock_fit, ANCHOR_CODES, metrics, scale * TARGET_BANDWIDTH)
+        print(f"a_window_bw_{label}_pct = {100 * (moved / a_target - 1):.2f}")
     return a_target
+
+
+# TRACKING CHECK
+
+def tracking_check(lock_fit, work):
+    """Reference modulation with the integral path tracking, against the loop linearised at the run's error."""
+    tones, transfer, _, rms = loop.small_signal(lock_fit, linear.CODE, work, amplitude=CHECK_AMPLITUDE,
+                                                hold=False, window=CHECK_WINDOW)
+    measured = 20 * np.log10(np.abs(transfer))
+    print(f"check_rms_error_ps = {rms * 1e12:.3f}")
+    linearised = lock_fit.loop(linear.CODE, rms_error=rms)
+    expected = 20 * np.log10(np.abs(linearised.closed_loop(tones)))
+    for tone, got, want in zip(tones, measured, expected):
+        print(f"check_tone_{tone / 1e6:g}mhz_db = {got:.3f}")
+        print(f"check_tone_{tone / 1e6:g}mhz_linear_db = {want:.3f}")
+    print(f"check_worst_tone_difference_db = {np.max(np.abs(measured - expected)):.3f}")
+    print(f"check_bw_tones_mhz = {loop.bandwidth_from_tones(tones, measured) / 1e6:.3f}")
+    print(f"check_peak_tones_db = {np.max(measured):.3f}")
+    bandwidth, peaking = linear.bandwidth_and_peaking(linearised)
+    print(f"check_bw_linear_mhz = {bandwidth / 1e6:.3f}")
+    print(f"check_peak_linear_db = {peaking:.3f}")
 
 
 # RUNS
@@ -68,6 +103,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--target", action="store_true", help="also run the anchor codes and derive A_target")
     parser.add_argument("--kvp-scale", type=float, default=1.0, help="scale the fitted port curve")
+    parser.add_argument("--tracking-check", action="store_true",
+                        help="only the reference-modulation run at code 18 with the integral path tracking")
     parser.add_argument("--python-search", action="store_true", help="step the search from Python, a run a code")
     options = parser.parse_args()
     started = time.time()
@@ -85,6 +122,10 @@ def main():
                              for point in (lock_fit, cal_fit))
         print(f"kvp_scale = {scale}")
     print(f"blocks_minutes = {(time.time() - started) / 60:.1f}")
+    if options.tracking_check:
+        tracking_check(lock_fit, work)
+        print(f"model_minutes = {(time.time() - started) / 60:.1f}")
+        return
 
     runs = {}
     a_target = anchors(lock_fit, cal_fit, delay, work, runs) if options.target else loop.A_TARGET
@@ -129,17 +170,20 @@ def main():
     print(f"vprop_swing_mv = {max(-swing['vprop_low_mv'], swing['vprop_high_mv']):.1f}")
 
     # LOOP FIGURES
+    # The integral path is linearised at the rms error the BBPD sees in lock. The figures held and at the limit
+    # cycle alone show how far the definition moves them.
+    for label, code in (("cal", cal_code), ("default", linear.CODE)):
+        bandwidth, peaking = linear.bandwidth_and_peaking(lock_fit.loop(code, rms_error=linear.LOCK_ERROR))
+        print(f"bw_{label}_mhz = {bandwidth / 1e6:.3f}")
+        print(f"peak_{label}_db = {peaking:.3f}")
+    print(f"lock_error_ps = {linear.LOCK_ERROR * 1e12:.3f}")
+    print(f"integral_zero_mhz = {lock_fit.loop(cal_code, rms_error=linear.LOCK_ERROR).zero_hz() / 1e6:.3f}")
     bandwidth, peaking = linear.bandwidth_and_peaking(lock_fit.loop(cal_code))
-    print(f"bw_cal_mhz = {bandwidth / 1e6:.3f}")
-    print(f"peak_cal_db = {peaking:.3f}")
-    bandwidth, peaking = linear.bandwidth_and_peaking(lock_fit.loop(linear.CODE))
-    print(f"bw_default_mhz = {bandwidth / 1e6:.3f}")
-    print(f"peak_default_db = {peaking:.3f}")
-    zero = linear.integral_zero_hz(lock_fit.kint, lock_fit.kvp, lock_fit.current(cal_code), lock_fit.resistor)
-    bandwidth, peaking = linear.bandwidth_and_peaking(lock_fit.loop(cal_code, integral_zero_hz=zero))
-    print(f"integral_zero_mhz = {zero / 1e6:.3f}")
-    print(f"bw_cal_tracking_mhz = {bandwidth / 1e6:.3f}")
-    print(f"peak_cal_tracking_db = {peaking:.3f}")
+    print(f"bw_cal_held_mhz = {bandwidth / 1e6:.3f}")
+    print(f"peak_cal_held_db = {peaking:.3f}")
+    bandwidth, peaking = linear.bandwidth_and_peaking(lock_fit.loop(cal_code, rms_error=linear.TRACK_ERROR))
+    print(f"bw_cal_limit_cycle_mhz = {bandwidth / 1e6:.3f}")
+    print(f"peak_cal_limit_cycle_db = {peaking:.3f}")
 
     try:
         errors = loop.step_response(lock_fit, linear.F0, linear.CODE, cycles=LOCK_CYCLES, folder=work, name="default")

@@ -15,7 +15,10 @@ KINT = 0.1e6            # Hz per DAC step
 DAC_MID = 1024
 MOD_HALF = 32           # reference cycles between mod changes
 TRACK_CYCLES = 16       # reference cycles a DAC step in the tracking gear
-TRACK_ERROR = 1.4e-12   # rms phase error at the BBPD in tracking, the DAC limit cycle of the lock budget
+TRACK_ERROR = 1.4e-12   # rms phase error at the BBPD from the DAC limit cycle alone
+# The BBPD sees every random term of the lock budget besides the limit cycle: ring 2, R and pump 0.4, regulator
+# and bias 0.7, divider 0.3 and limit cycle 1.4 ps rms, summed in power.
+LOCK_ERROR = float(np.sqrt(2.0 ** 2 + 0.4 ** 2 + 0.7 ** 2 + 0.3 ** 2 + 1.4 ** 2)) * 1e-12
 
 FREQUENCIES = np.logspace(5, np.log10(0.45 * FREF), 1601)
 ALIASES = 1000          # images of the reference on each side in the sampled loop
@@ -38,17 +41,23 @@ class Loop:
     pfd_delay: float = 0.0
     divide: float = DIVIDE
     integral_zero_hz: float = 0.0
+    integral_rate: float = 0.0
     sampling: bool = True
 
     def crossover_hz(self):
         """Unity-gain frequency of the bare proportional path, Kvp Icp R / (2 pi N)."""
         return self.kvp * self.current * self.resistor / (2 * np.pi * self.divide)
 
+    def zero_hz(self):
+        """Integral zero, the fixed one plus the one that integral_rate sets against the proportional path."""
+        proportional = self.kvp * self.resistor * self.current * FREF
+        return self.integral_zero_hz + self.integral_rate / proportional / (2 * np.pi)
+
     def continuous(self, frequencies):
         s = 2j * np.pi * np.asarray(frequencies, dtype=float)
         gain = 2 * np.pi * self.crossover_hz() / s
         gain = gain / (1 + s * self.resistor * self.crip) / (1 + s * self.port_tau) * np.exp(-s * self.pfd_delay)
-        return gain * (1 + 2 * np.pi * self.integral_zero_hz / s)
+        return gain * (1 + 2 * np.pi * self.zero_hz() / s)
 
     def open_loop(self, frequencies):
         frequencies = np.asarray(frequencies, dtype=float)
@@ -64,17 +73,18 @@ class Loop:
         return loop / (1 + loop)
 
 
-def integral_zero_hz(kint, kvp, current, resistor, rms_error=TRACK_ERROR, cycles=TRACK_CYCLES):
-    """Zero of the integral path, the BBPD linearised as a sign detector on a Gaussian error of rms_error.
-
-    The proportional path moves the frequency by Kvp R Icp fref per second of phase error, and the integral path's
-    frequency slews by kint fref / cycles times sqrt(2 / pi) / rms_error per second of error.
-    """
+def integral_rate(kint, rms_error=LOCK_ERROR, cycles=TRACK_CYCLES):
+    """Frequency slew of the integral path in Hz/s per second of phase error, the BBPD linearised as a sign
+    detector on a Gaussian error of rms_error, whose mean slope is sqrt(2 / pi) / rms_error."""
     if rms_error <= 0 or cycles <= 0:
         raise ValueError("the rms error and the cycles a step must be positive")
+    return kint * FREF / cycles * np.sqrt(2 / np.pi) / rms_error
+
+
+def integral_zero_hz(kint, kvp, current, resistor, rms_error=TRACK_ERROR, cycles=TRACK_CYCLES):
+    """Zero of the linearised integral path against the proportional path's Kvp R Icp fref per second of error."""
     proportional = kvp * resistor * current * FREF
-    integral = kint * FREF / cycles * np.sqrt(2 / np.pi) / rms_error
-    return integral / proportional / (2 * np.pi)
+    return integral_rate(kint, rms_error, cycles) / proportional / (2 * np.pi)
 
 
 def bandwidth_and_peaking(loop, frequencies=FREQUENCIES):

@@ -90,9 +90,12 @@ class Fit:
             low, high = (middle, high) if self.proportional_hz(middle) < change_hz else (low, middle)
         return (low + high) / 2
 
-    def loop(self, code, integral_zero_hz=0.0):
+    def loop(self, code, integral_zero_hz=0.0, rms_error=None):
+        """The linear loop at a pump code, its integral path held unless linearised at rms_error."""
+        rate = 0.0 if rms_error is None else linear.integral_rate(self.kint, rms_error)
         return linear.Loop(kvp=self.kvp, current=self.current(code), resistor=self.resistor, crip=self.crip,
-                           port_tau=self.port_tau, pfd_delay=self.pfd_delay, integral_zero_hz=integral_zero_hz)
+                           port_tau=self.port_tau, pfd_delay=self.pfd_delay, integral_zero_hz=integral_zero_hz,
+                           integral_rate=rate)
 
 
 # DECK
@@ -550,20 +553,24 @@ def tone_responses(times, signal, tones_hz):
     return np.array([complex(solution[2 + 2 * k], -solution[3 + 2 * k]) for k in range(len(tones_hz))])
 
 
-def small_signal(fit, code, folder=None, tones_mhz=TONES, amplitude=TONE_AMPLITUDE):
-    """Closed-loop transfer from reference phase to fb phase at each tone, integral path held."""
+def small_signal(fit, code, folder=None, tones_mhz=TONES, amplitude=TONE_AMPLITUDE, hold=True, window=SMALL_WINDOW):
+    """Closed-loop transfer from reference phase to fb phase at each tone, and the rms phase error at the BBPD.
+
+    The integral path is held unless hold is False, when it tracks from the mid code.
+    """
     tones = np.array(tones_mhz) * 1e6
-    cycles = SMALL_SETTLE + SMALL_WINDOW
+    cycles = SMALL_SETTLE + window
     rising_edges, modulation = tone_edges(first_feedback(fit.f0), cycles + 1, tones, amplitude)
-    events, _, elapsed = simulate(f"small_code{code}", deck(fit, rising_edges[-1], "1p", code, rising_edges),
-                                  folder)
+    name = f"small_code{code}" + ("" if hold else "_tracking")
+    events, _, elapsed = simulate(name, deck(fit, rising_edges[-1], "1p", code, rising_edges, hold=hold),
+                                  folder, minutes=30)
     ref, fb = rising(events, "ref"), rising(events, "fb")
     errors = measure.phase_error(ref, fb)
-    window = slice(SMALL_SETTLE, SMALL_SETTLE + SMALL_WINDOW)
-    ideal = ref[window] - modulation[window]
-    inputs = tone_responses(ideal, ref[window] - ideal, tones)
-    outputs = tone_responses(ideal, ref[window] + errors[window] - ideal, tones)
-    return tones, outputs / inputs, elapsed
+    span = slice(SMALL_SETTLE, SMALL_SETTLE + window)
+    ideal = ref[span] - modulation[span]
+    inputs = tone_responses(ideal, ref[span] - ideal, tones)
+    outputs = tone_responses(ideal, ref[span] + errors[span] - ideal, tones)
+    return tones, outputs / inputs, elapsed, float(np.std(errors[span]))
 
 
 def bandwidth_from_tones(tones, gains_db):
@@ -602,7 +609,7 @@ def main():
             if abs(result["metric"] / closed - 1) > 0.03:
                 failures.append(f"the metric at code {code} is more than 3% from the closed form")
     if options.run in ("small", "all"):
-        tones, transfer, _ = small_signal(fit, linear.CODE)
+        tones, transfer, _, _ = small_signal(fit, linear.CODE)
         expected = fit.loop(linear.CODE).closed_loop(tones)
         for tone, got, want in zip(tones, transfer, expected):
             print(f"tone_{tone / 1e6:g}mhz_db = {20 * np.log10(abs(got)):.3f}")

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -166,6 +168,39 @@ def test_integral_zero_by_hand():
     assert zero == pytest.approx(2.10e6, rel=0.01)
     with pytest.raises(ValueError):
         linear.integral_zero_hz(0.27e6, 3e9, 90e-6, 2.7e3, rms_error=0)
+
+
+def test_lock_error_is_the_budget_summed_in_power():
+    assert linear.LOCK_ERROR == pytest.approx(2.588e-12, rel=1e-3)
+    assert linear.LOCK_ERROR > linear.TRACK_ERROR
+
+
+def test_integral_rate_sets_the_zero_against_the_current():
+    rate = linear.integral_rate(0.27e6, rms_error=1.4e-12)
+    assert rate == pytest.approx(0.27e6 * 250e6 / 16 * np.sqrt(2 / np.pi) / 1.4e-12, rel=1e-9)
+    loop_at = linear.Loop(kvp=3e9, current=90e-6, integral_rate=rate)
+    assert loop_at.zero_hz() == pytest.approx(linear.integral_zero_hz(0.27e6, 3e9, 90e-6, 2.7e3), rel=1e-9)
+    assert linear.Loop(kvp=3e9, current=180e-6, integral_rate=rate).zero_hz() == pytest.approx(
+        loop_at.zero_hz() / 2, rel=1e-9)
+    with pytest.raises(ValueError):
+        linear.integral_rate(0.27e6, rms_error=-1e-12)
+
+
+def test_integral_path_raises_bandwidth_and_peaking_as_the_error_falls():
+    fit = loop.Fit(kint=0.27e6)
+    held = linear.bandwidth_and_peaking(fit.loop(linear.CODE))
+    lock = linear.bandwidth_and_peaking(fit.loop(linear.CODE, rms_error=linear.LOCK_ERROR))
+    cycle = linear.bandwidth_and_peaking(fit.loop(linear.CODE, rms_error=linear.TRACK_ERROR))
+    assert held[0] < lock[0] < cycle[0]
+    assert held[1] < lock[1] < cycle[1]
+
+
+def test_current_for_bandwidth_rescales_the_integral_zero():
+    tracking = loop.Fit(kint=0.27e6).loop(linear.CODE, rms_error=linear.LOCK_ERROR)
+    current = linear.current_for_bandwidth(tracking, 8e6)
+    found = linear.bandwidth_and_peaking(replace(tracking, current=current))[0]
+    assert found == pytest.approx(8e6, rel=1e-4)
+    assert current < linear.current_for_bandwidth(replace(tracking, integral_rate=0.0), 8e6)
 
 
 def test_metric_closed_form_at_the_default_code():

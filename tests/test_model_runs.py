@@ -24,7 +24,7 @@ def test_metric_of_the_model_against_the_closed_form(folder, code):
 
 def test_linear_loop_against_reference_modulation(folder):
     fit = loop.Fit()
-    tones, transfer, _ = loop.small_signal(fit, linear.CODE, folder)
+    tones, transfer, _, _ = loop.small_signal(fit, linear.CODE, folder)
     expected = fit.loop(linear.CODE).closed_loop(tones)
     assert 20 * np.log10(np.abs(transfer)) == pytest.approx(20 * np.log10(np.abs(expected)), abs=0.35)
     measured = loop.bandwidth_from_tones(tones, 20 * np.log10(np.abs(transfer)))

@@ -1,0 +1,48 @@
+import numpy as np
+import pytest
+
+from model import linear, loop, step
+
+PRESETS = step.Presets(preset_frequency_hz=4.4976e9, kvp_samples_hz=(4.4376e9, 4.4976e9, 4.5576e9),
+                       dac_step_hz=0.3e6, dac_preset=1016, dac_code=1024, vcm=0.29)
+
+
+def test_port_slopes_of_a_parabola():
+    offsets = np.array([-0.02, 0.0, 0.02])
+    samples = 4.5e9 + 3e9 * offsets + 5e9 * offsets ** 2
+    kvp, kvp2 = step.port_slopes(samples)
+    assert kvp == pytest.approx(3e9, rel=1e-9)
+    assert kvp2 == pytest.approx(5e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("samples", [(4.5e9, 4.4e9, 4.6e9), (4.6e9, 4.5e9, 4.4e9), (4.4e9, 4.5e9),
+                                     (4.4e9, float("nan"), 4.6e9)])
+def test_port_slopes_garbled_input_fails(samples):
+    with pytest.raises(ValueError):
+        step.port_slopes(samples)
+
+
+def test_fit_carries_the_presets():
+    fit = step.fit_for(PRESETS)
+    assert fit.f0 == PRESETS.preset_frequency_hz
+    assert fit.kvp == pytest.approx(3e9, rel=1e-9)
+    assert fit.kint == 0.3e6
+    assert fit.vcm == 0.29
+    assert fit.current(18) == pytest.approx(90e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("codes", [(1032, 1024), (1016, 1060)])
+def test_fit_refuses_a_preset_frequency_that_the_codes_do_not_give(codes):
+    presets = step.Presets(preset_frequency_hz=4.4976e9, kvp_samples_hz=(4.4376e9, 4.4976e9, 4.5576e9),
+                           dac_step_hz=0.3e6, dac_preset=codes[0], dac_code=codes[1], vcm=0.29)
+    with pytest.raises(ValueError):
+        step.fit_for(presets)
+
+
+def test_step_from_the_presets_starts_at_the_step_and_settles(tmp_path):
+    if not loop.COSIM.exists():
+        pytest.fail(f"{loop.COSIM} is not built (make cosim)")
+    errors = step.step_errors(PRESETS, folder=tmp_path, cycles=60)
+    assert errors[0] == pytest.approx(100e-12, abs=5e-12)
+    assert np.max(np.abs(errors[-10:])) < 10e-12
+    assert np.all(np.isfinite(errors))
