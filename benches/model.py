@@ -79,8 +79,11 @@ def anchors(lock_fit, cal_fit, delay, work, runs):
 # TRACKING CHECK
 
 def tracking_check(lock_fit, work):
-    """Reference modulation with the integral path tracking, against the loop linearised at the run's error."""
-    tones, transfer, _, rms = loop.small_signal(lock_fit, linear.CODE, work, amplitude=CHECK_AMPLITUDE,
+    """Reference modulation with the integral path tracking, against the loop linearised at the run's error.
+
+    The oscillator starts on 18 fref at vcm, so the DAC has no offset to slew away during the window.
+    """
+    tones, transfer, _, rms = loop.small_signal(replace(lock_fit, f0=linear.F0), linear.CODE, work, amplitude=CHECK_AMPLITUDE,
                                                 hold=False, window=CHECK_WINDOW)
     measured = 20 * np.log10(np.abs(transfer))
     print(f"check_rms_error_ps = {rms * 1e12:.3f}")

@@ -40,7 +40,7 @@ module pll_ctrl (
 
     // The metric of the loop at 8 MHz closed-loop bandwidth, UQ1.15. Placeholder from the behavioural
     // model's metric of 0.344 at code 18, tt.
-    localparam logic [15:0] A_TARGET_RESET = 16'd11272;
+    localparam logic [15:0] A_TARGET_RESET = 16'd13007;
     localparam logic [15:0] WINDOW_RESET = A_TARGET_RESET / 16'd20;
 
     localparam logic [4:0] CODE_LOW = 5'd10;

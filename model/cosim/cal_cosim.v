@@ -1,8 +1,8 @@
 // Pump code search and a behavioural TDC behind one input and one output vector for the d_cosim model.
 
 module cal_cosim #(
-    parameter int A_TARGET = 11902,           // UQ1.15
-    parameter int WINDOW = 595,               // UQ1.15
+    parameter int A_TARGET = 13007,           // UQ1.15
+    parameter int WINDOW = 650,               // UQ1.15
     parameter int START_CYCLE = 40            // clk_ref cycles after reset before the search starts
 ) (
     input  logic [4:0]  din,

@@ -1,14 +1,31 @@
 import math
 
-from model import linear
+from model import linear, loop
 from veesample import tdc
+
+
+def centred_kvp(target=loop.A_TARGET, code=linear.CODE, low=0.3e9, high=30e9):
+    """Kvp at which the closed-form metric of the default code equals the search's reset target.
+
+    The bench's gain cases scale from this Kvp, so the nominal loop calibrates to the default code and the scaled
+    ones to the end codes, whatever the target.
+    """
+    def metric(kvp):
+        return linear.metric_closed_form(kvp, code * linear.UNIT, linear.RESISTOR)
+    if not metric(high) < target < metric(low):
+        raise ValueError(f"no Kvp from {low:.3g} to {high:.3g} Hz/V gives a metric of {target}")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if metric(middle) > target else (low, middle)
+    return math.sqrt(low * high)
+
 
 # LOOP PARAMETERS
 # The band table runs geometrically between the tt vco bench's end frequencies, so band 16 gives 4.5 GHz at
 # mid DAC code.
 PARAMETERS = {
     "fref": linear.FREF,                # Hz
-    "kvp": linear.KVP,                  # Hz/V
+    "kvp": centred_kvp(),               # Hz/V
     "pump_unit": linear.UNIT,           # A per code
     "resistor": linear.RESISTOR,        # ohm
     "kint": linear.KINT,                # Hz per DAC step
