@@ -24,7 +24,7 @@ CHECK_WINDOW = 2000            # reference cycles, so the DAC's limit cycle move
 
 def folder():
     if os.environ.get("SIGNOFF_DIR"):
-        return Path(os.environ["SIGNOFF_DIR"])
+        return Path(os.environ["SIGNOFF_DIR"]).resolve()
     return ngspice.ROOT / "build" / "model" / ngspice.corner()
 
 

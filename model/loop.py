@@ -306,6 +306,8 @@ def simulate(name, text, folder=None, minutes=15):
     started = time.monotonic()
     log = ngspice.run(text, folder, name, minutes=minutes)
     elapsed = time.monotonic() - started
+    if "failed to load simulation binary" in log:
+        raise ngspice.SimulationError(f"{name}: d_cosim could not load its library, see {folder / (name + '.log')}")
     return read_vcd(folder / "events.vcd"), ngspice.values(log), elapsed
 
 
@@ -468,8 +470,12 @@ def search_sources():
 
 
 def search_library(folder, a_target, window):
-    """The code search with a behavioural TDC, built for d_cosim in folder."""
-    folder = Path(folder)
+    """The code search with a behavioural TDC, built for d_cosim in folder.
+
+    The library's path is made absolute, since d_cosim looks a relative one up under ngspice's own library folder
+    and, when it is not there, runs on with its outputs held at zero.
+    """
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     wrapper = folder / "cal_cosim.v"
     wrapper.write_text((ROOT / "model" / "cosim" / "cal_cosim.v").read_text())

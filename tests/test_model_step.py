@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from model import linear, loop, step
+from veesample import ngspice
 
 PRESETS = step.Presets(preset_frequency_hz=4.4976e9, kvp_samples_hz=(4.4376e9, 4.4976e9, 4.5576e9),
                        dac_step_hz=0.3e6, dac_preset=1016, dac_code=1024, vcm=0.29)
@@ -46,3 +47,11 @@ def test_step_from_the_presets_starts_at_the_step_and_settles(tmp_path):
     assert errors[0] == pytest.approx(100e-12, abs=5e-12)
     assert np.max(np.abs(errors[-10:])) < 10e-12
     assert np.all(np.isfinite(errors))
+
+
+def test_search_library_that_does_not_load_fails(tmp_path):
+    missing = tmp_path / "none" / "cal_cosim.so"
+    text = loop.deck(loop.Fit(), 3e-9, "5p", linear.CODE, np.array([1e-9, 5e-9]),
+                     search=(missing, 1e-9, 10e-12), cosim=False)
+    with pytest.raises(ngspice.SimulationError):
+        loop.simulate("missing_library", text, tmp_path)
