@@ -107,7 +107,7 @@ def main():
     parser.add_argument("--target", action="store_true", help="also run the anchor codes and derive A_target")
     parser.add_argument("--kvp-scale", type=float, default=1.0, help="scale the fitted port curve")
     parser.add_argument("--tracking-check", action="store_true",
-                        help="only the reference-modulation run at code 18 with the integral path tracking")
+                        help="only the tone run at code 18 with the integral path tracking")
     parser.add_argument("--python-search", action="store_true", help="step the search from Python, a run a code")
     options = parser.parse_args()
     started = time.time()

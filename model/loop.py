@@ -38,7 +38,8 @@ CAL_STEP = "5p"         # moved the metric by 0.02% against 3 ps; the TDC quanti
 # after the last of them, so the divider runs the 17-cycle period from the edge after.
 DATAPATH_START = 4
 MOD_LINE = DATAPATH_START + 1 + metric.MEAN_PERIODS
-A_TARGET = 13007 / 2 ** 15    # metric of the fitted model at tt for 8 MHz of closed-loop bandwidth, integral path tracking
+# Metric of the fitted model at tt for 8 MHz of closed-loop bandwidth with the integral path tracking
+A_TARGET = 13007 / 2 ** 15
 WINDOW = 0.05           # largest relative error of A accepted at an end code, 5% of bandwidth
 CODE_LOW, CODE_HIGH = 10, 31
 
