@@ -83,8 +83,9 @@ def tracking_check(lock_fit, work):
 
     The oscillator starts on 18 fref at vcm, so the DAC has no offset to slew away during the window.
     """
-    tones, transfer, _, rms = loop.small_signal(replace(lock_fit, f0=linear.F0), linear.CODE, work, amplitude=CHECK_AMPLITUDE,
-                                                hold=False, window=CHECK_WINDOW)
+    centred = replace(lock_fit, f0=linear.F0)
+    tones, transfer, _, rms = loop.small_signal(centred, linear.CODE, work, amplitude=CHECK_AMPLITUDE, hold=False,
+                                                window=CHECK_WINDOW)
     measured = 20 * np.log10(np.abs(transfer))
     print(f"check_rms_error_ps = {rms * 1e12:.3f}")
     linearised = lock_fit.loop(linear.CODE, rms_error=rms)
