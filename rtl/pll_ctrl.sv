@@ -38,8 +38,8 @@ module pll_ctrl (
     localparam logic [3:0] CODES = 4'd10;
     localparam logic [3:0] SEQUENCE = 4'd11;
 
-    // The metric of the loop at 8 MHz closed-loop bandwidth, UQ1.15. Placeholder from the behavioural
-    // model's metric of 0.344 at code 18, tt.
+    // Metric of the fitted model at 8 MHz closed-loop bandwidth with the integral path tracking, tt, UQ1.15
+    // (0.3969).
     localparam logic [15:0] A_TARGET_RESET = 16'd13007;
     localparam logic [15:0] WINDOW_RESET = A_TARGET_RESET / 16'd20;
 
