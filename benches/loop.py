@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import loop as model_loop, step  # noqa: E402
 from veesample import measure, ngspice, vco  # noqa: E402
 
 ROOT = ngspice.ROOT
@@ -33,6 +34,7 @@ EDGE = 20e-12
 SOURCE_OHMS = 500
 LOGIC_OHMS = 1e3
 MAX_STEP = "2p"
+VCM_NOMINAL = 0.29                 # the model's vcm source; only vprop - vcm enters its oscillator
 
 
 def folder():
@@ -434,7 +436,7 @@ def settling_run(tuned, fit, start, vdd, work):
     judged_from = ref_edges[0] + (JUDGED_FROM - 0.5) * PERIOD
     np.savetxt(work / "settle_errors.txt", np.column_stack([ref_edges, errors]), header="ref_edge_s error_s")
     return {"phase_error_ps": measure.worst_after(ref_edges, errors, judged_from) * 1e12,
-            "initial_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12,
+            "settle_errors": errors, "initial_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12,
             "settle_cycles": len(ref_edges), "settle_vcm_v": float(np.mean(vcm)),
             "settle_deck_minutes": minutes}
 
@@ -466,6 +468,20 @@ def transistor_run(tuned, start, vdd, work):
             "transistor_error_start_ps": errors[0] * 1e12, "transistor_error_end_ps": errors[-1] * 1e12,
             "transistor_cycles": len(ref_edges) - 1, "transistor_first_charge_fc": first_charge * 1e15,
             "power_mw": power * 1e3, "transistor_deck_minutes": minutes}
+
+
+def model_agreement(tuned, settle_errors, work):
+    """The fitted model's response to the same step from the same presets, against the settling run's."""
+    started = time.time()
+    curve = tuned["preset_curve_hz"]
+    presets = step.Presets(preset_frequency_hz=curve[1], kvp_samples_hz=tuple(curve),
+                           dac_step_hz=tuned["hz_per_code"], dac_preset=tuned["dac_preset"],
+                           dac_code=tuned["dac_code"], vcm=VCM_NOMINAL)
+    parts = step.measure_blocks(work / "model_blocks")
+    errors = step.step_errors(presets, parts, folder=work / "model", cycles=CYCLES)
+    np.savetxt(work / "model_errors.txt", errors)
+    return {"step_mismatch_pct": model_loop.step_mismatch_pct(errors, settle_errors),
+            "model_step_minutes": (time.time() - started) / 60}
 
 
 def main():
@@ -509,6 +525,7 @@ def main():
     sys.stdout.flush()
 
     figures = settling_run(tuned, fit, start, vdd, work)
+    figures |= model_agreement(tuned, figures.pop("settle_errors"), work)
     if not options.settle_only:
         figures |= transistor_run(tuned, start, vdd, work)
     for name, value in figures.items():

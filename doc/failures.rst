@@ -28,6 +28,23 @@ DAC preset lost at the operating point
    ran 56 MHz fast (4556.6 against 4497.6 MHz at code 905, tt), which left -200 ps of static error. Fix: the DAC
    inputs hold the preset at the operating point too.
 
+Settling deck without the regulator at ff
+   With the regulator removed from the two-run method's settling deck, the operating point did not converge at
+   ff, and with the behavioural chain driving fb directly vprop ran off to about 1e6 V. Fix: the regulator stays
+   on a resistor that draws the ring's measured current, and fb reaches the blocks through 100 ohm.
+
+Behavioural phase node at the operating point
+   The excess-phase node sat at C times the frequency offset over the leak, far outside the phase's precision.
+   Fix: the phase drive is off at the operating point.
+
+Settling deck at a 5 or 10 ps step
+   Both aborted with a time step too small at the first reference or fb edge. The deck stays at 2 ps.
+
+Ten-cycle transistor run not in lock
+   The transistor ring falls from 4.555 GHz at 0.5 ns to about 4.48 GHz at tt over 12 to 20 ns, so a run started
+   20 ps from lock drifts to 109 ps and the correction reads as the wrong sign. Eight warm-up cycles let the error
+   grow to 87 ps before the step. Open.
+
 Loop logic
 ----------
 
@@ -259,6 +276,23 @@ Oscillator started slow
 
 First fb edge one period early
    The counter started at 0, so the first divided period was 17 cycles. Fix: the counter starts at N - 1.
+
+Search library not loaded
+   A relative run folder made the d_cosim library path relative, so ngspice looked in its own library folder and
+   ran with the search outputs stuck at 0. Fix: the folder is made absolute, and a run whose library does not
+   load fails.
+
+Logic bench tied to the old target
+   With A_target at 0.3969 the logic bench failed six cases, because its nominal Kvp assumed the target lay at
+   code 18. Fix: the bench's Kvp is derived from the target, so nominal gain still calibrates to code 18.
+
+Second d_cosim instance held the DAC code at 0
+   Beside the search's own d_cosim instance the integral path's DAC code stayed at 0, which put the oscillator
+   257 MHz off and read A 15% high. Fix: the search runs take the DAC code from the preset ties and check it.
+
+Regulator settling in the model's block runs
+   From the operating point the new ring's frequency drifted 76 MHz over about 12 ns at tt, so the DAC step came
+   out wrong. Fix: 14 ns of settling before each port run, with the DAC step between the two operating codes.
 
 Measurements
 ------------
