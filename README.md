@@ -28,42 +28,69 @@ helpers are the Python package `veesample/`.
 
 ## Results
 
-Figures come from the runs named in the last column. "Schematic" means the transistor subcircuits with 0.15 fF
-of wire load on every local net. No layout exists, and nothing here is extracted.
+"Schematic" means the transistor subcircuits with 0.15 fF of wire load on every local net, and "model" the
+behavioural loop fitted to block runs of the schematic at the same corner. No layout exists, and nothing here is
+extracted. Unless the last column says otherwise, every figure comes from the clean-clone CI run of `signoff run
+signoff/pll.toml` at the commit that added this table (CI run below). Every row that is not met, and every part
+not built yet, is listed in `signoff/pending` with its figure.
 
-| Quantity | tt | ss | ff | Limit | Source and run |
+| Quantity | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, GHz | 2.810 | 1.923 | 4.287 (missed) | at most 4.0 | schematic, vco bench in CI's `signoff run` |
-| Highest frequency, GHz | 7.423 | 5.103 | 10.907 | at least 4.75 | schematic, vco bench in CI's `signoff run` |
-| Least band overlap in 4.0 to 4.75 GHz, % | 9.01 | 3.68 | 12.05 | at least 3 | schematic, vco bench in CI's `signoff run` |
-| Kvp at 4.5 GHz, GHz/V | 2.80 | 2.42 | | | schematic, loop bench preset search |
-| DAC step at 4.5 GHz, MHz | 0.27 | 0.18 | | at most 0.5 | schematic, loop bench preset search |
-| Phase error from cycle 30 on, ps | 5.05 | 18.98 (missed) | does not run | at most 10 | schematic, loop bench in CI's `signoff run` (ff: no band reaches 4.5 GHz at mid DAC code) |
-| Power in lock, TDC off, mW | 0.784 | | | at most 20 | schematic, loop bench |
-| Loop bench wall time, min | 30.5 | 30.1 | | | whole bench with the preset search, CI's `signoff run` on a clean clone |
-| Transistor deck wall time, min | 25.2 to 30.0 | 24.7 to 29.2 | | two-run method above 30 | the closed-loop deck alone, two clean-clone CI runs of `signoff run` with the corners sharing the cores; 18.9 at tt in the reversed-detector run below, with the machine otherwise quiet |
-| Phase error from cycle 30 on, ps | 0.50 | | | | model, `make model-lock` |
-| Calibration metric at pump code 12, 18, 28 | 0.497, 0.344, 0.223 | | | falls as the code rises | model with the RTL datapath and the tt TDC stage delay of 10.60 ps, `make model-cal` |
-| PFD reset pulse, ps | 39.6 | 52.4 | 32.1 | 30 to 60 | schematic, pfd bench |
-| Pump up/dn mismatch, % | 0.25 | 1.42 | 0.24 | at most 5 | schematic, pump_match bench (nominal devices) |
-| BBPD offset, ps / slowest decision, ps | 0.003 / 67 | 0.003 / 92 | 0.002 / 50 | 1 / 1000 | schematic, bbpd bench |
+| Lowest and highest frequency, GHz | 2.600, 6.210 | 1.958, 5.074 | 3.494, 7.643 | at most 4.0, at least 4.75 | schematic, vco bench |
+| Range margin below 4.0 and above 4.75 GHz, % | 35.0, 30.7 | 51.0, 6.8 | 12.7, 60.9 | at least 5 | schematic, vco bench |
+| Least band overlap in 4.0 to 4.75 GHz, % | 9.68 | 10.31 | 9.04 | at least 3 | schematic, vco bench |
+| DAC span less the largest band step, points | 10.5 | 10.8 | 9.8 | at least 5 | schematic, vco bench |
+| DAC step at 4.5 GHz, MHz | 0.304 | 0.301 | 0.261 | at most 0.5 | schematic, vco bench |
+| Kvp at vcm, GHz/V | 3.35 | 3.43 | 3.17 | 2.17 to 5.0 | schematic, vco bench |
+| Port slope at vcm against its mean over +/-80 mV, % | 2.8 | 2.5 | 6.3 | at most 10 | schematic, vco bench |
+| Ring and regulator power, mW | 1.11 | 0.87 | 1.36 | | schematic, vco bench |
+| Pushing, worst of 10, 30 and 100 MHz, GHz/V | 0.155 | 0.78 (missed) | 0.143 | at most 0.3 | schematic, pushing bench |
+| Regulator's share of jitter, ps | 0.52 | | | at most 0.7 | schematic noise and model transfer, vreg_noise bench |
+| Phase error from cycle 30 on, ps | 13.81 (missed) | 16.52 (missed) | 10.36 (missed) | at most 10 | settling run of the loop bench (behavioural ring and divider, other blocks schematic) |
+| Measured static error of the DAC preset, ps | 19.7 | 18.5 | 16.0 | at least 15 | schematic, loop bench presets |
+| fb count errors in ten locked cycles | 0 | 0 | 0 | 0 | schematic, loop bench transistor run |
+| Correction of a 20 ps step in ten cycles | wrong (missed) | wrong (missed) | wrong (missed) | toward zero | schematic, loop bench transistor run |
+| Power in lock, TDC off, mW | 1.78 | 1.44 | 2.17 | at most 20 at tt | schematic, loop bench transistor run |
+| Model against the settling run, % | 22.6 (missed) | | | at most 20 | model and settling run, hand run at tt |
+| Calibrated pump code | 14 | 13 | 15 | | model, model bench with the RTL search |
+| Calibrated bandwidth, MHz, and peaking, dB | 8.16, 1.18 | 8.20, 1.31 | 7.96, 1.12 | 6.8 to 9.2, at most 2 | model, model bench |
+| Default-code bandwidth, MHz, and peaking, dB | 10.34, 0.79 | 11.22, 0.77 | 9.37, 0.84 | locks, at most 3 | model, model bench |
+| vprop swing during calibration, mV | -53.6 to 53.5 | -48.6 to 47.7 | -63.3 to 65.1 | | model, model bench |
+| PFD reset pulse, shortest and longest, ps | 39.8, 42.2 | 49.7, 53.2 | 33.6, 35.6 | 30 to 60 | schematic, pfd bench |
+| PFD pulses beyond one a period, or missing | 0 | 0 | 0 | 0 | schematic, pfd bench over offsets to +/-1.5 ns |
+| Pump mismatch, nominal and worst of 10 seeds, % | 0.20, 3.69 | 1.61, 3.35 | 0.10, 4.16 | at most 5 | schematic, pump_seeds bench |
+| vcm movement at a pump pulse, mV | 0.58 | 0.48 | 1.29 | at most 2 | schematic, vcm_pulse bench |
+| Bias copy error, nominal and worst of 10 seeds, % | 0.22, 2.45 | 1.62, 3.08 | 0.09, 2.56 | 2 and 5 | schematic, bias bench |
+| BBPD offset, ps, and slowest decision, ps | 0.003, 67 | 0.003, 92 | 0.002, 50 | 1, 1000 | schematic, bbpd bench |
 | TDC stage delay, ps | 10.60 | 14.44 | 8.21 | 8 to 15 | schematic, tdc bench |
 | TDC capture errors over one reference period | 0 | 0 | 0 | 0 | schematic, tdc_capture bench |
+| Divider held level, % of vdd | 97.3 | 97.4 | 97.1 | at least 90 | schematic, divider bench at 4.5, 3.4 and 2 GHz |
 | Divider periods other than 17 or 18 with mod toggled | 0 | 0 | 0 | 0 | schematic, divider bench |
 | Output buffer duty cycle, % | 51.8 | 50.6 | 52.1 | 47 to 53 | schematic, buffer bench |
 
-The loop bench starts from preset codes found by a short run of the loaded oscillator at the same corner, with
-the DAC preset 15 ps of static error below target and the integral path in its acquisition gear. The first
-reference edge comes 100 ps ahead of the first feedback edge. At tt the error falls from 99.6 ps to -5.5 ps at cycle 28 and ends at 0.7 ps at cycle
-40. The whole transistor deck ran within 30 minutes at tt, so the two-run method of the specification is not
-used. Under CI's load it reached exactly 30.0 minutes once, so that margin is listed in `signoff/pending`.
+Bandwidth is the closed-loop -3 dB of the phase transfer at N = 18 with the ripple pole, the PFD's sampling, the
+port pole and the integral path linearised at the lock budget's 2.59 ps rms error. A_target (0.3969) is the
+fitted model's metric at 8 MHz at tt. With the integral path held, the calibrated bandwidth is 6.90, 6.91 and
+6.72 MHz, and at the 1.4 ps limit cycle alone peaking reaches 2.00 dB at tt and 2.24 dB at ss. The calibration at
+0.65 and 1.5 times the tt Kvp ended at codes 26 and 11 with cal_fail low (model, run outside CI before the
+final A_target).
 
-The same run with the detector's hold latch reversed (`tests/faults/bbpd_swapped.patch`, applied to a copy
-and run once by hand at tt, outside CI) ends 45.8 ps off, so the row catches a reversed integral path.
-`doc/plots/lock_tt.png` shows the tt run of `signoff sim signoff/pll.toml loop --corner tt`, whose
-figures equal CI's (5.048 ps); `doc/plots/lock.py` generated it from that run's `errors.txt`.
-`doc/plots/tuning.png` shows the band table at tt, ss and ff from CI's vco bench runs;
-`doc/plots/tuning.py` generated it from their logs. Every row that is not met yet, and every part not built yet, is listed in `signoff/pending`.
+The loop bench uses the specification's two-run method, because the whole transistor deck took 34 minutes at
+tt with the machine loaded. The settling run puts a behavioural ring and divider, fitted to the chain's runs at
+that corner, among the other blocks on transistors, and starts from the preset codes with a 100 ps step and a
+DAC preset whose static error is measured on the chain. Ten reference cycles on transistors alone, started
+20 ps from lock, give the count and the power. The pump code is preset at the register's default of 18, because
+the lock row must hold whether or not calibration has run. The fitted model runs the same step from the same
+presets, and its per-cycle error is compared with the settling run's.
+
+With the detector's hold latch reversed (`tests/faults/bbpd_swapped.patch`, applied to a copy and run once at tt
+outside CI), the settling run ends 43.0 ps off with 48.8 ps from cycle 30 on, so the row catches a reversed
+integral path.
+
+Block benches ran once at ff models, 0.665 V and 125 C with `make ff-hot`; `doc/ff_hot.rst` holds the figures.
+Two budgets break there and are listed: the pump's worst seed (5.97%) and the PFD's net width error (5.56 ps).
+`doc/plots/tuning.py` and `doc/plots/lock.py` drew the first core's band table and lock transient, and have not
+been rerun on this core.
 
 ## Logic
 
@@ -126,11 +153,14 @@ make loop     # the closed loop on transistors at tt, with its lock and power fi
 make test     # the unit tests of the measurements, the logic and the model
 ```
 
-`make loop` runs `benches/loop.py` at tt and prints its figures, and its runs land in `build/loop/tt`.
-`signoff sim signoff/pll.toml loop --corner tt` runs the same bench under the sign-off command and holds it to
-the rows. Other targets: `make vco` (the band table at tt), `make model-cal` (the behavioural loop and the calibration
-metric at three pump codes), `make tables` (gm/ID and delay tables of the kit's devices), `make rtl-reset`,
-`make rtl-lint`, `make rtl-synth` and `make cosim-test`.
+`make loop` runs `benches/loop.py` at tt (presets, the settling run, the ten-cycle transistor run and the model's
+step) and prints its figures; its runs land in `build/loop/tt`. `signoff sim signoff/pll.toml loop --corner tt`
+runs the same bench under the sign-off command and holds it to the rows. Other targets: `make vco` (the band
+table at tt), `make model` (block fits, calibration and loop figures at tt), `make model-target` (A_target),
+`make model-cal` (the nominal behavioural loop's metric at codes 12, 18 and 28 against the closed form),
+`make logic-bench` (the cocotb bench and the reset test), `make ff-hot` (block benches at ff models, 0.665 V and
+125 C), `make tables` (gm/ID and delay tables of the kit's devices), `make rtl-lint`, `make rtl-synth` and
+`make cosim-test`.
 
 ## Sign-off
 
