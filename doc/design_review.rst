@@ -178,7 +178,8 @@ configuration.
      - The loop bench computed its preset's static error from a chord Kvp, so the ss miss measured the preset.
      - medium
      - The preset's static error is measured on the chain at that corner and is at least 15 ps.
-     - The loop bench prints ``preset_static_error_ps``. LOOP_NL5
+     - The loop bench prints ``preset_static_error_ps`` (19.7, 18.5 and 16.0 ps at tt, ss and ff). The
+       reversed-detector patch on a copy at tt ends the settling run 43.0 ps off, so the row fails.
    * - NL-6
      - The PFD's x nodes floated and fired a second pulse pair at ss and ff hot.
      - high
@@ -195,7 +196,7 @@ configuration.
      - The TDC's stage delay is 14.44 ps at ss against 15, with wire about 0.15 of a node.
      - medium
      - Not yet changed.
-     - Row tdc_stage_delay at every corner; the doubled wire-load rerun is pending.
+     - Row tdc_stage_delay at every corner (14.44 ps at ss); the doubled wire-load rerun is pending.
    * - NL-9
      - The bias copies were 6% low at ss and about 10% a copy in mismatch.
      - high
@@ -207,12 +208,16 @@ configuration.
      - high
      - ``model/linear.py`` carries the PFD's sampling, the port pole, the ripple pole and the integral path,
        and gives peaking.
-     - MODEL_NL10
+     - The model bench at every corner (rows bandwidth_calibrated, peaking_calibrated, peaking_default).
+       ``tests/test_model.py`` holds linear.py against a reference-modulation run with the integral path held
+       (0.9% on bandwidth); with the integral path tracking the run gave 7% less bandwidth than linear.py, which
+       is listed.
    * - NL-11
      - The 18 to 17 step swung vprop 89 to 137 mV below vcm, past the pump's window.
      - high
      - The sequencer searches band and DAC for 17.5 fref before calibration, so the swing is centred on vcm.
-     - MODEL_NL11
+     - The model bench prints ``vprop_swing_mv`` (-54 to +54, -49 to +48 and -63 to +65 mV at tt, ss and ff),
+       and the logic bench checks the swing's centre in every cold start.
    * - NL-12
      - fb_count sampled on the rising clk_ref edge hit the aperture every cycle in lock, and a one-cycle restart
        of calibration could be lost.
@@ -225,7 +230,8 @@ configuration.
      - The model was not fitted and shared no stimulus with the transistors.
      - medium
      - The model bench fits the oscillator's cubic and port pole and the pump's per-bit currents at each corner.
-     - LOOP_NL13
+     - The loop bench runs the fitted model from its own presets with the same step and prints
+       ``step_mismatch_pct`` against the settling run (row model_agreement; 22.6% at tt in a hand run, listed).
    * - NL-14
      - Nothing anchored the metric, peaking or the divide by 17 absolutely.
      - medium
