@@ -55,7 +55,10 @@ def locked_loop(error):
 def test_proportional_step_removes_gain_times_error(error):
     loop = locked_loop(error)
     gain = loop.gain(18) / (18 * PARAMETERS["fref"])
-    assert gain == pytest.approx(0.162, rel=0.01)
+    # Kvp Icp R over N fref, by hand: the proportional path alone removes this share of the error a cycle.
+    expected = PARAMETERS["kvp"] * 18 * PARAMETERS["pump_unit"] * PARAMETERS["resistor"] / (18 * PARAMETERS["fref"])
+    assert 0.1 < expected < 0.2
+    assert gain == pytest.approx(expected, rel=0.01)
     loop.window(loop.first_rising + 0.5 * PERIOD, outputs(pump_code=18))
     following = loop.next_edge - loop.reference_time(2)
     assert following == pytest.approx(error * (1 - gain), rel=1e-6)
