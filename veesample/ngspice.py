@@ -26,14 +26,24 @@ def corner():
 
 
 def init_folder():
-    """The folder of the .spiceinit that loads the device models: signoff's own, else ours."""
+    """The folder of a .spiceinit that loads the device models and the project's Verilog-A models.
+
+    Under signoff its own .spiceinit comes first, and any of build/osdi that it does not load already is added.
+    """
+    own = sorted((ROOT / "build" / "osdi").glob("*.osdi"))
     if os.environ.get("SPICE_USERINIT_DIR"):
-        return Path(os.environ["SPICE_USERINIT_DIR"])
-    folder = ROOT / "build" / "spiceinit"
+        given = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
+        if not given.exists():
+            raise SimulationError(f"{given} is missing")
+        lines = given.read_text().splitlines()
+        folder = ROOT / "build" / "spiceinit" / f"signoff_{os.getpid()}"
+    else:
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
+                 f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi"]
+        folder = ROOT / "build" / "spiceinit"
+    loaded = "\n".join(lines)
+    lines += [f"osdi '{path}'" for path in own if path.name not in loaded]
     folder.mkdir(parents=True, exist_ok=True)
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
-             f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi"]
-    lines += [f"osdi '{path}'" for path in sorted((ROOT / "build" / "osdi").glob("*.osdi"))]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     return folder
 
