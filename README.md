@@ -30,9 +30,9 @@ helpers are the Python package `veesample/`.
 
 "Schematic" means the transistor subcircuits with 0.15 fF of wire load on every local net, and "model" the
 behavioural loop fitted to block runs of the schematic at the same corner. No layout exists, and nothing here is
-extracted. Unless the last column says otherwise, every figure comes from the clean-clone CI run of `signoff run
-signoff/pll.toml` at the commit that added this table (CI run below). Every row that is not met, and every part
-not built yet, is listed in `signoff/pending` with its figure.
+extracted. Unless the last column says otherwise, every figure comes from `signoff run signoff/pll.toml` on a
+clean clone of commit f613ce0 with an empty HOME (the CI run). Every row that is not met, and every part not
+built yet, is listed in `signoff/pending` with its figure.
 
 | Quantity | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -56,7 +56,8 @@ not built yet, is listed in `signoff/pending` with its figure.
 | Calibrated bandwidth, MHz, and peaking, dB | 8.16, 1.18 | 8.20, 1.31 | 7.96, 1.12 | 6.8 to 9.2, at most 2 | model, model bench |
 | Default-code bandwidth, MHz, and peaking, dB | 10.34, 0.79 | 11.22, 0.77 | 9.37, 0.84 | locks, at most 3 | model, model bench |
 | vprop swing during calibration, mV | -53.6 to 53.5 | -48.6 to 47.7 | -63.3 to 65.1 | | model, model bench |
-| PFD reset pulse, shortest and longest, ps | 39.8, 42.2 | 49.7, 53.2 | 33.6, 35.6 | 30 to 60 | schematic, pfd bench |
+| PFD reset pulse, shortest and longest, ps | 38.4, 41.9 | 47.9, 52.8 | 32.5, 35.4 | 30 to 60 | schematic, pfd bench |
+| PFD net width error against the offset, ps | 4.07 | 6.09 (missed) | 3.39 | at most 5 | schematic, pfd bench into the real pump |
 | PFD pulses beyond one a period, or missing | 0 | 0 | 0 | 0 | schematic, pfd bench over offsets to +/-1.5 ns |
 | Pump mismatch, nominal and worst of 10 seeds, % | 0.20, 3.69 | 1.61, 3.35 | 0.10, 4.16 | at most 5 | schematic, pump_seeds bench |
 | vcm movement at a pump pulse, mV | 0.58 | 0.48 | 1.29 | at most 2 | schematic, vcm_pulse bench |
@@ -89,8 +90,10 @@ integral path.
 
 Block benches ran once at ff models, 0.665 V and 125 C with `make ff-hot`; `doc/ff_hot.rst` holds the figures.
 Two budgets break there and are listed: the pump's worst seed (5.97%) and the PFD's net width error (5.56 ps).
-`doc/plots/tuning.py` and `doc/plots/lock.py` drew the first core's band table and lock transient, and have not
-been rerun on this core.
+`doc/plots/tuning.png` shows the band table at tt, ss and ff of the vco bench run by `signoff sim
+signoff/pll.toml vco --corner tt,ss,ff` on this core, drawn by `doc/plots/tuning.py` from its logs.
+`doc/plots/lock_tt.png` shows the settling run at tt with the fitted model's step, drawn by `doc/plots/lock.py`
+from the CI run's `settle_errors.txt` and `model_errors.txt`.
 
 ## Logic
 
