@@ -51,7 +51,7 @@ built yet, is listed in `signoff/pending` with its figure.
 | fb count errors in ten locked cycles | 0 | 0 | 0 | 0 | schematic, loop bench transistor run |
 | Correction of a 20 ps step in ten cycles | wrong (missed) | wrong (missed) | wrong (missed) | toward zero | schematic, loop bench transistor run |
 | Power in lock, TDC off, mW | 1.78 | 1.44 | 2.17 | at most 20 at tt | schematic, loop bench transistor run |
-| Model against the settling run, % | 22.6 (missed) | | | at most 20 | model and settling run, hand run at tt |
+| Model against the settling run, % | 22.6 (missed) | 34.5 (missed) | 23.6 (missed) | at most 20 | model and settling run, loop bench |
 | Calibrated pump code | 14 | 13 | 15 | | model, model bench with the RTL search |
 | Calibrated bandwidth, MHz, and peaking, dB | 8.16, 1.18 | 8.20, 1.31 | 7.96, 1.12 | 6.8 to 9.2, at most 2 | model, model bench |
 | Default-code bandwidth, MHz, and peaking, dB | 10.34, 0.79 | 11.22, 0.77 | 9.37, 0.84 | locks, at most 3 | model, model bench |
