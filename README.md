@@ -84,6 +84,10 @@ DAC preset whose static error is measured on the chain. Ten reference cycles on 
 the lock row must hold whether or not calibration has run. The fitted model runs the same step from the same
 presets, and its per-cycle error is compared with the settling run's.
 
+In the clean-clone run each corner's loop bench took 36 minutes with every bench sharing the 8 cores (settling
+deck about 12, transistor deck 10), the model bench 18 to 20, the vco bench about 18 and the TDC capture bench over
+16; `make test` took 9 minutes. The whole CI run is over its 60-minute aim, which is listed.
+
 With the detector's hold latch reversed (`tests/faults/bbpd_swapped.patch`, applied to a copy and run once at tt
 outside CI), the settling run ends 43.0 ps off with 48.8 ps from cycle 30 on, so the row catches a reversed
 integral path.
