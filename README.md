@@ -60,7 +60,7 @@ built yet, is listed in `signoff/pending` with its figure.
 | PFD net width error against the offset, ps | 4.07 | 6.09 (missed) | 3.39 | at most 5 | schematic, pfd bench into the real pump |
 | PFD pulses beyond one a period, or missing | 0 | 0 | 0 | 0 | schematic, pfd bench over offsets to +/-1.5 ns |
 | Pump mismatch, nominal and worst of 10 seeds, % | 0.20, 3.69 | 1.61, 3.35 | 0.10, 4.16 | at most 5 | schematic, pump_seeds bench |
-| vcm movement at a pump pulse, mV | 0.58 | 0.48 | 1.29 | at most 2 | schematic, vcm_pulse bench |
+| vcm movement at a pump pulse, mV | 0.58 | 0.89 | 1.29 | at most 2 | schematic, vcm_pulse bench |
 | Bias copy error, nominal and worst of 10 seeds, % | 0.22, 2.45 | 1.62, 3.08 | 0.09, 2.56 | 2 and 5 | schematic, bias bench |
 | BBPD offset, ps, and slowest decision, ps | 0.003, 67 | 0.003, 92 | 0.002, 50 | 1, 1000 | schematic, bbpd bench |
 | TDC stage delay, ps | 10.60 | 14.44 | 8.21 | 8 to 15 | schematic, tdc bench |
