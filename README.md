@@ -44,7 +44,7 @@ built yet, is listed in `signoff/pending` with its figure.
 | Kvp at vcm, GHz/V | 3.35 | 3.43 | 3.17 | 2.17 to 5.0 | schematic, vco bench |
 | Port slope at vcm against its mean over +/-80 mV, % | 2.8 | 2.5 | 6.3 | at most 10 | schematic, vco bench |
 | Ring and regulator power, mW | 1.11 | 0.87 | 1.36 | | schematic, vco bench |
-| Pushing, worst of 10, 30 and 100 MHz, GHz/V | 0.155 | 0.78 (missed) | 0.143 | at most 0.3 | schematic, pushing bench |
+| Pushing, worst of 10, 30 and 100 MHz, GHz/V | 0.052 | 0.654 (missed) | 0.143 | at most 0.3 | schematic, pushing bench (ff from the core branch run, before the merge) |
 | Regulator's share of jitter, ps | 0.52 | | | at most 0.7 | schematic noise and model transfer, vreg_noise bench |
 | Phase error from cycle 30 on, ps | 13.81 (missed) | 16.52 (missed) | 10.36 (missed) | at most 10 | settling run of the loop bench (behavioural ring and divider, other blocks schematic) |
 | Measured static error of the DAC preset, ps | 19.7 | 18.5 | 16.0 | at least 15 | schematic, loop bench presets |
