@@ -1,7 +1,12 @@
 RTL_SOURCES := rtl/integral_path.sv rtl/cal_datapath.sv rtl/cal_control.sv rtl/pll_ctrl.sv
 COSIM_LIBRARY := build/cosim/integral_cosim.so
 
-BUILD_TARGETS += cosim
+RTL_BENCHES := build/rtl/cal_stream.vvp build/rtl/cal_control.vvp build/rtl/pll_ctrl.vvp build/rtl/integral.vvp \
+	build/rtl/reset.vvp
+
+# The test benches are built here, so that the unit tests, the calibration metric and the sign-off, which CI
+# runs side by side, only read them.
+BUILD_TARGETS += cosim $(RTL_BENCHES)
 
 .PHONY: cosim cosim-test cal-stream cal-control logic-bench rtl-ctrl rtl-integral rtl-reset rtl-lint rtl-synth
 
