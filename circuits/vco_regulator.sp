@@ -30,20 +30,24 @@ Ndelay_p bypass_gate delayed vdd vdd pmos_rvt l=21n nfin=1  $ inverter: the bypa
 Ndelay_n bypass_gate delayed vss vss nmos_rvt l=21n nfin=1
 
 * ERROR AMPLIFIER
-* 2 mA of tail gives each input device about 17 mS and the amplifier under 2 nV/rtHz of input noise. The
-* output sits on the diode-free side, so a rise of vreg lifts the pass gate.
+* 2 mA of tail sets the input pair's thermal noise, and 512 fins of 84 nm a side keep its flicker low. The
+* output sits on the diode-free side, so a rise of vreg lifts the pass gate. The load and the pass device run at
+* the same low density, 0.5 uA a fin, so the pass gate balances near the load's VSG of 0.19 to 0.26 V and the
+* pass device stays saturated with the 0.23 V left across it at ss, where the first design, at 8 times the
+* density, went into triode and its loop gain fell to 12.
 Ntail tail ibias tail_switch vss nmos_lvt l=210n nfin=1600  $ 200 times the bias diode: 2 mA
-Ntail_switch tail_switch en vss vss nmos_slvt l=21n nfin=256  $ 30 mV at 2 mA
-Nin_set gate set tail vss nmos_slvt l=84n nfin=256  $ 4 uA a fin, moderate inversion; 84 nm for the flicker corner
-Nin_vreg sense vreg tail vss nmos_slvt l=84n nfin=256
-Nload_sense sense sense vdd vdd pmos_slvt l=84n nfin=256  $ SLVT at 4 uA a fin: LVT, or 210 nm, held sense so low that the vreg input went into triode
-Nload_gate gate sense vdd vdd pmos_slvt l=84n nfin=256
+Ntail_switch tail_switch en vss vss nmos_slvt l=21n nfin=1024  $ 7 mV at 2 mA, so the tail stays saturated at ss
+Nin_set gate set tail vss nmos_slvt l=84n nfin=512  $ 2 uA a fin lifts the tail by 30 mV at ss; 84 nm for the flicker corner
+Nin_vreg sense feedback tail vss nmos_slvt l=84n nfin=512
+Nload_sense sense sense vdd vdd pmos_slvt l=84n nfin=2048  $ 0.5 uA a fin, as the pass device
+Nload_gate gate sense vdd vdd pmos_slvt l=84n nfin=2048
 
 * PASS DEVICE
 * The amplifier's load holds the pass gate a fixed VSG below vdd, so supply ripple reaches vreg through the pass
 * device's drain conductance only, against the decoupling and the loop gain. en low pulls the gate to vdd.
-Npass vreg gate vdd vdd pmos_slvt l=42n nfin=64  $ 42 nm halves the drain conductance that carries ripple
+Npass vreg gate vdd vdd pmos_slvt l=84n nfin=512  $ the load's density at 0.24 mA; 84 nm halves the drain conductance of 42 nm
 Noff gate en vdd vdd pmos_rvt l=21n nfin=2
+Vsense vreg feedback 0  $ loop-gain injection point for the stability bench, 0 V in use
 Cdecouple vreg vss {150p*cscale}
 
 Cw_source_diode source_diode vss {cwire}
@@ -55,4 +59,5 @@ Cw_tail tail vss {cwire}
 Cw_tail_switch tail_switch vss {cwire}
 Cw_gate gate vss {cwire}
 Cw_sense sense vss {cwire}
+Cw_feedback feedback vss {cwire}
 .ends vco_regulator
