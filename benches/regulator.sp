@@ -1,12 +1,7 @@
-Ring regulator: set point, regulation and a load step
-.param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
-.include ../circuits/bias.sp
-.include ../circuits/vco_regulator.sp
-.include ../circuits/ring_vco.sp
-.include ../circuits/integral_dac.sp
+Ring regulator: loop gain, phase margin and a load step
 
 * SUPPLIES AND REFERENCE
-* The regulator has a supply of its own, so its current is ring plus regulator.
+* The regulator has a supply of its own, so its current is regulator and load.
 Vdd vdd 0 {vdd}
 Vdd_core vdd_core 0 {vdd}
 Vref_source vref_source 0 0.35
@@ -14,49 +9,50 @@ Rref vref_source vref 1k
 Ven en 0 {vdd}
 
 * CHAIN
-* The DAC sits at mid code. vprop is held at the proportional port's centre (0.29 V) by a source until the bias
-* block's vcm is built from a replica of the port's input device. The band steps from 12 to 4 at 20 ns, which
-* raises the ring's frequency and current by about half.
+* The ring is its mean current at 4.5 GHz, 0.24 mA at 0.43 V, as a resistor. The step adds half of it at 20 ns,
+* about what a band step from 12 to 4 adds.
 Xbias vdd 0 vref en ibias_cp ibias_dac ibias_reg vcm bias
 Ndiode_cp ibias_cp ibias_cp 0 0 nmos_rvt l=21n nfin=2
-Xdac vdd 0 ibias_dac vdd 0 0 0 0 0 0 0 0 0 0 iint integral_dac
-Xregulator vdd_core 0 ibias_reg en vreg vco_regulator
-Vprop vprop_source 0 0.29
-Rprop vprop_source vprop 1k
-Xring vreg 0 vprop 0 band3 band2 0 0 iint out_p out_n ring_vco
-Vband3 band3 0 pwl(0 {vdd} 20n {vdd} 20.02n 0)
-Vband2 band2 0 {vdd}
+Ndiode_dac ibias_dac ibias_dac 0 0 nmos_rvt l=21n nfin=2
+Xregulator vdd_core 0 ibias_reg en vreg vco_regulator loop_ac=1
+Rring vreg 0 1.8k
+Istep vreg 0 pwl(0 0 20n 0 20.1n 0.12m)
 
-* next-stage loads, 1 fF and a 2-fin inverter a side
-Cload_p out_p 0 1f
-Cload_n out_n 0 1f
-Nload_pp load_p out_p vdd vdd pmos_rvt l=21n nfin=2
-Nload_pn load_p out_p 0 0 nmos_rvt l=21n nfin=2
-Nload_np load_n out_n vdd vdd pmos_rvt l=21n nfin=2
-Nload_nn load_n out_n 0 0 nmos_rvt l=21n nfin=2
+* As in the vco bench, a 10 Gohm shunt on every node lets the operating point converge at ff
+.option rshunt=1e10
 
-.ic v(out_p)=0 v(xring.p1)=0.45 v(out_n)=0.45 v(xring.n1)=0
-.tran 2p 40n
+.control
 
-* LEVELS
-.meas tran vreg_v avg v(vreg) from=15n to=20n
-.meas tran set_v avg v(xregulator.set) from=15n to=20n
-.meas tran regulation_error_mv param='(vreg_v-set_v)*1e3'
-.meas tran vreg_after_v avg v(vreg) from=35n to=40n
-.meas tran load_step_mv param='(vreg_after_v-vreg_v)*1e3'
+* LOOP GAIN
+* loop_ac injects 1 V between vreg and the amplifier's input, so the loop gain is vreg over that input, inverted.
+ac dec 40 10k 10g
+let loop = -v(vreg)/v(xregulator.feedback)
+let magnitude = db(loop)
+let phase = 180/pi*cph(loop)
+meas ac loop_gain_db find magnitude at=10k
+meas ac crossover_hz when magnitude=0 fall=1
+meas ac crossover_phase find phase when magnitude=0 fall=1
+let crossover_mhz = crossover_hz*1e-6
+let phase_margin_deg = 180 + crossover_phase
+echo "regulator_loop_gain_db = $&loop_gain_db"
+echo "regulator_crossover_mhz = $&crossover_mhz"
+echo "regulator_phase_margin_deg = $&phase_margin_deg"
 
 * LOAD STEP
-* The deepest dip of vreg after the band step, from its settled value.
-.meas tran vreg_trough_v min v(vreg) from=20n to=40n
-.meas tran undershoot_mv param='(vreg_after_v-vreg_trough_v)*1e3'
-
-* RING FREQUENCY AND CURRENT
-.meas tran first_band12 when v(out_p)=0.22 rise=1 from=10n
-.meas tran last_band12 when v(out_p)=0.22 rise=31 from=10n
-.meas tran first_band4 when v(out_p)=0.22 rise=1 from=30n
-.meas tran last_band4 when v(out_p)=0.22 rise=31 from=30n
-.meas tran band12_ghz param='30/(last_band12-first_band12)*1e-9'
-.meas tran band4_ghz param='30/(last_band4-first_band4)*1e-9'
-.meas tran core_ma avg par('-i(vdd_core)*1e3') from=15n to=20n
-.meas tran core_band4_ma avg par('-i(vdd_core)*1e3') from=35n to=40n
+tran 5p 60n
+meas tran vreg_v avg v(vreg) from=10n to=20n
+meas tran set_v avg v(xregulator.set) from=10n to=20n
+meas tran vreg_after_v avg v(vreg) from=50n to=60n
+meas tran vreg_trough_v min v(vreg) from=20n to=60n
+meas tran core_current avg i(vdd_core) from=10n to=20n
+let regulation_error_mv = (vreg_v - set_v)*1e3
+let load_step_mv = (vreg_after_v - vreg_v)*1e3
+let undershoot_mv = (vreg_after_v - vreg_trough_v)*1e3
+let core_ma = -core_current*1e3
+echo "regulator_vreg_v = $&vreg_v"
+echo "regulation_error_mv = $&regulation_error_mv"
+echo "load_step_mv = $&load_step_mv"
+echo "load_undershoot_mv = $&undershoot_mv"
+echo "regulator_core_ma = $&core_ma"
+.endc
 .end

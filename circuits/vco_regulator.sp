@@ -1,20 +1,21 @@
-.subckt vco_regulator vdd vss ibias en vreg
+.subckt vco_regulator vdd vss ibias en vreg loop_ac=0
 
 * REFERENCE MIRROR
 * ibias is vref over a resistor of the same kind as the loop filter's. Long devices keep the mirrors' flicker
 * and their drain-voltage dependence low.
 Nbias_diode ibias ibias vss vss nmos_lvt l=210n nfin=8  $ terminates the 10 uA from the bias block
-Nbias_copy source_diode ibias vss vss nmos_lvt l=210n nfin=72  $ 9:1, 90 uA for the replica
-Nsource_diode source_diode source_diode vdd vdd pmos_lvt l=210n nfin=64  $ low density: saturated with 0.2 V across at ss
-Nreplica_source replica source_diode vdd vdd pmos_lvt l=210n nfin=64  $ 10 times the minimum length: vdd reaches the replica through its drain conductance only
+Nbias_copy source_diode ibias vss vss nmos_lvt l=210n nfin=720  $ 90:1, 0.9 mA for the replica
+Nsource_diode source_diode source_diode vdd vdd pmos_lvt l=210n nfin=640  $ low density: saturated with 0.2 V across at ss
+Nreplica_source replica source_diode vdd vdd pmos_lvt l=210n nfin=640  $ 10 times the minimum length: vdd reaches the replica through its drain conductance only
 
 * REPLICA STAGE
-* A quarter of a ring stage with both devices on, the NMOS with its gate at the supply and the PMOS with its gate
-* at vss, as each is at the middle of an edge. The replica's supply settles where the stage carries 90 uA, 0.43 V
-* at tt, so the ring's current, and with it its speed, follows vref/Rb through process and temperature rather
-* than a voltage.
-Nreplica_n replica replica vss vss nmos_slvt l=42n nfin=3  $ a quarter of the ring's 12-fin NMOS
-Nreplica_p vss vss replica replica pmos_slvt l=42n nfin=4  $ a quarter of the ring's 16-fin PMOS
+* 2.5 ring stages with both devices on, the NMOS with its gate at the supply and the PMOS with its gate at vss,
+* as each is at the middle of an edge. The replica's supply settles where the stage carries 0.9 mA, 0.43 V at tt,
+* so the ring's current, and with it its speed, follows vref/Rb through process and temperature rather than a
+* voltage. At a tenth of this size, 90 uA charged the 200 pF set node only to 0.40 V in the 1.4 us of bypass at
+* tt, and the rest then crept in over the filter's 200 us.
+Nreplica_n replica replica vss vss nmos_slvt l=42n nfin=30  $ 2.5 times the ring's 12-fin NMOS
+Nreplica_p vss vss replica replica pmos_slvt l=42n nfin=40  $ 2.5 times the ring's 16-fin PMOS
 
 * SET NODE FILTER
 * The 10 uA reference carries about 2e-7 of its own value per rtHz, which the replica turns into 15 nV/rtHz, and
@@ -47,7 +48,7 @@ Nload_gate gate sense vdd vdd pmos_slvt l=84n nfin=2048
 * device's drain conductance only, against the decoupling and the loop gain. en low pulls the gate to vdd.
 Npass vreg gate vdd vdd pmos_slvt l=84n nfin=512  $ the load's density at 0.24 mA; 84 nm halves the drain conductance of 42 nm
 Noff gate en vdd vdd pmos_rvt l=21n nfin=2
-Vsense vreg feedback 0  $ loop-gain injection point for the stability bench, 0 V in use
+Vsense vreg feedback 0 ac {loop_ac}  $ loop-gain injection point: the stability bench sets loop_ac to 1
 Cdecouple vreg vss {150p*cscale}
 
 Cw_source_diode source_diode vss {cwire}
