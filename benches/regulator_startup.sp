@@ -1,14 +1,11 @@
 Ring regulator start-up from en
-.param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
-.include ../circuits/bias.sp
-.include ../circuits/vco_regulator.sp
 
 * SUPPLIES AND REFERENCE
-* bias and regulator are enabled together at 10 ns, as the sequencer does.
+* bias and regulator are enabled together at 10 ns, as the sequencer does, with a 1 ns edge.
 Vdd vdd 0 {vdd}
 Vref_source vref_source 0 0.35
 Rref vref_source vref 1k
-Ven en 0 pwl(0 0 10n 0 10.1n {vdd})
+Ven en 0 pwl(0 0 10n 0 11n {vdd})
 
 * CHAIN
 * The ring is its mean current at 4.5 GHz, 0.24 mA at 0.43 V, as a resistor; its own decoupling is in the
@@ -19,16 +16,30 @@ Ndiode_dac ibias_dac ibias_dac 0 0 nmos_rvt l=21n nfin=2
 Xregulator vdd 0 ibias_reg en vreg vco_regulator
 Rring vreg 0 1.8k
 
-.tran 1n 6u 0 1n
+* As in the vco bench, a 10 Gohm shunt on every node lets the operating point converge at ff
+.option rshunt=1e10
+
+.control
+
+* START-UP
+* Steps are held to 10 ps: with 1 ns steps, or gear, the run stopped with too small a step at vref soon after
+* en's edge at tt and ff.
+tran 10p 3u 0 10p
 
 * SETTLING
-* The final value is the set node's at the end; each time is from en rising.
-.meas tran vreg_final_v avg v(vreg) from=5.5u to=6u
-.meas tran set_final_v avg v(xregulator.set) from=5.5u to=6u
-.meas tran vreg_1us_v find v(vreg) at=1.01u
-.meas tran error_1us_mv param='(vreg_1us_v-vreg_final_v)*1e3'
-.meas tran vreg_2us_v find v(vreg) at=2.01u
-.meas tran error_2us_mv param='(vreg_2us_v-vreg_final_v)*1e3'
-.meas tran vreg_peak_v max v(vreg) from=10n to=6u
-.meas tran overshoot_mv param='(vreg_peak_v-vreg_final_v)*1e3'
+* The final value is the average over the last 0.5 us, after the bypass has opened at every corner, and times
+* are from the middle of en's edge. The start-up time is the last time vreg is 1% of that value away from it.
+meas tran vreg_final_v avg v(vreg) from=2.5u to=3u
+meas tran set_final_v avg v(xregulator.set) from=2.5u to=3u
+meas tran vreg_peak_v max v(vreg) from=10n to=3u
+let error = abs(v(vreg) - vreg_final_v) - 0.01*vreg_final_v
+meas tran outside_s when error=0 cross=last
+let startup_us = (outside_s - 10.5n)*1e6
+let overshoot_mv = (vreg_peak_v - vreg_final_v)*1e3
+let set_error_mv = (vreg_final_v - set_final_v)*1e3
+echo "startup_vreg_v = $&vreg_final_v"
+echo "startup_us = $&startup_us"
+echo "startup_overshoot_mv = $&overshoot_mv"
+echo "startup_set_error_mv = $&set_error_mv"
+.endc
 .end
