@@ -26,7 +26,7 @@ def controls(tuned, vdd):
     code = vco.bits(tuned["dac_code"], 11)
     lines = [f"vband{index} band{index} 0 {level * vdd}" for index, level in zip(reversed(range(5)), band)]
     lines += [f"vcode{index} code{index} 0 {level * vdd}" for index, level in zip(reversed(range(11)), code)]
-    return lines + ["voffset prop_source centre 0"]
+    return lines + ["voffset prop_source vcm 0"]
 
 
 def gain(tuned, vdd, work):

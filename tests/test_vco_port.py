@@ -118,3 +118,61 @@ def test_wider_loop_leaves_less_jitter():
 def test_garbled_spectrum_raises(frequency, noise):
     with pytest.raises(ValueError):
         vco.jitter_share(frequency, noise, 12e9, 4.5e9)
+
+
+# TONES SHARING ONE RECORD
+
+TONES = (10e6, 30e6, 100e6)
+
+
+def test_tones_separates_three_tones_on_uneven_samples():
+    rng = np.random.default_rng(11)
+    times = np.sort(rng.uniform(20e-9, 121e-9, 4000))
+    values = 0.44 + 1e3 * times
+    for frequency, amplitude, phase in zip(TONES, (3e-3, 1e-3, 0.2e-3), (0.4, -1.1, 2.0)):
+        values = values + amplitude * np.cos(2 * np.pi * frequency * times + phase)
+    found = vco.tones(times, values, TONES)
+    assert [amplitude for amplitude, _ in found] == pytest.approx([3e-3, 1e-3, 0.2e-3], rel=1e-3)
+    assert [phase for _, phase in found] == pytest.approx([0.4, -1.1, 2.0], abs=1e-2)
+
+
+@pytest.mark.parametrize("frequencies", [(10e6, 10e6), (10e6, -30e6), (10e6, math.nan), ()])
+def test_tones_garbled_frequencies_raise(frequencies):
+    times = np.linspace(0, 200e-9, 500)
+    with pytest.raises(ValueError):
+        vco.tones(times, np.sin(2 * np.pi * 10e6 * times), frequencies)
+
+
+def test_tones_need_a_whole_period_of_the_lowest():
+    times = np.linspace(0, 80e-9, 500)
+    with pytest.raises(ValueError):
+        vco.tones(times, np.sin(2 * np.pi * 30e6 * times), (10e6, 30e6))
+
+
+def modulated(deviations, ratios, amplitude=10e-3, carrier=4.5e9, start=19e-9, stop=121e-9):
+    time = np.arange(start, stop, 1e-12)
+    phase = 2 * np.pi * carrier * time
+    vreg = np.full_like(time, 0.44)
+    for frequency, deviation, ratio in zip(TONES, deviations, ratios):
+        phase = phase - deviation / frequency * np.cos(2 * np.pi * frequency * time)
+        vreg = vreg + ratio * amplitude * np.sin(2 * np.pi * frequency * time)
+    return time, 0.22 + 0.22 * np.sin(phase), vreg
+
+
+def test_pushing_tones_known_answer():
+    time, out, vreg = modulated((3e6, 1e6, 0.4e6), (0.02, 0.01, 0.003))
+    found = vco.pushing_tones(time, out, vreg, TONES, 10e-3, 0.22)
+    assert [hz_per_v for hz_per_v, _ in found] == pytest.approx([0.3e9, 0.1e9, 0.04e9], rel=0.03)
+    assert [ratio for _, ratio in found] == pytest.approx([0.02, 0.01, 0.003], rel=0.01)
+
+
+def test_pushing_tones_follow_the_order_given():
+    time, out, vreg = modulated((0.4e6, 1e6, 3e6), (0.003, 0.01, 0.02))
+    found = vco.pushing_tones(time, out, vreg, TONES[::-1], 10e-3, 0.22)
+    assert [hz_per_v for hz_per_v, _ in found] == pytest.approx([0.3e9, 0.1e9, 0.04e9], rel=0.03)
+
+
+def test_pushing_tones_without_edges_raise():
+    time = np.arange(0, 121e-9, 1e-12)
+    with pytest.raises(ValueError):
+        vco.pushing_tones(time, np.zeros_like(time), np.full_like(time, 0.44), TONES, 10e-3, 0.22)

@@ -293,43 +293,63 @@ def port_sweep(band, code, work=None, offsets=PORT_OFFSETS, step=MAX_STEP):
 
 # SUPPLY
 
-def tone(times, values, frequency):
-    """Amplitude and phase of the component of values at frequency, by a least-squares fit.
+def tones(times, values, frequencies):
+    """Amplitude and phase of the component of values at each of frequencies, by one least-squares fit.
 
-    The fit carries an offset and a straight-line drift beside the sine and cosine, so a slow settling tail does
-    not leak into the tone. Needs at least one whole period of samples, which may be unevenly spaced.
+    The fit carries an offset and a straight-line drift beside a sine and cosine for each frequency, so a slow
+    settling tail does not leak into the tones, and tones that share the record are separated from each other.
+    Needs at least one whole period of the lowest frequency, and the samples may be unevenly spaced. Returns a
+    list of (amplitude, phase), one for each frequency.
     """
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or times.shape != values.shape or times.size < 8:
-        raise ValueError(f"need at least 8 samples with one value each, got {times.shape} and {values.shape}")
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    if times.ndim != 1 or times.shape != values.shape or times.size < 4 + 2 * frequencies.size:
+        raise ValueError(f"need at least {4 + 2 * frequencies.size} samples with one value each, got {times.shape} "
+                         f"and {values.shape}")
     if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
         raise ValueError("the samples hold NaN or infinite values")
-    if not (np.isfinite(frequency) and frequency > 0):
-        raise ValueError(f"the frequency must be positive, got {frequency}")
-    if (times[-1] - times[0]) * frequency < 1:
-        raise ValueError("the samples cover less than one period of the tone")
-    angle = 2 * np.pi * frequency * times
+    if frequencies.ndim != 1 or frequencies.size == 0 or not np.all(np.isfinite(frequencies) & (frequencies > 0)):
+        raise ValueError(f"the frequencies must be positive, got {frequencies}")
+    if np.unique(frequencies).size != frequencies.size:
+        raise ValueError(f"the frequencies repeat: {frequencies}")
+    if (times[-1] - times[0]) * frequencies.min() < 1:
+        raise ValueError("the samples cover less than one period of the lowest tone")
     middle = times - times.mean()
-    basis = np.column_stack([np.ones_like(times), middle, np.cos(angle), np.sin(angle)])
-    (offset, drift, cosine, sine), *_ = np.linalg.lstsq(basis, values, rcond=None)
-    return float(np.hypot(cosine, sine)), float(np.arctan2(-sine, cosine))
+    columns = [np.ones_like(times), middle]
+    for frequency in frequencies:
+        angle = 2 * np.pi * frequency * times
+        columns += [np.cos(angle), np.sin(angle)]
+    fitted, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    cosine, sine = fitted[2::2], fitted[3::2]
+    return [(float(np.hypot(c, s)), float(np.arctan2(-s, c))) for c, s in zip(cosine, sine)]
 
 
-def pushing(time, out, vreg, frequency, amplitude, level):
-    """Frequency modulation of out and the ripple on vreg for a supply ripple of amplitude at frequency.
+def tone(times, values, frequency):
+    """Amplitude and phase of the component of values at frequency, as tones does for a single frequency."""
+    return tones(times, values, [frequency])[0]
 
-    Returns (pushing in Hz/V, vreg over vdd as a ratio). The frequency is taken cycle by cycle from the rising
-    crossings of level and placed at the middle of each cycle.
+
+def pushing_tones(time, out, vreg, frequencies, amplitude, level):
+    """Frequency modulation of out and the ripple on vreg for supply ripples of amplitude at each of frequencies,
+    all present in one record.
+
+    Returns a list of (pushing in Hz/V, vreg over vdd as a ratio), one for each frequency. The frequency is taken
+    cycle by cycle from the rising crossings of level and placed at the middle of each cycle.
     """
     if not (np.isfinite(amplitude) and amplitude > 0):
         raise ValueError(f"the ripple amplitude must be positive, got {amplitude}")
     edges = measure.crossings(time, out, level, "rise", minimum=8)
     middles = (edges[1:] + edges[:-1]) / 2
     cycle = 1 / np.diff(edges)
-    deviation, _ = tone(middles, cycle, frequency)
-    ripple, _ = tone(time, vreg, frequency)
-    return deviation / amplitude, ripple / amplitude
+    deviations = tones(middles, cycle, frequencies)
+    ripples = tones(time, vreg, frequencies)
+    return [(deviation / amplitude, ripple / amplitude) for (deviation, _), (ripple, _) in zip(deviations, ripples)]
+
+
+def pushing(time, out, vreg, frequency, amplitude, level):
+    """pushing_tones for a single ripple frequency: (pushing in Hz/V, vreg over vdd as a ratio)."""
+    return pushing_tones(time, out, vreg, [frequency], amplitude, level)[0]
 
 
 # REGULATOR NOISE
