@@ -14,7 +14,7 @@ Ven en 0 {vdd}
 Xbias vdd 0 vref en ibias_cp ibias_dac ibias_reg vcm bias
 Ndiode_cp ibias_cp ibias_cp 0 0 nmos_rvt l=21n nfin=2
 Ndiode_dac ibias_dac ibias_dac 0 0 nmos_rvt l=21n nfin=2
-Xregulator vdd_core 0 ibias_reg en vreg vco_regulator loop_ac=1
+Xregulator vdd_core 0 ibias_reg en vreg vco_regulator
 Rring vreg 0 1.8k
 Istep vreg 0 pwl(0 0 20n 0 20.1n 0.12m)
 
@@ -24,7 +24,9 @@ Istep vreg 0 pwl(0 0 20n 0 20.1n 0.12m)
 .control
 
 * LOOP GAIN
-* loop_ac injects 1 V between vreg and the amplifier's input, so the loop gain is vreg over that input, inverted.
+* vsense, 0 V in use, carries 1 V of ac here between vreg and the amplifier's input, where the input's impedance is
+* far above vreg's, so the loop gain is vreg over that input, inverted.
+alter @v.xregulator.vsense[acmag]=1
 ac dec 40 10k 10g
 let loop = -v(vreg)/v(xregulator.feedback)
 let magnitude = db(loop)

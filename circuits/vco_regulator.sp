@@ -1,4 +1,4 @@
-.subckt vco_regulator vdd vss ibias en vreg loop_ac=0
+.subckt vco_regulator vdd vss ibias en vreg
 
 * REFERENCE MIRROR
 * ibias is vref over a resistor of the same kind as the loop filter's. Long devices keep the mirrors' flicker
@@ -48,7 +48,7 @@ Nload_gate gate sense vdd vdd pmos_slvt l=84n nfin=2048
 * device's drain conductance only, against the decoupling and the loop gain. en low pulls the gate to vdd.
 Npass vreg gate vdd vdd pmos_slvt l=84n nfin=512  $ the load's density at 0.24 mA; 84 nm halves the drain conductance of 42 nm
 Noff gate en vdd vdd pmos_rvt l=21n nfin=2
-Vsense vreg feedback 0 ac {loop_ac}  $ loop-gain injection point: the stability bench sets loop_ac to 1
+Vsense vreg feedback 0  $ loop-gain injection point: the stability bench gives it 1 V of ac
 Cdecouple vreg vss {150p*cscale}
 
 Cw_source_diode source_diode vss {cwire}
