@@ -143,6 +143,29 @@ Pushing bench read vreg's settling as ripple
    A fit from 5 ns read the regulator's 1 mV settling tail as a 10 MHz tone. Fix: the fit starts at 20 ns and
    runs a nanosecond past the last whole ripple period.
 
+Pass device in triode at ss
+   At 0.665 V and 125 C the regulator's pass device had 0.22 V across it and ran in triode, and the amplifier's
+   tail got 1.0 mA of 1.74, so the loop gain fell to about 12 and pushing reached 0.654 GHz/V. A pass device four
+   times wider alone made it worse (vreg/vdd -12 dB at 10 MHz), because the single-stage amplifier could not
+   move its gate far enough. Fix: amplifier load and pass device at the same low density (2048 and 512 fins at
+   84 nm), a wider input pair and tail switch; -45.6 dB at ss.
+
+Set node short after the start-up bypass
+   With the replica at 90 uA the 200 pF set node reached only 0.40 of 0.43 V within the 1.4 us bypass, and the rest
+   crept in over the filter's 200 us. Fix: the replica at ten times the current.
+
+vprop floating in the pushing and noise decks
+   Both decks tied the vprop offset source to the bias block's internal node ``centre``, which nothing drives at
+   the top, so the ripple ran at 3.95 GHz and left out the ripple that vcm carries through Kvp. Fix: the offset
+   source sits on vcm.
+
+Regulator start-up bench never ran
+   With 1 ns steps the start-up run stopped with "timestep too small" just after en's edge. Fix: 10 ps steps.
+
+Subcircuit parameter broke the bias bench
+   A ``loop_ac`` parameter on the regulator's .subckt line made the cell port reader reject the cell. Fix: no
+   parameter, the stability bench sets the source's ac magnitude by ``alter``.
+
 Bang-bang detector and integral DAC
 -----------------------------------
 
