@@ -3,6 +3,7 @@ import json
 import os
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, replace
 from pathlib import Path
 
@@ -20,6 +21,12 @@ LOCK_TAIL = 20
 LOCK_CYCLES = 120
 CHECK_AMPLITUDE = 1.8e-12      # each tone, so the BBPD sees about the lock budget's rms error
 CHECK_WINDOW = 2000            # reference cycles, so the DAC's limit cycle moves each tone by under 3%
+# Runs that do not wait on each other go out together, one ngspice each. Worker processes rather than threads,
+# so that each run's init file, header and cells copy, named by process id, is its own.
+WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
+# The search run is the bench's longest. At 10 ps the metric at tt, code 14 moved by 0.07% against the 5 ps of
+# the other calibration runs, against about 5% between neighbouring codes, and the run took a third less time.
+SEARCH_STEP = "10p"
 
 
 def folder():
@@ -30,8 +37,8 @@ def folder():
 
 # BLOCKS AND FIT
 
-def fit_blocks(work):
-    lock_fit, cal_fit, figures = fit.from_blocks(work)
+def fit_blocks(work, pool):
+    lock_fit, cal_fit, figures = fit.from_blocks(work, pool)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     fits = {"lock": asdict(lock_fit), "calibration": asdict(cal_fit)}
@@ -103,6 +110,16 @@ def tracking_check(lock_fit, work):
 
 # RUNS
 
+def default_lock(lock_fit, work):
+    """Worst error over the last cycles of the run from the default code, or None when the run does not lock."""
+    try:
+        errors = loop.step_response(lock_fit, linear.F0, linear.CODE, cycles=LOCK_CYCLES, folder=work, name="default")
+    except ValueError as error:
+        print(f"default code: {error}", file=sys.stderr)
+        return None
+    return float(np.max(np.abs(errors[-LOCK_TAIL:])))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--target", action="store_true", help="also run the anchor codes and derive A_target")
@@ -116,9 +133,17 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     if not loop.COSIM.exists():
         raise ngspice.SimulationError(f"{loop.COSIM} is missing: run make cosim")
+    if not 1 <= WORKERS <= 3:
+        raise ValueError(f"MODEL_WORKERS is {WORKERS}, the bench runs 1 to 3 ngspice at once")
+    with ProcessPoolExecutor(WORKERS) as pool:
+        run(options, work, pool, started)
+    print(f"model_minutes = {(time.time() - started) / 60:.1f}")
 
-    lock_fit, cal_fit = fit_blocks(work / "blocks")
-    delay = loop.stage_delay(work / "tdc")
+
+def run(options, work, pool, started):
+    tdc = pool.submit(loop.stage_delay, work / "tdc")
+    lock_fit, cal_fit = fit_blocks(work / "blocks", pool)
+    delay = tdc.result()
     print(f"stage_delay_ps = {delay * 1e12:.3f}")
     if options.kvp_scale != 1.0:
         scale = options.kvp_scale
@@ -128,7 +153,6 @@ def main():
     print(f"blocks_minutes = {(time.time() - started) / 60:.1f}")
     if options.tracking_check:
         tracking_check(lock_fit, work)
-        print(f"model_minutes = {(time.time() - started) / 60:.1f}")
         return
 
     runs = {}
@@ -137,18 +161,31 @@ def main():
 
     # CALIBRATION
     # The RTL search runs in the loop when its sources are there; otherwise the same search steps from Python
-    # around the datapath's metric, one run a code.
+    # around the datapath's metric, one run a code. The swing run at the code the closed form expects and the
+    # default code's lock run go out beside the search.
     window = loop.WINDOW * a_target
     try:
         sources = loop.search_sources()
     except ngspice.SimulationError:
         sources = None
+    closed = {code: linear.metric_closed_form(cal_fit.kvp, cal_fit.current(code), cal_fit.resistor)
+              for code in range(loop.CODE_LOW, loop.CODE_HIGH + 1)}
+    expected = min(closed, key=lambda code: abs(closed[code] - a_target))
+    default = pool.submit(default_lock, lock_fit, work)
     if sources and not options.python_search:
         # The run's length is fixed, so it holds the measurements that the closed form expects and three more.
-        closed = {code: linear.metric_closed_form(cal_fit.kvp, cal_fit.current(code), cal_fit.resistor)
-                  for code in range(loop.CODE_LOW, loop.CODE_HIGH + 1)}
-        expected = min(closed, key=lambda code: abs(closed[code] - a_target))
-        found = loop.rtl_search(cal_fit, delay, a_target, window, work, measurements=abs(expected - linear.CODE) + 3)
+        # A search that has not finished by then is run again long enough to reach either end of the codes.
+        search = pool.submit(loop.rtl_search, cal_fit, delay, a_target, window, work,
+                             measurements=abs(expected - linear.CODE) + 3, max_step=SEARCH_STEP, finish=False)
+        guess = pool.submit(loop.calibration_run, cal_fit, expected, delay, work / "calibration")
+        found = search.result()
+        if not np.isfinite(found["done_s"]):
+            print(f"the search did not finish in {abs(expected - linear.CODE) + 3} measurements, run again",
+                  file=sys.stderr)
+            longest = max(linear.CODE - loop.CODE_LOW, loop.CODE_HIGH - linear.CODE) + 2
+            found = pool.submit(loop.rtl_search, cal_fit, delay, a_target, window, work, measurements=longest,
+                                max_step=SEARCH_STEP).result()
+        runs[expected] = guess.result()
         for number, value in enumerate(found["metrics"]):
             print(f"a_metric_step{number} = {value:.4f}")
         cal_code, failed = found["code"], bool(found["fail"])
@@ -157,16 +194,17 @@ def main():
     else:
         def measure_code(code):
             if code not in runs:
-                runs[code] = loop.calibration_run(cal_fit, code, delay, work / "calibration")
+                runs[code] = pool.submit(loop.calibration_run, cal_fit, code, delay, work / "calibration").result()
             print(f"a_metric_code{code} = {runs[code]['metric']:.4f}")
             return runs[code]["metric"]
 
         cal_code, _, failed = loop.search(measure_code, a_target, window)
         print(f"cal_steps = {len(runs)}")
     print(f"cal_code = {cal_code}")
+    print(f"cal_expected_code = {expected}")
     print(f"cal_fail = {int(failed)}")
     if cal_code not in runs:
-        runs[cal_code] = loop.calibration_run(cal_fit, cal_code, delay, work / "calibration")
+        runs[cal_code] = pool.submit(loop.calibration_run, cal_fit, cal_code, delay, work / "calibration").result()
     swing = runs[cal_code]
     print(f"a_metric_cal = {swing['metric']:.4f}")
     print(f"vprop_low_mv = {swing['vprop_low_mv']:.1f}")
@@ -189,16 +227,10 @@ def main():
     print(f"bw_cal_limit_cycle_mhz = {bandwidth / 1e6:.3f}")
     print(f"peak_cal_limit_cycle_db = {peaking:.3f}")
 
-    try:
-        errors = loop.step_response(lock_fit, linear.F0, linear.CODE, cycles=LOCK_CYCLES, folder=work, name="default")
-        tail = float(np.max(np.abs(errors[-LOCK_TAIL:])))
-        locked = tail < LOCK_LIMIT
+    tail = default.result()
+    if tail is not None:
         print(f"default_tail_error_ps = {tail * 1e12:.3f}")
-    except ValueError as error:
-        print(f"default code: {error}", file=sys.stderr)
-        locked = False
-    print(f"default_locked = {int(locked)}")
-    print(f"model_minutes = {(time.time() - started) / 60:.1f}")
+    print(f"default_locked = {int(tail is not None and tail < LOCK_LIMIT)}")
 
 
 if __name__ == "__main__":

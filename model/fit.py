@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 
 from model import linear, loop
@@ -6,12 +8,19 @@ from veesample import blocks, ngspice
 LOCK_FREQUENCY = linear.F0
 
 
-def from_blocks(work):
+def pump_and_pfd(work):
+    return blocks.pump(work / "pump"), blocks.pfd(work / "pfd")
+
+
+def from_blocks(work, pool):
     """The model's figures at this corner from its block runs, at the lock point (18 fref) and at the calibration
-    preset (17.5 fref), with the measured figures by name for printing."""
-    oscillator = blocks.oscillator([LOCK_FREQUENCY, loop.CAL_FREQUENCY], work)
-    pump = blocks.pump(work)
-    pfd = blocks.pfd(work)
+    preset (17.5 fref), with the measured figures by name for printing.
+
+    The pump and PFD run one after the other beside the oscillator's runs, each in a folder of its own.
+    """
+    side = pool.submit(pump_and_pfd, Path(work))
+    oscillator = blocks.oscillator([LOCK_FREQUENCY, loop.CAL_FREQUENCY], work, pool)
+    pump, pfd = side.result()
     resistor, crip = blocks.filter_values(ngspice.netlist().read_text(), float(ngspice.header_value("rscale")),
                                           float(ngspice.header_value("cscale")))
     at_vcm = list(pump["offsets_v"]).index(0.0)
@@ -40,7 +49,9 @@ def from_blocks(work):
         figures[f"{name}_cubic_residual_mhz"] = point["cubic_residual_hz"] / 1e6
         figures[f"{name}_delay_ps"] = point["port_delay_s"] * 1e12
     figures["dac_step_mhz"] = lock["hz_per_code"] / 1e6
-    figures["dac_step_measured"] = int(lock["step_measured"])
+    figures["dac_step_measured"] = 1
+    figures["dac_step_band"] = lock["step_band"]
+    figures["cal_dac_step_mhz"] = cal["hz_per_code"] / 1e6
     figures["vcm_v"] = lock["vcm_v"]
     for code in (10, 18, 31):
         row = list(pump["codes"]).index(code)

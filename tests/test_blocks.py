@@ -176,3 +176,19 @@ def test_reference_rejects_crowded_or_early_edges():
         reference.points([0.0, 4 * NS], "0.7")
     with pytest.raises(ValueError):
         reference.edges(1 * NS, 0)
+
+
+# DAC STEP
+
+@pytest.mark.parametrize("span", [256, -256])
+def test_dac_step_from_either_side_of_mid(span):
+    assert blocks.dac_step(4.50e9, 4.50e9 + span * 0.3e6, span) == pytest.approx(0.3e6, rel=1e-9)
+
+
+def test_dac_step_that_falls_or_is_garbled_fails():
+    with pytest.raises(ngspice.SimulationError, match="does not rise"):
+        blocks.dac_step(4.50e9, 4.42e9, 256)
+    with pytest.raises(ngspice.SimulationError, match="does not rise"):
+        blocks.dac_step(4.50e9, float("nan"), 256)
+    with pytest.raises(ValueError, match="same"):
+        blocks.dac_step(4.50e9, 4.50e9, 0)

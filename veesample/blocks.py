@@ -15,14 +15,14 @@ SETTLE = 5e-9                   # ring start for the coarse band run
 # The regulator starts from an operating point with the ring stopped and settles with about 5 ns once it runs,
 # which moved the frequency by 76 MHz at tt, within 1 MHz after 12 ns.
 REGULATOR_SETTLE = 14e-9
-NOMINAL_DAC_STEP = 0.25e6       # Hz per code, for the first code of each target
-PRESET_TOLERANCE = 3e6          # Hz, the second target's code is corrected beyond this
+DAC_SPAN = 256                  # codes from mid to the second DAC code of the step
+PRESET_TOLERANCE = 3e6          # Hz, a target's code is corrected beyond this
 BAND_STEP = "2p"
 PORT_STEP = "2p"
 DWELL = 1.5e-9                  # a vprop segment
 BAND_DWELL = 2e-9               # a band segment, three periods of the slowest band at ss after the skip
 BAND_SKIP = 0.3e-9              # a band step settles within a few periods
-DAC_DWELL = 3e-9                # a DAC segment, the integral port settles within its first half
+SETTLED_SKIP = REGULATOR_SETTLE - BAND_DWELL + BAND_SKIP   # a first segment, measured where the regulator has settled
 SKIP = 0.5e-9                   # left out at the start of a segment
 EDGE = 20e-12
 PORT_EDGE = 5e-12               # vprop steps, fast against the port
@@ -179,54 +179,79 @@ def band_for(target, bands, frequencies):
     return int(bands[int(np.argmin(np.abs(frequencies - target)))])
 
 
-def oscillator(targets, work):
+def dac_step(at_mid, at_span, span):
+    """Hz per DAC code from a band's frequency at mid code and at span codes from it."""
+    if span == 0:
+        raise ValueError("the two DAC codes are the same")
+    step = (at_span - at_mid) / span
+    if not np.isfinite(step) or step <= 0:
+        raise ngspice.SimulationError(f"the frequency does not rise with the DAC code ({at_mid / 1e6:.1f} MHz at "
+                                      f"mid code, {at_span / 1e6:.1f} MHz {span:+d} codes away)")
+    return float(step)
+
+
+def oscillator(targets, work, pool):
     """Band, DAC code, DAC step and port curve of the loaded ring at each target frequency.
 
     The DAC code puts the ring near its target with vprop at vcm. The curve, its slope at vcm and the delay of
     the port are measured at that code over vcm plus and minus the calibration swing, one transient a target.
-    Band runs take a 2 ps step, which moved frequencies by 0.03% against 1 ps.
+    Band runs take a 2 ps step, which moved frequencies by 0.03% against 1 ps. Runs that do not wait on each
+    other go to pool together, each in its own folder.
     """
     work = Path(work)
     coarse = [0, 8, 16, 24, BANDS - 1]
-    found = run_chain([(band, MID_CODE, 0.0) for band in coarse], [SETTLE] + [BAND_DWELL] * (len(coarse) - 1),
-                      work, "coarse", step="2p", skip=BAND_SKIP)["frequencies"]
+    found = pool.submit(run_chain, [(band, MID_CODE, 0.0) for band in coarse],
+                        [SETTLE] + [BAND_DWELL] * (len(coarse) - 1), work / "coarse", "coarse", "2p",
+                        BAND_SKIP).result()["frequencies"]
     for target in targets:
         if not (found[-1] <= target <= found[0]):
             raise ngspice.SimulationError(f"{target / 1e9:.3f} GHz lies outside {found[-1] / 1e9:.3f} to "
                                           f"{found[0] / 1e9:.3f} GHz at mid code")
 
-    # NEAR BANDS
-    # Capacitance, so 1/f, is near linear in the band code.
-    centers = [int(round(np.interp(1 / target, 1 / found, coarse))) for target in targets]
+    # NEAR BANDS AND DAC STEP
+    # Capacitance, so 1/f, is near linear in the band code. The integral port's 5 pF settles over tens of ns
+    # after a code change, so the second DAC code gets a run of its own from the operating point, held as long as
+    # the first band of the bands run and measured over the same last part of it.
+    positions = [float(np.interp(1 / target, 1 / found, coarse)) for target in targets]
+    centers = [int(round(position)) for position in positions]
     near = sorted({band for center in centers for band in (center - 1, center, center + 1) if 0 <= band < BANDS})
     first = near.index(centers[0])
     order = [near[first]] + near[:first] + near[first + 1:]
-    result = run_chain([(band, MID_CODE, 0.0) for band in order], [REGULATOR_SETTLE] + [BAND_DWELL] * (len(near) - 1),
-                       work, "bands", step=BAND_STEP, skip=BAND_SKIP)
-    at_mid = np.array([result["frequencies"][order.index(band)] for band in near])
+    span = -DAC_SPAN if positions[0] > centers[0] else DAC_SPAN
+    stepped = list(dict.fromkeys(centers))
+    bands = pool.submit(run_chain, [(band, MID_CODE, 0.0) for band in order],
+                        [REGULATOR_SETTLE] + [BAND_DWELL] * (len(near) - 1), work / "bands", "bands", BAND_STEP,
+                        [SETTLED_SKIP] + [BAND_SKIP] * (len(near) - 1))
+    spanned = pool.submit(run_chain, [(band, MID_CODE + span, 0.0) for band in stepped],
+                          [REGULATOR_SETTLE] + [BAND_DWELL] * (len(stepped) - 1), work / "dac", "dac", BAND_STEP,
+                          [SETTLED_SKIP] + [BAND_SKIP] * (len(stepped) - 1))
+    at_mid = np.array([bands.result()["frequencies"][order.index(band)] for band in near])
+    at_span = spanned.result()["frequencies"]
+    steps = {band: dac_step(at_mid[near.index(band)], at_span[number], span) for number, band in enumerate(stepped)}
 
     # PORT CURVE AND DAC
-    # Each target runs at its own code from the operating point. The DAC step between the two codes corrects
-    # the second target's code once when it lands more than PRESET_TOLERANCE away.
-    results, codes = {}, {}
-    step, measured = NOMINAL_DAC_STEP, False
-    for number, target in enumerate(targets):
-        band = band_for(target, near, at_mid)
-        code = int(np.clip(round(MID_CODE + (target - at_mid[near.index(band)]) / step), 0, CODES - 1))
-        point = port_run(band, code, work, f"port{number}")
-        if number and band == results[targets[0]]["band"] and abs(code - codes[targets[0]]) > 64:
-            step = (point["frequency_hz"] - results[targets[0]]["frequency_hz"]) / (code - codes[targets[0]])
-            measured = True
-            if step <= 0:
-                raise ngspice.SimulationError(f"the frequency does not rise with the DAC code in band {band}")
-        if number and abs(point["frequency_hz"] - target) > PRESET_TOLERANCE:
-            code = int(np.clip(round(code + (target - point["frequency_hz"]) / step), 0, CODES - 1))
-            point = port_run(band, code, work, f"port{number}_again")
-        codes[target] = code
-        results[target] = point
-    for point in results.values():
+    # Each target runs at its own code from the operating point, with the DAC step of its own band when that was
+    # measured and of the lock band otherwise, and is run again once when it lands more than PRESET_TOLERANCE
+    # away.
+    chosen = [band_for(target, near, at_mid) for target in targets]
+    used = [steps.get(band, steps[centers[0]]) for band in chosen]
+    codes = [int(np.clip(round(MID_CODE + (target - at_mid[near.index(band)]) / step), 0, CODES - 1))
+             for target, band, step in zip(targets, chosen, used)]
+    runs = [pool.submit(port_run, band, code, work / f"port{number}", f"port{number}")
+            for number, (band, code) in enumerate(zip(chosen, codes))]
+    points = [run.result() for run in runs]
+    for number, (target, point, step) in enumerate(zip(targets, points, used)):
+        if abs(point["frequency_hz"] - target) > PRESET_TOLERANCE:
+            codes[number] = int(np.clip(round(codes[number] + (target - point["frequency_hz"]) / step), 0, CODES - 1))
+            runs[number] = pool.submit(port_run, chosen[number], codes[number], work / f"port{number}_again",
+                                       f"port{number}_again")
+    points = [run.result() for run in runs]
+    results = {}
+    for target, point, band, step in zip(targets, points, chosen, used):
         point["hz_per_code"] = step
-        point["step_measured"] = measured
+        point["step_band"] = band if band in steps else centers[0]
+        point["band_mid_code_hz"] = float(at_mid[near.index(band)])
+        results[target] = point
     return results
 
 
