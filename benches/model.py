@@ -1,6 +1,7 @@
 import argparse
 import json
 import os
+import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -135,6 +136,12 @@ def main():
         raise ngspice.SimulationError(f"{loop.COSIM} is missing: run make cosim")
     if not 1 <= WORKERS <= 3:
         raise ValueError(f"MODEL_WORKERS is {WORKERS}, the bench runs 1 to 3 ngspice at once")
+
+    # The datapath's stream reader is built before calibration runs that read streams can start together.
+    done = subprocess.run(["make", "-s", "build/rtl/cal_stream.vvp"], cwd=ngspice.ROOT, capture_output=True,
+                          text=True)
+    if done.returncode != 0:
+        raise ngspice.SimulationError(f"make build/rtl/cal_stream.vvp failed: {done.stdout[-400:]} {done.stderr[-400:]}")
     with ProcessPoolExecutor(WORKERS) as pool:
         run(options, work, pool, started)
     print(f"model_minutes = {(time.time() - started) / 60:.1f}")
@@ -161,8 +168,8 @@ def run(options, work, pool, started):
 
     # CALIBRATION
     # The RTL search runs in the loop when its sources are there; otherwise the same search steps from Python
-    # around the datapath's metric, one run a code. The swing run at the code the closed form expects and the
-    # default code's lock run go out beside the search.
+    # around the datapath's metric, one run a code. The default code's lock run and the swing runs at the code
+    # that the closed form expects and at its neighbour toward the default go out beside the search.
     window = loop.WINDOW * a_target
     try:
         sources = loop.search_sources()
@@ -173,19 +180,22 @@ def run(options, work, pool, started):
     expected = min(closed, key=lambda code: abs(closed[code] - a_target))
     default = pool.submit(default_lock, lock_fit, work)
     if sources and not options.python_search:
-        # The run's length is fixed, so it holds the measurements that the closed form expects and three more.
-        # A search that has not finished by then is run again long enough to reach either end of the codes.
-        search = pool.submit(loop.rtl_search, cal_fit, delay, a_target, window, work,
-                             measurements=abs(expected - linear.CODE) + 3, max_step=SEARCH_STEP, finish=False)
-        guess = pool.submit(loop.calibration_run, cal_fit, expected, delay, work / "calibration")
+        # The run's length is fixed, so it holds the measurements from the default code to the expected one and
+        # the one past it. The closed form put the code one further from the default than the search at tt, and
+        # a search that has not finished in the run is run again, long enough to reach either end of the codes.
+        measurements = abs(expected - linear.CODE) + 2
+        search = pool.submit(loop.rtl_search, cal_fit, delay, a_target, window, work, measurements=measurements,
+                             max_step=SEARCH_STEP, finish=False)
+        toward = 1 if expected < linear.CODE else -1
+        guesses = {code: pool.submit(loop.calibration_run, cal_fit, code, delay, work / "calibration")
+                   for code in (expected, expected + toward) if loop.CODE_LOW <= code <= loop.CODE_HIGH}
         found = search.result()
         if not np.isfinite(found["done_s"]):
-            print(f"the search did not finish in {abs(expected - linear.CODE) + 3} measurements, run again",
-                  file=sys.stderr)
+            print(f"the search did not finish in {measurements} measurements, run again", file=sys.stderr)
             longest = max(linear.CODE - loop.CODE_LOW, loop.CODE_HIGH - linear.CODE) + 2
             found = pool.submit(loop.rtl_search, cal_fit, delay, a_target, window, work, measurements=longest,
                                 max_step=SEARCH_STEP).result()
-        runs[expected] = guess.result()
+        runs.update({code: guess.result() for code, guess in guesses.items()})
         for number, value in enumerate(found["metrics"]):
             print(f"a_metric_step{number} = {value:.4f}")
         cal_code, failed = found["code"], bool(found["fail"])
