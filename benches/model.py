@@ -141,7 +141,7 @@ def main():
     done = subprocess.run(["make", "-s", "build/rtl/cal_stream.vvp"], cwd=ngspice.ROOT, capture_output=True,
                           text=True)
     if done.returncode != 0:
-        raise ngspice.SimulationError(f"make build/rtl/cal_stream.vvp failed: {done.stdout[-400:]} {done.stderr[-400:]}")
+        raise ngspice.SimulationError(f"make build/rtl/cal_stream.vvp failed: {done.stderr[-400:]}")
     with ProcessPoolExecutor(WORKERS) as pool:
         run(options, work, pool, started)
     print(f"model_minutes = {(time.time() - started) / 60:.1f}")
