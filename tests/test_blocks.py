@@ -80,6 +80,18 @@ def test_segment_frequencies_of_a_stepped_clock():
     assert found == pytest.approx([4e9, 5e9], rel=2e-3)
 
 
+def test_segment_frequencies_leave_out_each_segments_own_start():
+    time = np.arange(0, 6 * NS, 0.5 * PS)
+    frequency = np.select([time < 2 * NS, time < 3 * NS], [4.5e9, 4e9], 5e9)
+    phase = np.cumsum(frequency) * 0.5 * PS
+    out = 0.25 * (1 + np.sign(np.sin(2 * np.pi * phase)))
+    starts = np.array([0.0, 3 * NS])
+    vreg = np.full(time.size, 0.5)
+    found = blocks.segment_frequencies(time, out, vreg, starts, 6 * NS, [2 * NS, 0.3 * NS])
+    assert found == pytest.approx([4e9, 5e9], rel=2e-3)
+    assert blocks.segment_frequencies(time, out, vreg, starts, 6 * NS, 0.3 * NS)[0] > 4.2e9
+
+
 # PUMP
 
 def pump_log(codes, offsets, drop=None):
