@@ -111,6 +111,17 @@ def tracking_check(lock_fit, work):
 
 # RUNS
 
+def rerun_length(metrics, a_target):
+    """Measurements that take a search from the default code to the end of the codes it steps toward, and one more.
+
+    The search steps up from the default code when the metric there lies above the target.
+    """
+    if not metrics:
+        return max(linear.CODE - loop.CODE_LOW, loop.CODE_HIGH - linear.CODE) + 2
+    end = loop.CODE_HIGH if metrics[0] > a_target else loop.CODE_LOW
+    return abs(end - linear.CODE) + 2
+
+
 def default_lock(lock_fit, work):
     """Worst error over the last cycles of the run from the default code, or None when the run does not lock."""
     try:
@@ -168,8 +179,8 @@ def run(options, work, pool, started):
 
     # CALIBRATION
     # The RTL search runs in the loop when its sources are there; otherwise the same search steps from Python
-    # around the datapath's metric, one run a code. The default code's lock run and the swing runs at the code
-    # that the closed form expects and at its neighbour toward the default go out beside the search.
+    # around the datapath's metric, one run a code. The default code's lock run and the swing runs at the
+    # expected code and at its neighbour toward the default go out beside the search.
     window = loop.WINDOW * a_target
     try:
         sources = loop.search_sources()
@@ -177,12 +188,18 @@ def run(options, work, pool, started):
         sources = None
     closed = {code: linear.metric_closed_form(cal_fit.kvp, cal_fit.current(code), cal_fit.resistor)
               for code in range(loop.CODE_LOW, loop.CODE_HIGH + 1)}
-    expected = min(closed, key=lambda code: abs(closed[code] - a_target))
     default = pool.submit(default_lock, lock_fit, work)
     if sources and not options.python_search:
-        # The run's length is fixed, so it holds the measurements from the default code to the expected one and
-        # the one past it. The closed form put the code one further from the default than the search at tt, and
-        # a search that has not finished in the run is run again, long enough to reach either end of the codes.
+        # The search run's length is fixed, and a run too short for the search is run again to the end of the
+        # codes, so the run is sized first. One calibration run at the default code, at the search's step, scales the closed form,
+        # and the run holds the measurements from the default code to the code nearest the target on the scaled
+        # closed form, and the one past it.
+        start = pool.submit(loop.calibration_run, cal_fit, linear.CODE, delay, work / "sizing",
+                            max_step=SEARCH_STEP).result()
+        scale = start["metric"] / closed[linear.CODE]
+        expected = min(closed, key=lambda code: abs(scale * closed[code] - a_target))
+        print(f"a_metric_sizing_code{linear.CODE} = {start['metric']:.4f}")
+        print(f"closed_form_scale = {scale:.4f}")
         measurements = abs(expected - linear.CODE) + 2
         search = pool.submit(loop.rtl_search, cal_fit, delay, a_target, window, work, measurements=measurements,
                              max_step=SEARCH_STEP, finish=False)
@@ -192,13 +209,14 @@ def run(options, work, pool, started):
         found = search.result()
         if not np.isfinite(found["done_s"]):
             print(f"the search did not finish in {measurements} measurements, run again", file=sys.stderr)
-            longest = max(linear.CODE - loop.CODE_LOW, loop.CODE_HIGH - linear.CODE) + 2
-            found = pool.submit(loop.rtl_search, cal_fit, delay, a_target, window, work, measurements=longest,
+            measurements = rerun_length(found["metrics"], a_target)
+            found = pool.submit(loop.rtl_search, cal_fit, delay, a_target, window, work, measurements=measurements,
                                 max_step=SEARCH_STEP).result()
         runs.update({code: guess.result() for code, guess in guesses.items()})
         for number, value in enumerate(found["metrics"]):
             print(f"a_metric_step{number} = {value:.4f}")
         cal_code, failed = found["code"], bool(found["fail"])
+        print(f"cal_expected_code = {expected}")
         print(f"cal_search_us = {found['done_s'] * 1e6:.2f}")
         print(f"cal_steps = {len(found['metrics'])}")
     else:
@@ -211,7 +229,6 @@ def run(options, work, pool, started):
         cal_code, _, failed = loop.search(measure_code, a_target, window)
         print(f"cal_steps = {len(runs)}")
     print(f"cal_code = {cal_code}")
-    print(f"cal_expected_code = {expected}")
     print(f"cal_fail = {int(failed)}")
     if cal_code not in runs:
         runs[cal_code] = pool.submit(loop.calibration_run, cal_fit, cal_code, delay, work / "calibration").result()
