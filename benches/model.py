@@ -191,9 +191,9 @@ def run(options, work, pool, started):
     default = pool.submit(default_lock, lock_fit, work)
     if sources and not options.python_search:
         # The search run's length is fixed, and a run too short for the search is run again to the end of the
-        # codes, so the run is sized first. One calibration run at the default code, at the search's step, scales the closed form,
-        # and the run holds the measurements from the default code to the code nearest the target on the scaled
-        # closed form, and the one past it.
+        # codes, so the run is sized first. A calibration run at the default code, at the search's step, scales
+        # the closed form, and the run holds the measurements from the default code to the code nearest the target
+        # on the scaled closed form, and the one past it.
         start = pool.submit(loop.calibration_run, cal_fit, linear.CODE, delay, work / "sizing",
                             max_step=SEARCH_STEP).result()
         scale = start["metric"] / closed[linear.CODE]
