@@ -1,8 +1,10 @@
 import argparse
 import json
 import os
+import subprocess
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, replace
 from pathlib import Path
 
@@ -20,6 +22,12 @@ LOCK_TAIL = 20
 LOCK_CYCLES = 120
 CHECK_AMPLITUDE = 1.8e-12      # each tone, so the BBPD sees about the lock budget's rms error
 CHECK_WINDOW = 2000            # reference cycles, so the DAC's limit cycle moves each tone by under 3%
+# Runs that do not wait on each other go out together, one ngspice each. Worker processes rather than threads,
+# so that each run's init file, header and cells copy, named by process id, is its own.
+WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
+# The search run is the bench's longest. At 10 ps the metric at tt, code 14 moved by 0.07% against the 5 ps of
+# the other calibration runs, against about 5% between neighbouring codes, and the run took a third less time.
+SEARCH_STEP = "10p"
 
 
 def folder():
@@ -30,8 +38,8 @@ def folder():
 
 # BLOCKS AND FIT
 
-def fit_blocks(work):
-    lock_fit, cal_fit, figures = fit.from_blocks(work)
+def fit_blocks(work, pool):
+    lock_fit, cal_fit, figures = fit.from_blocks(work, pool)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     fits = {"lock": asdict(lock_fit), "calibration": asdict(cal_fit)}
@@ -103,6 +111,27 @@ def tracking_check(lock_fit, work):
 
 # RUNS
 
+def rerun_length(metrics, a_target):
+    """Measurements that take a search from the default code to the end of the codes it steps toward, and one more.
+
+    The search steps up from the default code when the metric there lies above the target.
+    """
+    if not metrics:
+        return max(linear.CODE - loop.CODE_LOW, loop.CODE_HIGH - linear.CODE) + 2
+    end = loop.CODE_HIGH if metrics[0] > a_target else loop.CODE_LOW
+    return abs(end - linear.CODE) + 2
+
+
+def default_lock(lock_fit, work):
+    """Worst error over the last cycles of the run from the default code, or None when the run does not lock."""
+    try:
+        errors = loop.step_response(lock_fit, linear.F0, linear.CODE, cycles=LOCK_CYCLES, folder=work, name="default")
+    except ValueError as error:
+        print(f"default code: {error}", file=sys.stderr)
+        return None
+    return float(np.max(np.abs(errors[-LOCK_TAIL:])))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--target", action="store_true", help="also run the anchor codes and derive A_target")
@@ -116,9 +145,23 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     if not loop.COSIM.exists():
         raise ngspice.SimulationError(f"{loop.COSIM} is missing: run make cosim")
+    if not 1 <= WORKERS <= 3:
+        raise ValueError(f"MODEL_WORKERS is {WORKERS}, the bench runs 1 to 3 ngspice at once")
 
-    lock_fit, cal_fit = fit_blocks(work / "blocks")
-    delay = loop.stage_delay(work / "tdc")
+    # The datapath's stream reader is built before calibration runs that read streams can start together.
+    done = subprocess.run(["make", "-s", "build/rtl/cal_stream.vvp"], cwd=ngspice.ROOT, capture_output=True,
+                          text=True)
+    if done.returncode != 0:
+        raise ngspice.SimulationError(f"make build/rtl/cal_stream.vvp failed: {done.stderr[-400:]}")
+    with ProcessPoolExecutor(WORKERS) as pool:
+        run(options, work, pool, started)
+    print(f"model_minutes = {(time.time() - started) / 60:.1f}")
+
+
+def run(options, work, pool, started):
+    tdc = pool.submit(loop.stage_delay, work / "tdc")
+    lock_fit, cal_fit = fit_blocks(work / "blocks", pool)
+    delay = tdc.result()
     print(f"stage_delay_ps = {delay * 1e12:.3f}")
     if options.kvp_scale != 1.0:
         scale = options.kvp_scale
@@ -128,7 +171,6 @@ def main():
     print(f"blocks_minutes = {(time.time() - started) / 60:.1f}")
     if options.tracking_check:
         tracking_check(lock_fit, work)
-        print(f"model_minutes = {(time.time() - started) / 60:.1f}")
         return
 
     runs = {}
@@ -137,27 +179,50 @@ def main():
 
     # CALIBRATION
     # The RTL search runs in the loop when its sources are there; otherwise the same search steps from Python
-    # around the datapath's metric, one run a code.
+    # around the datapath's metric, one run a code. The default code's lock run and the swing runs at the
+    # expected code and at its neighbour toward the default go out beside the search.
     window = loop.WINDOW * a_target
     try:
         sources = loop.search_sources()
     except ngspice.SimulationError:
         sources = None
+    closed = {code: linear.metric_closed_form(cal_fit.kvp, cal_fit.current(code), cal_fit.resistor)
+              for code in range(loop.CODE_LOW, loop.CODE_HIGH + 1)}
+    default = pool.submit(default_lock, lock_fit, work)
     if sources and not options.python_search:
-        # The run's length is fixed, so it holds the measurements that the closed form expects and three more.
-        closed = {code: linear.metric_closed_form(cal_fit.kvp, cal_fit.current(code), cal_fit.resistor)
-                  for code in range(loop.CODE_LOW, loop.CODE_HIGH + 1)}
-        expected = min(closed, key=lambda code: abs(closed[code] - a_target))
-        found = loop.rtl_search(cal_fit, delay, a_target, window, work, measurements=abs(expected - linear.CODE) + 3)
+        # The search run's length is fixed, and a run too short for the search is run again to the end of the
+        # codes, so the run is sized first. A calibration run at the default code, at the search's step, scales
+        # the closed form, and the run holds the measurements from the default code to the code nearest the target
+        # on the scaled closed form, and the one past it.
+        start = pool.submit(loop.calibration_run, cal_fit, linear.CODE, delay, work / "sizing",
+                            max_step=SEARCH_STEP).result()
+        scale = start["metric"] / closed[linear.CODE]
+        expected = min(closed, key=lambda code: abs(scale * closed[code] - a_target))
+        print(f"a_metric_sizing_code{linear.CODE} = {start['metric']:.4f}")
+        print(f"closed_form_scale = {scale:.4f}")
+        measurements = abs(expected - linear.CODE) + 2
+        search = pool.submit(loop.rtl_search, cal_fit, delay, a_target, window, work, measurements=measurements,
+                             max_step=SEARCH_STEP, finish=False)
+        toward = 1 if expected < linear.CODE else -1
+        guesses = {code: pool.submit(loop.calibration_run, cal_fit, code, delay, work / "calibration")
+                   for code in (expected, expected + toward) if loop.CODE_LOW <= code <= loop.CODE_HIGH}
+        found = search.result()
+        if not np.isfinite(found["done_s"]):
+            print(f"the search did not finish in {measurements} measurements, run again", file=sys.stderr)
+            measurements = rerun_length(found["metrics"], a_target)
+            found = pool.submit(loop.rtl_search, cal_fit, delay, a_target, window, work, measurements=measurements,
+                                max_step=SEARCH_STEP).result()
+        runs.update({code: guess.result() for code, guess in guesses.items()})
         for number, value in enumerate(found["metrics"]):
             print(f"a_metric_step{number} = {value:.4f}")
         cal_code, failed = found["code"], bool(found["fail"])
+        print(f"cal_expected_code = {expected}")
         print(f"cal_search_us = {found['done_s'] * 1e6:.2f}")
         print(f"cal_steps = {len(found['metrics'])}")
     else:
         def measure_code(code):
             if code not in runs:
-                runs[code] = loop.calibration_run(cal_fit, code, delay, work / "calibration")
+                runs[code] = pool.submit(loop.calibration_run, cal_fit, code, delay, work / "calibration").result()
             print(f"a_metric_code{code} = {runs[code]['metric']:.4f}")
             return runs[code]["metric"]
 
@@ -166,7 +231,7 @@ def main():
     print(f"cal_code = {cal_code}")
     print(f"cal_fail = {int(failed)}")
     if cal_code not in runs:
-        runs[cal_code] = loop.calibration_run(cal_fit, cal_code, delay, work / "calibration")
+        runs[cal_code] = pool.submit(loop.calibration_run, cal_fit, cal_code, delay, work / "calibration").result()
     swing = runs[cal_code]
     print(f"a_metric_cal = {swing['metric']:.4f}")
     print(f"vprop_low_mv = {swing['vprop_low_mv']:.1f}")
@@ -189,16 +254,10 @@ def main():
     print(f"bw_cal_limit_cycle_mhz = {bandwidth / 1e6:.3f}")
     print(f"peak_cal_limit_cycle_db = {peaking:.3f}")
 
-    try:
-        errors = loop.step_response(lock_fit, linear.F0, linear.CODE, cycles=LOCK_CYCLES, folder=work, name="default")
-        tail = float(np.max(np.abs(errors[-LOCK_TAIL:])))
-        locked = tail < LOCK_LIMIT
+    tail = default.result()
+    if tail is not None:
         print(f"default_tail_error_ps = {tail * 1e12:.3f}")
-    except ValueError as error:
-        print(f"default code: {error}", file=sys.stderr)
-        locked = False
-    print(f"default_locked = {int(locked)}")
-    print(f"model_minutes = {(time.time() - started) / 60:.1f}")
+    print(f"default_locked = {int(tail is not None and tail < LOCK_LIMIT)}")
 
 
 if __name__ == "__main__":

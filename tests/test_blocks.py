@@ -80,6 +80,18 @@ def test_segment_frequencies_of_a_stepped_clock():
     assert found == pytest.approx([4e9, 5e9], rel=2e-3)
 
 
+def test_segment_frequencies_leave_out_each_segments_own_start():
+    time = np.arange(0, 6 * NS, 0.5 * PS)
+    frequency = np.select([time < 2 * NS, time < 3 * NS], [4.5e9, 4e9], 5e9)
+    phase = np.cumsum(frequency) * 0.5 * PS
+    out = 0.25 * (1 + np.sign(np.sin(2 * np.pi * phase)))
+    starts = np.array([0.0, 3 * NS])
+    vreg = np.full(time.size, 0.5)
+    found = blocks.segment_frequencies(time, out, vreg, starts, 6 * NS, [2 * NS, 0.3 * NS])
+    assert found == pytest.approx([4e9, 5e9], rel=2e-3)
+    assert blocks.segment_frequencies(time, out, vreg, starts, 6 * NS, 0.3 * NS)[0] > 4.2e9
+
+
 # PUMP
 
 def pump_log(codes, offsets, drop=None):
@@ -176,3 +188,19 @@ def test_reference_rejects_crowded_or_early_edges():
         reference.points([0.0, 4 * NS], "0.7")
     with pytest.raises(ValueError):
         reference.edges(1 * NS, 0)
+
+
+# DAC STEP
+
+@pytest.mark.parametrize("span", [256, -256])
+def test_dac_step_from_either_side_of_mid(span):
+    assert blocks.dac_step(4.50e9, 4.50e9 + span * 0.3e6, span) == pytest.approx(0.3e6, rel=1e-9)
+
+
+def test_dac_step_that_falls_or_is_garbled_fails():
+    with pytest.raises(ngspice.SimulationError, match="does not rise"):
+        blocks.dac_step(4.50e9, 4.42e9, 256)
+    with pytest.raises(ngspice.SimulationError, match="does not rise"):
+        blocks.dac_step(4.50e9, float("nan"), 256)
+    with pytest.raises(ValueError, match="same"):
+        blocks.dac_step(4.50e9, 4.50e9, 0)
