@@ -317,6 +317,17 @@ Regulator settling in the model's block runs
    From the operating point the new ring's frequency drifted 76 MHz over about 12 ns at tt, so the DAC step came
    out wrong. Fix: 14 ns of settling before each port run, with the DAC step between the two operating codes.
 
+Biased first band reading
+   The model bench's band run averaged its first segment from 0.3 ns, inside the regulator's 5 ns settling, so the
+   lock band read 23 MHz high and the lock port run landed 38 MHz below 4.5 GHz. Fix: that segment is measured
+   over its last 1.7 ns.
+
+Search run too short for a slipped filter
+   The calibration search run was sized from the closed form, which knows nothing of the ripple pole. With the
+   ripple capacitor a decade off the search climbed from code 18 instead of falling, ran out of measurements, was
+   run again in full and hit the bench's time limit. Fix: a calibration run at code 18 sizes the search, and a
+   short run is redone only to the end of the codes in the search's direction.
+
 Measurements
 ------------
 
