@@ -83,6 +83,15 @@ Nupdummy4 idle up upnode4 vdd pmos_lvt l=21n nfin=32
 Ndnsw4 out dn dnnode4 vss nmos_lvt l=21n nfin=32
 Ndndummy4 idle dnb dnnode4 vss nmos_lvt l=21n nfin=32
 
+* GATE BALANCE
+* up and upb load only PMOS gates and dn and dnb only NMOS gates, and the two kinds charge over different parts
+* of the swing, which made up 2 to 4 ps narrower than dn. Each net gets the other kind's gate as well, with its
+* channel on idle, where the complementary pairs' charges cancel.
+Nupload idle up idle vss nmos_lvt l=21n nfin=62  $ as the five dn switches together
+Nupbload idle upb idle vss nmos_lvt l=21n nfin=62  $ as Nupload
+Ndnload idle dn idle vdd pmos_lvt l=21n nfin=62  $ as the five up switches together
+Ndnbload idle dnb idle vdd pmos_lvt l=21n nfin=62  $ as Ndnload
+
 * REPLICA
 * Sixteen units with every switch on, so that its own mismatch adds little
 Nrepupen repupen vss vdd vdd pmos_lvt l=21n nfin=32
