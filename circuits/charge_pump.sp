@@ -84,9 +84,9 @@ Ndnsw4 out dn dnnode4 vss nmos_lvt l=21n nfin=32
 Ndndummy4 idle dnb dnnode4 vss nmos_lvt l=21n nfin=32
 
 * GATE BALANCE
-* up and upb load only PMOS gates and dn and dnb only NMOS gates, and the two kinds charge over different parts
-* of the swing, which made up 2 to 4 ps narrower than dn. Each net gets the other kind's gate as well, with its
-* channel on idle, where the complementary pairs' charges cancel.
+* The switches alone load up and upb with PMOS gates and dn and dnb with NMOS gates. The two kinds take their
+* charge over different parts of the swing, which left the net up width 3 to 6 ps short at ss. Each net gets the
+* other kind's gate as well, its channel on idle, where the charges of a complementary pair cancel.
 Nupload idle up idle vss nmos_lvt l=21n nfin=62  $ as the five dn switches together
 Nupbload idle upb idle vss nmos_lvt l=21n nfin=62  $ as Nupload
 Ndnload idle dn idle vdd pmos_lvt l=21n nfin=62  $ as the five up switches together
