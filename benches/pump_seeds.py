@@ -47,6 +47,9 @@ def deck(netlist_path, text, codes, vdd):
             name = f"{direction}{code}"
             lines += pump(text, name, code, direction)
             names.append(name)
+    # Start every idle node near vcm. The gate loads on idle, whose drain and source are both on it, otherwise
+    # leave some seeds without an operating point at ff.
+    lines += ["", ".nodeset " + " ".join(f"v(xpump_{name}.idle)=0.3" for name in names)]
     lines += ["", ".control", "op", "let vcm_v = v(vcm)", "print vcm_v", f"dc Vsweep {-SWING} {SWING + 1e-6} {2 * SWING / (POINTS - 1)}"]
     lines += [f"wrdata currents.txt " + " ".join(f"i(vmeas_{name})" for name in names), ".endc", ".end", ""]
     return "\n".join(lines), names

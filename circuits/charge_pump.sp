@@ -86,28 +86,11 @@ Ndndummy4 idle dnb dnnode4 vss nmos_lvt l=21n nfin=32
 * GATE BALANCE
 * The switches alone load up and upb with PMOS gates and dn and dnb with NMOS gates. The two kinds take their
 * charge over different parts of the swing, which left up minus dn 3 to 6 ps short at ss. Each net gets the
-* other kind's gate beside every bit's switches as well, its channel on idle, where the charges of a
-* complementary pair cancel.
-Nupload0 idle up idle vss nmos_lvt l=21n nfin=2  $ as the bit's dn switch
-Nupbload0 idle upb idle vss nmos_lvt l=21n nfin=2  $ as Nupload0
-Ndnload0 idle dn idle vdd pmos_lvt l=21n nfin=2  $ as the bit's up switch
-Ndnbload0 idle dnb idle vdd pmos_lvt l=21n nfin=2  $ as Ndnload0
-Nupload1 idle up idle vss nmos_lvt l=21n nfin=4
-Nupbload1 idle upb idle vss nmos_lvt l=21n nfin=4
-Ndnload1 idle dn idle vdd pmos_lvt l=21n nfin=4
-Ndnbload1 idle dnb idle vdd pmos_lvt l=21n nfin=4
-Nupload2 idle up idle vss nmos_lvt l=21n nfin=8
-Nupbload2 idle upb idle vss nmos_lvt l=21n nfin=8
-Ndnload2 idle dn idle vdd pmos_lvt l=21n nfin=8
-Ndnbload2 idle dnb idle vdd pmos_lvt l=21n nfin=8
-Nupload3 idle up idle vss nmos_lvt l=21n nfin=16
-Nupbload3 idle upb idle vss nmos_lvt l=21n nfin=16
-Ndnload3 idle dn idle vdd pmos_lvt l=21n nfin=16
-Ndnbload3 idle dnb idle vdd pmos_lvt l=21n nfin=16
-Nupload4 idle up idle vss nmos_lvt l=21n nfin=32
-Nupbload4 idle upb idle vss nmos_lvt l=21n nfin=32
-Ndnload4 idle dn idle vdd pmos_lvt l=21n nfin=32
-Ndnbload4 idle dnb idle vdd pmos_lvt l=21n nfin=32
+* other kind's gate as well, its channel on idle, where the charges of a complementary pair cancel.
+Nupload idle up idle vss nmos_lvt l=21n nfin=62  $ as the five dn switches together
+Nupbload idle upb idle vss nmos_lvt l=21n nfin=62  $ as Nupload
+Ndnload idle dn idle vdd pmos_lvt l=21n nfin=62  $ as the five up switches together
+Ndnbload idle dnb idle vdd pmos_lvt l=21n nfin=62  $ as Ndnload
 
 * REPLICA
 * Sixteen units with every switch on, so that its own mismatch adds little
