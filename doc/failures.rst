@@ -266,6 +266,17 @@ Bias copies 6% low at ss
    threshold spread is about 10% a copy. Fix: 256-fin 252 nm RVT mirrors with degeneration under shared-gate
    cascodes (1.6% at ss, worst of 10 seeds 3.1%).
 
+Pump switch gates loaded up and dn unequally
+   up and upb drove only PMOS switch gates and dn and dnb only NMOS gates. The two kinds take their charge over
+   different parts of the swing, so into the real pump up minus dn came out 3 to 6 ps short at ss and the PFD's
+   net width error reached 6.09 ps. Fix: each of the four nets also carries a gate of the other kind, its channel
+   on the idle node, so the charges of a complementary pair cancel (2.09 ps at ss).
+
+Seeded pump without an operating point
+   With the balance gates on the idle node, one mismatch seed of the pump bench found no operating point at ff.
+   Devices split per bit fixed it but ran the tt deck past its time limit. Fix: one device a net, and a starting
+   guess of 0.3 V on each idle node.
+
 Divider
 -------
 
