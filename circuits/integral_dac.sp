@@ -73,8 +73,8 @@ Cw_low low vss {cwire}
 * near 0.3 V. A 500 nm lvt PMOS at that density leaves over 0.1 V of saturation headroom above the port. The channel is 24 times
 * the minimum for matching and output resistance. 2 um devices matched better but made the operating
 * point fail to converge at some codes. Every source, the diode included, has this density, so codes add in fins.
-Nnd ibias ibias vss vss nmos_lvt l=500n nfin=8  $ terminates the 10 uA from the bias block
-Nnm bias_p ibias vss vss nmos_lvt l=500n nfin=4  $ 2:1, 5 uA into the PMOS diode: 20 uA full scale for the ring's low-gain port
+Nnd ibias ibias vss vss nmos_slvt l=500n nfin=8  $ SLVT: 0.39 V at ss, under the bias copies' 0.43 V compliance
+Nnm bias_p ibias vss vss nmos_slvt l=500n nfin=4  $ 2:1, 5 uA into the PMOS diode: 20 uA full scale for the ring's low-gain port
 Npd bias_p bias_p vdd vdd pmos_lvt l=500n nfin=512  $ 5 uA at the unit density
 Cw_bias_p bias_p vss {cwire}
 
