@@ -33,14 +33,17 @@ Nreg reg_d mirror reg_s vdd pmos_rvt l=252n nfin=256  $ as the force device
 Nreg_cas ibias_reg mirror reg_d vdd pmos_slvt l=63n nfin=32  $ as the force cascode
 
 * VCM CENTRE
-* A replica of the proportional port's input device, degenerated alike, carries the port's current at the centre
-* of its range, so its gate sits at that centre and moves with the port's threshold. 5/8 of the bias current
-* through 16 k drops 0.1 V at every corner, as the port does at its centre (6.4 uA at 0.29 V, tt op).
-Rcentre_s vdd centre_s {8k*rscale}
-Ncentre centre_d mirror centre_s vdd pmos_rvt l=252n nfin=160  $ 5/8 of the force device: 6.25 uA
-Ncentre_cas centre mirror centre_d vdd pmos_slvt l=63n nfin=20  $ 5/8 of the force cascode
-Nreplica centre centre replica_s vss nmos_slvt l=42n nfin=16  $ the port's input device
-Rreplica replica_s vss {16k*rscale}  $ the port's degeneration
+* A replica of the proportional port's input device, degenerated alike, sets vcm at the centre of the port's
+* linear range in frequency. That centre sits at 0.274, 0.265 and 0.278 V at tt, ss and ff and 0.243 V at ff
+* hot, where the port carries about 6 uA. The port's own device at that current, with I*R held by vref/Rb,
+* missed it by up to 20 mV, because the port's centre moves less with temperature. At four times the port's
+* density and 10 mV across its resistor the replica's temperature and process behaviour follow the centre
+* within 2 mV at all four.
+Rcentre_s vdd centre_s {5k*rscale}
+Ncentre centre_d mirror centre_s vdd pmos_rvt l=252n nfin=256  $ as the force device: 10 uA at tt
+Ncentre_cas centre mirror centre_d vdd pmos_slvt l=63n nfin=32  $ as the force cascode
+Nreplica centre centre replica_s vss nmos_slvt l=42n nfin=4  $ the port's device at 2.5 uA a fin, four times its density
+Rreplica replica_s vss {1k*rscale}  $ 10 mV, so the replica's gate tracks the port's centre over temperature
 Ccentre centre vss {1p*cscale}  $ filters the replica's noise ahead of the buffer
 
 * VCM BUFFER
