@@ -39,11 +39,11 @@ Nreg_cas ibias_reg mirror reg_d vdd pmos_slvt l=63n nfin=32  $ as the force casc
 * missed it by up to 20 mV, because the port's centre moves less with temperature. At four times the port's
 * density and 10 mV across its resistor the replica's temperature and process behaviour follow the centre
 * within 2 mV at all four.
-Rcentre_s vdd centre_s {5k*rscale}
-Ncentre centre_d mirror centre_s vdd pmos_rvt l=252n nfin=256  $ as the force device: 10 uA at tt
-Ncentre_cas centre mirror centre_d vdd pmos_slvt l=63n nfin=32  $ as the force cascode
-Nreplica centre centre replica_s vss nmos_slvt l=42n nfin=4  $ the port's device at 2.5 uA a fin, four times its density
-Rreplica replica_s vss {1k*rscale}  $ 10 mV, so the replica's gate tracks the port's centre over temperature
+Rcentre_s vdd centre_s {2.5k*rscale}
+Ncentre centre_d mirror centre_s vdd pmos_rvt l=252n nfin=512  $ twice the force device: 20 uA at tt
+Ncentre_cas centre mirror centre_d vdd pmos_slvt l=63n nfin=64  $ twice the force cascode
+Nreplica centre centre replica_s vss nmos_slvt l=42n nfin=8  $ the port's device at 2.5 uA a fin; 8 fins for 3.5 mV offset sigma
+Rreplica replica_s vss {0.5k*rscale}  $ 10 mV, so the replica's gate tracks the port's centre over temperature
 Ccentre centre vss {1p*cscale}  $ filters the replica's noise ahead of the buffer
 
 * VCM BUFFER
