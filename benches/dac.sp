@@ -1,157 +1,120 @@
-Integral DAC static transfer and output impedance
-.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
+Integral DAC steps into the ring's integral port
+* vdd, rscale, cscale and cwire come from the corner's header only. A .param line here would follow the
+* header and override it, so every corner would run with tt's supply and scales.
 .include ../circuits/integral_dac.sp
-.param vdd=0.7 rscale=1.0 cscale=1.0 cwire=0.15f
-* The kit's models meet nan in the stacked gates at ff and -40 C, where the decoder's inner nodes carry
-* almost no current. A 3 GOhm shunt on every node (0.1 nA at 0.3 V) lets every code converge.
-.options klu rshunt=3e9
+* The kit's models meet nan in the stacked gates, where the decoder's inner nodes carry almost no current,
+* so every node needs a shunt for the operating point to converge at every code. 3 GOhm still failed at code
+* 1728 (tt), and 100 GOhm took 10 s a code. At 1 GOhm the shunts draw about 1 nA, a tenth of an LSB, from
+* each unit that is on, so a boundary where a dozen units switch moves by over an LSB. Every code therefore
+* runs at 1 and 2 GOhm and its current is extrapolated to no shunt, since the shunts' currents are linear in
+* their conductance. This agreed with a 100 GOhm run within 0.003 LSB (codes 1180 to 1211, tt).
+* Each code's operating point goes straight to gmin stepping (noopiter). The plain Newton start from zero
+* failed at most codes, and its 100 wasted iterations made each code three times slower. An LSB is 5e-4 of
+* full scale, so the default reltol of 1e-3 left single steps 0.6 LSB off; 1e-5 holds them within 0.001.
+.options rshunt=1e9 noopiter reltol=1e-5
 
+* SUPPLY AND BIAS
+* ibias stands for the bias block's copy, vref over Rb: 10 uA at tt, and within 6% of vref/Rb at ss and ff
+* from a resistor to vdd. An ideal source into the NMOS diode sent gmin stepping to nan at some codes, and so
+* did a PMOS mirror fed by an ideal source and a resistor from 3.7 V.
 Vdd vdd 0 {vdd}
-* BIAS
-* ibias comes from a PMOS mirror, as in the bias block. An ideal current source into the NMOS diode sends
-* the first Newton steps far off and the kit's models return nan.
-Iref mirror 0 10u
-Nmirror mirror mirror vdd vdd pmos_lvt l=100n nfin=8
-Nsource ibias mirror vdd vdd pmos_lvt l=100n nfin=8
-* LOAD
-* The ring's integral port is a diode that sits at 0.27 V at full scale and near 0.2 V around mid code, where
-* the loop runs, so the DAC is held there. Loaded with the port's diode itself, or with the whole ring, the
-* operating point failed at many codes (singular matrix at the bench's mirror).
-Vout iint 0 0.2
+Rfeed vdd ibias {(vdd-0.37)*rscale/10u}  $ 10 uA into the 0.37 V of the DAC input at tt
 
-.param bit10=0 bit9=0 bit8=0 bit7=0 bit6=0 bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
-Vc10 code10 0 {vdd*bit10}
-Vc9 code9 0 {vdd*bit9}
-Vc8 code8 0 {vdd*bit8}
-Vc7 code7 0 {vdd*bit7}
-Vc6 code6 0 {vdd*bit6}
-Vc5 code5 0 {vdd*bit5}
-Vc4 code4 0 {vdd*bit4}
-Vc3 code3 0 {vdd*bit3}
-Vc2 code2 0 {vdd*bit2}
-Vc1 code1 0 {vdd*bit1}
-Vc0 code0 0 {vdd*bit0}
+* LOAD
+* The ring's integral port, its diode and shunt, so each code's current sets the port's own voltage.
+Vsense iint iint_diode 0
+Nport_diode iint_diode iint_diode 0 0 nmos_slvt l=42n nfin=8  $ the ring's integral port diode
+Cport iint 0 {5p*cscale}  $ the ring's shunt across that diode
+
+* CODES
+Vc10 code10 0 0
+Vc9 code9 0 0
+Vc8 code8 0 0
+Vc7 code7 0 0
+Vc6 code6 0 0
+Vc5 code5 0 0
+Vc4 code4 0 0
+Vc3 code3 0 0
+Vc2 code2 0 0
+Vc1 code1 0 0
+Vc0 code0 0 0
 
 Xdac vdd 0 ibias code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 iint integral_dac
 
 .control
+let codes = 2048
+let current = vector(codes)
+let port = vector(codes)
+let shunted = vector(codes)
 
-* CODES
-* Binary codes 0 to 63, both sides of every segment boundary, then 2046 and 2047.
-let codes = vector(128)
-let index = 0
-while index < 64
-  let codes[index] = index
-  let index = index + 1
-end
-while index < 126
-  let codes[index] = 64*floor((index - 62)/2) - 1 + (index - 64) - 2*floor((index - 64)/2)
-  let index = index + 1
-end
-let codes[126] = 2046
-let codes[127] = 2047
-let current = vector(128)
+* SUPPLY
+op
+let supply = v(vdd)
+set supply = "$&supply"
+setplot const
+destroy all
+let high = $supply
 
 * SWEEP
-* Every code starts its operating point afresh (alterparam and reset). Carried over from the last code,
-* the Newton iteration of the kit's models can fail when many gates flip at once.
-let index = 0
-while index < 128
-  let code = codes[index]
-  let bit = 0
-  while bit < 11
-    let level = floor(code/2^bit) - 2*floor(code/2^(bit+1))
-    alterparam bit$&bit = $&level
-    let bit = bit + 1
+* Every code from 0 to 2047, each operating point afresh, once a shunt. Values are copied by plot name, since
+* a copy through a string keeps only about five digits, a quarter of an LSB near full scale.
+let pass = 0
+while pass < 2
+  let code = 0
+  while code < codes
+    let bit = 0
+    while bit < 11
+      let level = high*(floor(code/2^bit) - 2*floor(code/2^(bit+1)))
+      alter vc$&bit dc = $&level
+      let bit = bit + 1
+    end
+    op
+    set last = "$curplot"
+    setplot const
+    if pass = 0
+      let shunted[code] = {$last}.vsense#branch
+      let port[code] = {$last}.iint
+    else
+      let current[code] = 2*{$last}.vsense#branch - shunted[code]
+    end
+    destroy all
+    let code = code + 1
   end
-  reset
-  op
-  let sample = i(vout)
-  set sample = "$&sample"
-  setplot const
-  let current[index] = $sample
-  destroy all
-  let index = index + 1
+  option rshunt=2e9
+  let pass = pass + 1
 end
 
 * FIGURES
-let lsb = (current[127] - current[0])/2047
-let shown = current[0]*1e6
-echo "iint_code0_ua = $&shown"
-let shown = current[1]*1e6
-echo "iint_code1_ua = $&shown"
-let shown = current[94]*1e6
-echo "iint_code1023_ua = $&shown"
-let shown = current[95]*1e6
-echo "iint_code1024_ua = $&shown"
-let shown = current[126]*1e6
-echo "iint_code2046_ua = $&shown"
-let shown = current[127]*1e6
-echo "iint_code2047_ua = $&shown"
+let lsb = (current[2047] - current[0])/2047
 let lsb_na = lsb*1e9
+let full_ua = current[2047]*1e6
+let port_code0_v = port[0]
+let port_mid_v = port[1024]
+let port_full_v = port[2047]
 echo "lsb_na = $&lsb_na"
+echo "iint_full_ua = $&full_ua"
+echo "port_code0_v = $&port_code0_v"
+echo "port_mid_v = $&port_mid_v"
+echo "port_full_v = $&port_full_v"
 
 * STEPS
-let binary = (current[1,63] - current[0,62])/lsb
-let boundary = vector(31)
+* A step is named by the code above it.
+let steps = (current[1,2047] - current[0,2046])/lsb
+let step_min_lsb = vecmin(steps)
+let step_max_lsb = vecmax(steps)
 let index = 0
-while index < 31
-  let boundary[index] = (current[65 + 2*index] - current[64 + 2*index])/lsb
-  let above = codes[65 + 2*index]
-  let jump = boundary[index]
-  echo "step_lsb_at_$&above = $&jump"
+let step_min_code = -1
+while index < 2047
+  if steps[index] = step_min_lsb
+    let step_min_code = index + 1
+    let index = 2047
+  end
   let index = index + 1
 end
-let top = (current[127] - current[126])/lsb
-let steps_min = vecmin(binary)
-let boundary_min = vecmin(boundary)
-let boundary_max = vecmax(boundary)
-if boundary_min < steps_min
-  let steps_min = boundary_min
-end
-if top < steps_min
-  let steps_min = top
-end
-let steps_max = vecmax(binary)
-if boundary_max > steps_max
-  let steps_max = boundary_max
-end
-let dnl_min = steps_min - 1
-let dnl_max = steps_max - 1
-echo "step_boundary_min_lsb = $&boundary_min"
-echo "step_min_lsb = $&steps_min"
-echo "step_max_lsb = $&steps_max"
-echo "dnl_min_lsb = $&dnl_min"
-echo "dnl_max_lsb = $&dnl_max"
-
-* OUTPUT IMPEDANCE
-alterparam bit10 = 1
-alterparam bit9 = 1
-alterparam bit8 = 1
-alterparam bit7 = 1
-alterparam bit6 = 1
-alterparam bit5 = 1
-alterparam bit4 = 1
-alterparam bit3 = 1
-alterparam bit2 = 1
-alterparam bit1 = 1
-alterparam bit0 = 1
-reset
-alter vout dc = 0.1
-op
-let low = i(vout)
-set low = "$&low"
-alter vout dc = 0.3
-op
-let high = i(vout)
-let low = $low
-let low_ua = low*1e6
-let high_ua = high*1e6
-let change_pct = 100*(high - low)/low
-let rout_mohm = 0.2/(low - high)/1e6
-echo "iint_full_0v1_ua = $&low_ua"
-echo "iint_full_0v3_ua = $&high_ua"
-echo "iint_change_pct = $&change_pct"
-echo "rout_full_mohm = $&rout_mohm"
+let step_min_port_v = port[step_min_code]
+echo "step_min_lsb = $&step_min_lsb"
+echo "step_min_code = $&step_min_code"
+echo "step_min_port_v = $&step_min_port_v"
+echo "step_max_lsb = $&step_max_lsb"
 .endc
 .end
