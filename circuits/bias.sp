@@ -36,9 +36,9 @@ Nreg_cas ibias_reg mirror reg_d vdd pmos_slvt l=63n nfin=32  $ as the force casc
 * A replica of the proportional port's input device, degenerated alike, sets vcm at the centre of the port's
 * linear range in frequency. That centre sits at 0.274, 0.265 and 0.278 V at tt, ss and ff and 0.243 V at ff
 * hot, where the port carries about 6 uA. The port's own device at that current, with I*R held by vref/Rb,
-* missed it by up to 20 mV, because the port's centre moves less with temperature. At four times the port's
-* density and 10 mV across its resistor the replica's temperature and process behaviour follow the centre
-* within 2 mV at all four.
+* missed it by up to 20 mV, because the port's centre moves less with temperature. At 2.5 uA a fin, about
+* seven times the port's density, and 10 mV across its resistor the replica's temperature and process
+* behaviour follow the centre within 3 mV at all four.
 Rcentre_s vdd centre_s {2.5k*rscale}
 Ncentre centre_d mirror centre_s vdd pmos_rvt l=252n nfin=512  $ twice the force device: 20 uA at tt
 Ncentre_cas centre mirror centre_d vdd pmos_slvt l=63n nfin=64  $ twice the force cascode
