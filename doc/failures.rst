@@ -188,6 +188,21 @@ DAC sources failed to converge
    l=2u sources failed at about 1% of operating points. Fix: l=500n. Floating drains of switch-only units also
    failed, and LVT dump switches leaked 1.7 nA each at ss 125 C. Fix: nmos_sram dump switches.
 
+vcm replica held I times R
+   The old replica held its current times its resistor fixed, so vcm moved with temperature more than the port's
+   centre does, which sits at about 5.8 uA in the port device at every corner: vcm was 13 mV above the centre at tt
+   and 25 mV at ff. Fix: the replica on the port's device type and length at 2.5 uA a fin; within 3 mV of the
+   centre at every corner and ff hot. A 4-fin first try found no chain operating point at tt.
+
+DAC input diode above the copies' compliance
+   The integral DAC's input diode sat at 0.454 V at ss, so its bias copy was 1.6% low. Fix: diode and mirror on
+   SLVT devices, 0.39 V at ss and a 0.29% copy error.
+
+False steps in the DAC bench
+   The DAC bench's default reltol left single steps up to 0.6 LSB off, copying values through strings kept five
+   digits, and the node shunt took about 0.1 LSB from each unit that is on. Fix: reltol 1e-5, copies by plot name,
+   and two shunt values extrapolated to none.
+
 TDC and output buffer
 ---------------------
 
