@@ -3,6 +3,7 @@ import json
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,15 +24,26 @@ CYCLES = 40                    # reference edges of the settling run
 JUDGED_FROM = 30               # row counts from this reference cycle on
 LOCKED_STEP = 20e-12           # fb lagging at the first edge of the transistor run
 LOCKED_CYCLES = 10             # reference cycles of the transistor run
+WARM_UP = 20e-9                # regulator within 0.1 MHz of its oscillating level (tt run of the chain)
+SNAPSHOT_WINDOW = 6e-9         # last part of the warm-up written whole, holding a low fb phase and its edge
+SNAPSHOT_LEAD = 1.2e-9         # snapshot to the next fb edge, the reset released and fb low
+SOURCE_NODES = {"vdd", "vrefsrc", "en", "refsrc", "reset_level", "fb_idle", "handover"}
+SETTLE_FIRST_FB = 3e-9         # first fb edge of the behavioural chain
+HANDOVER = 0.3e-9              # code nodes pass from the preset's levels to the bridges
 POWER_CYCLES = 5               # last cycles of the transistor run averaged for power
 SENSE_OHMS = 1e4               # transresistance that hands the DAC current to the behavioural chain
 PUMP_CODE = 18                 # the register's default: the row holds whether or not calibration ran
 PUMP_UNIT = 5e-6
 FILTER_R = 2.7e3
 STATIC_ERROR = 15e-12          # least static phase error of the DAC preset, proportional path alone
+STATIC_AIM = 16.3e-12
+STATIC_CEILING = 18e-12
+KVP_GUESS = 3.3e9
 PRESET_ATTEMPTS = 3
 EDGE = 20e-12
 SOURCE_OHMS = 500
+LAG_STEP = 2e-9
+LAG_SPAN = 400e-9
 LOGIC_OHMS = 1e3
 MAX_STEP = "2p"
 VCM_NOMINAL = 0.29                 # the model's vcm source; only vprop - vcm enters its oscillator
@@ -51,15 +63,15 @@ def bits(value, width):
 
 def static_error(tuned, code, work, name):
     """Static phase error in s that the proportional path alone must hold with the DAC at code, and the chain's
-    frequencies at vprop offsets of -20, 0 and +20 mV.
+    figures at vprop offsets of -20, 0 and +20 mV (vco.simulate's frequency, vreg and currents).
 
     The chain runs at code with vprop at vcm and 20 mV either side; the vprop offset that brings it to the
     target comes from a quadratic through the three points, so the port's own curve is used and no chord.
     The pump's mean current over a period then has to carry that offset through R.
     """
     offsets = (-vco.KVP_OFFSET, 0.0, vco.KVP_OFFSET)
-    found = vco.simulate([(tuned["band"], code)], work / "presets", offsets=offsets, name=name, step=MAX_STEP)[0, :, 0]
-    curve = np.polynomial.Polynomial.fit(found - TARGET, offsets, 2)
+    found = vco.simulate([(tuned["band"], code)], work / "presets", offsets=offsets, name=name, step=MAX_STEP)[0]
+    curve = np.polynomial.Polynomial.fit(found[:, 0] - TARGET, offsets, 2)
     needed = float(curve(0.0))
     if abs(needed) > 2 * vco.KVP_OFFSET:
         raise ngspice.SimulationError(f"DAC code {code} needs {needed * 1e3:.1f} mV on vprop, outside the fit")
@@ -67,23 +79,33 @@ def static_error(tuned, code, work, name):
 
 
 def presets(work):
-    """Band and DAC code for 4.5 GHz from a short run of the loaded oscillator, then a DAC preset whose measured
-    static error is at least STATIC_ERROR, so that a dead or reversed integral path fails the row."""
-    tuned = vco.tune(TARGET, work / "presets", step=MAX_STEP)
-    loop_gain = tuned["kvp_hz_per_v"] * PUMP_CODE * PUMP_UNIT * FILTER_R * FREF
-    offset = max(1, round(1.2 * STATIC_ERROR * loop_gain / tuned["hz_per_code"]))
+    """Band and DAC code for 4.5 GHz from short runs of the loaded oscillator, then a DAC preset whose measured
+    static error lies between STATIC_ERROR and STATIC_CEILING, so that a dead or reversed integral path fails
+    the row and a working one closes the gap well before cycle 30."""
+    tuned = vco.tune(TARGET, work / "presets", step=MAX_STEP, final=False)
+
+    # The first offset uses a typical Kvp. Only a measured error decides, and a miss is re-aimed with the
+    # Kvp of that measurement.
+    gain = KVP_GUESS * PUMP_CODE * PUMP_UNIT * FILTER_R * FREF
+    offset = max(1, round(STATIC_AIM * gain / tuned["hz_per_code"]))
     for attempt in range(PRESET_ATTEMPTS):
         preset = int(np.clip(tuned["dac_code"] - offset, 0, 2047))
         error, found = static_error(tuned, preset, work, f"static{attempt}")
-        if error >= STATIC_ERROR:
+        if STATIC_ERROR <= error <= STATIC_CEILING:
             break
-        offset = int(np.ceil(offset * 1.1 * STATIC_ERROR / max(error, STATIC_ERROR / 10)))
+        slope = (found[2, 0] - found[0, 0]) / (2 * vco.KVP_OFFSET)
+        gain = slope * PUMP_CODE * PUMP_UNIT * FILTER_R * FREF
+        offset = max(1, offset + round((STATIC_AIM - error) * gain / tuned["hz_per_code"]))
     else:
-        raise ngspice.SimulationError(f"no DAC preset gave {STATIC_ERROR * 1e12:.0f} ps of static error "
-                                      f"in {PRESET_ATTEMPTS} attempts (last {error * 1e12:.1f} ps)")
-    tuned |= {"dac_preset": preset, "dac_offset": tuned["dac_code"] - preset, "loop_gain": loop_gain,
-              "static_error": error, "preset_curve_hz": [float(value) for value in found],
-              "preset_frequency_hz": float(found[1])}
+        raise ngspice.SimulationError(f"no DAC preset gave {STATIC_ERROR * 1e12:.0f} to "
+                                      f"{STATIC_CEILING * 1e12:.0f} ps of static error in {PRESET_ATTEMPTS} "
+                                      f"attempts (last {error * 1e12:.1f} ps)")
+    kvp = (found[2, 0] - found[0, 0]) / (2 * vco.KVP_OFFSET)
+    tuned |= {"dac_preset": preset, "dac_offset": tuned["dac_code"] - preset, "static_error": error,
+              "kvp_hz_per_v": kvp, "loop_gain": kvp * PUMP_CODE * PUMP_UNIT * FILTER_R * FREF,
+              "preset_curve_hz": [float(value) for value in found[:, 0]],
+              "preset_frequency_hz": float(found[1, 0]), "vreg_v": float(found[1, 1]),
+              "ring_supply_a": float(found[1, 4])}
     return tuned
 
 
@@ -135,6 +157,54 @@ def dac_deck(tuned, codes, vdd):
     return "\n".join(lines) + "\n"
 
 
+def lag_deck(tuned, codes, vdd, stop):
+    """Bias and DAC into the copy of the port diode, the code stepping from codes[0] to codes[1] at LAG_STEP."""
+    lines = dac_deck(tuned, [], vdd).split(".control")[0].splitlines()
+    lines = [line for line in lines if not line.startswith("vcode")]
+    for index, (before, after) in zip(reversed(range(11)), zip(bits(codes[0], 11), bits(codes[1], 11))):
+        lines.append(f"vcode{index} code{index} 0 pwl(0 {before * vdd} {LAG_STEP:.3e} {before * vdd} "
+                     f"{LAG_STEP + EDGE:.3e} {after * vdd})")
+    lines += ["", f".tran 20p {stop:.3e} 0 50p", ".control", "run", "wrdata lag.dat i(vsense)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def time_constant(time, current, step_time):
+    """Time from step_time until current has covered 1 - 1/e of its move, from its value at step_time to the
+    mean of its last tenth. Raises when it does not move or never gets there."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 10:
+        raise ValueError("need at least ten samples of time and current")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise ValueError("the current holds NaN or infinite values")
+    if not time[0] <= step_time < time[-1]:
+        raise ValueError("the step lies outside the record")
+    start = float(np.interp(step_time, time, current))
+    end = float(np.mean(current[time >= time[-1] - 0.1 * (time[-1] - step_time)]))
+    if end == start:
+        raise ValueError("the current does not move after the step")
+    covered = (current - start) / (end - start)
+    reached = np.flatnonzero((time > step_time) & (covered >= 1 - np.exp(-1)))
+    if reached.size == 0:
+        raise ValueError("the current never covers 63% of its move")
+    index = reached[0]
+    when = np.interp(1 - np.exp(-1), covered[index - 1:index + 1], time[index - 1:index + 1])
+    return float(when - step_time)
+
+
+def port_lag(tuned, vdd, work):
+    """Time constant of the DAC current through the port diode and its 5 pF for the step from the preset to
+    the target code, the move that acquisition makes."""
+    stop = LAG_STEP + LAG_SPAN
+    ngspice.run(lag_deck(tuned, [tuned["dac_preset"], tuned["dac_code"]], vdd, stop), work, "lag", minutes=10)
+    time_axis, current = ngspice.wrdata(work / "lag.dat", 1)
+    tau = time_constant(time_axis, current, LAG_STEP + EDGE / 2)
+    if tau > LAG_SPAN / 4:
+        raise ngspice.SimulationError(f"the port's time constant {tau * 1e9:.1f} ns is too long for the "
+                                      f"{LAG_SPAN * 1e9:.0f} ns record")
+    return tau
+
+
 def chain_loads(tuned):
     """What the behavioural chain leaves of the transistor chain: the regulator on a resistor that draws the
     ring's measured current at vreg, and the ring's integral port, a diode behind a 0 V source whose current the
@@ -162,8 +232,9 @@ def dac_currents(tuned, codes, vdd, work):
     return currents
 
 
-def fit_chain(tuned, start, vdd, work):
-    """Parameters of the behavioural ring and divider at this corner from the preset runs and the start run."""
+def fit_chain(tuned, vdd, work):
+    """Parameters of the behavioural ring and divider at this corner from the preset runs, the DAC's currents and
+    the port's time constant."""
     preset, target = tuned["dac_preset"], tuned["dac_code"]
     current_preset, current_target = dac_currents(tuned, [preset, target], vdd, work)
     amps_per_code = (current_target - current_preset) / (target - preset)
@@ -171,12 +242,11 @@ def fit_chain(tuned, start, vdd, work):
         raise ngspice.SimulationError("the DAC current does not rise with the code")
     f0, slope, curvature = port_quadratic(vco.KVP_OFFSET, tuned["preset_curve_hz"])
 
-    # The first fb edge of the model falls where the transistor chain's did in the start run.
-    phase0 = f0 * (start["delay"] - start["first_fb"])
+    # Only the ring's phase is a state of the model, so its first fb edge is placed at SETTLE_FIRST_FB.
     return {"f0": f0, "kvp": slope, "kvp2": curvature, "swing": vco.KVP_OFFSET,
             "hz_per_amp": tuned["hz_per_code"] / amps_per_code, "current0": current_preset,
-            "current_target": current_target, "amps_per_code": amps_per_code, "delay": start["delay"],
-            "phase0": phase0}
+            "current_target": current_target, "amps_per_code": amps_per_code, "delay": 0.0,
+            "phase0": -f0 * SETTLE_FIRST_FB, "integral_tau": port_lag(tuned, vdd, work)}
 
 
 # REFERENCE
@@ -234,11 +304,11 @@ def controls(tuned, vdd):
     return lines
 
 
-def loop_blocks():
+def loop_blocks(pfd_feedback="fb"):
     """Bias, PFD, pump with its sense source, filter, BBPD, DAC and TDC, the transistor blocks of both runs."""
     return [
         "xbias vdd 0 vref en ibias_cp ibias_dac ibias_reg vcm bias",
-        "xpfd vdd 0 ref fb up upb dn dnb pfd",
+        f"xpfd vdd 0 ref {pfd_feedback} up upb dn dnb pfd",
         "xpump vdd 0 up upb dn dnb pcode4 pcode3 pcode2 pcode1 pcode0 ibias_cp vcm pump_out charge_pump",
         "vpump pump_out vprop 0",
         "xfilter vprop vcm 0 prop_filter",
@@ -278,14 +348,26 @@ def logic(preset, acquire, vdd):
         + " ".join(f"code{index}_drive" for index in reversed(range(11))) + "] from_logic",
         f".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20p t_fall=20p)",
     ]
-    lines += [f"rcode{index} code{index}_drive code{index} {LOGIC_OHMS:g}" for index in range(11)]
+    lines += [
+        "",
+        "* PRESET HOLD",
+        "* d_cosim holds its outputs at 0 until its first call, so every code bit fell for 15 ps at t = 0 and the",
+        "* port's 5 pF node lost 4 codes of DAC current for 30 ns. The code nodes take the preset's levels until",
+        "* 0.3 ns, when the bridges have long carried the preset that reset loads, and the bridges from then on.",
+        f"vhandover handover 0 pwl(0 0 {HANDOVER:.3e} 0 {HANDOVER + EDGE:.3e} 1)",
+    ]
+    for index, level in zip(reversed(range(11)), bits(preset, 11)):
+        lines += [f"bcode{index} code{index}_held 0 v=v(handover)*v(code{index}_drive)+(1-v(handover))*{level * vdd}",
+                  f"rcode{index} code{index}_held code{index} {LOGIC_OHMS:g}"]
     return lines
 
 
-def closing(preset, vdd, stop, record, probes):
-    return [
-        f".ic v(early)=0 v(xbbpd.early_b)={vdd}",
-        f".ic v(xpfd.up_x)=0 v(xpfd.up_y)={vdd} v(xpfd.dn_x)=0 v(xpfd.dn_y)={vdd}",
+def closing(preset, vdd, stop, record, probes, start=0.0, detector_ic=True, extra=()):
+    lines = []
+    if detector_ic:
+        lines += [f".ic v(early)=0 v(xbbpd.early_b)={vdd}",
+                  f".ic v(xpfd.up_x)=0 v(xpfd.up_y)={vdd} v(xpfd.dn_x)=0 v(xpfd.dn_y)={vdd}"]
+    return lines + [
         "* The DAC's inputs hold the preset at the operating point too. Left to the bridges' undefined level, the",
         "* DAC came up off its code and took the step back through the port's slow node.",
         ".ic " + " ".join(f"v(code{index})={level * vdd}" for index, level in zip(reversed(range(11)), bits(preset, 11))),
@@ -294,10 +376,11 @@ def closing(preset, vdd, stop, record, probes):
         "* operating point also needs a path to ground on every node, 1 nA/V, well under a DAC step.",
         ".options klu rshunt=1e9",
         "",
-        f".tran 1p {stop:.6e} 0 {MAX_STEP}",
+        f".tran 1p {stop:.6e} {start:.6e} {MAX_STEP}",
         ".control",
         "run",
         f"wrdata {record} " + " ".join(probes),
+        *extra,
         ".endc",
         ".end",
     ]
@@ -308,7 +391,9 @@ TRANSISTOR_PROBES = ["v(ref)", "v(fb)", "v(vprop)", "i(vdd)", "i(vpump)", "v(out
 SETTLE_PROBES = ["v(ref)", "v(fb)", "v(vprop)", "i(vdd)", "i(vpump)", "v(vcm)", "v(sense)"]
 
 
-def transistor_deck(tuned, vdd, first_edge, stop, record, preset, acquire):
+def transistor_deck(tuned, vdd, first_edge, stop, record, preset, acquire, warm=False, snapshot=None):
+    """The chain on transistors. warm holds the PFD's fb input low and writes every node over the last
+    SNAPSHOT_WINDOW to warm.raw; snapshot, a {node: volts} map, starts the run from those voltages."""
     lines = common(vdd, first_edge, stop, "closed loop on transistors") + controls(tuned, vdd) + [
         "",
         "* ANALOG BLOCKS",
@@ -319,17 +404,65 @@ def transistor_deck(tuned, vdd, first_edge, stop, record, preset, acquire):
         "cclk_n clk_n 0 40f",
         "xpre vdd 0 out_p mc pre prescaler",
         "xdiv vdd 0 pre s1 s0 mod mc fb fb_count3 fb_count2 fb_count1 fb_count0 divider_counters",
-    ] + loop_blocks() + logic(preset, acquire, vdd) + [
-        "",
-        "* PRESET VOLTAGES",
-        "* The rings start in antiphase and the BBPD's hold latch in one state, not at their metastable points.",
-        "* The program counter starts just after its reload and the PFD idle, so the first fb edge comes four",
-        "* prescaler cycles later, after the regulator has taken up the ring's current. vprop and vcm are left",
-        "* to the operating point.",
-        ".ic v(out_p)=0 v(xvco.p1)=0.5 v(out_n)=0.5 v(xvco.n1)=0",
-        ".ic v(xdiv.c1)=0 v(xdiv.c0)=0",
-    ] + closing(preset, vdd, stop, record, TRANSISTOR_PROBES)
+    ]
+    if warm:
+        lines += ["* The PFD sees no fb edge in the warm-up, so the pump stays idle with the reference held low.",
+                  "vfb_idle fb_idle 0 0"]
+    lines += loop_blocks("fb_idle" if warm else "fb") + logic(preset, acquire, vdd) + ["", "* PRESET VOLTAGES"]
+    if snapshot:
+        lines += ["* Every node but the DAC's and the port's starts where the warm-up left it, the ring running, its",
+                  "* regulator settled and the PFD idle. The DAC and port nodes come from the operating point at this",
+                  "* code."]
+        lines += [f".ic v({node})={value:.9g}" for node, value in snapshot.items()]
+    else:
+        lines += [
+            "* The rings start in antiphase and the BBPD's hold latch in one state, not at their metastable points.",
+            "* The program counter starts just after its reload and the PFD idle, so the first fb edge comes four",
+            "* prescaler cycles later, after the regulator has taken up the ring's current. vprop and vcm are left",
+            "* to the operating point.",
+            ".ic v(out_p)=0 v(xvco.p1)=0.5 v(out_n)=0.5 v(xvco.n1)=0",
+            ".ic v(xdiv.c1)=0 v(xdiv.c0)=0",
+        ]
+    start = stop - SNAPSHOT_WINDOW if warm else 0.0
+    extra = ["write warm.raw"] if warm else []
+    lines += closing(preset, vdd, stop, record, TRANSISTOR_PROBES, start, not snapshot, extra)
     return "\n".join(lines) + "\n"
+
+
+# SNAPSHOT
+
+def read_raw(path):
+    """Names and values of an ngspice binary raw file of real data, values shaped (points, variables)."""
+    path = Path(path)
+    if not path.exists():
+        raise ngspice.SimulationError(f"{path.name} was not written")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise ngspice.SimulationError(f"{path.name} is not a binary raw file")
+    header = blob[:marker].decode("latin-1").splitlines()
+    counts = {line.split(":")[0]: line.split(":", 1)[1].strip() for line in header if ":" in line}
+    variables, points = int(counts["No. Variables"]), int(counts["No. Points"])
+    if "complex" in counts.get("Flags", ""):
+        raise ngspice.SimulationError(f"{path.name} holds complex data")
+    start = header.index("Variables:") + 1
+    names = [line.split()[1] for line in header[start:start + variables]]
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if data.size < variables * points:
+        raise ngspice.SimulationError(f"{path.name} is short: {data.size} of {variables * points} values")
+    return names, data[:variables * points].reshape(points, variables)
+
+
+def snapshot_nodes(names, row, exclude):
+    """{node: volts} of the node voltages in one raw row, leaving out branch currents, device-internal nodes
+    and any node that exclude(node) refuses."""
+    state = {}
+    for name, value in zip(names, row):
+        node = name[2:-1] if name.lower().startswith("v(") else name
+        if "#" in node or node.lower() == "time" or exclude(node.lower()):
+            continue
+        state[node] = float(value)
+    return state
 
 
 def settle_deck(tuned, fit, vdd, first_edge, stop, record):
@@ -406,24 +539,8 @@ def charge(time, current, start, stop):
 
 # RUNS
 
-def start_run(tuned, vdd, work):
-    """Time of the first fb edge with the reference held low and the DAC at the target code, and the delay
-    from the oscillator edge before it."""
-    stop = 7e-9
-    ngspice.run(transistor_deck(tuned, vdd, None, stop, "start.dat", tuned["dac_code"], False), work, "start",
-                minutes=20)
-    table = ngspice.wrdata(work / "start.dat", len(TRANSISTOR_PROBES))
-    time_axis, feedback, out_p = table[0], table[2], table[6]
-    first = measure.crossings(time_axis, feedback, vdd / 2, "rise")[0]
-    ring = measure.crossings(time_axis, out_p, float(np.mean(out_p)), "rise")
-    before = ring[ring < first]
-    if before.size == 0:
-        raise ngspice.SimulationError("no oscillator edge before the first fb edge")
-    return {"first_fb": float(first), "delay": float(first - before[-1])}
-
-
-def settling_run(tuned, fit, start, vdd, work):
-    first_edge = start["first_fb"] - STEP
+def settling_run(tuned, fit, vdd, work):
+    first_edge = SETTLE_FIRST_FB - STEP
     stop = first_edge + (CYCLES - 0.5) * PERIOD
     started = time.time()
     ngspice.run(settle_deck(tuned, fit, vdd, first_edge, stop, "settle.dat"), work, "settle", minutes=40)
@@ -441,13 +558,56 @@ def settling_run(tuned, fit, start, vdd, work):
             "settle_deck_minutes": minutes}
 
 
-def transistor_run(tuned, start, vdd, work):
-    first_edge = start["first_fb"] - LOCKED_STEP
-    stop = first_edge + (LOCKED_CYCLES + 0.25) * PERIOD
+def snapshot_time(time_axis, feedback, vdd):
+    """Time in the warm-up's record to take the snapshot at, SNAPSHOT_LEAD before the last fb rising edge that has
+    a falling edge at least SNAPSHOT_LEAD + 0.2 ns before it, so fb is low at the snapshot; and that edge."""
+    rising = measure.crossings(time_axis, feedback, vdd / 2, "rise", minimum=0)
+    falling = measure.crossings(time_axis, feedback, vdd / 2, "fall", minimum=0)
+    for edge in reversed(rising):
+        before = falling[falling < edge]
+        if before.size and edge - before[-1] >= SNAPSHOT_LEAD + 0.2e-9:
+            return edge - SNAPSHOT_LEAD, float(edge)
+    raise ngspice.SimulationError("the warm-up's record holds no fb low phase long enough for the snapshot")
+
+
+def warm_up(tuned, vdd, work):
+    """The chain on transistors at the target code with the reference held low and the PFD idle, until the
+    regulator and the port have taken up the running ring. Returns the ring's frequency over the last 2 ns, the
+    snapshot of every node and the time from the snapshot to the next fb edge."""
+    ngspice.run(transistor_deck(tuned, vdd, None, WARM_UP, "warm.dat", tuned["dac_code"], False, warm=True), work,
+                "warm", minutes=30)
+    table = ngspice.wrdata(work / "warm.dat", len(TRANSISTOR_PROBES))
+    time_axis, feedback, out_p = table[0], table[2], table[6]
+    ring = measure.crossings(time_axis, out_p, float(np.mean(out_p)), "rise", minimum=8)
+    ring = ring[ring >= time_axis[-1] - 2e-9]
+    frequency = (ring.size - 1) / (ring[-1] - ring[0])
+    when, edge = snapshot_time(time_axis, feedback, vdd)
+
+    names, values = read_raw(work / "warm.raw")
+    times = values[:, names.index("time")]
+    row = int(np.searchsorted(times, when, side="right")) - 1
+    if row < 0:
+        raise ngspice.SimulationError("the snapshot time lies before the warm-up's record")
+    (work / "warm.raw").unlink()
+    state = snapshot_nodes(names, values[row], lambda node: node in SOURCE_NODES or node.endswith("_drive")
+                           or node.startswith("code") or node.startswith("xdac.") or node == "iint")
+    if state.get("fb", vdd) > 0.1 * vdd:
+        raise ngspice.SimulationError("fb is not low at the snapshot")
+    return {"frequency": float(frequency), "snapshot": state, "to_edge": float(edge - times[row])}
+
+
+def transistor_run(tuned, vdd, work):
+    """Ten reference cycles on transistors started in lock: the warm-up's node voltages, the DAC at the code that
+    puts the settled ring on target, and the first reference edge LOCKED_STEP ahead of the first fb edge."""
     started = time.time()
-    ngspice.run(transistor_deck(tuned, vdd, first_edge, stop, "locked.dat", tuned["dac_code"], False), work,
-                "locked", minutes=40)
-    minutes = (time.time() - started) / 60
+    warm = warm_up(tuned, vdd, work)
+    lock_code = int(np.clip(tuned["dac_code"] + round((TARGET - warm["frequency"]) / tuned["hz_per_code"]), 0, 2047))
+
+    # The ring covers the warm-up's phase to the next fb edge at the target frequency from the snapshot on.
+    first_edge = warm["to_edge"] * warm["frequency"] / TARGET - LOCKED_STEP
+    stop = first_edge + (LOCKED_CYCLES + 0.25) * PERIOD
+    ngspice.run(transistor_deck(tuned, vdd, first_edge, stop, "locked.dat", lock_code, False,
+                                snapshot=warm["snapshot"]), work, "locked", minutes=40)
     table = ngspice.wrdata(work / "locked.dat", len(TRANSISTOR_PROBES))
     time_axis, reference, feedback, current, pump = table[0], table[1], table[2], table[4], table[5]
     ref_edges = measure.crossings(time_axis, reference, vdd / 2, "rise")
@@ -464,24 +624,25 @@ def transistor_run(tuned, start, vdd, work):
     power = measure.supply_power(time_axis, -current, vdd, time_axis[-1] - POWER_CYCLES * PERIOD, time_axis[-1])
     np.savetxt(work / "transistor_errors.txt", np.column_stack([ref_edges, errors]), header="ref_edge_s error_s")
     return {"fb_count_errors": count_errors(ref_edges, fb_edges), "fb_gray_errors": gray_errors(codes),
-            "correction_sign": correction(errors, first_charge),
+            "correction_sign": correction(errors, first_charge), "warm_frequency_ghz": warm["frequency"] / 1e9,
+            "lock_code": lock_code,
             "transistor_error_start_ps": errors[0] * 1e12, "transistor_error_end_ps": errors[-1] * 1e12,
             "transistor_cycles": len(ref_edges) - 1, "transistor_first_charge_fc": first_charge * 1e15,
-            "power_mw": power * 1e3, "transistor_deck_minutes": minutes}
+            "power_mw": power * 1e3, "transistor_minutes": (time.time() - started) / 60}
 
 
-def model_agreement(tuned, settle_errors, work):
-    """The fitted model's response to the same step from the same presets, against the settling run's."""
+def model_agreement(tuned, fit, work):
+    """The fitted model's response to the same step from the same presets, with the same port lag, against the
+    settling run's."""
     started = time.time()
     curve = tuned["preset_curve_hz"]
     presets = step.Presets(preset_frequency_hz=curve[1], kvp_samples_hz=tuple(curve),
                            dac_step_hz=tuned["hz_per_code"], dac_preset=tuned["dac_preset"],
-                           dac_code=tuned["dac_code"], vcm=VCM_NOMINAL)
+                           dac_code=tuned["dac_code"], vcm=VCM_NOMINAL, integral_tau=fit["integral_tau"])
     parts = step.measure_blocks(work / "model_blocks")
     errors = step.step_errors(presets, parts, folder=work / "model", cycles=CYCLES)
     np.savetxt(work / "model_errors.txt", errors)
-    return {"step_mismatch_pct": model_loop.step_mismatch_pct(errors, settle_errors),
-            "model_step_minutes": (time.time() - started) / 60}
+    return {"model_errors": errors, "model_step_minutes": (time.time() - started) / 60}
 
 
 def main():
@@ -499,13 +660,16 @@ def main():
     if not (ROOT / "build" / "osdi" / "ring_divider.osdi").exists():
         sys.exit("build/osdi/ring_divider.osdi is missing: run make osdi")
 
+    # The three runs share one header and one netlist, fixed here so that their threads do not rewrite them.
+    os.environ["SIGNOFF_HEADER"] = str(ngspice.header())
+    os.environ["SIGNOFF_NETLIST"] = str(ngspice.netlist())
+
     if options.fit:
-        tuned, start, fit = (json.loads(options.fit.read_text())[key] for key in ("tuned", "start", "fit"))
+        tuned, fit = (json.loads(options.fit.read_text())[key] for key in ("tuned", "fit"))
     else:
         tuned = presets(work)
-        start = start_run(tuned, vdd, work)
-        fit = fit_chain(tuned, start, vdd, work)
-        (work / "fit.json").write_text(json.dumps({"tuned": tuned, "start": start, "fit": fit}, indent=1,
+        fit = fit_chain(tuned, vdd, work)
+        (work / "fit.json").write_text(json.dumps({"tuned": tuned, "fit": fit}, indent=1,
                                                   default=lambda value: value.item()))
 
     print(f"band = {tuned['band']}")
@@ -520,14 +684,23 @@ def main():
     print(f"settle_kvp2_ghz_per_v2 = {fit['kvp2'] / 1e9:.3f}")
     print(f"settle_dac_current_ua = {fit['current0'] * 1e6:.4f}")
     print(f"settle_dac_na_per_code = {fit['amps_per_code'] * 1e9:.4f}")
-    print(f"settle_fb_delay_ps = {fit['delay'] * 1e12:.1f}")
-    print(f"first_fb_ns = {start['first_fb'] * 1e9:.4f}")
+    print(f"port_tau_ns = {fit['integral_tau'] * 1e9:.2f}")
+    print(f"presets_minutes = {(time.time() - started) / 60:.1f}")
     sys.stdout.flush()
 
-    figures = settling_run(tuned, fit, start, vdd, work)
-    figures |= model_agreement(tuned, figures.pop("settle_errors"), work)
-    if not options.settle_only:
-        figures |= transistor_run(tuned, start, vdd, work)
+    # RUNS
+    # Once the presets and the fit exist the three runs are independent, one ngspice process each.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        settling = pool.submit(settling_run, tuned, fit, vdd, work / "settle")
+        modelled = pool.submit(model_agreement, tuned, fit, work / "model_step")
+        locked = None if options.settle_only else pool.submit(transistor_run, tuned, vdd, work / "transistor")
+        figures = settling.result()
+        errors = figures.pop("settle_errors")
+        model = modelled.result()
+        figures["step_mismatch_pct"] = model_loop.step_mismatch_pct(model.pop("model_errors"), errors)
+        figures |= model
+        if locked:
+            figures |= locked.result()
     for name, value in figures.items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"loop_minutes = {(time.time() - started) / 60:.1f}")

@@ -67,6 +67,7 @@ class Fit:
     resistor: float = linear.RESISTOR
     crip: float = linear.CRIP
     vcm: float = 0.35
+    integral_tau: float = 0.0                # s, DAC current into the integral port's diode and capacitor
 
     def current(self, code):
         """Mean of the up and down currents at a pump code."""
@@ -195,6 +196,22 @@ asearch [stage ref fb rst_n tdc_en] [mod pc4 pc3 pc2 pc1 pc0 busy done fail {met
                     f".model integral d_cosim simulation=\"{COSIM}\" delay={GATE_DELAY}")
     else:
         integral = "\n".join(f"abuffer{bit} p{bit} d{bit} buffer" for bit in range(11))
+    # INTEGRAL PORT LAG
+    # Each code bit reaches the oscillator through the same RC, so the code, being a weighted sum, lags as the
+    # DAC current does into the port. vco.va's logic threshold is widened to a near-linear tanh, which maps the
+    # filtered bits onto A + B * code exactly for settled bits; kint and preset are rescaled to match.
+    lag = ""
+    width, kint, preset_level = 0.02, fit.kint, preset
+    if fit.integral_tau > 0:
+        width = 10.0
+        gain = float(np.tanh(ngspice.supply() / (2 * width)))
+        kint = fit.kint / gain
+        preset_level = 1023.5 * (1 - gain) + gain * preset
+        lag = "\n".join(f"Rlag{bit} b{bit}_step b{bit} 1meg\nClag{bit} b{bit} 0 {fit.integral_tau / 1e6:.6e}"
+                        for bit in range(11))
+        code_drive = " ".join(f"b{bit}_step" for bit in range(10, -1, -1))
+    else:
+        code_drive = code_nodes
     up = " ".join(f"up{bit}={value:.6e}" for bit, value in enumerate(fit.up))
     down = " ".join(f"dn{bit}={value:.6e}" for bit, value in enumerate(fit.down))
     reset_delay = max(fit.reset - fit.pfd_delay, 1e-12)
@@ -227,7 +244,7 @@ as0 s0 {'tie_high' if SWALLOW & 1 else 'tie_low'}
 * OSCILLATOR
 Nvco vprop vcm {code_nodes} vco_out oscillator
 .model oscillator vco f0={fit.f0:.9e} kvp={fit.kvp:.6e} kvp2={fit.kvp2:.6e} kvp3={fit.kvp3:.6e} swing={fit.swing}
-+ tau={fit.port_tau:.4e} kint={fit.kint:.6e} preset={preset} vdd={{vdd}} phase0={PHASE0}
++ tau={fit.port_tau:.4e} kint={kint:.9e} preset={preset_level:.9f} vdd={{vdd}} phase0={PHASE0} width={width}
 abridge_vco [vco_out] [clk] to_logic
 
 * DIVIDER
@@ -263,7 +280,8 @@ abbpd fb ref low low early early_bar flop
 aacquire acquire {'tie_high' if acquire else 'tie_low'}
 ahold hold {'tie_high' if hold else 'tie_low'}
 {integral}
-abridge_code [{code_bits}] [{code_nodes}] to_analog
+abridge_code [{code_bits}] [{code_drive}] to_analog
+{lag}
 .ic v(vprop)={fit.vcm + offset:.6f} {initial}
 
 .control

@@ -14,7 +14,8 @@ PORT_TAU = 1e-12        # s, port pole when the port run is skipped
 class Presets:
     """What the loop bench measures before its run, in Hz, V and codes.
 
-    kvp_samples_hz are the oscillator's frequencies at vcm - 20 mV, vcm and vcm + 20 mV.
+    kvp_samples_hz are the oscillator's frequencies at vcm - 20 mV, vcm and vcm + 20 mV. integral_tau is the
+    time constant in s of the DAC current into the ring's integral port, 0 for none.
     """
     preset_frequency_hz: float
     kvp_samples_hz: tuple
@@ -23,6 +24,7 @@ class Presets:
     dac_code: int
     vcm: float
     pump_code: int = linear.CODE
+    integral_tau: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -73,6 +75,9 @@ def fit_for(presets, parts=Blocks()):
     """The model's oscillator at the DAC preset, with the loop bench's port samples and DAC step."""
     if presets.dac_step_hz <= 0:
         raise ValueError(f"the DAC step must be positive, got {presets.dac_step_hz}")
+    if not (np.isfinite(presets.integral_tau) and presets.integral_tau >= 0):
+        raise ValueError(f"the integral port's time constant must be finite and not negative, got "
+                         f"{presets.integral_tau}")
     expected = linear.F0 + (presets.dac_preset - presets.dac_code) * presets.dac_step_hz
     if abs(presets.preset_frequency_hz - expected) > 0.5 * abs(expected - linear.F0) + 2 * presets.dac_step_hz:
         raise ValueError(f"the preset frequency {presets.preset_frequency_hz / 1e6:.1f} MHz does not match the "
@@ -81,7 +86,7 @@ def fit_for(presets, parts=Blocks()):
     return loop.Fit(f0=presets.preset_frequency_hz, kvp=kvp, kvp2=kvp2, kvp3=0.0, swing=KVP_OFFSET,
                     port_tau=parts.port_tau, kint=presets.dac_step_hz, up=parts.up, down=parts.down,
                     pfd_delay=parts.pfd_delay, reset=parts.reset, resistor=parts.resistor, crip=parts.crip,
-                    vcm=presets.vcm)
+                    vcm=presets.vcm, integral_tau=presets.integral_tau)
 
 
 def step_errors(presets, parts=Blocks(), folder=None, step=loop.STEP, cycles=loop.STEP_CYCLES):
