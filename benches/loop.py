@@ -458,6 +458,8 @@ def snapshot_nodes(names, row, exclude):
     and any node that exclude(node) refuses."""
     state = {}
     for name, value in zip(names, row):
+        if name.lower().startswith("i("):
+            continue
         node = name[2:-1] if name.lower().startswith("v(") else name
         if "#" in node or node.lower() == "time" or exclude(node.lower()):
             continue

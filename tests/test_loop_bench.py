@@ -135,3 +135,69 @@ def test_reference_source_held_low_without_edges():
 def test_reference_source_rejects_close_edges():
     with pytest.raises(ValueError):
         loop.reference_source("vref", "node", [1 * NS, 2 * NS], "0.7")
+
+
+# PORT TIME CONSTANT
+
+def test_time_constant_of_exponential_rise_and_fall():
+    time = np.linspace(0, 200 * NS, 4001)
+    rise = 9e-6 + 0.1e-6 * (1 - np.exp(-np.clip(time - 2 * NS, 0, None) / (25 * NS)))
+    assert loop.time_constant(time, rise, 2 * NS) == pytest.approx(25 * NS, rel=0.01)
+    fall = 9e-6 - 0.1e-6 * (1 - np.exp(-np.clip(time - 2 * NS, 0, None) / (12 * NS)))
+    assert loop.time_constant(time, fall, 2 * NS) == pytest.approx(12 * NS, rel=0.01)
+
+
+def test_time_constant_rejects_flat_or_garbled_input():
+    time = np.linspace(0, 100 * NS, 101)
+    with pytest.raises(ValueError):
+        loop.time_constant(time, np.full(time.size, 9e-6), 2 * NS)
+    with pytest.raises(ValueError):
+        loop.time_constant(time, np.where(time > 50 * NS, np.nan, 9e-6), 2 * NS)
+    with pytest.raises(ValueError):
+        loop.time_constant(time, 9e-6 + time * 1e-3, 200 * NS)
+
+
+# SNAPSHOT
+
+def write_raw(path, names, values):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {len(values)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(values, dtype="<f8").tobytes())
+
+
+def test_read_raw_returns_rows_by_point(tmp_path):
+    write_raw(tmp_path / "a.raw", ["time", "v(vreg)", "v(xvco.p1)"], [[0, 0.43, 0.1], [1e-12, 0.44, 0.2]])
+    names, values = loop.read_raw(tmp_path / "a.raw")
+    assert names == ["time", "v(vreg)", "v(xvco.p1)"]
+    assert values[1].tolist() == [1e-12, 0.44, 0.2]
+
+
+def test_read_raw_rejects_short_or_missing_file(tmp_path):
+    write_raw(tmp_path / "a.raw", ["time", "v(vreg)"], [[0, 0.43]])
+    text = (tmp_path / "a.raw").read_bytes().replace(b"No. Points: 1", b"No. Points: 3")
+    (tmp_path / "b.raw").write_bytes(text)
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.read_raw(tmp_path / "b.raw")
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.read_raw(tmp_path / "none.raw")
+
+
+def test_snapshot_keeps_node_voltages_only():
+    names = ["time", "v(vreg)", "xvco.p1", "i(vdd)", "v(xvco.nn1#dbody)", "v(vdd)"]
+    state = loop.snapshot_nodes(names, [1e-9, 0.43, 0.2, -1e-3, 0.1, 0.7], lambda node: node == "vdd")
+    assert state == {"vreg": 0.43, "xvco.p1": 0.2}
+
+
+def test_snapshot_time_in_the_low_phase_before_the_last_edge():
+    time = np.arange(0, 6 * NS, 1 * PS)
+    feedback = np.where(((time - 0.5 * NS) % PERIOD) < 1.8 * NS, 0.7, 0.0)
+    when, edge = loop.snapshot_time(time, feedback, 0.7)
+    assert edge == pytest.approx(4.5 * NS, abs=1 * PS)
+    assert when == pytest.approx(4.5 * NS - loop.SNAPSHOT_LEAD, abs=1 * PS)
+
+
+def test_snapshot_time_fails_without_a_long_low_phase():
+    time = np.arange(0, 2 * NS, 1 * PS)
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.snapshot_time(time, np.where(time > 1 * NS, 0.7, 0.0), 0.7)

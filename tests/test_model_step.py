@@ -55,3 +55,31 @@ def test_search_library_that_does_not_load_fails(tmp_path):
                      search=(missing, 1e-9, 10e-12), cosim=False)
     with pytest.raises(ngspice.SimulationError):
         loop.simulate("missing_library", text, tmp_path)
+
+
+def test_negative_port_lag_fails():
+    presets = step.Presets(preset_frequency_hz=4.4976e9, kvp_samples_hz=(4.4376e9, 4.4976e9, 4.5576e9),
+                           dac_step_hz=0.3e6, dac_preset=1016, dac_code=1024, vcm=0.29, integral_tau=-1e-9)
+    with pytest.raises(ValueError):
+        step.fit_for(presets)
+
+
+def test_port_lag_filters_the_bits_and_keeps_the_code_scale():
+    fit = loop.Fit(kint=0.3e6, integral_tau=20e-9)
+    text = loop.deck(fit, 3e-9, "5p", linear.CODE, np.array([1e-9]), preset=1016)
+    assert "Rlag0 b0_step b0 1meg" in text and "Clag10 b10 0 2.000000e-14" in text
+    fields = dict(word.split("=") for word in text.split(".model oscillator vco")[1].split("\n+")[1].split("\n")[0].split())
+    gain = np.tanh(ngspice.supply() / 20)
+    assert float(fields["kint"]) * gain == pytest.approx(0.3e6, rel=1e-6)
+    assert float(fields["preset"]) == pytest.approx(1023.5 * (1 - gain) + gain * 1016, abs=1e-6)
+    assert "Rlag" not in loop.deck(loop.Fit(), 3e-9, "5p", linear.CODE, np.array([1e-9]))
+
+
+def test_port_lag_slows_the_step(tmp_path):
+    if not loop.COSIM.exists():
+        pytest.fail(f"{loop.COSIM} is not built (make cosim)")
+    lagging = step.Presets(**{**PRESETS.__dict__, "integral_tau": 25e-9})
+    quick = step.step_errors(PRESETS, folder=tmp_path / "quick", cycles=24)
+    slow = step.step_errors(lagging, folder=tmp_path / "slow", cycles=24)
+    assert slow[0] == pytest.approx(quick[0], abs=1e-12)
+    assert np.mean(slow[8:20] - quick[8:20]) > 1e-12
