@@ -24,7 +24,9 @@ CYCLES = 40                    # reference edges of the settling run
 JUDGED_FROM = 30               # row counts from this reference cycle on
 LOCKED_STEP = 20e-12           # fb lagging at the first edge of the transistor run
 LOCKED_CYCLES = 10             # reference cycles of the transistor run
-WARM_UP = 20e-9                # regulator within 0.1 MHz of its oscillating level (tt run of the chain)
+WARM_UP = 20e-9                # the regulator came within 0.3 MHz of its level in 17 ns at tt
+WARM_SEGMENTS = 3
+WARM_DRIFT = 0.3e6             # Hz in 2 ns, a settling tail worth a few ps of static error
 SNAPSHOT_WINDOW = 6e-9         # last part of the warm-up written whole, holding a low fb phase and its edge
 SNAPSHOT_LEAD = 1.2e-9         # snapshot to the next fb edge, the reset released and fb low
 SOURCE_NODES = {"vdd", "vrefsrc", "en", "refsrc", "reset_level", "fb_idle", "handover"}
@@ -78,11 +80,11 @@ def static_error(tuned, code, work, name):
     return needed / (PUMP_CODE * PUMP_UNIT * FILTER_R * FREF), found
 
 
-def presets(work):
-    """Band and DAC code for 4.5 GHz from short runs of the loaded oscillator, then a DAC preset whose measured
-    static error lies between STATIC_ERROR and STATIC_CEILING, so that a dead or reversed integral path fails
-    the row and a working one closes the gap well before cycle 30."""
-    tuned = vco.tune(TARGET, work / "presets", step=MAX_STEP, final=False)
+def presets(tuned, work):
+    """A DAC preset below the tuned code whose measured static error lies between STATIC_ERROR and
+    STATIC_CEILING, so that a dead or reversed integral path fails the row and a working one closes the gap well
+    before cycle 30. Returns tuned with the preset and the chain's figures there."""
+    tuned = dict(tuned)
 
     # The first offset uses a typical Kvp. Only a measured error decides, and a miss is re-aimed with the
     # Kvp of that measurement.
@@ -352,7 +354,7 @@ def logic(preset, acquire, vdd):
         "",
         "* PRESET HOLD",
         "* d_cosim holds its outputs at 0 until its first call, so every code bit fell for 15 ps at t = 0 and the",
-        "* port's 5 pF node lost 4 codes of DAC current for 30 ns. The code nodes take the preset's levels until",
+        "* port's 5 pF node lost 3.5 codes of DAC current for 30 ns. The code nodes take the preset's levels until",
         "* 0.3 ns, when the bridges have long carried the preset that reset loads, and the bridges from then on.",
         f"vhandover handover 0 pwl(0 0 {HANDOVER:.3e} 0 {HANDOVER + EDGE:.3e} 1)",
     ]
@@ -393,7 +395,8 @@ SETTLE_PROBES = ["v(ref)", "v(fb)", "v(vprop)", "i(vdd)", "i(vpump)", "v(vcm)", 
 
 def transistor_deck(tuned, vdd, first_edge, stop, record, preset, acquire, warm=False, snapshot=None):
     """The chain on transistors. warm holds the PFD's fb input low and writes every node over the last
-    SNAPSHOT_WINDOW to warm.raw; snapshot, a {node: volts} map, starts the run from those voltages."""
+    SNAPSHOT_WINDOW to a raw file named after record; snapshot, a {node: volts} map, starts the run from those
+    voltages."""
     lines = common(vdd, first_edge, stop, "closed loop on transistors") + controls(tuned, vdd) + [
         "",
         "* ANALOG BLOCKS",
@@ -410,9 +413,8 @@ def transistor_deck(tuned, vdd, first_edge, stop, record, preset, acquire, warm=
                   "vfb_idle fb_idle 0 0"]
     lines += loop_blocks("fb_idle" if warm else "fb") + logic(preset, acquire, vdd) + ["", "* PRESET VOLTAGES"]
     if snapshot:
-        lines += ["* Every node but the DAC's and the port's starts where the warm-up left it, the ring running, its",
-                  "* regulator settled and the PFD idle. The DAC and port nodes come from the operating point at this",
-                  "* code."]
+        lines += ["* The nodes start where the warm-up left them, the ring running and the PFD idle. Nodes left out",
+                  "* come from the operating point."]
         lines += [f".ic v({node})={value:.9g}" for node, value in snapshot.items()]
     else:
         lines += [
@@ -424,7 +426,7 @@ def transistor_deck(tuned, vdd, first_edge, stop, record, preset, acquire, warm=
             ".ic v(xdiv.c1)=0 v(xdiv.c0)=0",
         ]
     start = stop - SNAPSHOT_WINDOW if warm else 0.0
-    extra = ["write warm.raw"] if warm else []
+    extra = [f"write {Path(record).stem}.raw"] if warm else []
     lines += closing(preset, vdd, stop, record, TRANSISTOR_PROBES, start, not snapshot, extra)
     return "\n".join(lines) + "\n"
 
@@ -572,30 +574,45 @@ def snapshot_time(time_axis, feedback, vdd):
     raise ngspice.SimulationError("the warm-up's record holds no fb low phase long enough for the snapshot")
 
 
-def warm_up(tuned, vdd, work):
-    """The chain on transistors at the target code with the reference held low and the PFD idle, until the
-    regulator and the port have taken up the running ring. Returns the ring's frequency over the last 2 ns, the
-    snapshot of every node and the time from the snapshot to the next fb edge."""
-    ngspice.run(transistor_deck(tuned, vdd, None, WARM_UP, "warm.dat", tuned["dac_code"], False, warm=True), work,
-                "warm", minutes=30)
-    table = ngspice.wrdata(work / "warm.dat", len(TRANSISTOR_PROBES))
-    time_axis, feedback, out_p = table[0], table[2], table[6]
-    ring = measure.crossings(time_axis, out_p, float(np.mean(out_p)), "rise", minimum=8)
-    ring = ring[ring >= time_axis[-1] - 2e-9]
-    frequency = (ring.size - 1) / (ring[-1] - ring[0])
-    when, edge = snapshot_time(time_axis, feedback, vdd)
+def ring_frequency(time_axis, out_p, start, stop):
+    edges = measure.crossings(time_axis, out_p, float(np.mean(out_p)), "rise", minimum=8)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 8:
+        raise ngspice.SimulationError(f"fewer than 8 ring edges between {start:.3e} and {stop:.3e} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
 
-    names, values = read_raw(work / "warm.raw")
-    times = values[:, names.index("time")]
-    row = int(np.searchsorted(times, when, side="right")) - 1
-    if row < 0:
-        raise ngspice.SimulationError("the snapshot time lies before the warm-up's record")
-    (work / "warm.raw").unlink()
-    state = snapshot_nodes(names, values[row], lambda node: node in SOURCE_NODES or node.endswith("_drive")
-                           or node.startswith("code") or node.startswith("xdac.") or node == "iint")
-    if state.get("fb", vdd) > 0.1 * vdd:
-        raise ngspice.SimulationError("fb is not low at the snapshot")
-    return {"frequency": float(frequency), "snapshot": state, "to_edge": float(edge - times[row])}
+
+def warm_up(tuned, vdd, work):
+    """The chain on transistors at the target code with the reference held low and the PFD idle, in segments of
+    WARM_UP each started from the last one's snapshot, until the ring's frequency moves less than WARM_DRIFT
+    over 2 ns. Returns that frequency, the snapshot of every node and the time from it to the next fb edge."""
+    state = None
+    for segment in range(WARM_SEGMENTS):
+        name = f"warm{segment}"
+        ngspice.run(transistor_deck(tuned, vdd, None, WARM_UP, f"{name}.dat", tuned["dac_code"], False, warm=True,
+                                    snapshot=state), work, name, minutes=30)
+        table = ngspice.wrdata(work / f"{name}.dat", len(TRANSISTOR_PROBES))
+        time_axis, feedback, out_p = table[0], table[2], table[6]
+        end = time_axis[-1]
+        frequency = ring_frequency(time_axis, out_p, end - 2e-9, end)
+        drift = frequency - ring_frequency(time_axis, out_p, end - 4e-9, end - 2e-9)
+        when, edge = snapshot_time(time_axis, feedback, vdd)
+
+        names, values = read_raw(work / f"{name}.raw")
+        times = values[:, names.index("time")]
+        row = int(np.searchsorted(times, when, side="right")) - 1
+        if row < 0:
+            raise ngspice.SimulationError("the snapshot time lies before the warm-up's record")
+        (work / f"{name}.raw").unlink()
+        state = snapshot_nodes(names, values[row], lambda node: node in SOURCE_NODES or node.endswith("_drive")
+                               or node.startswith("code"))
+        if state.get("fb", vdd) > 0.1 * vdd:
+            raise ngspice.SimulationError("fb is not low at the snapshot")
+        if abs(drift) <= WARM_DRIFT:
+            return {"frequency": float(frequency), "snapshot": state, "to_edge": float(edge - times[row]),
+                    "drift": float(drift), "segments": segment + 1}
+    raise ngspice.SimulationError(f"the ring still moves {drift / 1e6:.2f} MHz in 2 ns after {WARM_SEGMENTS} "
+                                  f"warm-up segments")
 
 
 def transistor_run(tuned, vdd, work):
@@ -608,8 +625,11 @@ def transistor_run(tuned, vdd, work):
     # The ring covers the warm-up's phase to the next fb edge at the target frequency from the snapshot on.
     first_edge = warm["to_edge"] * warm["frequency"] / TARGET - LOCKED_STEP
     stop = first_edge + (LOCKED_CYCLES + 0.25) * PERIOD
-    ngspice.run(transistor_deck(tuned, vdd, first_edge, stop, "locked.dat", lock_code, False,
-                                snapshot=warm["snapshot"]), work, "locked", minutes=40)
+    # The DAC and the port come from the operating point at the lock code.
+    state = {node: value for node, value in warm["snapshot"].items()
+             if not (node.startswith("xdac.") or node == "iint")}
+    ngspice.run(transistor_deck(tuned, vdd, first_edge, stop, "locked.dat", lock_code, False, snapshot=state),
+                work, "locked", minutes=40)
     table = ngspice.wrdata(work / "locked.dat", len(TRANSISTOR_PROBES))
     time_axis, reference, feedback, current, pump = table[0], table[1], table[2], table[4], table[5]
     ref_edges = measure.crossings(time_axis, reference, vdd / 2, "rise")
@@ -627,7 +647,7 @@ def transistor_run(tuned, vdd, work):
     np.savetxt(work / "transistor_errors.txt", np.column_stack([ref_edges, errors]), header="ref_edge_s error_s")
     return {"fb_count_errors": count_errors(ref_edges, fb_edges), "fb_gray_errors": gray_errors(codes),
             "correction_sign": correction(errors, first_charge), "warm_frequency_ghz": warm["frequency"] / 1e9,
-            "lock_code": lock_code,
+            "warm_drift_mhz": warm["drift"] / 1e6, "warm_segments": warm["segments"], "lock_code": lock_code,
             "transistor_error_start_ps": errors[0] * 1e12, "transistor_error_end_ps": errors[-1] * 1e12,
             "transistor_cycles": len(ref_edges) - 1, "transistor_first_charge_fc": first_charge * 1e15,
             "power_mw": power * 1e3, "transistor_minutes": (time.time() - started) / 60}
@@ -645,6 +665,24 @@ def model_agreement(tuned, fit, work):
     errors = step.step_errors(presets, parts, folder=work / "model", cycles=CYCLES)
     np.savetxt(work / "model_errors.txt", errors)
     return {"model_errors": errors, "model_step_minutes": (time.time() - started) / 60}
+
+
+def print_presets(tuned, fit, started):
+    print(f"band = {tuned['band']}")
+    print(f"dac_code_for_target = {tuned['dac_code']}")
+    print(f"dac_preset = {tuned['dac_preset']}")
+    print(f"preset_static_error_ps = {tuned['static_error'] * 1e12:.2f}")
+    print(f"pump_code = {PUMP_CODE}")
+    print(f"kvp_ghz_per_v = {tuned['kvp_hz_per_v'] / 1e9:.4f}")
+    print(f"dac_step_mhz = {tuned['hz_per_code'] / 1e6:.4f}")
+    print(f"settle_f0_ghz = {fit['f0'] / 1e9:.6f}")
+    print(f"settle_kvp_ghz_per_v = {fit['kvp'] / 1e9:.4f}")
+    print(f"settle_kvp2_ghz_per_v2 = {fit['kvp2'] / 1e9:.3f}")
+    print(f"settle_dac_current_ua = {fit['current0'] * 1e6:.4f}")
+    print(f"settle_dac_na_per_code = {fit['amps_per_code'] * 1e9:.4f}")
+    print(f"port_tau_ns = {fit['integral_tau'] * 1e9:.2f}")
+    print(f"presets_minutes = {(time.time() - started) / 60:.1f}")
+    sys.stdout.flush()
 
 
 def main():
@@ -666,36 +704,23 @@ def main():
     os.environ["SIGNOFF_HEADER"] = str(ngspice.header())
     os.environ["SIGNOFF_NETLIST"] = str(ngspice.netlist())
 
-    if options.fit:
-        tuned, fit = (json.loads(options.fit.read_text())[key] for key in ("tuned", "fit"))
-    else:
-        tuned = presets(work)
-        fit = fit_chain(tuned, vdd, work)
-        (work / "fit.json").write_text(json.dumps({"tuned": tuned, "fit": fit}, indent=1,
-                                                  default=lambda value: value.item()))
-
-    print(f"band = {tuned['band']}")
-    print(f"dac_code_for_target = {tuned['dac_code']}")
-    print(f"dac_preset = {tuned['dac_preset']}")
-    print(f"preset_static_error_ps = {tuned['static_error'] * 1e12:.2f}")
-    print(f"pump_code = {PUMP_CODE}")
-    print(f"kvp_ghz_per_v = {tuned['kvp_hz_per_v'] / 1e9:.4f}")
-    print(f"dac_step_mhz = {tuned['hz_per_code'] / 1e6:.4f}")
-    print(f"settle_f0_ghz = {fit['f0'] / 1e9:.6f}")
-    print(f"settle_kvp_ghz_per_v = {fit['kvp'] / 1e9:.4f}")
-    print(f"settle_kvp2_ghz_per_v2 = {fit['kvp2'] / 1e9:.3f}")
-    print(f"settle_dac_current_ua = {fit['current0'] * 1e6:.4f}")
-    print(f"settle_dac_na_per_code = {fit['amps_per_code'] * 1e9:.4f}")
-    print(f"port_tau_ns = {fit['integral_tau'] * 1e9:.2f}")
-    print(f"presets_minutes = {(time.time() - started) / 60:.1f}")
-    sys.stdout.flush()
-
     # RUNS
-    # Once the presets and the fit exist the three runs are independent, one ngspice process each.
+    # Band and code come first. The transistor run needs nothing more, so it starts while the preset is measured;
+    # the settling run and the model step start once the preset and the fit exist. One ngspice process each.
     with ThreadPoolExecutor(max_workers=3) as pool:
+        if options.fit:
+            tuned, fit = (json.loads(options.fit.read_text())[key] for key in ("tuned", "fit"))
+        else:
+            tuned = vco.tune(TARGET, work / "presets", step=MAX_STEP, final=False)
+        locked = None if options.settle_only else pool.submit(transistor_run, tuned, vdd, work / "transistor")
+        if not options.fit:
+            tuned = presets(tuned, work)
+            fit = fit_chain(tuned, vdd, work)
+            (work / "fit.json").write_text(json.dumps({"tuned": tuned, "fit": fit}, indent=1,
+                                                      default=lambda value: value.item()))
+        print_presets(tuned, fit, started)
         settling = pool.submit(settling_run, tuned, fit, vdd, work / "settle")
         modelled = pool.submit(model_agreement, tuned, fit, work / "model_step")
-        locked = None if options.settle_only else pool.submit(transistor_run, tuned, vdd, work / "transistor")
         figures = settling.result()
         errors = figures.pop("settle_errors")
         model = modelled.result()
