@@ -46,6 +46,9 @@ EDGE = 20e-12
 SOURCE_OHMS = 500
 LAG_STEP = 2e-9
 LAG_SPAN = 400e-9
+OFFSET_FIRST = 1e-9
+OFFSET_CYCLES = 8
+OFFSET_LAG = 20e-12
 LOGIC_OHMS = 1e3
 MAX_STEP = "2p"
 VCM_NOMINAL = 0.29                 # the model's vcm source; only vprop - vcm enters its oscillator
@@ -63,13 +66,14 @@ def bits(value, width):
 
 # PRESET CODES
 
-def static_error(tuned, code, work, name):
+def static_error(tuned, code, work, name, pump):
     """Static phase error in s that the proportional path alone must hold with the DAC at code, and the chain's
     figures at vprop offsets of -20, 0 and +20 mV (vco.simulate's frequency, vreg and currents).
 
     The chain runs at code with vprop at vcm and 20 mV either side; the vprop offset that brings it to the
     target comes from a quadratic through the three points, so the port's own curve is used and no chord.
-    The pump's mean current over a period then has to carry that offset through R.
+    The pump's mean charge over a period then has to carry that offset through R, on top of the charge it
+    gives at no phase error. pump is (offset, slope) from pump_offset.
     """
     offsets = (-vco.KVP_OFFSET, 0.0, vco.KVP_OFFSET)
     found = vco.simulate([(tuned["band"], code)], work / "presets", offsets=offsets, name=name, step=MAX_STEP)[0]
@@ -77,26 +81,31 @@ def static_error(tuned, code, work, name):
     needed = float(curve(0.0))
     if abs(needed) > 2 * vco.KVP_OFFSET:
         raise ngspice.SimulationError(f"DAC code {code} needs {needed * 1e3:.1f} mV on vprop, outside the fit")
-    return needed / (PUMP_CODE * PUMP_UNIT * FILTER_R * FREF), found
+    offset, slope = pump
+    return needed / (FILTER_R * FREF * slope) + offset, found
 
 
 def presets(tuned, work):
     """A DAC preset below the tuned code whose measured static error lies between STATIC_ERROR and
     STATIC_CEILING, so that a dead or reversed integral path fails the row and a working one closes the gap well
-    before cycle 30. Returns tuned with the preset and the chain's figures there."""
+    before cycle 30. Returns tuned with the preset, the pump's offset and the chain's figures there.
+
+    The error counts the PFD and pump's own static offset, which the proportional path holds as well, so the
+    integral path has the whole error to remove whatever part the DAC gap makes."""
     tuned = dict(tuned)
+    pump = pump_offset(ngspice.supply(), work / "presets")
 
     # The first offset uses a typical Kvp. Only a measured error decides, and a miss is re-aimed with the
     # Kvp of that measurement.
-    gain = KVP_GUESS * PUMP_CODE * PUMP_UNIT * FILTER_R * FREF
-    offset = max(1, round(STATIC_AIM * gain / tuned["hz_per_code"]))
+    gain = KVP_GUESS * FILTER_R * FREF * pump[1]
+    offset = max(1, round((STATIC_AIM - pump[0]) * gain / tuned["hz_per_code"]))
     for attempt in range(PRESET_ATTEMPTS):
         preset = int(np.clip(tuned["dac_code"] - offset, 0, 2047))
-        error, found = static_error(tuned, preset, work, f"static{attempt}")
+        error, found = static_error(tuned, preset, work, f"static{attempt}", pump)
         if STATIC_ERROR <= error <= STATIC_CEILING:
             break
         slope = (found[2, 0] - found[0, 0]) / (2 * vco.KVP_OFFSET)
-        gain = slope * PUMP_CODE * PUMP_UNIT * FILTER_R * FREF
+        gain = slope * FILTER_R * FREF * pump[1]
         offset = max(1, offset + round((STATIC_AIM - error) * gain / tuned["hz_per_code"]))
     else:
         raise ngspice.SimulationError(f"no DAC preset gave {STATIC_ERROR * 1e12:.0f} to "
@@ -104,7 +113,8 @@ def presets(tuned, work):
                                       f"attempts (last {error * 1e12:.1f} ps)")
     kvp = (found[2, 0] - found[0, 0]) / (2 * vco.KVP_OFFSET)
     tuned |= {"dac_preset": preset, "dac_offset": tuned["dac_code"] - preset, "static_error": error,
-              "kvp_hz_per_v": kvp, "loop_gain": kvp * PUMP_CODE * PUMP_UNIT * FILTER_R * FREF,
+              "pump_offset": pump[0], "pump_slope": pump[1],
+              "kvp_hz_per_v": kvp, "loop_gain": kvp * FILTER_R * FREF * pump[1],
               "preset_curve_hz": [float(value) for value in found[:, 0]],
               "preset_frequency_hz": float(found[1, 0]), "vreg_v": float(found[1, 1]),
               "ring_supply_a": float(found[1, 4])}
@@ -205,6 +215,77 @@ def port_lag(tuned, vdd, work):
         raise ngspice.SimulationError(f"the port's time constant {tau * 1e9:.1f} ns is too long for the "
                                       f"{LAG_SPAN * 1e9:.0f} ns record")
     return tau
+
+
+def offset_deck(vdd, stop):
+    """Bias, and two PFDs with pumps and filters: one with fb on the reference's edges, one with fb OFFSET_LAG
+    later. Both pumps run at the default code."""
+    edges = reference_edges(OFFSET_FIRST, stop)
+    lines = [
+        "* PFD and pump static offset",
+        f".include {ngspice.header()}",
+        f".include {ngspice.netlist()}",
+        "",
+        "* SUPPLIES AND EDGES",
+        f"vdd vdd 0 {vdd}",
+        "vvref vrefsrc 0 0.35",
+        "rvref vrefsrc vref 1k",
+        f"ven en 0 {vdd}",
+        reference_source("vrefclk", "refsrc", edges, f"{vdd:g}"),
+        f"rref refsrc ref {SOURCE_OHMS}",
+        reference_source("vfbclk0", "fbsrc0", edges, f"{vdd:g}"),
+        "rfb0 fbsrc0 fb0 100",
+        reference_source("vfbclk1", "fbsrc1", edges + OFFSET_LAG, f"{vdd:g}"),
+        "rfb1 fbsrc1 fb1 100",
+        "",
+        "* BLOCKS",
+        "xbias vdd 0 vref en ibias_cp ibias_dac ibias_reg vcm bias",
+        "ndac_load ibias_dac ibias_dac 0 0 nmos_lvt l=500n nfin=8  $ stands in for the DAC's bias input",
+        "xreg vdd 0 ibias_reg en vreg vco_regulator",
+        "rring vreg 0 1.7k  $ the ring's current at vreg, about 250 uA",
+    ]
+    lines += [f"v{name} {name} 0 {level * vdd}" for name, level in zip((f"pcode{bit}" for bit in range(4, -1, -1)),
+                                                                       bits(PUMP_CODE, 5))]
+    for side in "01":
+        lines += [
+            f"xpfd{side} vdd 0 ref fb{side} up{side} upb{side} dn{side} dnb{side} pfd",
+            f"xpump{side} vdd 0 up{side} upb{side} dn{side} dnb{side} pcode4 pcode3 pcode2 pcode1 pcode0 ibias_cp vcm "
+            f"out{side} charge_pump",
+            f"vpump{side} out{side} vprop{side} 0",
+            f"xfilter{side} vprop{side} vcm 0 prop_filter",
+        ]
+    lines += [
+        f".ic v(xpfd0.up_x)=0 v(xpfd0.up_y)={vdd} v(xpfd0.dn_x)=0 v(xpfd0.dn_y)={vdd}",
+        f".ic v(xpfd1.up_x)=0 v(xpfd1.up_y)={vdd} v(xpfd1.dn_x)=0 v(xpfd1.dn_y)={vdd}",
+        ".options klu rshunt=1e9",
+        f".tran 1p {stop:.6e} 0 {MAX_STEP}",
+        ".control",
+        "run",
+        "wrdata offset.dat v(ref) i(vpump0) i(vpump1)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def static_offset(time, ref, current_zero, current_lag, lag, vdd, cycles):
+    """fb lag at which the pump gives no net charge and the charge per second of lag, from the mean charge a
+    period of the last cycles with fb on the reference and fb lag later."""
+    edges = measure.crossings(time, ref, vdd / 2, "rise", minimum=cycles + 1)[-cycles - 1:]
+    start, stop = edges[0] - PERIOD / 4, edges[-1] - PERIOD / 4
+    zero = charge(time, current_zero, start, stop) / cycles
+    lagging = charge(time, current_lag, start, stop) / cycles
+    slope = (lagging - zero) / lag
+    if not slope > 0:
+        raise ValueError("the pump's charge does not rise with fb lag")
+    return -zero / slope, slope
+
+
+def pump_offset(vdd, work):
+    stop = OFFSET_FIRST + (OFFSET_CYCLES + 0.5) * PERIOD
+    ngspice.run(offset_deck(vdd, stop), work, "offset", minutes=15)
+    time_axis, ref, zero, lagging = ngspice.wrdata(work / "offset.dat", 3)
+    return static_offset(time_axis, ref, zero, lagging, OFFSET_LAG, vdd, OFFSET_CYCLES - 2)
 
 
 def chain_loads(tuned):
@@ -660,7 +741,8 @@ def model_agreement(tuned, fit, work):
     curve = tuned["preset_curve_hz"]
     presets = step.Presets(preset_frequency_hz=curve[1], kvp_samples_hz=tuple(curve),
                            dac_step_hz=tuned["hz_per_code"], dac_preset=tuned["dac_preset"],
-                           dac_code=tuned["dac_code"], vcm=VCM_NOMINAL, integral_tau=fit["integral_tau"])
+                           dac_code=tuned["dac_code"], vcm=VCM_NOMINAL, integral_tau=fit["integral_tau"],
+                           pump_offset=tuned["pump_offset"])
     parts = step.measure_blocks(work / "model_blocks")
     errors = step.step_errors(presets, parts, folder=work / "model", cycles=CYCLES)
     np.savetxt(work / "model_errors.txt", errors)
@@ -672,6 +754,8 @@ def print_presets(tuned, fit, started):
     print(f"dac_code_for_target = {tuned['dac_code']}")
     print(f"dac_preset = {tuned['dac_preset']}")
     print(f"preset_static_error_ps = {tuned['static_error'] * 1e12:.2f}")
+    print(f"pump_offset_ps = {tuned['pump_offset'] * 1e12:.2f}")
+    print(f"pump_gain_ua = {tuned['pump_slope'] * 1e6:.1f}")
     print(f"pump_code = {PUMP_CODE}")
     print(f"kvp_ghz_per_v = {tuned['kvp_hz_per_v'] / 1e9:.4f}")
     print(f"dac_step_mhz = {tuned['hz_per_code'] / 1e6:.4f}")

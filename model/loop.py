@@ -68,6 +68,7 @@ class Fit:
     crip: float = linear.CRIP
     vcm: float = 0.35
     integral_tau: float = 0.0                # s, DAC current into the integral port's diode and capacitor
+    pfd_skew: float = 0.0                    # s, fb lag at which the PFD and pump give no net charge
 
     def current(self, code):
         """Mean of the up and down currents at a pump code."""
@@ -256,10 +257,13 @@ abridge_vco [vco_out] [clk] to_logic
 + fall_delay=1e-15 ic=0 t_load=1f clk_load=1f set_load=1f reset_load=1f)
 
 * PFD
-aup high ref low reset up up_bar pfd_flop
-adn high fb low reset dn dn_bar pfd_flop
+* A clock delay on one side carries the transistor PFD and pump's static offset.
+aup high ref low reset up up_bar pfd_flop_up
+adn high fb low reset dn dn_bar pfd_flop_dn
 areset [up dn] reset reset_and
-.model pfd_flop d_dff(clk_delay={fit.pfd_delay:.4e} set_delay={fit.pfd_delay:.4e} reset_delay={fit.pfd_delay:.4e}
+.model pfd_flop_up d_dff(clk_delay={fit.pfd_delay + max(fit.pfd_skew, 0):.4e} set_delay={fit.pfd_delay:.4e} reset_delay={fit.pfd_delay:.4e}
++ rise_delay=1e-15 fall_delay=1e-15 ic=0 data_load=1f clk_load=1f set_load=1f reset_load=1f)
+.model pfd_flop_dn d_dff(clk_delay={fit.pfd_delay + max(-fit.pfd_skew, 0):.4e} set_delay={fit.pfd_delay:.4e} reset_delay={fit.pfd_delay:.4e}
 + rise_delay=1e-15 fall_delay=1e-15 ic=0 data_load=1f clk_load=1f set_load=1f reset_load=1f)
 .model reset_and d_and(rise_delay={reset_delay:.4e} fall_delay={reset_delay:.4e} input_load=1f)
 abridge_pump [up dn pc4 pc3 pc2 pc1 pc0] [up_a dn_a pc4_a pc3_a pc2_a pc1_a pc0_a] to_analog

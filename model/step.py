@@ -15,7 +15,8 @@ class Presets:
     """What the loop bench measures before its run, in Hz, V and codes.
 
     kvp_samples_hz are the oscillator's frequencies at vcm - 20 mV, vcm and vcm + 20 mV. integral_tau is the
-    time constant in s of the DAC current into the ring's integral port, 0 for none.
+    time constant in s of the DAC current into the ring's integral port, 0 for none. pump_offset is the fb lag in
+    s at which the PFD and pump on transistors give no net charge.
     """
     preset_frequency_hz: float
     kvp_samples_hz: tuple
@@ -25,6 +26,7 @@ class Presets:
     vcm: float
     pump_code: int = linear.CODE
     integral_tau: float = 0.0
+    pump_offset: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -86,7 +88,7 @@ def fit_for(presets, parts=Blocks()):
     return loop.Fit(f0=presets.preset_frequency_hz, kvp=kvp, kvp2=kvp2, kvp3=0.0, swing=KVP_OFFSET,
                     port_tau=parts.port_tau, kint=presets.dac_step_hz, up=parts.up, down=parts.down,
                     pfd_delay=parts.pfd_delay, reset=parts.reset, resistor=parts.resistor, crip=parts.crip,
-                    vcm=presets.vcm, integral_tau=presets.integral_tau)
+                    vcm=presets.vcm, integral_tau=presets.integral_tau, pfd_skew=presets.pump_offset)
 
 
 def step_errors(presets, parts=Blocks(), folder=None, step=loop.STEP, cycles=loop.STEP_CYCLES):

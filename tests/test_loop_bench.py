@@ -201,3 +201,30 @@ def test_snapshot_time_fails_without_a_long_low_phase():
     time = np.arange(0, 2 * NS, 1 * PS)
     with pytest.raises(loop.ngspice.SimulationError):
         loop.snapshot_time(time, np.where(time > 1 * NS, 0.7, 0.0), 0.7)
+
+
+# PUMP OFFSET
+
+def pump_record(offset, gain, lag, cycles=6):
+    """Reference edges and two pump currents whose charge a period is gain * (lag - offset)."""
+    time = np.arange(0, (cycles + 1) * PERIOD, 1 * PS)
+    ref = np.where((time % PERIOD) < PERIOD / 2, 0.7, 0.0)
+    pulse = ((time % PERIOD) < 100 * PS).astype(float)
+
+    def current(fb_lag):
+        return gain * (fb_lag - offset) / (100 * PS) * pulse
+    return time, ref, current(0.0), current(lag)
+
+
+@pytest.mark.parametrize("offset", [7 * PS, -3 * PS])
+def test_static_offset_recovers_the_zero_charge_lag(offset):
+    time, ref, zero, lagging = pump_record(offset, 90e-6, 20 * PS)
+    found, slope = loop.static_offset(time, ref, zero, lagging, 20 * PS, 0.7, 4)
+    assert found == pytest.approx(offset, abs=0.05 * PS)
+    assert slope == pytest.approx(90e-6, rel=0.01)
+
+
+def test_static_offset_fails_when_charge_falls_with_lag():
+    time, ref, zero, lagging = pump_record(7 * PS, 90e-6, 20 * PS)
+    with pytest.raises(ValueError):
+        loop.static_offset(time, ref, lagging, zero, 20 * PS, 0.7, 4)

@@ -83,3 +83,12 @@ def test_port_lag_slows_the_step(tmp_path):
     slow = step.step_errors(lagging, folder=tmp_path / "slow", cycles=24)
     assert slow[0] == pytest.approx(quick[0], abs=1e-12)
     assert np.mean(slow[8:20] - quick[8:20]) > 1e-12
+
+
+def test_pump_offset_delays_the_up_flop():
+    text = loop.deck(loop.Fit(pfd_delay=2e-12, pfd_skew=7e-12), 3e-9, "5p", linear.CODE, np.array([1e-9]))
+    assert ".model pfd_flop_up d_dff(clk_delay=9.0000e-12" in text
+    assert ".model pfd_flop_dn d_dff(clk_delay=2.0000e-12" in text
+    text = loop.deck(loop.Fit(pfd_delay=2e-12, pfd_skew=-3e-12), 3e-9, "5p", linear.CODE, np.array([1e-9]))
+    assert ".model pfd_flop_up d_dff(clk_delay=2.0000e-12" in text
+    assert ".model pfd_flop_dn d_dff(clk_delay=5.0000e-12" in text
