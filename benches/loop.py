@@ -25,7 +25,7 @@ JUDGED_FROM = 30               # row counts from this reference cycle on
 LOCKED_STEP = 20e-12           # fb lagging at the first edge of the transistor run
 LOCKED_CYCLES = 10             # reference cycles of the transistor run
 WARM_UP = 20e-9                # the regulator came within 0.3 MHz of its level in 17 ns at tt
-WARM_SEGMENTS = 3
+WARM_SEGMENTS = 5
 WARM_DRIFT = 0.3e6             # Hz in 2 ns, a settling tail worth a few ps of static error
 SNAPSHOT_WINDOW = 6e-9         # last part of the warm-up written whole, holding a low fb phase and its edge
 SNAPSHOT_LEAD = 1.2e-9         # snapshot to the next fb edge, the reset released and fb low
@@ -239,20 +239,21 @@ def offset_deck(vdd, stop):
         "rfb1 fbsrc1 fb1 100",
         "",
         "* BLOCKS",
-        "xbias vdd 0 vref en ibias_cp ibias_dac ibias_reg vcm bias",
-        "ndac_load ibias_dac ibias_dac 0 0 nmos_lvt l=500n nfin=8  $ stands in for the DAC's bias input",
-        "xreg vdd 0 ibias_reg en vreg vco_regulator",
-        "rring vreg 0 1.7k  $ the ring's current at vreg, about 250 uA",
+        "* Each side has a bias block of its own, as the loop has one for its pump.",
     ]
     lines += [f"v{name} {name} 0 {level * vdd}" for name, level in zip((f"pcode{bit}" for bit in range(4, -1, -1)),
                                                                        bits(PUMP_CODE, 5))]
     for side in "01":
         lines += [
+            f"xbias{side} vdd 0 vref en ibias_cp{side} ibias_dac{side} ibias_reg{side} vcm{side} bias",
+            f"ndac_load{side} ibias_dac{side} ibias_dac{side} 0 0 nmos_lvt l=500n nfin=8  $ stands in for the DAC",
+            f"xreg{side} vdd 0 ibias_reg{side} en vreg{side} vco_regulator",
+            f"rring{side} vreg{side} 0 1.7k  $ the ring's current at vreg, about 250 uA",
             f"xpfd{side} vdd 0 ref fb{side} up{side} upb{side} dn{side} dnb{side} pfd",
-            f"xpump{side} vdd 0 up{side} upb{side} dn{side} dnb{side} pcode4 pcode3 pcode2 pcode1 pcode0 ibias_cp vcm "
-            f"out{side} charge_pump",
+            f"xpump{side} vdd 0 up{side} upb{side} dn{side} dnb{side} pcode4 pcode3 pcode2 pcode1 pcode0 "
+            f"ibias_cp{side} vcm{side} out{side} charge_pump",
             f"vpump{side} out{side} vprop{side} 0",
-            f"xfilter{side} vprop{side} vcm 0 prop_filter",
+            f"xfilter{side} vprop{side} vcm{side} 0 prop_filter",
         ]
     lines += [
         f".ic v(xpfd0.up_x)=0 v(xpfd0.up_y)={vdd} v(xpfd0.dn_x)=0 v(xpfd0.dn_y)={vdd}",
