@@ -228,3 +228,33 @@ def test_static_offset_fails_when_charge_falls_with_lag():
     time, ref, zero, lagging = pump_record(7 * PS, 90e-6, 20 * PS)
     with pytest.raises(ValueError):
         loop.static_offset(time, ref, lagging, zero, 20 * PS, 0.7, 4)
+
+
+# FLOW
+
+def test_main_runs_the_three_runs_and_prints_their_figures(tmp_path, monkeypatch, capsys):
+    if not loop.COSIM.exists() or not (ROOT / "build" / "osdi" / "ring_divider.osdi").exists():
+        pytest.fail("build the cosim library and the osdi models first (make cosim osdi)")
+    tuned = {"band": 9, "dac_code": 868, "hz_per_code": 0.3e6, "band_mid_code_hz": 4.5e9}
+    preset = tuned | {"dac_preset": 859, "static_error": 15.7e-12, "pump_offset": 1.1e-12, "pump_slope": 92e-6,
+                      "kvp_hz_per_v": 3.3e9}
+    fit = {"f0": 4.497e9, "kvp": 3.3e9, "kvp2": 0.3e9, "current0": 9.1e-6, "amps_per_code": 10.7e-9,
+           "integral_tau": 25e-9}
+    errors = np.linspace(100e-12, 0, 40)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(loop.ngspice.header()))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(loop.ngspice.netlist()))
+    monkeypatch.setattr(loop.sys, "argv", ["loop.py"])
+    monkeypatch.setattr(loop.vco, "tune", lambda *args, **options: dict(tuned))
+    monkeypatch.setattr(loop, "presets", lambda given, work: preset)
+    monkeypatch.setattr(loop, "fit_chain", lambda given, vdd, work: fit)
+    monkeypatch.setattr(loop, "settling_run", lambda *args: {"phase_error_ps": 4.0, "settle_errors": errors})
+    monkeypatch.setattr(loop, "model_agreement", lambda *args: {"model_errors": errors * 1.1})
+    monkeypatch.setattr(loop, "transistor_run", lambda given, vdd, work: {"correction_sign": int(given == tuned)})
+    loop.main()
+    printed = capsys.readouterr().out
+    assert "phase_error_ps = 4.000" in printed
+    assert "step_mismatch_pct = 10.000" in printed
+    assert "correction_sign = 1" in printed
+    assert "loop_minutes = " in printed
+    assert (tmp_path / "fit.json").exists()
