@@ -35,7 +35,6 @@ HANDOVER = 0.3e-9              # code nodes pass from the preset's levels to the
 POWER_CYCLES = 5               # last cycles of the transistor run averaged for power
 SENSE_OHMS = 1e4               # transresistance that hands the DAC current to the behavioural chain
 PUMP_CODE = 18                 # the register's default: the row holds whether or not calibration ran
-PUMP_UNIT = 5e-6
 FILTER_R = 2.7e3
 STATIC_ERROR = 15e-12          # least static phase error of the DAC preset, proportional path alone
 STATIC_AIM = 15.6e-12
