@@ -135,3 +135,126 @@ def test_reference_source_held_low_without_edges():
 def test_reference_source_rejects_close_edges():
     with pytest.raises(ValueError):
         loop.reference_source("vref", "node", [1 * NS, 2 * NS], "0.7")
+
+
+# PORT TIME CONSTANT
+
+def test_time_constant_of_exponential_rise_and_fall():
+    time = np.linspace(0, 200 * NS, 4001)
+    rise = 9e-6 + 0.1e-6 * (1 - np.exp(-np.clip(time - 2 * NS, 0, None) / (25 * NS)))
+    assert loop.time_constant(time, rise, 2 * NS) == pytest.approx(25 * NS, rel=0.01)
+    fall = 9e-6 - 0.1e-6 * (1 - np.exp(-np.clip(time - 2 * NS, 0, None) / (12 * NS)))
+    assert loop.time_constant(time, fall, 2 * NS) == pytest.approx(12 * NS, rel=0.01)
+
+
+def test_time_constant_rejects_flat_or_garbled_input():
+    time = np.linspace(0, 100 * NS, 101)
+    with pytest.raises(ValueError):
+        loop.time_constant(time, np.full(time.size, 9e-6), 2 * NS)
+    with pytest.raises(ValueError):
+        loop.time_constant(time, np.where(time > 50 * NS, np.nan, 9e-6), 2 * NS)
+    with pytest.raises(ValueError):
+        loop.time_constant(time, 9e-6 + time * 1e-3, 200 * NS)
+
+
+# SNAPSHOT
+
+def write_raw(path, names, values):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {len(values)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(values, dtype="<f8").tobytes())
+
+
+def test_read_raw_returns_rows_by_point(tmp_path):
+    write_raw(tmp_path / "a.raw", ["time", "v(vreg)", "v(xvco.p1)"], [[0, 0.43, 0.1], [1e-12, 0.44, 0.2]])
+    names, values = loop.read_raw(tmp_path / "a.raw")
+    assert names == ["time", "v(vreg)", "v(xvco.p1)"]
+    assert values[1].tolist() == [1e-12, 0.44, 0.2]
+
+
+def test_read_raw_rejects_short_or_missing_file(tmp_path):
+    write_raw(tmp_path / "a.raw", ["time", "v(vreg)"], [[0, 0.43]])
+    text = (tmp_path / "a.raw").read_bytes().replace(b"No. Points: 1", b"No. Points: 3")
+    (tmp_path / "b.raw").write_bytes(text)
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.read_raw(tmp_path / "b.raw")
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.read_raw(tmp_path / "none.raw")
+
+
+def test_snapshot_keeps_node_voltages_only():
+    names = ["time", "v(vreg)", "xvco.p1", "i(vdd)", "v(xvco.nn1#dbody)", "v(vdd)"]
+    state = loop.snapshot_nodes(names, [1e-9, 0.43, 0.2, -1e-3, 0.1, 0.7], lambda node: node == "vdd")
+    assert state == {"vreg": 0.43, "xvco.p1": 0.2}
+
+
+def test_snapshot_time_in_the_low_phase_before_the_last_edge():
+    time = np.arange(0, 6 * NS, 1 * PS)
+    feedback = np.where(((time - 0.5 * NS) % PERIOD) < 1.8 * NS, 0.7, 0.0)
+    when, edge = loop.snapshot_time(time, feedback, 0.7)
+    assert edge == pytest.approx(4.5 * NS, abs=1 * PS)
+    assert when == pytest.approx(4.5 * NS - loop.SNAPSHOT_LEAD, abs=1 * PS)
+
+
+def test_snapshot_time_fails_without_a_long_low_phase():
+    time = np.arange(0, 2 * NS, 1 * PS)
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.snapshot_time(time, np.where(time > 1 * NS, 0.7, 0.0), 0.7)
+
+
+# PUMP OFFSET
+
+def pump_record(offset, gain, lag, cycles=6):
+    """Reference edges and two pump currents whose charge a period is gain * (lag - offset)."""
+    time = np.arange(0, (cycles + 1) * PERIOD, 1 * PS)
+    ref = np.where((time % PERIOD) < PERIOD / 2, 0.7, 0.0)
+    pulse = ((time % PERIOD) < 100 * PS).astype(float)
+
+    def current(fb_lag):
+        return gain * (fb_lag - offset) / (100 * PS) * pulse
+    return time, ref, current(0.0), current(lag)
+
+
+@pytest.mark.parametrize("offset", [7 * PS, -3 * PS])
+def test_static_offset_recovers_the_zero_charge_lag(offset):
+    time, ref, zero, lagging = pump_record(offset, 90e-6, 20 * PS)
+    found, slope = loop.static_offset(time, ref, zero, lagging, 20 * PS, 0.7, 4)
+    assert found == pytest.approx(offset, abs=0.05 * PS)
+    assert slope == pytest.approx(90e-6, rel=0.01)
+
+
+def test_static_offset_fails_when_charge_falls_with_lag():
+    time, ref, zero, lagging = pump_record(7 * PS, 90e-6, 20 * PS)
+    with pytest.raises(ValueError):
+        loop.static_offset(time, ref, lagging, zero, 20 * PS, 0.7, 4)
+
+
+# FLOW
+
+def test_main_runs_the_three_runs_and_prints_their_figures(tmp_path, monkeypatch, capsys):
+    if not loop.COSIM.exists() or not (ROOT / "build" / "osdi" / "ring_divider.osdi").exists():
+        pytest.fail("build the cosim library and the osdi models first (make cosim osdi)")
+    tuned = {"band": 9, "dac_code": 868, "hz_per_code": 0.3e6, "band_mid_code_hz": 4.5e9}
+    preset = tuned | {"dac_preset": 859, "static_error": 15.7e-12, "pump_offset": 1.1e-12, "pump_slope": 92e-6,
+                      "kvp_hz_per_v": 3.3e9}
+    fit = {"f0": 4.497e9, "kvp": 3.3e9, "kvp2": 0.3e9, "current0": 9.1e-6, "amps_per_code": 10.7e-9,
+           "integral_tau": 25e-9}
+    errors = np.linspace(100e-12, 0, 40)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(loop.ngspice.header()))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(loop.ngspice.netlist()))
+    monkeypatch.setattr(loop.sys, "argv", ["loop.py"])
+    monkeypatch.setattr(loop.vco, "tune", lambda *args, **options: dict(tuned))
+    monkeypatch.setattr(loop, "presets", lambda given, work: preset)
+    monkeypatch.setattr(loop, "fit_chain", lambda given, vdd, work: fit)
+    monkeypatch.setattr(loop, "settling_run", lambda *args: {"phase_error_ps": 4.0, "settle_errors": errors})
+    monkeypatch.setattr(loop, "model_agreement", lambda *args: {"model_errors": errors * 1.1})
+    monkeypatch.setattr(loop, "transistor_run", lambda given, vdd, work: {"correction_sign": int(given == tuned)})
+    loop.main()
+    printed = capsys.readouterr().out
+    assert "phase_error_ps = 4.000" in printed
+    assert "step_mismatch_pct = 10.000" in printed
+    assert "correction_sign = 1" in printed
+    assert "loop_minutes = " in printed
+    assert (tmp_path / "fit.json").exists()
