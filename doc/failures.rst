@@ -45,6 +45,28 @@ Ten-cycle transistor run not in lock
    20 ps from lock drifts to 109 ps and the correction reads as the wrong sign. Eight warm-up cycles let the error
    grow to 87 ps before the step. Open.
 
+DAC start dip in the settling run
+   d_cosim drives its outputs at 0 until its first call, so every DAC code bit fell for about 15 ps at t = 0 and
+   the port node lost about 3.5 codes of current for 30 ns, which the settling run spent its first 30 cycles
+   recovering. XSPICE gates that passed the preset while reset was low stopped the run at the first code step.
+   Fix: the code nodes hold the preset's levels until 0.3 ns and are then handed to the bridges.
+
+Preset static error without the pump's offset
+   The preset's static error counted only the chain's frequency error, so at ss, where the PFD and pump hold 10.8 ps
+   of their own offset, the settling run really started near 27 ps. Fix: a short run of two PFD and pump pairs
+   measures the offset and gain, and the preset is accepted between 15 and 17 ps of their sum.
+
+Transistor run started from an unsettled ring
+   The ten-cycle transistor run started at the operating point, and the ring fell from 4.555 to 4.48 GHz over
+   12 to 20 ns while regulator and port settled, which swamped the 20 ps step. Fix: a warm-up with the PFD idle in
+   20 ns segments until the ring moves less than 0.3 MHz in 2 ns (one at tt, four at ss), every node started where
+   it left off, and the DAC at the code that puts the settled ring on 4.5 GHz.
+
+Parallel runs and shared files
+   The loop bench's three runs could rewrite the shared header and netlist at the same time, and the model bench's
+   runs in threads would share one init file. Fix: the files are written once before the runs start, and the
+   model bench's runs are processes.
+
 Loop logic
 ----------
 
