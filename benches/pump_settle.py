@@ -1,0 +1,105 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from veesample import cells, ngspice  # noqa: E402
+
+PERIOD = 4e-9
+START = 20e-9          # first reference edge; vcm settles from the operating point before it
+CYCLES = 30
+EDGE = 20e-12
+PULSE_SPAN = 0.6e-9    # after a reference edge, the pulses and their reset are over well inside this
+GUARD = 0.2e-9         # idle window ends this far before the next edge
+SETTLED_FROM = 2       # cycles after which the charge must sit at its final value
+FOLDER = Path(os.environ.get("SIGNOFF_DIR", ngspice.ROOT / "build" / "pump_settle" / ngspice.corner()))
+CASES = [(18, 20e-12), (18, 0.0), (31, 20e-12)]
+
+
+def deck(text, vdd, code, lag, name):
+    stop = START + CYCLES * PERIOD
+    pump = {"vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "ibias": "ibias_cp",
+            "vcm": "vcm", "out": "pump_out"}
+    pump.update({f"code{bit}": "vdd" if code >> bit & 1 else "0" for bit in range(5)})
+    clock = f"{(PERIOD / 2 - EDGE) * 1e9:.3f}n {PERIOD * 1e9:.3f}n"
+    lines = [
+        "Pump charge and idle current cycle by cycle", f".include {ngspice.header()}", f".include {FOLDER / 'cells.sp'}",
+        ".option rshunt=1e10", "",
+        "* SUPPLY, REFERENCE AND BIAS",
+        f"Vdd vdd 0 {vdd}", "Vref_source vref_source 0 0.35", "Rref vref_source vref 1k", f"Ven en 0 {vdd}",
+        "Xbias vdd 0 vref en ibias_cp spare_dac spare_reg vcm bias",
+        "Rspare_dac spare_dac 0 30k", "Rspare_reg spare_reg 0 30k", "",
+        "* CLOCKS THROUGH 500 OHM",
+        f"Vref_clock ref_src 0 pulse(0 {vdd} {START * 1e9:.4f}n {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p {clock})",
+        f"Vfb_clock fb_src 0 pulse(0 {vdd} {(START + lag) * 1e9:.4f}n {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p {clock})",
+        "Rref_clock ref_src ref 500", "Rfb_clock fb_src fb 500", "",
+        "* PFD, PUMP AND FILTER",
+        "Xpfd vdd 0 ref fb up upb dn dnb pfd",
+        cells.instance("pump", "charge_pump", text, pump),
+        "Vcharge pump_out out 0",
+        "Xfilter out vcm 0 prop_filter", "",
+        ".control",
+        f"tran 1p {stop * 1e9:.3f}n 0 2p",
+        f"wrdata {name}.txt i(vcharge) v(out) v(vcm)",
+        ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def per_cycle(time, current, cycles=CYCLES, start=START, period=PERIOD):
+    """Net charge in C and mean idle current in A of each reference cycle.
+
+    A cycle runs from half a period before its reference edge; its idle window runs from PULSE_SPAN after the
+    edge to GUARD before the next one.
+    """
+    charges, idles = [], []
+    for cycle in range(cycles):
+        edge = start + cycle * period
+        inside = (time >= edge - period / 2) & (time <= edge + period / 2)
+        quiet = (time >= edge + PULSE_SPAN) & (time <= edge + period - GUARD)
+        if inside.sum() < 10 or quiet.sum() < 10:
+            raise ngspice.SimulationError(f"cycle {cycle} has too few time points")
+        charges.append(np.trapezoid(current[inside], time[inside]))
+        idles.append(np.trapezoid(current[quiet], time[quiet]) / (time[quiet][-1] - time[quiet][0]))
+    return np.array(charges), np.array(idles)
+
+
+def settling(charges, start=SETTLED_FROM):
+    """Largest departure in C of any cycle from `start` on from the mean of the last five."""
+    final = charges[-5:].mean()
+    return np.abs(charges[start:] - final).max()
+
+
+def main():
+    text = Path(ngspice.netlist()).read_text()
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    (FOLDER / "cells.sp").write_text(text)
+    vdd = ngspice.supply()
+    worst_idle, worst_swing = 0.0, 0.0
+    only = os.environ.get("PUMP_SETTLE_CASES")
+    for code, lag in CASES:
+        name = f"c{code}_lag{lag * 1e12:.0f}"
+        if only and name not in only.split(","):
+            continue
+        ngspice.run(deck(text, vdd, code, lag, name), FOLDER, name, minutes=30)
+        time, current, _, _ = ngspice.wrdata(FOLDER / f"{name}.txt", 3)
+        charges, idles = per_cycle(time, current)
+        for cycle, (charge, idle) in enumerate(zip(charges, idles)):
+            print(f"  {name} cycle {cycle:2d}  q {charge * 1e15:8.3f} fC  idle {idle * 1e6:7.3f} uA")
+        idle = np.abs(idles[SETTLED_FROM:]).max()
+        swing = settling(charges)
+        print(f"{name}_idle_ua = {idle * 1e6:.3f}")
+        print(f"{name}_charge_swing_fc = {swing * 1e15:.3f}")
+        worst_idle, worst_swing = max(worst_idle, idle), max(worst_swing, swing)
+    print(f"idle_current_ua = {worst_idle * 1e6:.3f}")
+    print(f"charge_swing_fc = {worst_swing * 1e15:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, cells.CellError) as error:
+        print(f"pump settle bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
