@@ -51,13 +51,13 @@ def deck(text, vdd, code, lag, name):
 def per_cycle(time, current, cycles=CYCLES, start=START, period=PERIOD):
     """Net charge in C and mean idle current in A of each reference cycle.
 
-    A cycle runs from half a period before its reference edge; its idle window runs from PULSE_SPAN after the
-    edge to GUARD before the next one.
+    A cycle runs from GUARD before its reference edge to GUARD before the next one, and its idle window from
+    PULSE_SPAN after the edge to the cycle's end.
     """
     charges, idles = [], []
     for cycle in range(cycles):
         edge = start + cycle * period
-        inside = (time >= edge - period / 2) & (time <= edge + period / 2)
+        inside = (time >= edge - GUARD) & (time <= edge + period - GUARD)
         quiet = (time >= edge + PULSE_SPAN) & (time <= edge + period - GUARD)
         if inside.sum() < 10 or quiet.sum() < 10:
             raise ngspice.SimulationError(f"cycle {cycle} has too few time points")
