@@ -107,24 +107,26 @@ Nrepdnen repdnen vdd vss vss nmos_lvt l=21n nfin=32
 * A PMOS pair compares the replica with out, so it keeps its gain with out down at 0.11 V (vcm - 150 mV at ss),
 * where an NMOS pair's tail runs out of voltage. A common-source stage and a PMOS mirror turn its output into a
 * current that a diode at the sinks' density turns into their gate, so the sink gate sits wherever the sinks
-* need. The resistor from the replica to out carries no current once the replica sits at out.
-* With 20 k and 0.5 pF this loop crossed over near 300 MHz, past the pole of the sink gates, with -13 degrees
-* of margin at tt and -22 at ff. It rang after every pulse and its replica current reached out between pulses.
-* 2 k and 4 pF bring crossover to 9-31 MHz with 66 to 82 degrees over the corners.
+* need. 20 k from the replica to out carries no current once the replica sits at out.
+* With 0.5 pF alone and 10 uA in the sink diode, this loop crossed over past the pole of the sink gates with
+* -13 degrees of margin at tt and -22 at ff, and rang between pulses with its replica current flowing into out.
+* Four times the diode current lifts that pole, and 300 ohm under the 4 pF puts a zero just below crossover:
+* 69 to 88 degrees over the corners with the DC gain kept for the mismatch.
 Ramptail vdd amptail_s {6k*rscale}
 Namptail ampsrc pbias amptail_s vdd pmos_slvt l=252n nfin=32  $ one unit: 5 uA
 Nampin_replica ampdiode replica ampsrc vdd pmos_slvt l=21n nfin=128  $ 128 SLVT fins: 1.3 mV offset sigma, 0.1 V of VSG
 Nampin_out ampstage out ampsrc vdd pmos_slvt l=21n nfin=128
 Nampload_diode ampdiode ampdiode vss vss nmos_slvt l=21n nfin=64  $ 64 fins: 1.8 mV offset sigma, 0.1 V of VGS keeps the pair saturated
 Nampload ampstage ampdiode vss vss nmos_slvt l=21n nfin=64
-Camp ampstage vss {4p*cscale}  $ dominant pole, well below the sink gates' pole
+Camp ampstage campz {4p*cscale}  $ dominant pole
+Rcamp campz vss {300*rscale}  $ zero near 130 MHz for phase margin
 Nampcs ampmirror ampstage vss vss nmos_slvt l=21n nfin=256  $ four times the load: 10 uA at balance
 Nampmirror_diode ampmirror ampmirror vdd vdd pmos_slvt l=63n nfin=8
-Nampdrive ngate ampmirror vdd vdd pmos_slvt l=63n nfin=8  $ 10 uA into the sink diode
-Rsinkdiode sinkdiode_s vss {3k*rscale}
-Nsinkdiode ngate ngate sinkdiode_s vss nmos_lvt l=252n nfin=64  $ two units
+Nampdrive ngate ampmirror vdd vdd pmos_slvt l=63n nfin=32  $ 40 uA into the sink diode, for its pole
+Rsinkdiode sinkdiode_s vss {0.75k*rscale}
+Nsinkdiode ngate ngate sinkdiode_s vss nmos_lvt l=252n nfin=256  $ eight units at the sinks' density
 Cngate ngate vss {0.5p*cscale}  $ holds the sink gates against switching kicks
-Rreplica replica out {2k*rscale}  $ replica gain down 20 dB for phase margin; 2 mV of offset costs 1 uA
+Rreplica replica out {20k*rscale}
 
 * IDLE FOLLOWER
 * A two-stage amplifier in unity gain holds idle at out. The class A output sinks 40 uA, and the capacitor
@@ -189,6 +191,7 @@ Cw_amptail_s amptail_s vss {cwire}
 Cw_ampsrc ampsrc vss {cwire}
 Cw_ampdiode ampdiode vss {cwire}
 Cw_ampstage ampstage vss {cwire}
+Cw_campz campz vss {cwire}
 Cw_ampmirror ampmirror vss {cwire}
 Cw_sinkdiode_s sinkdiode_s vss {cwire}
 Cw_ngate ngate vss {cwire}
