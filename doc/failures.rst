@@ -314,6 +314,15 @@ Seeded pump without an operating point
    Devices split per bit fixed it but ran the tt deck past its time limit. Fix: one device a net, and a starting
    guess of 0.3 V on each idle node.
 
+Pump sink loop unstable
+   The amplifier that sets the pump's sink gates from a replica compared with out had -13 degrees of phase margin at
+   tt and -22 at ff (AC loop gain broken at the replica's sink gate), because the sink gate's pole, a 10 uA diode
+   against over 1500 fins of gate, sat near 20 to 30 MHz, below the loop's crossover. After each pulse it rang at
+   about a third of the reference, and through the replica's 20 k it put +/-5 to 9 uA into the filter between
+   pulses, about +/-5 ps a cycle in the settling run at ff. Cutting the replica resistor to 2 k stabilised it but
+   left the replica without gain at ss (pump mismatch 13.9%). Fix: a 40 uA sink diode at the same density and a
+   300 Ohm zero under a 4 pF compensation capacitor; 79, 88 and 69 degrees at tt, ss and ff.
+
 Divider
 -------
 
