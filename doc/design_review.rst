@@ -165,27 +165,34 @@ configuration.
    * - NL-3
      - vreg/vdd was -24.7 dB at 10 MHz, about 0.8 GHz/V of pushing.
      - high
-     - A 2 mA error amplifier, cascoded copies and the DAC port shunted by 5 pF.
-     - ``benches/pushing.py`` at every corner (row pushing). Met at tt and ff, missed at ss and listed.
+     - An error amplifier whose load and pass device run at the same low density, so the pass device stays
+       saturated with 0.23 V across it at ss; cascoded copies and the DAC port shunted by 5 pF.
+     - ``benches/pushing.py`` at every corner (row pushing, 0.139, 0.119 and 0.147 GHz/V at tt, ss and ff in
+       the CI run); ``benches/regulator.sp`` and ``benches/regulator_startup.sp`` (rows regulator_loop_gain,
+       regulator_phase_margin, regulator_startup).
    * - NL-4
      - vcm sat on the port's knee, and each pump pulse moved vcm by 32 to 56 mV.
      - high
      - A degenerated port (linear within 2.2 to 4.6% over the swing), vcm from a replica of its input device,
        and the pump's idle current into a node held at its output.
      - The vco bench (row port_curvature), the bias bench (row vcm_supply) and ``benches/vcm_pulse.py`` (row
-       vcm_pulse). The centre of the replica at ss is listed.
+       vcm_pulse). The replica runs the port's device type and length at 2.5 uA a fin, so vcm sits within 3 mV of
+       the port's centre (0.274, 0.265 and 0.278 V at tt, ss and ff, from hand sweeps of the chain with vprop
+       from a source); that sweep is not a bench yet.
    * - NL-5
      - The loop bench computed its preset's static error from a chord Kvp, so the ss miss measured the preset.
      - medium
-     - The preset's static error is measured on the chain at that corner and is at least 15 ps.
-     - The loop bench prints ``preset_static_error_ps`` (19.7, 18.5 and 16.0 ps at tt, ss and ff). The
-       reversed-detector patch on a copy at tt ends the settling run 43.0 ps off, so the row fails.
+     - The preset's static error is measured at that corner, the chain's frequency error through the port's
+       curve plus the PFD and pump's own offset from a short run, and is accepted between 15 and 17 ps.
+     - The loop bench prints ``preset_static_error_ps`` and ``pump_offset_ps`` (README). The reversed-detector
+       patch on a copy at tt gives 43.5 ps from cycle 30 on in the settling run, so the row fails.
    * - NL-6
      - The PFD's x nodes floated and fired a second pulse pair at ss and ff hot.
      - high
      - Keepers on the x nodes and a pull-up from x on the y nodes.
      - ``benches/pfd.sp`` counts every pulse over offsets up to +/-1.5 ns (rows pfd_extra_up, pfd_extra_dn,
-       pfd_missing, pfd_net_error); ``make ff-hot`` once.
+       pfd_missing, pfd_net_error, pfd_net_zero); ``make ff-hot`` once. Into the real pump the net width needed
+       the pump's gate balance (2.09 ps at ss against 6.09 before).
    * - NL-7
      - The fb-clocked flops held dynamically and sagged to 0.24 V at ss 125 C.
      - high
@@ -230,8 +237,10 @@ configuration.
      - The model was not fitted and shared no stimulus with the transistors.
      - medium
      - The model bench fits the oscillator's cubic and port pole and the pump's per-bit currents at each corner.
-     - The loop bench runs the fitted model from its own presets with the same step and prints
-       ``step_mismatch_pct`` against the settling run (row model_agreement; 22.6% at tt in a hand run, listed).
+     - The loop bench runs the fitted model from its own presets with the same step, with the DAC port's
+       measured time constant and the pump's offset, and prints ``step_mismatch_pct`` against the settling run
+       (row model_agreement, figures in the README). The model bench fits the DAC step it measures in the lock
+       band.
    * - NL-14
      - Nothing anchored the metric, peaking or the divide by 17 absolutely.
      - medium
