@@ -31,69 +31,83 @@ helpers are the Python package `veesample/`.
 "Schematic" means the transistor subcircuits with 0.15 fF of wire load on every local net, and "model" the
 behavioural loop fitted to block runs of the schematic at the same corner. No layout exists, and nothing here is
 extracted. Unless the last column says otherwise, every figure comes from `signoff run signoff/pll.toml` on a
-clean clone of commit f613ce0 with an empty HOME (the CI run). Every row that is not met, and every part not
+clean clone of commit 49ed6a6 with an empty HOME (the CI run). Every row that is not met, and every part not
 built yet, is listed in `signoff/pending` with its figure.
 
 | Quantity | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Lowest and highest frequency, GHz | 2.600, 6.210 | 1.958, 5.074 | 3.494, 7.643 | at most 4.0, at least 4.75 | schematic, vco bench |
-| Range margin below 4.0 and above 4.75 GHz, % | 35.0, 30.7 | 51.0, 6.8 | 12.7, 60.9 | at least 5 | schematic, vco bench |
-| Least band overlap in 4.0 to 4.75 GHz, % | 9.68 | 10.31 | 9.04 | at least 3 | schematic, vco bench |
-| DAC span less the largest band step, points | 10.5 | 10.8 | 9.8 | at least 5 | schematic, vco bench |
-| DAC step at 4.5 GHz, MHz | 0.304 | 0.301 | 0.261 | at most 0.5 | schematic, vco bench |
-| Kvp at vcm, GHz/V | 3.35 | 3.43 | 3.17 | 2.17 to 5.0 | schematic, vco bench |
-| Port slope at vcm against its mean over +/-80 mV, % | 2.8 | 2.5 | 6.3 | at most 10 | schematic, vco bench |
-| Ring and regulator power, mW | 1.11 | 0.87 | 1.36 | | schematic, vco bench |
-| Pushing, worst of 10, 30 and 100 MHz, GHz/V | 0.052 | 0.654 (missed) | 0.143 | at most 0.3 | schematic, pushing bench (ff from the core branch run, before the merge) |
-| Regulator's share of jitter, ps | 0.52 | | | at most 0.7 | schematic noise and model transfer, vreg_noise bench |
-| Phase error from cycle 30 on, ps | 13.81 (missed) | 16.52 (missed) | 10.36 (missed) | at most 10 | settling run of the loop bench (behavioural ring and divider, other blocks schematic) |
-| Measured static error of the DAC preset, ps | 19.7 | 18.5 | 16.0 | at least 15 | schematic, loop bench presets |
-| fb count errors in ten locked cycles | 0 | 0 | 0 | 0 | schematic, loop bench transistor run |
-| Correction of a 20 ps step in ten cycles | wrong (missed) | wrong (missed) | wrong (missed) | toward zero | schematic, loop bench transistor run |
-| Power in lock, TDC off, mW | 1.78 | 1.44 | 2.17 | at most 20 at tt | schematic, loop bench transistor run |
-| Model against the settling run, % | 22.6 (missed) | 34.5 (missed) | 23.6 (missed) | at most 20 | model and settling run, loop bench |
-| Calibrated pump code | 14 | 13 | 15 | | model, model bench with the RTL search |
-| Calibrated bandwidth, MHz, and peaking, dB | 8.16, 1.18 | 8.20, 1.31 | 7.96, 1.12 | 6.8 to 9.2, at most 2 | model, model bench |
-| Default-code bandwidth, MHz, and peaking, dB | 10.34, 0.79 | 11.22, 0.77 | 9.37, 0.84 | locks, at most 3 | model, model bench |
-| vprop swing during calibration, mV | -53.6 to 53.5 | -48.6 to 47.7 | -63.3 to 65.1 | | model, model bench |
-| PFD reset pulse, shortest and longest, ps | 38.4, 41.9 | 47.9, 52.8 | 32.5, 35.4 | 30 to 60 | schematic, pfd bench |
-| PFD net width error against the offset, ps | 4.07 | 6.09 (missed) | 3.39 | at most 5 | schematic, pfd bench into the real pump |
-| PFD pulses beyond one a period, or missing | 0 | 0 | 0 | 0 | schematic, pfd bench over offsets to +/-1.5 ns |
-| Pump mismatch, nominal and worst of 10 seeds, % | 0.20, 3.69 | 1.61, 3.35 | 0.10, 4.16 | at most 5 | schematic, pump_seeds bench |
-| vcm movement at a pump pulse, mV | 0.58 | 0.89 | 1.29 | at most 2 | schematic, vcm_pulse bench |
-| Bias copy error, nominal and worst of 10 seeds, % | 0.22, 2.45 | 1.62, 3.08 | 0.09, 2.56 | 2 and 5 | schematic, bias bench |
+| Lowest and highest frequency, GHz | 2.564, 6.123 | 1.962, 5.045 | 3.418, 7.488 | at most 4.0, at least 4.75 | schematic, vco bench |
+| Range margin below 4.0 and above 4.75 GHz, % | 35.9, 28.9 | 50.9, 6.2 | 14.6, 57.6 | at least 5 | schematic, vco bench |
+| Least band overlap in 4.0 to 4.75 GHz, % | 10.12 | 11.42 | 9.34 | at least 3 | schematic, vco bench |
+| DAC span less the largest band step, points | 11.0 | 11.8 | 10.2 | at least 5 | schematic, vco bench |
+| DAC step at 4.5 GHz, MHz | 0.283 | 0.299 | 0.254 | at most 0.5 | schematic, vco bench |
+| Kvp at vcm, GHz/V | 3.48 | 3.51 | 3.35 | 2.17 to 5.0 | schematic, vco bench |
+| Port slope at vcm against its mean over +/-80 mV, % | 2.9 | 2.4 | 5.0 | at most 10 | schematic, vco bench |
+| Ring and regulator power, mW | 2.50 | 1.99 | 3.09 |  | schematic, vco bench |
+| Pushing, worst of 10, 30 and 100 MHz, GHz/V | 0.139 | 0.119 | 0.147 | at most 0.3 | schematic, pushing bench |
+| Regulator's share of jitter, ps | 0.42 |  |  | at most 0.7 | schematic noise and model transfer, vreg_noise bench |
+| Regulator loop gain, dB, and phase margin, degrees | 46.7, 80 | 36.9, 88 | 52.6, 67 | at least 30 and 45 | schematic, regulator bench |
+| Regulator start-up to 1%, us | 0.49 | 0.88 | 0.26 | at most 1.0 | schematic, regulator_startup bench |
+| Phase error from cycle 30 on, ps | 3.49 | 3.20 | 4.15 | at most 10 | settling run of the loop bench (behavioural ring and divider, other blocks schematic) |
+| Static error of the DAC preset with the pump's offset, ps | 15.2 | 15.3 | 15.2 | at least 15 | schematic, loop bench presets |
+| PFD and pump offset in the preset, ps | 1.2 | 10.9 | 0.8 |  | schematic, loop bench presets |
+| fb count and Gray errors in ten locked cycles | 0, 0 | 0, 0 | 0, 0 | 0 | schematic, loop bench transistor run |
+| Transistor run from 20 ps behind lock, first and last error, ps | 22.2, 1.3 | 23.7, -0.9 | 21.6, 1.6 | toward zero | schematic, loop bench transistor run |
+| Power in lock, TDC off, mW | 3.17 | 2.59 | 3.92 | at most 20 at tt | schematic, loop bench transistor run |
+| Model against the settling run, % | 1.9 | 3.5 | 1.9 | at most 20 | model and settling run, loop bench |
+| Calibrated pump code | 14 | 13 | 14 |  | model, model bench with the RTL search |
+| Calibrated bandwidth, MHz, and peaking, dB | 8.45, 1.22 | 8.65, 1.40 | 8.14, 1.36 | 6.8 to 9.2, at most 2 | model, model bench |
+| Default-code bandwidth, MHz, and peaking, dB | 10.71, 0.81 | 11.79, 0.83 | 10.11, 0.91 | locks, at most 3 | model, model bench |
+| vprop swing either side of vcm during calibration, mV | 53.0 | 47.5 | 61.4 |  | model, model bench |
+| PFD reset pulse, shortest and longest, ps | 38.3, 41.9 | 47.4, 52.3 | 32.8, 35.9 | 30 to 60 | schematic, pfd bench |
+| PFD net width error against the offset, and at zero offset, ps | 1.80, 0.37 | 2.09, 0.56 | 1.68, 0.23 | at most 5, within 1 | schematic, pfd bench into the real pump |
+| PFD pulses beyond one a period, up and dn, or missing | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | schematic, pfd bench over offsets to +/-1.5 ns |
+| Pump mismatch, nominal and worst of 10 seeds, % | 0.22, 3.77 | 1.72, 3.28 | 0.11, 4.19 | at most 5 | schematic, pump_seeds bench |
+| Pump current between pulses, uA, and charge swing a cycle, fC | 0.022, 0.012 | 0.219, 0.057 | 0.014, 0.008 | at most 0.5 and 0.1 | schematic, pump_settle bench |
+| vcm, V, and its movement at a pump pulse, mV | 0.274, 0.59 | 0.267, 0.87 | 0.277, 1.03 | at most 2 mV | schematic, bias and vcm_pulse benches |
+| Bias copy error, nominal and worst of 10 seeds, % | 0.08, 2.45 | 0.29, 2.35 | 0.06, 2.55 | 2 and 5 | schematic, bias bench |
 | BBPD offset, ps, and slowest decision, ps | 0.003, 67 | 0.003, 92 | 0.002, 50 | 1, 1000 | schematic, bbpd bench |
 | TDC stage delay, ps | 10.60 | 14.44 | 8.21 | 8 to 15 | schematic, tdc bench |
 | TDC capture errors over one reference period | 0 | 0 | 0 | 0 | schematic, tdc_capture bench |
-| Divider held level, % of vdd | 97.3 | 97.4 | 97.1 | at least 90 | schematic, divider bench at 4.5, 3.4 and 2 GHz |
+| Divider held level, % of vdd | 97.3 | 97.4 | 97.0 | at least 90 | schematic, divider bench at 4.5, 3.4 and 2 GHz |
 | Divider periods other than 17 or 18 with mod toggled | 0 | 0 | 0 | 0 | schematic, divider bench |
 | Output buffer duty cycle, % | 51.8 | 50.6 | 52.1 | 47 to 53 | schematic, buffer bench |
 
 Bandwidth is the closed-loop -3 dB of the phase transfer at N = 18 with the ripple pole, the PFD's sampling, the
-port pole and the integral path linearised at the lock budget's 2.59 ps rms error. A_target (0.3969) is the
-fitted model's metric at 8 MHz at tt. With the integral path held, the calibrated bandwidth is 6.90, 6.91 and
-6.72 MHz, and at the 1.4 ps limit cycle alone peaking reaches 2.00 dB at tt and 2.24 dB at ss. The calibration at
-0.65 and 1.5 times the tt Kvp ended at codes 26 and 11 with cal_fail low (model, run outside CI before the
-final A_target).
+port pole and the integral path linearised at the lock budget's 2.59 ps rms error, with the DAC step that the
+model bench measures in the lock band (0.27, 0.29 and 0.31 MHz a code at tt, ss and ff). A_target (0.3969) is the
+fitted model's metric at 8 MHz at tt. With the integral path held, the calibrated bandwidth is 7.12, 7.23 and
+6.62 MHz, and at the 1.4 ps limit cycle alone peaking reaches 2.06 dB at tt, 2.40 dB at ss and 2.25 dB at ff
+(listed as the linear model's tracking check). The calibration at 0.65 and 1.5 times the tt Kvp ended at codes 26
+and 11 with cal_fail low (model, run outside CI before the final A_target and the measured DAC step).
+With the ripple capacitor ten times its value (`tests/faults/ripple_cap_decade.patch`, a [[fault]] entry) the
+model bench reads the slipped filter from the netlist and calibrated peaking rises to 7.25, 9.50 and 4.66 dB at
+tt, ss and ff (hand runs of the model bench on a patched copy), so the row peaking_calibrated fails at every
+corner.
 
 The loop bench uses the specification's two-run method, because the whole transistor deck took 34 minutes at
 tt with the machine loaded. The settling run puts a behavioural ring and divider, fitted to the chain's runs at
-that corner, among the other blocks on transistors, and starts from the preset codes with a 100 ps step and a
-DAC preset whose static error is measured on the chain. Ten reference cycles on transistors alone, started
-20 ps from lock, give the count and the power. The pump code is preset at the register's default of 18, because
-the lock row must hold whether or not calibration has run. The fitted model runs the same step from the same
-presets, and its per-cycle error is compared with the settling run's.
+that corner, among the other blocks on transistors, and starts from the preset codes with a 100 ps step. Its DAC
+preset holds 15 to 17 ps of static error measured at the corner: the chain's frequency error at the preset through
+the port's measured curve, plus the PFD and pump's own offset from a short run with fb on the reference and 20 ps
+behind it. The behavioural ring takes the DAC current through a copy of the port's diode and its 5 pF, and the
+bench measures that time constant; the fitted model carries it and the pump's offset, and runs the same step from
+the same presets. The ten transistor cycles start in lock: a warm-up with the PFD idle runs in 20 ns segments until
+the ring moves less than 0.3 MHz in 2 ns, every node starts where the warm-up left it, the DAC sits at the code
+that puts the settled ring on 4.5 GHz, and fb lags by 20 ps. The pump code is the register's default of 18,
+because the lock row must hold whether or not calibration has run. After the presets, the settling run, the
+transistor run and the model's step run side by side, one ngspice process each.
 
-In the clean-clone run each corner's loop bench took 36 minutes with every bench sharing the 8 cores (settling
-deck about 12, transistor deck 10), the model bench 18 to 20, the vco bench about 18 and the TDC capture bench over
-16; `make test` took 9 minutes. The whole CI run is over its 60-minute aim, which is listed.
+BENCH_TIMES
 
 With the detector's hold latch reversed (`tests/faults/bbpd_swapped.patch`, applied to a copy and run once at tt
-outside CI), the settling run ends 43.0 ps off with 48.8 ps from cycle 30 on, so the row catches a reversed
-integral path.
+outside CI, before the pump's sink loop was stabilised), the settling run gives 43.5 ps from cycle 30 on and ends
+37.9 ps off, so the row catches a reversed integral path.
 
-Block benches ran once at ff models, 0.665 V and 125 C with `make ff-hot`; `doc/ff_hot.rst` holds the figures.
-Two budgets break there and are listed: the pump's worst seed (5.97%) and the PFD's net width error (5.56 ps).
+Block benches ran once at ff models, 0.665 V and 125 C with `make ff-hot`; `doc/ff_hot.rst` holds those figures,
+taken before the pump's gate balance. After the gate balance the PFD's net width error there is 2.18 ps, and the
+pump's worst seed stays at 5.97%, which is listed (pfd and pump_seeds benches by `signoff sim ... --corner ff --at
+vdd=0.665 --at temp=125`, before the sink loop's new compensation).
 `doc/plots/tuning.png` shows the band table at tt, ss and ff of the vco bench run by `signoff sim
 signoff/pll.toml vco --corner tt,ss,ff` on this core, drawn by `doc/plots/tuning.py` from its logs.
 `doc/plots/lock_tt.png` shows the settling run at tt with the fitted model's step, drawn by `doc/plots/lock.py`
