@@ -108,10 +108,9 @@ Block benches ran once at ff models, 0.665 V and 125 C with `make ff-hot`; `doc/
 taken before the pump's gate balance. After the gate balance the PFD's net width error there is 2.18 ps, and the
 pump's worst seed stays at 5.97%, which is listed (pfd and pump_seeds benches by `signoff sim ... --corner ff --at
 vdd=0.665 --at temp=125`, before the sink loop's new compensation).
-`doc/plots/tuning.png` shows the band table at tt, ss and ff of the vco bench run by `signoff sim
-signoff/pll.toml vco --corner tt,ss,ff` on this core, drawn by `doc/plots/tuning.py` from its logs.
-`doc/plots/lock_tt.png` shows the settling run at tt with the fitted model's step, drawn by `doc/plots/lock.py`
-from the CI run's `settle_errors.txt` and `model_errors.txt`.
+`doc/plots/tuning.png` shows the band table at tt, ss and ff, drawn by `doc/plots/tuning.py` from the vco bench's
+logs of the CI run of 49ed6a6. `doc/plots/lock_tt.png` shows that run's settling run at tt with the fitted model's
+step, drawn by `doc/plots/lock.py` from its `settle_errors.txt` and `model_errors.txt`.
 
 ## Logic
 
