@@ -98,7 +98,12 @@ that puts the settled ring on 4.5 GHz, and fb lags by 20 ps. The pump code is th
 because the lock row must hold whether or not calibration has run. After the presets, the settling run, the
 transistor run and the model's step run side by side, one ngspice process each.
 
-BENCH_TIMES
+In the clean-clone CI run of 49ed6a6 the loop bench took 29 minutes a corner (presets 12, then the settling deck
+17 and the transistor deck 19 to 23 side by side), the vco bench 22 to 24, the TDC capture bench 16 to 18, the
+model bench 11 to 13, the pushing bench 9 to 12, pump_settle and the divider bench 6 to 7, pump_seeds 2 to 7 and
+every other bench 4 minutes or less, with every bench sharing the 8 cores. `make test` (15 minutes) and `make
+model-cal` ran beside the sign-off. The sign-off's benches took 52 minutes and its two fault runs 18 more, so the
+whole CI run took 70 minutes, over its 60-minute aim, which is listed.
 
 With the detector's hold latch reversed (`tests/faults/bbpd_swapped.patch`, applied to a copy and run once at tt
 outside CI, before the pump's sink loop was stabilised), the settling run gives 43.5 ps from cycle 30 on and ends
