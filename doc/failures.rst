@@ -391,3 +391,8 @@ Measurements
 Solver tolerance in the device sweeps
    A tighter ``abstol`` made the DC operating point fail at low Vgs, and pA-level currents gave gm/Id above the
    thermal limit. Fix: default tolerances, and rows below 1 nA per fin dropped from the tables.
+
+Pending rows left after a fix
+   Two clean-clone runs failed only because rows that the run met were still listed in signoff/pending (lock,
+   lock_typical and loop_correction after the loop bench's new presets, model_agreement after the pump's sink loop
+   was stabilised). Fix: the rows were removed from the list once the run showed them met.
