@@ -193,8 +193,8 @@ The project needs `signoff`, the sign-off command installed on this machine. `si
 runs every bench at the typical, slow and fast corners and holds each figure to the specification's limits in
 `signoff/pll.limits.toml`, which is a locked copy and never edited here. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`
-with its reason. CI (`.ci/run`) builds everything from source, runs `make test` and `make model-cal`, runs
-`signoff run signoff/pll.toml` whole and prints `signoff/pending`.
+with its reason. CI (`.ci/run`) builds everything from source, runs `make test` and `make model-cal` beside
+`signoff run signoff/pll.toml`, which runs whole, and prints their logs and `signoff/pending`.
 
 ## Documents
 
