@@ -46,8 +46,9 @@ SOURCE_OHMS = 500
 LAG_STEP = 2e-9
 LAG_SPAN = 400e-9
 OFFSET_FIRST = 1e-9
-# The two cycles after the first are used. At ff the pump's charge at a fixed phase error began to swing by
-# several fC from the fourth cycle on, a pump instability that the settling run shows as well.
+# The first cycle starts from the operating point and is left out, and the two after it give the offset. Three
+# cycles were chosen while the pump's sink loop still rang from the fourth cycle at ff; with its present
+# compensation the charge holds within 0.06 fC a cycle from the second cycle on (pump_settle bench).
 OFFSET_CYCLES = 3
 OFFSET_LAG = 20e-12
 LOGIC_OHMS = 1e3

@@ -78,11 +78,8 @@ def main():
     (FOLDER / "cells.sp").write_text(text)
     vdd = ngspice.supply()
     worst_idle, worst_swing = 0.0, 0.0
-    only = os.environ.get("PUMP_SETTLE_CASES")
     for code, lag in CASES:
         name = f"c{code}_lag{lag * 1e12:.0f}"
-        if only and name not in only.split(","):
-            continue
         ngspice.run(deck(text, vdd, code, lag, name), FOLDER, name, minutes=30)
         time, current, _, _ = ngspice.wrdata(FOLDER / f"{name}.txt", 3)
         charges, idles = per_cycle(time, current)
