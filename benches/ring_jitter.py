@@ -1,10 +1,12 @@
 import os
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import linear  # noqa: E402
 from veesample import isf, measure, ngspice, vco  # noqa: E402
 
 TARGET = 4.5e9
@@ -15,7 +17,13 @@ SPACING = 4                    # whole cycles between kicks, so each kick's ampl
 SETTLE = 6e-9
 BIAS_POINTS = 12
 NODES = ("out_p", "xring.p1", "xring.p2", "out_n", "xring.n1", "xring.n2")
-HOLDS = ("out_p", "p1", "p2", "out_n", "n1", "n2")
+# Devices that feed every stage alike: the proportional port's input, mirror and ctrl diode, and the integral
+# port's diode and mirror.
+SHARED = ("nin", "rdegen", "nmirror_diode", "nmirror_out", "nctrl_diode", "niint_diode", "nint_copy", "nint_diode")
+LISTED = 8
+NOISE_CYCLES = 200
+NOISE_SAMPLE = 5e-12           # below a thirtieth of a period, so the held samples are white to the third harmonic
+NOISE_SEED = 11
 
 
 def folder():
@@ -89,18 +97,49 @@ def kick_deck(tuned, vdd, current, kicks, stop):
 def noise_deck(tuned, vdd, current, points):
     lines = head("ring noise at its bias points", vdd, tuned) + ["", "* RING"] + ring("", current)
     lines[lines.index(f"vvreg vreg 0 {tuned['vreg_v']:.5f}")] = f"vvreg vreg 0 {tuned['vreg_v']:.5f} ac 1"
-    lines += ["", "* HOLDS", "* Each ring node is held at its value at the bias point through 1 ohm, so the noise",
-              "* voltage across the holder of out_p is its noise current."]
-    for node, name in zip(NODES, HOLDS):
-        lines += [f"vhold_{name} hold_{name} 0 0", f"rhold_{name} {node} hold_{name} 1"]
-    lines += [".options sparse", ".control"]
+    lines += ["", "* HOLDS", "* Each ring node is held at its value at the bias point; sense carries the noise current",
+              "* that out_p's devices drive into its source."] + isf.holds(NODES, "out_p")
+    lines += [".options sparse", ".control", "set wr_vecnames", "set wr_singlescale"]
     for index, values in enumerate(points):
-        lines += [f"alter vhold_{name} {value:.5f}" for name, value in zip(HOLDS, values)]
-        lines += ["noise v(out_p,hold_out_p) vvreg dec 10 1e3 1e9", "setplot noise1",
-                  f"wrdata bias{index}.dat onoise_spectrum", f"echo bias {index} done", "setplot const",
-                  "destroy all"]
+        lines += [f"alter {isf.hold_name(node)} {value:.5f}" for node, value in zip(NODES, values)]
+        lines += ["noise v(sense) vvreg dec 10 1e3 1e9 1", "setplot noise1", f"wrdata bias{index}.dat all",
+                  f"echo bias {index} done", "setplot const", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def suffixed(node, suffix):
+    head, dot, tail = node.partition(".")
+    return f"{head}{suffix}{dot}{tail}"
+
+
+def noise_run_deck(tuned, vdd, current, sigma, stop):
+    lines = head("two rings, one with white noise at each node", vdd, tuned) + ["", "* RINGS"]
+    lines += ring("_noisy", current) + ring("", current)
+    lines += ["", "* NOISE", "* A Gaussian current into each node of the noisy ring, a new sample every NOISE_SAMPLE."]
+    lines += [f"inoise{index} 0 {suffixed(node, '_noisy')} trrandom(2 {NOISE_SAMPLE:.3g} 0 {sigma:.6g} 0)"
+              for index, node in enumerate(NODES)]
+    lines += ["", ".ic v(out_p)=0 v(xring.p1)=0.4 v(out_n)=0.4 v(xring.n1)=0 "
+              "v(out_p_noisy)=0 v(xring_noisy.p1)=0.4 v(out_n_noisy)=0.4 v(xring_noisy.n1)=0",
+              ".control", f"setseed {NOISE_SEED}", f"tran {STEP} {stop:.6g} {SETTLE:.6g} {STEP}",
+              "wrdata noisy.dat v(out_p_noisy) v(out_p)", "echo noisy done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def loop_shaping(bandwidth=isf.LOOP_BANDWIDTH):
+    """|1 - T|^2 of the linear loop at its nominal figures, integral path linearised, pump set for bandwidth."""
+    loop = linear.Loop(integral_rate=linear.integral_rate(linear.KINT))
+    loop = replace(loop, current=linear.current_for_bandwidth(loop, bandwidth))
+    # The sampled loop is defined below half the reference only, which is also the band's top edge.
+    top = linear.FREF / 2 * (1 - 1e-6)
+    return lambda frequency: np.abs(1 - loop.closed_loop(np.minimum(frequency, top))) ** 2
+
+
+def shares(names, devices, frequency, offset):
+    """Each device's share of the ring's phase noise at offset in percent, largest first."""
+    at = np.array([np.interp(np.log(offset), np.log(frequency), row) for row in devices])
+    order = np.argsort(at)[::-1]
+    return [(names[index], 100 * at[index] / at.sum()) for index in order]
 
 
 def main():
@@ -135,18 +174,62 @@ def main():
     instants = first + measured * np.arange(BIAS_POINTS) / BIAS_POINTS
     points = [[float(np.interp(instant, time, node)) for node in nodes] for instant in instants]
     log = ngspice.run(noise_deck(tuned, vdd, current, points), work, "bias", minutes=20)
-    currents = []
+    totals, flickers, names = [], [], None
     for index in range(BIAS_POINTS):
         if f"bias {index} done" not in log:
             raise ngspice.SimulationError(f"bias: point {index} did not finish")
-        frequency, density = ngspice.wrdata(work / f"bias{index}.dat", 1)
-        currents.append(density ** 2)
+        frequency, found, total, flicker = isf.read_devices(work / f"bias{index}.dat", "xring")
+        if names is not None and found != names:
+            raise ngspice.SimulationError(f"bias: point {index} lists other devices")
+        names = found
+        totals.append(total)
+        flickers.append(flicker)
+    missing = [name for name in SHARED if name not in names]
+    if missing:
+        raise ngspice.SimulationError(f"bias: no noise from shared devices {missing}")
+
+    # PHASE NOISE
     weights = isf.at_phases(phases, gamma, (instants - first) / measured)
-    density = isf.phase_density(frequency, np.array(currents), weights, len(NODES))
+    devices = isf.device_phase_noise(frequency, np.array(totals), np.array(flickers), weights,
+                                     [name in SHARED for name in names], len(NODES))
+    density = devices.sum(axis=0)
+    slow = isf.device_phase_noise(frequency, np.array(flickers), np.array(flickers), weights,
+                                  [name in SHARED for name in names], len(NODES)).sum(axis=0)
+    power = tuned["vreg_v"] * tuned["ring_supply_a"]
     for offset in (1e5, 1e6, 1e7):
         value = float(np.exp(np.interp(np.log(offset), np.log(frequency), np.log(density))))
-        print(f"ring_phase_noise_{int(offset / 1e3)}khz_dbc = {10 * np.log10(value / 2):.2f}")
-    print(f"ring_jitter_ps = {isf.jitter(frequency, density, 1 / measured) * 1e12:.4f}")
+        flicker = float(np.interp(np.log(offset), np.log(frequency), slow)) / value
+        print(f"ring_phase_noise_{int(offset / 1e3)}khz_dbc = {isf.dbc(value):.2f}")
+        print(f"ring_flicker_{int(offset / 1e3)}khz_pct = {100 * flicker:.1f}")
+    at_1mhz = float(np.exp(np.interp(np.log(1e6), np.log(frequency), np.log(density))))
+    print(f"ring_power_mw = {power * 1e3:.4f}")
+    print(f"ring_fom_dbc = {isf.dbc(at_1mhz) - 20 * np.log10(1 / measured / 1e6) + 10 * np.log10(power / 1e-3):.2f}")
+    for name, share in shares(names, devices, frequency, 1e6)[:LISTED]:
+        print(f"ring_noise_1mhz_{name}_pct = {share:.1f}")
+    carrier = 1 / measured
+    print(f"ring_jitter_free_ps = {isf.jitter(frequency, density, carrier, shaping=lambda grid: 1.0) * 1e12:.4f}")
+    print(f"ring_jitter_first_order_ps = {isf.jitter(frequency, density, carrier) * 1e12:.4f}")
+    print(f"ring_jitter_ps = {isf.jitter(frequency, density, carrier, shaping=loop_shaping()) * 1e12:.4f}")
+
+    # CROSS-CHECK
+    # Stationary white noise at each node of a free-running ring, at the cycle's mean of out_p's white level,
+    # against the period jitter the sensitivity predicts for it. The quiet twin gives the run's own floor.
+    white_level = float(np.mean(np.sum(np.array(totals)[:, :, -1] - np.array(flickers)[:, :, -1], axis=1)))
+    sigma = np.sqrt(white_level / (2 * NOISE_SAMPLE))
+    stop = SETTLE + (NOISE_CYCLES + 2) * period
+    log = ngspice.run(noise_run_deck(tuned, vdd, current, sigma, stop), work, "noisy", minutes=40)
+    if "noisy done" not in log:
+        raise ngspice.SimulationError("noisy did not finish")
+    time, noisy, quiet = ngspice.wrdata(work / "noisy.dat", 2)
+    noisy_periods = np.diff(measure.crossings(time, noisy, level, "rise", minimum=NOISE_CYCLES // 2))
+    quiet_periods = np.diff(measure.crossings(time, quiet, level, "rise", minimum=NOISE_CYCLES // 2))
+    flat = np.full((BIAS_POINTS, 1, frequency.size), white_level)
+    predicted = isf.device_phase_noise(frequency, flat, np.zeros_like(flat), weights, [False], len(NODES))[0, -1]
+    print(f"ring_white_level_a2hz = {white_level:.4g}")
+    print(f"ring_period_jitter_fs = {np.std(noisy_periods) * 1e15:.2f}")
+    print(f"ring_period_jitter_quiet_fs = {np.std(quiet_periods) * 1e15:.2f}")
+    print(f"ring_period_jitter_isf_fs = "
+          f"{isf.period_jitter(predicted * (2 * np.pi * frequency[-1]) ** 2, measured) * 1e15:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 
 LOOP_BANDWIDTH = 8e6
@@ -72,36 +74,116 @@ def at_phases(phases, gamma, points):
     return np.interp(np.asarray(points, dtype=float) % 1.0, extended, np.tile(gamma, 3))
 
 
+# NOISE DECK
+
+def holds(nodes, sensed):
+    """Sources that hold each of nodes at its bias point, and a sense node whose voltage is the current the
+    held node sensed takes from its source. Each source is named hold_ and the node with dots as underscores.
+
+    The current is read by a current-controlled source, which is noiseless. A resistor in the holding path
+    adds its own 4kT/R, and at 1 ohm that is about a thousand times a device's noise current.
+    """
+    nodes = list(nodes)
+    if sensed not in nodes:
+        raise ValueError(f"{sensed} is not among the held nodes")
+    names = [hold_name(node) for node in nodes]
+    return [f"{name} {node} 0 0" for name, node in zip(names, nodes)] + [f"hsense sense 0 {hold_name(sensed)} 1"]
+
+
+def hold_name(node):
+    return "vhold_" + node.replace(".", "_")
+
+
+def read_devices(path, within):
+    """Total and flicker noise current that each device of the instance within puts into the sensed node.
+
+    path is a wrdata file of a noise1 plot written with wr_vecnames and pts_per_summary, so it holds onoise_
+    and onoise_..._1overf for every device. Returns (frequency in Hz, device names, total and flicker in A^2/Hz
+    with shape (devices, frequencies)).
+    """
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"{path.name} was not written")
+    with path.open() as file:
+        names = file.readline().split()
+    if not names or names[0] != "frequency":
+        raise ValueError(f"{path.name} has no vector names")
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    if table.shape[1] != len(names) or table.shape[0] < 2:
+        raise ValueError(f"{path.name} has {table.shape} entries for {len(names)} names")
+    column = {}
+    for index, name in enumerate(names):
+        column.setdefault(name, index)
+
+    devices = sorted(name[len("onoise_"):] for name in column
+                     if name.startswith("onoise_") and f".{within}." in name and f"{name}_1overf" in column)
+    if not devices:
+        raise ValueError(f"{path.name} has no device noise of {within}")
+    total = np.array([table[:, column[f"onoise_{device}"]] for device in devices]) ** 2
+    flicker = np.array([table[:, column[f"onoise_{device}_1overf"]] for device in devices]) ** 2
+    frequency = table[:, 0]
+    if not (np.all(np.isfinite(total)) and np.all(np.isfinite(flicker))):
+        raise ValueError(f"{path.name} holds NaN or infinite noise")
+    short = [device.rsplit(".", 1)[-1] for device in devices]
+    return frequency, short, total, flicker
+
+
 # PHASE NOISE
 
-def phase_density(frequency, currents, gamma, nodes):
-    """One-sided phase noise in rad^2/Hz of a ring from its nodes' noise currents and their sensitivity.
+def device_phase_noise(frequency, total, flicker, gamma, shared, nodes):
+    """One-sided phase noise in rad^2/Hz that each device puts on the ring, shape (devices, frequencies).
 
-    currents has one row for each bias point across the cycle, the one-sided noise current density into a
-    node in A^2/Hz at each frequency, and gamma the sensitivity in rad/C at those bias points. The white part
-    of each row is its value at the highest frequency and goes through the rms of gamma times the noise's
-    modulation; the excess at low frequency goes through its mean, as flicker is upconverted by the
-    sensitivity's average only. nodes alike and uncorrelated add in power.
+    total and flicker are the devices' noise currents into one node in A^2/Hz, shape (bias points, devices,
+    frequencies), at bias points evenly spread over one cycle, and gamma that node's sensitivity in rad/C at
+    them. A device's white part is its total less its flicker at the highest frequency. White noise goes
+    through the mean square of gamma times the noise's modulation, flicker through its mean only.
+
+    Each device of the node has a twin at each of the ring's nodes, node k lagging by k / nodes of a cycle,
+    all uncorrelated, so the twins add in power. A shared device (shared is a flag for each) feeds the same
+    noise into every node, so its nodes' terms add as waveforms before squaring.
     """
     frequency = np.asarray(frequency, dtype=float)
-    currents = np.atleast_2d(np.asarray(currents, dtype=float))
+    total = np.asarray(total, dtype=float)
+    flicker = np.asarray(flicker, dtype=float)
     gamma = np.asarray(gamma, dtype=float)
-    if currents.shape != (gamma.size, frequency.size):
-        raise ValueError(f"currents must be (bias points, frequencies) = ({gamma.size}, {frequency.size}), "
-                         f"got {currents.shape}")
-    if not (np.all(np.isfinite(currents)) and np.all(np.isfinite(gamma)) and np.all(currents >= 0)):
-        raise ValueError("noise currents must be finite and not negative, gamma finite")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+    shared = np.asarray(shared, dtype=bool)
+    points = gamma.size
+    if gamma.ndim != 1 or points < 4:
+        raise ValueError("need the sensitivity at four or more bias points")
+    if total.shape != (points, shared.size, frequency.size) or flicker.shape != total.shape:
+        raise ValueError(f"total and flicker must be (bias points, devices, frequencies) = "
+                         f"({points}, {shared.size}, {frequency.size}), got {total.shape} and {flicker.shape}")
+    if not (np.all(np.isfinite(total)) and np.all(np.isfinite(flicker)) and np.all(np.isfinite(gamma))):
+        raise ValueError("noise and gamma must be finite")
+    if np.any(total < 0) or np.any(flicker < 0):
+        raise ValueError("noise densities must not be negative")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise ValueError("frequencies must be positive and increasing")
-    white = currents[:, -1]
-    excess = np.maximum(currents - white[:, None], 0.0)
-    thermal = np.mean(gamma ** 2 * white)
-    flicker = np.mean(gamma[:, None] * np.sqrt(excess), axis=0) ** 2
-    return nodes * (thermal + flicker) / (2 * np.pi * frequency) ** 2
+    if not (isinstance(nodes, int) and nodes >= 1 and points % nodes == 0):
+        raise ValueError(f"{points} bias points do not divide among {nodes} nodes")
+
+    white = gamma[:, None] * np.sqrt(np.maximum(total[:, :, -1] - flicker[:, :, -1], 0.0))
+    slow = gamma[:, None, None] * np.sqrt(flicker)
+    white_term = nodes * np.mean(white ** 2, axis=0)
+    flicker_term = nodes * np.mean(slow, axis=0) ** 2
+
+    # Shared devices
+    lag = points // nodes
+    ring_white = sum(np.roll(white, k * lag, axis=0) for k in range(nodes))
+    ring_slow = sum(np.roll(slow, k * lag, axis=0) for k in range(nodes))
+    white_term[shared] = np.mean(ring_white ** 2, axis=0)[shared]
+    flicker_term[shared] = (np.mean(ring_slow, axis=0) ** 2)[shared]
+    return (white_term[:, None] + flicker_term) / (2 * np.pi * frequency) ** 2
 
 
-def jitter(frequency, density, carrier, bandwidth=LOOP_BANDWIDTH, band=JITTER_BAND):
-    """Integrated jitter in s rms of a phase noise density (rad^2/Hz, one-sided) through a first-order 1 - T."""
+def first_order(bandwidth=LOOP_BANDWIDTH):
+    """|1 - T|^2 of a first-order loop with its -3 dB point at bandwidth."""
+    return lambda frequency: frequency ** 2 / (frequency ** 2 + bandwidth ** 2)
+
+
+def jitter(frequency, density, carrier, shaping=None, band=JITTER_BAND):
+    """Integrated jitter in s rms of a phase noise density (rad^2/Hz, one-sided) through |1 - T|^2 given by
+    shaping, a first-order loop at LOOP_BANDWIDTH unless given."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     if frequency.shape != density.shape or frequency.size < 2:
@@ -111,7 +193,20 @@ def jitter(frequency, density, carrier, bandwidth=LOOP_BANDWIDTH, band=JITTER_BA
     start, stop = band
     if frequency[0] > start or frequency[-1] < stop:
         raise ValueError(f"the spectrum does not cover {start:g} to {stop:g} Hz")
+    shaping = shaping or first_order()
     grid = np.logspace(np.log10(start), np.log10(stop), 4000)
     value = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
-    shaped = value * grid ** 2 / (grid ** 2 + bandwidth ** 2)
-    return float(np.sqrt(np.trapezoid(shaped, grid)) / (2 * np.pi * carrier))
+    return float(np.sqrt(np.trapezoid(value * shaping(grid), grid)) / (2 * np.pi * carrier))
+
+
+def dbc(density):
+    """Single-sideband L in dBc/Hz of a one-sided phase noise density in rad^2/Hz."""
+    return 10 * np.log10(np.asarray(density, dtype=float) / 2)
+
+
+def period_jitter(white, period):
+    """Period jitter in s rms of a ring whose phase noise is white in frequency, white being S_phi(f) (2 pi f)^2
+    in rad^2/s from a one-sided density. The phase then spreads by white / 2 rad^2 each second."""
+    if not (np.isfinite(white) and white >= 0 and period > 0):
+        raise ValueError("white must be finite and not negative, and the period positive")
+    return float(np.sqrt(white / 2 * period) * period / (2 * np.pi))
