@@ -19,7 +19,9 @@ BIAS_POINTS = 12
 NODES = ("out_p", "xring.p1", "xring.p2", "out_n", "xring.n1", "xring.n2")
 # Devices that feed every stage alike: the proportional port's input, mirror and ctrl diode, and the integral
 # port's diode and mirror.
-SHARED = ("nin", "rdegen", "nmirror_diode", "nmirror_out", "nctrl_diode", "niint_diode", "nint_copy", "nint_diode")
+PORT = ("nin", "rdegen", "nmirror_diode", "nmirror_out", "nctrl_diode")
+INTEGRAL = ("niint_diode", "nint_copy", "nint_diode")
+SHARED = PORT + INTEGRAL
 LISTED = 8
 NOISE_CYCLES = 200
 NOISE_SAMPLE = 5e-12           # below a thirtieth of a period, so the held samples are white to the third harmonic
@@ -106,6 +108,31 @@ def noise_deck(tuned, vdd, current, points):
                   f"echo bias {index} done", "setplot const", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def port_deck(tuned, vdd, current, values):
+    """The noise that reaches ctrl, referred to vprop through the source at the port's centre."""
+    lines = head("port noise referred to vprop", vdd, tuned) + ["", "* RING"] + ring("", current)
+    centre = f"vcentre prop_source 0 {vco.PORT_CENTRE[ngspice.corner()]}"
+    lines[lines.index(centre)] = centre + " ac 1"
+    lines += ["", "* HOLDS"] + isf.holds(NODES, "out_p")
+    lines += [".options sparse", ".control", "set wr_vecnames", "set wr_singlescale"]
+    lines += [f"alter {isf.hold_name(node)} {value:.5f}" for node, value in zip(NODES, values)]
+    lines += ["noise v(xring.ctrl) vcentre dec 10 1e3 1e9 1", "setplot noise1", "wrdata port.dat all",
+              "echo port done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def gain(path):
+    """Gain from the input source to the output of a noise1 wrdata file, onoise over inoise at each frequency."""
+    names = Path(path).read_text().split("\n", 1)[0].split()
+    if "onoise_spectrum" not in names or "inoise_spectrum" not in names:
+        raise ngspice.SimulationError(f"{Path(path).name} has no output or input noise")
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    output, referred = table[:, names.index("onoise_spectrum")], table[:, names.index("inoise_spectrum")]
+    if np.any(referred <= 0):
+        raise ngspice.SimulationError(f"{Path(path).name} has no input-referred noise")
+    return output / referred
 
 
 def suffixed(node, suffix):
@@ -206,10 +233,40 @@ def main():
     print(f"ring_fom_dbc = {isf.dbc(at_1mhz) - 20 * np.log10(1 / measured / 1e6) + 10 * np.log10(power / 1e-3):.2f}")
     for name, share in shares(names, devices, frequency, 1e6)[:LISTED]:
         print(f"ring_noise_1mhz_{name}_pct = {share:.1f}")
+    port = np.array([name in PORT for name in names])
+    integral = np.array([name in INTEGRAL for name in names])
+    groups = (("port", port), ("integral", integral), ("stages", ~(port | integral)))
+    at_10mhz = float(np.exp(np.interp(np.log(1e7), np.log(frequency), np.log(density))))
+    for label, part in groups:
+        value = float(np.exp(np.interp(np.log(1e7), np.log(frequency), np.log(devices[part].sum(axis=0)))))
+        print(f"ring_{label}_10000khz_pct = {100 * value / at_10mhz:.1f}")
+
+    # PORT THROUGH KVP
+    # The port's noise referred to vprop and taken through Kvp, against its share from the ISF.
+    log = ngspice.run(port_deck(tuned, vdd, current, points[0]), work, "port", minutes=10)
+    if "port done" not in log:
+        raise ngspice.SimulationError("port did not finish")
+    port_frequency, port_names, port_total, _ = isf.read_devices(work / "port.dat", "xring")
+    referred = port_total.sum(axis=0) / gain(work / "port.dat") ** 2
+    port_isf = devices[port].sum(axis=0)
+    for offset in (1e6, 1e7):
+        label = int(offset / 1e3)
+        value = float(np.exp(np.interp(np.log(offset), np.log(port_frequency), np.log(referred))))
+        print(f"ring_port_noise_{label}khz_nv = {np.sqrt(value) * 1e9:.2f}")
+        print(f"ring_port_kvp_{label}khz_dbc = {isf.dbc(tuned['kvp_hz_per_v'] ** 2 * value / offset ** 2):.2f}")
+        value = float(np.exp(np.interp(np.log(offset), np.log(frequency), np.log(port_isf))))
+        print(f"ring_port_isf_{label}khz_dbc = {isf.dbc(value):.2f}")
+
+    # JITTER
     carrier = 1 / measured
+    shaping = loop_shaping()
+    for label, part in groups:
+        print(f"ring_jitter_{label}_ps = "
+              f"{isf.jitter(frequency, devices[part].sum(axis=0), carrier, shaping=shaping) * 1e12:.4f}")
+    print(f"ring_jitter_flicker_ps = {isf.jitter(frequency, slow, carrier, shaping=shaping) * 1e12:.4f}")
     print(f"ring_jitter_free_ps = {isf.jitter(frequency, density, carrier, shaping=lambda grid: 1.0) * 1e12:.4f}")
     print(f"ring_jitter_first_order_ps = {isf.jitter(frequency, density, carrier) * 1e12:.4f}")
-    print(f"ring_jitter_ps = {isf.jitter(frequency, density, carrier, shaping=loop_shaping()) * 1e12:.4f}")
+    print(f"ring_jitter_ps = {isf.jitter(frequency, density, carrier, shaping=shaping) * 1e12:.4f}")
 
     # CROSS-CHECK
     # Stationary white noise at each node of a free-running ring, at the cycle's mean of out_p's white level,
@@ -228,8 +285,9 @@ def main():
     print(f"ring_white_level_a2hz = {white_level:.4g}")
     print(f"ring_period_jitter_fs = {np.std(noisy_periods) * 1e15:.2f}")
     print(f"ring_period_jitter_quiet_fs = {np.std(quiet_periods) * 1e15:.2f}")
-    print(f"ring_period_jitter_isf_fs = "
-          f"{isf.period_jitter(predicted * (2 * np.pi * frequency[-1]) ** 2, measured) * 1e15:.2f}")
+    expected = isf.period_jitter(predicted * (2 * np.pi * frequency[-1]) ** 2, measured)
+    print(f"ring_period_jitter_isf_fs = {expected * 1e15:.2f}")
+    print(f"ring_period_jitter_ratio = {np.std(noisy_periods) / expected:.4f}")
 
 
 if __name__ == "__main__":
