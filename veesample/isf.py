@@ -81,7 +81,7 @@ def holds(nodes, sensed):
     held node sensed takes from its source. Each source is named hold_ and the node with dots as underscores.
 
     The current is read by a current-controlled source, which is noiseless. A resistor in the holding path
-    adds its own 4kT/R, and at 1 ohm that is about a thousand times a device's noise current.
+    adds its own 4kT/R, and at 1 ohm that is hundreds of times a ring node's device noise.
     """
     nodes = list(nodes)
     if sensed not in nodes:
