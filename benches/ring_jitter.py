@@ -249,6 +249,7 @@ def main():
     port_frequency, port_names, port_total, _ = isf.read_devices(work / "port.dat", "xring")
     referred = port_total.sum(axis=0) / gain(work / "port.dat") ** 2
     port_isf = devices[port].sum(axis=0)
+    print(f"ring_kvp_ghz_per_v = {tuned['kvp_hz_per_v'] / 1e9:.4f}")
     for offset in (1e6, 1e7):
         label = int(offset / 1e3)
         value = float(np.exp(np.interp(np.log(offset), np.log(port_frequency), np.log(referred))))

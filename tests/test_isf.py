@@ -140,6 +140,19 @@ def test_twins_add_in_power_and_shared_devices_in_amplitude():
     assert found[1] == pytest.approx(6 * 0.5e28 * 1e-24 / (2 * np.pi * FREQUENCY) ** 2, rel=1e-9)
 
 
+def test_mean_takes_the_noise_at_the_offset_and_the_swing_the_noise_at_the_top():
+    # A pole at 10 MHz on the noise: the steady sensitivity sees it at each offset, the first harmonic at 1 GHz
+    filtered = flat(1e-24) / (1 + (FREQUENCY / 1e7) ** 2)
+    steady = np.full(POINTS, 1e14)
+    found = isf.device_phase_noise(FREQUENCY, filtered, flat(0.0), steady, [True], 6)[0]
+    assert found == pytest.approx(36 * 1e28 * filtered[0, 0] / (2 * np.pi * FREQUENCY) ** 2, rel=1e-9)
+
+    swinging = 1e14 * np.sin(ANGLE)
+    found = isf.device_phase_noise(FREQUENCY, filtered, flat(0.0), swinging, [False], 1)[0]
+    expected = 0.5e28 * filtered[0, 0, -1] / (2 * np.pi * FREQUENCY) ** 2
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
 @pytest.mark.parametrize("total, gamma, shared, nodes", [
     (flat(1e-24), np.ones(POINTS - 1), [False], 1),
     (flat(1e-24, 2), np.ones(POINTS), [False], 1),

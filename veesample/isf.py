@@ -135,8 +135,10 @@ def device_phase_noise(frequency, total, flicker, gamma, shared, nodes):
 
     total and flicker are the devices' noise currents into one node in A^2/Hz, shape (bias points, devices,
     frequencies), at bias points evenly spread over one cycle, and gamma that node's sensitivity in rad/C at
-    them. A device's white part is its total less its flicker at the highest frequency. White noise goes
-    through the mean square of gamma times the noise's modulation, flicker through its mean only.
+    them. Each device's noise is split into flicker and the rest, and its modulation by the cycle into a mean
+    and a swing. The mean of gamma times the noise turns the noise at the offset into phase; the swing turns
+    the noise near the harmonics into phase, for which the highest frequency stands in. Flicker goes through
+    the mean only.
 
     Each device of the node has a twin at each of the ring's nodes, node k lagging by k / nodes of a cycle,
     all uncorrelated, so the twins add in power. A shared device (shared is a flag for each) feeds the same
@@ -162,18 +164,22 @@ def device_phase_noise(frequency, total, flicker, gamma, shared, nodes):
     if not (isinstance(nodes, int) and nodes >= 1 and points % nodes == 0):
         raise ValueError(f"{points} bias points do not divide among {nodes} nodes")
 
-    white = gamma[:, None] * np.sqrt(np.maximum(total[:, :, -1] - flicker[:, :, -1], 0.0))
+    # Modulated amplitudes, one waveform a device and frequency
+    white = gamma[:, None, None] * np.sqrt(np.maximum(total - flicker, 0.0))
     slow = gamma[:, None, None] * np.sqrt(flicker)
-    white_term = nodes * np.mean(white ** 2, axis=0)
-    flicker_term = nodes * np.mean(slow, axis=0) ** 2
+    top = white[:, :, -1]
 
-    # Shared devices
+    # Twins in power
+    swing = np.mean(top ** 2, axis=0) - np.mean(top, axis=0) ** 2
+    terms = nodes * (swing[:, None] + np.mean(white, axis=0) ** 2 + np.mean(slow, axis=0) ** 2)
+
+    # Shared devices as one waveform over the ring
     lag = points // nodes
-    ring_white = sum(np.roll(white, k * lag, axis=0) for k in range(nodes))
-    ring_slow = sum(np.roll(slow, k * lag, axis=0) for k in range(nodes))
-    white_term[shared] = np.mean(ring_white ** 2, axis=0)[shared]
-    flicker_term[shared] = (np.mean(ring_slow, axis=0) ** 2)[shared]
-    return (white_term[:, None] + flicker_term) / (2 * np.pi * frequency) ** 2
+    ring_top = sum(np.roll(top, k * lag, axis=0) for k in range(nodes))
+    swing = np.mean(ring_top ** 2, axis=0) - np.mean(ring_top, axis=0) ** 2
+    ring = swing[:, None] + nodes ** 2 * (np.mean(white, axis=0) ** 2 + np.mean(slow, axis=0) ** 2)
+    terms[shared] = ring[shared]
+    return terms / (2 * np.pi * frequency) ** 2
 
 
 def first_order(bandwidth=LOOP_BANDWIDTH):
