@@ -8,7 +8,7 @@ impulse sensitivity function, as ngspice devices are silent in transient.
 Method
 ------
 
-- The ring runs in band 9 at code 1074 (4.408 GHz with 2 fF on each output), vreg held at 0.4325 V and vprop at
+- The ring runs in band 9 at code 1074 (4.408 GHz with 2 fF on each output), vreg held at 0.4293 V and vprop at
   the port's centre through 1 kohm.
 - 30 kicks of 0.1 fC into out_p, one every 4 cycles and spread across the cycle, give the sensitivity from the
   lasting shift against an unkicked twin in the same transient.
@@ -59,7 +59,8 @@ Checks
   -78.0 dBc/Hz at 1 MHz against -77.7 from the port's devices through the sensitivity.
 - A transient of the free-running ring with seeded Gaussian currents at each node, 4.62e-23 A^2/Hz (the
   cycle's mean white level of out_p), has 413 fs of period jitter over 200 cycles against 384 fs predicted from
-  the sensitivity, ratio 1.08. Its noiseless twin shows 2.9 fs.
+  the sensitivity, ratio 1.08. Its noiseless twin shows 2.9 fs. The same deck with seed 12 instead of 11, run
+  by hand, gave 376 fs, ratio 0.98.
 
 What went wrong first
 ---------------------
