@@ -143,7 +143,8 @@ def suffixed(node, suffix):
 def noise_run_deck(tuned, vdd, current, sigma, stop):
     lines = head("two rings, one with white noise at each node", vdd, tuned) + ["", "* RINGS"]
     lines += ring("_noisy", current) + ring("", current)
-    lines += ["", "* NOISE", "* A Gaussian current into each node of the noisy ring, a new sample every NOISE_SAMPLE."]
+    lines += ["", "* NOISE", f"* A Gaussian current into each node of the noisy ring, a new sample every "
+              f"{NOISE_SAMPLE * 1e12:g} ps."]
     lines += [f"inoise{index} 0 {suffixed(node, '_noisy')} trrandom(2 {NOISE_SAMPLE:.3g} 0 {sigma:.6g} 0)"
               for index, node in enumerate(NODES)]
     lines += ["", ".ic v(out_p)=0 v(xring.p1)=0.4 v(out_n)=0.4 v(xring.n1)=0 "
@@ -246,7 +247,7 @@ def main():
     log = ngspice.run(port_deck(tuned, vdd, current, points[0]), work, "port", minutes=10)
     if "port done" not in log:
         raise ngspice.SimulationError("port did not finish")
-    port_frequency, port_names, port_total, _ = isf.read_devices(work / "port.dat", "xring")
+    port_frequency, _, port_total, _ = isf.read_devices(work / "port.dat", "xring")
     referred = port_total.sum(axis=0) / gain(work / "port.dat") ** 2
     port_isf = devices[port].sum(axis=0)
     print(f"ring_kvp_ghz_per_v = {tuned['kvp_hz_per_v'] / 1e9:.4f}")
