@@ -388,6 +388,18 @@ Search run too short for a slipped filter
 Measurements
 ------------
 
+Holding resistor read as the ring's device noise
+   The ring's noise deck held each node through 1 ohm and read the voltage across it as the node's noise current.
+   That resistor's 4kT/R is 360 times the devices' white level, so the first estimate gave -53.5 dBc/Hz at 1 MHz
+   and 47 ps free-running. Fix: nodes held by sources, the current read through a controlled source that adds no
+   noise, and a test that two known resistors read back as 4kT/R.
+
+Shared port devices added in power
+   The proportional and integral ports' devices feed all six ring nodes alike, but their noise was added over the
+   nodes as if independent, and taken at 1 GHz where ctrl's pole and the 5 pF on iint have cut it. Fix: their
+   terms add over the nodes as waveforms, with the noise at the offset for the sensitivity's mean. The port's
+   share through Kvp and through the sensitivity now agree within 0.3 dB.
+
 Solver tolerance in the device sweeps
    A tighter ``abstol`` made the DC operating point fail at low Vgs, and pA-level currents gave gm/Id above the
    thermal limit. Fix: default tolerances, and rows below 1 nA per fin dropped from the tables.
