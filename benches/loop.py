@@ -20,8 +20,11 @@ PERIOD = 1 / FREF
 DIVIDE = 18
 TARGET = DIVIDE * FREF
 STEP = 100e-12                 # initial phase error, fb lagging
-CYCLES = 40                    # reference edges of the settling run
+CYCLES = 56                    # reference edges of the settling run
+MODEL_CYCLES = 40              # reference edges of the model's step, the cycles the agreement row compares
 JUDGED_FROM = 30               # row counts from this reference cycle on
+TAIL_CYCLES = 8                # last cycles of the settling run whose drift is printed
+RUNS = 3                       # ngspice processes at once
 LOCKED_STEP = 20e-12           # fb lagging at the first edge of the transistor run
 LOCKED_CYCLES = 10             # reference cycles of the transistor run
 WARM_UP = 20e-9                # the regulator came within 0.3 MHz of its level in 17 ns at tt
@@ -40,7 +43,7 @@ STATIC_ERROR = 15e-12          # least static phase error of the DAC preset, pro
 STATIC_AIM = 15.6e-12
 STATIC_CEILING = 17e-12
 KVP_GUESS = 3.3e9
-PRESET_ATTEMPTS = 3
+PRESET_ROUNDS = 3
 EDGE = 20e-12
 SOURCE_OHMS = 500
 LAG_STEP = 2e-9
@@ -68,26 +71,65 @@ def bits(value, width):
 
 # PRESET CODES
 
-def static_error(tuned, code, work, name, pump):
-    """Static phase error in s that the proportional path alone must hold with the DAC at code, and the chain's
-    figures at vprop offsets of -20, 0 and +20 mV (vco.simulate's frequency, vreg and currents).
+def preset_chain(tuned, code, work, name):
+    """The chain's figures at code with vprop at vcm and 20 mV either side (vco.simulate's frequency, vreg and
+    currents), one row an offset."""
+    offsets = (-vco.KVP_OFFSET, 0.0, vco.KVP_OFFSET)
+    return vco.simulate([(tuned["band"], code)], work / "presets", offsets=offsets, name=name, step=MAX_STEP)[0]
 
-    The chain runs at code with vprop at vcm and 20 mV either side; the vprop offset that brings it to the
-    target comes from a quadratic through the three points, so the port's own curve is used and no chord.
-    The pump's mean charge over a period then has to carry that offset through R, on top of the charge it
-    gives at no phase error. pump is (offset, slope) from pump_offset.
+
+def static_error(found, pump):
+    """Static phase error in s that the proportional path alone must hold with the chain's figures found at
+    vprop offsets of -20, 0 and +20 mV.
+
+    The vprop offset that brings the chain to the target comes from a quadratic through the three points, so
+    the port's own curve is used and no chord. The pump's mean charge over a period then has to carry that
+    offset through R, on top of the charge it gives at no phase error. pump is (offset, slope) from pump_offset.
     """
     offsets = (-vco.KVP_OFFSET, 0.0, vco.KVP_OFFSET)
-    found = vco.simulate([(tuned["band"], code)], work / "presets", offsets=offsets, name=name, step=MAX_STEP)[0]
+    found = np.asarray(found, dtype=float)
+    if found.ndim != 2 or found.shape[0] != 3 or not np.all(np.isfinite(found[:, 0])):
+        raise ValueError("need the chain's finite frequencies at three vprop offsets")
+    offset, slope = pump
+    if not (np.isfinite(offset) and np.isfinite(slope) and slope > 0):
+        raise ValueError(f"the pump's slope must be positive, got {slope}")
     curve = np.polynomial.Polynomial.fit(found[:, 0] - TARGET, offsets, 2)
     needed = float(curve(0.0))
     if abs(needed) > 2 * vco.KVP_OFFSET:
-        raise ngspice.SimulationError(f"DAC code {code} needs {needed * 1e3:.1f} mV on vprop, outside the fit")
-    offset, slope = pump
-    return needed / (FILTER_R * FREF * slope) + offset, found
+        raise ngspice.SimulationError(f"the preset needs {needed * 1e3:.1f} mV on vprop, outside the fit")
+    return needed / (FILTER_R * FREF * slope) + offset
 
 
-def presets(tuned, work):
+def bracket(offset):
+    """The two whole DAC offsets either side of a fractional one, the lower one at least 1."""
+    if not np.isfinite(offset):
+        raise ValueError(f"the DAC offset must be finite, got {offset}")
+    lower = max(1, int(np.floor(offset)))
+    return lower, lower + 1
+
+
+def chosen_offset(errors):
+    """The DAC offset of {offset: static error} whose error lies within STATIC_ERROR to STATIC_CEILING nearest
+    STATIC_AIM, or None."""
+    inside = [offset for offset, error in errors.items() if STATIC_ERROR <= error <= STATIC_CEILING]
+    return min(inside, key=lambda offset: (abs(errors[offset] - STATIC_AIM), offset)) if inside else None
+
+
+def aimed_offset(errors):
+    """Fractional DAC offset expected to give STATIC_AIM, along the line through the two measured errors of
+    {offset: static error} nearest the aim."""
+    if len(errors) < 2:
+        raise ValueError("two measured errors are needed to aim")
+    nearest = sorted(errors, key=lambda offset: (abs(errors[offset] - STATIC_AIM), offset))
+    first = nearest[0]
+    second = next((offset for offset in nearest[1:] if offset != first), None)
+    per_code = (errors[second] - errors[first]) / (second - first)
+    if not per_code > 0:
+        raise ngspice.SimulationError("the static error does not grow with the DAC offset")
+    return first + (STATIC_AIM - errors[first]) / per_code
+
+
+def presets(tuned, work, pool, pump):
     """A DAC preset below the tuned code whose measured static error lies between STATIC_ERROR and
     STATIC_CEILING, so that a dead or reversed integral path fails the row and a working one closes the gap well
     before cycle 30. Returns tuned with the preset, the pump's offset and the chain's figures there.
@@ -95,32 +137,45 @@ def presets(tuned, work):
     The error counts the PFD and pump's own static offset, which the proportional path holds as well, so the
     integral path has the whole error to remove whatever part the DAC gap makes."""
     tuned = dict(tuned)
-    pump = pump_offset(ngspice.supply(), work / "presets")
 
-    # The first offset uses a typical Kvp. Only a measured error decides, and a miss is re-aimed with the
-    # Kvp of that measurement.
-    gain = KVP_GUESS * FILTER_R * FREF * pump[1]
-    offset = max(1, round((STATIC_AIM - pump[0]) * gain / tuned["hz_per_code"]))
-    for attempt in range(PRESET_ATTEMPTS):
-        preset = int(np.clip(tuned["dac_code"] - offset, 0, 2047))
-        error, found = static_error(tuned, preset, work, f"static{attempt}", pump)
-        if STATIC_ERROR <= error <= STATIC_CEILING:
+    # Each round runs the two codes either side of the aim side by side, about 1.5 ps of error apart, inside
+    # the 2 ps window. The first aim takes a typical Kvp; a miss is re-aimed along the measured errors, so only
+    # a measured error decides.
+    per_code = tuned["hz_per_code"] / (KVP_GUESS * FILTER_R * FREF * pump[1])
+    offset = (STATIC_AIM - pump[0]) / per_code
+    errors, found = {}, {}
+    for _ in range(PRESET_ROUNDS):
+        wanted = [code_offset for code_offset in bracket(offset) if code_offset not in errors]
+        if not wanted:
             break
-        slope = (found[2, 0] - found[0, 0]) / (2 * vco.KVP_OFFSET)
-        gain = slope * FILTER_R * FREF * pump[1]
-        offset = max(1, offset + round((STATIC_AIM - error) * gain / tuned["hz_per_code"]))
-    else:
+        runs = {code_offset: pool.submit(preset_chain, tuned, preset_code(tuned, code_offset), work,
+                                         f"static_{code_offset}") for code_offset in wanted}
+        for code_offset, run in runs.items():
+            found[code_offset] = run.result()
+            errors[code_offset] = static_error(found[code_offset], pump)
+        if chosen_offset(errors) is not None:
+            break
+        offset = aimed_offset(errors)
+    choice = chosen_offset(errors)
+    if choice is None:
+        tried = ", ".join(f"{errors[code_offset] * 1e12:.1f}" for code_offset in sorted(errors))
         raise ngspice.SimulationError(f"no DAC preset gave {STATIC_ERROR * 1e12:.0f} to "
-                                      f"{STATIC_CEILING * 1e12:.0f} ps of static error in {PRESET_ATTEMPTS} "
-                                      f"attempts (last {error * 1e12:.1f} ps)")
-    kvp = (found[2, 0] - found[0, 0]) / (2 * vco.KVP_OFFSET)
-    tuned |= {"dac_preset": preset, "dac_offset": tuned["dac_code"] - preset, "static_error": error,
-              "pump_offset": pump[0], "pump_slope": pump[1],
+                                      f"{STATIC_CEILING * 1e12:.0f} ps of static error in {PRESET_ROUNDS} "
+                                      f"rounds ({tried} ps)")
+
+    preset, chain = preset_code(tuned, choice), found[choice]
+    kvp = (chain[2, 0] - chain[0, 0]) / (2 * vco.KVP_OFFSET)
+    tuned |= {"dac_preset": preset, "dac_offset": tuned["dac_code"] - preset, "static_error": errors[choice],
+              "static_runs": len(errors), "pump_offset": pump[0], "pump_slope": pump[1],
               "kvp_hz_per_v": kvp, "loop_gain": kvp * FILTER_R * FREF * pump[1],
-              "preset_curve_hz": [float(value) for value in found[:, 0]],
-              "preset_frequency_hz": float(found[1, 0]), "vreg_v": float(found[1, 1]),
-              "ring_supply_a": float(found[1, 4])}
+              "preset_curve_hz": [float(value) for value in chain[:, 0]],
+              "preset_frequency_hz": float(chain[1, 0]), "vreg_v": float(chain[1, 1]),
+              "ring_supply_a": float(chain[1, 4])}
     return tuned
+
+
+def preset_code(tuned, offset):
+    return int(np.clip(tuned["dac_code"] - offset, 0, 2047))
 
 
 # BEHAVIOURAL CHAIN FIT
@@ -318,11 +373,12 @@ def dac_currents(tuned, codes, vdd, work):
     return currents
 
 
-def fit_chain(tuned, vdd, work):
+def fit_chain(tuned, vdd, work, pool):
     """Parameters of the behavioural ring and divider at this corner from the preset runs, the DAC's currents and
-    the port's time constant."""
+    the port's time constant, the last two run side by side."""
     preset, target = tuned["dac_preset"], tuned["dac_code"]
-    current_preset, current_target = dac_currents(tuned, [preset, target], vdd, work)
+    lag = pool.submit(port_lag, tuned, vdd, work)
+    current_preset, current_target = pool.submit(dac_currents, tuned, [preset, target], vdd, work).result()
     amps_per_code = (current_target - current_preset) / (target - preset)
     if amps_per_code <= 0:
         raise ngspice.SimulationError("the DAC current does not rise with the code")
@@ -332,7 +388,7 @@ def fit_chain(tuned, vdd, work):
     return {"f0": f0, "kvp": slope, "kvp2": curvature, "swing": vco.KVP_OFFSET,
             "hz_per_amp": tuned["hz_per_code"] / amps_per_code, "current0": current_preset,
             "current_target": current_target, "amps_per_code": amps_per_code, "delay": 0.0,
-            "phase0": -f0 * SETTLE_FIRST_FB, "integral_tau": port_lag(tuned, vdd, work)}
+            "phase0": -f0 * SETTLE_FIRST_FB, "integral_tau": lag.result()}
 
 
 # REFERENCE
@@ -474,7 +530,8 @@ def closing(preset, vdd, stop, record, probes, start=0.0, detector_ic=True, extr
 
 TRANSISTOR_PROBES = ["v(ref)", "v(fb)", "v(vprop)", "i(vdd)", "i(vpump)", "v(out_p)"] + \
     [f"v(fb_count{index})" for index in reversed(range(4))]
-SETTLE_PROBES = ["v(ref)", "v(fb)", "v(vprop)", "i(vdd)", "i(vpump)", "v(vcm)", "v(sense)"]
+SETTLE_PROBES = ["v(ref)", "v(fb)", "v(vprop)", "i(vdd)", "i(vpump)", "v(vcm)", "v(sense)", "v(early)"] + \
+    [f"v(code{index})" for index in reversed(range(11))]
 
 
 def transistor_deck(tuned, vdd, first_edge, stop, record, preset, acquire, warm=False, snapshot=None):
@@ -631,19 +688,69 @@ def settling_run(tuned, fit, vdd, work):
     first_edge = SETTLE_FIRST_FB - STEP
     stop = first_edge + (CYCLES - 0.5) * PERIOD
     started = time.time()
-    ngspice.run(settle_deck(tuned, fit, vdd, first_edge, stop, "settle.dat"), work, "settle", minutes=40)
+    ngspice.run(settle_deck(tuned, fit, vdd, first_edge, stop, "settle.dat"), work, "settle", minutes=50)
     minutes = (time.time() - started) / 60
     table = ngspice.wrdata(work / "settle.dat", len(SETTLE_PROBES))
-    time_axis, reference, feedback, vcm = table[0], table[1], table[2], table[6]
+    time_axis, reference, feedback, vcm, early = table[0], table[1], table[2], table[6], table[8]
     ref_edges = measure.crossings(time_axis, reference, vdd / 2, "rise")
     fb_edges = measure.crossings(time_axis, feedback, vdd / 2, "rise")
     errors = measure.phase_error(ref_edges, fb_edges)
     judged_from = ref_edges[0] + (JUDGED_FROM - 0.5) * PERIOD
     np.savetxt(work / "settle_errors.txt", np.column_stack([ref_edges, errors]), header="ref_edge_s error_s")
+
+    # Decision and code of each cycle
+    # The logic takes the decision on the reference's falling edge and steps the code on its rising edge, so
+    # both are read just before the falling edge.
+    sampled = ref_edges + 0.45 * PERIOD
+    decisions = (np.interp(sampled, time_axis, early) > vdd / 2).astype(int)
+    codes = np.zeros(sampled.size, dtype=int)
+    for bit, column in zip(reversed(range(11)), table[9:20]):
+        codes |= (np.interp(sampled, time_axis, column) > vdd / 2).astype(int) << bit
+    np.savetxt(work / "settle_cycles.txt", np.column_stack([errors * 1e12, decisions, codes]),
+               fmt=["%.3f", "%d", "%d"], header="error_ps early dac_code")
+    handover = handover_cycle(decisions)
+    turn, swing = largest_after(errors, handover)
     return {"phase_error_ps": measure.worst_after(ref_edges, errors, judged_from) * 1e12,
             "settle_errors": errors, "initial_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12,
             "settle_cycles": len(ref_edges), "settle_vcm_v": float(np.mean(vcm)),
-            "settle_deck_minutes": minutes}
+            "settle_handover_cycle": handover, "settle_swing_ps": swing * 1e12, "settle_turn_cycle": turn,
+            "settle_drift_ps_per_cycle": tail_drift(errors) * 1e12,
+            "settle_dac_steps_peak": int(np.max(codes) - tuned["dac_preset"]),
+            "settle_dac_steps_end": int(codes[-1] - tuned["dac_preset"]), "settle_deck_minutes": minutes}
+
+
+def tail_drift(errors, cycles=TAIL_CYCLES):
+    """Least-squares slope a cycle of the last cycles' phase errors."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or cycles < 2 or errors.size < cycles:
+        raise ValueError(f"need at least {max(cycles, 2)} phase errors")
+    tail = errors[-cycles:]
+    if not np.all(np.isfinite(tail)):
+        raise ValueError("the phase errors hold NaN or infinite values")
+    return float(np.polyfit(np.arange(cycles), tail, 1)[0])
+
+
+def handover_cycle(decisions):
+    """First cycle whose bang-bang decision differs from the cycle before, where the sequencer's condition of a
+    change of sign within the last 16 cycles first holds and the gear may drop to tracking. The run's
+    length when the decision never changes."""
+    decisions = np.asarray(decisions)
+    if decisions.ndim != 1 or decisions.size < 2 or not np.all(np.isin(decisions, (0, 1))):
+        raise ValueError("need at least two decisions of 0 or 1")
+    changed = np.flatnonzero(np.diff(decisions) != 0)
+    return int(changed[0] + 1) if changed.size else int(decisions.size)
+
+
+def largest_after(errors, first):
+    """Cycle and value of the largest |error| from cycle first on, the last cycle's when first lies past the run."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("need finite phase errors")
+    if not 0 <= first:
+        raise ValueError(f"the first cycle must not be negative, got {first}")
+    first = min(first, errors.size - 1)
+    index = first + int(np.argmax(np.abs(errors[first:])))
+    return int(index), float(abs(errors[index]))
 
 
 def snapshot_time(time_axis, feedback, vdd):
@@ -747,7 +854,7 @@ def model_agreement(tuned, fit, work):
                            dac_code=tuned["dac_code"], vcm=VCM_NOMINAL, integral_tau=fit["integral_tau"],
                            pump_offset=tuned["pump_offset"])
     parts = step.measure_blocks(work / "model_blocks")
-    errors = step.step_errors(presets, parts, folder=work / "model", cycles=CYCLES)
+    errors = step.step_errors(presets, parts, folder=work / "model", cycles=MODEL_CYCLES)
     np.savetxt(work / "model_errors.txt", errors)
     return {"model_errors": errors, "model_step_minutes": (time.time() - started) / 60}
 
@@ -757,6 +864,7 @@ def print_presets(tuned, fit, started):
     print(f"dac_code_for_target = {tuned['dac_code']}")
     print(f"dac_preset = {tuned['dac_preset']}")
     print(f"preset_static_error_ps = {tuned['static_error'] * 1e12:.2f}")
+    print(f"preset_static_runs = {tuned.get('static_runs', 0)}")
     print(f"pump_offset_ps = {tuned['pump_offset'] * 1e12:.2f}")
     print(f"pump_gain_ua = {tuned['pump_slope'] * 1e6:.1f}")
     print(f"pump_code = {PUMP_CODE}")
@@ -792,17 +900,20 @@ def main():
     os.environ["SIGNOFF_NETLIST"] = str(ngspice.netlist())
 
     # RUNS
-    # Band and code come first. The transistor run needs nothing more, so it starts while the preset is measured;
-    # the settling run and the model step start once the preset and the fit exist. One ngspice process each.
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    # The pump's offset needs neither band nor code, so it runs beside the tuning. The transistor run needs band
+    # and code alone and starts while the preset is measured; the settling run and the model step start once
+    # the preset and the fit exist. Every ngspice process runs in the pool, so no more than RUNS run at once.
+    with ThreadPoolExecutor(max_workers=RUNS) as pool:
         if options.fit:
             tuned, fit = (json.loads(options.fit.read_text())[key] for key in ("tuned", "fit"))
         else:
-            tuned = vco.tune(TARGET, work / "presets", step=MAX_STEP, final=False)
+            pumping = pool.submit(pump_offset, vdd, work / "presets")
+            tuned = pool.submit(vco.tune, TARGET, work / "presets", step=MAX_STEP, final=False).result()
+            print(f"tune_minutes = {(time.time() - started) / 60:.1f}")
         locked = None if options.settle_only else pool.submit(transistor_run, tuned, vdd, work / "transistor")
         if not options.fit:
-            tuned = presets(tuned, work)
-            fit = fit_chain(tuned, vdd, work)
+            tuned = presets(tuned, work, pool, pumping.result())
+            fit = fit_chain(tuned, vdd, work, pool)
             (work / "fit.json").write_text(json.dumps({"tuned": tuned, "fit": fit}, indent=1,
                                                       default=lambda value: value.item()))
         print_presets(tuned, fit, started)
@@ -811,7 +922,8 @@ def main():
         figures = settling.result()
         errors = figures.pop("settle_errors")
         model = modelled.result()
-        figures["step_mismatch_pct"] = model_loop.step_mismatch_pct(model.pop("model_errors"), errors)
+        figures["step_mismatch_pct"] = model_loop.step_mismatch_pct(model.pop("model_errors"),
+                                                                    errors[:MODEL_CYCLES])
         figures |= model
         if locked:
             figures |= locked.result()

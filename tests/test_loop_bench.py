@@ -230,6 +230,150 @@ def test_static_offset_fails_when_charge_falls_with_lag():
         loop.static_offset(time, ref, lagging, zero, 20 * PS, 0.7, 4)
 
 
+# PRESET SEARCH
+
+def chain_figures(needed, kvp=3.3e9, curvature=0.0):
+    """Chain rows at vprop offsets -20, 0 and +20 mV whose frequency reaches the target needed volts up."""
+    rows = []
+    for offset in (-0.02, 0.0, 0.02):
+        shift = offset - needed
+        rows.append([loop.TARGET + kvp * shift + curvature * shift ** 2, 0.43, 1e-3, 5e-4, 2.5e-4])
+    return np.array(rows)
+
+
+def test_static_error_from_the_needed_vprop_and_the_pump():
+    pump = (1.0 * PS, 90e-6)
+    error = loop.static_error(chain_figures(0.001), pump)
+    assert error == pytest.approx(0.001 / (loop.FILTER_R * loop.FREF * 90e-6) + 1.0 * PS, rel=1e-6)
+    assert error == pytest.approx(17.46 * PS, abs=0.01 * PS)
+    assert loop.static_error(chain_figures(-0.001), pump) < 0
+    bent = loop.static_error(chain_figures(0.001, curvature=3e9), pump)
+    assert bent == pytest.approx(error, rel=1e-3)
+
+
+def test_static_error_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        loop.static_error(chain_figures(0.01)[:2], (0.0, 90e-6))
+    with pytest.raises(ValueError):
+        loop.static_error(chain_figures(0.01), (0.0, -90e-6))
+    figures = chain_figures(0.01)
+    figures[1, 0] = float("nan")
+    with pytest.raises(ValueError):
+        loop.static_error(figures, (0.0, 90e-6))
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.static_error(chain_figures(0.2), (0.0, 90e-6))
+
+
+def test_bracket_takes_the_codes_either_side():
+    assert loop.bracket(9.4) == (9, 10)
+    assert loop.bracket(9.0) == (9, 10)
+    assert loop.bracket(0.3) == (1, 2)
+    with pytest.raises(ValueError):
+        loop.bracket(float("nan"))
+
+
+def test_chosen_offset_nearest_the_aim_inside_the_window():
+    assert loop.chosen_offset({9: 14.6 * PS, 10: 16.1 * PS}) == 10
+    assert loop.chosen_offset({10: 16.1 * PS, 9: 15.2 * PS}) == 9
+    assert loop.chosen_offset({9: 15.2 * PS, 10: 16.1 * PS}) == 9
+    assert loop.chosen_offset({9: 14.9 * PS, 10: 17.1 * PS}) is None
+
+
+def test_aimed_offset_along_the_measured_errors():
+    assert loop.aimed_offset({6: 10.0 * PS, 7: 12.0 * PS}) == pytest.approx(8.8)
+    assert loop.aimed_offset({7: 12.0 * PS, 6: 10.0 * PS}) == pytest.approx(8.8)
+    assert loop.aimed_offset({12: 19.0 * PS, 6: 10.0 * PS, 13: 21.0 * PS}) == pytest.approx(10.3)
+
+
+def test_aimed_offset_fails_on_a_falling_or_single_error():
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.aimed_offset({6: 12.0 * PS, 7: 10.0 * PS})
+    with pytest.raises(ValueError):
+        loop.aimed_offset({6: 12.0 * PS})
+
+
+class Pool:
+    def submit(self, function, *args, **options):
+        class Done:
+            def __init__(self, value):
+                self.value = value
+
+            def result(self):
+                return self.value
+        return Done(function(*args, **options))
+
+
+def test_presets_re_aim_after_a_missed_pair(monkeypatch, tmp_path):
+    # 1.5 ps a code and 1 ps of pump offset; a DAC step four times the true one aims at offsets 2 and 3
+    pump = (1.0 * PS, 90e-6)
+    volts_per_second = loop.FILTER_R * loop.FREF * pump[1]
+    runs = []
+
+    def chain(tuned, code, work, name):
+        runs.append(code)
+        return chain_figures((tuned["dac_code"] - code) * 1.5 * PS * volts_per_second)
+    monkeypatch.setattr(loop, "preset_chain", chain)
+    tuned = {"band": 9, "dac_code": 868, "hz_per_code": 4 * 0.3e6}
+    found = loop.presets(tuned, tmp_path, Pool(), pump)
+    assert runs == [866, 865, 859, 858]
+    assert found["dac_offset"] == 10
+    assert found["static_error"] == pytest.approx(16.0 * PS, abs=0.01 * PS)
+    assert loop.STATIC_ERROR <= found["static_error"] <= loop.STATIC_CEILING
+    assert found["static_runs"] == 4
+    assert found["kvp_hz_per_v"] == pytest.approx(3.3e9)
+
+
+def test_presets_fail_when_no_code_lands_in_the_window(monkeypatch, tmp_path):
+    pump = (1.0 * PS, 90e-6)
+    volts_per_second = loop.FILTER_R * loop.FREF * pump[1]
+    # 5 ps a code and 3.5 ps at no offset put adjacent codes at 13.5 and 18.5 ps, either side of the window
+    monkeypatch.setattr(loop, "preset_chain", lambda tuned, code, work, name:
+                        chain_figures(((tuned["dac_code"] - code) * 5.0 + 2.5) * PS * volts_per_second))
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.presets({"band": 9, "dac_code": 868, "hz_per_code": 0.3e6}, tmp_path, Pool(), (1.0 * PS, 90e-6))
+
+
+# SETTLING TAIL
+
+def test_tail_drift_of_a_ramp_and_a_flat_tail():
+    errors = np.concatenate([np.linspace(100, 10, 40), 3.0 - 0.5 * np.arange(8)]) * PS
+    assert loop.tail_drift(errors) == pytest.approx(-0.5 * PS)
+    assert loop.tail_drift(-errors) == pytest.approx(0.5 * PS)
+    assert loop.tail_drift(np.full(10, 2 * PS)) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_tail_drift_rejects_short_or_garbled_input():
+    with pytest.raises(ValueError):
+        loop.tail_drift(np.ones(5) * PS)
+    with pytest.raises(ValueError):
+        loop.tail_drift(np.concatenate([np.ones(9), [np.nan]]) * PS)
+
+
+def test_handover_at_the_first_change_of_decision():
+    assert loop.handover_cycle([0] * 33 + [1] * 10 + [0] * 3) == 33
+    assert loop.handover_cycle([1] * 5 + [0] * 10) == 5
+    assert loop.handover_cycle([0] * 40) == 40
+
+
+def test_handover_rejects_garbled_decisions():
+    with pytest.raises(ValueError):
+        loop.handover_cycle([0])
+    with pytest.raises(ValueError):
+        loop.handover_cycle([0, 1, 2])
+
+
+def test_largest_after_takes_the_largest_of_either_sign():
+    errors = np.array([100, 40, 5, -1, -4.2, -2, 3.1, 0.5]) * PS
+    assert loop.largest_after(errors, 3) == (4, pytest.approx(4.2 * PS))
+    assert loop.largest_after(-errors, 3) == (4, pytest.approx(4.2 * PS))
+    assert loop.largest_after(errors, 5) == (6, pytest.approx(3.1 * PS))
+    assert loop.largest_after(errors, 8) == (7, pytest.approx(0.5 * PS))
+    with pytest.raises(ValueError):
+        loop.largest_after(errors, -1)
+    with pytest.raises(ValueError):
+        loop.largest_after([np.nan], 0)
+
+
 # FLOW
 
 def test_main_runs_the_three_runs_and_prints_their_figures(tmp_path, monkeypatch, capsys):
@@ -240,21 +384,25 @@ def test_main_runs_the_three_runs_and_prints_their_figures(tmp_path, monkeypatch
                       "kvp_hz_per_v": 3.3e9}
     fit = {"f0": 4.497e9, "kvp": 3.3e9, "kvp2": 0.3e9, "current0": 9.1e-6, "amps_per_code": 10.7e-9,
            "integral_tau": 25e-9}
-    errors = np.linspace(100e-12, 0, 40)
+    errors = np.concatenate([np.linspace(100e-12, 0, loop.MODEL_CYCLES), np.full(16, 50e-12)])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(loop.ngspice.header()))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(loop.ngspice.netlist()))
     monkeypatch.setattr(loop.sys, "argv", ["loop.py"])
     monkeypatch.setattr(loop.vco, "tune", lambda *args, **options: dict(tuned))
-    monkeypatch.setattr(loop, "presets", lambda given, work: preset)
-    monkeypatch.setattr(loop, "fit_chain", lambda given, vdd, work: fit)
+    monkeypatch.setattr(loop, "pump_offset", lambda vdd, work: (1.1e-12, 92e-6))
+    monkeypatch.setattr(loop, "presets", lambda given, work, pool, pump: preset | {"pump_offset": pump[0]})
+    monkeypatch.setattr(loop, "fit_chain", lambda given, vdd, work, pool: fit)
     monkeypatch.setattr(loop, "settling_run", lambda *args: {"phase_error_ps": 4.0, "settle_errors": errors})
-    monkeypatch.setattr(loop, "model_agreement", lambda *args: {"model_errors": errors * 1.1})
+    # The model's step covers the first cycles of the settling run alone, and only those are compared.
+    model = errors[:loop.MODEL_CYCLES] * 1.1
+    monkeypatch.setattr(loop, "model_agreement", lambda *args: {"model_errors": model})
     monkeypatch.setattr(loop, "transistor_run", lambda given, vdd, work: {"correction_sign": int(given == tuned)})
     loop.main()
     printed = capsys.readouterr().out
     assert "phase_error_ps = 4.000" in printed
     assert "step_mismatch_pct = 10.000" in printed
     assert "correction_sign = 1" in printed
+    assert "pump_offset_ps = 1.10" in printed
     assert "loop_minutes = " in printed
     assert (tmp_path / "fit.json").exists()
