@@ -44,6 +44,7 @@ STATIC_AIM = 15.6e-12
 STATIC_CEILING = 17e-12
 KVP_GUESS = 3.3e9
 PRESET_ROUNDS = 3
+FIRST_ROUND = 3                # preset codes run side by side before the transistor run takes a slot
 EDGE = 20e-12
 SOURCE_OHMS = 500
 LAG_STEP = 2e-9
@@ -100,12 +101,23 @@ def static_error(found, pump):
     return needed / (FILTER_R * FREF * slope) + offset
 
 
-def bracket(offset):
-    """The two whole DAC offsets either side of a fractional one, the lower one at least 1."""
+def nearest_offsets(offset, count):
+    """The count whole DAC offsets nearest a fractional one, none below 1."""
     if not np.isfinite(offset):
         raise ValueError(f"the DAC offset must be finite, got {offset}")
-    lower = max(1, int(np.floor(offset)))
-    return lower, lower + 1
+    first = max(1, int(np.ceil(offset - count / 2)))
+    return tuple(range(first, first + count))
+
+
+def first_aim(tuned, pump):
+    """Fractional DAC offset below the tuned code that a typical Kvp puts at STATIC_AIM."""
+    per_code = tuned["hz_per_code"] / (KVP_GUESS * FILTER_R * FREF * pump[1])
+    return (STATIC_AIM - pump[0]) / per_code
+
+
+def submit_chains(tuned, offsets, work, pool):
+    return {offset: pool.submit(preset_chain, tuned, preset_code(tuned, offset), work, f"static_{offset}")
+            for offset in offsets}
 
 
 def chosen_offset(errors):
@@ -129,36 +141,32 @@ def aimed_offset(errors):
     return first + (STATIC_AIM - errors[first]) / per_code
 
 
-def presets(tuned, work, pool, pump):
+def presets(tuned, work, pool, pump, runs):
     """A DAC preset below the tuned code whose measured static error lies between STATIC_ERROR and
     STATIC_CEILING, so that a dead or reversed integral path fails the row and a working one closes the gap well
-    before cycle 30. Returns tuned with the preset, the pump's offset and the chain's figures there.
+    before cycle 30. runs are the first round's chain runs, {offset: future}. Returns tuned with the preset, the
+    pump's offset and the chain's figures there.
 
     The error counts the PFD and pump's own static offset, which the proportional path holds as well, so the
     integral path has the whole error to remove whatever part the DAC gap makes."""
     tuned = dict(tuned)
 
-    # Each round runs the two codes either side of the aim side by side, about 1.5 ps of error apart, inside
-    # the 2 ps window. The first aim takes a typical Kvp; a miss is re-aimed along the measured errors, so only
-    # a measured error decides.
-    per_code = tuned["hz_per_code"] / (KVP_GUESS * FILTER_R * FREF * pump[1])
-    offset = (STATIC_AIM - pump[0]) / per_code
+    # A round whose codes all miss is followed by the two codes either side of the aim along the measured
+    # errors, about 1.5 ps apart inside the 2 ps window, so only a measured error decides.
     errors, found = {}, {}
     for _ in range(PRESET_ROUNDS):
-        wanted = [code_offset for code_offset in bracket(offset) if code_offset not in errors]
-        if not wanted:
-            break
-        runs = {code_offset: pool.submit(preset_chain, tuned, preset_code(tuned, code_offset), work,
-                                         f"static_{code_offset}") for code_offset in wanted}
-        for code_offset, run in runs.items():
-            found[code_offset] = run.result()
-            errors[code_offset] = static_error(found[code_offset], pump)
+        for offset, run in runs.items():
+            found[offset] = run.result()
+            errors[offset] = static_error(found[offset], pump)
         if chosen_offset(errors) is not None:
             break
-        offset = aimed_offset(errors)
+        wanted = [offset for offset in nearest_offsets(aimed_offset(errors), 2) if offset not in errors]
+        if not wanted:
+            break
+        runs = submit_chains(tuned, wanted, work, pool)
     choice = chosen_offset(errors)
     if choice is None:
-        tried = ", ".join(f"{errors[code_offset] * 1e12:.1f}" for code_offset in sorted(errors))
+        tried = ", ".join(f"{errors[offset] * 1e12:.1f}" for offset in sorted(errors))
         raise ngspice.SimulationError(f"no DAC preset gave {STATIC_ERROR * 1e12:.0f} to "
                                       f"{STATIC_CEILING * 1e12:.0f} ps of static error in {PRESET_ROUNDS} "
                                       f"rounds ({tried} ps)")
@@ -845,8 +853,8 @@ def transistor_run(tuned, vdd, work):
 
 
 def model_agreement(tuned, fit, work):
-    """The fitted model's response to the same step from the same presets, with the same port lag, against the
-    settling run's."""
+    """The fitted model's response to the same step from the same presets, with the same port lag, over the
+    settling run's first MODEL_CYCLES cycles."""
     started = time.time()
     curve = tuned["preset_curve_hz"]
     presets = step.Presets(preset_frequency_hz=curve[1], kvp_samples_hz=tuple(curve),
@@ -900,9 +908,10 @@ def main():
     os.environ["SIGNOFF_NETLIST"] = str(ngspice.netlist())
 
     # RUNS
-    # The pump's offset needs neither band nor code, so it runs beside the tuning. The transistor run needs band
-    # and code alone and starts while the preset is measured; the settling run and the model step start once
-    # the preset and the fit exist. Every ngspice process runs in the pool, so no more than RUNS run at once.
+    # The pump's offset needs neither band nor code, so it runs beside the tuning. The first round of preset
+    # codes goes ahead of the transistor run, which needs band and code alone and takes the first slot they
+    # free; it still ends before the settling run. The settling run and the model step start once the preset
+    # and the fit exist. Every ngspice process runs in the pool, so no more than RUNS run at once.
     with ThreadPoolExecutor(max_workers=RUNS) as pool:
         if options.fit:
             tuned, fit = (json.loads(options.fit.read_text())[key] for key in ("tuned", "fit"))
@@ -910,9 +919,11 @@ def main():
             pumping = pool.submit(pump_offset, vdd, work / "presets")
             tuned = pool.submit(vco.tune, TARGET, work / "presets", step=MAX_STEP, final=False).result()
             print(f"tune_minutes = {(time.time() - started) / 60:.1f}")
+            pump = pumping.result()
+            first = submit_chains(tuned, nearest_offsets(first_aim(tuned, pump), FIRST_ROUND), work, pool)
         locked = None if options.settle_only else pool.submit(transistor_run, tuned, vdd, work / "transistor")
         if not options.fit:
-            tuned = presets(tuned, work, pool, pumping.result())
+            tuned = presets(tuned, work, pool, pump, first)
             fit = fit_chain(tuned, vdd, work, pool)
             (work / "fit.json").write_text(json.dumps({"tuned": tuned, "fit": fit}, indent=1,
                                                       default=lambda value: value.item()))

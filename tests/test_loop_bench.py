@@ -264,12 +264,21 @@ def test_static_error_rejects_garbled_input():
         loop.static_error(chain_figures(0.2), (0.0, 90e-6))
 
 
-def test_bracket_takes_the_codes_either_side():
-    assert loop.bracket(9.4) == (9, 10)
-    assert loop.bracket(9.0) == (9, 10)
-    assert loop.bracket(0.3) == (1, 2)
+def test_nearest_offsets_around_a_fractional_offset():
+    assert loop.nearest_offsets(9.4, 2) == (9, 10)
+    assert loop.nearest_offsets(9.6, 2) == (9, 10)
+    assert loop.nearest_offsets(9.4, 3) == (8, 9, 10)
+    assert loop.nearest_offsets(9.6, 3) == (9, 10, 11)
+    assert loop.nearest_offsets(0.3, 2) == (1, 2)
     with pytest.raises(ValueError):
-        loop.bracket(float("nan"))
+        loop.nearest_offsets(float("nan"), 2)
+
+
+def test_first_aim_with_a_typical_kvp():
+    # 0.3 MHz a code at 3.3 GHz/V, 2.7 kOhm and 90 uA a ns of lag is 1.496 ps a code
+    aim = loop.first_aim({"hz_per_code": 0.3e6}, (1.0 * PS, 90e-6))
+    assert aim == pytest.approx(14.6 / 1.4963, rel=1e-3)
+    assert loop.first_aim({"hz_per_code": 0.3e6}, (3.0 * PS, 90e-6)) < aim
 
 
 def test_chosen_offset_nearest_the_aim_inside_the_window():
@@ -303,34 +312,47 @@ class Pool:
         return Done(function(*args, **options))
 
 
-def test_presets_re_aim_after_a_missed_pair(monkeypatch, tmp_path):
-    # 1.5 ps a code and 1 ps of pump offset; a DAC step four times the true one aims at offsets 2 and 3
-    pump = (1.0 * PS, 90e-6)
+def run_presets(monkeypatch, tmp_path, tuned, pump, per_code, at_no_offset=0.0):
+    """presets with a chain whose static error is at_no_offset + per_code a DAC offset, plus the pump's
+    offset, and the codes it ran."""
     volts_per_second = loop.FILTER_R * loop.FREF * pump[1]
     runs = []
 
-    def chain(tuned, code, work, name):
+    def chain(given, code, work, name):
         runs.append(code)
-        return chain_figures((tuned["dac_code"] - code) * 1.5 * PS * volts_per_second)
+        return chain_figures(((given["dac_code"] - code) * per_code + at_no_offset) * volts_per_second)
     monkeypatch.setattr(loop, "preset_chain", chain)
-    tuned = {"band": 9, "dac_code": 868, "hz_per_code": 4 * 0.3e6}
-    found = loop.presets(tuned, tmp_path, Pool(), pump)
-    assert runs == [866, 865, 859, 858]
+    first = loop.submit_chains(tuned, loop.nearest_offsets(loop.first_aim(tuned, pump), loop.FIRST_ROUND),
+                               tmp_path, Pool())
+    return loop.presets(tuned, tmp_path, Pool(), pump, first), runs
+
+
+def test_presets_take_the_first_round_when_it_lands(monkeypatch, tmp_path):
+    tuned = {"band": 9, "dac_code": 868, "hz_per_code": 0.3e6}
+    found, runs = run_presets(monkeypatch, tmp_path, tuned, (1.0 * PS, 90e-6), 1.4 * PS)
+    assert runs == [859, 858, 857]
+    assert found["dac_preset"] == 858
     assert found["dac_offset"] == 10
-    assert found["static_error"] == pytest.approx(16.0 * PS, abs=0.01 * PS)
-    assert loop.STATIC_ERROR <= found["static_error"] <= loop.STATIC_CEILING
-    assert found["static_runs"] == 4
+    assert found["static_error"] == pytest.approx(15.0 * PS, abs=0.01 * PS)
+    assert found["static_runs"] == 3
     assert found["kvp_hz_per_v"] == pytest.approx(3.3e9)
 
 
+def test_presets_re_aim_after_a_missed_round(monkeypatch, tmp_path):
+    # A DAC step four times the true one aims the first round at offsets 1 to 3, far short of the window.
+    tuned = {"band": 9, "dac_code": 868, "hz_per_code": 4 * 0.3e6}
+    found, runs = run_presets(monkeypatch, tmp_path, tuned, (1.0 * PS, 90e-6), 1.5 * PS)
+    assert runs == [867, 866, 865, 859, 858]
+    assert found["dac_offset"] == 10
+    assert found["static_error"] == pytest.approx(16.0 * PS, abs=0.01 * PS)
+    assert found["static_runs"] == 5
+
+
 def test_presets_fail_when_no_code_lands_in_the_window(monkeypatch, tmp_path):
-    pump = (1.0 * PS, 90e-6)
-    volts_per_second = loop.FILTER_R * loop.FREF * pump[1]
-    # 5 ps a code and 3.5 ps at no offset put adjacent codes at 13.5 and 18.5 ps, either side of the window
-    monkeypatch.setattr(loop, "preset_chain", lambda tuned, code, work, name:
-                        chain_figures(((tuned["dac_code"] - code) * 5.0 + 2.5) * PS * volts_per_second))
+    # 5 ps a code and 2.5 ps at no offset put offsets 2 and 3 at 13.5 and 18.5 ps, either side of the window.
+    tuned = {"band": 9, "dac_code": 868, "hz_per_code": 0.3e6}
     with pytest.raises(loop.ngspice.SimulationError):
-        loop.presets({"band": 9, "dac_code": 868, "hz_per_code": 0.3e6}, tmp_path, Pool(), (1.0 * PS, 90e-6))
+        run_presets(monkeypatch, tmp_path, tuned, (1.0 * PS, 90e-6), 5.0 * PS, 2.5 * PS)
 
 
 # SETTLING TAIL
@@ -391,7 +413,8 @@ def test_main_runs_the_three_runs_and_prints_their_figures(tmp_path, monkeypatch
     monkeypatch.setattr(loop.sys, "argv", ["loop.py"])
     monkeypatch.setattr(loop.vco, "tune", lambda *args, **options: dict(tuned))
     monkeypatch.setattr(loop, "pump_offset", lambda vdd, work: (1.1e-12, 92e-6))
-    monkeypatch.setattr(loop, "presets", lambda given, work, pool, pump: preset | {"pump_offset": pump[0]})
+    monkeypatch.setattr(loop, "preset_chain", lambda *args: None)
+    monkeypatch.setattr(loop, "presets", lambda given, work, pool, pump, runs: preset | {"pump_offset": pump[0]})
     monkeypatch.setattr(loop, "fit_chain", lambda given, vdd, work, pool: fit)
     monkeypatch.setattr(loop, "settling_run", lambda *args: {"phase_error_ps": 4.0, "settle_errors": errors})
     # The model's step covers the first cycles of the settling run alone, and only those are compared.
