@@ -20,10 +20,11 @@ PERIOD = 1 / FREF
 DIVIDE = 18
 TARGET = DIVIDE * FREF
 STEP = 100e-12                 # initial phase error, fb lagging
-CYCLES = 56                    # reference edges of the settling run
-MODEL_CYCLES = 40              # reference edges of the model's step, the cycles the agreement row compares
+CYCLES = 40                    # reference edges of the settling run, those the agreement row compares
 JUDGED_FROM = 30               # row counts from this reference cycle on
 TAIL_CYCLES = 8                # last cycles of the settling run whose drift is printed
+MODEL_CYCLES = 200             # reference edges of the model's step, which shows where the error comes to rest
+REST_CYCLES = 64               # last cycles of the model's step, more than a period of the gear's limit cycle
 RUNS = 3                       # ngspice processes at once
 LOCKED_STEP = 20e-12           # fb lagging at the first edge of the transistor run
 LOCKED_CYCLES = 10             # reference cycles of the transistor run
@@ -696,7 +697,7 @@ def settling_run(tuned, fit, vdd, work):
     first_edge = SETTLE_FIRST_FB - STEP
     stop = first_edge + (CYCLES - 0.5) * PERIOD
     started = time.time()
-    ngspice.run(settle_deck(tuned, fit, vdd, first_edge, stop, "settle.dat"), work, "settle", minutes=50)
+    ngspice.run(settle_deck(tuned, fit, vdd, first_edge, stop, "settle.dat"), work, "settle", minutes=40)
     minutes = (time.time() - started) / 60
     table = ngspice.wrdata(work / "settle.dat", len(SETTLE_PROBES))
     time_axis, reference, feedback, vcm, early = table[0], table[1], table[2], table[6], table[8]
@@ -853,8 +854,9 @@ def transistor_run(tuned, vdd, work):
 
 
 def model_agreement(tuned, fit, work):
-    """The fitted model's response to the same step from the same presets, with the same port lag, over the
-    settling run's first MODEL_CYCLES cycles."""
+    """The fitted model's response to the same step from the same presets, with the same port lag. Its first
+    CYCLES cycles go against the settling run's; the rest show where the error comes to rest in the
+    acquisition gear, at a few seconds a hundred cycles."""
     started = time.time()
     curve = tuned["preset_curve_hz"]
     presets = step.Presets(preset_frequency_hz=curve[1], kvp_samples_hz=tuple(curve),
@@ -864,7 +866,22 @@ def model_agreement(tuned, fit, work):
     parts = step.measure_blocks(work / "model_blocks")
     errors = step.step_errors(presets, parts, folder=work / "model", cycles=MODEL_CYCLES)
     np.savetxt(work / "model_errors.txt", errors)
-    return {"model_errors": errors, "model_step_minutes": (time.time() - started) / 60}
+    worst, swing, mean = rest_figures(errors)
+    return {"model_errors": errors, "model_cycles": len(errors), "model_worst_from_30_ps": worst * 1e12,
+            "model_rest_swing_ps": swing * 1e12, "model_rest_mean_ps": mean * 1e12,
+            "model_step_minutes": (time.time() - started) / 60}
+
+
+def rest_figures(errors, judged_from=JUDGED_FROM, rest=REST_CYCLES):
+    """Largest |error| from cycle judged_from on, and the largest |error| and mean error of the last rest
+    cycles, where the error has come to rest in the gear's limit cycle."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < judged_from + rest:
+        raise ValueError(f"need at least {judged_from + rest} phase errors")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("the phase errors hold NaN or infinite values")
+    tail = errors[-rest:]
+    return float(np.max(np.abs(errors[judged_from:]))), float(np.max(np.abs(tail))), float(np.mean(tail))
 
 
 def print_presets(tuned, fit, started):
@@ -933,8 +950,7 @@ def main():
         figures = settling.result()
         errors = figures.pop("settle_errors")
         model = modelled.result()
-        figures["step_mismatch_pct"] = model_loop.step_mismatch_pct(model.pop("model_errors"),
-                                                                    errors[:MODEL_CYCLES])
+        figures["step_mismatch_pct"] = model_loop.step_mismatch_pct(model.pop("model_errors")[:CYCLES], errors)
         figures |= model
         if locked:
             figures |= locked.result()

@@ -396,6 +396,28 @@ def test_largest_after_takes_the_largest_of_either_sign():
         loop.largest_after([np.nan], 0)
 
 
+def test_rest_figures_from_cycle_30_and_over_the_last_cycles():
+    errors = np.full(200, 0.5) * PS
+    errors[:30] = 100 * PS
+    errors[45] = -4.0 * PS
+    errors[150] = -2.0 * PS
+    errors[170] = 1.5 * PS
+    worst, swing, mean = loop.rest_figures(errors)
+    assert worst == pytest.approx(4.0 * PS)
+    assert swing == pytest.approx(2.0 * PS)
+    assert mean == pytest.approx((62 * 0.5 - 2.0 + 1.5) / 64 * PS)
+    flipped = loop.rest_figures(-errors)
+    assert flipped[:2] == pytest.approx((worst, swing))
+    assert flipped[2] == pytest.approx(-mean)
+
+
+def test_rest_figures_reject_short_or_garbled_input():
+    with pytest.raises(ValueError):
+        loop.rest_figures(np.ones(90) * PS)
+    with pytest.raises(ValueError):
+        loop.rest_figures(np.concatenate([np.ones(199), [np.inf]]) * PS)
+
+
 # FLOW
 
 def test_main_runs_the_three_runs_and_prints_their_figures(tmp_path, monkeypatch, capsys):
@@ -406,7 +428,7 @@ def test_main_runs_the_three_runs_and_prints_their_figures(tmp_path, monkeypatch
                       "kvp_hz_per_v": 3.3e9}
     fit = {"f0": 4.497e9, "kvp": 3.3e9, "kvp2": 0.3e9, "current0": 9.1e-6, "amps_per_code": 10.7e-9,
            "integral_tau": 25e-9}
-    errors = np.concatenate([np.linspace(100e-12, 0, loop.MODEL_CYCLES), np.full(16, 50e-12)])
+    errors = np.linspace(100e-12, 0, loop.CYCLES)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(loop.ngspice.header()))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(loop.ngspice.netlist()))
@@ -417,8 +439,8 @@ def test_main_runs_the_three_runs_and_prints_their_figures(tmp_path, monkeypatch
     monkeypatch.setattr(loop, "presets", lambda given, work, pool, pump, runs: preset | {"pump_offset": pump[0]})
     monkeypatch.setattr(loop, "fit_chain", lambda given, vdd, work, pool: fit)
     monkeypatch.setattr(loop, "settling_run", lambda *args: {"phase_error_ps": 4.0, "settle_errors": errors})
-    # The model's step covers the first cycles of the settling run alone, and only those are compared.
-    model = errors[:loop.MODEL_CYCLES] * 1.1
+    # The model's step runs on past the settling run, and only the common cycles are compared.
+    model = np.concatenate([errors * 1.1, np.full(loop.MODEL_CYCLES - loop.CYCLES, 50e-12)])
     monkeypatch.setattr(loop, "model_agreement", lambda *args: {"model_errors": model})
     monkeypatch.setattr(loop, "transistor_run", lambda given, vdd, work: {"correction_sign": int(given == tuned)})
     loop.main()
