@@ -133,9 +133,7 @@ def aimed_offset(errors):
     {offset: static error} nearest the aim."""
     if len(errors) < 2:
         raise ValueError("two measured errors are needed to aim")
-    nearest = sorted(errors, key=lambda offset: (abs(errors[offset] - STATIC_AIM), offset))
-    first = nearest[0]
-    second = next((offset for offset in nearest[1:] if offset != first), None)
+    first, second = sorted(errors, key=lambda offset: (abs(errors[offset] - STATIC_AIM), offset))[:2]
     per_code = (errors[second] - errors[first]) / (second - first)
     if not per_code > 0:
         raise ngspice.SimulationError("the static error does not grow with the DAC offset")
@@ -717,12 +715,10 @@ def settling_run(tuned, fit, vdd, work):
         codes |= (np.interp(sampled, time_axis, column) > vdd / 2).astype(int) << bit
     np.savetxt(work / "settle_cycles.txt", np.column_stack([errors * 1e12, decisions, codes]),
                fmt=["%.3f", "%d", "%d"], header="error_ps early dac_code")
-    handover = handover_cycle(decisions)
-    turn, swing = largest_after(errors, handover)
     return {"phase_error_ps": measure.worst_after(ref_edges, errors, judged_from) * 1e12,
             "settle_errors": errors, "initial_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12,
             "settle_cycles": len(ref_edges), "settle_vcm_v": float(np.mean(vcm)),
-            "settle_handover_cycle": handover, "settle_swing_ps": swing * 1e12, "settle_turn_cycle": turn,
+            "settle_handover_cycle": handover_cycle(decisions),
             "settle_drift_ps_per_cycle": tail_drift(errors) * 1e12,
             "settle_dac_steps_peak": int(np.max(codes) - tuned["dac_preset"]),
             "settle_dac_steps_end": int(codes[-1] - tuned["dac_preset"]), "settle_deck_minutes": minutes}
@@ -748,18 +744,6 @@ def handover_cycle(decisions):
         raise ValueError("need at least two decisions of 0 or 1")
     changed = np.flatnonzero(np.diff(decisions) != 0)
     return int(changed[0] + 1) if changed.size else int(decisions.size)
-
-
-def largest_after(errors, first):
-    """Cycle and value of the largest |error| from cycle first on, the last cycle's when first lies past the run."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
-        raise ValueError("need finite phase errors")
-    if not 0 <= first:
-        raise ValueError(f"the first cycle must not be negative, got {first}")
-    first = min(first, errors.size - 1)
-    index = first + int(np.argmax(np.abs(errors[first:])))
-    return int(index), float(abs(errors[index]))
 
 
 def snapshot_time(time_axis, feedback, vdd):

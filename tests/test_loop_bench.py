@@ -384,18 +384,6 @@ def test_handover_rejects_garbled_decisions():
         loop.handover_cycle([0, 1, 2])
 
 
-def test_largest_after_takes_the_largest_of_either_sign():
-    errors = np.array([100, 40, 5, -1, -4.2, -2, 3.1, 0.5]) * PS
-    assert loop.largest_after(errors, 3) == (4, pytest.approx(4.2 * PS))
-    assert loop.largest_after(-errors, 3) == (4, pytest.approx(4.2 * PS))
-    assert loop.largest_after(errors, 5) == (6, pytest.approx(3.1 * PS))
-    assert loop.largest_after(errors, 8) == (7, pytest.approx(0.5 * PS))
-    with pytest.raises(ValueError):
-        loop.largest_after(errors, -1)
-    with pytest.raises(ValueError):
-        loop.largest_after([np.nan], 0)
-
-
 def test_rest_figures_from_cycle_30_and_over_the_last_cycles():
     errors = np.full(200, 0.5) * PS
     errors[:30] = 100 * PS
