@@ -43,9 +43,9 @@ FILTER_R = 2.7e3
 STATIC_ERROR = 15e-12          # least static phase error of the DAC preset, proportional path alone
 STATIC_AIM = 15.6e-12
 STATIC_CEILING = 17e-12
-KVP_GUESS = 3.3e9
+KVP_GUESS = 3.45e9             # the vco bench's Kvp at vcm is 3.35 to 3.51 GHz/V over the corners
+TUNE_SAG = 1.2                 # codes the tuned code ran fast at tt, its secant's chord below the DAC's curve
 PRESET_ROUNDS = 3
-FIRST_ROUND = 3                # preset codes run side by side before the transistor run takes a slot
 EDGE = 20e-12
 SOURCE_OHMS = 500
 LAG_STEP = 2e-9
@@ -111,9 +111,10 @@ def nearest_offsets(offset, count):
 
 
 def first_aim(tuned, pump):
-    """Fractional DAC offset below the tuned code that a typical Kvp puts at STATIC_AIM."""
+    """Fractional DAC offset below the tuned code that a typical Kvp and the tuned code's typical error put at
+    STATIC_AIM."""
     per_code = tuned["hz_per_code"] / (KVP_GUESS * FILTER_R * FREF * pump[1])
-    return (STATIC_AIM - pump[0]) / per_code
+    return (STATIC_AIM - pump[0]) / per_code + TUNE_SAG
 
 
 def submit_chains(tuned, offsets, work, pool):
@@ -140,19 +141,19 @@ def aimed_offset(errors):
     return first + (STATIC_AIM - errors[first]) / per_code
 
 
-def presets(tuned, work, pool, pump, runs):
+def presets(tuned, work, pool, pump):
     """A DAC preset below the tuned code whose measured static error lies between STATIC_ERROR and
     STATIC_CEILING, so that a dead or reversed integral path fails the row and a working one closes the gap well
-    before cycle 30. runs are the first round's chain runs, {offset: future}. Returns tuned with the preset, the
-    pump's offset and the chain's figures there.
+    before cycle 30. Returns tuned with the preset, the pump's offset and the chain's figures there.
 
     The error counts the PFD and pump's own static offset, which the proportional path holds as well, so the
     integral path has the whole error to remove whatever part the DAC gap makes."""
     tuned = dict(tuned)
 
-    # A round whose codes all miss is followed by the two codes either side of the aim along the measured
-    # errors, about 1.5 ps apart inside the 2 ps window, so only a measured error decides.
+    # Each round runs the two codes either side of its aim, about 1.3 ps apart inside the 2 ps window. A round
+    # whose codes both miss is followed by one aimed along the measured errors, so only a measured error decides.
     errors, found = {}, {}
+    runs = submit_chains(tuned, nearest_offsets(first_aim(tuned, pump), 2), work, pool)
     for _ in range(PRESET_ROUNDS):
         for offset, run in runs.items():
             found[offset] = run.result()
@@ -909,10 +910,10 @@ def main():
     os.environ["SIGNOFF_NETLIST"] = str(ngspice.netlist())
 
     # RUNS
-    # The pump's offset needs neither band nor code, so it runs beside the tuning. The first round of preset
-    # codes goes ahead of the transistor run, which needs band and code alone and takes the first slot they
-    # free; it still ends before the settling run. The settling run and the model step start once the preset
-    # and the fit exist. Every ngspice process runs in the pool, so no more than RUNS run at once.
+    # The pump's offset needs neither band nor code, so it runs beside the tuning. The transistor run needs band
+    # and code alone and starts at once, as the longest run; the preset codes take the two other processes. The
+    # settling run and the model step start once the preset and the fit exist. Every ngspice process runs in
+    # the pool, so no more than RUNS run at once.
     with ThreadPoolExecutor(max_workers=RUNS) as pool:
         if options.fit:
             tuned, fit = (json.loads(options.fit.read_text())[key] for key in ("tuned", "fit"))
@@ -920,11 +921,9 @@ def main():
             pumping = pool.submit(pump_offset, vdd, work / "presets")
             tuned = pool.submit(vco.tune, TARGET, work / "presets", step=MAX_STEP, final=False).result()
             print(f"tune_minutes = {(time.time() - started) / 60:.1f}")
-            pump = pumping.result()
-            first = submit_chains(tuned, nearest_offsets(first_aim(tuned, pump), FIRST_ROUND), work, pool)
         locked = None if options.settle_only else pool.submit(transistor_run, tuned, vdd, work / "transistor")
         if not options.fit:
-            tuned = presets(tuned, work, pool, pump, first)
+            tuned = presets(tuned, work, pool, pumping.result())
             fit = fit_chain(tuned, vdd, work, pool)
             (work / "fit.json").write_text(json.dumps({"tuned": tuned, "fit": fit}, indent=1,
                                                       default=lambda value: value.item()))

@@ -275,9 +275,9 @@ def test_nearest_offsets_around_a_fractional_offset():
 
 
 def test_first_aim_with_a_typical_kvp():
-    # 0.3 MHz a code at 3.3 GHz/V, 2.7 kOhm and 90 uA a ns of lag is 1.496 ps a code
+    # 0.3 MHz a code at 3.45 GHz/V, 2.7 kOhm and 90 uA a ns of lag is 1.4314 ps a code
     aim = loop.first_aim({"hz_per_code": 0.3e6}, (1.0 * PS, 90e-6))
-    assert aim == pytest.approx(14.6 / 1.4963, rel=1e-3)
+    assert aim == pytest.approx(14.6 / 1.4314 + loop.TUNE_SAG, rel=1e-3)
     assert loop.first_aim({"hz_per_code": 0.3e6}, (3.0 * PS, 90e-6)) < aim
 
 
@@ -322,30 +322,28 @@ def run_presets(monkeypatch, tmp_path, tuned, pump, per_code, at_no_offset=0.0):
         runs.append(code)
         return chain_figures(((given["dac_code"] - code) * per_code + at_no_offset) * volts_per_second)
     monkeypatch.setattr(loop, "preset_chain", chain)
-    first = loop.submit_chains(tuned, loop.nearest_offsets(loop.first_aim(tuned, pump), loop.FIRST_ROUND),
-                               tmp_path, Pool())
-    return loop.presets(tuned, tmp_path, Pool(), pump, first), runs
+    return loop.presets(tuned, tmp_path, Pool(), pump), runs
 
 
 def test_presets_take_the_first_round_when_it_lands(monkeypatch, tmp_path):
     tuned = {"band": 9, "dac_code": 868, "hz_per_code": 0.3e6}
     found, runs = run_presets(monkeypatch, tmp_path, tuned, (1.0 * PS, 90e-6), 1.4 * PS)
-    assert runs == [859, 858, 857]
-    assert found["dac_preset"] == 858
-    assert found["dac_offset"] == 10
-    assert found["static_error"] == pytest.approx(15.0 * PS, abs=0.01 * PS)
-    assert found["static_runs"] == 3
+    assert runs == [857, 856]
+    assert found["dac_preset"] == 857
+    assert found["dac_offset"] == 11
+    assert found["static_error"] == pytest.approx(16.4 * PS, abs=0.01 * PS)
+    assert found["static_runs"] == 2
     assert found["kvp_hz_per_v"] == pytest.approx(3.3e9)
 
 
 def test_presets_re_aim_after_a_missed_round(monkeypatch, tmp_path):
-    # A DAC step four times the true one aims the first round at offsets 1 to 3, far short of the window.
+    # A DAC step four times the true one aims the first round at offsets 3 and 4, far short of the window.
     tuned = {"band": 9, "dac_code": 868, "hz_per_code": 4 * 0.3e6}
     found, runs = run_presets(monkeypatch, tmp_path, tuned, (1.0 * PS, 90e-6), 1.5 * PS)
-    assert runs == [867, 866, 865, 859, 858]
+    assert runs == [865, 864, 859, 858]
     assert found["dac_offset"] == 10
     assert found["static_error"] == pytest.approx(16.0 * PS, abs=0.01 * PS)
-    assert found["static_runs"] == 5
+    assert found["static_runs"] == 4
 
 
 def test_presets_fail_when_no_code_lands_in_the_window(monkeypatch, tmp_path):
@@ -423,8 +421,7 @@ def test_main_runs_the_three_runs_and_prints_their_figures(tmp_path, monkeypatch
     monkeypatch.setattr(loop.sys, "argv", ["loop.py"])
     monkeypatch.setattr(loop.vco, "tune", lambda *args, **options: dict(tuned))
     monkeypatch.setattr(loop, "pump_offset", lambda vdd, work: (1.1e-12, 92e-6))
-    monkeypatch.setattr(loop, "preset_chain", lambda *args: None)
-    monkeypatch.setattr(loop, "presets", lambda given, work, pool, pump, runs: preset | {"pump_offset": pump[0]})
+    monkeypatch.setattr(loop, "presets", lambda given, work, pool, pump: preset | {"pump_offset": pump[0]})
     monkeypatch.setattr(loop, "fit_chain", lambda given, vdd, work, pool: fit)
     monkeypatch.setattr(loop, "settling_run", lambda *args: {"phase_error_ps": 4.0, "settle_errors": errors})
     # The model's step runs on past the settling run, and only the common cycles are compared.
