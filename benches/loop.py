@@ -851,22 +851,20 @@ def model_agreement(tuned, fit, work):
     parts = step.measure_blocks(work / "model_blocks")
     errors = step.step_errors(presets, parts, folder=work / "model", cycles=MODEL_CYCLES)
     np.savetxt(work / "model_errors.txt", errors)
-    worst, swing, mean = rest_figures(errors)
+    worst, swing = rest_figures(errors)
     return {"model_errors": errors, "model_cycles": len(errors), "model_worst_from_30_ps": worst * 1e12,
-            "model_rest_swing_ps": swing * 1e12, "model_rest_mean_ps": mean * 1e12,
-            "model_step_minutes": (time.time() - started) / 60}
+            "model_rest_swing_ps": swing * 1e12, "model_step_minutes": (time.time() - started) / 60}
 
 
 def rest_figures(errors, judged_from=JUDGED_FROM, rest=REST_CYCLES):
-    """Largest |error| from cycle judged_from on, and the largest |error| and mean error of the last rest
-    cycles, where the error has come to rest in the gear's limit cycle."""
+    """Largest |error| from cycle judged_from on, and the largest |error| of the last rest cycles, where the
+    error has come to rest in the gear's limit cycle."""
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size < judged_from + rest:
         raise ValueError(f"need at least {judged_from + rest} phase errors")
     if not np.all(np.isfinite(errors)):
         raise ValueError("the phase errors hold NaN or infinite values")
-    tail = errors[-rest:]
-    return float(np.max(np.abs(errors[judged_from:]))), float(np.max(np.abs(tail))), float(np.mean(tail))
+    return float(np.max(np.abs(errors[judged_from:]))), float(np.max(np.abs(errors[-rest:])))
 
 
 def print_presets(tuned, fit, started):

@@ -388,13 +388,10 @@ def test_rest_figures_from_cycle_30_and_over_the_last_cycles():
     errors[45] = -4.0 * PS
     errors[150] = -2.0 * PS
     errors[170] = 1.5 * PS
-    worst, swing, mean = loop.rest_figures(errors)
-    assert worst == pytest.approx(4.0 * PS)
-    assert swing == pytest.approx(2.0 * PS)
-    assert mean == pytest.approx((62 * 0.5 - 2.0 + 1.5) / 64 * PS)
-    flipped = loop.rest_figures(-errors)
-    assert flipped[:2] == pytest.approx((worst, swing))
-    assert flipped[2] == pytest.approx(-mean)
+    assert loop.rest_figures(errors) == pytest.approx((4.0 * PS, 2.0 * PS))
+    assert loop.rest_figures(-errors) == pytest.approx((4.0 * PS, 2.0 * PS))
+    errors[45] = 1.0 * PS
+    assert loop.rest_figures(errors) == pytest.approx((2.0 * PS, 2.0 * PS))
 
 
 def test_rest_figures_reject_short_or_garbled_input():
