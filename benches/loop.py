@@ -150,7 +150,7 @@ def presets(tuned, work, pool, pump):
     integral path has the whole error to remove whatever part the DAC gap makes."""
     tuned = dict(tuned)
 
-    # Each round runs the two codes either side of its aim, about 1.3 ps apart inside the 2 ps window. A round
+    # Each round runs the two codes either side of its aim, 1.3 to 1.5 ps apart inside the 2 ps window. A round
     # whose codes both miss is followed by one aimed along the measured errors, so only a measured error decides.
     errors, found = {}, {}
     runs = submit_chains(tuned, nearest_offsets(first_aim(tuned, pump), 2), work, pool)
