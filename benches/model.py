@@ -111,15 +111,17 @@ def tracking_check(lock_fit, work):
 
 # RUNS
 
-def rerun_length(metrics, a_target):
-    """Measurements that take a search from the default code to the end of the codes it steps toward, and one more.
+def swing_codes(expected, error, window):
+    """Codes of the swing runs that go out beside the search: the expected code and its neighbour toward the default.
 
-    The search steps up from the default code when the metric there lies above the target.
+    error is the expected code's own. At an end code with an error over window the search will fail and return the
+    default code, which is added.
     """
-    if not metrics:
-        return max(linear.CODE - loop.CODE_LOW, loop.CODE_HIGH - linear.CODE) + 2
-    end = loop.CODE_HIGH if metrics[0] > a_target else loop.CODE_LOW
-    return abs(end - linear.CODE) + 2
+    toward = 1 if expected < linear.CODE else -1
+    codes = [code for code in (expected, expected + toward) if loop.CODE_LOW <= code <= loop.CODE_HIGH]
+    if expected in (loop.CODE_LOW, loop.CODE_HIGH) and error > window:
+        codes.append(linear.CODE)
+    return codes
 
 
 def default_lock(lock_fit, work):
@@ -179,8 +181,7 @@ def run(options, work, pool, started):
 
     # CALIBRATION
     # The RTL search runs in the loop when its sources are there; otherwise the same search steps from Python
-    # around the datapath's metric, one run a code. The default code's lock run and the swing runs at the
-    # expected code and at its neighbour toward the default go out beside the search.
+    # around the datapath's metric, one run a code.
     window = loop.WINDOW * a_target
     try:
         sources = loop.search_sources()
@@ -188,30 +189,24 @@ def run(options, work, pool, started):
         sources = None
     closed = {code: linear.metric_closed_form(cal_fit.kvp, cal_fit.current(code), cal_fit.resistor)
               for code in range(loop.CODE_LOW, loop.CODE_HIGH + 1)}
-    default = pool.submit(default_lock, lock_fit, work)
     if sources and not options.python_search:
-        # The search run's length is fixed, and a run too short for the search is run again to the end of the
-        # codes, so the run is sized first. A calibration run at the default code, at the search's step, scales
-        # the closed form, and the run holds the measurements from the default code to the code nearest the target
-        # on the scaled closed form, and the one past it.
-        start = pool.submit(loop.calibration_run, cal_fit, linear.CODE, delay, work / "sizing",
-                            max_step=SEARCH_STEP).result()
+        # The search run, the bench's longest, holds the measurements to either end code and ends when done
+        # rises, so it goes out first. A calibration run at the default code, at the search's step, scales the
+        # closed form, which picks the codes of the swing runs that go out beside the search with the default
+        # code's lock run.
+        search = pool.submit(loop.rtl_search, cal_fit, delay, a_target, window, work, max_step=SEARCH_STEP)
+        sizing = pool.submit(loop.calibration_run, cal_fit, linear.CODE, delay, work / "sizing",
+                             max_step=SEARCH_STEP)
+        default = pool.submit(default_lock, lock_fit, work)
+        start = sizing.result()
         scale = start["metric"] / closed[linear.CODE]
-        expected = min(closed, key=lambda code: abs(scale * closed[code] - a_target))
+        errors = {code: abs(scale * value - a_target) for code, value in closed.items()}
+        expected = min(errors, key=errors.get)
         print(f"a_metric_sizing_code{linear.CODE} = {start['metric']:.4f}")
         print(f"closed_form_scale = {scale:.4f}")
-        measurements = abs(expected - linear.CODE) + 2
-        search = pool.submit(loop.rtl_search, cal_fit, delay, a_target, window, work, measurements=measurements,
-                             max_step=SEARCH_STEP, finish=False)
-        toward = 1 if expected < linear.CODE else -1
         guesses = {code: pool.submit(loop.calibration_run, cal_fit, code, delay, work / "calibration")
-                   for code in (expected, expected + toward) if loop.CODE_LOW <= code <= loop.CODE_HIGH}
+                   for code in swing_codes(expected, errors[expected], window)}
         found = search.result()
-        if not np.isfinite(found["done_s"]):
-            print(f"the search did not finish in {measurements} measurements, run again", file=sys.stderr)
-            measurements = rerun_length(found["metrics"], a_target)
-            found = pool.submit(loop.rtl_search, cal_fit, delay, a_target, window, work, measurements=measurements,
-                                max_step=SEARCH_STEP).result()
         runs.update({code: guess.result() for code, guess in guesses.items()})
         for number, value in enumerate(found["metrics"]):
             print(f"a_metric_step{number} = {value:.4f}")
@@ -220,6 +215,8 @@ def run(options, work, pool, started):
         print(f"cal_search_us = {found['done_s'] * 1e6:.2f}")
         print(f"cal_steps = {len(found['metrics'])}")
     else:
+        default = pool.submit(default_lock, lock_fit, work)
+
         def measure_code(code):
             if code not in runs:
                 runs[code] = pool.submit(loop.calibration_run, cal_fit, code, delay, work / "calibration").result()

@@ -112,6 +112,25 @@ def _pwl(name, node, points):
     return "\n".join(lines)
 
 
+def reference_pulse(name, node, rising, high):
+    """The reference clock of evenly spaced rising edges as one pulse source, with reference.source's edges.
+
+    The search run takes its reference from here, since ngspice's time at each step grows with the number of a PWL
+    source's corners, and a search run's reference has tens of thousands.
+    """
+    rising = np.asarray(rising, dtype=float)
+    if rising.ndim != 1 or rising.size < 2:
+        raise ValueError("a pulse reference needs at least two rising edges")
+    if not np.allclose(np.diff(rising), TREF, rtol=1e-9, atol=0):
+        raise ValueError("the rising edges are not a reference period apart")
+    start = rising[0] - reference.EDGE / 2
+    if start < 0:
+        raise ValueError(f"the first edge at {rising[0]:.3g} s starts before time zero")
+    width = TREF / 2 - reference.EDGE
+    return (f"{name} {node} 0 pulse(0 {high} {start:.12e} {reference.EDGE:.6e} {reference.EDGE:.6e} {width:.12e} "
+            f"{TREF:.12e})")
+
+
 def first_feedback(frequency):
     """Time of the first fb edge of a deck whose oscillator starts at this frequency."""
     return (START_EDGES - PHASE0) / frequency + FLOP_DELAY
@@ -147,8 +166,8 @@ def deck(fit, stop, max_step, code, ref_rising, release=None, cosim=True, acquir
          preset=linear.DAC_MID, offset=0.0, watch=None, search=None):
     """The behavioural loop. offset is vprop - vcm at the start; watch = (start, stop) records vprop's range.
 
-    With search = (library, tdc_enable_time, stage_delay) the RTL code search drives mod and the pump code, over
-    the run's whole length.
+    With search = (library, tdc_enable_time, stage_delay) the RTL code search drives mod and the pump code, and
+    the run stops when the search raises done.
     """
     inputs = "c0 c1 c2 c3 c4 modl s0 s1 mod"
     luts = "\n".join(f"alut_{name} [{inputs}] {name}_next lut_{name}\n"
@@ -176,6 +195,8 @@ def deck(fit, stop, max_step, code, ref_rising, release=None, cosim=True, acquir
 * last stage rises at the first fb edge after release and then toggles every 32 edges.
 {toggles}"""
     recorded = f"ref fb early up dn mod {code_bits}"
+    clock = reference.source("Vref", "ref_a", ref_rising, "{vdd}")
+    stop_when = ""
     if search:
         library, enable, delay = search
         metric_bits = " ".join(f"m{bit}" for bit in range(15, -1, -1))
@@ -190,8 +211,12 @@ astage stage_control stage stage_ring
 + init_phase=0 rise_delay=1e-13 fall_delay=1e-13)
 asearch [stage ref fb rst_n tdc_en] [mod pc4 pc3 pc2 pc1 pc0 busy done fail {metric_bits}] search
 .model search d_cosim simulation="{library}" delay={GATE_DELAY} irreversible=2
+abridge_done [done] [done_a] to_analog
 """
         recorded += f" pc4 pc3 pc2 pc1 pc0 busy done fail {metric_bits}"
+        clock = reference_pulse("Vref", "ref_a", ref_rising, "{vdd}")
+        # The bridge gives half the supply while done is unknown, so the stop waits for three quarters.
+        stop_when = f"stop when v(done_a) > {0.75 * ngspice.supply():.4f}\n"
     if cosim:
         integral = (f"acos [{bits} acquire hold early ref rst_n] [{code_bits}] integral\n"
                     f".model integral d_cosim simulation=\"{COSIM}\" delay={GATE_DELAY}")
@@ -224,7 +249,7 @@ asearch [stage ref fb rst_n tdc_en] [mod pc4 pc3 pc2 pc1 pc0 busy done fail {met
 .include {ngspice.header()}
 
 * REFERENCE AND MODULATION
-{reference.source("Vref", "ref_a", ref_rising, "{vdd}")}
+{clock}
 {release_source(release)}
 Vreset reset_a 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
 abridge_in [ref_a mod_hold_a reset_a] [ref mod_hold rst_n] to_logic
@@ -289,7 +314,7 @@ abridge_code [{code_bits}] [{code_drive}] to_analog
 .ic v(vprop)={fit.vcm + offset:.6f} {initial}
 
 .control
-tran 1p {stop:.6e} 0 {max_step} uic
+{stop_when}tran 1p {stop:.6e} 0 {max_step} uic
 {measures}eprvcd {recorded} > events.vcd
 .endc
 .end
@@ -528,12 +553,15 @@ def bus_values(events, names):
 
 
 MEASUREMENT_CYCLES = 1300   # reference cycles a metric takes, with the request's crossings
+# Every code from the default to the farther end code, and one measurement to spare
+SEARCH_MEASUREMENTS = max(linear.CODE - CODE_LOW, CODE_HIGH - linear.CODE) + 2
 
 
-def rtl_search(fit, delay, a_target, window, folder=None, measurements=6, max_step=CAL_STEP, finish=True):
+def rtl_search(fit, delay, a_target, window, folder=None, measurements=SEARCH_MEASUREMENTS, max_step=CAL_STEP):
     """The calibration in the loop: the RTL search steps the pump code from 18 on the datapath's metric.
 
-    Returns the codes measured with their metrics, the final code, fail, and the run's seconds.
+    The run is long enough for the given measurements and ends when done rises. Returns the codes measured with
+    their metrics, the final code, fail, the time of done and the run's seconds.
     """
     folder = Path(folder or BUILD)
     library = search_library(folder / "search_build", a_target, window)
@@ -551,7 +579,7 @@ def rtl_search(fit, delay, a_target, window, folder=None, measurements=6, max_st
     if dac[-1] != linear.DAC_MID:
         raise ngspice.SimulationError(f"the DAC code ended at {dac[-1]}, not at its preset")
     done_times, done = bus_values(events, ["done"])
-    if finish and not np.any(done == 1):
+    if not np.any(done == 1):
         raise ngspice.SimulationError(f"the search did not finish within {measurements} measurements")
     _, codes = bus_values(events, [f"pc{bit}" for bit in range(4, -1, -1)])
     _, metrics = bus_values(events, [f"m{bit}" for bit in range(15, -1, -1)])
@@ -559,7 +587,7 @@ def rtl_search(fit, delay, a_target, window, folder=None, measurements=6, max_st
     measured = [int(value) / 2 ** 15 for value in metrics if value]
     return {"code": int(codes[-1]), "fail": int(fail[-1]),
             "metrics": measured, "seconds": elapsed,
-            "done_s": float(done_times[np.argmax(done == 1)]) if np.any(done == 1) else float("nan")}
+            "done_s": float(done_times[np.argmax(done == 1)])}
 
 
 # SMALL SIGNAL

@@ -1,25 +1,30 @@
 import importlib.util
 from pathlib import Path
 
-import pytest
-
 SPEC = importlib.util.spec_from_file_location("model_bench", Path(__file__).resolve().parent.parent / "benches" /
                                               "model.py")
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
 
-def test_rerun_steps_up_when_the_default_code_lies_above_the_target():
-    assert bench.rerun_length([0.79, 0.76], 0.397) == 31 - 18 + 2
-
-
-def test_rerun_steps_down_when_the_default_code_lies_below_the_target():
-    assert bench.rerun_length([0.31, 0.33], 0.397) == 18 - 10 + 2
-
-
-def test_rerun_without_a_measurement_covers_either_end():
-    assert bench.rerun_length([], 0.397) == 15
-
-
 def test_worker_count_is_within_the_bench_limit():
     assert 1 <= bench.WORKERS <= 3
+
+
+def test_swing_codes_step_toward_the_default():
+    assert bench.swing_codes(13, 0.001, 0.02) == [13, 14]
+    assert bench.swing_codes(24, 0.001, 0.02) == [24, 23]
+
+
+def test_swing_codes_add_the_default_when_an_end_code_misses_the_window():
+    assert bench.swing_codes(31, 0.21, 0.02) == [31, 30, 18]
+    assert bench.swing_codes(10, 0.03, 0.02) == [10, 11, 18]
+
+
+def test_swing_codes_keep_an_end_code_within_the_window():
+    assert bench.swing_codes(31, 0.01, 0.02) == [31, 30]
+    assert bench.swing_codes(10, 0.02, 0.02) == [10, 11]
+
+
+def test_swing_codes_add_no_default_inside_the_range():
+    assert bench.swing_codes(30, 0.5, 0.02) == [30, 29]

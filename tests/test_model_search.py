@@ -1,0 +1,66 @@
+import re
+
+import numpy as np
+import pytest
+
+from model import linear, loop
+from veesample import reference
+
+PULSE = re.compile(r"^Vref ref_a 0 pulse\(0 1 (\S+) (\S+) (\S+) (\S+) (\S+)\)$")
+
+
+def pulse_corners(line, count):
+    delay, rise, fall, width, period = (float(value) for value in PULSE.match(line).groups())
+    return [(delay + k * period + offset, level) for k in range(count)
+            for offset, level in ((0, "0"), (rise, "1"), (rise + width, "1"), (rise + width + fall, "0"))]
+
+
+def search_deck(rising):
+    return loop.deck(loop.Fit(), rising[-1], "10p", linear.CODE, rising, search=("cal_cosim.so", 1e-9, 10e-12),
+                     cosim=False)
+
+
+def test_pulse_has_the_corners_of_the_pwl_reference():
+    rising = reference.edges(1.3e-9, 5)
+    corners = pulse_corners(loop.reference_pulse("Vref", "ref_a", rising, "1"), 5)
+    expected = reference.points(rising, "1")[1:]
+    assert [level for _, level in corners] == [level for _, level in expected]
+    assert [time for time, _ in corners] == pytest.approx([time for time, _ in expected], abs=1e-17)
+
+
+def test_pulse_starts_at_a_late_first_edge():
+    line = loop.reference_pulse("Vref", "ref_a", reference.edges(40e-9, 3), "1")
+    assert float(PULSE.match(line)[1]) == pytest.approx(40e-9 - 10e-12, abs=1e-17)
+
+
+@pytest.mark.parametrize("rising", [reference.edges(1e-9, 4, step_cycle=2, step=5e-12),
+                                    reference.edges(1e-9, 4, period=3.9e-9), np.array([1e-9]),
+                                    reference.edges(5e-12, 4), np.array([[1e-9, 5e-9]])])
+def test_pulse_refuses_edges_it_cannot_carry(rising):
+    with pytest.raises(ValueError):
+        loop.reference_pulse("Vref", "ref_a", rising, "1")
+
+
+def test_search_deck_stops_when_done_rises():
+    text = search_deck(reference.edges(1e-9, 40))
+    control = text[text.index(".control"):]
+    assert "abridge_done [done] [done_a] to_analog" in text
+    assert re.search(r"^stop when v\(done_a\) > 0\.5250\ntran ", control, re.M)
+    assert re.search(r"^Vref ref_a 0 pulse\(", text, re.M)
+
+
+def test_search_deck_refuses_a_stepped_reference():
+    with pytest.raises(ValueError):
+        search_deck(reference.edges(1e-9, 40, step_cycle=20, step=100e-12))
+
+
+def test_other_decks_keep_the_pwl_reference_and_run_to_the_end():
+    rising = reference.edges(1e-9, 40)
+    text = loop.deck(loop.Fit(), rising[-1], "5p", linear.CODE, rising)
+    assert re.search(r"^Vref ref_a 0 pwl\(", text, re.M)
+    assert "stop when" not in text and "done_a" not in text
+
+
+def test_search_run_reaches_either_end_code_with_one_to_spare():
+    assert loop.SEARCH_MEASUREMENTS == loop.CODE_HIGH - linear.CODE + 2
+    assert loop.SEARCH_MEASUREMENTS >= linear.CODE - loop.CODE_LOW + 2
