@@ -215,8 +215,9 @@ abridge_done [done] [done_a] to_analog
 """
         recorded += f" pc4 pc3 pc2 pc1 pc0 busy done fail {metric_bits}"
         clock = reference_pulse("Vref", "ref_a", ref_rising, "{vdd}")
-        # The bridge gives half the supply while done is unknown, so the stop waits for three quarters.
-        stop_when = f"stop when v(done_a) > {0.75 * ngspice.supply():.4f}\n"
+        # The bridge gives half the supply while done is unknown, so the stop waits for three quarters. Only the
+        # stop's node is saved, since every node over a whole search run takes gigabytes and slows the run.
+        stop_when = f"save done_a\nstop when v(done_a) > {0.75 * ngspice.supply():.4f}\n"
     if cosim:
         integral = (f"acos [{bits} acquire hold early ref rst_n] [{code_bits}] integral\n"
                     f".model integral d_cosim simulation=\"{COSIM}\" delay={GATE_DELAY}")

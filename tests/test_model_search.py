@@ -45,7 +45,7 @@ def test_search_deck_stops_when_done_rises():
     text = search_deck(reference.edges(1e-9, 40))
     control = text[text.index(".control"):]
     assert "abridge_done [done] [done_a] to_analog" in text
-    assert re.search(r"^stop when v\(done_a\) > 0\.5250\ntran ", control, re.M)
+    assert re.search(r"^save done_a\nstop when v\(done_a\) > 0\.5250\ntran ", control, re.M)
     assert re.search(r"^Vref ref_a 0 pulse\(", text, re.M)
 
 
@@ -58,7 +58,7 @@ def test_other_decks_keep_the_pwl_reference_and_run_to_the_end():
     rising = reference.edges(1e-9, 40)
     text = loop.deck(loop.Fit(), rising[-1], "5p", linear.CODE, rising)
     assert re.search(r"^Vref ref_a 0 pwl\(", text, re.M)
-    assert "stop when" not in text and "done_a" not in text
+    assert "stop when" not in text and "done_a" not in text and "save" not in text
 
 
 def test_search_run_reaches_either_end_code_with_one_to_spare():
