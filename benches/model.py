@@ -190,8 +190,8 @@ def run(options, work, pool, started):
     closed = {code: linear.metric_closed_form(cal_fit.kvp, cal_fit.current(code), cal_fit.resistor)
               for code in range(loop.CODE_LOW, loop.CODE_HIGH + 1)}
     if sources and not options.python_search:
-        # The search run, the bench's longest, holds the measurements to either end code and ends when done
-        # rises, so it goes out first. A calibration run at the default code, at the search's step, scales the
+        # The search run is the bench's longest, so it goes out first. It holds the measurements to either end
+        # code and ends when done rises. A calibration run at the default code, at the search's step, scales the
         # closed form, which picks the codes of the swing runs that go out beside the search with the default
         # code's lock run.
         search = pool.submit(loop.rtl_search, cal_fit, delay, a_target, window, work, max_step=SEARCH_STEP)

@@ -195,8 +195,6 @@ def deck(fit, stop, max_step, code, ref_rising, release=None, cosim=True, acquir
 * last stage rises at the first fb edge after release and then toggles every 32 edges.
 {toggles}"""
     recorded = f"ref fb early up dn mod {code_bits}"
-    clock = reference.source("Vref", "ref_a", ref_rising, "{vdd}")
-    stop_when = ""
     if search:
         library, enable, delay = search
         metric_bits = " ".join(f"m{bit}" for bit in range(15, -1, -1))
@@ -218,6 +216,8 @@ abridge_done [done] [done_a] to_analog
         # The bridge gives half the supply while done is unknown, so the stop waits for three quarters. Only the
         # stop's node is saved, since every node over a whole search run takes gigabytes and slows the run.
         stop_when = f"save done_a\nstop when v(done_a) > {0.75 * ngspice.supply():.4f}\n"
+    else:
+        clock, stop_when = reference.source("Vref", "ref_a", ref_rising, "{vdd}"), ""
     if cosim:
         integral = (f"acos [{bits} acquire hold early ref rst_n] [{code_bits}] integral\n"
                     f".model integral d_cosim simulation=\"{COSIM}\" delay={GATE_DELAY}")
