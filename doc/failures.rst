@@ -382,8 +382,14 @@ Biased first band reading
 Search run too short for a slipped filter
    The calibration search run was sized from the closed form, which knows nothing of the ripple pole. With the
    ripple capacitor a decade off the search climbed from code 18 instead of falling, ran out of measurements, was
-   run again in full and hit the bench's time limit. Fix: a calibration run at code 18 sizes the search, and a
-   short run is redone only to the end of the codes in the search's direction.
+   run again in full and hit the bench's time limit. Fix: the search run holds the measurements to either end code
+   and stops when done rises.
+
+Slow search run from its reference source
+   The search run's reference was a PWL source of about 78,000 corners, and ngspice's time a step grows with the
+   corners of a PWL source: the first 3 us of the ss search run took 19.5 s against 7.1 s with a pulse source.
+   The PWL's 7-digit times also put the edges 3.6 ps late from 10 us on, a phase step inside the search. Fix: the
+   search run takes an equivalent pulse source and saves only the node its stop watches.
 
 Measurements
 ------------
