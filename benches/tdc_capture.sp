@@ -1,12 +1,15 @@
-TDC capture with fb stepping across one reference period
+TDC capture at 81 fb edges against the free-running ring
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 .include ../circuits/tdc.sp
 
 * SUPPLY AND DRIVE
-* fb is 50 ps later against the 250 MHz reference at every edge, so 80 periods of 4.05 ns sweep one reference period.
+* fb stays high for 2 ns, as clk_fb does from a capture to its read, and low for 0.36 ns, over a ring cycle at ss
+* for the masters to follow, since nothing is read while it is low. Where a capture lands on the ring and the
+* counters depends on the period against the stage delay, not on its length. At the tt, ss and ff delays 81
+* captures at 2.4 ns leave no gap over half a stage in ring phase, where 4.05 ns left up to 2.2 stages.
 Vdd vdd 0 {vdd}
 Ven en 0 pwl(0 0 300p 0 320p {vdd})
-Vfb fb 0 pulse(0 {vdd} 1n 20p 20p 2n 4.05n)
+Vfb fb 0 pulse(0 {vdd} 1n 20p 20p 2n 2.4n)
 
 Xtdc vdd 0 en fb state8 state7 state6 state5 state4 state3 state2 state1 state0
 + count_a4 count_a3 count_a2 count_a1 count_a0 count_b4 count_b3 count_b2 count_b1 count_b0 tdc
@@ -16,19 +19,20 @@ Xtdc vdd 0 en fb state8 state7 state6 state5 state4 state3 state2 state1 state0
 
 .control
 * A 2 ps step moved the stage delay by 0.5% against 1 ps and halves the run. The last capture is read at
-* 327 ns, and only the vectors read are kept.
+* 195 ns, and only the vectors read are kept.
 save v(vdd) v(xtdc.n4) v(state8) v(state7) v(state6) v(state5) v(state4) v(state3) v(state2) v(state1) v(state0)
 save v(count_a4) v(count_a3) v(count_a2) v(count_a1) v(count_a0) v(count_b4) v(count_b3) v(count_b2) v(count_b1) v(count_b0)
-tran 2p 327n 0 2p
+tran 2p 195n 0 2p
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 
 * STAGE DELAY
 meas tran ring_first when v(xtdc.n4)=0.35 rise=20
-meas tran ring_last when v(xtdc.n4)=0.35 rise=1000
-let stage_delay = (ring_last - ring_first) / 980 / 18
+* 600 rises end by 184 ns at 17 ps a stage, the ss delay with doubled wire load.
+meas tran ring_last when v(xtdc.n4)=0.35 rise=600
+let stage_delay = (ring_last - ring_first) / 580 / 18
 let stage_delay_ps = stage_delay * 1e12
-let expected = 4.05e-9 / stage_delay
+let expected = 2.4e-9 / stage_delay
 echo "stage_delay_ps = $&stage_delay_ps"
 echo "expected_period = $&expected"
 
@@ -41,7 +45,7 @@ let worst = 0
 let last = 0
 let capture = 0
 while capture lt 81
-  let read = 3e-9 + capture * 4.05e-9
+  let read = 3e-9 + capture * 2.4e-9
   meas tran s0 find v(state0) at=$&read
   meas tran s1 find v(state1) at=$&read
   meas tran s2 find v(state2) at=$&read
