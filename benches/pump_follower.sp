@@ -12,8 +12,8 @@ Rref vref_source vref 1k
 Ven en 0 {vdd}
 Xbias vdd 0 vref en ibias_cp ibias_dac spare vcm bias
 Rspare spare 0 30k
-Ndiode_cp ibias_cp ibias_cp 0 0 nmos_rvt l=21n nfin=2
-Ndiode_dac ibias_dac ibias_dac 0 0 nmos_rvt l=21n nfin=2
+Ndiode_cp ibias_cp ibias_cp 0 0 nmos_rvt l=21n nfin=2  $ a load for a copy that no pump here takes
+Ndiode_dac ibias_dac ibias_dac 0 0 nmos_rvt l=21n nfin=2  $ as Ndiode_cp
 Vlow low 0 0
 Ecentre centre 0 vcm 0 1
 
@@ -46,7 +46,7 @@ ac dec 40 10k 10g
 * The feedback is a wire inside the pump, so the loop is found from the closed loop. idle over out is A / (1 + A)
 * for a unity-gain loop, so A is idle over (out - idle). Its low-frequency gain is the tracking gain, which the
 * input pair's common-mode error holds below the return ratio and can turn negative, so the margin is read as the
-* phase of -A at crossover rather than unwrapped from 10 kHz.
+* phase of -A at crossover rather than unwrapped from 10 kHz. A case whose figures are not found keeps -1e6.
 let gain_floor = 1e6
 let crossover_floor = 1e6
 let margin_floor = 1e6
@@ -54,6 +54,9 @@ foreach case low10 mid10 high10 low31 mid31 high31
   let loop = v(xpump_{$case}.idle) / (v(out_{$case}) - v(xpump_{$case}.idle))
   let magnitude = db(loop)
   let margin = 180/pi*ph(-loop)
+  let case_gain = -1e6
+  let case_crossover = -1e6
+  let case_margin = -1e6
   meas ac gain_$case find magnitude at=10k
   meas ac crossover_$case when magnitude=0 fall=1
   meas ac margin_$case find margin when magnitude=0 fall=1
