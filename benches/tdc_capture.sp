@@ -5,8 +5,8 @@ TDC capture at 81 fb edges against the free-running ring
 * SUPPLY AND DRIVE
 * fb stays high for 2 ns, as clk_fb does from a capture to its read, and low for 0.36 ns, over a ring cycle at ss
 * for the masters to follow, since nothing is read while it is low. Where a capture lands on the ring and the
-* counters depends on the period against the stage delay, not on its length. At the tt, ss and ff delays 81
-* captures at 2.4 ns leave no gap over half a stage in ring phase, where 4.05 ns left up to 2.2 stages.
+* counters depends on the period against the stage delay, not on its length, so 81 captures at 2.4 ns spread
+* over them as 81 at 4.05 ns did.
 Vdd vdd 0 {vdd}
 Ven en 0 pwl(0 0 300p 0 320p {vdd})
 Vfb fb 0 pulse(0 {vdd} 1n 20p 20p 2n 2.4n)
