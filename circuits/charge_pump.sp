@@ -138,7 +138,8 @@ Nfol_load fol_load fol_load vdd vdd pmos_slvt l=63n nfin=4
 Nfol_mirror fol_stage fol_load vdd vdd pmos_slvt l=63n nfin=4
 Nfol_drive idle fol_stage vdd vdd pmos_slvt l=63n nfin=16  $ four times the load: 40 uA at balance
 Nfol_sink idle ibias vss vss nmos_slvt l=252n nfin=64  $ 40 uA
-Cfol_comp fol_stage idle {0.3p*cscale}  $ Miller compensation
+Cfol_comp fol_stage fol_zero {0.3p*cscale}  $ Miller compensation
+Rfol_zero fol_zero idle {10k*rscale}  $ zero near the crossover: 33 to 38 degrees of margin without it, 68 to 83 with it
 Cidle idle vss {2p*cscale}  $ 155 uA for 0.3 ns would move it by 23 mV
 
 * WIRE LOADS
@@ -198,5 +199,6 @@ Cw_ngate ngate vss {cwire}
 Cw_fol_src fol_src vss {cwire}
 Cw_fol_stage fol_stage vss {cwire}
 Cw_fol_load fol_load vss {cwire}
+Cw_fol_zero fol_zero vss {cwire}
 Cw_idle idle vss {cwire}
 .ends charge_pump
