@@ -37,7 +37,7 @@ is built.
      - high
      - TDC decoding and the calibration datapath run on clk_fb and capture on its falling edge. Only the
        averaged metric crosses to clk_ref, by request and acknowledge.
-     - ``benches/tdc_capture.sp`` sweeps fb over a reference period in 50 ps steps and prints
+     - ``benches/tdc_capture.sp`` captures the free-running ring 81 times at a 2.4 ns fb period and prints
        ``capture_errors`` (row tdc_capture_errors). The logic bench case at loop gain 0.6, whose accumulated TDC
        phase follows the model's PFD phase within 5.4 ps.
    * - DR-4
