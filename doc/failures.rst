@@ -323,6 +323,11 @@ Pump sink loop unstable
    left the replica without gain at ss (pump mismatch 13.9%). Fix: a 40 uA sink diode at the same density and a
    300 Ohm zero under a 4 pF compensation capacitor; 79, 88 and 69 degrees at tt, ss and ff.
 
+Pump follower short of margin
+   The pump's idle follower, two stages in unity gain with a bare Miller capacitor, had 33 to 38 degrees of phase
+   margin at vcm + 150 mV and code 10 (pump_follower bench, from the closed loop, checked against a broken loop on
+   a patched copy). Fix: 10 kohm in series with the Miller capacitor, 68 to 83 degrees.
+
 Divider
 -------
 
@@ -393,6 +398,10 @@ Slow search run from its reference source
 
 Measurements
 ------------
+
+ngspice variable names in a loop
+   In the control language ``$case.idle`` reads ``.idle`` as part of the name and ``$&gain_$case`` fails the same
+   way, so the follower bench's per-case figures were not found. Fix: ``{$case}`` and plain vectors.
 
 Holding resistor read as the ring's device noise
    The ring's noise deck held each node through 1 ohm and read the voltage across it as the node's noise current.
