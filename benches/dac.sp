@@ -11,10 +11,10 @@ Integral DAC steps into the ring's integral port
 * Each code's operating point goes straight to gmin stepping (noopiter). The plain Newton start from zero
 * failed at most codes, and its 100 wasted iterations made each code three times slower. An LSB is 5e-4 of
 * full scale, so the default reltol of 1e-3 left single steps 0.6 LSB off; 1e-5 holds them within 0.001.
-* Gmin steps by a factor of 2 rather than 10, and Newton steps over 10 V are damped. With the defaults a few
-* codes a corner (one at tt, 13 at ff) went to nan at every gmin and in source stepping, and a factor of 3
-* still left two at ff next to code 1024.
-.options rshunt=1e9 noopiter reltol=1e-5 gminfactor=2 nodedamping=1
+* Gmin steps by a factor of 1.5 rather than 10, and Newton steps over 10 V are damped. With the defaults a
+* few codes a corner (one at tt, 13 at ff) went to nan at every gmin and in source stepping. A factor of 3
+* still left two at ff next to code 1024, and a factor of 2 one at tt (code 160 at 2 GOhm).
+.options rshunt=1e9 noopiter reltol=1e-5 gminfactor=1.5 nodedamping=1
 
 * SUPPLY AND BIAS
 * ibias stands for the bias block's copy, vref over Rb: 10 uA at tt, and within 6% of vref/Rb at ss and ff
@@ -22,9 +22,9 @@ Integral DAC steps into the ring's integral port
 * did a PMOS mirror fed by an ideal source and a resistor from 3.7 V.
 Vdd vdd 0 {vdd}
 Rfeed vdd ibias {(vdd-0.37)*rscale/10u}  $ 10 uA into the 0.37 V of the DAC input at tt
-* Each operating point starts with ibias and bias_p held near their working values. From 0 V on bias_p all
-* 2047 source fins start fully on, and that start is where the failing codes met nan: with bias_p on an
-* ideal source every code from 200 to 399 converged at ff, and 1 to 3 of them failed without it.
+* Each operating point starts with ibias and bias_p held near their working values, since from 0 V on bias_p
+* all 2047 source fins start fully on. With bias_p on an ideal source every code from 200 to 399 converged at
+* ff, against one failure (code 222) with the bias loop in place.
 .nodeset v(ibias)=0.36 v(xdac.bias_p)={vdd-0.23}
 
 * LOAD

@@ -1,8 +1,11 @@
+import re
+
 import pytest
 
 from veesample.ngspice import ROOT, SimulationError, run, values
 
 BENCH = ROOT / "benches" / "dac.sp"
+DAC = ROOT / "circuits" / "integral_dac.sp"
 VDD = 0.7
 LSB = 10e-9
 
@@ -74,3 +77,18 @@ def test_missing_sense_fails(tmp_path):
 def test_missing_code_bit_fails(tmp_path):
     with pytest.raises(SimulationError):
         measure(tmp_path, [], drop="Vc7 ")
+
+
+# HELD START
+
+def nets(text):
+    return {net for line in text.splitlines() if line[:1] in "NRVXC" for net in line.split()[1:5]}
+
+
+def test_held_start_names_real_nets():
+    deck = BENCH.read_text()
+    held = re.findall(r"v\(([\w.]+)\)=", "".join(re.findall(r"(?m)^\.nodeset.*$", deck)))
+    assert sorted(held) == ["ibias", "xdac.bias_p"]
+    for net in held:
+        inside, _, local = net.rpartition(".")
+        assert local in nets(DAC.read_text() if inside == "xdac" else deck)
