@@ -11,10 +11,10 @@ Integral DAC steps into the ring's integral port
 * Each code's operating point goes straight to gmin stepping (noopiter). The plain Newton start from zero
 * failed at most codes, and its 100 wasted iterations made each code three times slower. An LSB is 5e-4 of
 * full scale, so the default reltol of 1e-3 left single steps 0.6 LSB off; 1e-5 holds them within 0.001.
-* Gmin steps by a factor of 1.5 rather than 10, and Newton steps over 10 V are damped. With the defaults a
-* few codes a corner (one at tt, 13 at ff) went to nan at every gmin and in source stepping. A factor of 3
-* still left two at ff next to code 1024, and a factor of 2 one at tt (code 160 at 2 GOhm).
-.options rshunt=1e9 noopiter reltol=1e-5 gminfactor=1.5 nodedamping=1
+* Gmin steps by a factor of 2 rather than 10, and Newton steps over 10 V are damped. With the defaults a few
+* codes a corner (one at tt, 13 at ff) went to nan at every gmin and in source stepping, and with these every
+* code converged at ff. Factors of 3 and 1.5 left other single codes failing.
+.options rshunt=1e9 noopiter reltol=1e-5 gminfactor=2 nodedamping=1
 
 * SUPPLY AND BIAS
 * ibias stands for the bias block's copy, vref over Rb: 10 uA at tt, and within 6% of vref/Rb at ss and ff
