@@ -399,6 +399,13 @@ Slow search run from its reference source
 Measurements
 ------------
 
+DAC bench operating points from zero
+   Every operating point of the dac bench starts from 0 V, with the source fins fully on while bias_p sits at
+   0 V, and single codes ended in nan through every gmin step (at tt one code, at ff 13). A dc sweep from the
+   neighbouring code failed where a unit's source node swings 0.3 V for 7 mV, and KLU failed more codes than the
+   default solver. Fix so far: ibias and bias_p held near their working values at the start, gmin stepped by 2
+   with node damping; ss and ff converge at every code, tt still fails one.
+
 ngspice variable names in a loop
    In the control language ``$case.idle`` reads ``.idle`` as part of the name and ``$&gain_$case`` fails the same
    way, so the follower bench's per-case figures were not found. Fix: ``{$case}`` and plain vectors.
