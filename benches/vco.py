@@ -10,7 +10,9 @@ LOW_CODE = 0
 HIGH_CODE = vco.CODES - 1
 TARGET = 4.5e9
 STEP = "2p"                    # 0.02% from a 1 ps run at 4.3 GHz, half the time
-DWELL = 2.0e-9                 # three periods of the lowest band at ss in each window
+# Each window holds three periods of its band at code 0 at ss, where 1/f rises near linearly with the band code
+# from 4.39 GHz at band 0 to 1.96 GHz at band 31.
+WINDOWS = np.linspace(0.75e-9, 1.55e-9, vco.BANDS)
 
 
 def main():
@@ -18,8 +20,9 @@ def main():
 
     # BAND TABLE
     every = list(range(vco.BANDS))
-    table = vco.sweep(every, [LOW_CODE, HIGH_CODE], work, dwell=DWELL, step=STEP)
+    table, settle = vco.sweep_settle(every, [LOW_CODE, HIGH_CODE], work, dwell=WINDOWS + vco.BAND_SKIP, step=STEP)
     low, high = table / 1e9
+    print(f"settle_ns = {settle * 1e9:.1f}")
     for band in every:
         print(f"band{band}_low_ghz = {low[band]:.4f}")
         print(f"band{band}_high_ghz = {high[band]:.4f}")
@@ -43,10 +46,10 @@ def main():
     print(f"range_high_margin_pct = {100 * (high.max() / stop - 1):.3f}")
 
     # OPERATING POINT
-    # The port sweep's run at the centre is the operating point.
-    tuned = vco.tune(TARGET, work, step=STEP, final=False)
+    # The band table gives the bands tried at mid code. The port sweep's centre is the operating point.
+    tuned = vco.tune(TARGET, work, step=STEP, final=False, table=table, settle=settle)
     offsets = np.array(vco.PORT_OFFSETS)
-    found = vco.port_sweep(tuned["band"], tuned["dac_code"], work, step=STEP)
+    found = vco.port_sweep(tuned["band"], tuned["dac_code"], work, step=STEP, settle=settle)
     frequency, vreg, chain, core, ring = found[list(offsets).index(0.0)]
     print(f"kvp_band = {tuned['band']}")
     print(f"kvp_dac_code = {tuned['dac_code']}")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from veesample import measure, ngspice
+from veesample import measure, ngspice, vco
 
 BANDS = 32
 CODES = 2048
@@ -54,46 +54,11 @@ def _steps(levels, starts, edge):
 
 # OSCILLATOR CHAIN
 
-def chain(vdd):
-    """Bias, DAC, regulator and ring with the prescaler and output buffer as loads; controls left to the caller."""
-    return [
-        "* oscillator chain",
-        f".include {ngspice.header()}",
-        f".include {ngspice.netlist()}",
-        ".options rshunt=1e10",
-        "",
-        "* SUPPLIES AND REFERENCE",
-        f"vdd vdd 0 {vdd}",
-        "vvref vref_source 0 0.35",
-        "rvref vref_source vref 1k",
-        f"ven en 0 {vdd}",
-        "vmc mc 0 0",
-        "",
-        "* CHAIN",
-        "xbias vdd 0 vref en ibias_cp ibias_dac ibias_reg vcm bias",
-        "ncp_diode ibias_cp ibias_cp 0 0 nmos_rvt l=21n nfin=2",
-        "xdac vdd 0 ibias_dac " + " ".join(f"code{index}" for index in reversed(range(11))) + " iint integral_dac",
-        "xreg vdd 0 ibias_reg en vreg vco_regulator",
-        f"rprop prop_source vprop {PORT_OHMS}",
-        "xvco vreg 0 vprop band4 band3 band2 band1 band0 iint out_p out_n ring_vco",
-        "",
-        "* NEXT STAGES",
-        "xpre vdd 0 out_p mc pre prescaler",
-        "cpre pre 0 1f",
-        "xbuffer vdd 0 out_p out_n clk_p clk_n output_buffer",
-        "cclk_p clk_p 0 40f",
-        "cclk_n clk_n 0 40f",
-        "",
-        "* The kick starts the two rings in antiphase rather than at their metastable point.",
-        ".ic v(out_p)=0 v(xvco.p1)=0.5 v(out_n)=0.5 v(xvco.n1)=0",
-    ]
-
-
 def chain_deck(segments, durations, vdd, record, step=MAX_STEP):
     """One transient through (band, code, offset) segments, each held for its duration."""
     starts = np.concatenate([[0.0], np.cumsum(durations)[:-1]])
     stop = float(np.sum(durations))
-    lines = chain(vdd) + ["", "* CONTROLS"]
+    lines = vco.chain(vdd, PORT_OHMS) + ["", "* CONTROLS"]
     for index in range(5):
         levels = [bits(band, 5)[4 - index] * vdd for band, _, _ in segments]
         lines += _pwl(f"vband{index}", f"band{index}", "0", _steps(levels, starts, EDGE), LOGIC_OHMS)

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -44,7 +45,10 @@ def init_folder():
     loaded = "\n".join(lines)
     lines += [f"osdi '{path}'" for path in own if path.name not in loaded]
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # Runs started side by side each write the file, so it is replaced whole and never seen half written.
+    scratch = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    scratch.write_text("\n".join(lines) + "\n")
+    scratch.replace(folder / ".spiceinit")
     return folder
 
 

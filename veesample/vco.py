@@ -1,4 +1,5 @@
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,14 +13,23 @@ KVP_OFFSET = 0.02              # vprop steps either side of the port's centre fo
 SWING = 0.08                   # calibration swing either side of the port's centre
 # vprop at the centre of the proportional port's linear range, from a sweep of the port at each corner
 PORT_CENTRE = {"tt": 0.29, "ss": 0.29, "ff": 0.29}
-SETTLE = 6e-9                  # regulator and band nodes settle after the ring starts
-WINDOW = 4e-9                  # about 18 cycles at 4.5 GHz averaged
+PORT_OHMS = 1e3                # vprop from vcm as the loop filter holds it
+# The regulator takes up the running ring's current within 9 ns at tt and ff but 29 ns at ss (0.1 MHz, 36 ns runs),
+# so a first sweep holds its first band for HOLD and later runs settle for the time that hold measured.
+HOLD = 32e-9
+SETTLED_HZ = 0.1e6
+SETTLE = 30e-9                 # for runs without a measured settle
+STEP_SETTLE = 0.45             # share of the settle left out after a vprop step, as a 20 mV step moves the ring 1.8 MHz at ss
+SETTLE_WINDOW = 1e-9
+WINDOW = 2e-9                  # about 9 cycles at 4.5 GHz averaged
+OFFSET_EDGE = 20e-12
 MAX_STEP = "1p"
 BUFFER_LOAD = "40f"
 SLOPE_CODES = 128              # code distance for the local slope in tune
-DWELL = 2.5e-9                 # time in each band of a sweep
-BAND_SETTLE = 0.5e-9           # left out of the window after a band step
+DWELL = 1.8e-9                 # time in each band of a sweep
+BAND_SKIP = 0.3e-9             # left out after a band step
 EDGE = 20e-12                  # band bit edges in a sweep
+PROCESSES = 2                  # ngspice runs of one call at once
 
 
 def folder():
@@ -41,7 +51,7 @@ def _check(band, code):
 
 # DECK
 
-def chain(vdd):
+def chain(vdd, port_ohms=PORT_OHMS):
     """The chain with its supplies and loads; band, code and offset sources are left to the caller."""
     return [
         "* loaded oscillator chain",
@@ -62,13 +72,13 @@ def chain(vdd):
         "vmc mc 0 0",
         "",
         "* CHAIN",
-        "* vprop is held at the bias block's vcm, plus an offset, through 1 k, as the loop filter holds it.",
+        "* vprop is held at the bias block's vcm, plus an offset, through port_ohms.",
         "xbias vdd 0 vref en ibias_cp ibias_dac ibias_reg vcm bias",
         "ncp_diode ibias_cp ibias_cp 0 0 nmos_rvt l=21n nfin=2",
         "xdac vdd 0 ibias_dac " + " ".join(f"code{index}" for index in reversed(range(11))) + " iint integral_dac",
         "xreg vdd_core 0 ibias_reg en vreg_out vco_regulator",
         "vring vreg_out vreg 0",
-        "rprop prop_source vprop 1k",
+        f"rprop prop_source vprop {port_ohms:g}",
         "xvco vreg 0 vprop band4 band3 band2 band1 band0 iint out_p out_n ring_vco",
         "",
         "* NEXT STAGES",
@@ -83,89 +93,146 @@ def chain(vdd):
     ]
 
 
-def deck(points, offsets, vdd, settle, window, prefix, step=MAX_STEP):
-    """One deck that runs every (band, code) point at every vprop offset in turn, writing one file a run."""
+def schedule(count, settle, dwell, skip):
+    """Start of each of count segments in one transient and the window measured in it.
+
+    The first segment is held for settle plus its dwell and the others for their dwell (one for all or one a
+    segment); each window leaves out skip after its segment starts, after settle for the first. Returns (starts,
+    windows) with windows of shape (count, 2), in s.
+    """
+    dwell = np.broadcast_to(np.asarray(dwell, dtype=float), (count,))
+    if count < 1 or not np.all(np.isfinite(dwell)) or np.any(dwell <= skip) or not (settle >= 0 and skip >= 0):
+        raise ValueError(f"need at least one segment, each dwell longer than the skip of {skip:g} s and no "
+                         f"negative settle, got {count}, {dwell} and {settle:g}")
+    ends = settle + np.cumsum(dwell)
+    starts = np.concatenate([[0.0], ends[:-1]])
+    return starts, np.column_stack([ends - dwell + skip, ends])
+
+
+def stepped(name, plus, minus, levels, starts, edge=EDGE):
+    """A PWL source that holds each level from its start, with edge-long steps between them."""
+    corners = [(0.0, levels[0])]
+    for start, level in zip(starts[1:], levels[1:]):
+        corners += [(start, corners[-1][1]), (start + edge, level)]
+    return f"{name} {plus} {minus} pwl(" + " ".join(f"{when:.6e} {level:.6g}" for when, level in corners) + ")"
+
+
+def point_deck(band, code, offsets, vdd, settle, window, skip, record, step=MAX_STEP):
+    """The chain at (band, code) with vprop stepped through offsets in one transient, the first measured after
+    settle from the operating point and each further one skip after its step. Returns the deck and the windows."""
+    starts, windows = schedule(len(offsets), settle - skip, skip + window, skip)
     lines = chain(vdd) + ["", "* CONTROLS"]
-    lines += [f"vband{index} band{index} 0 0" for index in range(5)]
-    lines += [f"vcode{index} code{index} 0 0" for index in range(11)]
-    lines += ["voffset prop_source vcm 0", "", ".control"]
-    run = 0
-    for band, code in points:
-        for offset in offsets:
-            lines += [f"alter vband{index} {level * vdd}" for index, level in zip(reversed(range(5)), bits(band, 5))]
-            lines += [f"alter vcode{index} {level * vdd}" for index, level in zip(reversed(range(11)), bits(code, 11))]
-            lines += [
-                f"alter voffset {offset}",
-                f"tran {step} {settle + window:.4g} {settle:.4g} {step}",
-                f"wrdata {prefix}{run}.dat v(out_p) v(vreg) i(vdd) i(vdd_core) i(vring)",
-                f"echo run {run} done",
-                "destroy all",
-            ]
-            run += 1
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    lines += [f"vband{index} band{index} 0 {level * vdd}" for index, level in zip(reversed(range(5)), bits(band, 5))]
+    lines += [f"vcode{index} code{index} 0 {level * vdd}" for index, level in zip(reversed(range(11)), bits(code, 11))]
+    lines.append(stepped("voffset", "prop_source", "vcm", list(offsets), starts, OFFSET_EDGE))
+    lines += ["", ".control", f"tran {step} {windows[-1, 1]:.6e} {windows[0, 0]:.6e} {step}",
+              f"wrdata {record} v(out_p) v(vreg) i(vdd) i(vdd_core) i(vring)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", windows
 
 
-def sweep_deck(bands, codes, vdd, settle, dwell, prefix, step=MAX_STEP):
-    """One deck that steps the band bits through bands in a single transient, once for each code."""
-    lines = chain(vdd) + ["", "* CONTROLS", "* Band bits step every dwell after the first settling time."]
+def sweep_deck(bands, code, vdd, settle, dwell, record, step=MAX_STEP, skip=BAND_SKIP):
+    """The chain at code with the band bits stepped through bands in one transient, the first band held for settle
+    beyond its dwell and recorded from the start. Returns the deck and the windows measured."""
+    starts, windows = schedule(len(bands), settle, dwell, skip)
+    lines = chain(vdd) + ["", "* CONTROLS"]
     for index in range(5):
-        points = [(0.0, bits(bands[0], 5)[4 - index])]
-        for number, band in enumerate(bands[1:], start=1):
-            when = settle + (number - 1) * dwell
-            points += [(when, points[-1][1]), (when + EDGE, bits(band, 5)[4 - index])]
-        text = " ".join(f"{when:.6g} {level * vdd:g}" for when, level in points)
-        lines.append(f"vband{index} band{index} 0 pwl({text})")
-    lines += [f"vcode{index} code{index} 0 0" for index in range(11)]
-    lines += ["voffset prop_source vcm 0", "", ".control"]
-    stop = settle + (len(bands) - 1) * dwell
-    for run, code in enumerate(codes):
-        lines += [f"alter vcode{index} {level * vdd}" for index, level in zip(reversed(range(11)), bits(code, 11))]
-        lines += [
-            f"tran {step} {stop:.4g} {settle - dwell + BAND_SETTLE:.4g} {step}",
-            f"wrdata {prefix}{run}.dat v(out_p) v(vreg) i(vdd)",
-            f"echo run {run} done",
-            "destroy all",
-        ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        levels = [bits(band, 5)[4 - index] * vdd for band in bands]
+        lines.append(stepped(f"vband{index}", f"band{index}", "0", levels, starts))
+    lines += [f"vcode{index} code{index} 0 {level * vdd}" for index, level in zip(reversed(range(11)), bits(code, 11))]
+    lines += ["voffset prop_source vcm 0", "", ".control", f"tran {step} {windows[-1, 1]:.6e} 0 {step}",
+              f"wrdata {record} v(out_p) v(vreg)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", windows
 
 
 # RUNS
 
-def simulate(points, work=None, offsets=(0.0,), settle=SETTLE, window=WINDOW, name="chain", step=MAX_STEP):
+def run_decks(decks, work, minutes=30):
+    """Run each (name, deck) as its own ngspice process, at most PROCESSES at once. Returns the logs in order."""
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        return list(pool.map(lambda item: ngspice.run(item[1], work, item[0], minutes), decks))
+
+
+def mean_over(time, values, start, stop):
+    """Time average of sampled values from start to stop, trapezoidal and interpolated at both ends."""
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    samples = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
+    return float(np.trapezoid(samples, times) / (stop - start))
+
+
+def window_figures(time, out, vreg, currents, windows):
+    """Frequency of out, and the mean of vreg and of each current over whole cycles, in each (start, stop) window.
+
+    The frequency is taken at half the window's mean vreg, first to last rising crossing. Returns an array of
+    shape (windows, 2 + currents).
+    """
+    found = []
+    for start, stop in windows:
+        if not (time[0] <= start < stop <= time[-1]):
+            raise ValueError(f"the record from {time[0]:.4g} to {time[-1]:.4g} s does not hold {start:.4g} to "
+                             f"{stop:.4g} s")
+        level = mean_over(time, vreg, start, stop) / 2
+        frequency = measure.frequency(time, out, level, start, stop)
+        edges = measure.crossings(time, out, level, "rise", minimum=0)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        found.append([frequency] + [mean_over(time, values, edges[0], edges[-1]) for values in [vreg, *currents]])
+    return np.array(found)
+
+
+def settle_time(time, out, vreg, hold, tolerance=SETTLED_HZ, window=SETTLE_WINDOW):
+    """Time from the operating point after which the ring stays within tolerance of its frequency at hold.
+
+    The frequency is taken in back-to-back windows that end at hold, the last one the reference. Returns the end
+    of the last window outside tolerance, or of the first window when none is. Raises when the last two windows
+    differ by more than half the tolerance, as the ring is then still moving at hold.
+    """
+    count = int(hold // window)
+    if count < 3:
+        raise ValueError(f"a hold of {hold:g} s holds fewer than three windows of {window:g} s")
+    ends = hold - window * np.arange(count)[::-1]
+    found = window_figures(time, out, vreg, [], np.column_stack([ends - window, ends]))[:, 0]
+    if abs(found[-1] - found[-2]) > tolerance / 2:
+        raise ngspice.SimulationError(f"the ring still moves {(found[-1] - found[-2]) / 1e6:.3f} MHz in the last "
+                                      f"{window * 1e9:g} ns of a {hold * 1e9:g} ns hold")
+    outside = np.flatnonzero(np.abs(found - found[-1]) > tolerance)
+    return float(ends[outside[-1]] if outside.size else ends[0])
+
+
+def simulate(points, work=None, offsets=(0.0,), settle=SETTLE, window=WINDOW, name="chain", step=MAX_STEP,
+             skip=None):
     """Frequency, mean vreg, chain supply current, ring plus regulator current and the ring's own current of
     each (band, code) point at each vprop offset.
 
-    Returns an array of shape (points, offsets, 5) in Hz, V, A, A and A. One ngspice process runs them all.
+    Returns an array of shape (points, offsets, 5) in Hz, V, A, A and A. Each point is one transient from the
+    operating point in its own ngspice process: the first offset is measured over window after settle, once the
+    regulator has taken up the running ring's current, and each further one after skip from its step (by default
+    STEP_SETTLE of settle). Currents are averaged over whole cycles.
     """
     points = [(int(band), int(code)) for band, code in points]
     if not points:
         raise ValueError("no (band, dac_code) points given")
     for band, code in points:
         _check(band, code)
+    skip = STEP_SETTLE * settle if skip is None else skip
     work = Path(work) if work else folder()
     vdd = ngspice.supply()
-    log = ngspice.run(deck(points, offsets, vdd, settle, window, name, step), work, name, minutes=30)
+    decks = [(f"{name}{number}", point_deck(band, code, offsets, vdd, settle, window, skip, f"{name}{number}.dat",
+                                            step))
+             for number, (band, code) in enumerate(points)]
+    run_decks([(deck_name, text) for deck_name, (text, _) in decks], work)
     results = np.empty((len(points), len(offsets), 5))
-    run = 0
-    for point in range(len(points)):
-        for offset in range(len(offsets)):
-            if f"run {run} done" not in log:
-                raise ngspice.SimulationError(f"{name}: run {run} did not finish")
-            time, out_p, vreg, current, core, ring = ngspice.wrdata(work / f"{name}{run}.dat", 5)
-            supply = float(np.mean(vreg))
-            results[point, offset] = (measure.frequency(time, out_p, supply / 2), supply, -float(np.mean(current)),
-                                      -float(np.mean(core)), float(np.mean(ring)))
-            run += 1
+    for number, (deck_name, (_, windows)) in enumerate(decks):
+        time, out_p, vreg, current, core, ring = ngspice.wrdata(work / f"{deck_name}.dat", 5)
+        results[number] = window_figures(time, out_p, vreg, [-current, -core, ring], windows)
     return results
 
 
-def sweep(bands, codes, work=None, settle=SETTLE, dwell=DWELL, name="sweep", step=MAX_STEP):
+def sweep(bands, codes, work=None, settle=SETTLE, dwell=DWELL, name="sweep", step=MAX_STEP, records=None):
     """Frequency in Hz of every band at every code, shape (codes, bands), stepping bands within one transient.
 
-    Faster than simulate for a whole band table: the regulator settles once for each code, and the ring
-    current, so vreg, hardly moves from band to band.
+    Each code is one transient in its own ngspice process: the regulator settles once, while the first band is
+    held for settle, and the ring current, so vreg, hardly moves from band to band. dwell is one for all bands or
+    one a band. A list given as records gets each code's (time, out_p, vreg).
     """
     bands = [int(band) for band in bands]
     codes = [int(code) for code in codes]
@@ -176,18 +243,23 @@ def sweep(bands, codes, work=None, settle=SETTLE, dwell=DWELL, name="sweep", ste
             _check(band, code)
     work = Path(work) if work else folder()
     vdd = ngspice.supply()
-    log = ngspice.run(sweep_deck(bands, codes, vdd, settle, dwell, name, step), work, name, minutes=30)
+    decks = [(f"{name}{run}", sweep_deck(bands, code, vdd, settle, dwell, f"{name}{run}.dat", step))
+             for run, code in enumerate(codes)]
+    run_decks([(deck_name, text) for deck_name, (text, _) in decks], work)
     table = np.empty((len(codes), len(bands)))
-    for run in range(len(codes)):
-        if f"run {run} done" not in log:
-            raise ngspice.SimulationError(f"{name}: run {run} did not finish")
-        time, out_p, vreg, _ = ngspice.wrdata(work / f"{name}{run}.dat", 3)
-        for position in range(len(bands)):
-            start = settle - dwell + position * dwell + BAND_SETTLE
-            inside = (time >= start) & (time <= start + dwell - BAND_SETTLE)
-            supply = float(np.mean(vreg[inside]))
-            table[run, position] = measure.frequency(time, out_p, supply / 2, start, start + dwell - BAND_SETTLE)
+    for run, (deck_name, (_, windows)) in enumerate(decks):
+        record = ngspice.wrdata(work / f"{deck_name}.dat", 2)
+        table[run] = window_figures(*record, [], windows)[:, 0]
+        if records is not None:
+            records.append(record)
     return table
+
+
+def sweep_settle(bands, codes, work=None, hold=HOLD, dwell=DWELL, name="sweep", step=MAX_STEP):
+    """sweep with the first band held for hold, and the settle time that hold shows, the longest over the codes."""
+    records = []
+    table = sweep(bands, codes, work, hold, dwell, name, step, records)
+    return table, max(settle_time(*record, hold) for record in records)
 
 
 def frequencies(points, work=None, vprop_offset=0.0, **options):
@@ -203,46 +275,72 @@ def kvp(band, code, work=None, **options):
 
 # PRESET SEARCH
 
-def tune(target, work=None, step=MAX_STEP, final=True):
+def near_bands(target, table):
+    """Three bands around the one whose span, in a band table at codes 0 and CODES - 1 of shape (2, BANDS) in Hz,
+    has its middle nearest target, that one first."""
+    table = np.asarray(table, dtype=float)
+    if table.shape != (2, BANDS) or not np.all(np.isfinite(table)):
+        raise ValueError(f"a band table of shape (2, {BANDS}) without NaN is needed, got shape {table.shape}")
+    low, high = table
+    if np.any(high <= low):
+        raise ValueError("the frequency does not rise from code 0 to the top code in every band")
+    if not np.any((low <= target) & (target <= high)):
+        raise ngspice.SimulationError(f"no band reaches {target / 1e9:.3f} GHz")
+    guess = int(np.argmin(np.abs((low + high) / 2 - target)))
+    return [guess] + [band for band in (guess - 1, guess + 1) if 0 <= band < BANDS]
+
+
+def tune(target, work=None, step=MAX_STEP, final=True, table=None, settle=None):
     """Band and DAC code that put the loaded chain nearest target, with Kvp and the local DAC step there.
 
-    Bands are bracketed at mid code from five coarse bands, then the nearest band is picked from three, and
-    the code is found by two secant steps on the DAC. Without final, the closing run at the code (frequency,
-    Kvp, vreg and currents) is left to the caller.
+    The band is the one whose frequency at mid code is nearest target, of three measured at mid code around a
+    guess. The guess comes from a band table at codes 0 and CODES - 1 (shape (2, BANDS), with the settle time that
+    measured it) when one is given, and otherwise from five coarse bands at mid code, whose hold measures the settle
+    time. A secant run SLOPE_CODES from mid code, toward target, then finds the code, and a second one SLOPE_CODES
+    across it when it lies outside the first. Without final, the closing run at the code (frequency, Kvp, vreg and
+    currents) is left to the caller.
     """
     work = Path(work) if work else folder()
-    coarse = [0, 8, 16, 24, BANDS - 1]
-    found = sweep(coarse, [MID_CODE], work, name="coarse", step=step)[0]
-    if not (found[-1] <= target <= found[0]):
-        raise ngspice.SimulationError(f"{target / 1e9:.3f} GHz lies outside {found[-1] / 1e9:.3f} to "
-                                      f"{found[0] / 1e9:.3f} GHz at mid code")
+    if table is None:
+        coarse = [0, 8, 16, 24, BANDS - 1]
+        found, settle = sweep_settle(coarse, [MID_CODE], work, name="coarse", step=step)
+        found = found[0]
+        if not (found[-1] <= target <= found[0]):
+            raise ngspice.SimulationError(f"{target / 1e9:.3f} GHz lies outside {found[-1] / 1e9:.3f} to "
+                                          f"{found[0] / 1e9:.3f} GHz at mid code")
+        # Capacitance, so 1/f, is near linear in the band code.
+        guess = int(round(np.interp(1 / target, 1 / found, coarse)))
+        near = [guess] + [band for band in (guess - 1, guess + 1) if 0 <= band < BANDS]
+    else:
+        near = near_bands(target, table)
+        settle = SETTLE if settle is None else settle
+    at_mid = sweep(near, [MID_CODE], work, settle=settle, name="bands", step=step)[0]
+    nearest = int(np.argmin(np.abs(at_mid - target)))
+    band, at_mid = near[nearest], float(at_mid[nearest])
 
-    # Capacitance, so 1/f, is near linear in the band code.
-    guess = int(round(np.interp(1 / target, 1 / found, coarse)))
-    near = [band for band in (guess - 1, guess, guess + 1) if 0 <= band < BANDS]
-    found = sweep(near, [MID_CODE], work, name="bands", step=step)[0]
-    band = near[int(np.argmin(np.abs(found - target)))]
-    at_mid = found[near.index(band)]
-
-    points = [(band, MID_CODE - SLOPE_CODES), (band, MID_CODE + SLOPE_CODES)]
+    # The bands run's frequency at mid code is the first point of the secant.
+    lower = MID_CODE if target >= at_mid else MID_CODE - SLOPE_CODES
+    other = lower + SLOPE_CODES if lower == MID_CODE else lower
+    found = frequencies([(band, other)], work, settle=settle, name="secant_a", step=step)[0]
+    low_hz, high_hz = (at_mid, found) if lower == MID_CODE else (found, at_mid)
     for attempt in range(2):
-        low_hz, high_hz = frequencies(points, work, name=f"secant{attempt}", step=step)
-        slope = (high_hz - low_hz) / (points[1][1] - points[0][1])
+        slope = (high_hz - low_hz) / SLOPE_CODES
         if slope <= 0:
             raise ngspice.SimulationError(f"frequency does not rise with the DAC code in band {band}")
-        code = int(np.clip(round(points[0][1] + (target - low_hz) / slope), 0, CODES - 1))
-        lower = int(np.clip(code - SLOPE_CODES // 2, 0, CODES - 2))
-        points = [(band, lower), (band, min(lower + SLOPE_CODES, CODES - 1))]
+        code = int(np.clip(round(lower + (target - low_hz) / slope), 0, CODES - 1))
+        if attempt or lower <= code <= lower + SLOPE_CODES:
+            break
+        lower = int(np.clip(code - SLOPE_CODES // 2, 0, CODES - 1 - SLOPE_CODES))
+        low_hz, high_hz = frequencies([(band, lower), (band, lower + SLOPE_CODES)], work, settle=settle,
+                                      name="secant_b", step=step)
 
+    tuned = {"band": band, "dac_code": code, "band_mid_code_hz": at_mid, "hz_per_code": slope, "settle_s": settle}
     if not final:
-        return {"band": band, "dac_code": code, "band_mid_code_hz": at_mid, "hz_per_code": slope}
-    final = simulate([(band, code)], work, offsets=(-KVP_OFFSET, 0.0, KVP_OFFSET), name="final", step=step)[0]
-    return {
-        "band": band,
-        "dac_code": code,
+        return tuned
+    final = simulate([(band, code)], work, offsets=(-KVP_OFFSET, 0.0, KVP_OFFSET), settle=settle, name="final",
+                     step=step)[0]
+    return tuned | {
         "frequency_hz": final[1, 0],
-        "band_mid_code_hz": at_mid,
-        "hz_per_code": slope,
         "kvp_hz_per_v": (final[2, 0] - final[0, 0]) / (2 * KVP_OFFSET),
         "vreg_v": final[1, 1],
         "supply_a": final[1, 2],
@@ -286,9 +384,9 @@ def port_slopes(offsets, frequencies):
 PORT_OFFSETS = (-SWING, -SWING / 2, -KVP_OFFSET, 0.0, KVP_OFFSET, SWING / 2, SWING)
 
 
-def port_sweep(band, code, work=None, offsets=PORT_OFFSETS, step=MAX_STEP):
+def port_sweep(band, code, work=None, offsets=PORT_OFFSETS, step=MAX_STEP, settle=SETTLE):
     """simulate's figures at (band, code) over vprop offsets across the port's centre, shape (offsets, 5)."""
-    return simulate([(band, code)], work, offsets=tuple(offsets), name="port", step=step)[0]
+    return simulate([(band, code)], work, offsets=tuple(offsets), settle=settle, name="port", step=step)[0]
 
 
 # SUPPLY

@@ -1,0 +1,145 @@
+import math
+
+import numpy as np
+import pytest
+
+from veesample import ngspice, vco
+
+NS = 1e-9
+
+
+def ring(frequency, stop, step=1e-12):
+    """out_p for a ring whose frequency follows frequency(time), and a flat vreg."""
+    time = np.arange(0, stop, step)
+    phase = 2 * np.pi * np.cumsum(frequency(time)) * step
+    return time, 0.21 + 0.2 * np.sin(phase), np.full(time.size, 0.42)
+
+
+# SCHEDULE
+
+def test_schedule_known_windows():
+    starts, windows = vco.schedule(3, 10 * NS, 2 * NS, 0.5 * NS)
+    assert starts == pytest.approx([0, 12 * NS, 14 * NS])
+    assert windows == pytest.approx(np.array([[10.5, 12], [12.5, 14], [14.5, 16]]) * NS)
+
+
+def test_schedule_dwell_a_segment():
+    starts, windows = vco.schedule(3, 30 * NS, [1 * NS, 2 * NS, 3 * NS], 0.3 * NS)
+    assert starts == pytest.approx([0, 31 * NS, 33 * NS])
+    assert windows[:, 1] == pytest.approx([31 * NS, 33 * NS, 36 * NS])
+    assert windows[:, 1] - windows[:, 0] == pytest.approx([0.7 * NS, 1.7 * NS, 2.7 * NS])
+
+
+@pytest.mark.parametrize("count, settle, dwell, skip", [
+    (0, 10 * NS, 2 * NS, 0.5 * NS),
+    (3, 10 * NS, 0.5 * NS, 0.5 * NS),
+    (3, -1 * NS, 2 * NS, 0.5 * NS),
+    (3, 10 * NS, [2 * NS, math.nan, 2 * NS], 0.5 * NS),
+    (3, 10 * NS, [2 * NS, 2 * NS], 0.5 * NS),
+])
+def test_garbled_schedule_raises(count, settle, dwell, skip):
+    with pytest.raises(ValueError):
+        vco.schedule(count, settle, dwell, skip)
+
+
+def test_stepped_source_holds_each_level_from_its_start():
+    line = vco.stepped("voffset", "prop_source", "vcm", [-0.08, 0.0, 0.08], [0.0, 10 * NS, 12 * NS], 20e-12)
+    corners = [float(value) for value in line[line.index("(") + 1:-1].split()]
+    assert line.startswith("voffset prop_source vcm pwl(")
+    assert corners == pytest.approx([0, -0.08, 10e-9, -0.08, 10.02e-9, 0.0, 12e-9, 0.0, 12.02e-9, 0.08])
+
+
+# WINDOWS
+
+def test_mean_over_uneven_samples():
+    time = np.array([0.0, 1.0, 1.5, 4.0, 10.0])
+    assert vco.mean_over(time, 2 * time, 1.0, 4.0) == pytest.approx(5.0)
+    assert vco.mean_over(time, 2 * time, 0.5, 9.0) == pytest.approx(9.5)
+
+
+def test_window_figures_known_segments():
+    time, out, vreg = ring(lambda t: np.where(t < 5 * NS, 4.0e9, 4.5e9), 10 * NS)
+    current = np.where(time < 5 * NS, 1e-3, 2e-3)
+    found = vco.window_figures(time, out, vreg, [current], [(1 * NS, 5 * NS), (6 * NS, 9.9 * NS)])
+    assert found[:, 0] == pytest.approx([4.0e9, 4.5e9], rel=1e-4)
+    assert found[:, 1] == pytest.approx([0.42, 0.42])
+    assert found[:, 2] == pytest.approx([1e-3, 2e-3], rel=1e-6)
+    swapped = vco.window_figures(time, out, vreg, [current], [(6 * NS, 9.9 * NS), (1 * NS, 5 * NS)])
+    assert swapped == pytest.approx(found[::-1])
+
+
+def test_window_figures_average_whole_cycles():
+    # A current that follows the ring's phase averages to its offset over whole cycles only.
+    time, out, vreg = ring(lambda t: np.full(t.size, 4.5e9), 5 * NS)
+    current = 1e-3 + 0.5e-3 * (out - 0.21) / 0.2
+    found = vco.window_figures(time, out, vreg, [current], [(0.1 * NS, 4.9 * NS)])
+    assert found[0, 2] == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_window_figures_garbled_raise():
+    time, out, vreg = ring(lambda t: np.full(t.size, 4.5e9), 5 * NS)
+    with pytest.raises(ValueError):
+        vco.window_figures(time, out, vreg, [], [(4 * NS, 6 * NS)])
+    with pytest.raises(ValueError):
+        vco.window_figures(time, np.full(time.size, 0.1), vreg, [], [(1 * NS, 4 * NS)])
+
+
+# SETTLING
+
+def settling(tau, start=60e6, final=4.18e9, stop=32 * NS):
+    return ring(lambda t: final + start * np.exp(-t / tau), stop)
+
+
+def test_settle_time_known_answer():
+    # A 1 ns window ending at t sits 60 MHz tau (exp(1 ns / tau) - 1) exp(-t / tau) above the settled ring, and the
+    # window ending at the hold (0.055 MHz above it for 4.5 ns) is the reference. The last window more than 0.1 MHz
+    # off ends at 27 ns for 4.5 ns (0.111 MHz, then 0.079) and at 13 ns for 2 ns (0.117 MHz, then 0.071).
+    assert vco.settle_time(*settling(4.5 * NS), 32 * NS) == pytest.approx(27 * NS, abs=0.01 * NS)
+    assert vco.settle_time(*settling(2 * NS), 32 * NS) == pytest.approx(13 * NS, abs=0.01 * NS)
+
+
+def test_settled_ring_needs_one_window():
+    assert vco.settle_time(*settling(4.5 * NS, start=0.0), 32 * NS) == pytest.approx(1 * NS)
+
+
+def test_ring_still_moving_at_the_hold_raises():
+    with pytest.raises(ngspice.SimulationError):
+        vco.settle_time(*settling(20 * NS), 32 * NS)
+
+
+def test_short_hold_raises():
+    with pytest.raises(ValueError):
+        vco.settle_time(*settling(1 * NS, stop=3 * NS), 2.5 * NS)
+
+
+# BAND GUESS
+
+TABLE = np.array([np.linspace(5.3e9, 2.6e9, vco.BANDS), np.linspace(6.1e9, 3.0e9, vco.BANDS)])
+
+
+def test_near_bands_known_answer():
+    middles = TABLE.mean(axis=0)
+    guess = int(np.argmin(np.abs(middles - 4.5e9)))
+    assert vco.near_bands(4.5e9, TABLE) == [guess, guess - 1, guess + 1]
+    assert guess == 13
+
+
+def test_near_bands_at_the_edge_of_the_table():
+    assert vco.near_bands(5.7e9, TABLE) == [0, 1]
+    assert vco.near_bands(2.8e9, TABLE) == [31, 30]
+
+
+def test_near_bands_out_of_reach_raises():
+    with pytest.raises(ngspice.SimulationError):
+        vco.near_bands(7.0e9, TABLE)
+
+
+@pytest.mark.parametrize("table", [
+    TABLE[:, :-1],
+    TABLE[::-1],
+    np.where(np.arange(vco.BANDS) == 4, math.nan, TABLE),
+    TABLE.T,
+])
+def test_garbled_table_raises(table):
+    with pytest.raises(ValueError):
+        vco.near_bands(4.5e9, table)
