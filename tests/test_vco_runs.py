@@ -143,3 +143,23 @@ def test_near_bands_out_of_reach_raises():
 def test_garbled_table_raises(table):
     with pytest.raises(ValueError):
         vco.near_bands(4.5e9, table)
+
+
+# SECANT
+
+def test_secant_known_answer():
+    code, slope = vco.secant(4.5e9, 1024, 4.48e9, 4.48e9 + 128 * 0.3e6)
+    assert slope == pytest.approx(0.3e6)
+    assert code == 1024 + 67
+    assert vco.secant(4.47e9, 1024, 4.48e9, 4.48e9 + 128 * 0.3e6)[0] == 1024 - 33
+
+
+def test_secant_clips_to_the_dac_range():
+    assert vco.secant(5.0e9, 1024, 4.48e9, 4.48e9 + 128 * 0.3e6)[0] == vco.CODES - 1
+    assert vco.secant(4.0e9, 1024, 4.48e9, 4.48e9 + 128 * 0.3e6)[0] == 0
+
+
+@pytest.mark.parametrize("low, high", [(4.50e9, 4.48e9), (4.50e9, 4.50e9), (4.50e9, math.nan)])
+def test_secant_without_a_rising_dac_raises(low, high):
+    with pytest.raises(ngspice.SimulationError):
+        vco.secant(4.5e9, 1024, low, high)

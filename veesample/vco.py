@@ -290,6 +290,16 @@ def near_bands(target, table):
     return [guess] + [band for band in (guess - 1, guess + 1) if 0 <= band < BANDS]
 
 
+def secant(target, lower, low_hz, high_hz, span=SLOPE_CODES):
+    """DAC code for target on the line through the frequencies at codes lower and lower + span, and the line's
+    slope in Hz per code. Raises when the frequency does not rise with the code."""
+    slope = (high_hz - low_hz) / span
+    if not (np.isfinite(slope) and slope > 0):
+        raise ngspice.SimulationError(f"the frequency does not rise with the DAC code ({low_hz / 1e6:.1f} MHz at "
+                                      f"{lower}, {high_hz / 1e6:.1f} MHz at {lower + span})")
+    return int(np.clip(round(lower + (target - low_hz) / slope), 0, CODES - 1)), float(slope)
+
+
 def tune(target, work=None, step=MAX_STEP, final=True, table=None, settle=None):
     """Band and DAC code that put the loaded chain nearest target, with Kvp and the local DAC step there.
 
@@ -324,10 +334,7 @@ def tune(target, work=None, step=MAX_STEP, final=True, table=None, settle=None):
     found = frequencies([(band, other)], work, settle=settle, name="secant_a", step=step)[0]
     low_hz, high_hz = (at_mid, found) if lower == MID_CODE else (found, at_mid)
     for attempt in range(2):
-        slope = (high_hz - low_hz) / SLOPE_CODES
-        if slope <= 0:
-            raise ngspice.SimulationError(f"frequency does not rise with the DAC code in band {band}")
-        code = int(np.clip(round(lower + (target - low_hz) / slope), 0, CODES - 1))
+        code, slope = secant(target, lower, low_hz, high_hz)
         if attempt or lower <= code <= lower + SLOPE_CODES:
             break
         lower = int(np.clip(code - SLOPE_CODES // 2, 0, CODES - 1 - SLOPE_CODES))
