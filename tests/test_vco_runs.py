@@ -163,3 +163,11 @@ def test_secant_clips_to_the_dac_range():
 def test_secant_without_a_rising_dac_raises(low, high):
     with pytest.raises(ngspice.SimulationError):
         vco.secant(4.5e9, 1024, low, high)
+
+
+def test_window_may_end_a_rounding_past_the_record():
+    time, out, vreg = ring(lambda t: np.full(t.size, 4.5e9), 5 * NS)
+    found = vco.window_figures(time, out, vreg, [], [(1 * NS, time[-1] + 2e-15)])
+    assert found[0, 0] == pytest.approx(4.5e9, rel=1e-4)
+    with pytest.raises(ValueError):
+        vco.window_figures(time, out, vreg, [], [(1 * NS, time[-1] + 1e-12)])

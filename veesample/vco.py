@@ -168,6 +168,8 @@ def window_figures(time, out, vreg, currents, windows):
     """
     found = []
     for start, stop in windows:
+        # The stop time is written to the deck to 7 digits, so the record may end a few fs short of it.
+        stop = min(stop, time[-1]) if stop - time[-1] < 1e-13 else stop
         if not (time[0] <= start < stop <= time[-1]):
             raise ValueError(f"the record from {time[0]:.4g} to {time[-1]:.4g} s does not hold {start:.4g} to "
                              f"{stop:.4g} s")
