@@ -98,6 +98,11 @@ def test_settle_time_known_answer():
     assert vco.settle_time(*settling(2 * NS), 32 * NS) == pytest.approx(13 * NS, abs=0.01 * NS)
 
 
+def test_settle_time_with_a_wider_tolerance():
+    # 2.94 MHz off in the window ending at 14 ns, 2.34 MHz in the next.
+    assert vco.settle_time(*settling(4.5 * NS), 32 * NS, 2.5e6) == pytest.approx(14 * NS, abs=0.01 * NS)
+
+
 def test_settled_ring_needs_one_window():
     assert vco.settle_time(*settling(4.5 * NS, start=0.0), 32 * NS) == pytest.approx(1 * NS)
 
@@ -171,3 +176,12 @@ def test_window_may_end_a_rounding_past_the_record():
     assert found[0, 0] == pytest.approx(4.5e9, rel=1e-4)
     with pytest.raises(ValueError):
         vco.window_figures(time, out, vreg, [], [(1 * NS, time[-1] + 1e-12)])
+
+
+def test_point_deck_windows_follow_settle_and_skip():
+    text, windows = vco.point_deck(9, 1074, (-0.02, 0.0, 0.02), 0.7, 15 * NS, 2 * NS, 4 * NS, "port0.dat", "2p")
+    assert windows == pytest.approx(np.array([[15, 17], [21, 23], [27, 29]]) * NS)
+    assert "tran 2p 2.900000e-08 1.500000e-08 2p" in text
+    assert "vcode10 code10 0 0.7" in text and "vcode0 code0 0 0.0" in text and "vband0 band0 0 0.7" in text
+    _, windows = vco.point_deck(9, 1074, (-0.02, 0.0), 0.7, 3 * NS, 2 * NS, 4 * NS, "port0.dat", "2p")
+    assert windows == pytest.approx(np.array([[4, 6], [10, 12]]) * NS)

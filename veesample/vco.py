@@ -19,7 +19,10 @@ PORT_OHMS = 1e3                # vprop from vcm as the loop filter holds it
 HOLD = 32e-9
 SETTLED_HZ = 0.1e6
 SETTLE = 30e-9                 # for runs without a measured settle
-STEP_SETTLE = 0.45             # share of the settle left out after a vprop step, as a 20 mV step moves the ring 1.8 MHz at ss
+# A vprop step of 40 mV moves the ring's current by about 3%, where the start moves it from near nothing, so the
+# regulator takes up a step as the start within a tolerance 25 times wider.
+STEP_SHARE = 0.04
+STEP_SETTLE = 15e-9            # for runs without a measured settle, the ss figure
 SETTLE_WINDOW = 1e-9
 WINDOW = 2e-9                  # about 9 cycles at 4.5 GHz averaged
 OFFSET_EDGE = 20e-12
@@ -120,7 +123,7 @@ def stepped(name, plus, minus, levels, starts, edge=EDGE):
 def point_deck(band, code, offsets, vdd, settle, window, skip, record, step=MAX_STEP):
     """The chain at (band, code) with vprop stepped through offsets in one transient, the first measured after
     settle from the operating point and each further one skip after its step. Returns the deck and the windows."""
-    starts, windows = schedule(len(offsets), settle - skip, skip + window, skip)
+    starts, windows = schedule(len(offsets), max(settle - skip, 0.0), skip + window, skip)
     lines = chain(vdd) + ["", "* CONTROLS"]
     lines += [f"vband{index} band{index} 0 {level * vdd}" for index, level in zip(reversed(range(5)), bits(band, 5))]
     lines += [f"vcode{index} code{index} 0 {level * vdd}" for index, level in zip(reversed(range(11)), bits(code, 11))]
@@ -201,21 +204,20 @@ def settle_time(time, out, vreg, hold, tolerance=SETTLED_HZ, window=SETTLE_WINDO
 
 
 def simulate(points, work=None, offsets=(0.0,), settle=SETTLE, window=WINDOW, name="chain", step=MAX_STEP,
-             skip=None):
+             skip=STEP_SETTLE):
     """Frequency, mean vreg, chain supply current, ring plus regulator current and the ring's own current of
     each (band, code) point at each vprop offset.
 
     Returns an array of shape (points, offsets, 5) in Hz, V, A, A and A. Each point is one transient from the
     operating point in its own ngspice process: the first offset is measured over window after settle, once the
-    regulator has taken up the running ring's current, and each further one after skip from its step (by default
-    STEP_SETTLE of settle). Currents are averaged over whole cycles.
+    regulator has taken up the running ring's current, and each further one after skip from its step. Currents are
+    averaged over whole cycles.
     """
     points = [(int(band), int(code)) for band, code in points]
     if not points:
         raise ValueError("no (band, dac_code) points given")
     for band, code in points:
         _check(band, code)
-    skip = STEP_SETTLE * settle if skip is None else skip
     work = Path(work) if work else folder()
     vdd = ngspice.supply()
     decks = [(f"{name}{number}", point_deck(band, code, offsets, vdd, settle, window, skip, f"{name}{number}.dat",
@@ -258,10 +260,12 @@ def sweep(bands, codes, work=None, settle=SETTLE, dwell=DWELL, name="sweep", ste
 
 
 def sweep_settle(bands, codes, work=None, hold=HOLD, dwell=DWELL, name="sweep", step=MAX_STEP):
-    """sweep with the first band held for hold, and the settle time that hold shows, the longest over the codes."""
+    """sweep with the first band held for hold, and the settle times that hold shows, the longest over the codes:
+    after the start, to SETTLED_HZ, and after a vprop step, to SETTLED_HZ over STEP_SHARE."""
     records = []
     table = sweep(bands, codes, work, hold, dwell, name, step, records)
-    return table, max(settle_time(*record, hold) for record in records)
+    return (table, max(settle_time(*record, hold) for record in records),
+            max(settle_time(*record, hold, SETTLED_HZ / STEP_SHARE) for record in records))
 
 
 def frequencies(points, work=None, vprop_offset=0.0, **options):
@@ -302,20 +306,20 @@ def secant(target, lower, low_hz, high_hz, span=SLOPE_CODES):
     return int(np.clip(round(lower + (target - low_hz) / slope), 0, CODES - 1)), float(slope)
 
 
-def tune(target, work=None, step=MAX_STEP, final=True, table=None, settle=None):
+def tune(target, work=None, step=MAX_STEP, final=True, table=None, settle=SETTLE, skip=STEP_SETTLE):
     """Band and DAC code that put the loaded chain nearest target, with Kvp and the local DAC step there.
 
     The band is the one whose frequency at mid code is nearest target, of three measured at mid code around a
-    guess. The guess comes from a band table at codes 0 and CODES - 1 (shape (2, BANDS), with the settle time that
-    measured it) when one is given, and otherwise from five coarse bands at mid code, whose hold measures the settle
-    time. A secant run SLOPE_CODES from mid code, toward target, then finds the code, and a second one SLOPE_CODES
+    guess. The guess comes from a band table at codes 0 and CODES - 1 (shape (2, BANDS), with the settle times
+    sweep_settle gave with it) when one is given, and otherwise from five coarse bands at mid code, whose hold
+    measures the settle times. A secant run SLOPE_CODES from mid code, toward target, then finds the code, and a second one SLOPE_CODES
     across it when it lies outside the first. Without final, the closing run at the code (frequency, Kvp, vreg and
     currents) is left to the caller.
     """
     work = Path(work) if work else folder()
     if table is None:
         coarse = [0, 8, 16, 24, BANDS - 1]
-        found, settle = sweep_settle(coarse, [MID_CODE], work, name="coarse", step=step)
+        found, settle, skip = sweep_settle(coarse, [MID_CODE], work, name="coarse", step=step)
         found = found[0]
         if not (found[-1] <= target <= found[0]):
             raise ngspice.SimulationError(f"{target / 1e9:.3f} GHz lies outside {found[-1] / 1e9:.3f} to "
@@ -325,7 +329,6 @@ def tune(target, work=None, step=MAX_STEP, final=True, table=None, settle=None):
         near = [guess] + [band for band in (guess - 1, guess + 1) if 0 <= band < BANDS]
     else:
         near = near_bands(target, table)
-        settle = SETTLE if settle is None else settle
     at_mid = sweep(near, [MID_CODE], work, settle=settle, name="bands", step=step)[0]
     nearest = int(np.argmin(np.abs(at_mid - target)))
     band, at_mid = near[nearest], float(at_mid[nearest])
@@ -343,11 +346,12 @@ def tune(target, work=None, step=MAX_STEP, final=True, table=None, settle=None):
         low_hz, high_hz = frequencies([(band, lower), (band, lower + SLOPE_CODES)], work, settle=settle,
                                       name="secant_b", step=step)
 
-    tuned = {"band": band, "dac_code": code, "band_mid_code_hz": at_mid, "hz_per_code": slope, "settle_s": settle}
+    tuned = {"band": band, "dac_code": code, "band_mid_code_hz": at_mid, "hz_per_code": slope, "settle_s": settle,
+             "step_settle_s": skip}
     if not final:
         return tuned
     final = simulate([(band, code)], work, offsets=(-KVP_OFFSET, 0.0, KVP_OFFSET), settle=settle, name="final",
-                     step=step)[0]
+                     step=step, skip=skip)[0]
     return tuned | {
         "frequency_hz": final[1, 0],
         "kvp_hz_per_v": (final[2, 0] - final[0, 0]) / (2 * KVP_OFFSET),
@@ -393,9 +397,10 @@ def port_slopes(offsets, frequencies):
 PORT_OFFSETS = (-SWING, -SWING / 2, -KVP_OFFSET, 0.0, KVP_OFFSET, SWING / 2, SWING)
 
 
-def port_sweep(band, code, work=None, offsets=PORT_OFFSETS, step=MAX_STEP, settle=SETTLE):
+def port_sweep(band, code, work=None, offsets=PORT_OFFSETS, step=MAX_STEP, settle=SETTLE, skip=STEP_SETTLE):
     """simulate's figures at (band, code) over vprop offsets across the port's centre, shape (offsets, 5)."""
-    return simulate([(band, code)], work, offsets=tuple(offsets), settle=settle, name="port", step=step)[0]
+    return simulate([(band, code)], work, offsets=tuple(offsets), settle=settle, name="port", step=step,
+                    skip=skip)[0]
 
 
 # SUPPLY
