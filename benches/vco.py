@@ -10,8 +10,8 @@ LOW_CODE = 0
 HIGH_CODE = vco.CODES - 1
 TARGET = 4.5e9
 STEP = "2p"                    # 0.02% from a 1 ps run at 4.3 GHz, half the time
-# Each window holds three periods of its band at code 0 at ss, where 1/f rises near linearly with the band code
-# from 4.39 GHz at band 0 to 1.96 GHz at band 31.
+# Each window holds three periods of its band at code 0 at ss, where the ring falls from 4.39 GHz at band 0 to
+# 1.96 GHz at band 31 with its period near linear in the band code.
 WINDOWS = np.linspace(0.75e-9, 1.55e-9, vco.BANDS)
 
 
