@@ -170,18 +170,20 @@ def test_secant_without_a_rising_dac_raises(low, high):
         vco.secant(4.5e9, 1024, low, high)
 
 
-def test_window_may_end_a_rounding_past_the_record():
+def test_window_may_reach_a_rounding_past_the_record():
     time, out, vreg = ring(lambda t: np.full(t.size, 4.5e9), 5 * NS)
-    found = vco.window_figures(time, out, vreg, [], [(1 * NS, time[-1] + 2e-15)])
-    assert found[0, 0] == pytest.approx(4.5e9, rel=1e-4)
+    found = vco.window_figures(time, out, vreg, [], [(1 * NS, time[-1] + 2e-15), (time[0] - 2e-15, 4 * NS)])
+    assert found[:, 0] == pytest.approx([4.5e9, 4.5e9], rel=1e-4)
     with pytest.raises(ValueError):
         vco.window_figures(time, out, vreg, [], [(1 * NS, time[-1] + 1e-12)])
+    with pytest.raises(ValueError):
+        vco.window_figures(time, out, vreg, [], [(time[0] - 1e-12, 4 * NS)])
 
 
 def test_point_deck_windows_follow_settle_and_skip():
     text, windows = vco.point_deck(9, 1074, (-0.02, 0.0, 0.02), 0.7, 15 * NS, 2 * NS, 4 * NS, "port0.dat", "2p")
     assert windows == pytest.approx(np.array([[15, 17], [21, 23], [27, 29]]) * NS)
-    assert "tran 2p 2.900000e-08 1.500000e-08 2p" in text
+    assert "tran 2p 2.900000e-08 1.495000e-08 2p" in text
     assert "vcode10 code10 0 0.7" in text and "vcode0 code0 0 0.0" in text and "vband0 band0 0 0.7" in text
     _, windows = vco.point_deck(9, 1074, (-0.02, 0.0), 0.7, 3 * NS, 2 * NS, 4 * NS, "port0.dat", "2p")
     assert windows == pytest.approx(np.array([[4, 6], [10, 12]]) * NS)

@@ -26,6 +26,7 @@ STEP_SETTLE = 15e-9            # for runs without a measured settle, the ss figu
 SETTLE_WINDOW = 1e-9
 WINDOW = 2e-9                  # about 9 cycles at 4.5 GHz averaged
 OFFSET_EDGE = 20e-12
+LEAD = 50e-12
 MAX_STEP = "1p"
 BUFFER_LOAD = "40f"
 SLOPE_CODES = 128              # code distance for the local slope in tune
@@ -128,7 +129,8 @@ def point_deck(band, code, offsets, vdd, settle, window, skip, record, step=MAX_
     lines += [f"vband{index} band{index} 0 {level * vdd}" for index, level in zip(reversed(range(5)), bits(band, 5))]
     lines += [f"vcode{index} code{index} 0 {level * vdd}" for index, level in zip(reversed(range(11)), bits(code, 11))]
     lines.append(stepped("voffset", "prop_source", "vcm", list(offsets), starts, OFFSET_EDGE))
-    lines += ["", ".control", f"tran {step} {windows[-1, 1]:.6e} {windows[0, 0]:.6e} {step}",
+    # The record starts a little ahead of the first window, as its first point may fall a step after the start.
+    lines += ["", ".control", f"tran {step} {windows[-1, 1]:.6e} {windows[0, 0] - LEAD:.6e} {step}",
               f"wrdata {record} v(out_p) v(vreg) i(vdd) i(vdd_core) i(vring)", ".endc", ".end"]
     return "\n".join(lines) + "\n", windows
 
@@ -171,7 +173,8 @@ def window_figures(time, out, vreg, currents, windows):
     """
     found = []
     for start, stop in windows:
-        # The stop time is written to the deck to 7 digits, so the record may end a few fs short of it.
+        # Times are written to the deck to 7 digits, so the record may start or end a few fs inside a window.
+        start = max(start, time[0]) if time[0] - start < 1e-13 else start
         stop = min(stop, time[-1]) if stop - time[-1] < 1e-13 else stop
         if not (time[0] <= start < stop <= time[-1]):
             raise ValueError(f"the record from {time[0]:.4g} to {time[-1]:.4g} s does not hold {start:.4g} to "
