@@ -315,8 +315,8 @@ def tune(target, work=None, step=MAX_STEP, final=True, table=None, settle=SETTLE
     The band is the one whose frequency at mid code is nearest target, of three measured at mid code around a
     guess. The guess comes from a band table at codes 0 and CODES - 1 (shape (2, BANDS), with the settle times
     sweep_settle gave with it) when one is given, and otherwise from five coarse bands at mid code, whose hold
-    measures the settle times. A secant run SLOPE_CODES from mid code, toward target, then finds the code, and a second one SLOPE_CODES
-    across it when it lies outside the first. Without final, the closing run at the code (frequency, Kvp, vreg and
+    measures the settle times. Two runs SLOPE_CODES apart then find the code on their secant, and two more across
+    that code when it lies outside them. Without final, the closing run at the code (frequency, Kvp, vreg and
     currents) is left to the caller.
     """
     work = Path(work) if work else folder()
@@ -336,18 +336,20 @@ def tune(target, work=None, step=MAX_STEP, final=True, table=None, settle=SETTLE
     nearest = int(np.argmin(np.abs(at_mid - target)))
     band, at_mid = near[nearest], float(at_mid[nearest])
 
-    # The bands run's frequency at mid code is the first point of the secant.
-    lower = MID_CODE if target >= at_mid else MID_CODE - SLOPE_CODES
-    other = lower + SLOPE_CODES if lower == MID_CODE else lower
-    found = frequencies([(band, other)], work, settle=settle, name="secant_a", step=step)[0]
-    low_hz, high_hz = (at_mid, found) if lower == MID_CODE else (found, at_mid)
+    # The secant runs start SLOPE_CODES across the code that the band table's straight line puts target at, or
+    # across mid code without a table.
+    centre = MID_CODE
+    if table is not None:
+        low, high = np.asarray(table, dtype=float)[:, band]
+        centre = int(np.clip(round(MID_CODE + (target - at_mid) * (CODES - 1) / (high - low)), 0, CODES - 1))
     for attempt in range(2):
-        code, slope = secant(target, lower, low_hz, high_hz)
-        if attempt or lower <= code <= lower + SLOPE_CODES:
-            break
-        lower = int(np.clip(code - SLOPE_CODES // 2, 0, CODES - 1 - SLOPE_CODES))
+        lower = int(np.clip(centre - SLOPE_CODES // 2, 0, CODES - 1 - SLOPE_CODES))
         low_hz, high_hz = frequencies([(band, lower), (band, lower + SLOPE_CODES)], work, settle=settle,
-                                      name="secant_b", step=step)
+                                      name=f"secant{attempt}_", step=step)
+        code, slope = secant(target, lower, low_hz, high_hz)
+        if lower <= code <= lower + SLOPE_CODES:
+            break
+        centre = code
 
     tuned = {"band": band, "dac_code": code, "band_mid_code_hz": at_mid, "hz_per_code": slope, "settle_s": settle,
              "step_settle_s": skip}
