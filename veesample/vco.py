@@ -14,15 +14,15 @@ SWING = 0.08                   # calibration swing either side of the port's cen
 # vprop at the centre of the proportional port's linear range, from a sweep of the port at each corner
 PORT_CENTRE = {"tt": 0.29, "ss": 0.29, "ff": 0.29}
 PORT_OHMS = 1e3                # vprop from vcm as the loop filter holds it
-# The regulator takes up the running ring's current within 9 ns at tt and ff but 29 ns at ss (0.1 MHz, 36 ns runs),
-# so a first sweep holds its first band for HOLD and later runs settle for the time that hold measured.
+# After the start the regulator takes 15 ns at tt and 29 ns at ss to bring the ring within 0.1 MHz of where it
+# settles, so a first sweep holds its first band for HOLD and later runs settle for the time that hold measured.
 HOLD = 32e-9
 SETTLED_HZ = 0.1e6
 SETTLE = 30e-9                 # for runs without a measured settle
-# A vprop step of 40 mV moves the ring's current by about 3%, where the start moves it from near nothing, so the
-# regulator takes up a step as the start within a tolerance 25 times wider.
+# A 40 mV vprop step moves the ring's current by about 3% (136 MHz of 4.5 GHz), where the start takes up all of
+# it, so a step settles as the start does to a tolerance 25 times wider: 5 ns at tt and 18 ns at ss.
 STEP_SHARE = 0.04
-STEP_SETTLE = 15e-9            # for runs without a measured settle, the ss figure
+STEP_SETTLE = 18e-9            # for runs without a measured settle
 SETTLE_WINDOW = 1e-9
 WINDOW = 2e-9                  # about 9 cycles at 4.5 GHz averaged
 OFFSET_EDGE = 20e-12
