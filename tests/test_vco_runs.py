@@ -187,3 +187,17 @@ def test_point_deck_windows_follow_settle_and_skip():
     assert "vcode10 code10 0 0.7" in text and "vcode0 code0 0 0.0" in text and "vband0 band0 0 0.7" in text
     _, windows = vco.point_deck(9, 1074, (-0.02, 0.0), 0.7, 3 * NS, 2 * NS, 4 * NS, "port0.dat", "2p")
     assert windows == pytest.approx(np.array([[4, 6], [10, 12]]) * NS)
+
+
+def test_sweep_deck_steps_the_band_bits():
+    text, windows = vco.sweep_deck([0, 1, 16], 2047, 0.7, 32 * NS, [1.0 * NS, 1.2 * NS, 1.5 * NS], "sweep0.dat",
+                                   "2p")
+    assert windows == pytest.approx(np.array([[32.3, 33], [33.3, 34.2], [34.5, 35.7]]) * NS)
+    assert "tran 2p 3.570000e-08 0 2p" in text
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("vband")}
+    levels = {name: [float(value) for value in line[line.index("(") + 1:-1].split()][1::2]
+              for name, line in lines.items()}
+    assert levels["vband0"] == [0, 0, 0.7, 0.7, 0]
+    assert levels["vband4"] == [0, 0, 0, 0, 0.7]
+    assert levels["vband1"] == levels["vband2"] == levels["vband3"] == [0, 0, 0, 0, 0]
+    assert "vcode0 code0 0 0.7" in text and "vcode10 code10 0 0.7" in text
