@@ -20,11 +20,9 @@ def main():
 
     # BAND TABLE
     every = list(range(vco.BANDS))
-    table, settle, skip = vco.sweep_settle(every, [LOW_CODE, HIGH_CODE], work, dwell=WINDOWS + vco.BAND_SKIP,
-                                           step=STEP)
+    table, settle = vco.sweep_settle(every, [LOW_CODE, HIGH_CODE], work, dwell=WINDOWS + vco.BAND_SKIP, step=STEP)
     low, high = table / 1e9
     print(f"settle_ns = {settle * 1e9:.1f}")
-    print(f"step_settle_ns = {skip * 1e9:.1f}")
     for band in every:
         print(f"band{band}_low_ghz = {low[band]:.4f}")
         print(f"band{band}_high_ghz = {high[band]:.4f}")
@@ -48,10 +46,10 @@ def main():
     print(f"range_high_margin_pct = {100 * (high.max() / stop - 1):.3f}")
 
     # OPERATING POINT
-    # The band table gives the bands tried at mid code. The port sweep's centre is the operating point.
-    tuned = vco.tune(TARGET, work, step=STEP, final=False, table=table, settle=settle, skip=skip)
+    # The band table gives the band and the secant's first codes. The port sweep's centre is the operating point.
+    tuned = vco.tune(TARGET, work, step=STEP, final=False, table=table, settle=settle)
     offsets = np.array(vco.PORT_OFFSETS)
-    found = vco.port_sweep(tuned["band"], tuned["dac_code"], work, step=STEP, settle=settle, skip=skip)
+    found = vco.port_sweep(tuned["band"], tuned["dac_code"], work, step=STEP, settle=settle)
     frequency, vreg, chain, core, ring = found[list(offsets).index(0.0)]
     print(f"kvp_band = {tuned['band']}")
     print(f"kvp_dac_code = {tuned['dac_code']}")

@@ -94,8 +94,8 @@ def test_settle_time_known_answer():
     # A 1 ns window ending at t sits 60 MHz tau (exp(1 ns / tau) - 1) exp(-t / tau) above the settled ring, and the
     # window ending at the hold (0.055 MHz above it for 4.5 ns) is the reference. The last window more than 0.1 MHz
     # off ends at 27 ns for 4.5 ns (0.111 MHz, then 0.079) and at 13 ns for 2 ns (0.117 MHz, then 0.071).
-    assert vco.settle_time(*settling(4.5 * NS), 32 * NS) == pytest.approx(27 * NS, abs=0.01 * NS)
-    assert vco.settle_time(*settling(2 * NS), 32 * NS) == pytest.approx(13 * NS, abs=0.01 * NS)
+    assert vco.settle_time(*settling(4.5 * NS), 32 * NS, 0.1e6) == pytest.approx(27 * NS, abs=0.01 * NS)
+    assert vco.settle_time(*settling(2 * NS), 32 * NS, 0.1e6) == pytest.approx(13 * NS, abs=0.01 * NS)
 
 
 def test_settle_time_with_a_wider_tolerance():
