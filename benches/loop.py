@@ -77,7 +77,8 @@ def preset_chain(tuned, code, work, name):
     """The chain's figures at code with vprop at vcm and 20 mV either side (vco.simulate's frequency, vreg and
     currents), one row an offset."""
     offsets = (-vco.KVP_OFFSET, 0.0, vco.KVP_OFFSET)
-    return vco.simulate([(tuned["band"], code)], work / "presets", offsets=offsets, name=name, step=MAX_STEP)[0]
+    return vco.simulate([(tuned["band"], code)], work / "presets", offsets=offsets, name=name, step=MAX_STEP,
+                        settle=tuned["settle_s"], skip=tuned["step_settle_s"])[0]
 
 
 def static_error(found, pump):

@@ -325,6 +325,22 @@ def run_presets(monkeypatch, tmp_path, tuned, pump, per_code, at_no_offset=0.0):
     return loop.presets(tuned, tmp_path, Pool(), pump), runs
 
 
+def test_preset_chain_waits_the_settle_that_tune_measured(monkeypatch, tmp_path):
+    given = {}
+
+    def simulate(points, work, **options):
+        given.update(options, points=points)
+        return np.zeros((1, 3, 5))
+    monkeypatch.setattr(loop.vco, "simulate", simulate)
+    tuned = {"band": 9, "dac_code": 868, "hz_per_code": 0.3e6, "settle_s": 11 * NS, "step_settle_s": 3 * NS}
+    loop.preset_chain(tuned, 857, tmp_path, "static_11")
+    assert given["points"] == [(9, 857)]
+    assert given["settle"] == 11 * NS and given["skip"] == 3 * NS
+    assert given["offsets"] == (-0.02, 0.0, 0.02)
+    with pytest.raises(KeyError):
+        loop.preset_chain({"band": 9, "dac_code": 868}, 857, tmp_path, "static_11")
+
+
 def test_presets_take_the_first_round_when_it_lands(monkeypatch, tmp_path):
     tuned = {"band": 9, "dac_code": 868, "hz_per_code": 0.3e6}
     found, runs = run_presets(monkeypatch, tmp_path, tuned, (1.0 * PS, 90e-6), 1.4 * PS)
