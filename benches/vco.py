@@ -20,9 +20,10 @@ def main():
 
     # BAND TABLE
     every = list(range(vco.BANDS))
-    table, settle = vco.sweep_settle(every, [LOW_CODE, HIGH_CODE], work, dwell=WINDOWS + vco.BAND_SKIP, step=STEP)
+    table, settle = vco.sweep_settle(every, [LOW_CODE, HIGH_CODE], work, vco.TABLE_HOLD, WINDOWS + vco.BAND_SKIP,
+                                     step=STEP, tolerance=vco.TABLE_HZ)
     low, high = table / 1e9
-    print(f"settle_ns = {settle * 1e9:.1f}")
+    print(f"table_settle_ns = {settle * 1e9:.1f}")
     for band in every:
         print(f"band{band}_low_ghz = {low[band]:.4f}")
         print(f"band{band}_high_ghz = {high[band]:.4f}")
@@ -46,10 +47,11 @@ def main():
     print(f"range_high_margin_pct = {100 * (high.max() / stop - 1):.3f}")
 
     # OPERATING POINT
-    # The band table gives the band and the secant's first codes. The port sweep's centre is the operating point.
-    tuned = vco.tune(TARGET, work, step=STEP, final=False, table=table, settle=settle)
+    # The band table gives the bands tried at mid code. The port sweep's centre is the operating point.
+    tuned = vco.tune(TARGET, work, step=STEP, final=False, table=table)
     offsets = np.array(vco.PORT_OFFSETS)
-    found = vco.port_sweep(tuned["band"], tuned["dac_code"], work, step=STEP, settle=settle)
+    found = vco.port_sweep(tuned["band"], tuned["dac_code"], work, step=STEP, settle=tuned["settle_s"])
+    print(f"settle_ns = {tuned['settle_s'] * 1e9:.1f}")
     frequency, vreg, chain, core, ring = found[list(offsets).index(0.0)]
     print(f"kvp_band = {tuned['band']}")
     print(f"kvp_dac_code = {tuned['dac_code']}")

@@ -189,51 +189,42 @@ def test_point_deck_windows_follow_settle_and_skip():
     assert windows == pytest.approx(np.array([[4, 6], [10, 12]]) * NS)
 
 
-def test_point_deck_steps_the_code_bits():
-    text, windows = vco.point_deck(9, [1000, 1128], (0.0, 0.0), 0.7, 25 * NS, 2 * NS, 4 * NS, "secant0.dat", "2p")
-    assert windows == pytest.approx(np.array([[25, 27], [31, 33]]) * NS)
-    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("vcode")}
-    levels = {name: [float(value) for value in line[line.index("(") + 1:-1].split()][1::2]
-              for name, line in lines.items()}
-    # 1000 is 011 1110 1000 and 1128 is 100 0110 1000 in binary.
-    assert levels["vcode10"] == [0, 0, 0.7]
-    assert levels["vcode7"] == [0.7, 0.7, 0]
-    assert levels["vcode6"] == [0.7, 0.7, 0.7]
-    assert levels["vcode4"] == [0, 0, 0]
-    assert "vband0 band0 0 0.7" in text and "vband4 band4 0 0.0" in text
-
-
 def tune_on(curve, monkeypatch):
-    """tune with TABLE on a chain whose frequency at band 13 follows curve(code), and the codes of each run."""
-    runs = []
+    """tune with TABLE on a chain whose frequency at band 13 follows curve(code), and the codes of each secant
+    round."""
+    rounds = []
 
-    def code_steps(band, codes, work, settle, **options):
-        assert band == 13 and settle == 11 * NS
-        runs.append(list(codes))
-        return np.array([[curve(code), 0.43, 0, 0, 0] for code in codes])
-    monkeypatch.setattr(vco, "code_steps", code_steps)
-    return vco.tune(4.5e9, "unused", final=False, table=TABLE, settle=11 * NS), runs
+    def sweep_settle(bands, codes, work, hold=vco.HOLD, **options):
+        assert bands == [13, 12, 14] and codes == [vco.MID_CODE] and hold == vco.HOLD
+        return np.array([[curve(vco.MID_CODE), curve(vco.MID_CODE) + 300e6, curve(vco.MID_CODE) - 300e6]]), 11 * NS
+
+    def frequencies(points, work, settle, **options):
+        assert settle == 11 * NS and all(band == 13 for band, _ in points)
+        rounds.append([code for _, code in points])
+        return np.array([curve(code) for _, code in points])
+    monkeypatch.setattr(vco, "sweep_settle", sweep_settle)
+    monkeypatch.setattr(vco, "frequencies", frequencies)
+    return vco.tune(4.5e9, "unused", final=False, table=TABLE), rounds
 
 
-def test_tune_from_a_table_takes_one_secant_run(monkeypatch):
+def test_tune_from_a_table_takes_one_secant_round(monkeypatch):
     low, high = TABLE[:, 13]
-    tuned, runs = tune_on(lambda code: low + (high - low) * code / (vco.CODES - 1), monkeypatch)
-    # 4.5 GHz lies 0.3323 of 0.6323 GHz up band 13's line, at code 1075.7.
-    assert runs == [[1012, 1140]]
-    assert tuned["band"] == 13 and tuned["dac_code"] == 1076
-    assert tuned["hz_per_code"] == pytest.approx((high - low) / (vco.CODES - 1))
+    # A DAC that runs 60 MHz below its line at mid code puts 4.5 GHz at code 1258. The measured mid code moves
+    # the secant there, where the table's straight line alone would put it at 1076.
+    tuned, rounds = tune_on(lambda code: low + (high - low) * code / (vco.CODES - 1)
+                            - 60e6 * np.sin(np.pi * code / (vco.CODES - 1)), monkeypatch)
+    assert len(rounds) == 1 and rounds[0][1] - rounds[0][0] == vco.SLOPE_CODES
+    assert rounds[0][0] <= tuned["dac_code"] <= rounds[0][1]
+    assert abs(tuned["dac_code"] - 1258) <= 2
+    assert tuned["band"] == 13
     assert tuned["settle_s"] == 11 * NS and tuned["step_settle_s"] == vco.STEP_SETTLE
 
 
-def test_tune_runs_a_second_secant_when_the_code_lies_outside(monkeypatch):
-    low, high = TABLE[:, 13]
-    # A DAC that runs 60 MHz below its line at mid code puts 4.5 GHz at code 1258.
-    tuned, runs = tune_on(lambda code: low + (high - low) * code / (vco.CODES - 1)
-                          - 60e6 * np.sin(np.pi * code / (vco.CODES - 1)), monkeypatch)
-    assert len(runs) == 2 and runs[0] == [1012, 1140]
-    assert runs[1][1] - runs[1][0] == vco.SLOPE_CODES and runs[1][0] > 1140
-    assert runs[1][0] <= tuned["dac_code"] <= runs[1][1]
-    assert abs(tuned["dac_code"] - 1258) <= 2
+def test_tune_runs_a_second_secant_round_when_the_code_lies_outside(monkeypatch):
+    # Half the table's slope from 4.4 GHz at mid code: the first round lies across code 1348 and finds 1671.
+    tuned, rounds = tune_on(lambda code: 4.4e9 + 0.1545e6 * (code - vco.MID_CODE), monkeypatch)
+    assert rounds == [[1284, 1412], [1607, 1735]]
+    assert tuned["dac_code"] == 1671
 
 
 def test_sweep_deck_steps_the_band_bits():

@@ -15,16 +15,17 @@ SWING = 0.08                   # calibration swing either side of the port's cen
 PORT_CENTRE = {"tt": 0.29, "ss": 0.29, "ff": 0.29}
 PORT_OHMS = 1e3                # vprop from vcm as the loop filter holds it
 # After the start the regulator takes 10 ns at tt, 13 ns at ff and 27 ns at ss to bring the ring within a quarter
-# MHz, a DAC step's worth, of where it settles. A first sweep holds its first band for HOLD to measure that settle,
-# and later runs from the operating point wait for it.
+# MHz, a DAC step's worth, of where it settles. tune holds its first band at mid code for HOLD to measure that
+# settle, and later runs from the operating point wait for it.
 HOLD = 28e-9
 SETTLED_HZ = 0.25e6
 SETTLE = 28e-9                 # for runs without a measured settle
+# The band table's figures need 0.05% (2.5 MHz at 5 GHz), which the start reaches in 18 ns at ss.
+TABLE_HOLD = 20e-9
+TABLE_HZ = 2.5e6
 # Four ns after a 20 or 40 mV vprop step the ring lies within 0.4 or 0.75 MHz of where it settles at ss, and within
 # 0.02 MHz at tt and ff. Neighbouring points carry nearly the same residual, so Kvp moves by well under 1%.
 STEP_SETTLE = 4e-9
-# A step of SLOPE_CODES moves the ring's current by under 1%, half of a 20 mV vprop step.
-CODE_SETTLE = 4e-9
 SETTLE_WINDOW = 1e-9
 WINDOW = 2e-9                  # about 9 cycles at 4.5 GHz averaged
 OFFSET_EDGE = 20e-12
@@ -124,20 +125,12 @@ def stepped(name, plus, minus, levels, starts, edge=EDGE):
 
 
 def point_deck(band, code, offsets, vdd, settle, window, skip, record, step=MAX_STEP):
-    """The chain at band with vprop stepped through offsets in one transient, the first measured after settle from
-    the operating point and each further one skip after its step. code is one DAC code, or one for each offset
-    to step the code bits with vprop. Returns the deck and the windows."""
+    """The chain at (band, code) with vprop stepped through offsets in one transient, the first measured after
+    settle from the operating point and each further one skip after its step. Returns the deck and the windows."""
     starts, windows = schedule(len(offsets), max(settle - skip, 0.0), skip + window, skip)
-    codes = list(np.broadcast_to(np.asarray(code), (len(offsets),)))
     lines = chain(vdd) + ["", "* CONTROLS"]
     lines += [f"vband{index} band{index} 0 {level * vdd}" for index, level in zip(reversed(range(5)), bits(band, 5))]
-    if len(set(codes)) == 1:
-        lines += [f"vcode{index} code{index} 0 {level * vdd}"
-                  for index, level in zip(reversed(range(11)), bits(int(codes[0]), 11))]
-    else:
-        for index in range(11):
-            levels = [bits(int(value), 11)[10 - index] * vdd for value in codes]
-            lines.append(stepped(f"vcode{index}", f"code{index}", "0", levels, starts))
+    lines += [f"vcode{index} code{index} 0 {level * vdd}" for index, level in zip(reversed(range(11)), bits(code, 11))]
     lines.append(stepped("voffset", "prop_source", "vcm", list(offsets), starts, OFFSET_EDGE))
     # The record starts a little ahead of the first window, as its first point may fall a step after the start.
     lines += ["", ".control", f"tran {step} {windows[-1, 1]:.6e} {windows[0, 0] - LEAD:.6e} {step}",
@@ -244,24 +237,6 @@ def simulate(points, work=None, offsets=(0.0,), settle=SETTLE, window=WINDOW, na
     return results
 
 
-def code_steps(band, codes, work=None, settle=SETTLE, skip=CODE_SETTLE, window=WINDOW, name="codes",
-               step=MAX_STEP):
-    """simulate's figures at band for each of codes in turn, stepping the code bits within one transient from the
-    operating point: the first code measured after settle and each further one skip after its step. Shape
-    (codes, 5)."""
-    codes = [int(code) for code in codes]
-    if not codes:
-        raise ValueError("no DAC codes given")
-    for code in codes:
-        _check(int(band), code)
-    work = Path(work) if work else folder()
-    text, windows = point_deck(int(band), codes, [0.0] * len(codes), ngspice.supply(), settle, window, skip,
-                               f"{name}.dat", step)
-    ngspice.run(text, work, name)
-    time, out_p, vreg, current, core, ring = ngspice.wrdata(work / f"{name}.dat", 5)
-    return window_figures(time, out_p, vreg, [-current, -core, ring], windows)
-
-
 def sweep(bands, codes, work=None, settle=SETTLE, dwell=DWELL, name="sweep", step=MAX_STEP, records=None):
     """Frequency in Hz of every band at every code, shape (codes, bands), stepping bands within one transient.
 
@@ -290,12 +265,13 @@ def sweep(bands, codes, work=None, settle=SETTLE, dwell=DWELL, name="sweep", ste
     return table
 
 
-def sweep_settle(bands, codes, work=None, hold=HOLD, dwell=DWELL, name="sweep", step=MAX_STEP):
+def sweep_settle(bands, codes, work=None, hold=HOLD, dwell=DWELL, name="sweep", step=MAX_STEP,
+                 tolerance=SETTLED_HZ):
     """sweep with the first band held for hold, and the time after the start that hold shows the ring to take to
-    come within SETTLED_HZ, the longest over the codes."""
+    come within tolerance, the longest over the codes."""
     records = []
     table = sweep(bands, codes, work, hold, dwell, name, step, records)
-    return table, max(settle_time(*record, hold) for record in records)
+    return table, max(settle_time(*record, hold, tolerance) for record in records)
 
 
 def frequencies(points, work=None, vprop_offset=0.0, **options):
@@ -336,46 +312,49 @@ def secant(target, lower, low_hz, high_hz, span=SLOPE_CODES):
     return int(np.clip(round(lower + (target - low_hz) / slope), 0, CODES - 1)), float(slope)
 
 
-def tune(target, work=None, step=MAX_STEP, final=True, table=None, settle=SETTLE, skip=STEP_SETTLE):
+def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SETTLE):
     """Band and DAC code that put the loaded chain nearest target, with Kvp and the local DAC step there.
 
-    With a band table at codes 0 and CODES - 1 (shape (2, BANDS), and the settle sweep_settle gave with it), the
-    band is the one whose span has its middle nearest target, and the secant starts across the code that the
-    table's straight line puts target at. Without one, five coarse bands at mid code, whose hold measures the
-    settle, give a guess, and of three bands around it the one nearest target at mid code is taken, with the
-    secant across mid code. The secant is one transient that steps from a code to SLOPE_CODES above it, and a
-    second one runs across the code found when that lies outside them. Without final, the closing run at the code
-    (frequency, Kvp, vreg and currents) is left to the caller.
+    The band is the one whose frequency at mid code is nearest target, of three measured at mid code around a
+    guess in one run that holds the first for HOLD and so measures the settle of the later runs. The guess comes
+    from a band table at codes 0 and CODES - 1 (shape (2, BANDS)) when one is given, and otherwise from five
+    coarse bands at mid code. Two runs SLOPE_CODES apart then find the code on their secant, and two more across
+    that code when it lies outside them. Without final, the closing run at the code (frequency, Kvp, vreg and
+    currents) is left to the caller.
     """
     work = Path(work) if work else folder()
     if table is None:
         coarse = [0, 8, 16, 24, BANDS - 1]
-        found, settle = sweep_settle(coarse, [MID_CODE], work, name="coarse", step=step)
-        found = found[0]
+        found = sweep_settle(coarse, [MID_CODE], work, TABLE_HOLD, name="coarse", step=step, tolerance=TABLE_HZ)[0][0]
         if not (found[-1] <= target <= found[0]):
             raise ngspice.SimulationError(f"{target / 1e9:.3f} GHz lies outside {found[-1] / 1e9:.3f} to "
                                           f"{found[0] / 1e9:.3f} GHz at mid code")
         # Capacitance, so 1/f, is near linear in the band code.
         guess = int(round(np.interp(1 / target, 1 / found, coarse)))
         near = [guess] + [band for band in (guess - 1, guess + 1) if 0 <= band < BANDS]
-        at_mid = sweep(near, [MID_CODE], work, settle=settle, name="bands", step=step)[0]
-        band = near[int(np.argmin(np.abs(at_mid - target)))]
-        centre = MID_CODE
     else:
-        band = near_bands(target, table)[0]
-        low, high = np.asarray(table, dtype=float)[:, band]
-        centre = int(np.clip(round((target - low) * (CODES - 1) / (high - low)), 0, CODES - 1))
+        near = near_bands(target, table)
+    at_mid, settle = sweep_settle(near, [MID_CODE], work, name="bands", step=step)
+    nearest = int(np.argmin(np.abs(at_mid[0] - target)))
+    band, at_mid = near[nearest], float(at_mid[0, nearest])
 
+    # The secant runs start SLOPE_CODES across the code that the band table's straight line puts target at, or
+    # across mid code without a table.
+    centre = MID_CODE
+    if table is not None:
+        low, high = np.asarray(table, dtype=float)[:, band]
+        centre = int(np.clip(round(MID_CODE + (target - at_mid) * (CODES - 1) / (high - low)), 0, CODES - 1))
     for attempt in range(2):
         lower = int(np.clip(centre - SLOPE_CODES // 2, 0, CODES - 1 - SLOPE_CODES))
-        low_hz, high_hz = code_steps(band, [lower, lower + SLOPE_CODES], work, settle, name=f"secant{attempt}",
-                                     step=step)[:, 0]
+        low_hz, high_hz = frequencies([(band, lower), (band, lower + SLOPE_CODES)], work, settle=settle,
+                                      name=f"secant{attempt}_", step=step)
         code, slope = secant(target, lower, low_hz, high_hz)
         if lower <= code <= lower + SLOPE_CODES:
             break
         centre = code
 
-    tuned = {"band": band, "dac_code": code, "hz_per_code": slope, "settle_s": settle, "step_settle_s": skip}
+    tuned = {"band": band, "dac_code": code, "band_mid_code_hz": at_mid, "hz_per_code": slope, "settle_s": settle,
+             "step_settle_s": skip}
     if not final:
         return tuned
     final = simulate([(band, code)], work, offsets=(-KVP_OFFSET, 0.0, KVP_OFFSET), settle=settle, name="final",
