@@ -48,7 +48,7 @@ def main():
 
     # OPERATING POINT
     # The band table gives the bands tried at mid code. The port sweep's centre is the operating point.
-    tuned = vco.tune(TARGET, work, step=STEP, final=False, table=table)
+    tuned = vco.tune(TARGET, work, step=STEP, final=False, table=table, table_settle=settle)
     offsets = np.array(vco.PORT_OFFSETS)
     found = vco.port_sweep(tuned["band"], tuned["dac_code"], work, step=STEP, settle=tuned["settle_s"])
     print(f"settle_ns = {tuned['settle_s'] * 1e9:.1f}")

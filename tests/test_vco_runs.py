@@ -195,7 +195,7 @@ def tune_on(curve, monkeypatch):
     rounds = []
 
     def sweep_settle(bands, codes, work, hold=vco.HOLD, **options):
-        assert bands == [13, 12, 14] and codes == [vco.MID_CODE] and hold == vco.HOLD
+        assert bands == [13, 12, 14] and codes == [vco.MID_CODE] and hold == pytest.approx(14 * NS)
         return np.array([[curve(vco.MID_CODE), curve(vco.MID_CODE) + 300e6, curve(vco.MID_CODE) - 300e6]]), 11 * NS
 
     def frequencies(points, work, settle, **options):
@@ -204,7 +204,21 @@ def tune_on(curve, monkeypatch):
         return np.array([curve(code) for _, code in points])
     monkeypatch.setattr(vco, "sweep_settle", sweep_settle)
     monkeypatch.setattr(vco, "frequencies", frequencies)
-    return vco.tune(4.5e9, "unused", final=False, table=TABLE), rounds
+    return vco.tune(4.5e9, "unused", final=False, table=TABLE, table_settle=5 * NS), rounds
+
+
+def test_tune_holds_twice_the_table_settle_and_a_margin_up_to_hold(monkeypatch):
+    holds = []
+
+    def sweep_settle(bands, codes, work, hold=vco.HOLD, **options):
+        holds.append(hold)
+        return np.array([[4.48e9, 4.7e9, 4.3e9]]), 11 * NS
+    monkeypatch.setattr(vco, "sweep_settle", sweep_settle)
+    monkeypatch.setattr(vco, "frequencies", lambda points, work, **options: np.array([4.48e9, 4.52e9]))
+    for table_settle in (5 * NS, 20 * NS):
+        vco.tune(4.5e9, "unused", final=False, table=TABLE, table_settle=table_settle)
+    vco.tune(4.5e9, "unused", final=False, table=TABLE)
+    assert holds == pytest.approx([14 * NS, vco.HOLD, vco.HOLD])
 
 
 def test_tune_from_a_table_takes_one_secant_round(monkeypatch):

@@ -23,6 +23,9 @@ SETTLE = 28e-9                 # for runs without a measured settle
 # The band table's figures need 0.05% (2.5 MHz at 5 GHz), which the start reaches in 18 ns at ss.
 TABLE_HOLD = 20e-9
 TABLE_HZ = 2.5e6
+# From 2.5 MHz to a quarter MHz the start takes at most as long again as it took to reach 2.5 MHz (5 and 10 ns at
+# tt, 8 and 13 ns at ff, 18 and 27 ns at ss), so tune holds twice the table's settle and a margin, up to HOLD.
+HOLD_MARGIN = 4e-9
 # Four ns after a 20 or 40 mV vprop step the ring lies within 0.4 or 0.75 MHz of where it settles at ss, and within
 # 0.02 MHz at tt and ff. Neighbouring points carry nearly the same residual, so Kvp moves by well under 1%.
 STEP_SETTLE = 4e-9
@@ -312,20 +315,22 @@ def secant(target, lower, low_hz, high_hz, span=SLOPE_CODES):
     return int(np.clip(round(lower + (target - low_hz) / slope), 0, CODES - 1)), float(slope)
 
 
-def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SETTLE):
+def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SETTLE, table_settle=HOLD):
     """Band and DAC code that put the loaded chain nearest target, with Kvp and the local DAC step there.
 
     The band is the one whose frequency at mid code is nearest target, of three measured at mid code around a
-    guess in one run that holds the first for HOLD and so measures the settle of the later runs. The guess comes
-    from a band table at codes 0 and CODES - 1 (shape (2, BANDS)) when one is given, and otherwise from five
-    coarse bands at mid code. Two runs SLOPE_CODES apart then find the code on their secant, and two more across
-    that code when it lies outside them. Without final, the closing run at the code (frequency, Kvp, vreg and
-    currents) is left to the caller.
+    guess in one run that holds the first and so measures the settle of the later runs. The guess comes from a
+    band table at codes 0 and CODES - 1 (shape (2, BANDS), with the settle to TABLE_HZ that sweep_settle gave
+    with it) when one is given, and otherwise from five coarse bands at mid code. Two runs SLOPE_CODES apart then
+    find the code on their secant, and two more across that code when it lies outside them. Without final, the
+    closing run at the code (frequency, Kvp, vreg and currents) is left to the caller.
     """
     work = Path(work) if work else folder()
     if table is None:
         coarse = [0, 8, 16, 24, BANDS - 1]
-        found = sweep_settle(coarse, [MID_CODE], work, TABLE_HOLD, name="coarse", step=step, tolerance=TABLE_HZ)[0][0]
+        found, table_settle = sweep_settle(coarse, [MID_CODE], work, TABLE_HOLD, name="coarse", step=step,
+                                           tolerance=TABLE_HZ)
+        found = found[0]
         if not (found[-1] <= target <= found[0]):
             raise ngspice.SimulationError(f"{target / 1e9:.3f} GHz lies outside {found[-1] / 1e9:.3f} to "
                                           f"{found[0] / 1e9:.3f} GHz at mid code")
@@ -334,7 +339,8 @@ def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SET
         near = [guess] + [band for band in (guess - 1, guess + 1) if 0 <= band < BANDS]
     else:
         near = near_bands(target, table)
-    at_mid, settle = sweep_settle(near, [MID_CODE], work, name="bands", step=step)
+    hold = min(HOLD, 2 * table_settle + HOLD_MARGIN)
+    at_mid, settle = sweep_settle(near, [MID_CODE], work, hold, name="bands", step=step)
     nearest = int(np.argmin(np.abs(at_mid[0] - target)))
     band, at_mid = near[nearest], float(at_mid[0, nearest])
 
