@@ -15,7 +15,7 @@ SWING = 0.08                   # calibration swing either side of the port's cen
 PORT_CENTRE = {"tt": 0.29, "ss": 0.29, "ff": 0.29}
 PORT_OHMS = 1e3                # vprop from vcm as the loop filter holds it
 # After the start the regulator takes 10 ns at tt, 13 ns at ff and 27 ns at ss to bring the ring within a quarter
-# MHz, a DAC step's worth, of where it settles. tune holds its first band at mid code for HOLD to measure that
+# MHz, a DAC step's worth, of where it settles. tune holds its first band at mid code, up to HOLD, to measure that
 # settle, and later runs from the operating point wait for it.
 HOLD = 28e-9
 SETTLED_HZ = 0.25e6
