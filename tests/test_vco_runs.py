@@ -1,0 +1,255 @@
+import math
+
+import numpy as np
+import pytest
+
+from veesample import ngspice, vco
+
+NS = 1e-9
+
+
+def ring(frequency, stop, step=1e-12):
+    """out_p for a ring whose frequency follows frequency(time), and a flat vreg."""
+    time = np.arange(0, stop, step)
+    phase = 2 * np.pi * np.cumsum(frequency(time)) * step
+    return time, 0.21 + 0.2 * np.sin(phase), np.full(time.size, 0.42)
+
+
+# SCHEDULE
+
+def test_schedule_known_windows():
+    starts, windows = vco.schedule(3, 10 * NS, 2 * NS, 0.5 * NS)
+    assert starts == pytest.approx([0, 12 * NS, 14 * NS])
+    assert windows == pytest.approx(np.array([[10.5, 12], [12.5, 14], [14.5, 16]]) * NS)
+
+
+def test_schedule_dwell_a_segment():
+    starts, windows = vco.schedule(3, 30 * NS, [1 * NS, 2 * NS, 3 * NS], 0.3 * NS)
+    assert starts == pytest.approx([0, 31 * NS, 33 * NS])
+    assert windows[:, 1] == pytest.approx([31 * NS, 33 * NS, 36 * NS])
+    assert windows[:, 1] - windows[:, 0] == pytest.approx([0.7 * NS, 1.7 * NS, 2.7 * NS])
+
+
+@pytest.mark.parametrize("count, settle, dwell, skip", [
+    (0, 10 * NS, 2 * NS, 0.5 * NS),
+    (3, 10 * NS, 0.5 * NS, 0.5 * NS),
+    (3, -1 * NS, 2 * NS, 0.5 * NS),
+    (3, 10 * NS, [2 * NS, math.nan, 2 * NS], 0.5 * NS),
+    (3, 10 * NS, [2 * NS, 2 * NS], 0.5 * NS),
+])
+def test_garbled_schedule_raises(count, settle, dwell, skip):
+    with pytest.raises(ValueError):
+        vco.schedule(count, settle, dwell, skip)
+
+
+def test_stepped_source_holds_each_level_from_its_start():
+    line = vco.stepped("voffset", "prop_source", "vcm", [-0.08, 0.0, 0.08], [0.0, 10 * NS, 12 * NS], 20e-12)
+    corners = [float(value) for value in line[line.index("(") + 1:-1].split()]
+    assert line.startswith("voffset prop_source vcm pwl(")
+    assert corners == pytest.approx([0, -0.08, 10e-9, -0.08, 10.02e-9, 0.0, 12e-9, 0.0, 12.02e-9, 0.08])
+
+
+# WINDOWS
+
+def test_mean_over_uneven_samples():
+    time = np.array([0.0, 1.0, 1.5, 4.0, 10.0])
+    assert vco.mean_over(time, 2 * time, 1.0, 4.0) == pytest.approx(5.0)
+    assert vco.mean_over(time, 2 * time, 0.5, 9.0) == pytest.approx(9.5)
+
+
+def test_window_figures_known_segments():
+    time, out, vreg = ring(lambda t: np.where(t < 5 * NS, 4.0e9, 4.5e9), 10 * NS)
+    current = np.where(time < 5 * NS, 1e-3, 2e-3)
+    found = vco.window_figures(time, out, vreg, [current], [(1 * NS, 5 * NS), (6 * NS, 9.9 * NS)])
+    assert found[:, 0] == pytest.approx([4.0e9, 4.5e9], rel=1e-4)
+    assert found[:, 1] == pytest.approx([0.42, 0.42])
+    assert found[:, 2] == pytest.approx([1e-3, 2e-3], rel=1e-6)
+    swapped = vco.window_figures(time, out, vreg, [current], [(6 * NS, 9.9 * NS), (1 * NS, 5 * NS)])
+    assert swapped == pytest.approx(found[::-1])
+
+
+def test_window_figures_average_whole_cycles():
+    # A current that follows the ring's phase averages to its offset over whole cycles only.
+    time, out, vreg = ring(lambda t: np.full(t.size, 4.5e9), 5 * NS)
+    current = 1e-3 + 0.5e-3 * (out - 0.21) / 0.2
+    found = vco.window_figures(time, out, vreg, [current], [(0.1 * NS, 4.9 * NS)])
+    assert found[0, 2] == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_window_figures_garbled_raise():
+    time, out, vreg = ring(lambda t: np.full(t.size, 4.5e9), 5 * NS)
+    with pytest.raises(ValueError):
+        vco.window_figures(time, out, vreg, [], [(4 * NS, 6 * NS)])
+    with pytest.raises(ValueError):
+        vco.window_figures(time, np.full(time.size, 0.1), vreg, [], [(1 * NS, 4 * NS)])
+
+
+# SETTLING
+
+def settling(tau, start=60e6, final=4.18e9, stop=32 * NS):
+    return ring(lambda t: final + start * np.exp(-t / tau), stop)
+
+
+def test_settle_time_known_answer():
+    # A 1 ns window ending at t sits 60 MHz tau (exp(1 ns / tau) - 1) exp(-t / tau) above the settled ring, and the
+    # window ending at the hold (0.055 MHz above it for 4.5 ns) is the reference. The last window more than 0.1 MHz
+    # off ends at 27 ns for 4.5 ns (0.111 MHz, then 0.079) and at 13 ns for 2 ns (0.117 MHz, then 0.071).
+    assert vco.settle_time(*settling(4.5 * NS), 32 * NS, 0.1e6) == pytest.approx(27 * NS, abs=0.01 * NS)
+    assert vco.settle_time(*settling(2 * NS), 32 * NS, 0.1e6) == pytest.approx(13 * NS, abs=0.01 * NS)
+
+
+def test_settle_time_with_a_wider_tolerance():
+    # 2.94 MHz off in the window ending at 14 ns, 2.34 MHz in the next.
+    assert vco.settle_time(*settling(4.5 * NS), 32 * NS, 2.5e6) == pytest.approx(14 * NS, abs=0.01 * NS)
+
+
+def test_settled_ring_needs_one_window():
+    assert vco.settle_time(*settling(4.5 * NS, start=0.0), 32 * NS) == pytest.approx(1 * NS)
+
+
+def test_ring_still_moving_at_the_hold_raises():
+    with pytest.raises(ngspice.SimulationError):
+        vco.settle_time(*settling(20 * NS), 32 * NS)
+
+
+def test_short_hold_raises():
+    with pytest.raises(ValueError):
+        vco.settle_time(*settling(1 * NS, stop=3 * NS), 2.5 * NS)
+
+
+# BAND GUESS
+
+TABLE = np.array([np.linspace(5.3e9, 2.6e9, vco.BANDS), np.linspace(6.1e9, 3.0e9, vco.BANDS)])
+
+
+def test_near_bands_known_answer():
+    middles = TABLE.mean(axis=0)
+    guess = int(np.argmin(np.abs(middles - 4.5e9)))
+    assert vco.near_bands(4.5e9, TABLE) == [guess, guess - 1, guess + 1]
+    assert guess == 13
+
+
+def test_near_bands_at_the_edge_of_the_table():
+    assert vco.near_bands(5.7e9, TABLE) == [0, 1]
+    assert vco.near_bands(2.8e9, TABLE) == [31, 30]
+
+
+def test_near_bands_out_of_reach_raises():
+    with pytest.raises(ngspice.SimulationError):
+        vco.near_bands(7.0e9, TABLE)
+
+
+@pytest.mark.parametrize("table", [
+    TABLE[:, :-1],
+    TABLE[::-1],
+    np.where(np.arange(vco.BANDS) == 4, math.nan, TABLE),
+    TABLE.T,
+])
+def test_garbled_table_raises(table):
+    with pytest.raises(ValueError):
+        vco.near_bands(4.5e9, table)
+
+
+# SECANT
+
+def test_secant_known_answer():
+    code, slope = vco.secant(4.5e9, 1024, 4.48e9, 4.48e9 + 128 * 0.3e6)
+    assert slope == pytest.approx(0.3e6)
+    assert code == 1024 + 67
+    assert vco.secant(4.47e9, 1024, 4.48e9, 4.48e9 + 128 * 0.3e6)[0] == 1024 - 33
+
+
+def test_secant_clips_to_the_dac_range():
+    assert vco.secant(5.0e9, 1024, 4.48e9, 4.48e9 + 128 * 0.3e6)[0] == vco.CODES - 1
+    assert vco.secant(4.0e9, 1024, 4.48e9, 4.48e9 + 128 * 0.3e6)[0] == 0
+
+
+@pytest.mark.parametrize("low, high", [(4.50e9, 4.48e9), (4.50e9, 4.50e9), (4.50e9, math.nan)])
+def test_secant_without_a_rising_dac_raises(low, high):
+    with pytest.raises(ngspice.SimulationError):
+        vco.secant(4.5e9, 1024, low, high)
+
+
+def test_window_may_reach_a_rounding_past_the_record():
+    time, out, vreg = ring(lambda t: np.full(t.size, 4.5e9), 5 * NS)
+    found = vco.window_figures(time, out, vreg, [], [(1 * NS, time[-1] + 2e-15), (time[0] - 2e-15, 4 * NS)])
+    assert found[:, 0] == pytest.approx([4.5e9, 4.5e9], rel=1e-4)
+    with pytest.raises(ValueError):
+        vco.window_figures(time, out, vreg, [], [(1 * NS, time[-1] + 1e-12)])
+    with pytest.raises(ValueError):
+        vco.window_figures(time, out, vreg, [], [(time[0] - 1e-12, 4 * NS)])
+
+
+def test_point_deck_windows_follow_settle_and_skip():
+    text, windows = vco.point_deck(9, 1074, (-0.02, 0.0, 0.02), 0.7, 15 * NS, 2 * NS, 4 * NS, "port0.dat", "2p")
+    assert windows == pytest.approx(np.array([[15, 17], [21, 23], [27, 29]]) * NS)
+    assert "tran 2p 2.900000e-08 1.495000e-08 2p" in text
+    assert "vcode10 code10 0 0.7" in text and "vcode0 code0 0 0.0" in text and "vband0 band0 0 0.7" in text
+    _, windows = vco.point_deck(9, 1074, (-0.02, 0.0), 0.7, 3 * NS, 2 * NS, 4 * NS, "port0.dat", "2p")
+    assert windows == pytest.approx(np.array([[4, 6], [10, 12]]) * NS)
+
+
+def tune_on(curve, monkeypatch):
+    """tune with TABLE on a chain whose frequency at band 13 follows curve(code), and the codes of each secant
+    round."""
+    rounds = []
+
+    def sweep_settle(bands, codes, work, hold=vco.HOLD, **options):
+        assert bands == [13, 12, 14] and codes == [vco.MID_CODE] and hold == pytest.approx(14 * NS)
+        return np.array([[curve(vco.MID_CODE), curve(vco.MID_CODE) + 300e6, curve(vco.MID_CODE) - 300e6]]), 11 * NS
+
+    def frequencies(points, work, settle, **options):
+        assert settle == 11 * NS and all(band == 13 for band, _ in points)
+        rounds.append([code for _, code in points])
+        return np.array([curve(code) for _, code in points])
+    monkeypatch.setattr(vco, "sweep_settle", sweep_settle)
+    monkeypatch.setattr(vco, "frequencies", frequencies)
+    return vco.tune(4.5e9, "unused", final=False, table=TABLE, table_settle=5 * NS), rounds
+
+
+def test_tune_holds_twice_the_table_settle_and_a_margin_up_to_hold(monkeypatch):
+    holds = []
+
+    def sweep_settle(bands, codes, work, hold=vco.HOLD, **options):
+        holds.append(hold)
+        return np.array([[4.48e9, 4.7e9, 4.3e9]]), 11 * NS
+    monkeypatch.setattr(vco, "sweep_settle", sweep_settle)
+    monkeypatch.setattr(vco, "frequencies", lambda points, work, **options: np.array([4.48e9, 4.52e9]))
+    for table_settle in (5 * NS, 20 * NS):
+        vco.tune(4.5e9, "unused", final=False, table=TABLE, table_settle=table_settle)
+    vco.tune(4.5e9, "unused", final=False, table=TABLE)
+    assert holds == pytest.approx([14 * NS, vco.HOLD, vco.HOLD])
+
+
+def test_tune_from_a_table_takes_one_secant_round(monkeypatch):
+    low, high = TABLE[:, 13]
+    # A DAC that runs 60 MHz below its line at mid code puts 4.5 GHz at code 1258. The measured mid code moves
+    # the secant there, where the table's straight line alone would put it at 1076.
+    tuned, rounds = tune_on(lambda code: low + (high - low) * code / (vco.CODES - 1)
+                            - 60e6 * np.sin(np.pi * code / (vco.CODES - 1)), monkeypatch)
+    assert len(rounds) == 1 and rounds[0][1] - rounds[0][0] == vco.SLOPE_CODES
+    assert rounds[0][0] <= tuned["dac_code"] <= rounds[0][1]
+    assert abs(tuned["dac_code"] - 1258) <= 2
+    assert tuned["band"] == 13
+    assert tuned["settle_s"] == 11 * NS and tuned["step_settle_s"] == vco.STEP_SETTLE
+
+
+def test_tune_runs_a_second_secant_round_when_the_code_lies_outside(monkeypatch):
+    # Half the table's slope from 4.4 GHz at mid code: the first round lies across code 1348 and finds 1671.
+    tuned, rounds = tune_on(lambda code: 4.4e9 + 0.1545e6 * (code - vco.MID_CODE), monkeypatch)
+    assert rounds == [[1284, 1412], [1607, 1735]]
+    assert tuned["dac_code"] == 1671
+
+
+def test_sweep_deck_steps_the_band_bits():
+    text, windows = vco.sweep_deck([0, 1, 16], 2047, 0.7, 32 * NS, [1.0 * NS, 1.2 * NS, 1.5 * NS], "sweep0.dat",
+                                   "2p")
+    assert windows == pytest.approx(np.array([[32.3, 33], [33.3, 34.2], [34.5, 35.7]]) * NS)
+    assert "tran 2p 3.570000e-08 0 2p" in text
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("vband")}
+    levels = {name: [float(value) for value in line[line.index("(") + 1:-1].split()][1::2]
+              for name, line in lines.items()}
+    assert levels["vband0"] == [0, 0, 0.7, 0.7, 0]
+    assert levels["vband4"] == [0, 0, 0, 0, 0.7]
+    assert levels["vband1"] == levels["vband2"] == levels["vband3"] == [0, 0, 0, 0, 0]
+    assert "vcode0 code0 0 0.7" in text and "vcode10 code10 0 0.7" in text
