@@ -188,6 +188,17 @@ Subcircuit parameter broke the bias bench
    A ``loop_ac`` parameter on the regulator's .subckt line made the cell port reader reject the cell. Fix: no
    parameter, the stability bench sets the source's ac magnitude by ``alter``.
 
+Chain runs read before the regulator settled
+   The vco bench's chain runs read the ring 6 to 10 ns after it started, while the regulator still took up the
+   ring's current (15 ns at tt, 29 at ss, 23 at ff to 0.1 MHz). The band table read up to 118 MHz high at ff and
+   39 MHz at ss, and tune's code was 44 codes low at ss. Fix: the band table holds its first band until the
+   regulator settles, tune measures its own settle at its band and code, and every later run waits that settle.
+
+Secant in one transient
+   Stepping the DAC code inside one run failed: the integral port follows a code step with a 13 to 34 ns time
+   constant, so 4 ns after a 128-code step the run saw a sixth of it. Fix: the secant stays as two runs from the
+   operating point, where the port starts at its DC value.
+
 Bang-bang detector and integral DAC
 -----------------------------------
 
