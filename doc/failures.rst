@@ -410,6 +410,15 @@ Slow search run from its reference source
 Measurements
 ------------
 
+One bias point's noise in the ring jitter bench
+   On a ring with its port at 16 times the current, one of the 12 bias points gave a pull-up switch 1e13 times its
+   noise at the other points, and the bench printed 223 ps. The cause in that .noise solution is not found; the
+   bench does not yet refuse such a point.
+
+Two runs of one bench side by side
+   A second ``signoff sim`` of a bench already running stops with "another run is using" its folder. Fix: a
+   separate ``--out`` for each run.
+
 DAC bench operating points from zero
    Every operating point of the dac bench starts from 0 V, with the source fins fully on while bias_p sits at
    0 V, and single codes ended in nan through every gmin step (at tt one code, at ff 13). A dc sweep from the
