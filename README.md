@@ -31,44 +31,46 @@ helpers are the Python package `veesample/`.
 "Schematic" means the transistor subcircuits with 0.15 fF of wire load on every local net, and "model" the
 behavioural loop fitted to block runs of the schematic at the same corner. No layout exists, and nothing here is
 extracted. Unless the last column says otherwise, every figure comes from `signoff run signoff/pll.toml` on a
-clean clone of commit 49ed6a6 with an empty HOME (the CI run). Every row that is not met, and every part not
+clean clone of commit a074e77 with an empty HOME (the CI run), tabled by `doc/tables/readme_table.py` from its logs. Every row that is not met, and every part not
 built yet, is listed in `signoff/pending` with its figure.
 
 | Quantity | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Lowest and highest frequency, GHz | 2.564, 6.123 | 1.962, 5.045 | 3.418, 7.488 | at most 4.0, at least 4.75 | schematic, vco bench |
-| Range margin below 4.0 and above 4.75 GHz, % | 35.9, 28.9 | 50.9, 6.2 | 14.6, 57.6 | at least 5 | schematic, vco bench |
-| Least band overlap in 4.0 to 4.75 GHz, % | 10.12 | 11.42 | 9.34 | at least 3 | schematic, vco bench |
-| DAC span less the largest band step, points | 11.0 | 11.8 | 10.2 | at least 5 | schematic, vco bench |
-| DAC step at 4.5 GHz, MHz | 0.283 | 0.299 | 0.254 | at most 0.5 | schematic, vco bench |
-| Kvp at vcm, GHz/V | 3.48 | 3.51 | 3.35 | 2.17 to 5.0 | schematic, vco bench |
-| Port slope at vcm against its mean over +/-80 mV, % | 2.9 | 2.4 | 5.0 | at most 10 | schematic, vco bench |
-| Ring and regulator power, mW | 2.50 | 1.99 | 3.09 |  | schematic, vco bench |
-| Pushing, worst of 10, 30 and 100 MHz, GHz/V | 0.139 | 0.119 | 0.147 | at most 0.3 | schematic, pushing bench |
+| Lowest and highest frequency, GHz | 2.564, 6.122 | 1.962, 5.026 | 3.418, 7.488 | at most 4.0, at least 4.75 | schematic, vco bench |
+| Range margin below 4.0 and above 4.75 GHz, % | 35.9, 28.9 | 50.9, 5.8 | 14.6, 57.6 | at least 5 | schematic, vco bench |
+| Least band overlap in 4.0 to 4.75 GHz, % | 10.13 | 11.67 | 9.35 | at least 3 | schematic, vco bench |
+| DAC span less the largest band step, points | 11.0 | 12.4 | 10.2 | at least 5 | schematic, vco bench |
+| DAC step at 4.5 GHz, MHz | 0.285 | 0.302 | 0.259 | at most 0.5 | schematic, vco bench |
+| Kvp at vcm, GHz/V | 3.48 | 3.56 | 3.38 | 2.17 to 5.0 | schematic, vco bench |
+| Port slope at vcm against its mean over +/-80 mV, % | 3.0 | 2.3 | 4.2 | at most 10 | schematic, vco bench |
+| Ring and regulator power, mW | 2.50 | 2.03 | 3.10 |  | schematic, vco bench |
+| Pushing, worst of 10, 30 and 100 MHz, GHz/V | 0.139 | 0.123 | 0.147 | at most 0.3 | schematic, pushing bench |
 | Regulator's share of jitter, ps | 0.42 |  |  | at most 0.7 | schematic noise and model transfer, vreg_noise bench |
 | Regulator loop gain, dB, and phase margin, degrees | 46.7, 80 | 36.9, 88 | 52.6, 67 | at least 30 and 45 | schematic, regulator bench |
 | Regulator start-up to 1%, us | 0.49 | 0.88 | 0.26 | at most 1.0 | schematic, regulator_startup bench |
-| Phase error from cycle 30 on, ps | 3.49 | 3.20 | 4.15 | at most 10 | settling run of the loop bench (behavioural ring and divider, other blocks schematic) |
-| Static error of the DAC preset with the pump's offset, ps | 15.2 | 15.3 | 15.2 | at least 15 | schematic, loop bench presets |
+| Phase error from cycle 30 on, ps | 3.65 | 3.64 | 4.99 | at most 10 | settling run of the loop bench (behavioural ring and divider, other blocks schematic) |
+| Static error of the DAC preset with the pump's offset, ps | 16.0 | 15.0 | 16.1 | at least 15 | schematic, loop bench presets |
 | PFD and pump offset in the preset, ps | 1.2 | 10.9 | 0.8 |  | schematic, loop bench presets |
 | fb count and Gray errors in ten locked cycles | 0, 0 | 0, 0 | 0, 0 | 0 | schematic, loop bench transistor run |
-| Transistor run from 20 ps behind lock, first and last error, ps | 22.2, 1.3 | 23.7, -0.9 | 21.6, 1.6 | toward zero | schematic, loop bench transistor run |
+| Transistor run from 20 ps behind lock, first and last error, ps | 22.3, 2.5 | 23.3, 0.4 | 21.6, 2.7 | toward zero | schematic, loop bench transistor run |
 | Power in lock, TDC off, mW | 3.17 | 2.59 | 3.92 | at most 20 at tt | schematic, loop bench transistor run |
-| Model against the settling run, % | 1.9 | 3.5 | 1.9 | at most 20 | model and settling run, loop bench |
+| Fitted model's worst error from cycle 30 to 200, ps | 4 | 5 | 5 | at most 10 | model, loop bench |
+| Model against the settling run, % | 1.9 | 3.8 | 1.8 | at most 20 | model and settling run, loop bench |
 | Calibrated pump code | 14 | 13 | 14 |  | model, model bench with the RTL search |
 | Calibrated bandwidth, MHz, and peaking, dB | 8.45, 1.22 | 8.65, 1.40 | 8.14, 1.36 | 6.8 to 9.2, at most 2 | model, model bench |
 | Default-code bandwidth, MHz, and peaking, dB | 10.71, 0.81 | 11.79, 0.83 | 10.11, 0.91 | locks, at most 3 | model, model bench |
 | vprop swing either side of vcm during calibration, mV | 53.0 | 47.5 | 61.4 |  | model, model bench |
-| PFD reset pulse, shortest and longest, ps | 38.3, 41.9 | 47.4, 52.3 | 32.8, 35.9 | 30 to 60 | schematic, pfd bench |
-| PFD net width error against the offset, and at zero offset, ps | 1.80, 0.37 | 2.09, 0.56 | 1.68, 0.23 | at most 5, within 1 | schematic, pfd bench into the real pump |
+| PFD reset pulse, shortest and longest, ps | 38.6, 41.9 | 47.7, 52.3 | 33.0, 35.9 | 30 to 60 | schematic, pfd bench |
+| PFD net width error against the offset, and at zero offset, ps | 1.70, 0.37 | 2.00, 0.57 | 1.57, 0.23 | at most 5, within 1 | schematic, pfd bench into the real pump |
 | PFD pulses beyond one a period, up and dn, or missing | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | schematic, pfd bench over offsets to +/-1.5 ns |
 | Pump mismatch, nominal and worst of 10 seeds, % | 0.22, 3.77 | 1.72, 3.28 | 0.11, 4.19 | at most 5 | schematic, pump_seeds bench |
-| Pump current between pulses, uA, and charge swing a cycle, fC | 0.022, 0.012 | 0.219, 0.057 | 0.014, 0.008 | at most 0.5 and 0.1 | schematic, pump_settle bench |
+| Pump current between pulses, uA, and charge swing a cycle, fC | 0.022, 0.010 | 0.219, 0.042 | 0.014, 0.003 | at most 0.5 and 0.1 | schematic, pump_settle bench |
+| Pump follower's phase margin, degrees | 75 | 68 | 83 | at least 45 | schematic, pump_follower bench |
 | vcm, V, and its movement at a pump pulse, mV | 0.274, 0.59 | 0.267, 0.87 | 0.277, 1.03 | at most 2 mV | schematic, bias and vcm_pulse benches |
 | Bias copy error, nominal and worst of 10 seeds, % | 0.08, 2.45 | 0.29, 2.35 | 0.06, 2.55 | 2 and 5 | schematic, bias bench |
 | BBPD offset, ps, and slowest decision, ps | 0.003, 67 | 0.003, 92 | 0.002, 50 | 1, 1000 | schematic, bbpd bench |
 | TDC stage delay, ps | 10.60 | 14.44 | 8.21 | 8 to 15 | schematic, tdc bench |
-| TDC capture errors over one reference period | 0 | 0 | 0 | 0 | schematic, tdc_capture bench |
+| TDC capture errors over 81 captures | 0 | 0 | 0 | 0 | schematic, tdc_capture bench |
 | Divider held level, % of vdd | 97.3 | 97.4 | 97.0 | at least 90 | schematic, divider bench at 4.5, 3.4 and 2 GHz |
 | Divider periods other than 17 or 18 with mod toggled | 0 | 0 | 0 | 0 | schematic, divider bench |
 | Output buffer duty cycle, % | 51.8 | 50.6 | 52.1 | 47 to 53 | schematic, buffer bench |
@@ -83,7 +85,9 @@ and 11 with cal_fail low (model, run outside CI before the final A_target and th
 With the ripple capacitor ten times its value (`tests/faults/ripple_cap_decade.patch`, a [[fault]] entry) the
 model bench reads the slipped filter from the netlist and calibrated peaking rises to 7.25, 9.50 and 4.66 dB at
 tt, ss and ff (hand runs of the model bench on a patched copy), so the row peaking_calibrated fails at every
-corner.
+corner. The search run stops when `done` rises and holds enough measurements for either end code, so the
+faulted bench takes about as long as the plain one (8.0 and 8.1 min at tt and ss against 7.9 and 6.8 in hand
+runs with two workers).
 
 The loop bench uses the specification's two-run method, because the whole transistor deck took 34 minutes at
 tt with the machine loaded. The settling run puts a behavioural ring and divider, fitted to the chain's runs at
@@ -95,27 +99,39 @@ bench measures that time constant; the fitted model carries it and the pump's of
 the same presets. The ten transistor cycles start in lock: a warm-up with the PFD idle runs in 20 ns segments until
 the ring moves less than 0.3 MHz in 2 ns, every node starts where the warm-up left it, the DAC sits at the code
 that puts the settled ring on 4.5 GHz, and fb lags by 20 ps. The pump code is the register's default of 18,
-because the lock row must hold whether or not calibration has run. After the presets, the settling run, the
-transistor run and the model's step run side by side, one ngspice process each.
+because the lock row must hold whether or not calibration has run. The presets try two DAC codes at once and
+keep the one whose measured static error lies nearest 15.6 ps in the 15 to 17 ps window. The transistor run
+starts as soon as the band and code are tuned, and the settling run and the model's step follow the presets, one
+ngspice process each. The settling run prints the cycle at which the bang-bang decision first changes sign (33,
+35 and 39 at tt, ss and ff in hand runs) and the model's step runs 200 cycles, where the error swings in a
+limit cycle of +/-3 to 5 ps while the acquisition gear is engaged (row lock_rest_model, from cycle 30 on).
 
-In the clean-clone CI run of 49ed6a6 the loop bench took 29 minutes a corner (presets 12, then the settling deck
-17 and the transistor deck 19 to 23 side by side), the vco bench 22 to 24, the TDC capture bench 16 to 18, the
-model bench 11 to 13, the pushing bench 9 to 12, pump_settle and the divider bench 6 to 7, pump_seeds 2 to 7 and
-every other bench 4 minutes or less, with every bench sharing the 8 cores. `make test` (15 minutes) and `make
-model-cal` ran beside the sign-off. The sign-off's benches took 52 minutes and its two fault runs 18 more, so the
-whole CI run took 70 minutes, over its 60-minute aim, which is listed.
+In the clean-clone CI run of a074e77 the loop bench took 33 to 39 minutes a corner (presets about 4 to 8, then
+the settling deck and the transistor deck side by side), the pushing bench 17 to 21, the TDC capture bench 16 to
+19, the vco bench 14 to 17, the model bench 9 to 12, pump_settle 9 to 10, vreg_noise 6, pump_seeds 3 to 6 and every
+other bench 4 minutes or less, with eight benches at a time sharing the 8 cores, so each time counts the load.
+`make test` (15 minutes) and `make model-cal` ran beside the sign-off. The sign-off's benches took 55 minutes and
+its two fault runs 9 more, so the whole CI run took 65 minutes (3880 s), over its 60-minute aim, which is listed.
+
+The ring's share of jitter at tt, from .noise at 12 bias points through the impulse sensitivity function of 30
+charge kicks and the linear loop's 1 - T at 8 MHz, is 4.39 ps against its 2 ps budget (schematic estimate,
+`benches/ring_jitter.py` by hand, `doc/ring_noise.rst`). The proportional port's devices give most of it, and a
+copy with the port at 16 times its current and the stages at twice their size estimates 1.71 ps, which the
+seeded-noise cross-check puts near 2.1 ps. That copy has not yet run in the loop and model benches, so it is not
+in the netlists, and the row is listed.
 
 With the detector's hold latch reversed (`tests/faults/bbpd_swapped.patch`, applied to a copy and run once at tt
 outside CI, before the pump's sink loop was stabilised), the settling run gives 43.5 ps from cycle 30 on and ends
 37.9 ps off, so the row catches a reversed integral path.
 
 Block benches ran once at ff models, 0.665 V and 125 C with `make ff-hot`; `doc/ff_hot.rst` holds those figures,
-taken before the pump's gate balance. After the gate balance the PFD's net width error there is 2.18 ps, and the
+taken before the pump's gate balance, its sink loop's compensation, the zero in its follower and the TDC capture
+bench's shorter fb period, so they are not current. After the gate balance the PFD's net width error there is 2.18 ps, and the
 pump's worst seed stays at 5.97%, which is listed (pfd and pump_seeds benches by `signoff sim ... --corner ff --at
 vdd=0.665 --at temp=125`, before the sink loop's new compensation).
 `doc/plots/tuning.png` shows the band table at tt, ss and ff, drawn by `doc/plots/tuning.py` from the vco bench's
-logs of the CI run of 49ed6a6. `doc/plots/lock_tt.png` shows that run's settling run at tt with the fitted model's
-step, drawn by `doc/plots/lock.py` from its `settle_errors.txt` and `model_errors.txt`.
+logs of the CI run of a074e77. `doc/plots/lock_tt.png` shows that run's settling run at tt with the fitted model's
+200-cycle step, drawn by `doc/plots/lock.py` from its `settle_errors.txt` and `model_errors.txt`.
 
 ## Logic
 
@@ -200,3 +216,6 @@ with its reason. CI (`.ci/run`) builds everything from source, runs `make test` 
 
 - `doc/design_review.rst`: the review of the plan, each finding with its fix and the test or run that covers it.
 - `doc/failures.rst`: the design failures met on the way, with cause and fix.
+- `doc/ring_noise.rst`: the ring's phase noise and its share of jitter at tt, from .noise and the impulse
+  sensitivity function, with what reaching its 2 ps share takes.
+- `doc/ff_hot.rst`: block benches at ff models, 0.665 V and 125 C.
