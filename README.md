@@ -117,8 +117,8 @@ The ring's share of jitter at tt, from .noise at 12 bias points through the impu
 charge kicks and the linear loop's 1 - T at 8 MHz, is 4.39 ps against its 2 ps budget (schematic estimate,
 `benches/ring_jitter.py` by hand, `doc/ring_noise.rst`). The proportional port's devices give most of it, and a
 copy with the port at 16 times its current and the stages at twice their size estimates 1.71 ps, which the
-seeded-noise cross-check puts near 2.1 ps. That copy has not yet run in the loop and model benches, so it is not
-in the netlists, and the row is listed.
+seeded-noise cross-check puts near 2.1 ps. That copy met the loop and model rows at tt by hand but has not run them at ss and ff, so
+it is not in the netlists, and the row is listed.
 
 With the detector's hold latch reversed (`tests/faults/bbpd_swapped.patch`, applied to a copy and run once at tt
 outside CI, before the pump's sink loop was stabilised), the settling run gives 43.5 ps from cycle 30 on and ends
