@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from veesample import ngspice, vco
+from veesample import measure, ngspice, vco
 
 NS = 1e-9
 
@@ -51,10 +51,10 @@ def test_stepped_source_holds_each_level_from_its_start():
 
 # WINDOWS
 
-def test_mean_over_uneven_samples():
-    time = np.array([0.0, 1.0, 1.5, 4.0, 10.0])
-    assert vco.mean_over(time, 2 * time, 1.0, 4.0) == pytest.approx(5.0)
-    assert vco.mean_over(time, 2 * time, 0.5, 9.0) == pytest.approx(9.5)
+def test_time_average_uneven_samples():
+    time = np.array([0.0, 1.0, 1.5, 2.5, 4.0, 10.0])
+    assert measure.time_average(time, 2 * time, 1.0, 4.0) == pytest.approx(5.0)
+    assert measure.time_average(time, 2 * time, 0.5, 9.0) == pytest.approx(9.5)
 
 
 def test_window_figures_known_segments():

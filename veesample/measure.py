@@ -125,18 +125,12 @@ def worst_after(edge_times, errors, start):
 
 # POWER
 
-def supply_power(time, current, volts, start, stop):
-    """Average of volts * current over [start, stop] by the trapezoid rule, ends interpolated.
+def time_average(time, values, start, stop):
+    """Average of values over [start, stop] by the trapezoid rule, ends interpolated.
 
-    current is the current drawn from the supply, positive into the circuit (ngspice's i(vdd) negated).
-    volts is a number or a waveform on the same time points. The window must lie inside the waveform and hold at
-    least two samples.
+    The window must lie inside the waveform and hold at least two samples.
     """
-    time, current = _waveform(time, current)
-    volts = np.asarray(volts, dtype=float)
-    volts = _vector(np.full(time.shape, volts) if volts.ndim == 0 else volts, "volts")
-    if volts.size != time.size:
-        raise ValueError(f"time has {time.size} samples and volts {volts.size}")
+    time, values = _waveform(time, values)
     start, stop = _number(start, "start"), _number(stop, "stop")
     if stop <= start:
         raise ValueError(f"the window {start} to {stop} is empty")
@@ -145,8 +139,20 @@ def supply_power(time, current, volts, start, stop):
     inside = (time > start) & (time < stop)
     if np.count_nonzero(inside) < 2:
         raise ValueError(f"the window {start} to {stop} holds fewer than two samples")
-
-    power = volts * current
     points = np.concatenate(([start], time[inside], [stop]))
-    values = np.concatenate(([np.interp(start, time, power)], power[inside], [np.interp(stop, time, power)]))
-    return float(np.trapezoid(values, points) / (stop - start))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return float(np.trapezoid(samples, points) / (stop - start))
+
+
+def supply_power(time, current, volts, start, stop):
+    """Average of volts * current over [start, stop], as time_average takes it.
+
+    current is the current drawn from the supply, positive into the circuit (ngspice's i(vdd) negated).
+    volts is a number or a waveform on the same time points.
+    """
+    time, current = _waveform(time, current)
+    volts = np.asarray(volts, dtype=float)
+    volts = _vector(np.full(time.shape, volts) if volts.ndim == 0 else volts, "volts")
+    if volts.size != time.size:
+        raise ValueError(f"time has {time.size} samples and volts {volts.size}")
+    return time_average(time, volts * current, start, stop)

@@ -163,14 +163,6 @@ def run_decks(decks, work, minutes=30):
         return list(pool.map(lambda item: ngspice.run(item[1], work, item[0], minutes), decks))
 
 
-def mean_over(time, values, start, stop):
-    """Time average of sampled values from start to stop, trapezoidal and interpolated at both ends."""
-    inside = (time > start) & (time < stop)
-    times = np.concatenate([[start], time[inside], [stop]])
-    samples = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
-    return float(np.trapezoid(samples, times) / (stop - start))
-
-
 def window_figures(time, out, vreg, currents, windows):
     """Frequency of out, and the mean of vreg and of each current over whole cycles, in each (start, stop) window.
 
@@ -185,11 +177,11 @@ def window_figures(time, out, vreg, currents, windows):
         if not (time[0] <= start < stop <= time[-1]):
             raise ValueError(f"the record from {time[0]:.4g} to {time[-1]:.4g} s does not hold {start:.4g} to "
                              f"{stop:.4g} s")
-        level = mean_over(time, vreg, start, stop) / 2
+        level = measure.time_average(time, vreg, start, stop) / 2
         frequency = measure.frequency(time, out, level, start, stop)
         edges = measure.crossings(time, out, level, "rise", minimum=0)
         edges = edges[(edges >= start) & (edges <= stop)]
-        found.append([frequency] + [mean_over(time, values, edges[0], edges[-1]) for values in [vreg, *currents]])
+        found.append([frequency] + [measure.time_average(time, values, edges[0], edges[-1]) for values in [vreg, *currents]])
     return np.array(found)
 
 
