@@ -128,5 +128,6 @@ let decision_ps = decision*1e12
 let level = held/(2*$half)
 echo "early_lag_0p01 = $&level"
 echo "decision_ps_lag_0p01 = $&decision_ps"
+shell sh $ROOT/veesample/cpu_time.sh
 .endc
 .end

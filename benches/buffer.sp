@@ -56,5 +56,6 @@ echo "input_cap_ff = $&input_cap_ff"
 meas tran supply_current avg i(Vdd) from=2n to=4n
 let power_mw = -supply_current * supply * 1e3
 echo "power_mw = $&power_mw"
+shell sh $ROOT/veesample/cpu_time.sh
 .endc
 .end

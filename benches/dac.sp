@@ -123,5 +123,6 @@ echo "step_min_lsb = $&step_min_lsb"
 echo "step_min_code = $&step_min_code"
 echo "step_min_port_v = $&step_min_port_v"
 echo "step_max_lsb = $&step_max_lsb"
+shell sh $ROOT/veesample/cpu_time.sh
 .endc
 .end

@@ -272,5 +272,6 @@ echo "held_high_min_pct = $&held_high_min_pct"
 echo "held_low_max_pct = $&held_low_max_pct"
 echo "held_level_min_pct = $&held_level_min_pct"
 echo "power_uw = $&power_uw"
+shell sh $ROOT/veesample/cpu_time.sh
 .endc
 .end

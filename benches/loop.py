@@ -944,5 +944,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
     except (ngspice.SimulationError, ValueError) as error:
         sys.exit(f"loop: {error}")

@@ -260,5 +260,6 @@ def run(options, work, pool, started):
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
     except (ngspice.SimulationError, ValueError) as error:
         sys.exit(f"model: {error}")

@@ -208,6 +208,7 @@ print net_error_p1000_ps
 print net_error_p1500_ps
 print net_error_max_ps
 print gain_error_pct
+shell sh $ROOT/veesample/cpu_time.sh
 .endc
 
 .end

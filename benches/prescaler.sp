@@ -57,4 +57,9 @@ xdfast vdd 0 prefast vdd 0 0 mcfast fbfast f3 f2 f1 f0 divider_counters
 .meas tran charge_fall integ par('(v(clkmid) - v(ringmid))/200') from='20.5*tmid_cycle' to='21*tmid_cycle'
 .meas tran clk_cin_ff param='(charge_rise + charge_fall)/(2*vring)*1e15'
 
+
+.control
+run
+shell sh $ROOT/veesample/cpu_time.sh
+.endc
 .end

@@ -77,5 +77,6 @@ end
 echo "follower_loop_gain_db = $&gain_floor"
 echo "follower_crossover_mhz = $&crossover_floor"
 echo "follower_phase_margin_deg = $&margin_floor"
+shell sh $ROOT/veesample/cpu_time.sh
 .endc
 .end

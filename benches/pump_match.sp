@@ -107,6 +107,7 @@ meas tran q_zero integ i(vcharge_zero) from=8.2n to=12.2n
 let q_lag_fc = q_lag*1e15
 let q_zero_fc = q_zero*1e15
 print q_lag_fc q_zero_fc
+shell sh $ROOT/veesample/cpu_time.sh
 .endc
 
 .end

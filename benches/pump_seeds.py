@@ -120,6 +120,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
     except (ngspice.SimulationError, cells.CellError, mismatch.MismatchError) as error:
         print(f"pump seeds bench failed: {error}", file=sys.stderr)
         sys.exit(1)

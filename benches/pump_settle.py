@@ -97,6 +97,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
     except (ngspice.SimulationError, cells.CellError) as error:
         print(f"pump settle bench failed: {error}", file=sys.stderr)
         sys.exit(1)

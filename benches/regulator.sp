@@ -56,5 +56,6 @@ echo "regulation_error_mv = $&regulation_error_mv"
 echo "load_step_mv = $&load_step_mv"
 echo "load_undershoot_mv = $&undershoot_mv"
 echo "regulator_core_ma = $&core_ma"
+shell sh $ROOT/veesample/cpu_time.sh
 .endc
 .end

@@ -41,5 +41,6 @@ echo "startup_vreg_v = $&vreg_final_v"
 echo "startup_us = $&startup_us"
 echo "startup_overshoot_mv = $&overshoot_mv"
 echo "startup_set_error_mv = $&set_error_mv"
+shell sh $ROOT/veesample/cpu_time.sh
 .endc
 .end

@@ -101,5 +101,6 @@ let idd_off_ua = -supply_current * 1e6
 echo "ring_swing_off_mv = $&ring_swing_off_mv"
 echo "capture_clock_off_mv = $&capture_clock_off_mv"
 echo "idd_off_ua = $&idd_off_ua"
+shell sh $ROOT/veesample/cpu_time.sh
 .endc
 .end

@@ -120,5 +120,6 @@ let worst_miss_stages = worst
 echo "capture_errors = $&capture_errors"
 echo "capture_bubbles = $&capture_bubbles"
 echo "worst_miss_stages = $&worst_miss_stages"
+shell sh $ROOT/veesample/cpu_time.sh
 .endc
 .end

@@ -105,6 +105,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
     except (ngspice.SimulationError, cells.CellError) as error:
         print(f"vcm pulse bench failed: {error}", file=sys.stderr)
         sys.exit(1)

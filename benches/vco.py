@@ -74,6 +74,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
     except (ngspice.SimulationError, ValueError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

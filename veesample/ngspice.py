@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import threading
 import tomllib
@@ -132,3 +133,10 @@ def wrdata(path, columns):
     if table.shape[0] < 2 or table.shape[1] != 2 * columns:
         raise SimulationError(f"{path.name} has {table.shape} entries, expected {columns} columns")
     return [table[:, 0]] + [table[:, 2 * index + 1] for index in range(columns)]
+
+
+def cpu_seconds():
+    """User and system time of this process and of every child process it has waited for, in s."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
