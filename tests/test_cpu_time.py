@@ -1,7 +1,6 @@
 import subprocess
 import sys
 
-
 from veesample import ngspice
 
 ROOT = ngspice.ROOT
