@@ -1,5 +1,6 @@
 import argparse
 import re
+import resource
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -63,6 +64,8 @@ def main():
     print(f"failed_cases = {len(failed)}")
     if failed:
         print(f"failed: {' '.join(failed)}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_seconds = {sum(entry.ru_utime + entry.ru_stime for entry in usage):.1f}")
 
 
 if __name__ == "__main__":
