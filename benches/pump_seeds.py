@@ -36,7 +36,9 @@ def deck(netlist_path, text, codes, vdd):
     The sweep rides on a copy of the bias block's vcm, so the window follows the port's centre."""
     lines = ["Charge pump up and down currents", f".include {ngspice.header()}", f".include {netlist_path}", "",
              "* As in the bias bench, a 10 GOhm shunt on every node lets every seed's operating point converge.",
-             ".option rshunt=1e10", "",
+             "* KLU orders the matrix of 44 pumps in 0.1 s, where Sparse took 100 s of the nominal run's 160 s",
+             "* (tt), with the same currents to 3e-8.",
+             ".option rshunt=1e10", ".options klu", "",
              f"Vdd vdd 0 {vdd}", "Vref_source vref_source 0 0.35", "Rref vref_source vref 1k", f"Ven en 0 {vdd}",
              "Xbias vdd 0 vref en spare_cp vcm_spare_dac vcm_spare_reg vcm bias",
              "Rspare_cp spare_cp 0 30k", "Rspare_vcm_dac vcm_spare_dac 0 30k", "Rspare_vcm_reg vcm_spare_reg 0 30k",
@@ -50,7 +52,8 @@ def deck(netlist_path, text, codes, vdd):
     # Start every idle node near vcm. The gate loads on idle, whose drain and source are both on it, otherwise
     # leave some seeds without an operating point at ff.
     lines += ["", ".nodeset " + " ".join(f"v(xpump_{name}.idle)=0.3" for name in names)]
-    lines += ["", ".control", "op", "let vcm_v = v(vcm)", "print vcm_v", f"dc Vsweep {-SWING} {SWING + 1e-6} {2 * SWING / (POINTS - 1)}"]
+    lines += ["", ".control", f"dc Vsweep {-SWING} {SWING + 1e-6} {2 * SWING / (POINTS - 1)}",
+              f"let vcm_v = v(vcm)[{POINTS // 2}]", "print vcm_v"]
     lines += [f"wrdata currents.txt " + " ".join(f"i(vmeas_{name})" for name in names), ".endc", ".end", ""]
     return "\n".join(lines), names
 
