@@ -61,8 +61,50 @@ Vcm vcm 0 0.35
 Vout out 0 0.35
 Xpump vdd 0 up upb dn dnb vdd 0 0 vdd 0 ibias vcm out charge_pump
 
+* TIME STEPS
+* PWL sources of 0 A from ground to ground, which add no node. Their corners, set in the control section, are
+* breakpoints 5 ps apart from each edge of ref and fb to the end of the pulses after it, and after each
+* ngspice starts the next step at a tenth of the gap, so no step there passes 2 ps, the largest step before.
+* The quiet spans between take up to 50 ps.
+Igrid_ref_rise 0 0 pwl(0 0 1n 0)
+Igrid_fb_rise 0 0 pwl(0 0 1n 0)
+Igrid_ref_fall 0 0 pwl(0 0 1n 0)
+Igrid_fb_fall 0 0 pwl(0 0 1n 0)
+
 .control
-tran 2p 176n
+
+* OFFSETS
+* fb late positive, as the sources above
+compose offsets values (-1.5n) (-1n) (-0.5n) (-0.1n) (-0.01n) 0 0.01n 0.1n 0.5n 1n 1.5n
+
+* GRID
+* Window k of a source starts at its edge in period k and holds 47 corners after a rising edge, 230 ps for its
+* drivers, the reset of the pulses and their fall at every corner, and 27 after a falling edge. A window's
+* corner j lies at its start plus j spacings; the vectors interleave the corners' times with their zero values.
+let spacing = 5p
+let pass = 0
+foreach edge rise fall
+  let points = 47 - 20*pass
+  let first = 1.985n + 2n*pass
+  let counter = vector(2*44*points)
+  let corner = floor(counter/2)
+  let window = floor(corner/points)
+  let zero = (counter - 2*corner) eq 1
+  let at = first + 4n*window + spacing*(corner - points*window)
+  let shift = 0*window
+  let block = 0
+  while block < 11
+    let shift = shift + (floor(window/4) eq block)*offsets[block]
+    let block = block + 1
+  end
+  let ref_corners = at*(1 - zero)
+  let fb_corners = (at + shift)*(1 - zero)
+  alter @igrid_ref_{$edge}[pwl] = ref_corners
+  alter @igrid_fb_{$edge}[pwl] = fb_corners
+  let pass = pass + 1
+end
+
+tran 2p 176n 0 50p
 
 * EDGES
 * Timing from crossings of half the supply, interpolated in the step. Pulses are counted where an output leaves
@@ -109,7 +151,6 @@ let ref_rise_t = t0 + dt*(half - r0)/(r1 - r0 + 1 - ref_rise)
 
 * PERIODS
 * Period k spans 2 ns either side of the ideal reference edge at 2 + 4k ns
-compose offsets values (-1.5n) (-1n) (-0.5n) (-0.1n) (-0.01n) 0 0.01n 0.1n 0.5n 1n 1.5n
 let periods = 44
 let per_offset = 4
 let never = 1
@@ -129,10 +170,11 @@ while k < periods
   let inside = (t0 ge opening) and (t0 lt closing)
   let entering = (t0 lt opening) and (t1 ge opening)
   let leaving = (t0 lt closing) and (t1 ge closing)
-  let up_most = max(mean(up_start*inside), mean(upb_start*inside))*(samples-1)
-  let dn_most = max(mean(dn_start*inside), mean(dnb_start*inside))*(samples-1)
-  let up_least = min(mean(up_rise*inside), mean(upb_fall*inside))*(samples-1)
-  let dn_least = min(mean(dn_rise*inside), mean(dnb_fall*inside))*(samples-1)
+  * counts as a mean times the samples, rounded: one count came out at 0.99999999 over 26905 samples
+  let up_most = floor(max(mean(up_start*inside), mean(upb_start*inside))*(samples-1) + 0.5)
+  let dn_most = floor(max(mean(dn_start*inside), mean(dnb_start*inside))*(samples-1) + 0.5)
+  let up_least = floor(min(mean(up_rise*inside), mean(upb_fall*inside))*(samples-1) + 0.5)
+  let dn_least = floor(min(mean(dn_rise*inside), mean(dnb_fall*inside))*(samples-1) + 0.5)
   if up_most > 1
     let up_pulses_extra = up_pulses_extra + up_most - 1
   end
