@@ -1,7 +1,5 @@
 BBPD decision, decision time and offset
-.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../circuits/bbpd.sp
-.param vdd=0.7 rscale=1.0 cscale=1.0 cwire=0.15f
 .param delta=1p prime=-200p
 .options klu
 
@@ -19,14 +17,49 @@ Rfb fb_drive fb 500
 Xbbpd vdd 0 ref fb early bbpd
 Cflop early 0 1f  $ the logic's sampling flop
 
+* TIME STEPS
+* A PWL source of 0 A from ground to ground, which adds no node. Its corners, set in the control section, are
+* breakpoints 2.5 ps apart over each edge and decision, and after each ngspice starts the next step at a tenth
+* of the gap, so no step there passes 1 ps, the largest step before. The quiet spans between take up to 50 ps.
+Igrid 0 0 pwl(0 0 1n 0)
+
 .control
 op
 let half = v(vdd)/2
 set half = "$&half"
 setplot const
 
+* GRID
+* The windows hold both primes, every delta, and a decision 350 ps long. Each reset restores the netlist's
+* corners, so every run sets them again.
+compose windows values 0.78n 1.35n 2.98n 3.16n 4.88n 5.36n 6.98n 7.16n
+let spacing = 5p
+let count = 0
+let window = 0
+while window < 4
+  let count = count + floor((windows[2*window+1] - windows[2*window])/spacing + 0.5) + 1
+  let window = window + 1
+end
+let corners = vector(2*count)*0
+let index = 0
+let window = 0
+while window < 4
+  let step = 0
+  while windows[2*window] + step*spacing < windows[2*window+1] + spacing/2
+    let corners[2*index] = windows[2*window] + step*spacing
+    let index = index + 1
+    let step = step + 1
+  end
+  let window = window + 1
+end
+
 * LEADING AND LAGGING EDGES
-* delta is the fb edge minus the ref edge, so a negative delta means fb leads and early must be 1.
+* delta is the fb edge minus the ref edge, so a negative delta means fb leads and early must be 1. The lead
+* nearest zero with early high, from 100 ps in, and the first lag with early low bound the bisection below.
+let lead_bound = -3e-12
+let lag_bound = 3e-12
+let leads_right = 1
+let lag_found = 0
 foreach edge -100p -10p -1p -0.1p 0.1p 1p 10p 100p
   alterparam delta = $edge
   if $edge < 0
@@ -35,7 +68,8 @@ foreach edge -100p -10p -1p -0.1p 0.1p 1p 10p 100p
     alterparam prime = -200p
   end
   reset
-  tran 0.5p 8.95n 0 1p
+  alter @igrid[pwl] = corners
+  tran 0.5p 8.95n 0 50p
   meas tran decision trig v(ref) val=$half rise=2 targ v(early) val=$half td=5n cross=1
   meas tran held find v(early) at=8.95n
   let decision_ps = decision*1e12
@@ -54,25 +88,42 @@ foreach edge -100p -10p -1p -0.1p 0.1p 1p 10p 100p
   if $edge < 0
     echo "early_lead_$name = $level"
     echo "decision_ps_lead_$name = $decision"
+    if $level < 0.5
+      let leads_right = 0
+    end
+    if leads_right > 0
+      let lead_bound = $edge
+    end
   else
     echo "early_lag_$name = $level"
     echo "decision_ps_lag_$name = $decision"
+    if ($level < 0.5) and (lag_found eq 0)
+      let lag_bound = $edge
+      let lag_found = 1
+    end
   end
 end
 
 * OFFSET
-* Bisection on delta for the edge where early flips, once from each previous state of early.
+* Bisection on delta for the edge where early flips, once from each previous state of early, from the bounds
+* that the edge runs found and down to 0.09 fs, the width that 16 halvings of +/-3 ps left: 12 halvings from
+* +/-0.1 ps. A bisection that ends against an end of its bracket, where the flip lies outside, gives no offset.
+let bracket_low_ps = lead_bound*1e12
+let bracket_high_ps = lag_bound*1e12
+echo "bracket_low_ps = $&bracket_low_ps"
+echo "bracket_high_ps = $&bracket_high_ps"
+let outside = 0
 foreach start -200p 200p
-  let low = -3e-12
-  let high = 3e-12
-  let step = 0
-  while step < 16
+  let low = lead_bound
+  let high = lag_bound
+  while (high - low) > 0.0916e-15
     let middle = (low + high)/2
     set middle = "$&middle"
     alterparam delta = $middle
     alterparam prime = $start
     reset
-    tran 0.5p 8.95n 0 1p
+    alter @igrid[pwl] = corners
+    tran 0.5p 8.95n 0 50p
     meas tran held find v(early) at=8.95n
     let level = held/(2*$half)
     set level = "$&level"
@@ -83,7 +134,9 @@ foreach start -200p 200p
     else
       let high = $middle
     end
-    let step = step + 1
+  end
+  if (low eq lead_bound) or (high eq lag_bound)
+    let outside = 1
   end
   let balance = (low + high)/2
   let balance_ps = balance*1e12
@@ -98,6 +151,10 @@ end
 echo "offset_from_early_high_ps = $offset_from_high"
 echo "offset_from_early_low_ps = $offset_from_low"
 let offset_ps = ($offset_from_high + $offset_from_low)/2
+if outside > 0
+  echo "a bisection ended against its bracket"
+  let offset_ps = 1e6
+end
 let hysteresis_ps = abs($offset_from_high - $offset_from_low)
 echo "offset_ps = $&offset_ps"
 echo "hysteresis_ps = $&hysteresis_ps"
@@ -111,7 +168,8 @@ set lag = "$&lag"
 alterparam delta = $lead
 alterparam prime = 200p
 reset
-tran 0.5p 8.95n 0 1p
+alter @igrid[pwl] = corners
+tran 0.5p 8.95n 0 50p
 meas tran decision trig v(ref) val=$half rise=2 targ v(early) val=$half td=5n cross=1
 meas tran held find v(early) at=8.95n
 let decision_ps = decision*1e12
@@ -121,7 +179,8 @@ echo "decision_ps_lead_0p01 = $&decision_ps"
 alterparam delta = $lag
 alterparam prime = -200p
 reset
-tran 0.5p 8.95n 0 1p
+alter @igrid[pwl] = corners
+tran 0.5p 8.95n 0 50p
 meas tran decision trig v(ref) val=$half rise=2 targ v(early) val=$half td=5n cross=1
 meas tran held find v(early) at=8.95n
 let decision_ps = decision*1e12
