@@ -13,9 +13,9 @@ MATCHED = {"bias", "charge_pump", "integral_dac", "vco_regulator"}
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", ngspice.ROOT / "build" / "bias" / ngspice.corner()))
 
 
-def deck(netlist_path, text, vdd):
+def deck(netlist_path, text, vdd, supply_step):
     """The bias block into its three real consumers at rest: pump idle at code 18, DAC at mid code, regulator
-    enabled into a ring-sized load. vdd steps by 10 mV for vcm's supply sensitivity."""
+    enabled into a ring-sized load. With supply_step, vdd steps by 10 mV for vcm's supply sensitivity."""
     low, high = "0", "vdd"
     pump = {"vdd": "vdd", "vss": "0", "up": low, "upb": high, "dn": low, "dnb": high, "code4": high,
             "code3": low, "code2": low, "code1": high, "code0": low, "ibias": "cp_in", "vcm": "vcm", "out": "out"}
@@ -28,8 +28,10 @@ def deck(netlist_path, text, vdd):
         f".include {netlist_path}",
         "",
         "* The operating point at ff fails on some seeds without a shunt on every node, and seed 404 failed with",
-        "* 10 GOhm. 3 GOhm moves a copy by under 0.002%.",
+        "* 10 GOhm. 3 GOhm moves a copy by under 0.002%. KLU took a run from 4.4 s to 1.8 s with the currents",
+        "* the same to 1e-8 (tt).",
         ".option rshunt=3e9",
+        ".options klu",
         "",
         "* SUPPLY, REFERENCE AND ENABLE",
         f"Vdd vdd 0 {vdd}",
@@ -65,22 +67,24 @@ def deck(netlist_path, text, vdd):
         "let reg_in_v = v(reg_in)",
         "let bias_supply_ua = i(vsense_bias)*1e6",
         "print ibias_cp_ua ibias_dac_ua ibias_reg_ua vcm_v cp_in_v dac_in_v reg_in_v bias_supply_ua",
-        f"dc Vdd {vdd} {vdd + 0.01:.4f} 0.01",
-        "let vcm_vdd_mv_per_mv = (v(vcm)[1]-v(vcm)[0])/0.01",
-        "print vcm_vdd_mv_per_mv",
-        ".endc",
-        ".end",
-        "",
     ]
+    if supply_step:
+        lines += [
+            f"dc Vdd {vdd} {vdd + 0.01:.4f} 0.01",
+            "let vcm_vdd_mv_per_mv = (v(vcm)[1]-v(vcm)[0])/0.01",
+            "print vcm_vdd_mv_per_mv",
+        ]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def measure(text, name, vdd, ideal_ua):
+def measure(text, name, vdd, ideal_ua, supply_step=False):
     path = FOLDER / f"{name}.cells.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
-    found = ngspice.values(ngspice.run(deck(path, text, vdd), FOLDER, name, minutes=5))
-    wanted = [f"ibias_{key}_ua" for key in CONSUMERS] + ["vcm_v", "bias_supply_ua", "vcm_vdd_mv_per_mv"]
+    found = ngspice.values(ngspice.run(deck(path, text, vdd, supply_step), FOLDER, name, minutes=5))
+    wanted = [f"ibias_{key}_ua" for key in CONSUMERS] + ["vcm_v", "bias_supply_ua"]
+    wanted += ["vcm_vdd_mv_per_mv"] if supply_step else []
     missing = [key for key in wanted if key not in found]
     if missing:
         raise ngspice.SimulationError(f"{name} printed no {', '.join(missing)}")
@@ -95,7 +99,7 @@ def main():
     ideal_ua = VREF / (cells.resistor(text, "bias", "Rb") * rscale) * 1e6
 
     # NOMINAL
-    found, errors = measure(text, "nominal", vdd, ideal_ua)
+    found, errors = measure(text, "nominal", vdd, ideal_ua, supply_step=True)
     print(f"ibias_ideal_ua = {ideal_ua:.4f}")
     for key, error in errors.items():
         print(f"ibias_{key}_ua = {found[f'ibias_{key}_ua']:.4f}")
@@ -103,7 +107,7 @@ def main():
         print(f"ibias_{key}_err_pct = {abs(error):.3f}")
     print(f"ibias_err_pct = {max(abs(error) for error in errors.values()):.3f}")
     print(f"vcm_v = {found['vcm_v']:.4f}")
-    print(f"vcm_vdd_mv_per_mv = {abs(found['vcm_vdd_mv_per_mv']):.4f}")
+    print(f"vcm_vdd_mv_per_mv = {abs(found['vcm_vdd_mv_per_mv']):.6f}")
     print(f"bias_power_uw = {found['bias_supply_ua'] * vdd:.2f}")
 
     # SEEDS
