@@ -19,12 +19,24 @@ Rring vreg 0 1.8k
 * As in the vco bench, a 10 Gohm shunt on every node lets the operating point converge at ff
 .option rshunt=1e10
 
+* TIME STEPS
+* A PWL source of 0 A from ground to ground, which adds no node. Its corners, set in the control section, are
+* breakpoints 25 ps apart from en's edge to 10 ns after it, and after each ngspice starts the next step at a
+* tenth of the gap, so no step there passes 10 ps. With 1 ns steps, or gear, the run stopped with too small a
+* step at vref soon after en's edge at tt and ff. The rest takes up to 100 ps a step, where 10 ps throughout
+* gave the same start-up time to 1 ns and the same final vreg to 1 uV (tt).
+Igrid 0 0 pwl(0 0 1n 0)
+
 .control
 
+* GRID
+let counter = vector(2*401)
+let corner = floor(counter/2)
+let corners = (10n + 25p*corner)*(1 - ((counter - 2*corner) eq 1))
+alter @igrid[pwl] = corners
+
 * START-UP
-* Steps are held to 10 ps: with 1 ns steps, or gear, the run stopped with too small a step at vref soon after
-* en's edge at tt and ff.
-tran 10p 3u 0 10p
+tran 10p 3u 0 100p
 
 * SETTLING
 * The final value is the average over the last 0.5 us, after the bypass has opened at every corner, and times
