@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from veesample import cells, ngspice  # noqa: E402
+from veesample import cells, ngspice, timestep  # noqa: E402
 
 PERIOD = 4e-9
 START = 20e-9          # first reference edge; vcm settles from the operating point before it
@@ -13,6 +13,8 @@ CAL_CYCLES = 15        # each side of the calibration step
 CAL_OFFSET = 0.7e-9    # fb late, then early, as in the 17/18 swing
 EDGE = 20e-12
 CODE = 31
+PULSES_END = 170e-12   # after the later rising edge: the PFD's pulses and reset at every corner
+INPUTS_END = 80e-12    # after the later falling edge: the PFD's input stages
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", ngspice.ROOT / "build" / "vcm_pulse" / ngspice.corner()))
 
 
@@ -31,14 +33,32 @@ def port_capacitance(text, vdd):
     return found["port_ff"] * 1e-15
 
 
+def offsets():
+    """fb against ref, cycle by cycle: aligned for LOCK_CYCLES, then CAL_OFFSET late and CAL_OFFSET early for
+    CAL_CYCLES each."""
+    return [0.0] * LOCK_CYCLES + [CAL_OFFSET] * CAL_CYCLES + [-CAL_OFFSET] * CAL_CYCLES
+
+
+def step_windows():
+    """(start, stop, spacing) of the time grid over every edge of ref and fb and the pulses after them."""
+    windows = []
+    for cycle, offset in enumerate(offsets()):
+        edge = START + cycle * PERIOD
+        for rise in sorted({edge, edge + offset}):
+            windows.append((rise, rise + PULSES_END, 5e-12))
+        for fall in sorted({edge + PERIOD / 2, edge + offset + PERIOD / 2}):
+            windows.append((fall, fall + INPUTS_END, 5e-12))
+    return windows
+
+
 def feedback_pwl(vdd):
-    """fb aligned with ref for LOCK_CYCLES, then CAL_OFFSET late and CAL_OFFSET early for CAL_CYCLES each."""
-    offsets = [0.0] * LOCK_CYCLES + [CAL_OFFSET] * CAL_CYCLES + [-CAL_OFFSET] * CAL_CYCLES
+    """fb as offsets() gives it."""
+    shifts = offsets()
     points = [(0.0, 0.0)]
-    for cycle, offset in enumerate(offsets):
+    for cycle, offset in enumerate(shifts):
         rise = START + cycle * PERIOD + offset
         points += [(rise, 0.0), (rise + EDGE, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + EDGE, 0.0)]
-    return "pwl(" + " ".join(f"{time * 1e9:.4f}n {level:.4f}" for time, level in points) + ")", len(offsets)
+    return "pwl(" + " ".join(f"{time * 1e9:.4f}n {level:.4f}" for time, level in points) + ")", len(shifts)
 
 
 def deck(text, vdd, cport):
@@ -66,8 +86,10 @@ def deck(text, vdd, cport):
         cells.instance("pump", "charge_pump", text, pump),
         "Xfilter out vcm 0 prop_filter",
         f"Cport out 0 {cport:.4e}  $ the ring's port capacitance", "",
+        "* TIME STEPS",
+        timestep.grid_source(step_windows()), "",
         ".control",
-        f"tran 2p {stop * 1e9:.3f}n",
+        f"tran 2p {stop * 1e9:.3f}n 0 50p",
         f"meas tran vcm_quiet avg v(vcm) from={START * 1e9 - 8:.3f}n to={START * 1e9:.3f}n",
         f"meas tran vcm_lock_max max v(vcm) from={START * 1e9:.3f}n to={lock_end * 1e9:.3f}n",
         f"meas tran vcm_lock_min min v(vcm) from={START * 1e9:.3f}n to={lock_end * 1e9:.3f}n",
