@@ -41,7 +41,9 @@ echo "regulator_crossover_mhz = $&crossover_mhz"
 echo "regulator_phase_margin_deg = $&phase_margin_deg"
 
 * LOAD STEP
-tran 5p 60n
+* Up to 50 ps a step: the regulator has no switching edge, and the step's figures moved by under 1 uV from
+* 5 ps steps (tt).
+tran 5p 60n 0 50p
 meas tran vreg_v avg v(vreg) from=10n to=20n
 meas tran set_v avg v(xregulator.set) from=10n to=20n
 meas tran vreg_after_v avg v(vreg) from=50n to=60n
