@@ -78,13 +78,13 @@ Igrid_fb_fall 0 0 pwl(0 0 1n 0)
 compose offsets values (-1.5n) (-1n) (-0.5n) (-0.1n) (-0.01n) 0 0.01n 0.1n 0.5n 1n 1.5n
 
 * GRID
-* Window k of a source starts at its edge in period k and holds 47 corners after a rising edge, 230 ps for its
-* drivers, the reset of the pulses and their fall at every corner, and 27 after a falling edge. A window's
+* Window k of a source starts at its edge in period k and holds 41 corners after a rising edge, 200 ps for its
+* drivers, the reset of the pulses and their fall at every corner, and 21 after a falling edge. A window's
 * corner j lies at its start plus j spacings; the vectors interleave the corners' times with their zero values.
 let spacing = 5p
 let pass = 0
 foreach edge rise fall
-  let points = 47 - 20*pass
+  let points = 41 - 20*pass
   let first = 1.985n + 2n*pass
   let counter = vector(2*44*points)
   let corner = floor(counter/2)
