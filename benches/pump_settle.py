@@ -6,17 +6,39 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from veesample import cells, ngspice  # noqa: E402
+from veesample import cells, ngspice, timestep  # noqa: E402
 
 PERIOD = 4e-9
 START = 20e-9          # first reference edge; vcm settles from the operating point before it
-CYCLES = 30
+CYCLES = 15            # the charge settled by cycle 6 at tt, ss and ff in runs of 30 cycles
 EDGE = 20e-12
 PULSE_SPAN = 0.6e-9    # after a reference edge, the pulses and their reset are over well inside this
 GUARD = 0.2e-9         # idle window ends this far before the next edge
 SETTLED_FROM = 2       # cycles after which the charge must sit at its final value
+PULSES_END = 170e-12   # after the later rising edge: the PFD's pulses and reset at every corner
+INPUTS_END = 80e-12    # after the later falling edge: the PFD's input stages
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", ngspice.ROOT / "build" / "pump_settle" / ngspice.corner()))
 CASES = [(18, 20e-12), (18, 0.0), (31, 20e-12)]
+
+
+# TIME STEPS
+# Every switching edge runs on a grid of PWL corners 5 ps apart, so no step there passes 2 ps, the step before,
+# and the quiet spans take up to 50 ps. Over the pulses the corners lie 2.5 ps apart: at 5 ps the pulses' ends
+# moved with the steps and a cycle's charge scattered by 0.007 fC, at 2.5 ps by 0.001 fC (tt, c31_lag20,
+# against 2 ps steps throughout). Larger steps at an edge stopped ngspice with too small a step.
+GRID = 5e-12
+PULSE_GRID = 2.5e-12
+LARGEST_STEP = 50e-12
+
+
+def step_windows(lag):
+    """(start, stop, spacing) of the time grid of each cycle."""
+    windows = []
+    for cycle in range(CYCLES):
+        edge = START + cycle * PERIOD
+        windows += [(edge, edge + EDGE, GRID), (edge + EDGE, edge + lag + PULSES_END, PULSE_GRID),
+                    (edge + PERIOD / 2, edge + PERIOD / 2 + lag + INPUTS_END, GRID)]
+    return windows
 
 
 def deck(text, vdd, code, lag, name):
@@ -41,8 +63,10 @@ def deck(text, vdd, code, lag, name):
         cells.instance("pump", "charge_pump", text, pump),
         "Vcharge pump_out out 0",
         "Xfilter out vcm 0 prop_filter", "",
+        "* TIME STEPS",
+        timestep.grid_source(step_windows(lag)), "",
         ".control",
-        f"tran 1p {stop * 1e9:.3f}n 0 2p",
+        f"tran 1p {stop * 1e9:.3f}n 0 {LARGEST_STEP * 1e12:.0f}p",
         f"wrdata {name}.txt i(vcharge) v(out) v(vcm)",
         ".endc", ".end", ""]
     return "\n".join(lines)

@@ -13,8 +13,9 @@ CAL_CYCLES = 15        # each side of the calibration step
 CAL_OFFSET = 0.7e-9    # fb late, then early, as in the 17/18 swing
 EDGE = 20e-12
 CODE = 31
-PULSES_END = 170e-12   # after the later rising edge: the PFD's pulses and reset at every corner
-INPUTS_END = 80e-12    # after the later falling edge: the PFD's input stages
+PULSES_END = 170e-12   # after the later rising edge: the reset of the PFD's pulses at every corner
+PULSE_START = 120e-12  # after an earlier rising edge: the rise of its pulse
+INPUTS_END = 80e-12    # after a falling edge: the PFD's input stages
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", ngspice.ROOT / "build" / "vcm_pulse" / ngspice.corner()))
 
 
@@ -39,15 +40,25 @@ def offsets():
     return [0.0] * LOCK_CYCLES + [CAL_OFFSET] * CAL_CYCLES + [-CAL_OFFSET] * CAL_CYCLES
 
 
+# TIME STEPS
+# Every edge of ref and fb and the pulses after it run on a grid of PWL corners 5 ps apart, so no step there
+# passes 2 ps, the step before, and the quiet spans take up to 50 ps. vcm's movement came out the same to 1 uV
+# and vprop's swing to 0.02 mV (tt, against 2 ps steps throughout).
+GRID = 5e-12
+LARGEST_STEP = 50e-12
+
+
 def step_windows():
     """(start, stop, spacing) of the time grid over every edge of ref and fb and the pulses after them."""
     windows = []
     for cycle, offset in enumerate(offsets()):
         edge = START + cycle * PERIOD
-        for rise in sorted({edge, edge + offset}):
-            windows.append((rise, rise + PULSES_END, 5e-12))
-        for fall in sorted({edge + PERIOD / 2, edge + offset + PERIOD / 2}):
-            windows.append((fall, fall + INPUTS_END, 5e-12))
+        earlier, later = sorted((edge, edge + offset))
+        if later > earlier:
+            windows.append((earlier, earlier + PULSE_START, GRID))
+        windows.append((later, later + PULSES_END, GRID))
+        for fall in {earlier + PERIOD / 2, later + PERIOD / 2}:
+            windows.append((fall, fall + INPUTS_END, GRID))
     return windows
 
 
@@ -89,7 +100,7 @@ def deck(text, vdd, cport):
         "* TIME STEPS",
         timestep.grid_source(step_windows()), "",
         ".control",
-        f"tran 2p {stop * 1e9:.3f}n 0 50p",
+        f"tran 2p {stop * 1e9:.3f}n 0 {LARGEST_STEP * 1e12:.0f}p",
         f"meas tran vcm_quiet avg v(vcm) from={START * 1e9 - 8:.3f}n to={START * 1e9:.3f}n",
         f"meas tran vcm_lock_max max v(vcm) from={START * 1e9:.3f}n to={lock_end * 1e9:.3f}n",
         f"meas tran vcm_lock_min min v(vcm) from={START * 1e9:.3f}n to={lock_end * 1e9:.3f}n",
