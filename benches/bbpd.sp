@@ -19,9 +19,10 @@ Cflop early 0 1f  $ the logic's sampling flop
 
 * TIME STEPS
 * A PWL source of 0 A from ground to ground, which adds no node. Its corners, set in the control section, are
-* breakpoints 5 ps apart over each edge and decision, and after each ngspice starts the next step at a tenth of
-* the gap, so no step there passes 2 ps. The quiet spans between take up to 50 ps. Against 1 ps steps
-* throughout, the decision times moved by under 0.6 ps and the offset by 0.06 fs (tt).
+* breakpoints over each edge and decision, and after each ngspice starts the next step at a tenth of the gap,
+* so no step there passes 0.4 of the spacing. The ref edges and the decisions take 2.5 ps, so 1 ps steps as
+* before: at 5 ps the run stopped with too small a step at ref's first edge at ff. The quiet spans take up to
+* 50 ps.
 Igrid 0 0 pwl(0 0 1n 0)
 
 .control
@@ -34,11 +35,11 @@ setplot const
 * The windows start at the edges of ref and of fb for either prime, and hold every delta and a decision 350 ps
 * long. Each reset restores the netlist's corners, so every run sets them again.
 compose windows values 0.79n 0.9n 0.99n 1.3n 2.99n 3.12n 4.89n 5.35n 6.99n 7.12n
-let spacing = 5p
+compose spacings values 5p 2.5p 5p 2.5p 5p
 let count = 0
 let window = 0
 while window < 5
-  let count = count + floor((windows[2*window+1] - windows[2*window])/spacing + 0.5) + 1
+  let count = count + floor((windows[2*window+1] - windows[2*window])/spacings[window] + 0.5) + 1
   let window = window + 1
 end
 let corners = vector(2*count)*0
@@ -46,8 +47,8 @@ let index = 0
 let window = 0
 while window < 5
   let step = 0
-  while windows[2*window] + step*spacing < windows[2*window+1] + spacing/2
-    let corners[2*index] = windows[2*window] + step*spacing
+  while step < floor((windows[2*window+1] - windows[2*window])/spacings[window] + 0.5) + 1
+    let corners[2*index] = windows[2*window] + step*spacings[window]
     let index = index + 1
     let step = step + 1
   end
