@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from veesample import cells, ngspice  # noqa: E402
+from veesample import cells, ngspice, timestep  # noqa: E402
 
 PERIOD = 4e-9
 START = 20e-9          # first reference edge; vcm settles from the operating point before it
@@ -13,6 +13,9 @@ CAL_CYCLES = 15        # each side of the calibration step
 CAL_OFFSET = 0.7e-9    # fb late, then early, as in the 17/18 swing
 EDGE = 20e-12
 CODE = 31
+PULSES_END = 170e-12   # after the later rising edge: the reset of the PFD's pulses at every corner
+PULSE_START = 120e-12  # after an earlier rising edge: the rise of its pulse
+INPUTS_END = 80e-12    # after a falling edge: the PFD's input stages
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", ngspice.ROOT / "build" / "vcm_pulse" / ngspice.corner()))
 
 
@@ -31,14 +34,42 @@ def port_capacitance(text, vdd):
     return found["port_ff"] * 1e-15
 
 
+def offsets():
+    """fb against ref, cycle by cycle: aligned for LOCK_CYCLES, then CAL_OFFSET late and CAL_OFFSET early for
+    CAL_CYCLES each."""
+    return [0.0] * LOCK_CYCLES + [CAL_OFFSET] * CAL_CYCLES + [-CAL_OFFSET] * CAL_CYCLES
+
+
+# TIME STEPS
+# Every edge of ref and fb and the pulses after it run on a grid of PWL corners 5 ps apart, so no step there
+# passes 2 ps, the step before, and the quiet spans take up to 50 ps. vcm's movement came out the same to 1 uV
+# and vprop's swing to 0.02 mV (tt, against 2 ps steps throughout).
+GRID = 5e-12
+LARGEST_STEP = 50e-12
+
+
+def step_windows():
+    """(start, stop, spacing) of the time grid over every edge of ref and fb and the pulses after them."""
+    windows = []
+    for cycle, offset in enumerate(offsets()):
+        edge = START + cycle * PERIOD
+        earlier, later = sorted((edge, edge + offset))
+        if later > earlier:
+            windows.append((earlier, earlier + PULSE_START, GRID))
+        windows.append((later, later + PULSES_END, GRID))
+        for fall in {earlier + PERIOD / 2, later + PERIOD / 2}:
+            windows.append((fall, fall + INPUTS_END, GRID))
+    return windows
+
+
 def feedback_pwl(vdd):
-    """fb aligned with ref for LOCK_CYCLES, then CAL_OFFSET late and CAL_OFFSET early for CAL_CYCLES each."""
-    offsets = [0.0] * LOCK_CYCLES + [CAL_OFFSET] * CAL_CYCLES + [-CAL_OFFSET] * CAL_CYCLES
+    """fb as offsets() gives it."""
+    shifts = offsets()
     points = [(0.0, 0.0)]
-    for cycle, offset in enumerate(offsets):
+    for cycle, offset in enumerate(shifts):
         rise = START + cycle * PERIOD + offset
         points += [(rise, 0.0), (rise + EDGE, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + EDGE, 0.0)]
-    return "pwl(" + " ".join(f"{time * 1e9:.4f}n {level:.4f}" for time, level in points) + ")", len(offsets)
+    return "pwl(" + " ".join(f"{time * 1e9:.4f}n {level:.4f}" for time, level in points) + ")", len(shifts)
 
 
 def deck(text, vdd, cport):
@@ -66,8 +97,10 @@ def deck(text, vdd, cport):
         cells.instance("pump", "charge_pump", text, pump),
         "Xfilter out vcm 0 prop_filter",
         f"Cport out 0 {cport:.4e}  $ the ring's port capacitance", "",
+        "* TIME STEPS",
+        timestep.grid_source(step_windows()), "",
         ".control",
-        f"tran 2p {stop * 1e9:.3f}n",
+        f"tran 2p {stop * 1e9:.3f}n 0 {LARGEST_STEP * 1e12:.0f}p",
         f"meas tran vcm_quiet avg v(vcm) from={START * 1e9 - 8:.3f}n to={START * 1e9:.3f}n",
         f"meas tran vcm_lock_max max v(vcm) from={START * 1e9:.3f}n to={lock_end * 1e9:.3f}n",
         f"meas tran vcm_lock_min min v(vcm) from={START * 1e9:.3f}n to={lock_end * 1e9:.3f}n",
