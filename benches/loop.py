@@ -28,7 +28,7 @@ REST_CYCLES = 64               # last cycles of the model's step, more than a pe
 RUNS = 3                       # ngspice processes at once
 LOCKED_STEP = 20e-12           # fb lagging at the first edge of the transistor run
 LOCKED_CYCLES = 10             # reference cycles of the transistor run
-WARM_UP = 20e-9                # the regulator came within 0.3 MHz of its level in 17 ns at tt
+WARM_UP = 12e-9                # the ring moved 0.06 MHz in the segment's last 2 ns at tt (signoff sim, 3 ps)
 WARM_SEGMENTS = 5
 WARM_DRIFT = 0.3e6             # Hz in 2 ns, a settling tail worth a few ps of static error
 SNAPSHOT_WINDOW = 6e-9         # last part of the warm-up written whole, holding a low fb phase and its edge
@@ -46,6 +46,7 @@ STATIC_CEILING = 17e-12
 KVP_GUESS = 3.45e9             # the vco bench's Kvp at vcm is 3.35 to 3.51 GHz/V over the corners
 TUNE_SAG = 1.2                 # codes the tuned code ran fast at tt, its secant's chord below the DAC's curve
 PRESET_ROUNDS = 3
+PORT_OFFSETS = (-vco.KVP_OFFSET, 0.0, vco.KVP_OFFSET)
 EDGE = 20e-12
 SOURCE_OHMS = 500
 LAG_STEP = 2e-9
@@ -57,7 +58,20 @@ OFFSET_FIRST = 1e-9
 OFFSET_CYCLES = 3
 OFFSET_LAG = 20e-12
 LOGIC_OHMS = 1e3
-MAX_STEP = "2p"
+
+# TIME STEPS
+# tune and the presets run the chain at 4 ps, 55 steps a cycle. It ran 3.9 MHz slow against 2 ps at the tt preset
+# (by hand), which moves the tuned code and the preset alike, so the measured static error keeps its meaning.
+CHAIN_STEP = "4p"
+# A transistor run at 4 ps ended in "timestep too small" at a reference edge at tt, so it holds 3 ps, 74 steps a
+# cycle. The decks without a ring stopped the same way with 5 to 10 ps steps into a PFD edge. They take their
+# steps from the truncation error at 0.1 fC instead of the default 10 fC, which holds their edges below 1 ps and
+# lets the steps between edges grow.
+RING_STEP = "3p"
+EDGE_CHARGE = 1e-16
+SETTLE_STEP = "50p"            # 0.034 ps at most from the 2 ps run in any of the 40 cycles at tt (by hand)
+OFFSET_STEP = "10p"            # offset 0.025 ps and slope 0.5% from the 2 ps run at tt (by hand)
+PORT_STEP = "500p"             # time constant within 0.003% of the 50 ps run at tt (by hand)
 VCM_NOMINAL = 0.29                 # the model's vcm source; only vprop - vcm enters its oscillator
 
 
@@ -73,12 +87,24 @@ def bits(value, width):
 
 # PRESET CODES
 
-def preset_chain(tuned, code, work, name):
-    """The chain's figures at code with vprop at vcm and 20 mV either side (vco.simulate's frequency, vreg and
-    currents), one row an offset."""
-    offsets = (-vco.KVP_OFFSET, 0.0, vco.KVP_OFFSET)
-    return vco.simulate([(tuned["band"], code)], work / "presets", offsets=offsets, name=name, step=MAX_STEP,
+def preset_chain(tuned, code, work, name, offsets=PORT_OFFSETS):
+    """The chain's figures at code at each vprop offset from vcm (vco.simulate's frequency, vreg and currents),
+    one row an offset."""
+    return vco.simulate([(tuned["band"], code)], work / "presets", offsets=offsets, name=name, step=CHAIN_STEP,
                         settle=tuned["settle_s"], skip=tuned["step_settle_s"])[0]
+
+
+def on_curve(curve, row):
+    """Figures at three vprop offsets for a code run at vcm alone: its own row at vcm, and the port's curve of a
+    code run at all three offsets moved onto its frequency."""
+    curve = np.asarray(curve, dtype=float)
+    row = np.asarray(row, dtype=float)
+    if curve.ndim != 2 or curve.shape[0] != 3 or row.shape != curve.shape[1:]:
+        raise ValueError("need a curve of three rows and one row of the same figures")
+    found = curve.copy()
+    found[:, 0] += row[0] - curve[1, 0]
+    found[1] = row
+    return found
 
 
 def static_error(found, pump):
@@ -89,14 +115,13 @@ def static_error(found, pump):
     the port's own curve is used and no chord. The pump's mean charge over a period then has to carry that
     offset through R, on top of the charge it gives at no phase error. pump is (offset, slope) from pump_offset.
     """
-    offsets = (-vco.KVP_OFFSET, 0.0, vco.KVP_OFFSET)
     found = np.asarray(found, dtype=float)
     if found.ndim != 2 or found.shape[0] != 3 or not np.all(np.isfinite(found[:, 0])):
         raise ValueError("need the chain's finite frequencies at three vprop offsets")
     offset, slope = pump
     if not (np.isfinite(offset) and np.isfinite(slope) and slope > 0):
         raise ValueError(f"the pump's slope must be positive, got {slope}")
-    curve = np.polynomial.Polynomial.fit(found[:, 0] - TARGET, offsets, 2)
+    curve = np.polynomial.Polynomial.fit(found[:, 0] - TARGET, PORT_OFFSETS, 2)
     needed = float(curve(0.0))
     if abs(needed) > 2 * vco.KVP_OFFSET:
         raise ngspice.SimulationError(f"the preset needs {needed * 1e3:.1f} mV on vprop, outside the fit")
@@ -118,8 +143,10 @@ def first_aim(tuned, pump):
     return (STATIC_AIM - pump[0]) / per_code + TUNE_SAG
 
 
-def submit_chains(tuned, offsets, work, pool):
-    return {offset: pool.submit(preset_chain, tuned, preset_code(tuned, offset), work, f"static_{offset}")
+def submit_chains(tuned, offsets, work, pool, curve=None):
+    """Chain runs of the DAC offsets, the one equal to curve at the three vprop offsets and the others at vcm."""
+    return {offset: pool.submit(preset_chain, tuned, preset_code(tuned, offset), work, f"static_{offset}",
+                                PORT_OFFSETS if offset == curve else (0.0,))
             for offset in offsets}
 
 
@@ -153,11 +180,17 @@ def presets(tuned, work, pool, pump):
 
     # Each round runs the two codes either side of its aim, 1.3 to 1.5 ps apart inside the 2 ps window. A round
     # whose codes both miss is followed by one aimed along the measured errors, so only a measured error decides.
+    # The code nearest the first aim alone runs the port's curve. The others run at vcm and take that curve, as
+    # a DAC step moves the chain by 0.3 MHz of 4.5 GHz.
     errors, found = {}, {}
-    runs = submit_chains(tuned, nearest_offsets(first_aim(tuned, pump), 2), work, pool)
+    aim = first_aim(tuned, pump)
+    first = nearest_offsets(aim, 2)
+    curve = min(first, key=lambda offset: (abs(offset - aim), offset))
+    runs = submit_chains(tuned, first, work, pool, curve)
     for _ in range(PRESET_ROUNDS):
-        for offset, run in runs.items():
-            found[offset] = run.result()
+        for offset in sorted(runs, key=lambda offset: offset != curve):
+            figures = runs[offset].result()
+            found[offset] = figures if offset == curve else on_curve(found[curve], figures[0])
             errors[offset] = static_error(found[offset], pump)
         if chosen_offset(errors) is not None:
             break
@@ -242,7 +275,8 @@ def lag_deck(tuned, codes, vdd, stop):
     for index, (before, after) in zip(reversed(range(11)), zip(bits(codes[0], 11), bits(codes[1], 11))):
         lines.append(f"vcode{index} code{index} 0 pwl(0 {before * vdd} {LAG_STEP:.3e} {before * vdd} "
                      f"{LAG_STEP + EDGE:.3e} {after * vdd})")
-    lines += ["", f".tran 20p {stop:.3e} 0 50p", ".control", "run", "wrdata lag.dat i(vsense)", ".endc", ".end"]
+    lines += ["", f".tran {PORT_STEP} {stop:.3e} 0 {PORT_STEP}", ".control", "run", "wrdata lag.dat i(vsense)",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -324,8 +358,8 @@ def offset_deck(vdd, stop):
     lines += [
         f".ic v(xpfd0.up_x)=0 v(xpfd0.up_y)={vdd} v(xpfd0.dn_x)=0 v(xpfd0.dn_y)={vdd}",
         f".ic v(xpfd1.up_x)=0 v(xpfd1.up_y)={vdd} v(xpfd1.dn_x)=0 v(xpfd1.dn_y)={vdd}",
-        ".options klu rshunt=1e9",
-        f".tran 1p {stop:.6e} 0 {MAX_STEP}",
+        f".options klu rshunt=1e9 chgtol={EDGE_CHARGE:g}",
+        f".tran 1p {stop:.6e} 0 {OFFSET_STEP}",
         ".control",
         "run",
         "wrdata offset.dat v(ref) i(vpump0) i(vpump1)",
@@ -513,7 +547,7 @@ def logic(preset, acquire, vdd):
     return lines
 
 
-def closing(preset, vdd, stop, record, probes, start=0.0, detector_ic=True, extra=()):
+def closing(preset, vdd, stop, record, probes, step, charge=None, start=0.0, detector_ic=True, extra=()):
     lines = []
     if detector_ic:
         lines += [f".ic v(early)=0 v(xbbpd.early_b)={vdd}",
@@ -525,9 +559,9 @@ def closing(preset, vdd, stop, record, probes, start=0.0, detector_ic=True, extr
         "",
         "* XSPICE devices switch ngspice to its older solver, whose operating point fails on this deck. The",
         "* operating point also needs a path to ground on every node, 1 nA/V, well under a DAC step.",
-        ".options klu rshunt=1e9",
+        ".options klu rshunt=1e9" + (f" chgtol={charge:g}" if charge else ""),
         "",
-        f".tran 1p {stop:.6e} {start:.6e} {MAX_STEP}",
+        f".tran 1p {stop:.6e} {start:.6e} {step}",
         ".control",
         "run",
         f"wrdata {record} " + " ".join(probes),
@@ -577,7 +611,7 @@ def transistor_deck(tuned, vdd, first_edge, stop, record, preset, acquire, warm=
         ]
     start = stop - SNAPSHOT_WINDOW if warm else 0.0
     extra = [f"write {Path(record).stem}.raw"] if warm else []
-    lines += closing(preset, vdd, stop, record, TRANSISTOR_PROBES, start, not snapshot, extra)
+    lines += closing(preset, vdd, stop, record, TRANSISTOR_PROBES, RING_STEP, None, start, not snapshot, extra)
     return "\n".join(lines) + "\n"
 
 
@@ -636,7 +670,7 @@ def settle_deck(tuned, fit, vdd, first_edge, stop, record):
         "",
         "* PRESET VOLTAGES",
         "* The BBPD's hold latch starts in one state and the PFD idle. vprop and vcm are left to the operating point.",
-    ] + closing(tuned["dac_preset"], vdd, stop, record, SETTLE_PROBES)
+    ] + closing(tuned["dac_preset"], vdd, stop, record, SETTLE_PROBES, SETTLE_STEP, EDGE_CHARGE)
     return "\n".join(lines) + "\n"
 
 
@@ -918,7 +952,7 @@ def main():
             tuned, fit = (json.loads(options.fit.read_text())[key] for key in ("tuned", "fit"))
         else:
             pumping = pool.submit(pump_offset, vdd, work / "presets")
-            tuned = pool.submit(vco.tune, TARGET, work / "presets", step=MAX_STEP, final=False).result()
+            tuned = pool.submit(vco.tune, TARGET, work / "presets", step=CHAIN_STEP, final=False).result()
             print(f"tune_minutes = {(time.time() - started) / 60:.1f}")
         locked = None if options.settle_only else pool.submit(transistor_run, tuned, vdd, work / "transistor")
         if not options.fit:

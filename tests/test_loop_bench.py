@@ -314,15 +314,18 @@ class Pool:
 
 def run_presets(monkeypatch, tmp_path, tuned, pump, per_code, at_no_offset=0.0):
     """presets with a chain whose static error is at_no_offset + per_code a DAC offset, plus the pump's
-    offset, and the codes it ran."""
+    offset, the codes it ran and those it ran at three vprop offsets."""
     volts_per_second = loop.FILTER_R * loop.FREF * pump[1]
-    runs = []
+    runs, curves = [], []
 
-    def chain(given, code, work, name):
+    def chain(given, code, work, name, offsets):
         runs.append(code)
-        return chain_figures(((given["dac_code"] - code) * per_code + at_no_offset) * volts_per_second)
+        if len(offsets) == 3:
+            curves.append(code)
+        rows = chain_figures(((given["dac_code"] - code) * per_code + at_no_offset) * volts_per_second)
+        return rows if len(offsets) == 3 else rows[1:2]
     monkeypatch.setattr(loop, "preset_chain", chain)
-    return loop.presets(tuned, tmp_path, Pool(), pump), runs
+    return loop.presets(tuned, tmp_path, Pool(), pump), runs, curves
 
 
 def test_preset_chain_waits_the_settle_that_tune_measured(monkeypatch, tmp_path):
@@ -341,10 +344,43 @@ def test_preset_chain_waits_the_settle_that_tune_measured(monkeypatch, tmp_path)
         loop.preset_chain({"band": 9, "dac_code": 868}, 857, tmp_path, "static_11")
 
 
+def test_preset_chain_at_vcm_alone(monkeypatch, tmp_path):
+    given = {}
+
+    def simulate(points, work, **options):
+        given.update(options)
+        return np.zeros((1, 1, 5))
+    monkeypatch.setattr(loop.vco, "simulate", simulate)
+    tuned = {"band": 9, "dac_code": 868, "settle_s": 11 * NS, "step_settle_s": 3 * NS}
+    assert loop.preset_chain(tuned, 856, tmp_path, "static_12", (0.0,)).shape == (1, 5)
+    assert given["offsets"] == (0.0,)
+
+
+def test_on_curve_moves_the_port_curve_onto_a_code_at_vcm():
+    curve = chain_figures(0.001)
+    row = [curve[1, 0] - 0.6e6, 0.44, 2e-3, 6e-4, 2.6e-4]
+    found = loop.on_curve(curve, row)
+    assert found[:, 0] == pytest.approx(curve[:, 0] - 0.6e6)
+    assert list(found[1]) == row
+    assert list(found[0, 1:]) == list(curve[0, 1:])
+    pump = (1.0 * PS, 90e-6)
+    volts = 0.6e6 / 3.3e9
+    assert loop.static_error(found, pump) == pytest.approx(
+        loop.static_error(curve, pump) + volts / (loop.FILTER_R * loop.FREF * 90e-6), rel=1e-6)
+
+
+def test_on_curve_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        loop.on_curve(chain_figures(0.001)[:2], [4.5e9, 0.43, 1e-3, 5e-4, 2.5e-4])
+    with pytest.raises(ValueError):
+        loop.on_curve(chain_figures(0.001), [4.5e9, 0.43])
+
+
 def test_presets_take_the_first_round_when_it_lands(monkeypatch, tmp_path):
     tuned = {"band": 9, "dac_code": 868, "hz_per_code": 0.3e6}
-    found, runs = run_presets(monkeypatch, tmp_path, tuned, (1.0 * PS, 90e-6), 1.4 * PS)
+    found, runs, curves = run_presets(monkeypatch, tmp_path, tuned, (1.0 * PS, 90e-6), 1.4 * PS)
     assert runs == [857, 856]
+    assert curves == [857]
     assert found["dac_preset"] == 857
     assert found["dac_offset"] == 11
     assert found["static_error"] == pytest.approx(16.4 * PS, abs=0.01 * PS)
@@ -355,8 +391,9 @@ def test_presets_take_the_first_round_when_it_lands(monkeypatch, tmp_path):
 def test_presets_re_aim_after_a_missed_round(monkeypatch, tmp_path):
     # A DAC step four times the true one aims the first round at offsets 3 and 4, far short of the window.
     tuned = {"band": 9, "dac_code": 868, "hz_per_code": 4 * 0.3e6}
-    found, runs = run_presets(monkeypatch, tmp_path, tuned, (1.0 * PS, 90e-6), 1.5 * PS)
+    found, runs, curves = run_presets(monkeypatch, tmp_path, tuned, (1.0 * PS, 90e-6), 1.5 * PS)
     assert runs == [865, 864, 859, 858]
+    assert curves == [864]
     assert found["dac_offset"] == 10
     assert found["static_error"] == pytest.approx(16.0 * PS, abs=0.01 * PS)
     assert found["static_runs"] == 4
