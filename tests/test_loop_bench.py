@@ -119,6 +119,15 @@ def test_charge_of_square_pulse():
 
 # REFERENCE
 
+def test_closing_sets_the_step_and_the_charge_tolerance():
+    text = "\n".join(loop.closing(1062, 0.7, 40 * NS, "run.dat", ["v(fb)"], "50p", 1e-16))
+    assert ".tran 1p 4.000000e-08 0.000000e+00 50p" in text
+    assert ".options klu rshunt=1e9 chgtol=1e-16" in text
+    text = "\n".join(loop.closing(1062, 0.7, 40 * NS, "run.dat", ["v(fb)"], "3p"))
+    assert ".tran 1p 4.000000e-08 0.000000e+00 3p" in text
+    assert "chgtol" not in text
+
+
 def test_reference_source_edges_cross_mid_supply():
     line = loop.reference_source("vref", "node", [1 * NS, 5 * NS], "0.7")
     values = [float(word) for word in line[line.index("(") + 1:-1].split()]
