@@ -16,8 +16,8 @@ rmid ringmid clkmid 200
 vfast ringfast 0 pulse(0 {vring} 0 {0.2*tfast_cycle} {0.2*tfast_cycle} {0.3*tfast_cycle} {tfast_cycle})
 rfast ringfast clkfast 200
 
-* mc = 0, then 1 from 8 ns
-vmc mcsrc 0 pwl(0 0 8n 0 8.03n {vdd})
+* mc = 0, then 1 from 6.2 ns
+vmc mcsrc 0 pwl(0 0 6.2n 0 6.23n {vdd})
 rmc mcsrc mc 1k
 
 * DEVICES
@@ -28,38 +28,63 @@ xdmid vdd 0 premid vdd 0 0 mcmid fbmid m3 m2 m1 m0 divider_counters
 xdfast vdd 0 prefast vdd 0 0 mcfast fbfast f3 f2 f1 f0 divider_counters
 
 * The counters' flip-flops are dynamic and float at DC, so the run starts from zero without an operating point.
-.tran 1p 16n 0 1p uic
+* 2 ps, 83 steps a cycle at 6 GHz. Against 1 ps and the 16 ns run it left ratio_mc0_6g at 4.0012 and moved
+* ratio_mc1_6g from 4.9987 to 4.9988 (tt, signoff sim). At 3 ps the model returned NaN at 4.4 ns (tt).
+.tran 2p 12.8n 0 2p uic
+
+* The measurements are commands in the control section: with .meas lines in the deck, batch ngspice ran the
+* whole transient a second time after the control section had ended.
+.control
+run
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
+
+* RING CYCLES
+meas tran swing max v(ringmid) from=0 to=1n
+let ring_half = swing / 2
+meas tran mid_first when v(ringmid)=$&ring_half rise=1
+meas tran mid_last when v(ringmid)=$&ring_half rise=11
+meas tran fast_first when v(ringfast)=$&ring_half rise=1
+meas tran fast_last when v(ringfast)=$&ring_half rise=11
+let tmid_cycle = (mid_last - mid_first) / 10
+let tfast_cycle = (fast_last - fast_first) / 10
 
 * RATIOS
 * three output periods in each half, after 3 ns of start-up and 2 ns after mc steps
-.meas tran mid0_start when v(premid)='vdd/2' rise=1 td=3n
-.meas tran mid0_end when v(premid)='vdd/2' rise=4 td=3n
-.meas tran ratio_mc0_4g5 param='(mid0_end - mid0_start)/(3*tmid_cycle)'
-.meas tran mid1_start when v(premid)='vdd/2' rise=1 td=10n
-.meas tran mid1_end when v(premid)='vdd/2' rise=4 td=10n
-.meas tran ratio_mc1_4g5 param='(mid1_end - mid1_start)/(3*tmid_cycle)'
-.meas tran fast0_start when v(prefast)='vdd/2' rise=1 td=3n
-.meas tran fast0_end when v(prefast)='vdd/2' rise=4 td=3n
-.meas tran ratio_mc0_6g param='(fast0_end - fast0_start)/(3*tfast_cycle)'
-.meas tran fast1_start when v(prefast)='vdd/2' rise=1 td=10n
-.meas tran fast1_end when v(prefast)='vdd/2' rise=4 td=10n
-.meas tran ratio_mc1_6g param='(fast1_end - fast1_start)/(3*tfast_cycle)'
+meas tran mid0_start when v(premid)=$&half rise=1 td=3n
+meas tran mid0_end when v(premid)=$&half rise=4 td=3n
+meas tran mid1_start when v(premid)=$&half rise=1 td=8.2n
+meas tran mid1_end when v(premid)=$&half rise=4 td=8.2n
+meas tran fast0_start when v(prefast)=$&half rise=1 td=3n
+meas tran fast0_end when v(prefast)=$&half rise=4 td=3n
+meas tran fast1_start when v(prefast)=$&half rise=1 td=8.2n
+meas tran fast1_end when v(prefast)=$&half rise=4 td=8.2n
+let ratio_mc0_4g5 = (mid0_end - mid0_start) / (3 * tmid_cycle)
+let ratio_mc1_4g5 = (mid1_end - mid1_start) / (3 * tmid_cycle)
+let ratio_mc0_6g = (fast0_end - fast0_start) / (3 * tfast_cycle)
+let ratio_mc1_6g = (fast1_end - fast1_start) / (3 * tfast_cycle)
+echo "ratio_mc0_4g5 = $&ratio_mc0_4g5"
+echo "ratio_mc1_4g5 = $&ratio_mc1_4g5"
+echo "ratio_mc0_6g = $&ratio_mc0_6g"
+echo "ratio_mc1_6g = $&ratio_mc1_6g"
 
 * LEVELS
-.meas tran out_high_6g max v(prefast) from=3n to=16n
-.meas tran out_low_6g min v(prefast) from=3n to=16n
-.meas tran clock_high_6g max v(xpfast.ck) from=3n to=16n
-.meas tran clock_low_6g min v(xpfast.ck) from=3n to=16n
+meas tran out_high_6g max v(prefast) from=3n to=12.8n
+meas tran out_low_6g min v(prefast) from=3n to=12.8n
+meas tran clock_high_6g max v(xpfast.ck) from=3n to=12.8n
+meas tran clock_low_6g min v(xpfast.ck) from=3n to=12.8n
 
 * INPUT CAPACITANCE
 * charge drawn through the 200 Ohm over one rising edge and the high level after it, per volt of swing
-.meas tran charge_rise integ par('(v(ringmid) - v(clkmid))/200') from='20*tmid_cycle' to='20.5*tmid_cycle'
-.meas tran charge_fall integ par('(v(clkmid) - v(ringmid))/200') from='20.5*tmid_cycle' to='21*tmid_cycle'
-.meas tran clk_cin_ff param='(charge_rise + charge_fall)/(2*vring)*1e15'
-
-
-.control
-run
+let rise_from = 20 * tmid_cycle
+let rise_to = 20.5 * tmid_cycle
+let fall_to = 21 * tmid_cycle
+let drawn = (v(ringmid) - v(clkmid)) / 200
+meas tran charge_rise integ drawn from=$&rise_from to=$&rise_to
+let returned = -drawn
+meas tran charge_fall integ returned from=$&rise_to to=$&fall_to
+let clk_cin_ff = (charge_rise + charge_fall) / (2 * swing) * 1e15
+echo "clk_cin_ff = $&clk_cin_ff"
 shell sh $ROOT/veesample/cpu_time.sh
 .endc
 .end
