@@ -11,27 +11,30 @@ divider: prescaler and counters from a ring swing at 4.5, 3.4 and 2 GHz
 .param ffloor=2e9 tfloor={1/ffloor}
 
 * SOURCES
-* The ring runs at 4.5 GHz, then at 3.4 GHz from 90 ns and at 2 GHz from 115 ns. Each switch falls on
-* the end of a whole cycle, where both swings are at 0, so no runt cycle reaches the prescaler.
+* The ring runs at 4.5 GHz, then at 3.4 GHz from 72 ns and at 2 GHz from 97 ns. Each switch falls on
+* the end of a whole cycle, where both swings are at 0, so no runt cycle reaches the prescaler. Each source
+* stops at the end of its segment, so its corners no longer cut the step.
 vdd vdd 0 {vdd}
-vfast ringfast 0 pulse(0 {vring} 0 {0.2*tfast} {0.2*tfast} {0.3*tfast} {tfast})
-vslow ringslow 0 pulse(0 {vring} 90n {0.2*tslow} {0.2*tslow} {0.3*tslow} {tslow})
-vfloor ringfloor 0 pulse(0 {vring} 115n {0.2*tfloor} {0.2*tfloor} {0.3*tfloor} {tfloor})
-bring ring 0 v = time < 90n ? v(ringfast) : (time < 115n ? v(ringslow) : v(ringfloor))
+vfast ringfast 0 pulse(0 {vring} 0 {0.2*tfast} {0.2*tfast} {0.3*tfast} {tfast} 324)
+vslow ringslow 0 pulse(0 {vring} 72n {0.2*tslow} {0.2*tslow} {0.3*tslow} {tslow} 85)
+vfloor ringfloor 0 pulse(0 {vring} 97n {0.2*tfloor} {0.2*tfloor} {0.3*tfloor} {tfloor})
+bring ring 0 v = time < 72n ? v(ringfast) : (time < 97n ? v(ringslow) : v(ringfloor))
 rck ring clk 200
 
-* swallow setting S = 0, 1, 3, then 2 from 16, 28 and 41 ns
-vs1 s1src 0 pwl(0 0 28n 0 28.03n {vdd})
-vs0 s0src 0 pwl(0 0 16n 0 16.03n {vdd} 41n {vdd} 41.03n 0)
+* swallow setting S = 0, 1, 3, then 2 from 15.17, 22.72 and 31.17 ns
+* Each change of S or mod comes 0.4 ns before an fb edge (tt), in the last prescaler cycle of a period, which
+* never swallows, so the next period is the first at the new setting and two periods measure it.
+vs1 s1src 0 pwl(0 0 22.72n 0 22.75n {vdd})
+vs0 s0src 0 pwl(0 0 15.17n 0 15.2n {vdd} 31.17n {vdd} 31.2n 0)
 rs1 s1src s1 1k
 rs0 s0src s0 1k
 
-* mod 0, then 1 from 53 ns, then toggled every 0.73 ns from 65.365 ns to the end
+* mod 0, then 1 from 39.17 ns, then toggled every 0.73 ns from 47.365 ns to the end
 * The toggle interval is not a fraction of any period, so its edges walk across the whole
 * reload cycle; the figures below say which offsets were reached. The toggles are tanh edges of
 * about 30 ps, which add no breakpoints.
-vmodstep modstep 0 pwl(0 0 53n 0 53.03n {vdd})
-bmod modsrc 0 v = v(modstep)*(time < 65n ? 1 : 0.5 + 0.5*tanh(20*cos(pi*(time - 65n)/0.73n)))
+vmodstep modstep 0 pwl(0 0 39.17n 0 39.2n {vdd})
+bmod modsrc 0 v = v(modstep)*(time < 47n ? 1 : 0.5 + 0.5*tanh(20*cos(pi*(time - 47n)/0.73n)))
 rmod modsrc mod 1k
 
 * DEVICES
@@ -46,7 +49,10 @@ cc1 count1 0 0.5f
 cc0 count0 0 0.5f
 
 * The TSPC flip-flops float at DC, so the run starts from zero without an operating point.
-.tran 2p 140n 0 2p uic
+* 6 ps, 37 steps a cycle at 4.5 GHz and about 15 more where the ring's corners cut the step. Against 2 ps it
+* moved period_mod1_cycles from 17.0010 to 17.0009 and held_level_min_pct from 97.26 to 97.23 (tt, signoff
+* sim and the same deck by hand). At 8 ps the model returned NaN at 28 ns (tt).
+.tran 6p 127n 0 6p uic
 
 .control
 run
@@ -56,14 +62,14 @@ let supply = mean(v(vdd))
 * VCO CYCLE OF EACH SEGMENT
 let segment_start = vector(3)
 let segment_start[0] = 0
-let segment_start[1] = 90n
-let segment_start[2] = 115n
+let segment_start[1] = 72n
+let segment_start[2] = 97n
 let segment_end = vector(3)
-let segment_end[0] = 90n
-let segment_end[1] = 115n
-let segment_end[2] = 140n
+let segment_end[0] = 72n
+let segment_end[1] = 97n
+let segment_end[2] = 127n
 let cycles_counted = vector(3)
-let cycles_counted[0] = 350
+let cycles_counted[0] = 300
 let cycles_counted[1] = 70
 let cycles_counted[2] = 45
 let tcycle = vector(3)
@@ -84,10 +90,10 @@ let cycle_floor_ps = tcycle[2]*1e12
 * the two periods after the first edge of each setting
 let starts = vector(5)
 let starts[0] = 5n
-let starts[1] = 16n
-let starts[2] = 28n
-let starts[3] = 41n
-let starts[4] = 53n
+let starts[1] = 15.17n
+let starts[2] = 22.72n
+let starts[3] = 31.17n
+let starts[4] = 39.17n
 let ratios = vector(5)
 let sweep_errors = 0
 let i = 0
@@ -112,7 +118,7 @@ let period_mod1_cycles = ratios[4]
 let edges = vector(80)
 let count = 0
 let last = 0
-while last lt 130n
+while last lt 117n
   let k = count + 1
   meas tran edge when v(fb)=$&half rise=$&k td=5n
   let edges[count] = edge
@@ -136,7 +142,7 @@ while i lt count
     end
     let j = j + 1
   end
-  if edges[i-1] gt 65.5n
+  if edges[i-1] gt 47.5n
     if segment ge 0
       let cycles = (edges[i] - edges[i-1])/tcycle[segment]
       if abs(cycles - 17) gt 0.25
@@ -157,7 +163,7 @@ let periods_floor = periods_checked[2]
 let bins = vector(40)*0
 let offsets_tested = 0
 let j = 0
-let toggle = 65.365n
+let toggle = 47.365n
 while toggle lt edges[count-1]
   if toggle gt edges[0]
     let i = 1
@@ -171,7 +177,7 @@ while toggle lt edges[count-1]
     let offsets_tested = offsets_tested + 1
   end
   let j = j + 1
-  let toggle = 65.365n + j*0.73n
+  let toggle = 47.365n + j*0.73n
 end
 let offset_bins_reached = mean(bins)*length(bins)
 
@@ -244,11 +250,11 @@ if 100 - held_low_max_pct lt held_level_min_pct
   let held_level_min_pct = 100 - held_low_max_pct
 end
 
-meas tran fb_high max v(fb) from=65n to=140n
-meas tran fb_low min v(fb) from=65n to=140n
+meas tran fb_high max v(fb) from=47n to=127n
+meas tran fb_low min v(fb) from=47n to=127n
 
 * supply power of prescaler and counters at S = 2 and 4.5 GHz
-meas tran supply_current avg i(vdd) from=41n to=53n
+meas tran supply_current avg i(vdd) from=31.5n to=39n
 let power_uw = -supply_current*supply*1e6
 
 echo "cycle_fast_ps = $&cycle_fast_ps"

@@ -10,7 +10,7 @@ DECK = ROOT / "benches" / "divider.sp"
 VDD = 0.7
 NS = 1e-9
 PS = 1e-12
-SEGMENTS = [(90 * NS, 1 / 4.5e9), (115 * NS, 1 / 3.4e9), (1.0, 1 / 2e9)]
+SEGMENTS = [(72 * NS, 1 / 4.5e9), (97 * NS, 1 / 3.4e9), (1.0, 1 / 2e9)]
 HELD = ["g0", "g0b", "g1", "g1b", "g2", "g2b", "g3", "g3b", "modb", "modr"]
 
 
@@ -21,7 +21,7 @@ def cycle_at(time):
 def fb_edges(long_period_at=None):
     """Rising fb edges 18 VCO cycles apart, or 19 for the period that starts at long_period_at."""
     edges = [2 * NS]
-    while edges[-1] < 139 * NS:
+    while edges[-1] < 126 * NS:
         cycles = 19 if long_period_at is not None and abs(edges[-1] - long_period_at) < 1 * PS else 18
         edges.append(edges[-1] + cycles * cycle_at(edges[-1]))
     return edges
@@ -76,6 +76,12 @@ def quiet_nodes(edges):
     for index, node in enumerate(HELD[2:]):
         held[node] = [(0.0, (index % 2 == 0) * VDD)]
     return held
+
+
+@pytest.fixture(autouse=True)
+def project_root(monkeypatch):
+    # The deck's last line runs $ROOT/veesample/cpu_time.sh, and ROOT is set only under signoff.
+    monkeypatch.setenv("ROOT", str(ROOT))
 
 
 def bench(tmp_path, held=None, edges=None, counts=None):
