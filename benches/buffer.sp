@@ -14,7 +14,8 @@ Cload_p out_p 0 40f
 Cload_n out_n 0 40f
 
 .control
-tran 0.5p 5n
+* 4 ps, 55 steps a cycle, moved duty_pct by 0.001 points and the edges by 0.06 ps against 0.5 ps (tt).
+tran 4p 5n 0 4p
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 let low = supply * 0.2
