@@ -7,14 +7,14 @@ TDC capture at 81 fb edges against the free-running ring
 * for the masters to follow, since nothing is read while it is low. Where a capture lands on the ring and the
 * counters depends on the period against the stage delay, not on its length, so 81 captures at 2.4 ns spread
 * over them as 81 at 4.05 ns did.
-* en and fb are written out point by point so that a comb of points 6 ps apart follows each edge for 48 ps.
-* The points keep the step short while the capture clock and the flip-flops switch. Without them a 4 ps
-* step stopped at the first capture, where the model returned NaN (timestep too small, tt).
+* en and fb are written out point by point so that a comb of points 4 ps apart follows each edge for 32 ps.
+* The points hold the step under 2 ps while the capture clock and the flip-flops switch. Steps near 3 ps there
+* made the model return NaN (timestep too small) at ff, and without the combs a 4 ps step did so at tt.
 Vdd vdd 0 {vdd}
-Ven en 0 pwl(0 0 300p 0 320p {vdd} 326p {vdd} 332p {vdd} 338p {vdd} 344p {vdd}
-+ 350p {vdd} 356p {vdd} 362p {vdd} 368p {vdd})
-Vfb fb 0 pwl(0 0 20p {vdd} 26p {vdd} 32p {vdd} 38p {vdd} 44p {vdd} 50p {vdd} 56p {vdd} 62p {vdd} 68p {vdd}
-+ 2020p {vdd} 2040p 0 2046p 0 2052p 0 2058p 0 2064p 0 2070p 0 2076p 0 2082p 0 2088p 0 2400p 0) r=0 td=1n
+Ven en 0 pwl(0 0 300p 0 320p {vdd} 324p {vdd} 328p {vdd} 332p {vdd} 336p {vdd} 340p {vdd}
++ 344p {vdd} 348p {vdd} 352p {vdd})
+Vfb fb 0 pwl(0 0 20p {vdd} 24p {vdd} 28p {vdd} 32p {vdd} 36p {vdd} 40p {vdd} 44p {vdd} 48p {vdd} 52p {vdd}
++ 2020p {vdd} 2040p 0 2044p 0 2048p 0 2052p 0 2056p 0 2060p 0 2064p 0 2068p 0 2072p 0 2400p 0) r=0 td=1n
 
 Xtdc vdd 0 en fb state8 state7 state6 state5 state4 state3 state2 state1 state0
 + count_a4 count_a3 count_a2 count_a1 count_a0 count_b4 count_b3 count_b2 count_b1 count_b0 tdc
@@ -23,13 +23,12 @@ Xtdc vdd 0 en fb state8 state7 state6 state5 state4 state3 state2 state1 state0
 .options rshunt=1e9
 
 .control
-* 6 ps between the combs, 32 steps a ring cycle at tt. Against 2 ps it moved the stage delay read here by
-* +2.2% (10.81 and 10.58 ps) and the worst miss from 1.25 to 1.00 stages, with no error or bubble (tt,
-* signoff sim). At 8 ps the model returned NaN at 17.7 ns (tt). The last capture is read at 195 ns, and only
-* the vectors read are kept.
+* 4 ps between the combs, 47 steps a ring cycle at tt and 37 at ff. Coarser steps made the model return NaN
+* while fb was low, at 15 ns with 5 ps at ff and at 17.7 ns with 8 ps at tt. The last capture is read at
+* 195 ns, and only the vectors read are kept.
 save v(vdd) v(xtdc.n4) v(state8) v(state7) v(state6) v(state5) v(state4) v(state3) v(state2) v(state1) v(state0)
 save v(count_a4) v(count_a3) v(count_a2) v(count_a1) v(count_a0) v(count_b4) v(count_b3) v(count_b2) v(count_b1) v(count_b0)
-tran 6p 195n 0 6p
+tran 4p 195n 0 4p
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 
