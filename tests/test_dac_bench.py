@@ -10,6 +10,13 @@ VDD = 0.7
 LSB = 10e-9
 
 
+
+@pytest.fixture(autouse=True)
+def project_root(monkeypatch):
+    # The control section's last line runs $ROOT/veesample/cpu_time.sh, and ROOT is set only under signoff.
+    monkeypatch.setenv("ROOT", str(ROOT))
+
+
 def control():
     text = BENCH.read_text()
     return text[text.index(".control"):text.index(".endc") + len(".endc")]
