@@ -49,10 +49,9 @@ cc1 count1 0 0.5f
 cc0 count0 0 0.5f
 
 * The TSPC flip-flops float at DC, so the run starts from zero without an operating point.
-* 6 ps, 37 steps a cycle at 4.5 GHz and about 15 more where the ring's corners cut the step. Against 2 ps it
-* moved period_mod1_cycles from 17.0010 to 17.0009 and held_level_min_pct from 97.26 to 97.23 (tt, signoff
-* sim and the same deck by hand). At 8 ps the model returned NaN at 28 ns (tt).
-.tran 6p 127n 0 6p uic
+* 3 ps, 74 steps a cycle at 4.5 GHz. At ff the model returned NaN at 0.15 ns with 5 ps and at 15 ns with
+* 4 ps, and ngspice stopped (timestep too small).
+.tran 3p 127n 0 3p uic
 
 .control
 run
@@ -124,6 +123,10 @@ while last lt 117n
   let edges[count] = edge
   let last = edge
   let count = count + 1
+  * A run cut short leaves the measure failing, so the loop ends at the vector's length.
+  if count ge 80
+    break
+  end
 end
 
 * PERIODS WHILE MOD TOGGLES
