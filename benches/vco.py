@@ -1,29 +1,133 @@
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from veesample import bands, ngspice, vco  # noqa: E402
+from veesample import bands, measure, ngspice, vco  # noqa: E402
 
 LOW_CODE = 0
 HIGH_CODE = vco.CODES - 1
 TARGET = 4.5e9
-STEP = "2p"                    # 0.02% from a 1 ps run at 4.3 GHz, half the time
-# Each window holds three periods of its band at code 0 at ss, where the ring falls from 4.39 GHz at band 0 to
-# 1.96 GHz at band 31 with its period near linear in the band code.
-WINDOWS = np.linspace(0.75e-9, 1.55e-9, vco.BANDS)
+# Frequencies read low by about 380% over the square of the steps a cycle (ff, band 0 at the top code, against a
+# 1 ps run), 0.15% at 50 steps. Every run after the band table lies within 10% of 4.5 GHz, where 4 ps gives 50
+# steps a cycle at 5 GHz.
+STEP = "4p"
+
+# The warm-up holds band 0 at code 0 from the operating point and measures its frequency, which sets each table
+# run's step to give 50 steps a cycle, with 2% to spare, at the fastest band it visits. The top code adds at most
+# 20% (the DAC spans 14 to 16%). The warm-up's coarse step reads 0.4% low at ff's 6.5 GHz.
+WARM_STEP = "5p"
+WARM_WINDOW = 0.75e-9          # three periods of band 0 at code 0 at ss
+CYCLE_STEPS = 50 * 1.02
+TOP_SPAN = 1.2
+# The low code's run starts in the band and at the code where the warm-up ended, so only the step changes. That
+# leaves the ring 6 MHz off 1.5 ns after the start and 2 MHz off after 3 ns, at tt and at ss.
+LOW_HOLD = 3e-9
+# Each window holds 3.1 periods of its band, the period taken as linear in the band code from band 0's at code 0
+# to 2.24 times it at band 31 (4.39 and 1.96 GHz at ss, the widest ratio of the three corners), and a tenth less
+# at the top code.
+WINDOW_PERIODS = 3.1
+PERIOD_RATIO = 2.24
+TOP_WINDOWS = 1 / 1.1
+
+# The ripple run's window is a whole number of periods of every tone, so the fit keeps them apart. vreg settles by
+# about 1 mV over 15 ns after the ring starts from its operating point, and the record then starts.
+RIPPLE_START = 20e-9
+RIPPLE_WINDOW = 100e-9
+RIPPLE_STEP = "4.4p"           # 50 steps a cycle at 4.5 GHz
+
+# The port sweep's first point follows an 80 mV step of vprop from the state it starts from. Three ns after each
+# later step the ring lies within 0.5 MHz of where it is at 6 ns at ss (0.3 MHz at tt), and 1 ns windows against
+# the 4 and 2 ns of the loop's runs move the port's slope figure by 0.07 points and Kvp by 0.01% at ss.
+PORT_SETTLE = 8e-9
+PORT_SKIP = 3e-9
+PORT_WINDOW = 1e-9
+
+FORCE_OFFSET = 0.01            # vreg forced either side of its operating value for the gain
+FORCE_SETTLE = 4e-9
+FORCE_SKIP = 2e-9
+FORCE_WINDOW = 2e-9
+NOISE_POINTS = (1e6, 10e6, 100e6)
+
+
+# BAND TABLE TIMING
+
+def step_for(frequency):
+    """The table step, in ps and floored to 0.01 ps, that gives CYCLE_STEPS a cycle at frequency."""
+    return f"{np.floor(1e14 / (CYCLE_STEPS * frequency)) / 100:g}p"
+
+
+def windows_for(frequency):
+    """Each band's window at code 0, for band 0 at frequency there."""
+    return WINDOW_PERIODS / frequency * np.linspace(1, PERIOD_RATIO, vco.BANDS)
+
+
+# SUPPLY AND REGULATOR
+
+def ripple(tuned, vdd, work):
+    """Mean frequency and pushing_tones at the operating point, every tone on both supplies in one run."""
+    stop = RIPPLE_START + RIPPLE_WINDOW + 1e-9
+    deck = vco.ripple_deck(tuned["band"], tuned["dac_code"], vdd, RIPPLE_START, stop, "ripple.dat", RIPPLE_STEP)
+    ngspice.run(deck, work, "ripple", minutes=30)
+    time, out_p, vreg = ngspice.wrdata(work / "ripple.dat", 2)
+    if time[-1] < stop - 1e-12:
+        raise ngspice.SimulationError(f"the ripple record ends at {time[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
+    level = float(np.mean(vreg)) / 2
+    found = vco.pushing_tones(time, out_p, vreg, vco.RIPPLES, vco.RIPPLE_AMPLITUDE, level)
+    return measure.frequency(time, out_p, level), found
+
+
+def regulator_gain(tuned, vreg, vdd, work):
+    """Hz/V of the ring on vreg at the operating point, vreg forced either side of vreg in place of the regulator."""
+    levels = (vreg - FORCE_OFFSET, vreg + FORCE_OFFSET)
+    deck, windows = vco.forced_deck(tuned["band"], tuned["dac_code"], levels, vdd, FORCE_SETTLE, FORCE_WINDOW,
+                                    FORCE_SKIP, "forced.dat", STEP)
+    ngspice.run(deck, work, "forced", minutes=20)
+    time, out_p, forced = ngspice.wrdata(work / "forced.dat", 2)
+    low, high = vco.window_figures(time, out_p, forced, [], windows)[:, 0]
+    return (high - low) / (2 * FORCE_OFFSET)
+
+
+def regulator_noise(vdd, load, work):
+    """Spectral density of vreg in V/rtHz from vdd_core's noise, with the ring as a resistor of load Ohm."""
+    analysis = ["noise v(vreg) vdd_core dec 20 1k 1G", "setplot noise1", "wrdata spectrum.dat onoise_spectrum",
+                "echo noise done"]
+    log = ngspice.run(vco.regulator_deck(vdd, load, analysis), work, "noise", minutes=10)
+    if "noise done" not in log:
+        raise ngspice.SimulationError("noise did not finish")
+    return ngspice.wrdata(work / "spectrum.dat", 1)
 
 
 def main():
     work = vco.folder()
+    vdd = ngspice.supply()
+    # Runs side by side share one header and one netlist, fixed here so that their threads do not rewrite them.
+    os.environ["SIGNOFF_HEADER"] = str(ngspice.header())
+    os.environ["SIGNOFF_NETLIST"] = str(ngspice.netlist())
 
     # BAND TABLE
+    # Every run after the warm-up starts where the one before it ended. The top code's run starts in band 31,
+    # where the low code's ended, and steps back to band 0.
+    nodes = vco.chain_nodes(work)
     every = list(range(vco.BANDS))
-    table, settle = vco.sweep_settle(every, [LOW_CODE, HIGH_CODE], work, vco.TABLE_HOLD, WINDOWS + vco.BAND_SKIP,
-                                     step=STEP, tolerance=vco.TABLE_HZ)
+    states = []
+    warm, settle = vco.sweep_settle([0], [LOW_CODE], work, vco.TABLE_HOLD, WARM_WINDOW + vco.BAND_SKIP, name="warm",
+                                    step=WARM_STEP, tolerance=vco.TABLE_HZ, states=states, nodes=nodes)
+    low_step = step_for(warm[0, 0])
+    low = vco.sweep(every, [LOW_CODE], work, LOW_HOLD, windows_for(warm[0, 0]) + vco.BAND_SKIP, name="table_low",
+                    step=low_step, start=states[-1], states=states)
+    high_step = step_for(TOP_SPAN * low[0, 0])
+    high_dwell = TOP_WINDOWS * windows_for(low[0, 0]) + vco.BAND_SKIP
+    high = vco.sweep(every[::-1], [HIGH_CODE], work, vco.RESTART_HOLD, high_dwell[::-1], name="table_high",
+                     step=high_step, start=states[-1], states=states)
+    table = np.array([low[0], high[0][::-1]])
     low, high = table / 1e9
     print(f"table_settle_ns = {settle * 1e9:.1f}")
+    print(f"table_low_step_ps = {low_step[:-1]}")
+    print(f"table_high_step_ps = {high_step[:-1]}")
     for band in every:
         print(f"band{band}_low_ghz = {low[band]:.4f}")
         print(f"band{band}_high_ghz = {high[band]:.4f}")
@@ -47,12 +151,20 @@ def main():
     print(f"range_high_margin_pct = {100 * (high.max() / stop - 1):.3f}")
 
     # OPERATING POINT
-    # The band table gives the bands tried at mid code. The port sweep's centre is the operating point.
-    tuned = vco.tune(TARGET, work, step=STEP, final=False, table=table, table_settle=settle)
+    # The band table gives the bands tried at mid code. The port sweep's centre is the operating point, and the
+    # ripple run starts from the operating point beside it.
+    tuned = vco.tune(TARGET, work, step=STEP, final=False, table=table, table_settle=settle, start=states[-1])
     offsets = np.array(vco.PORT_OFFSETS)
-    found = vco.port_sweep(tuned["band"], tuned["dac_code"], work, step=STEP, settle=tuned["settle_s"])
-    print(f"settle_ns = {tuned['settle_s'] * 1e9:.1f}")
-    frequency, vreg, chain, core, ring = found[list(offsets).index(0.0)]
+    with ThreadPoolExecutor(max_workers=vco.PROCESSES) as pool:
+        rippled = pool.submit(ripple, tuned, vdd, work)
+        found = vco.port_sweep(tuned["band"], tuned["dac_code"], work, step=STEP, settle=PORT_SETTLE,
+                               skip=PORT_SKIP, window=PORT_WINDOW, start=tuned["start"])
+        frequency, vreg, chain, core, ring = found[list(offsets).index(0.0)]
+        if ring <= 0:
+            raise ngspice.SimulationError(f"the ring's current comes out at {ring * 1e3:.3f} mA")
+        gain = pool.submit(regulator_gain, tuned, vreg, vdd, work)
+        noise = pool.submit(regulator_noise, vdd, vreg / ring, work)
+        rippled, gain, noise = rippled.result(), gain.result(), noise.result()
     print(f"kvp_band = {tuned['band']}")
     print(f"kvp_dac_code = {tuned['dac_code']}")
     print(f"kvp_frequency_ghz = {frequency / 1e9:.4f}")
@@ -69,6 +181,23 @@ def main():
     print(f"port_slope_dev_pct = {abs(deviation):.3f}")
     local = np.diff(found[:, 0]) / np.diff(offsets)
     print(f"port_local_dev_max_pct = {100 * np.max(np.abs(local - mean)) / mean:.3f}")
+
+    # SUPPLY PUSHING
+    rippled_hz, tones = rippled
+    print(f"pushing_frequency_ghz = {rippled_hz / 1e9:.4f}")
+    for tone, (hz_per_v, ratio) in zip(vco.RIPPLES, tones):
+        label = int(tone / 1e6)
+        print(f"pushing_{label}mhz_ghz_per_v = {hz_per_v / 1e9:.4f}")
+        print(f"vreg_vdd_{label}mhz_db = {20 * np.log10(ratio):.2f}")
+    print(f"pushing_max_ghz_per_v = {max(hz_per_v for hz_per_v, _ in tones) / 1e9:.4f}")
+
+    # REGULATOR NOISE
+    print(f"kvreg_ghz_per_v = {gain / 1e9:.4f}")
+    spectrum, density = noise
+    for point in NOISE_POINTS:
+        value = float(np.exp(np.interp(np.log(point), np.log(spectrum), np.log(density))))
+        print(f"vreg_noise_{int(point / 1e6)}mhz_nv = {value * 1e9:.3f}")
+    print(f"regulator_jitter_ps = {vco.jitter_share(spectrum, density, gain, frequency) * 1e12:.4f}")
 
 
 if __name__ == "__main__":

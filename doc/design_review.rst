@@ -161,13 +161,13 @@ configuration.
      - The regulator's own noise was worth 11.2 ps of jitter, and vreg carried the DAC at 13.8 GHz/V.
      - high
      - The DAC drives a port of its own on the ring; the set node is filtered at 0.8 kHz with a start-up bypass.
-     - ``benches/vreg_noise.py`` (row regulator_jitter at tt); the vco bench's DAC step (row dac_step).
+     - The vco bench's regulator noise (row regulator_jitter at tt) and DAC step (row dac_step).
    * - NL-3
      - vreg/vdd was -24.7 dB at 10 MHz, about 0.8 GHz/V of pushing.
      - high
      - An error amplifier whose load and pass device run at the same low density, so the pass device stays
        saturated with 0.23 V across it at ss; cascoded copies and the DAC port shunted by 5 pF.
-     - ``benches/pushing.py`` at every corner (row pushing, 0.139, 0.119 and 0.147 GHz/V at tt, ss and ff in
+     - The vco bench's ripple run at every corner (row pushing, 0.139, 0.119 and 0.147 GHz/V at tt, ss and ff in
        the CI run); ``benches/regulator.sp`` and ``benches/regulator_startup.sp`` (rows regulator_loop_gain,
        regulator_phase_margin, regulator_startup).
    * - NL-4

@@ -253,3 +253,107 @@ def test_sweep_deck_steps_the_band_bits():
     assert levels["vband4"] == [0, 0, 0, 0, 0.7]
     assert levels["vband1"] == levels["vband2"] == levels["vband3"] == [0, 0, 0, 0, 0]
     assert "vcode0 code0 0 0.7" in text and "vcode10 code10 0 0.7" in text
+
+
+
+# RESTARTS
+
+def test_end_state_reads_each_node():
+    log = "noise\nv(out_p)[last] = 4.25e-01\nv(xreg.set)[last] = 4.3010e-01\nv(xvco.p1)[last] = -1.5e-03\n"
+    state = vco.end_state(log, ["out_p", "xvco.p1", "xreg.set"])
+    assert state == {"out_p": 0.425, "xvco.p1": -1.5e-3, "xreg.set": 0.4301}
+    assert list(state) == ["out_p", "xvco.p1", "xreg.set"]
+
+
+def test_end_state_without_a_node_raises():
+    with pytest.raises(ngspice.SimulationError):
+        vco.end_state("v(out_p)[last] = 4.25e-01\n", ["out_p", "xvco.p1"])
+
+
+def test_end_lines_print_every_node_once():
+    nodes = [f"xvco.n{index}" for index in range(20)]
+    lines = vco.end_lines(nodes)
+    assert lines[0] == "let last = length(time) - 1"
+    printed = [word for line in lines[1:] for word in line.split()[1:]]
+    assert printed == [f"v({node})[last]" for node in nodes]
+    assert all(line.startswith("print ") for line in lines[1:])
+
+
+def test_start_lines_leave_the_dac_and_driven_nodes_to_the_operating_point():
+    state = {"out_p": 0.1, "xreg.set": 0.43, "iint": 0.28, "xdac.tail": 0.2, "vprop": 0.27, "band3": 0.7,
+             "code10": 0.0, "xvco.bank2_p1": 0.01, "vdd": 0.7, "vcm": 0.274}
+    assert vco.start_lines(state) == [".ic v(out_p)=0.1", ".ic v(xreg.set)=0.43", ".ic v(vcm)=0.274"]
+
+
+def test_chain_from_a_state_has_no_kick(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "header", lambda: tmp_path / "header.spice")
+    monkeypatch.setattr(ngspice, "netlist", lambda: tmp_path / "cells.spice")
+    kicked = vco.chain(0.7)
+    started = vco.chain(0.7, start={"out_p": 0.2, "xvco.p1": 0.1})
+    assert ".ic v(out_p)=0 v(xvco.p1)=0.5 v(out_n)=0.5 v(xvco.n1)=0" in kicked
+    assert [line for line in started if line.startswith(".ic")] == [".ic v(out_p)=0.2", ".ic v(xvco.p1)=0.1"]
+
+
+def test_forced_deck_leaves_the_regulator_out_of_the_state(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "header", lambda: tmp_path / "header.spice")
+    monkeypatch.setattr(ngspice, "netlist", lambda: tmp_path / "cells.spice")
+    state = {"out_p": 0.2, "vreg": 0.43, "vreg_out": 0.43, "xreg.set": 0.43}
+    text, _ = vco.forced_deck(9, 1074, (0.42, 0.44), 0.7, 4 * NS, 2 * NS, 2 * NS, "forced.dat", "4p", start=state)
+    assert [line for line in text.splitlines() if line.startswith(".ic")] == [".ic v(out_p)=0.2"]
+
+
+def test_point_deck_prints_the_end_state_when_probed(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "header", lambda: tmp_path / "header.spice")
+    monkeypatch.setattr(ngspice, "netlist", lambda: tmp_path / "cells.spice")
+    text, _ = vco.point_deck(9, 1074, (0.0,), 0.7, 4 * NS, 2 * NS, 4 * NS, "port0.dat", "4p", probe=["out_p"])
+    lines = text.splitlines()
+    record = "wrdata port0.dat v(out_p) v(vreg) i(vdd) i(vdd_core) i(vring)"
+    assert lines.index("print v(out_p)[last]") > lines.index(record)
+    plain, _ = vco.point_deck(9, 1074, (0.0,), 0.7, 4 * NS, 2 * NS, 4 * NS, "port0.dat", "4p")
+    assert not any(line.startswith("print") for line in plain.splitlines())
+
+
+def test_end_states_need_nodes_to_probe():
+    with pytest.raises(ValueError):
+        vco.probed(None, [])
+    assert vco.probed({"out_p": 0.1}, []) == ["out_p"]
+    assert vco.probed(None, None, ["out_p"]) == ()
+
+
+def restarted_tune(monkeypatch, mid):
+    """tune from a state on TABLE with the three bands at mid code giving mid (in the order 12, 14, 13), and the
+    calls it made."""
+    calls = []
+
+    def sweep(bands, codes, work, settle, name, step, start, states):
+        calls.append(("bands", bands, settle, start))
+        states.append({"out_p": 0.3})
+        return np.array([mid])
+
+    def frequencies(points, work, settle, name, step, start, states):
+        calls.append(("secant", [code for _, code in points], settle, start))
+        states += [{"out_p": 0.4}, {"out_p": 0.5}]
+        return np.array([4.49e9, 4.49e9 + 128 * 0.3e6])
+    monkeypatch.setattr(vco, "sweep", sweep)
+    monkeypatch.setattr(vco, "frequencies", frequencies)
+    tuned = vco.tune(4.5e9, "unused", final=False, table=TABLE, table_settle=5 * NS, start={"out_p": 0.2})
+    return tuned, calls
+
+
+def test_tune_from_a_state_ends_the_bands_on_the_guess(monkeypatch):
+    tuned, calls = restarted_tune(monkeypatch, [4.3e9, 4.7e9, 4.49e9])
+    assert calls[0] == ("bands", [12, 14, 13], vco.RESTART_HOLD, {"out_p": 0.2})
+    assert calls[1][0] == "secant" and calls[1][2] == vco.RESTART_SETTLE and calls[1][3] == {"out_p": 0.3}
+    assert tuned["band"] == 13 and tuned["start"] == {"out_p": 0.4} and tuned["settle_s"] == vco.RESTART_SETTLE
+
+
+def test_tune_from_a_state_waits_longer_in_another_band(monkeypatch):
+    tuned, calls = restarted_tune(monkeypatch, [4.51e9, 4.7e9, 4.3e9])
+    assert tuned["band"] == 12
+    assert calls[1][2] == vco.RESTART_BAND_SETTLE
+    assert tuned["settle_s"] == vco.RESTART_SETTLE
+
+
+def test_tune_from_a_state_needs_a_table():
+    with pytest.raises(ValueError):
+        vco.tune(4.5e9, "unused", final=False, start={"out_p": 0.2})

@@ -1,4 +1,5 @@
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -35,6 +36,13 @@ OFFSET_EDGE = 20e-12
 LEAD = 50e-12
 MAX_STEP = "1p"
 BUFFER_LOAD = "40f"
+# After a restart from the end of an earlier run (see end_state) the ring lies within 0.6 MHz of where it settles
+# 3 ns on when band and code both change, within 0.1 MHz 4 ns on when only the code moves by 200 and within 0.1 MHz
+# 7 ns on when the band moves by one (ss, the slowest corner). A restart at band 31 from code 0 to the top code
+# leaves 2 MHz after 4 ns.
+RESTART_HOLD = 4e-9
+RESTART_SETTLE = 4e-9
+RESTART_BAND_SETTLE = 7e-9
 SLOPE_CODES = 128              # code distance for the local slope in tune
 DWELL = 1.8e-9                 # time in each band of a sweep
 BAND_SKIP = 0.3e-9             # left out after a band step
@@ -61,9 +69,10 @@ def _check(band, code):
 
 # DECK
 
-def chain(vdd, port_ohms=PORT_OHMS):
-    """The chain with its supplies and loads; band, code and offset sources are left to the caller."""
-    return [
+def chain(vdd, port_ohms=PORT_OHMS, start=None):
+    """The chain with its supplies and loads; band, code and offset sources are left to the caller. start, a state
+    from end_state, replaces the kick that starts the rings."""
+    lines = [
         "* loaded oscillator chain",
         f".include {ngspice.header()}",
         f".include {ngspice.netlist()}",
@@ -98,9 +107,58 @@ def chain(vdd, port_ohms=PORT_OHMS):
         f"cclk_p clk_p 0 {BUFFER_LOAD}",
         f"cclk_n clk_n 0 {BUFFER_LOAD}",
         "",
-        "* The kick starts the two rings in antiphase rather than at their metastable point.",
-        ".ic v(out_p)=0 v(xvco.p1)=0.5 v(out_n)=0.5 v(xvco.n1)=0",
     ]
+    if start is None:
+        return lines + ["* The kick starts the two rings in antiphase rather than at their metastable point.",
+                        ".ic v(out_p)=0 v(xvco.p1)=0.5 v(out_n)=0.5 v(xvco.n1)=0"]
+    return lines + ["* The nodes start where an earlier run of the chain ended."] + start_lines(start)
+
+
+# RESTARTS
+# A restart sets every node to its voltage at the end of an earlier run, except the DAC and iint, the band switches'
+# inner nodes and the nodes that sources drive, which come from the operating point. A new code so takes effect at
+# once rather than over the DAC's 23 ns settle.
+
+LEFT_OUT = ("xdac.", "xvco.bank")
+LEFT_OUT_NODES = {"iint", "vdd", "vdd_core", "vref_source", "en", "mc", "prop_source", "vprop"} | \
+    {f"band{index}" for index in range(5)} | {f"code{index}" for index in range(11)}
+
+
+def carried(node):
+    return node not in LEFT_OUT_NODES and not node.startswith(LEFT_OUT)
+
+
+def chain_nodes(work):
+    """Names of the chain's nodes that a restart carries, device-internal ones left out, from an operating point."""
+    vdd = ngspice.supply()
+    lines = chain(vdd) + band_lines(0, vdd) + code_lines(0, vdd) + ["voffset prop_source vcm 0", "", ".control",
+                                                                      "op", "display", ".endc", ".end"]
+    log = ngspice.run("\n".join(lines) + "\n", work, "nodes", minutes=5)
+    names = [name for name in re.findall(r"^\s*(\S+)\s+: voltage", log, re.M) if "#" not in name]
+    if not names:
+        raise ngspice.SimulationError("the operating point listed no node voltages")
+    return [name for name in names if carried(name)]
+
+
+def end_lines(nodes):
+    """Control lines that print each node's voltage at the last time point, for end_state."""
+    lines = ["let last = length(time) - 1"]
+    for first in range(0, len(nodes), 16):
+        lines.append("print " + " ".join(f"v({node})[last]" for node in nodes[first:first + 16]))
+    return lines
+
+
+def end_state(log, nodes):
+    """{node: volts} at the last time point of a run with end_lines. Raises when a node is missing."""
+    found = {name: float(value) for name, value in re.findall(r"^v\((\S+?)\)\[last\]\s*=\s*(\S+)", log, re.M)}
+    missing = [node for node in nodes if node not in found]
+    if missing:
+        raise ngspice.SimulationError(f"the run printed no end voltage for {len(missing)} nodes, {missing[0]} first")
+    return {node: found[node] for node in nodes}
+
+
+def start_lines(state):
+    return [f".ic v({node})={value:.9g}" for node, value in state.items() if carried(node)]
 
 
 def schedule(count, settle, dwell, skip):
@@ -127,32 +185,40 @@ def stepped(name, plus, minus, levels, starts, edge=EDGE):
     return f"{name} {plus} {minus} pwl(" + " ".join(f"{when:.6e} {level:.6g}" for when, level in corners) + ")"
 
 
-def point_deck(band, code, offsets, vdd, settle, window, skip, record, step=MAX_STEP):
+def band_lines(band, vdd):
+    return [f"vband{index} band{index} 0 {level * vdd}" for index, level in zip(reversed(range(5)), bits(band, 5))]
+
+
+def code_lines(code, vdd):
+    return [f"vcode{index} code{index} 0 {level * vdd}" for index, level in zip(reversed(range(11)), bits(code, 11))]
+
+
+def point_deck(band, code, offsets, vdd, settle, window, skip, record, step=MAX_STEP, start=None, probe=()):
     """The chain at (band, code) with vprop stepped through offsets in one transient, the first measured after
-    settle from the operating point and each further one skip after its step. Returns the deck and the windows."""
+    settle from the start and each further one skip after its step. start is a state to start from in place of
+    the operating point, and probe the nodes whose end voltages the log gets. Returns the deck and the windows."""
     starts, windows = schedule(len(offsets), max(settle - skip, 0.0), skip + window, skip)
-    lines = chain(vdd) + ["", "* CONTROLS"]
-    lines += [f"vband{index} band{index} 0 {level * vdd}" for index, level in zip(reversed(range(5)), bits(band, 5))]
-    lines += [f"vcode{index} code{index} 0 {level * vdd}" for index, level in zip(reversed(range(11)), bits(code, 11))]
+    lines = chain(vdd, start=start) + ["", "* CONTROLS"] + band_lines(band, vdd) + code_lines(code, vdd)
     lines.append(stepped("voffset", "prop_source", "vcm", list(offsets), starts, OFFSET_EDGE))
     # The record starts a little ahead of the first window, as its first point may fall a step after the start.
     lines += ["", ".control", f"tran {step} {windows[-1, 1]:.6e} {windows[0, 0] - LEAD:.6e} {step}",
-              f"wrdata {record} v(out_p) v(vreg) i(vdd) i(vdd_core) i(vring)", ".endc", ".end"]
-    return "\n".join(lines) + "\n", windows
+              f"wrdata {record} v(out_p) v(vreg) i(vdd) i(vdd_core) i(vring)"] + (end_lines(probe) if probe else [])
+    return "\n".join(lines + [".endc", ".end"]) + "\n", windows
 
 
-def sweep_deck(bands, code, vdd, settle, dwell, record, step=MAX_STEP, skip=BAND_SKIP):
+def sweep_deck(bands, code, vdd, settle, dwell, record, step=MAX_STEP, skip=BAND_SKIP, start=None, probe=()):
     """The chain at code with the band bits stepped through bands in one transient, the first band held for settle
-    beyond its dwell and recorded from the start. Returns the deck and the windows measured."""
+    beyond its dwell and recorded from the start; start and probe as for point_deck. Returns the deck and the
+    windows measured."""
     starts, windows = schedule(len(bands), settle, dwell, skip)
-    lines = chain(vdd) + ["", "* CONTROLS"]
+    lines = chain(vdd, start=start) + ["", "* CONTROLS"]
     for index in range(5):
         levels = [bits(band, 5)[4 - index] * vdd for band in bands]
         lines.append(stepped(f"vband{index}", f"band{index}", "0", levels, starts))
-    lines += [f"vcode{index} code{index} 0 {level * vdd}" for index, level in zip(reversed(range(11)), bits(code, 11))]
+    lines += code_lines(code, vdd)
     lines += ["voffset prop_source vcm 0", "", ".control", f"tran {step} {windows[-1, 1]:.6e} 0 {step}",
-              f"wrdata {record} v(out_p) v(vreg)", ".endc", ".end"]
-    return "\n".join(lines) + "\n", windows
+              f"wrdata {record} v(out_p) v(vreg)"] + (end_lines(probe) if probe else [])
+    return "\n".join(lines + [".endc", ".end"]) + "\n", windows
 
 
 # RUNS
@@ -205,14 +271,15 @@ def settle_time(time, out, vreg, hold, tolerance=SETTLED_HZ, window=SETTLE_WINDO
 
 
 def simulate(points, work=None, offsets=(0.0,), settle=SETTLE, window=WINDOW, name="chain", step=MAX_STEP,
-             skip=STEP_SETTLE):
+             skip=STEP_SETTLE, start=None, states=None):
     """Frequency, mean vreg, chain supply current, ring plus regulator current and the ring's own current of
     each (band, code) point at each vprop offset.
 
     Returns an array of shape (points, offsets, 5) in Hz, V, A, A and A. Each point is one transient from the
-    operating point in its own ngspice process: the first offset is measured over window after settle, once the
-    regulator has taken up the running ring's current, and each further one after skip from its step. Currents are
-    averaged over whole cycles.
+    operating point, or from the state start, in its own ngspice process: the first offset is measured over
+    window after settle, once the regulator has taken up the running ring's current, and each further one after
+    skip from its step. Currents are averaged over whole cycles. A list given as states gets each point's end
+    state, which needs start.
     """
     points = [(int(band), int(code)) for band, code in points]
     if not points:
@@ -221,23 +288,38 @@ def simulate(points, work=None, offsets=(0.0,), settle=SETTLE, window=WINDOW, na
         _check(band, code)
     work = Path(work) if work else folder()
     vdd = ngspice.supply()
+    probe = probed(start, states)
     decks = [(f"{name}{number}", point_deck(band, code, offsets, vdd, settle, window, skip, f"{name}{number}.dat",
-                                            step))
+                                            step, start, probe))
              for number, (band, code) in enumerate(points)]
-    run_decks([(deck_name, text) for deck_name, (text, _) in decks], work)
+    logs = run_decks([(deck_name, text) for deck_name, (text, _) in decks], work)
     results = np.empty((len(points), len(offsets), 5))
     for number, (deck_name, (_, windows)) in enumerate(decks):
         time, out_p, vreg, current, core, ring = ngspice.wrdata(work / f"{deck_name}.dat", 5)
         results[number] = window_figures(time, out_p, vreg, [-current, -core, ring], windows)
+    if states is not None:
+        states += [end_state(log, probe) for log in logs]
     return results
 
 
-def sweep(bands, codes, work=None, settle=SETTLE, dwell=DWELL, name="sweep", step=MAX_STEP, records=None):
+def probed(start, states, nodes=None):
+    """The nodes whose end voltages a run prints: start's when given, else nodes, and none without states."""
+    if states is None:
+        return ()
+    probe = list(start) if start is not None else nodes
+    if not probe:
+        raise ValueError("end states need a start state or the chain's nodes")
+    return probe
+
+
+def sweep(bands, codes, work=None, settle=SETTLE, dwell=DWELL, name="sweep", step=MAX_STEP, records=None,
+          start=None, states=None, nodes=None):
     """Frequency in Hz of every band at every code, shape (codes, bands), stepping bands within one transient.
 
     Each code is one transient in its own ngspice process: the regulator settles once, while the first band is
     held for settle, and the ring current, so vreg, hardly moves from band to band. dwell is one for all bands or
-    one a band. A list given as records gets each code's (time, out_p, vreg).
+    one a band. A list given as records gets each code's (time, out_p, vreg). start and states are as for simulate;
+    without start, states needs the chain's nodes.
     """
     bands = [int(band) for band in bands]
     codes = [int(code) for code in codes]
@@ -248,24 +330,28 @@ def sweep(bands, codes, work=None, settle=SETTLE, dwell=DWELL, name="sweep", ste
             _check(band, code)
     work = Path(work) if work else folder()
     vdd = ngspice.supply()
-    decks = [(f"{name}{run}", sweep_deck(bands, code, vdd, settle, dwell, f"{name}{run}.dat", step))
+    probe = probed(start, states, nodes)
+    decks = [(f"{name}{run}", sweep_deck(bands, code, vdd, settle, dwell, f"{name}{run}.dat", step, start=start,
+                                         probe=probe))
              for run, code in enumerate(codes)]
-    run_decks([(deck_name, text) for deck_name, (text, _) in decks], work)
+    logs = run_decks([(deck_name, text) for deck_name, (text, _) in decks], work)
     table = np.empty((len(codes), len(bands)))
     for run, (deck_name, (_, windows)) in enumerate(decks):
         record = ngspice.wrdata(work / f"{deck_name}.dat", 2)
         table[run] = window_figures(*record, [], windows)[:, 0]
         if records is not None:
             records.append(record)
+    if states is not None:
+        states += [end_state(log, probe) for log in logs]
     return table
 
 
 def sweep_settle(bands, codes, work=None, hold=HOLD, dwell=DWELL, name="sweep", step=MAX_STEP,
-                 tolerance=SETTLED_HZ):
+                 tolerance=SETTLED_HZ, **options):
     """sweep with the first band held for hold, and the time after the start that hold shows the ring to take to
-    come within tolerance, the longest over the codes."""
+    come within tolerance, the longest over the codes. options go to sweep."""
     records = []
-    table = sweep(bands, codes, work, hold, dwell, name, step, records)
+    table = sweep(bands, codes, work, hold, dwell, name, step, records, **options)
     return table, max(settle_time(*record, hold, tolerance) for record in records)
 
 
@@ -307,7 +393,7 @@ def secant(target, lower, low_hz, high_hz, span=SLOPE_CODES):
     return int(np.clip(round(lower + (target - low_hz) / slope), 0, CODES - 1)), float(slope)
 
 
-def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SETTLE, table_settle=HOLD):
+def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SETTLE, table_settle=HOLD, start=None):
     """Band and DAC code that put the loaded chain nearest target, with Kvp and the local DAC step there.
 
     The band is the one whose frequency at mid code is nearest target, of three measured at mid code around a
@@ -316,8 +402,16 @@ def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SET
     with it) when one is given, and otherwise from five coarse bands at mid code. Two runs SLOPE_CODES apart then
     find the code on their secant, and two more across that code when it lies outside them. Without final, the
     closing run at the code (frequency, Kvp, vreg and currents) is left to the caller.
+
+    With start, the end state of an earlier run, and a table, every run starts from the end of the one before
+    rather than from the operating point. The three bands are held for RESTART_HOLD and end on the guess, the
+    secant runs wait RESTART_SETTLE when they start in the band of the state they start from and
+    RESTART_BAND_SETTLE when not, and tuned gains "start", the end state of the lower secant run, from which later
+    runs wait settle_s.
     """
     work = Path(work) if work else folder()
+    if start is not None and table is None:
+        raise ValueError("a tune from an end state needs the band table")
     if table is None:
         coarse = [0, 8, 16, 24, BANDS - 1]
         found, table_settle = sweep_settle(coarse, [MID_CODE], work, TABLE_HOLD, name="coarse", step=step,
@@ -331,10 +425,18 @@ def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SET
         near = [guess] + [band for band in (guess - 1, guess + 1) if 0 <= band < BANDS]
     else:
         near = near_bands(target, table)
-    hold = min(HOLD, 2 * table_settle + HOLD_MARGIN)
-    at_mid, settle = sweep_settle(near, [MID_CODE], work, hold, name="bands", step=step)
+    states = None
+    if start is None:
+        hold = min(HOLD, 2 * table_settle + HOLD_MARGIN)
+        at_mid, settle = sweep_settle(near, [MID_CODE], work, hold, name="bands", step=step)
+    else:
+        states = []
+        near = near[1:] + near[:1]
+        at_mid = sweep(near, [MID_CODE], work, RESTART_HOLD, name="bands", step=step, start=start, states=states)
     nearest = int(np.argmin(np.abs(at_mid[0] - target)))
     band, at_mid = near[nearest], float(at_mid[0, nearest])
+    if states is not None:
+        start, settle = states[-1], RESTART_SETTLE if band == near[-1] else RESTART_BAND_SETTLE
 
     # The secant runs start SLOPE_CODES across the code that the band table's straight line puts target at, or
     # across mid code without a table.
@@ -344,8 +446,11 @@ def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SET
         centre = int(np.clip(round(MID_CODE + (target - at_mid) * (CODES - 1) / (high - low)), 0, CODES - 1))
     for attempt in range(2):
         lower = int(np.clip(centre - SLOPE_CODES // 2, 0, CODES - 1 - SLOPE_CODES))
+        ends = None if states is None else []
         low_hz, high_hz = frequencies([(band, lower), (band, lower + SLOPE_CODES)], work, settle=settle,
-                                      name=f"secant{attempt}_", step=step)
+                                      name=f"secant{attempt}_", step=step, start=start, states=ends)
+        if ends is not None:
+            start, settle = ends[0], RESTART_SETTLE
         code, slope = secant(target, lower, low_hz, high_hz)
         if lower <= code <= lower + SLOPE_CODES:
             break
@@ -353,10 +458,12 @@ def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SET
 
     tuned = {"band": band, "dac_code": code, "band_mid_code_hz": at_mid, "hz_per_code": slope, "settle_s": settle,
              "step_settle_s": skip}
+    if states is not None:
+        tuned["start"] = start
     if not final:
         return tuned
     final = simulate([(band, code)], work, offsets=(-KVP_OFFSET, 0.0, KVP_OFFSET), settle=settle, name="final",
-                     step=step, skip=skip)[0]
+                     step=step, skip=skip, start=start)[0]
     return tuned | {
         "frequency_hz": final[1, 0],
         "kvp_hz_per_v": (final[2, 0] - final[0, 0]) / (2 * KVP_OFFSET),
@@ -402,10 +509,12 @@ def port_slopes(offsets, frequencies):
 PORT_OFFSETS = (-SWING, -SWING / 2, -KVP_OFFSET, 0.0, KVP_OFFSET, SWING / 2, SWING)
 
 
-def port_sweep(band, code, work=None, offsets=PORT_OFFSETS, step=MAX_STEP, settle=SETTLE, skip=STEP_SETTLE):
-    """simulate's figures at (band, code) over vprop offsets across the port's centre, shape (offsets, 5)."""
+def port_sweep(band, code, work=None, offsets=PORT_OFFSETS, step=MAX_STEP, settle=SETTLE, skip=STEP_SETTLE,
+               **options):
+    """simulate's figures at (band, code) over vprop offsets across the port's centre, shape (offsets, 5).
+    options go to simulate."""
     return simulate([(band, code)], work, offsets=tuple(offsets), settle=settle, name="port", step=step,
-                    skip=skip)[0]
+                    skip=skip, **options)[0]
 
 
 # SUPPLY
@@ -469,10 +578,85 @@ def pushing(time, out, vreg, frequency, amplitude, level):
     return pushing_tones(time, out, vreg, [frequency], amplitude, level)[0]
 
 
+RIPPLES = (10e6, 30e6, 100e6)
+RIPPLE_AMPLITUDE = 10e-3       # supply ripple of each tone, well inside the regulator's linear range
+
+
+def ripple_supply(name, node, vdd, ripples=RIPPLES, amplitude=RIPPLE_AMPLITUDE):
+    """A supply made of one sine source a tone, in series, so every tone rides on it at once."""
+    nodes = [node] + [f"{node}_tone{index}" for index in range(1, len(ripples))] + ["0"]
+    lines = []
+    for index, ripple in enumerate(ripples):
+        level = vdd if index == 0 else 0
+        source = name if index == 0 else f"{name}_tone{index}"
+        lines.append(f"{source} {nodes[index]} {nodes[index + 1]} sin({level} {amplitude} {ripple:g})")
+    return lines
+
+
+def ripple_deck(band, code, vdd, begin, stop, record, step=MAX_STEP, start=None):
+    """The chain at (band, code) with every ripple tone on both supplies, recorded from begin to stop, from the
+    operating point or from the state start."""
+    lines = []
+    for line in chain(vdd, start=start):
+        if line.startswith("vdd vdd "):
+            lines += ripple_supply("vdd", "vdd", vdd)
+        elif line.startswith("vdd_core vdd_core "):
+            lines += ripple_supply("vdd_core", "vdd_core", vdd)
+        else:
+            lines.append(line)
+    lines += ["", "* CONTROLS"] + band_lines(band, vdd) + code_lines(code, vdd) + ["voffset prop_source vcm 0"]
+    lines += ["", ".control", f"tran {step} {stop:.6e} {begin:.6e} {step}", f"wrdata {record} v(out_p) v(vreg)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 # REGULATOR NOISE
 
 LOOP_BANDWIDTH = 8e6
 JITTER_BAND = (1e4, 125e6)
+
+
+def forced_deck(band, code, levels, vdd, settle, window, skip, record, step=MAX_STEP, start=None):
+    """The chain at (band, code) with vreg forced by a source in place of the regulator and stepped through
+    levels in one transient, the first measured after settle from the operating point or from the state start,
+    and each further one skip after its step. Returns the deck and the windows."""
+    starts, windows = schedule(len(levels), max(settle - skip, 0.0), skip + window, skip)
+    if start is not None:
+        start = {node: value for node, value in start.items()
+                 if not (node.startswith("xreg.") or node in ("vreg", "vreg_out"))}
+    lines = [line for line in chain(vdd, start=start) if not line.startswith(("xreg ", "vring "))]
+    lines += ["", "* CONTROLS"] + band_lines(band, vdd) + code_lines(code, vdd) + ["voffset prop_source vcm 0"]
+    lines.append(stepped("vforce", "vreg", "0", list(levels), starts))
+    lines += ["", ".control", f"tran {step} {windows[-1, 1]:.6e} {windows[0, 0] - LEAD:.6e} {step}",
+              f"wrdata {record} v(out_p) v(vreg)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", windows
+
+
+def regulator_deck(vdd, load, analysis):
+    """Bias and regulator with the ring as a resistor of load Ohm, and the analysis lines of a control block."""
+    lines = [
+        "* regulator with bias and a resistive ring load",
+        f".include {ngspice.header()}",
+        f".include {ngspice.netlist()}",
+        ".options sparse",
+        "",
+        "* SUPPLIES AND REFERENCE",
+        f"vdd vdd 0 {vdd}",
+        f"vdd_core vdd_core 0 {vdd} ac 1",
+        "vvref vref_source 0 0.35",
+        "rvref vref_source vref 1k",
+        f"ven en 0 {vdd}",
+        "",
+        "* CHAIN",
+        "xbias vdd 0 vref en ibias_cp ibias_dac ibias_reg vcm bias",
+        "ncp_diode ibias_cp ibias_cp 0 0 nmos_rvt l=21n nfin=2",
+        "ndac_diode ibias_dac ibias_dac 0 0 nmos_rvt l=21n nfin=2",
+        "xreg vdd_core 0 ibias_reg en vreg vco_regulator",
+        f"rload vreg 0 {load:.6g}",
+        "",
+        ".control",
+    ] + list(analysis) + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def jitter_share(frequency, noise, gain, carrier, bandwidth=LOOP_BANDWIDTH, band=JITTER_BAND):

@@ -10,10 +10,9 @@ VALUE = re.compile(r"^([a-z_][a-z_0-9]*)\s*=\s*([-+0-9.eE]+)[ \t]*$", re.M)
 # Figures shown for each bench, in order; a bench's other figures stay in its log.
 KEY_FIGURES = {
     "vco": ["span_low_ghz", "span_high_ghz", "range_low_margin_pct", "range_high_margin_pct", "overlap_min_pct",
-            "dac_span_margin_pct", "dac_step_mhz", "kvp_ghz_per_v", "port_slope_dev_pct", "core_power_mw"],
-    "pushing": ["pushing_10mhz_ghz_per_v", "pushing_30mhz_ghz_per_v", "pushing_100mhz_ghz_per_v",
-                "pushing_max_ghz_per_v"],
-    "vreg_noise": ["regulator_jitter_ps"],
+            "dac_span_margin_pct", "dac_step_mhz", "kvp_ghz_per_v", "port_slope_dev_pct", "core_power_mw",
+            "pushing_10mhz_ghz_per_v", "pushing_30mhz_ghz_per_v", "pushing_100mhz_ghz_per_v",
+            "pushing_max_ghz_per_v", "regulator_jitter_ps"],
     "model": ["bw_cal_mhz", "peak_cal_db", "default_locked", "bw_default_mhz", "peak_default_db", "cal_code",
               "cal_fail", "vprop_swing_mv", "model_minutes"],
     "loop": ["phase_error_ps", "preset_static_error_ps", "power_mw", "step_mismatch_pct", "loop_minutes"],
