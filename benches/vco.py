@@ -11,20 +11,20 @@ from veesample import bands, measure, ngspice, vco  # noqa: E402
 LOW_CODE = 0
 HIGH_CODE = vco.CODES - 1
 TARGET = 4.5e9
-# Frequencies read low by about 380% over the square of the steps a cycle (ff, band 0 at the top code, against a
-# 1 ps run), 0.15% at 50 steps. Every run after the band table lies within 10% of 4.5 GHz, where 4 ps gives 50
-# steps a cycle at 5 GHz.
+# Frequencies read low by about 380% over the square of the steps a cycle, 0.15% at 50 steps (runs by hand against
+# 1 ps at ff, band 0 at the top code, and at tt at 4.5 GHz). Every run after the band table lies within 10% of
+# 4.5 GHz, where 4 ps gives 50 steps a cycle at 5 GHz.
 STEP = "4p"
 
 # The warm-up holds band 0 at code 0 from the operating point and measures its frequency, which sets each table
 # run's step to give 50 steps a cycle, with 2% to spare, at the fastest band it visits. The top code adds at most
-# 20% (the DAC spans 14 to 16%). The warm-up's coarse step reads 0.4% low at ff's 6.5 GHz.
+# 20% (the DAC spans 15 to 17%). The warm-up's coarse step reads 0.4% low at ff's 6.5 GHz.
 WARM_STEP = "5p"
 WARM_WINDOW = 0.75e-9          # three periods of band 0 at code 0 at ss
 CYCLE_STEPS = 50 * 1.02
 TOP_SPAN = 1.2
 # The low code's run starts in the band and at the code where the warm-up ended, so only the step changes. That
-# leaves the ring 6 MHz off 1.5 ns after the start and 2 MHz off after 3 ns, at tt and at ss.
+# alone leaves the ring 6 MHz off 1.5 ns after the start and 2 MHz off after 3 ns (tt and ss, runs by hand).
 LOW_HOLD = 3e-9
 # Each window holds 3.1 periods of its band, the period taken as linear in the band code from band 0's at code 0
 # to 2.24 times it at band 31 (4.39 and 1.96 GHz at ss, the widest ratio of the three corners), and a tenth less
@@ -33,19 +33,24 @@ WINDOW_PERIODS = 3.1
 PERIOD_RATIO = 2.24
 TOP_WINDOWS = 1 / 1.1
 
-# The ripple run's window is a whole number of periods of every tone, so the fit keeps them apart. vreg settles by
-# about 1 mV over 15 ns after the ring starts from its operating point, and the record then starts.
+# The ripple run starts from the operating point, and its window is a whole number of periods of every tone, so the
+# fit keeps them apart. The record starts once vreg has settled to about 1 mV, and late enough that iint's 23 ns
+# settle after the tones' onset has mostly passed: from a restart at tt the 10 MHz tone read 0.106 GHz/V with the
+# record from 4 ns, 0.122 from 15 ns and 0.123 from 20 ns (runs by hand).
 RIPPLE_START = 20e-9
 RIPPLE_WINDOW = 100e-9
-RIPPLE_STEP = "4.4p"           # 50 steps a cycle at 4.5 GHz
+RIPPLE_STEP = "4.4p"           # 50 steps a cycle at 4.5 GHz, every tone within 1% of 2 ps at tt
 
-# The port sweep's first point follows an 80 mV step of vprop from the state it starts from. Three ns after each
-# later step the ring lies within 0.5 MHz of where it is at 6 ns at ss (0.3 MHz at tt), and 1 ns windows against
-# the 4 and 2 ns of the loop's runs move the port's slope figure by 0.07 points and Kvp by 0.01% at ss.
+# The port sweep's first point follows an 80 mV step of vprop and a code change from the state it starts from. Three
+# ns after each later step the ring lies within 0.5 MHz of where it is at 6 ns at ss (0.3 MHz at tt). Against a
+# start from the operating point with 4 ns skips and 2 ns windows this moved the port's slope figure by -0.17
+# points and Kvp by 0.02% at ss (runs by hand).
 PORT_SETTLE = 8e-9
 PORT_SKIP = 3e-9
 PORT_WINDOW = 1e-9
 
+# The forced runs start from the operating point, as a restart from the chain with its regulator left the ring 4 MHz
+# off for 5 ns. After the 4 ns settle the first level lies 0.45 MHz off at ss, 0.15% of the gain (runs by hand).
 FORCE_OFFSET = 0.01            # vreg forced either side of its operating value for the gain
 FORCE_SETTLE = 4e-9
 FORCE_SKIP = 2e-9

@@ -325,7 +325,8 @@ def restarted_tune(monkeypatch, mid):
     calls it made."""
     calls = []
 
-    def sweep(bands, codes, work, settle, name, step, start, states):
+    def sweep(bands, codes, work, settle, dwell, name, step, start, states):
+        assert dwell == pytest.approx(vco.BAND_SKIP + vco.NEAR_PERIODS / 4.05e9)
         calls.append(("bands", bands, settle, start))
         states.append({"out_p": 0.3})
         return np.array([mid])

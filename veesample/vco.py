@@ -38,13 +38,14 @@ MAX_STEP = "1p"
 BUFFER_LOAD = "40f"
 # After a restart from the end of an earlier run (see end_state) the ring lies within 0.6 MHz of where it settles
 # 3 ns on when band and code both change, within 0.1 MHz 4 ns on when only the code moves by 200 and within 0.1 MHz
-# 7 ns on when the band moves by one (ss, the slowest corner). A restart at band 31 from code 0 to the top code
-# leaves 2 MHz after 4 ns.
+# 7 ns on when the band moves by one (ss, the slowest corner, runs by hand). A restart at band 31 from code 0 to the
+# top code leaves 2 MHz after 4 ns.
 RESTART_HOLD = 4e-9
 RESTART_SETTLE = 4e-9
 RESTART_BAND_SETTLE = 7e-9
 SLOPE_CODES = 128              # code distance for the local slope in tune
 DWELL = 1.8e-9                 # time in each band of a sweep
+NEAR_PERIODS = 3.3             # periods, of a band 10% below target, in each window of tune's run at mid code
 BAND_SKIP = 0.3e-9             # left out after a band step
 EDGE = 20e-12                  # band bit edges in a sweep
 PROCESSES = 2                  # ngspice runs of one call at once
@@ -426,13 +427,15 @@ def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SET
     else:
         near = near_bands(target, table)
     states = None
+    dwell = BAND_SKIP + NEAR_PERIODS / (0.9 * target)
     if start is None:
         hold = min(HOLD, 2 * table_settle + HOLD_MARGIN)
-        at_mid, settle = sweep_settle(near, [MID_CODE], work, hold, name="bands", step=step)
+        at_mid, settle = sweep_settle(near, [MID_CODE], work, hold, dwell=dwell, name="bands", step=step)
     else:
         states = []
         near = near[1:] + near[:1]
-        at_mid = sweep(near, [MID_CODE], work, RESTART_HOLD, name="bands", step=step, start=start, states=states)
+        at_mid = sweep(near, [MID_CODE], work, RESTART_HOLD, dwell=dwell, name="bands", step=step, start=start,
+                       states=states)
     nearest = int(np.argmin(np.abs(at_mid[0] - target)))
     band, at_mid = near[nearest], float(at_mid[0, nearest])
     if states is not None:
