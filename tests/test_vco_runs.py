@@ -321,7 +321,7 @@ def test_end_states_need_nodes_to_probe():
 
 
 def restarted_tune(monkeypatch, mid):
-    """tune from a state on TABLE with the three bands at mid code giving mid (in the order 12, 14, 13), and the
+    """tune from a state on TABLE with the three bands at mid code giving mid (in the order 12, 13, 14), and the
     calls it made."""
     calls = []
 
@@ -342,15 +342,16 @@ def restarted_tune(monkeypatch, mid):
 
 
 def test_tune_from_a_state_ends_the_bands_on_the_guess(monkeypatch):
-    tuned, calls = restarted_tune(monkeypatch, [4.3e9, 4.7e9, 4.49e9])
-    assert calls[0] == ("bands", [12, 14, 13], vco.RESTART_HOLD, {"out_p": 0.2})
+    # At 65% of their spans TABLE puts bands 12, 13 and 14 at 4.674, 4.579 and 4.483 GHz at mid code.
+    tuned, calls = restarted_tune(monkeypatch, [4.7e9, 4.6e9, 4.49e9])
+    assert calls[0] == ("bands", [12, 13, 14], vco.RESTART_HOLD, {"out_p": 0.2})
     assert calls[1][0] == "secant" and calls[1][2] == vco.RESTART_SETTLE and calls[1][3] == {"out_p": 0.3}
-    assert tuned["band"] == 13 and tuned["start"] == {"out_p": 0.4} and tuned["settle_s"] == vco.RESTART_SETTLE
+    assert tuned["band"] == 14 and tuned["start"] == {"out_p": 0.4} and tuned["settle_s"] == vco.RESTART_SETTLE
 
 
 def test_tune_from_a_state_waits_longer_in_another_band(monkeypatch):
-    tuned, calls = restarted_tune(monkeypatch, [4.51e9, 4.7e9, 4.3e9])
-    assert tuned["band"] == 12
+    tuned, calls = restarted_tune(monkeypatch, [4.7e9, 4.51e9, 4.3e9])
+    assert tuned["band"] == 13
     assert calls[1][2] == vco.RESTART_BAND_SETTLE
     assert tuned["settle_s"] == vco.RESTART_SETTLE
 

@@ -44,6 +44,8 @@ RESTART_HOLD = 4e-9
 RESTART_SETTLE = 4e-9
 RESTART_BAND_SETTLE = 7e-9
 SLOPE_CODES = 128              # code distance for the local slope in tune
+# Mid code puts a band 64 to 66% of the way up its span from code 0 to the top code (tt and ss, runs by hand).
+MID_SHARE = 0.65
 DWELL = 1.8e-9                 # time in each band of a sweep
 NEAR_PERIODS = 3.3             # periods, of a band 10% below target, in each window of tune's run at mid code
 BAND_SKIP = 0.3e-9             # left out after a band step
@@ -405,8 +407,8 @@ def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SET
     closing run at the code (frequency, Kvp, vreg and currents) is left to the caller.
 
     With start, the end state of an earlier run, and a table, every run starts from the end of the one before
-    rather than from the operating point. The three bands are held for RESTART_HOLD and end on the guess, the
-    secant runs wait RESTART_SETTLE when they start in the band of the state they start from and
+    rather than from the operating point. The three bands are held for RESTART_HOLD and end on the one nearest
+    target at MID_SHARE of its span, the secant runs wait RESTART_SETTLE when they start in the band of the state they start from and
     RESTART_BAND_SETTLE when not, and tuned gains "start", the end state of the lower secant run, from which later
     runs wait settle_s.
     """
@@ -432,8 +434,11 @@ def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SET
         hold = min(HOLD, 2 * table_settle + HOLD_MARGIN)
         at_mid, settle = sweep_settle(near, [MID_CODE], work, hold, dwell=dwell, name="bands", step=step)
     else:
+        # The band that the table puts nearest target at mid code goes last, so the secant runs most often start
+        # in the band of the state they start from.
         states = []
-        near = near[1:] + near[:1]
+        low, high = np.asarray(table, dtype=float)[:, near]
+        near = [near[index] for index in np.argsort(-np.abs(low + MID_SHARE * (high - low) - target), kind="stable")]
         at_mid = sweep(near, [MID_CODE], work, RESTART_HOLD, dwell=dwell, name="bands", step=step, start=start,
                        states=states)
     nearest = int(np.argmin(np.abs(at_mid[0] - target)))
