@@ -420,7 +420,8 @@ def stage_delay(folder=None):
         names = re.findall(r"(\w+)\s*=", line) if re.match(r"\s*\.param\b", line, re.I) else []
         return bool(names) and set(names) <= given
 
-    body = [line for line in lines[1:] if not own(line)]
+    # $ROOT is put in as signoff puts it in a bench's deck.
+    body = [re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), line) for line in lines[1:] if not own(line)]
     text = "\n".join([lines[0], f".include {ngspice.header()}", *body, f".include {ngspice.netlist()}", ""])
     log = ngspice.run(text, Path(folder or BUILD / "tdc"), "tdc")
     found = ngspice.values(log)
