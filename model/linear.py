@@ -1,6 +1,7 @@
 from dataclasses import dataclass, replace
 
 import numpy as np
+from scipy import optimize
 
 # NOMINAL LOOP
 FREF = 250e6            # Hz
@@ -65,8 +66,18 @@ class Loop:
             return self.continuous(frequencies)
         if np.any(np.abs(frequencies) >= FREF / 2):
             raise ValueError("a sampled loop is defined below half the reference frequency")
+        # The delay's factor at f + k fref splits into one of f and one of k, so only the rational part is
+        # evaluated over every image, a block of frequencies at a time to stay in cache.
         images = FREF * np.arange(-ALIASES, ALIASES + 1)
-        return self.continuous(frequencies[..., None] + images).sum(axis=-1)
+        image_delay = np.exp(-2j * np.pi * images * self.pfd_delay)
+        crossover, zero = 2 * np.pi * self.crossover_hz(), 2 * np.pi * self.zero_hz()
+        flat = frequencies.reshape(-1)
+        summed = np.empty(flat.shape, dtype=complex)
+        for start in range(0, flat.size, 32):
+            s = 2j * np.pi * (flat[start:start + 32, None] + images)
+            rational = crossover * (s + zero) / (s * s * (1 + s * self.resistor * self.crip) * (1 + s * self.port_tau))
+            summed[start:start + 32] = (rational * image_delay).sum(axis=-1)
+        return (summed * np.exp(-2j * np.pi * flat * self.pfd_delay)).reshape(frequencies.shape)
 
     def closed_loop(self, frequencies):
         loop = self.open_loop(frequencies)
@@ -103,19 +114,13 @@ def bandwidth_and_peaking(loop, frequencies=FREQUENCIES):
     return float(bandwidth), float(peaking)
 
 
-def current_for_bandwidth(loop, target_hz, low=1e-6, high=4e-4):
-    """Pump current that gives the target closed-loop bandwidth, by bisection on a log scale."""
-    def bandwidth(current):
-        return bandwidth_and_peaking(replace(loop, current=current))[0]
-    if not bandwidth(low) < target_hz < bandwidth(high):
+def current_for_bandwidth(loop, target_hz, low=1e-6, high=4e-4, frequencies=FREQUENCIES):
+    """Pump current that gives the target closed-loop bandwidth, by Brent's method on log current."""
+    def error(log_current):
+        return np.log(bandwidth_and_peaking(replace(loop, current=np.exp(log_current)), frequencies)[0] / target_hz)
+    if not error(np.log(low)) < 0 < error(np.log(high)):
         raise ValueError(f"{target_hz:.3g} Hz is outside the bandwidths of {low:.3g} to {high:.3g} A")
-    for _ in range(40):
-        middle = np.sqrt(low * high)
-        if bandwidth(middle) < target_hz:
-            low = middle
-        else:
-            high = middle
-    return float(np.sqrt(low * high))
+    return float(np.exp(optimize.brentq(error, np.log(low), np.log(high), xtol=1e-9)))
 
 
 def metric_closed_form(kvp, current, resistor, divide=DIVIDE, half=MOD_HALF):

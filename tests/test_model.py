@@ -103,6 +103,10 @@ def test_second_differences_garbled_input_raises(samples):
 
 # LINEAR LOOP
 
+# One grid point in eight of the bench's, for the searches over current
+COARSE = linear.FREQUENCIES[::8]
+
+
 def bare(**changes):
     return linear.Loop(sampling=False, **changes)
 
@@ -155,9 +159,10 @@ def test_nominal_crossover():
 
 
 def test_current_for_bandwidth_inverts_the_bandwidth():
-    current = linear.current_for_bandwidth(linear.Loop(), 8e6)
-    assert linear.bandwidth_and_peaking(linear.Loop(current=current))[0] == pytest.approx(8e6, rel=1e-4)
-    assert linear.current_for_bandwidth(linear.Loop(kvp=2 * linear.KVP), 8e6) == pytest.approx(current / 2, rel=0.01)
+    current = linear.current_for_bandwidth(linear.Loop(), 8e6, frequencies=COARSE)
+    assert linear.bandwidth_and_peaking(linear.Loop(current=current), COARSE)[0] == pytest.approx(8e6, rel=1e-4)
+    assert linear.current_for_bandwidth(linear.Loop(kvp=2 * linear.KVP), 8e6, frequencies=COARSE) == pytest.approx(
+        current / 2, rel=0.01)
 
 
 def test_integral_zero_by_hand():
@@ -197,10 +202,17 @@ def test_integral_path_raises_bandwidth_and_peaking_as_the_error_falls():
 
 def test_current_for_bandwidth_rescales_the_integral_zero():
     tracking = loop.Fit(kint=0.27e6).loop(linear.CODE, rms_error=linear.LOCK_ERROR)
-    current = linear.current_for_bandwidth(tracking, 8e6)
-    found = linear.bandwidth_and_peaking(replace(tracking, current=current))[0]
+    current = linear.current_for_bandwidth(tracking, 8e6, frequencies=COARSE)
+    found = linear.bandwidth_and_peaking(replace(tracking, current=current), COARSE)[0]
     assert found == pytest.approx(8e6, rel=1e-4)
-    assert current < linear.current_for_bandwidth(replace(tracking, integral_rate=0.0), 8e6)
+    assert current < linear.current_for_bandwidth(replace(tracking, integral_rate=0.0), 8e6, frequencies=COARSE)
+
+
+@pytest.mark.parametrize("target", [0.1e6, 60e6])
+def test_current_for_bandwidth_refuses_a_bandwidth_out_of_reach(target):
+    # 1 uA and 0.4 mA give 0.16 and 44 MHz on the coarse grid.
+    with pytest.raises(ValueError, match="outside the bandwidths"):
+        linear.current_for_bandwidth(linear.Loop(), target, frequencies=COARSE)
 
 
 def test_metric_closed_form_at_the_default_code():

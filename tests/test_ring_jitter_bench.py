@@ -1,4 +1,5 @@
 import importlib.util
+from functools import partial
 
 import numpy as np
 import pytest
@@ -39,7 +40,10 @@ def test_shares_largest_first(devices, first):
     assert [share for _, share in found] == pytest.approx([75.0, 25.0])
 
 
-def test_loop_shaping_follows_the_bandwidth():
+def test_loop_shaping_follows_the_bandwidth(monkeypatch):
+    # The pump current is found on one grid point in eight of the bandwidth's own.
+    coarse = partial(bench.linear.current_for_bandwidth, frequencies=bench.linear.FREQUENCIES[::8])
+    monkeypatch.setattr(bench.linear, "current_for_bandwidth", coarse)
     narrow, wide = bench.loop_shaping(4e6), bench.loop_shaping(8e6)
     assert narrow(np.array([2e6]))[0] > wide(np.array([2e6]))[0]
     assert wide(np.array([1e5]))[0] < 1e-3
