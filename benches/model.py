@@ -20,6 +20,8 @@ BANDWIDTH_TOLERANCE = 0.05
 LOCK_LIMIT = 10e-12            # worst error over the last cycles of the default-code run
 LOCK_TAIL = 20
 LOCK_CYCLES = 120
+# The lock run's step. Edges fall on its grid, so the tail error moved from 2 to 1 ps against 1 ps (tt fit).
+LOCK_STEP = "2p"
 CHECK_AMPLITUDE = 1.8e-12      # each tone, so the BBPD sees about the lock budget's rms error
 CHECK_WINDOW = 2000            # reference cycles, so the DAC's limit cycle moves each tone by under 3%
 # Runs that do not wait on each other go out together, one ngspice each. Worker processes rather than threads,
@@ -111,23 +113,33 @@ def tracking_check(lock_fit, work):
 
 # RUNS
 
-def swing_codes(expected, error, window):
-    """Codes of the swing runs that go out beside the search: the expected code and its neighbour toward the default.
+def search_agrees(found, a_target, window, default=linear.CODE):
+    """The RTL search's code and fail against the Python search over the metrics the RTL search measured.
 
-    error is the expected code's own. At an end code with an error over window the search will fail and return the
-    default code, which is added.
+    The metrics come in the order measured, from the default code a step at a time toward a_target. The target
+    and window are taken in UQ1.15, as the RTL holds them.
     """
-    toward = 1 if expected < linear.CODE else -1
-    codes = [code for code in (expected, expected + toward) if loop.CODE_LOW <= code <= loop.CODE_HIGH]
-    if expected in (loop.CODE_LOW, loop.CODE_HIGH) and error > window:
-        codes.append(linear.CODE)
-    return codes
+    a_target, window = (round(value * 2 ** 15) / 2 ** 15 for value in (a_target, window))
+    metrics = found["metrics"]
+    if not metrics:
+        raise ValueError("the search measured no metric")
+    direction = 1 if metrics[0] > a_target else -1
+    by_code = {default + direction * number: value for number, value in enumerate(metrics)}
+
+    def measure_code(code):
+        if code not in by_code:
+            raise ValueError(f"the Python search asked for code {code}, which the RTL search did not measure")
+        return by_code[code]
+
+    code, _, failed = loop.search(measure_code, a_target, window, default)
+    return (code, failed) == (found["code"], bool(found["fail"]))
 
 
 def default_lock(lock_fit, work):
     """Worst error over the last cycles of the run from the default code, or None when the run does not lock."""
     try:
-        errors = loop.step_response(lock_fit, linear.F0, linear.CODE, cycles=LOCK_CYCLES, folder=work, name="default")
+        errors = loop.step_response(lock_fit, linear.F0, linear.CODE, cycles=LOCK_CYCLES, folder=work, name="default",
+                                    max_step=LOCK_STEP)
     except ValueError as error:
         print(f"default code: {error}", file=sys.stderr)
         return None
@@ -150,11 +162,11 @@ def main():
     if not 1 <= WORKERS <= 3:
         raise ValueError(f"MODEL_WORKERS is {WORKERS}, the bench runs 1 to 3 ngspice at once")
 
-    # The datapath's stream reader is built before calibration runs that read streams can start together.
-    done = subprocess.run(["make", "-s", "build/rtl/cal_stream.vvp"], cwd=ngspice.ROOT, capture_output=True,
-                          text=True)
+    # The datapath's stream reader and the search's library are built before runs that use them start together.
+    targets = ["build/rtl/cal_stream.vvp", str(loop.SEARCH_LIBRARY.relative_to(ngspice.ROOT))]
+    done = subprocess.run(["make", "-s", *targets], cwd=ngspice.ROOT, capture_output=True, text=True)
     if done.returncode != 0:
-        raise ngspice.SimulationError(f"make build/rtl/cal_stream.vvp failed: {done.stderr[-400:]}")
+        raise ngspice.SimulationError(f"make {' '.join(targets)} failed: {done.stderr[-400:]}")
     with ProcessPoolExecutor(WORKERS) as pool:
         run(options, work, pool, started)
     print(f"model_minutes = {(time.time() - started) / 60:.1f}")
@@ -180,40 +192,23 @@ def run(options, work, pool, started):
     print(f"a_target_used = {a_target:.4f}")
 
     # CALIBRATION
-    # The RTL search runs in the loop when its sources are there; otherwise the same search steps from Python
-    # around the datapath's metric, one run a code.
+    # The RTL search runs in the loop unless --python-search steps the same search from Python around the
+    # datapath's metric, one run a code.
     window = loop.WINDOW * a_target
-    try:
-        sources = loop.search_sources()
-    except ngspice.SimulationError:
-        sources = None
-    closed = {code: linear.metric_closed_form(cal_fit.kvp, cal_fit.current(code), cal_fit.resistor)
-              for code in range(loop.CODE_LOW, loop.CODE_HIGH + 1)}
-    if sources and not options.python_search:
-        # The search run is the bench's longest, so it goes out first. It holds the measurements to either end
-        # code and ends when done rises. A calibration run at the default code, at the search's step, scales the
-        # closed form, which picks the codes of the swing runs that go out beside the search with the default
-        # code's lock run.
+    if not options.python_search:
+        # The search run is the bench's longest, so it goes out first, with the default code's lock run beside
+        # it. It holds the measurements to either end code and ends when done rises.
         search = pool.submit(loop.rtl_search, cal_fit, delay, a_target, window, work, max_step=SEARCH_STEP)
-        sizing = pool.submit(loop.calibration_run, cal_fit, linear.CODE, delay, work / "sizing",
-                             max_step=SEARCH_STEP)
         default = pool.submit(default_lock, lock_fit, work)
-        start = sizing.result()
-        scale = start["metric"] / closed[linear.CODE]
-        errors = {code: abs(scale * value - a_target) for code, value in closed.items()}
-        expected = min(errors, key=errors.get)
-        print(f"a_metric_sizing_code{linear.CODE} = {start['metric']:.4f}")
-        print(f"closed_form_scale = {scale:.4f}")
-        guesses = {code: pool.submit(loop.calibration_run, cal_fit, code, delay, work / "calibration")
-                   for code in swing_codes(expected, errors[expected], window)}
         found = search.result()
-        runs.update({code: guess.result() for code, guess in guesses.items()})
         for number, value in enumerate(found["metrics"]):
             print(f"a_metric_step{number} = {value:.4f}")
         cal_code, failed = found["code"], bool(found["fail"])
-        print(f"cal_expected_code = {expected}")
         print(f"cal_search_us = {found['done_s'] * 1e6:.2f}")
         print(f"cal_steps = {len(found['metrics'])}")
+        if not search_agrees(found, a_target, window):
+            raise ngspice.SimulationError(f"the RTL search ended at code {cal_code} (fail {int(failed)}), not where "
+                                          "the Python search over its metrics ends")
     else:
         default = pool.submit(default_lock, lock_fit, work)
 
@@ -227,10 +222,7 @@ def run(options, work, pool, started):
         print(f"cal_steps = {len(runs)}")
     print(f"cal_code = {cal_code}")
     print(f"cal_fail = {int(failed)}")
-    if cal_code not in runs:
-        runs[cal_code] = pool.submit(loop.calibration_run, cal_fit, cal_code, delay, work / "calibration").result()
-    swing = runs[cal_code]
-    print(f"a_metric_cal = {swing['metric']:.4f}")
+    swing = runs.get(cal_code) or pool.submit(loop.swing_run, cal_fit, cal_code, work / "calibration").result()
     print(f"vprop_low_mv = {swing['vprop_low_mv']:.1f}")
     print(f"vprop_high_mv = {swing['vprop_high_mv']:.1f}")
     print(f"vprop_swing_mv = {max(-swing['vprop_low_mv'], swing['vprop_high_mv']):.1f}")

@@ -6,10 +6,18 @@ from model import linear, loop
 from veesample import blocks, ngspice
 
 LOCK_FREQUENCY = linear.F0
+# Codes of the pump at vcm: every bit alone over code 16, and the ends. The mean current that the bit currents of
+# these give at every code agreed with that of all 22 codes within 0.02% at tt. The ends alone are run over the
+# swing, since the up current moved by 0.65 to 0.67% over it at every code (tt).
+PUMP_CODES = (10, 16, 17, 18, 20, 24, 31)
+SWING_CODES = (10, 31)
+# A 1 ps step moved the PFD's delay and reset by 0.02 and 0.05 ps against 0.5 ps (tt).
+PFD_STEP = "1p"
 
 
 def pump_and_pfd(work):
-    return blocks.pump(work / "pump"), blocks.pfd(work / "pfd")
+    swing = blocks.pump(work / "pump_swing", SWING_CODES, (-blocks.SWING, 0.0, blocks.SWING))
+    return blocks.pump(work / "pump", PUMP_CODES, (0.0,)), swing, blocks.pfd(work / "pfd", PFD_STEP)
 
 
 def from_blocks(work, pool):
@@ -20,7 +28,7 @@ def from_blocks(work, pool):
     """
     side = pool.submit(pump_and_pfd, Path(work))
     oscillator = blocks.oscillator([LOCK_FREQUENCY, loop.CAL_FREQUENCY], work, pool)
-    pump, pfd = side.result()
+    pump, swing, pfd = side.result()
     resistor, crip = blocks.filter_values(ngspice.netlist().read_text(), float(ngspice.header_value("rscale")),
                                           float(ngspice.header_value("cscale")))
     at_vcm = list(pump["offsets_v"]).index(0.0)
@@ -38,7 +46,8 @@ def from_blocks(work, pool):
 
     lock, cal = oscillator[LOCK_FREQUENCY], oscillator[loop.CAL_FREQUENCY]
     figures = {"band": lock["band"], "dac_code": lock["dac_code"], "cal_band": cal["band"],
-               "cal_dac_code": cal["dac_code"], "cal_preset_mhz": fits[loop.CAL_FREQUENCY].f0 / 1e6}
+               "cal_dac_code": cal["dac_code"], "cal_port_run_code": cal["run_code"],
+               "cal_preset_mhz": fits[loop.CAL_FREQUENCY].f0 / 1e6}
     for name, point in (("port", lock), ("cal_port", cal)):
         figures[f"{name}_kvp_ghz_per_v"] = point["kvp_hz_per_v"] / 1e9
         for offset, frequency in zip(point["offsets_v"], point["curve_hz"]):
@@ -57,7 +66,8 @@ def from_blocks(work, pool):
         row = list(pump["codes"]).index(code)
         figures[f"pump_up_ua_code{code}"] = pump["up_a"][row, at_vcm] * 1e6
         figures[f"pump_dn_ua_code{code}"] = pump["dn_a"][row, at_vcm] * 1e6
-    figures["pump_change_over_swing_pct"] = 100 * np.max(np.abs(pump["up_a"] / pump["up_a"][:, [at_vcm]] - 1))
+    centre = list(swing["offsets_v"]).index(0.0)
+    figures["pump_change_over_swing_pct"] = 100 * np.max(np.abs(swing["up_a"] / swing["up_a"][:, [centre]] - 1))
     figures["pump_bit_residual_pct"] = 100 * max(up_residual, down_residual)
     figures["pfd_delay_ps"] = pfd["delay_s"] * 1e12
     figures["pfd_reset_ps"] = pfd["reset_s"] * 1e12

@@ -15,7 +15,13 @@ from veesample import measure, ngspice, reference, tdc  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "model"
 COSIM = ROOT / "build" / "cosim" / "integral_cosim.so"
+SEARCH_LIBRARY = ROOT / "build" / "cosim" / "search" / "cal_cosim.so"
 TDC_BENCH = ROOT / "benches" / "tdc.sp"
+# The TDC bench's stage delay alone, over 10 ring periods rather than the bench's 40, which moved it by -0.04% at
+# tt. The ring's 20th rise comes near 4.2 ns at tt and 5.5 ns at ss. A 4 ps step stopped on too small a step.
+TDC_STEP = "2p"
+TDC_PERIODS = 10
+TDC_STOP = 7e-9
 
 TREF = 1 / linear.FREF
 PHASE0 = -0.25          # oscillator phase at t = 0 in cycles, output low
@@ -34,6 +40,10 @@ CAL_FREQUENCY = 17.5 * linear.FREF
 ENABLE_CYCLE = 16       # TDC enable, half a cycle before this reference edge
 MOD_PERIODS = 20        # 36 extrema and the detector's lag
 CAL_STEP = "5p"         # moved the metric by 0.02% against 3 ps; the TDC quantises periods to 10 ps stages
+# A run for vprop's range alone, watched over the last SWING_PERIODS - 1 modulation periods. At code 14 with the
+# tt fit its ends moved by at most 0.15 mV from 2 to 10 ps.
+SWING_PERIODS = 4
+SWING_STEP = "10p"
 # The calibration datapath starts at stream line 4, primes on the next and averages 64 periods, and raises mod
 # after the last of them, so the divider runs the 17-cycle period from the edge after.
 DATAPATH_START = 4
@@ -48,6 +58,9 @@ TONES = (1, 2, 4, 6, 7, 8, 9, 10, 12, 16)   # MHz, whole cycles in the window
 TONE_AMPLITUDE = 8e-12
 SMALL_SETTLE = 120                           # reference cycles before the window
 SMALL_WINDOW = 500                           # reference cycles, 2 us
+# Edges fall on the step's grid. 2 ps moved each tone by at most 0.14 dB and the tones' bandwidth by 0.2% against
+# 1 ps (nominal figures, code 18), and 5 ps by up to 0.5 dB.
+SMALL_STEP = "2p"
 
 
 @dataclass(frozen=True)
@@ -166,8 +179,8 @@ def deck(fit, stop, max_step, code, ref_rising, release=None, cosim=True, acquir
          preset=linear.DAC_MID, offset=0.0, watch=None, search=None):
     """The behavioural loop. offset is vprop - vcm at the start; watch = (start, stop) records vprop's range.
 
-    With search = (library, tdc_enable_time, stage_delay) the RTL code search drives mod and the pump code, and
-    the run stops when the search raises done.
+    With search = (library, tdc_enable_time, a_target, window, stage_delay) the RTL code search drives mod and
+    the pump code, and the run stops when the search raises done.
     """
     inputs = "c0 c1 c2 c3 c4 modl s0 s1 mod"
     luts = "\n".join(f"alut_{name} [{inputs}] {name}_next lut_{name}\n"
@@ -196,18 +209,17 @@ def deck(fit, stop, max_step, code, ref_rising, release=None, cosim=True, acquir
 {toggles}"""
     recorded = f"ref fb early up dn mod {code_bits}"
     if search:
-        library, enable, delay = search
+        library, enable, a_target, window, delay = search
         metric_bits = " ".join(f"m{bit}" for bit in range(15, -1, -1))
+        # The target, window and stage delay reach the library as inputs tied high or low, most significant first.
+        held = " ".join(" ".join("high" if (word >> bit) & 1 else "low" for bit in range(15, -1, -1))
+                        for word in search_words(a_target, window, delay))
         pump_ties = ""
         modulation = f"""* CODE SEARCH
-* The TDC ring stands as a digital oscillator that toggles once a stage delay; the search counts its edges.
+* The search's library holds the TDC, which reads its position from the time since tdc_en rose.
 Vtdc_en tdc_en_a 0 pwl(0 0 {enable - reference.EDGE / 2:.6e} 0 {enable + reference.EDGE / 2:.6e} {{vdd}})
 abridge_tdc [tdc_en_a] [tdc_en] to_logic
-Vstage_control stage_control 0 0
-astage stage_control stage stage_ring
-.model stage_ring d_osc(cntl_array=[-1 1] freq_array=[{0.5 / delay:.6e} {0.5 / delay:.6e}] duty_cycle=0.5
-+ init_phase=0 rise_delay=1e-13 fall_delay=1e-13)
-asearch [stage ref fb rst_n tdc_en] [mod pc4 pc3 pc2 pc1 pc0 busy done fail {metric_bits}] search
+asearch [ref fb rst_n tdc_en {held}] [mod pc4 pc3 pc2 pc1 pc0 busy done fail {metric_bits}] search
 .model search d_cosim simulation="{library}" delay={GATE_DELAY} irreversible=2
 abridge_done [done] [done_a] to_analog
 """
@@ -224,23 +236,26 @@ abridge_done [done] [done_a] to_analog
     else:
         integral = "\n".join(f"abuffer{bit} p{bit} d{bit} buffer" for bit in range(11))
     # INTEGRAL PORT LAG
-    # Each code bit reaches the oscillator through the same RC, so the code, being a weighted sum, lags as the
-    # DAC current does into the port. vco.va's logic threshold is widened to a near-linear tanh, which maps the
-    # filtered bits onto A + B * code exactly for settled bits; kint and preset are rescaled to match.
-    lag = ""
-    width, kint, preset_level = 0.02, fit.kint, preset
-    if fit.integral_tau > 0:
-        width = 10.0
-        gain = float(np.tanh(ngspice.supply() / (2 * width)))
-        kint = fit.kint / gain
-        preset_level = 1023.5 * (1 - gain) + gain * preset
-        lag = "\n".join(f"Rlag{bit} b{bit}_step b{bit} 1meg\nClag{bit} b{bit} 0 {fit.integral_tau / 1e6:.6e}"
-                        for bit in range(11))
-        code_drive = " ".join(f"b{bit}_step" for bit in range(10, -1, -1))
-    else:
-        code_drive = code_nodes
-    up = " ".join(f"up{bit}={value:.6e}" for bit, value in enumerate(fit.up))
-    down = " ".join(f"dn{bit}={value:.6e}" for bit, value in enumerate(fit.down))
+    # The code is the bridged bits' weighted sum, a linear one, so one RC on the sum lags it exactly as an RC on
+    # each bit would, as the DAC current does into the port. The code node carries code / 1024, near 1 V.
+    supply = ngspice.supply()
+    code_sum = "\n".join(f"Gcode{bit} 0 code b{bit} 0 {2 ** bit / 1024e6 / supply:.9e}" for bit in range(11))
+    lag = f"Ccode code 0 {fit.integral_tau / 1e6:.6e}" if fit.integral_tau > 0 else ""
+    pieces = [(f"v(port) > {fit.swing}", fit.proportional_hz(fit.swing),
+               fit.kvp + 2 * fit.kvp2 * fit.swing + 3 * fit.kvp3 * fit.swing ** 2, f"v(port) - {fit.swing}"),
+              (f"v(port) < {-fit.swing}", fit.proportional_hz(-fit.swing),
+               fit.kvp - 2 * fit.kvp2 * fit.swing + 3 * fit.kvp3 * fit.swing ** 2, f"v(port) + {fit.swing}")]
+    proportional = "".join(f"{test} ? ({level:.9e}) + ({slope:.9e})*({step}) : ("
+                           for test, level, slope, step in pieces)
+    proportional += f"v(port)*(({fit.kvp:.9e}) + v(port)*(({fit.kvp2:.9e}) + v(port)*({fit.kvp3:.9e})))))"
+    sides = [(side, bit) for side in ("up", "dn") for bit in range(5)]
+    pump_bits = "\n".join(f"a{side}{bit} [{side} pc{bit}] {side}{bit} bit_and" for side, bit in sides)
+    pump_nodes = " ".join(f"{side}{bit}" for side, bit in sides)
+    pump_analog = " ".join(f"{side}{bit}_a" for side, bit in sides)
+    pump_sources = "\n".join([f"Gup{bit} 0 vprop up{bit}_a 0 {current / supply:.9e}"
+                              for bit, current in enumerate(fit.up)] +
+                             [f"Gdn{bit} vprop 0 dn{bit}_a 0 {current / supply:.9e}"
+                              for bit, current in enumerate(fit.down)])
     reset_delay = max(fit.reset - fit.pfd_delay, 1e-12)
     measures = ""
     if watch:
@@ -269,9 +284,23 @@ as1 s1 {'tie_high' if SWALLOW & 2 else 'tie_low'}
 as0 s0 {'tie_high' if SWALLOW & 1 else 'tie_low'}
 
 * OSCILLATOR
-Nvco vprop vcm {code_nodes} vco_out oscillator
-.model oscillator vco f0={fit.f0:.9e} kvp={fit.kvp:.6e} kvp2={fit.kvp2:.6e} kvp3={fit.kvp3:.6e} swing={fit.swing}
-+ tau={fit.port_tau:.4e} kint={kint:.9e} preset={preset_level:.9f} vdd={{vdd}} phase0={PHASE0} width={width}
+* vprop - vcm reaches the port through the port's pole. Past the fitted swing the cubic is carried on by its end
+* slope. Only the excess phase over f0 t is a state, on a 1 pF node with a 1e15 ohm leak for a DC path, so the
+* node stays small over a long run and keeps its precision. The output is a sine about half the supply, whose
+* crossings the bridge takes as edges. Sources rather than a Verilog-A model carry the oscillator and the pump,
+* since each OSDI instance cost about 5 us a Newton iteration in OpenMP calls.
+Eport port_drive 0 vprop vcm 1
+Rport port_drive port 1k
+Cport port 0 {fit.port_tau / 1e3:.4e}
+{code_sum}
+Rcode code 0 1meg
+{lag}
+Bexcess 0 excess I=1e-12*({proportional})
+Gexcess_code 0 excess code 0 {1e-12 * 1024 * fit.kint:.9e}
+Iexcess_preset excess 0 {1e-12 * fit.kint * preset:.9e}
+Cexcess excess 0 1p
+Rexcess excess 0 1e15
+Bvco vco_out 0 V={{vdd}}/2*(1 + sin(6.283185307179586*({fit.f0:.9e}*time + v(excess) + {PHASE0})))
 abridge_vco [vco_out] [clk] to_logic
 
 * DIVIDER
@@ -292,12 +321,14 @@ areset [up dn] reset reset_and
 .model pfd_flop_dn d_dff(clk_delay={fit.pfd_delay + max(-fit.pfd_skew, 0):.4e} set_delay={fit.pfd_delay:.4e} reset_delay={fit.pfd_delay:.4e}
 + rise_delay=1e-15 fall_delay=1e-15 ic=0 data_load=1f clk_load=1f set_load=1f reset_load=1f)
 .model reset_and d_and(rise_delay={reset_delay:.4e} fall_delay={reset_delay:.4e} input_load=1f)
-abridge_pump [up dn pc4 pc3 pc2 pc1 pc0] [up_a dn_a pc4_a pc3_a pc2_a pc1_a pc0_a] to_analog
 {pump_ties}
 
 * PUMP AND FILTER
-Npump up_a dn_a pc4_a pc3_a pc2_a pc1_a pc0_a vprop 0 charge_pump
-.model charge_pump pump {up} {down} vdd={{vdd}}
+* Each code bit's up and down currents switch with their own gates.
+{pump_bits}
+.model bit_and d_and(rise_delay=1e-15 fall_delay=1e-15 input_load=1f)
+abridge_pump [{pump_nodes}] [{pump_analog}] to_analog
+{pump_sources}
 Rprop vprop vcm {fit.resistor:.6e}
 Crip vprop 0 {fit.crip:.6e}
 Vcm vcm 0 {fit.vcm}
@@ -310,9 +341,8 @@ abbpd fb ref low low early early_bar flop
 aacquire acquire {'tie_high' if acquire else 'tie_low'}
 ahold hold {'tie_high' if hold else 'tie_low'}
 {integral}
-abridge_code [{code_bits}] [{code_drive}] to_analog
-{lag}
-.ic v(vprop)={fit.vcm + offset:.6f} {initial}
+abridge_code [{code_bits}] [{code_nodes}] to_analog
+.ic v(vprop)={fit.vcm + offset:.6f} v(code)={preset / 1024:.9f} {initial}
 
 .control
 {stop_when}tran 1p {stop:.6e} 0 {max_step} uic
@@ -363,7 +393,7 @@ def simulate(name, text, folder=None, minutes=15):
 # PHASE STEP
 
 def step_response(fit, frequency, pump_code, preset=linear.DAC_MID, step=STEP, cycles=STEP_CYCLES, acquire=True,
-                  folder=None, name="step"):
+                  folder=None, name="step", max_step="1p"):
     """Per-cycle phase error, fb minus ref, from presets and a phase step, on the transistor bench's stimulus.
 
     frequency is the oscillator's at the preset DAC code with vprop at vcm, from the fitted band and DAC figures.
@@ -376,7 +406,7 @@ def step_response(fit, frequency, pump_code, preset=linear.DAC_MID, step=STEP, c
     fitted = replace(fit, f0=frequency)
     rising_edges = reference.edges(first_feedback(frequency) - step, cycles)
     stop = rising_edges[-1] + TREF / 2
-    events, _, _ = simulate(name, deck(fitted, stop, "1p", pump_code, rising_edges, acquire=acquire, hold=False,
+    events, _, _ = simulate(name, deck(fitted, stop, max_step, pump_code, rising_edges, acquire=acquire, hold=False,
                                        preset=preset), folder)
     return measure.phase_error(rising(events, "ref"), rising(events, "fb"))
 
@@ -420,8 +450,19 @@ def stage_delay(folder=None):
         names = re.findall(r"(\w+)\s*=", line) if re.match(r"\s*\.param\b", line, re.I) else []
         return bool(names) and set(names) <= given
 
-    # $ROOT is put in as signoff puts it in a bench's deck.
-    body = [re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), line) for line in lines[1:] if not own(line)]
+    # The bench's circuit and drive run with a control section of the stage delay alone, over ring periods from
+    # the 10th rise as in the bench, and the transient stops once they are done.
+    body = [line for line in lines[1:] if not own(line)]
+    starts = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
+    if len(starts) != 1:
+        raise ngspice.SimulationError(f"{TDC_BENCH.relative_to(ROOT)} has no single control section")
+    last = 10 + TDC_PERIODS
+    body = body[:starts[0]] + [
+        ".control", f"tran {TDC_STEP} {TDC_STOP:.3e}",
+        "meas tran ring_first when v(xtdc.n4)=0.35 rise=10",
+        f"meas tran ring_last when v(xtdc.n4)=0.35 rise={last}",
+        f"let stage_delay_ps = (ring_last - ring_first) / {TDC_PERIODS} / 18 * 1e12",
+        'echo "stage_delay_ps = $&stage_delay_ps"', ".endc", ".end"]
     text = "\n".join([lines[0], f".include {ngspice.header()}", *body, f".include {ngspice.netlist()}", ""])
     log = ngspice.run(text, Path(folder or BUILD / "tdc"), "tdc")
     found = ngspice.values(log)
@@ -453,25 +494,36 @@ def rtl_metric(stream):
     return found["metric"]
 
 
-def calibration_run(fit, code, delay, folder=None, cosim=True, max_step=CAL_STEP):
-    """Metric of the datapath and of the Python reference at one pump code, and vprop's range under modulation.
+def calibration_deck(fit, code, periods, max_step, cosim=True):
+    """Deck of the calibration at one pump code over periods of modulation, with its TDC enable time.
 
     The oscillator runs at its calibration preset, 17.5 fref with vprop at vcm, and the loop starts in lock at
-    N = 18 with vprop where the curve puts 18 fref.
+    N = 18 with vprop where the curve puts 18 fref. vprop's range is watched from the second modulation period.
     """
     mod_start = ENABLE_CYCLE + MOD_LINE
-    cycles = mod_start + 2 * linear.MOD_HALF * MOD_PERIODS + 2
+    cycles = mod_start + 2 * linear.MOD_HALF * periods + 2
     offset = fit.offset_for(linear.F0 - fit.f0)
     start = first_feedback(fit.f0 + fit.proportional_hz(offset))
     rising_edges = reference.edges(start, cycles + 1)
-    enable = rising_edges[ENABLE_CYCLE] - TREF / 2
     release = rising_edges[mod_start - 1] + TREF / 2
     watch = (rising_edges[mod_start + 2 * linear.MOD_HALF], rising_edges[-1])
+    text = deck(fit, rising_edges[-1], max_step, code, rising_edges, release, cosim=cosim, offset=offset, watch=watch)
+    return text, rising_edges[ENABLE_CYCLE] - TREF / 2
+
+
+def vprop_range(fit, name, found):
+    if "vprop_high" not in found or "vprop_low" not in found:
+        raise ngspice.SimulationError(f"{name} printed no range of vprop")
+    return {"vprop_low_mv": (found["vprop_low"] - fit.vcm) * 1e3,
+            "vprop_high_mv": (found["vprop_high"] - fit.vcm) * 1e3}
+
+
+def calibration_run(fit, code, delay, folder=None, cosim=True, max_step=CAL_STEP):
+    """Metric of the datapath and of the Python reference at one pump code, and vprop's range under modulation."""
     name = f"cal_code{code}"
-    events, found, elapsed = simulate(name, deck(fit, rising_edges[-1], max_step, code, rising_edges, release,
-                                                 cosim=cosim, offset=offset, watch=watch), folder)
-    fb = rising(events, "fb")
-    lines, periods = tdc_stream(fb, enable, delay)
+    text, enable = calibration_deck(fit, code, MOD_PERIODS, max_step, cosim)
+    events, found, elapsed = simulate(name, text, folder)
+    lines, periods = tdc_stream(rising(events, "fb"), enable, delay)
     stream = Path(folder or BUILD) / name / "stream.txt"
     stream.write_text("\n".join(lines) + "\n")
     python = metric.metric(periods[DATAPATH_START:])
@@ -479,11 +531,18 @@ def calibration_run(fit, code, delay, folder=None, cosim=True, max_step=CAL_STEP
     if abs(rtl - python) > 0.01 * python:
         raise ngspice.SimulationError(f"code {code}: the datapath's metric {rtl} and the reference's {python} "
                                       "differ by more than 1%")
-    if "vprop_high" not in found or "vprop_low" not in found:
-        raise ngspice.SimulationError(f"{name} printed no range of vprop")
-    return {"metric": rtl, "python": python, "seconds": elapsed,
-            "vprop_low_mv": (found["vprop_low"] - fit.vcm) * 1e3,
-            "vprop_high_mv": (found["vprop_high"] - fit.vcm) * 1e3}
+    return {"metric": rtl, "python": python, "seconds": elapsed, **vprop_range(fit, name, found)}
+
+
+def swing_run(fit, code, folder=None, periods=SWING_PERIODS, max_step=SWING_STEP):
+    """vprop's range under the calibration's modulation at one pump code, without a metric.
+
+    The integral path is held, so its code comes from the preset ties.
+    """
+    name = f"swing_code{code}"
+    text, _ = calibration_deck(fit, code, periods, max_step, cosim=False)
+    _, found, elapsed = simulate(name, text, folder)
+    return {"seconds": elapsed, **vprop_range(fit, name, found)}
 
 
 def search(measure_code, a_target, window, default=linear.CODE):
@@ -510,34 +569,12 @@ def search(measure_code, a_target, window, default=linear.CODE):
 
 # RTL CODE SEARCH
 
-def search_sources():
-    """The code search's RTL: the project's rtl/ when it holds cal_control, else the copy under build/."""
-    for folder in (ROOT / "rtl", ROOT / "build" / "logic_rtl"):
-        sources = [folder / "cal_control.sv", folder / "cal_datapath.sv"]
-        if all(path.exists() for path in sources):
-            return sources
-    raise ngspice.SimulationError("no cal_control.sv in rtl/ or build/logic_rtl/")
-
-
-def search_library(folder, a_target, window):
-    """The code search with a behavioural TDC, built for d_cosim in folder.
-
-    The library's path is made absolute, since d_cosim looks a relative one up under ngspice's own library folder
-    and, when it is not there, runs on with its outputs held at zero.
-    """
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    wrapper = folder / "cal_cosim.v"
-    wrapper.write_text((ROOT / "model" / "cosim" / "cal_cosim.v").read_text())
-    parameters = [f"-GA_TARGET={round(a_target * 2 ** 15)}", f"-GWINDOW={round(window * 2 ** 15)}"]
-    library = folder / "cal_cosim.so"
-    library.unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "--", "vlnggen", "--x-initial-edge", *parameters, wrapper.name,
-                           *[str(path) for path in search_sources()]], cwd=folder, capture_output=True, text=True)
-    (folder / "vlnggen.log").write_text(done.stdout + done.stderr)
-    if not library.exists():
-        raise ngspice.SimulationError(f"vlnggen did not build {library}; see {folder / 'vlnggen.log'}")
-    return library
+def search_words(a_target, window, delay):
+    """The search library's inputs: the target and window in UQ1.15 and the stage delay in fs, 16 bits each."""
+    words = (round(a_target * 2 ** 15), round(window * 2 ** 15), round(delay * 1e15))
+    if not all(0 < word < 2 ** 16 for word in words):
+        raise ValueError(f"the search's target, window or stage delay {words} is out of 16 bits")
+    return words
 
 
 def bus_values(events, names):
@@ -566,7 +603,8 @@ def rtl_search(fit, delay, a_target, window, folder=None, measurements=SEARCH_ME
     their metrics, the final code, fail, the time of done and the run's seconds.
     """
     folder = Path(folder or BUILD)
-    library = search_library(folder / "search_build", a_target, window)
+    if not SEARCH_LIBRARY.exists():
+        raise ngspice.SimulationError(f"{SEARCH_LIBRARY.relative_to(ROOT)} is not built (make search-library)")
     offset = fit.offset_for(linear.F0 - fit.f0)
     start = first_feedback(fit.f0 + fit.proportional_hz(offset))
     cycles = ENABLE_CYCLE + 40 + MEASUREMENT_CYCLES * measurements
@@ -575,8 +613,8 @@ def rtl_search(fit, delay, a_target, window, folder=None, measurements=SEARCH_ME
     # The integral path is held in calibration, so its code comes from the preset ties. With the integral path's
     # own d_cosim instance beside the search's, its outputs never left zero.
     events, _, elapsed = simulate("search", deck(fit, rising_edges[-1], max_step, linear.CODE, rising_edges,
-                                                 offset=offset, search=(library, enable, delay), cosim=False),
-                                  folder)
+                                                 offset=offset, cosim=False,
+                                                 search=(SEARCH_LIBRARY, enable, a_target, window, delay)), folder)
     _, dac = bus_values(events, [f"d{bit}" for bit in range(10, -1, -1)])
     if dac[-1] != linear.DAC_MID:
         raise ngspice.SimulationError(f"the DAC code ended at {dac[-1]}, not at its preset")
@@ -612,17 +650,19 @@ def tone_responses(times, signal, tones_hz):
     return np.array([complex(solution[2 + 2 * k], -solution[3 + 2 * k]) for k in range(len(tones_hz))])
 
 
-def small_signal(fit, code, folder=None, tones_mhz=TONES, amplitude=TONE_AMPLITUDE, hold=True, window=SMALL_WINDOW):
+def small_signal(fit, code, folder=None, tones_mhz=TONES, amplitude=TONE_AMPLITUDE, hold=True, window=SMALL_WINDOW,
+                 max_step=SMALL_STEP):
     """Closed-loop transfer from reference phase to fb phase at each tone, and the rms phase error at the BBPD.
 
-    The integral path is held unless hold is False, when it tracks from the mid code.
+    The integral path is held, its code from the preset ties, unless hold is False, when it tracks from the mid
+    code.
     """
     tones = np.array(tones_mhz) * 1e6
     cycles = SMALL_SETTLE + window
     rising_edges, modulation = tone_edges(first_feedback(fit.f0), cycles + 1, tones, amplitude)
     name = f"small_code{code}" + ("" if hold else "_tracking")
-    events, _, elapsed = simulate(name, deck(fit, rising_edges[-1], "1p", code, rising_edges, hold=hold),
-                                  folder, minutes=30)
+    events, _, elapsed = simulate(name, deck(fit, rising_edges[-1], max_step, code, rising_edges, hold=hold,
+                                             cosim=not hold), folder, minutes=30)
     ref, fb = rising(events, "ref"), rising(events, "fb")
     errors = measure.phase_error(ref, fb)
     span = slice(SMALL_SETTLE, SMALL_SETTLE + window)
@@ -647,15 +687,15 @@ def bandwidth_from_tones(tones, gains_db):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", choices=["lock", "cal", "small", "all"])
+    parser.add_argument("runs", nargs="+", choices=["lock", "cal", "small"])
     options = parser.parse_args()
     fit = Fit()
     failures = []
-    if options.run in ("lock", "all"):
+    if "lock" in options.runs:
         errors = step_response(fit, linear.F0, linear.CODE, step=STEP, cycles=STEP_CYCLES + 80)
         print(f"step_error_ps = {errors[0] * 1e12:.2f}")
         print(f"phase_error_ps = {np.max(np.abs(errors[30:])) * 1e12:.3f}")
-    if options.run in ("cal", "all"):
+    if "cal" in options.runs:
         cal_fit = replace(fit, f0=CAL_FREQUENCY)
         delay = stage_delay()
         print(f"stage_delay_ps = {delay * 1e12:.3f}")
@@ -667,18 +707,27 @@ def main():
             print(f"vprop_swing_code{code}_mv = {result['vprop_low_mv']:.1f} {result['vprop_high_mv']:.1f}")
             if abs(result["metric"] / closed - 1) > 0.03:
                 failures.append(f"the metric at code {code} is more than 3% from the closed form")
-    if options.run in ("small", "all"):
+            if not result["vprop_low_mv"] < 0 < result["vprop_high_mv"]:
+                failures.append(f"vprop does not swing either side of vcm at code {code}")
+    if "small" in options.runs:
         tones, transfer, _, _ = small_signal(fit, linear.CODE)
-        expected = fit.loop(linear.CODE).closed_loop(tones)
-        for tone, got, want in zip(tones, transfer, expected):
-            print(f"tone_{tone / 1e6:g}mhz_db = {20 * np.log10(abs(got)):.3f}")
-            print(f"tone_{tone / 1e6:g}mhz_linear_db = {20 * np.log10(abs(want)):.3f}")
-        measured = bandwidth_from_tones(tones, 20 * np.log10(np.abs(transfer)))
+        measured_db = 20 * np.log10(np.abs(transfer))
+        expected_db = 20 * np.log10(np.abs(fit.loop(linear.CODE).closed_loop(tones)))
+        for tone, got, want in zip(tones, measured_db, expected_db):
+            print(f"tone_{tone / 1e6:g}mhz_db = {got:.3f}")
+            print(f"tone_{tone / 1e6:g}mhz_linear_db = {want:.3f}")
+        measured = bandwidth_from_tones(tones, measured_db)
         bandwidth, peaking = linear.bandwidth_and_peaking(fit.loop(linear.CODE))
         print(f"bw_tones_mhz = {measured / 1e6:.3f}")
         print(f"bw_linear_mhz = {bandwidth / 1e6:.3f}")
-        print(f"peak_tones_db = {np.max(20 * np.log10(np.abs(transfer))):.3f}")
+        print(f"peak_tones_db = {np.max(measured_db):.3f}")
         print(f"peak_linear_db = {peaking:.3f}")
+        if np.max(np.abs(measured_db - expected_db)) > 0.35:
+            failures.append("a tone of the behavioural loop is more than 0.35 dB from the linear loop")
+        if abs(measured / bandwidth - 1) > 0.03:
+            failures.append("the tones' bandwidth is more than 3% from the linear loop's")
+        if abs(np.max(measured_db) - peaking) > 0.3:
+            failures.append("the tones' peaking is more than 0.3 dB from the linear loop's")
     for failure in failures:
         print(failure, file=sys.stderr)
     return 1 if failures else 0

@@ -69,6 +69,22 @@ def test_band_for_picks_the_nearest_in_either_order():
         blocks.band_for(4.5e9, bands, found[:2])
 
 
+# PORT RUNS
+
+def test_shared_runs_put_a_second_band_into_the_first_run():
+    assert blocks.shared_runs([9, 10], [1076, 1048]) == [(0, [0, 1])]
+
+
+@pytest.mark.parametrize("bands, codes", [([9, 9], [1076, 1060]), ([9, 10], [1076, 1076 + blocks.SHIFT_LIMIT + 1]),
+                                          ([9, 10], [1076, 1076 - blocks.SHIFT_LIMIT - 1])])
+def test_shared_runs_give_a_run_of_its_own_to_a_band_taken_or_a_code_far_off(bands, codes):
+    assert blocks.shared_runs(bands, codes) == [(0, [0]), (1, [1])]
+
+
+def test_shared_runs_join_the_first_run_with_room():
+    assert blocks.shared_runs([9, 9, 10], [1000, 1010, 1020]) == [(0, [0, 2]), (1, [1])]
+
+
 # SEGMENTS
 
 def test_segment_frequencies_of_a_stepped_clock():

@@ -15,9 +15,9 @@ def pulse_corners(line, count):
             for offset, level in ((0, "0"), (rise, "1"), (rise + width, "1"), (rise + width + fall, "0"))]
 
 
-def search_deck(rising):
-    return loop.deck(loop.Fit(), rising[-1], "10p", linear.CODE, rising, search=("cal_cosim.so", 1e-9, 10e-12),
-                     cosim=False)
+def search_deck(rising, a_target=0.31, window=0.0155, delay=10.6e-12):
+    return loop.deck(loop.Fit(), rising[-1], "10p", linear.CODE, rising,
+                     search=("cal_cosim.so", 1e-9, a_target, window, delay), cosim=False)
 
 
 def test_pulse_has_the_corners_of_the_pwl_reference():
@@ -64,3 +64,20 @@ def test_other_decks_keep_the_pwl_reference_and_run_to_the_end():
 def test_search_run_reaches_either_end_code_with_one_to_spare():
     assert loop.SEARCH_MEASUREMENTS == loop.CODE_HIGH - linear.CODE + 2
     assert loop.SEARCH_MEASUREMENTS >= linear.CODE - loop.CODE_LOW + 2
+
+
+def test_search_inputs_carry_target_window_and_delay():
+    # 0.31 and 0.0155 in UQ1.15 are 10158 and 508; 10.6 ps is 10600 fs.
+    line = next(line for line in search_deck(reference.edges(1e-9, 40)).splitlines() if line.startswith("asearch"))
+    inputs = line[line.index("[") + 1:line.index("]")].split()
+    assert inputs[:4] == ["ref", "fb", "rst_n", "tdc_en"] and len(inputs) == 52
+    words = [int("".join("1" if node == "high" else "0" for node in inputs[4 + 16 * k:20 + 16 * k]), 2)
+             for k in range(3)]
+    assert words == [10158, 508, 10600]
+    assert loop.search_words(0.31, 0.0155, 10.6e-12) == (10158, 508, 10600)
+
+
+@pytest.mark.parametrize("a_target, window, delay", [(2.0, 0.01, 10e-12), (0.3, 0.0, 10e-12), (0.3, 0.01, 70e-12)])
+def test_search_inputs_out_of_range_fail(a_target, window, delay):
+    with pytest.raises(ValueError):
+        loop.search_words(a_target, window, delay)

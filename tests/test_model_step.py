@@ -43,7 +43,7 @@ def test_fit_refuses_a_preset_frequency_that_the_codes_do_not_give(codes):
 def test_step_from_the_presets_starts_at_the_step_and_settles(tmp_path):
     if not loop.COSIM.exists():
         pytest.fail(f"{loop.COSIM} is not built (make cosim)")
-    errors = step.step_errors(PRESETS, folder=tmp_path, cycles=60)
+    errors = step.step_errors(PRESETS, folder=tmp_path, cycles=40)
     assert errors[0] == pytest.approx(100e-12, abs=5e-12)
     assert np.max(np.abs(errors[-10:])) < 10e-12
     assert np.all(np.isfinite(errors))
@@ -52,7 +52,7 @@ def test_step_from_the_presets_starts_at_the_step_and_settles(tmp_path):
 def test_search_library_that_does_not_load_fails(tmp_path):
     missing = tmp_path / "none" / "cal_cosim.so"
     text = loop.deck(loop.Fit(), 3e-9, "5p", linear.CODE, np.array([1e-9, 5e-9]),
-                     search=(missing, 1e-9, 10e-12), cosim=False)
+                     search=(missing, 1e-9, 0.31, 0.0155, 10.6e-12), cosim=False)
     with pytest.raises(ngspice.SimulationError):
         loop.simulate("missing_library", text, tmp_path)
 
@@ -64,15 +64,29 @@ def test_negative_port_lag_fails():
         step.fit_for(presets)
 
 
-def test_port_lag_filters_the_bits_and_keeps_the_code_scale():
+def code_sum(text):
+    """The code that the deck's weighted sum gives with every bit at the supply, and the sum's resistor."""
+    gains = {int(name[5:]): float(value) for name, *_, value in
+             (line.split() for line in text.splitlines() if line.startswith("Gcode"))}
+    resistor = next(line.split()[3] for line in text.splitlines() if line.startswith("Rcode"))
+    assert sorted(gains) == list(range(11)) and resistor == "1meg"
+    return gains
+
+
+@pytest.mark.parametrize("preset", [1016, 1024, 0, 2047])
+def test_code_sum_gives_the_preset(preset):
+    text = loop.deck(loop.Fit(kint=0.3e6), 3e-9, "5p", linear.CODE, np.array([1e-9]), preset=preset)
+    gains = code_sum(text)
+    level = sum(gain * 1e6 * ngspice.supply() for bit, gain in gains.items() if (preset >> bit) & 1)
+    assert 1024 * level == pytest.approx(preset, abs=1e-6)
+    assert f"v(code)={preset / 1024:.9f}" in text
+
+
+def test_port_lag_puts_one_rc_on_the_code():
     fit = loop.Fit(kint=0.3e6, integral_tau=20e-9)
     text = loop.deck(fit, 3e-9, "5p", linear.CODE, np.array([1e-9]), preset=1016)
-    assert "Rlag0 b0_step b0 1meg" in text and "Clag10 b10 0 2.000000e-14" in text
-    fields = dict(word.split("=") for word in text.split(".model oscillator vco")[1].split("\n+")[1].split("\n")[0].split())
-    gain = np.tanh(ngspice.supply() / 20)
-    assert float(fields["kint"]) * gain == pytest.approx(0.3e6, rel=1e-6)
-    assert float(fields["preset"]) == pytest.approx(1023.5 * (1 - gain) + gain * 1016, abs=1e-6)
-    assert "Rlag" not in loop.deck(loop.Fit(), 3e-9, "5p", linear.CODE, np.array([1e-9]))
+    assert "Ccode code 0 2.000000e-14" in text.splitlines()
+    assert "Ccode" not in loop.deck(loop.Fit(), 3e-9, "5p", linear.CODE, np.array([1e-9]))
 
 
 def test_port_lag_slows_the_step(tmp_path):
@@ -92,3 +106,37 @@ def test_pump_offset_delays_the_up_flop():
     text = loop.deck(loop.Fit(pfd_delay=2e-12, pfd_skew=-3e-12), 3e-9, "5p", linear.CODE, np.array([1e-9]))
     assert ".model pfd_flop_up d_dff(clk_delay=2.0000e-12" in text
     assert ".model pfd_flop_dn d_dff(clk_delay=5.0000e-12" in text
+
+
+def test_oscillator_source_follows_the_port_curve(tmp_path):
+    # The deck's excess-phase drive, swept over vprop - vcm past either end of the swing and at two codes.
+    fit = loop.Fit(kvp=3.4e9, kvp2=-1.8e8, kvp3=-1.7e10, kint=0.27e6)
+    text = loop.deck(fit, 3e-9, "5p", linear.CODE, np.array([1e-9]), preset=1016)
+    drive = [line for line in text.splitlines() if line.split()[:1] and line.split()[0] in
+             ("Bexcess", "Gexcess_code", "Iexcess_preset")]
+    # Each sweep point takes one Newton step from the last, which leaves half the curvature times the 1 mV step
+    # squared, under 3 kHz.
+    offsets = np.linspace(-0.2, 0.2, 401)
+    for code in (1016, 1100):
+        deck = "\n".join([f"excess drive at code {code}", f".include {ngspice.header()}", "Vport port 0 0",
+                          f"Vcode code 0 {code / 1024:.9f}", *drive, "Rexcess excess 0 1", ".control",
+                          "dc Vport -0.2 0.2 0.001", "wrdata drive.dat v(excess)", ".endc", ".end", ""])
+        ngspice.run(deck, tmp_path / str(code), "drive")
+        swept, level = ngspice.wrdata(tmp_path / str(code) / "drive.dat", 1)
+        assert swept == pytest.approx(offsets, abs=1e-9)
+        expected = [fit.proportional_hz(offset) + fit.kint * (code - 1016) for offset in offsets]
+        assert level * 1e12 == pytest.approx(expected, abs=10e3)
+
+
+def test_pump_sources_carry_each_bit_into_and_out_of_vprop():
+    fit = loop.Fit(up=(5e-6, 10e-6, 20e-6, 40e-6, 80e-6), down=(6e-6, 12e-6, 24e-6, 48e-6, 96e-6))
+    lines = [line.split() for line in loop.deck(fit, 3e-9, "5p", 21, np.array([1e-9])).splitlines()]
+    for side, current, nodes in (("up", fit.up, ["0", "vprop"]), ("dn", fit.down, ["vprop", "0"])):
+        for bit in range(5):
+            source = next(line for line in lines if line[:1] == [f"G{side}{bit}"])
+            assert source[1:5] == nodes + [f"{side}{bit}_a", "0"]
+            assert float(source[5]) * ngspice.supply() == pytest.approx(current[bit], rel=1e-8)
+        gates = [line for line in lines if line[:1] and line[0].startswith(f"a{side}") and "bit_and" in line]
+        assert [line[1:4] for line in gates] == [[f"[{side}", f"pc{bit}]", f"{side}{bit}"] for bit in range(5)]
+    ties = {line[0]: line[2] for line in lines if line[:1] and line[0].startswith("apcode")}
+    assert ties == {f"apcode{bit}": "tie_high" if (21 >> bit) & 1 else "tie_low" for bit in range(5)}

@@ -17,12 +17,24 @@ SETTLE = 5e-9                   # ring start for the coarse band run
 REGULATOR_SETTLE = 14e-9
 DAC_SPAN = 256                  # codes from mid to the second DAC code of the step
 PRESET_TOLERANCE = 3e6          # Hz, a target's code is corrected beyond this
-BAND_STEP = "2p"
 PORT_STEP = "2p"
+# The model bench's oscillator runs. Against 2 ps at tt, band 9 and code 1076, the port slope moved by -0.26%, the
+# frequency at vcm by -0.09% and the port delay by -1 ps.
+MODEL_STEP = "4p"
 DWELL = 1.5e-9                  # a vprop segment
+# A band step within a port run. The slope in band 10 after one from band 9 was 0.06% from that of a run of its
+# own, and the frequency at vcm 0.01 MHz (tt, 4 ps, code 1076).
+BAND_SETTLE = 2e-9
+# Codes over which a curve is moved along the DAC step. From code 1048 to 1076 in band 10 the slope rose by 0.2%
+# and the frequency by 0.3 MHz more than the DAC step gives (tt, 4 ps).
+SHIFT_LIMIT = 64
 BAND_DWELL = 2e-9               # a band segment, three periods of the slowest band at ss after the skip
 BAND_SKIP = 0.3e-9              # a band step settles within a few periods
-SETTLED_SKIP = REGULATOR_SETTLE - BAND_DWELL + BAND_SKIP   # a first segment, measured where the regulator has settled
+# The model bench's runs. In a run from the operating point at tt the ring came within 0.45, 0.11 and 0.03 MHz of
+# its frequency at 13 ns after 5, 8 and 12 ns. The bands and DAC runs are measured at the same time after their
+# start, so the drift left cancels in the DAC step, and the port run waits longer for its slope.
+QUICK_SETTLE = 6e-9
+MODEL_SETTLE = 9e-9
 SKIP = 0.5e-9                   # left out at the start of a segment
 EDGE = 20e-12
 PORT_EDGE = 5e-12               # vprop steps, fast against the port
@@ -55,7 +67,11 @@ def _steps(levels, starts, edge):
 # OSCILLATOR CHAIN
 
 def chain_deck(segments, durations, vdd, record, step=MAX_STEP):
-    """One transient through (band, code, offset) segments, each held for its duration."""
+    """One transient through (band, code, offset) segments, each held for its duration.
+
+    The transient runs half a step past the last segment. Runs of the loaded ring at 4 ps that stopped on a
+    multiple of the step failed there on too small a step.
+    """
     starts = np.concatenate([[0.0], np.cumsum(durations)[:-1]])
     stop = float(np.sum(durations))
     lines = vco.chain(vdd, PORT_OHMS) + ["", "* CONTROLS"]
@@ -66,7 +82,8 @@ def chain_deck(segments, durations, vdd, record, step=MAX_STEP):
         levels = [bits(code, 11)[10 - index] * vdd for _, code, _ in segments]
         lines += _pwl(f"vcode{index}", f"code{index}", "0", _steps(levels, starts, EDGE), LOGIC_OHMS)
     lines += _pwl("voffset", "prop_source", "vcm", _steps([offset for *_, offset in segments], starts, PORT_EDGE))
-    lines += ["", ".control", f"tran {step} {stop:.6e} 0 {step}", f"wrdata {record} v(out_p) v(vreg) v(vcm)",
+    end = stop + float(step.rstrip("p")) * 0.5e-12
+    lines += ["", ".control", f"tran {step} {end:.6e} 0 {step}", f"wrdata {record} v(out_p) v(vreg) v(vcm)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", starts, stop
 
@@ -94,6 +111,9 @@ def run_chain(segments, durations, work, name, step=MAX_STEP, skip=SKIP):
     text, starts, stop = chain_deck(segments, durations, ngspice.supply(), f"{name}.dat", step)
     ngspice.run(text, work, name, minutes=20)
     time, out, vreg, vcm = ngspice.wrdata(Path(work) / f"{name}.dat", 3)
+    # ngspice can write the stop time twice.
+    kept = np.concatenate([[True], np.diff(time) > 0])
+    time, out, vreg, vcm = time[kept], out[kept], vreg[kept], vcm[kept]
     settled = time > starts[1] if len(starts) > 1 else time > skip
     edges = measure.crossings(time, out, float(np.mean(vreg[settled])) / 2)
     return {"frequencies": segment_frequencies(time, out, vreg, starts, stop, skip), "starts": starts, "stop": stop,
@@ -155,18 +175,17 @@ def dac_step(at_mid, at_span, span):
     return float(step)
 
 
-def oscillator(targets, work, pool):
+def oscillator(targets, work, pool, step=MODEL_STEP):
     """Band, DAC code, DAC step and port curve of the loaded ring at each target frequency.
 
     The DAC code puts the ring near its target with vprop at vcm. The curve, its slope at vcm and the delay of
-    the port are measured at that code over vcm plus and minus the calibration swing, one transient a target.
-    Band runs take a 2 ps step, which moved frequencies by 0.03% against 1 ps. Runs that do not wait on each
-    other go to pool together, each in its own folder.
+    the port are measured at that code over vcm plus and minus the calibration swing. Runs that do not wait on
+    each other go to pool together, each in its own folder.
     """
     work = Path(work)
     coarse = [0, 8, 16, 24, BANDS - 1]
     found = pool.submit(run_chain, [(band, MID_CODE, 0.0) for band in coarse],
-                        [SETTLE] + [BAND_DWELL] * (len(coarse) - 1), work / "coarse", "coarse", "2p",
+                        [SETTLE] + [BAND_DWELL] * (len(coarse) - 1), work / "coarse", "coarse", step,
                         BAND_SKIP).result()["frequencies"]
     for target in targets:
         if not (found[-1] <= target <= found[0]):
@@ -184,59 +203,106 @@ def oscillator(targets, work, pool):
     order = [near[first]] + near[:first] + near[first + 1:]
     span = -DAC_SPAN if positions[0] > centers[0] else DAC_SPAN
     stepped = list(dict.fromkeys(centers))
+    skip = QUICK_SETTLE - BAND_DWELL + BAND_SKIP
     bands = pool.submit(run_chain, [(band, MID_CODE, 0.0) for band in order],
-                        [REGULATOR_SETTLE] + [BAND_DWELL] * (len(near) - 1), work / "bands", "bands", BAND_STEP,
-                        [SETTLED_SKIP] + [BAND_SKIP] * (len(near) - 1))
+                        [QUICK_SETTLE] + [BAND_DWELL] * (len(near) - 1), work / "bands", "bands", step,
+                        [skip] + [BAND_SKIP] * (len(near) - 1))
     spanned = pool.submit(run_chain, [(band, MID_CODE + span, 0.0) for band in stepped],
-                          [REGULATOR_SETTLE] + [BAND_DWELL] * (len(stepped) - 1), work / "dac", "dac", BAND_STEP,
-                          [SETTLED_SKIP] + [BAND_SKIP] * (len(stepped) - 1))
+                          [QUICK_SETTLE] + [BAND_DWELL] * (len(stepped) - 1), work / "dac", "dac", step,
+                          [skip] + [BAND_SKIP] * (len(stepped) - 1))
     at_mid = np.array([bands.result()["frequencies"][order.index(band)] for band in near])
     at_span = spanned.result()["frequencies"]
     steps = {band: dac_step(at_mid[near.index(band)], at_span[number], span) for number, band in enumerate(stepped)}
 
-    # PORT CURVE AND DAC
-    # Each target runs at its own code from the operating point, with the DAC step of its own band when that was
-    # measured and of the lock band otherwise, and is run again once when it lands more than PRESET_TOLERANCE
-    # away.
+    # PORT CURVES
+    # Each target's code comes from its band's DAC step when that was measured and from the lock band's
+    # otherwise. Targets go into port runs by shared_runs, and a run is made again once when its own target lands
+    # more than PRESET_TOLERANCE away.
     chosen = [band_for(target, near, at_mid) for target in targets]
     used = [steps.get(band, steps[centers[0]]) for band in chosen]
-    codes = [int(np.clip(round(MID_CODE + (target - at_mid[near.index(band)]) / step), 0, CODES - 1))
-             for target, band, step in zip(targets, chosen, used)]
-    runs = [pool.submit(port_run, band, code, work / f"port{number}", f"port{number}")
-            for number, (band, code) in enumerate(zip(chosen, codes))]
-    points = [run.result() for run in runs]
-    for number, (target, point, step) in enumerate(zip(targets, points, used)):
-        if abs(point["frequency_hz"] - target) > PRESET_TOLERANCE:
-            codes[number] = int(np.clip(round(codes[number] + (target - point["frequency_hz"]) / step), 0, CODES - 1))
-            runs[number] = pool.submit(port_run, chosen[number], codes[number], work / f"port{number}_again",
-                                       f"port{number}_again")
-    points = [run.result() for run in runs]
+    codes = [int(np.clip(round(MID_CODE + (target - at_mid[near.index(band)]) / step_hz), 0, CODES - 1))
+             for target, band, step_hz in zip(targets, chosen, used)]
+    runs = shared_runs(chosen, codes)
+
+    def submit(number, leader, members, suffix=""):
+        return pool.submit(curve_run, [chosen[member] for member in members], codes[leader],
+                           work / f"port{number}{suffix}", f"port{number}{suffix}", step, MODEL_SETTLE)
+
+    pending = [submit(number, leader, members) for number, (leader, members) in enumerate(runs)]
+    curves = [run.result() for run in pending]
+    for number, (leader, members) in enumerate(runs):
+        landed = curves[number][0]["frequency_hz"]
+        if abs(landed - targets[leader]) > PRESET_TOLERANCE:
+            codes[leader] = int(np.clip(round(codes[leader] + (targets[leader] - landed) / used[leader]), 0,
+                                        CODES - 1))
+            pending[number] = submit(number, leader, members, "_again")
+    curves = [run.result() for run in pending]
     results = {}
-    for target, point, band, step in zip(targets, points, chosen, used):
-        point["hz_per_code"] = step
-        point["step_band"] = band if band in steps else centers[0]
-        point["band_mid_code_hz"] = float(at_mid[near.index(band)])
-        results[target] = point
+    for (leader, members), points in zip(runs, curves):
+        for member, point in zip(members, points):
+            # A target that shares its leader's code takes the code that puts its own curve on target, and the
+            # curve is moved along the DAC step to that code.
+            if member != leader:
+                codes[member] = int(np.clip(codes[leader] + round((targets[member] - point["frequency_hz"]) /
+                                                                  used[member]), 0, CODES - 1))
+            shift = used[member] * (codes[member] - codes[leader])
+            point = dict(point, dac_code=codes[member], run_code=codes[leader],
+                         frequency_hz=point["frequency_hz"] + shift, curve_hz=point["curve_hz"] + shift,
+                         cubic=point["cubic"] + np.array([0, 0, 0, shift]))
+            point["hz_per_code"] = used[member]
+            point["step_band"] = chosen[member] if chosen[member] in steps else centers[0]
+            point["band_mid_code_hz"] = float(at_mid[near.index(chosen[member])])
+            results[targets[member]] = point
     return results
+
+
+def shared_runs(bands, codes, limit=SHIFT_LIMIT):
+    """Port runs as (leader, members) over target indices: a target joins an earlier run at that run's code when
+    its band is not yet in the run and its own code is within limit codes, and leads a run of its own otherwise."""
+    runs = []
+    for number, (band, code) in enumerate(zip(bands, codes)):
+        for leader, members in runs:
+            if band not in [bands[member] for member in members] and abs(code - codes[leader]) <= limit:
+                members.append(number)
+                break
+        else:
+            runs.append((number, [number]))
+    return runs
+
+
+def curve_run(bands, code, work, name, step=PORT_STEP, settle=REGULATOR_SETTLE):
+    """Port curve, slope at vcm and delay of the port in each band at one code, with vprop stepped about vcm.
+
+    The bands follow one another in one transient, since a band step settles within a few periods. Only the
+    first waits settle for the regulator.
+    """
+    segments, durations = [], []
+    for number, band in enumerate(bands):
+        segments += [(band, code, 0.0)] + [(band, code, offset) for offset in OFFSETS]
+        durations += [settle if number == 0 else BAND_SETTLE] + [DWELL] * len(OFFSETS)
+    result = run_chain(segments, durations, work, name, step=step)
+    starts, edges = result["starts"], result["edges"]
+    ends = np.append(starts[1:], result["stop"])
+    points = []
+    for number, band in enumerate(bands):
+        held = number * (len(OFFSETS) + 1)
+        curve = result["frequencies"][held + 1:held + 1 + len(OFFSETS)]
+        slope, coefficients, residual = port_curve(OFFSETS, curve)
+        delays = []
+        for index in range(held + 1, held + 1 + len(OFFSETS)):
+            before = (max(starts[index - 1], ends[index - 1] - DWELL) + SKIP, starts[index] - 20e-12)
+            after = (starts[index] + DWELL / 3, ends[index])
+            delays.append(step_delay(edges, starts[index], before, after))
+        points.append({"band": band, "dac_code": code, "frequency_hz": float(coefficients[3]), "curve_hz": curve,
+                       "offsets_v": np.array(OFFSETS), "kvp_hz_per_v": slope, "cubic": coefficients,
+                       "cubic_residual_hz": residual, "port_delay_s": float(np.median(delays)),
+                       "vcm_v": result["vcm"]})
+    return points
 
 
 def port_run(band, code, work, name):
     """Port curve, slope at vcm and delay of the port at one band and code, with vprop stepped about vcm."""
-    segments = [(band, code, 0.0)] + [(band, code, offset) for offset in OFFSETS]
-    durations = [REGULATOR_SETTLE] + [DWELL] * len(OFFSETS)
-    result = run_chain(segments, durations, work, name, step=PORT_STEP)
-    starts, edges = result["starts"], result["edges"]
-    ends = np.append(starts[1:], result["stop"])
-    curve = result["frequencies"][1:]
-    slope, coefficients, residual = port_curve(OFFSETS, curve)
-    delays = []
-    for index in range(1, len(segments)):
-        before = (max(starts[index - 1], ends[index - 1] - DWELL) + SKIP, starts[index] - 20e-12)
-        after = (starts[index] + DWELL / 3, ends[index])
-        delays.append(step_delay(edges, starts[index], before, after))
-    return {"band": band, "dac_code": code, "frequency_hz": float(coefficients[3]), "curve_hz": curve,
-            "offsets_v": np.array(OFFSETS), "kvp_hz_per_v": slope, "cubic": coefficients,
-            "cubic_residual_hz": residual, "port_delay_s": float(np.median(delays)), "vcm_v": result["vcm"]}
+    return curve_run([band], code, work, name)[0]
 
 
 # PUMP
@@ -343,7 +409,7 @@ def filter_values(text, rscale, cscale):
 
 # PFD
 
-def pfd_deck(vdd, offset, record):
+def pfd_deck(vdd, offset, record, step="0.5p"):
     """PFD with both pump switch loads, ref and fb through 500 ohm, fb late by offset."""
     return "\n".join([
         "* pfd reset pulse and delay",
@@ -362,7 +428,8 @@ def pfd_deck(vdd, offset, record):
         f"cdnb dnb 0 {PFD_LOAD}",
         ".options rshunt=1e9",
         ".control",
-        "tran 0.5p 9.5n 0 0.5p",
+        "* The second cycle's pulses end by 5.1 ns.",
+        f"tran 0.5p 6n 0 {step}",
         f"wrdata {record} v(ref_source) v(fb_source) v(up) v(dn)",
         ".endc",
         ".end",
@@ -399,9 +466,9 @@ def pfd_timing(time, ref, fb, up, down, vdd):
     return reset, delay
 
 
-def pfd(work):
+def pfd(work, step="0.5p"):
     vdd = ngspice.supply()
-    ngspice.run(pfd_deck(vdd, 0.0, "pfd.dat"), work, "pfd", minutes=5)
+    ngspice.run(pfd_deck(vdd, 0.0, "pfd.dat", step), work, "pfd", minutes=5)
     time, ref, fb, up, down = ngspice.wrdata(Path(work) / "pfd.dat", 4)
     reset, delay = pfd_timing(time, ref, fb, up, down, vdd)
     return {"reset_s": reset, "delay_s": delay}

@@ -1,37 +1,38 @@
 // Pump code search and a behavioural TDC behind one input and one output vector for the d_cosim model.
+`timescale 1fs / 1fs
 
 module cal_cosim #(
-    parameter int A_TARGET = 13007,           // UQ1.15
-    parameter int WINDOW = 650,               // UQ1.15
     parameter int START_CYCLE = 40            // clk_ref cycles after reset before the search starts
 ) (
-    input  logic [4:0]  din,
+    input  logic [3:0]  din,
+    input  logic [15:0] a_target,             // UQ1.15
+    input  logic [15:0] window,               // UQ1.15
+    input  logic [15:0] stage_delay,          // fs
     output logic [24:0] dout
 );
 
-    logic clk_ref, clk_fb, rst_n, tdc_enable, stage;
+    logic clk_ref, clk_fb, rst_n, tdc_enable;
 
-    assign stage = din[4];
     assign clk_ref = din[3];
     assign clk_fb = din[2];
     assign rst_n = din[1];
     assign tdc_enable = din[0];
 
     // TDC
-    // stage toggles once a stage delay, so the ring's position is the count of its edges since enable, and the
-    // outputs change at each rising fb edge as the transistor TDC's do.
+    // The ring starts at enable and moves on a stage each stage delay, so its position at a rising fb edge is
+    // the simulation time since enable over the stage delay, which d_cosim passes in. The outputs change at each
+    // rising fb edge as the transistor TDC's do. A ring of edge events in the deck would force a SPICE step
+    // every stage delay.
     localparam longint STAGES = 9;
     localparam longint SPAN = 2 * STAGES;
 
+    longint     enabled_at;
     longint     position;
     logic [8:0] tdc_state;
     logic [4:0] tdc_count_a;
     logic [4:0] tdc_count_b;
 
-    always @(posedge stage or negedge stage or negedge tdc_enable) begin
-        if (!tdc_enable) position <= 0;
-        else position <= position + 1;
-    end
+    always @(posedge tdc_enable) enabled_at = longint'($time);
 
     always @(posedge clk_fb or negedge tdc_enable) begin
         if (!tdc_enable) begin
@@ -39,6 +40,7 @@ module cal_cosim #(
             tdc_count_a <= '0;
             tdc_count_b <= '0;
         end else begin
+            position = (longint'($time) - enabled_at) / longint'(stage_delay);
             for (int k = 0; k < int'(STAGES); k++)
                 tdc_state[k] <= position > longint'(k) ? 1'(((position - longint'(k) + STAGES - 1) / STAGES) % 2)
                                                        : 1'b0;
@@ -72,8 +74,8 @@ module cal_cosim #(
         .rst_n       (rst_n),
         .start       (start),
         .default_code(5'd18),
-        .a_target    (16'(A_TARGET)),
-        .window      (16'(WINDOW)),
+        .a_target    (a_target),
+        .window      (window),
         .tdc_state   (tdc_state),
         .tdc_count_a (tdc_count_a),
         .tdc_count_b (tdc_count_b),
