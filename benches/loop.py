@@ -69,7 +69,10 @@ CHAIN_STEP = "4p"
 # lets the steps between edges grow.
 RING_STEP = "3p"
 EDGE_CHARGE = 1e-16
-SETTLE_STEP = "50p"            # 0.034 ps at most from the 2 ps run in any of the 40 cycles at tt (by hand)
+# The settling run's fb edges carry no breakpoint. At 50 ps it stopped at the start of an fb edge at ff, after
+# steps of 12 ps, while 10 ps ran at every corner. 10 ps stays within 0.032 ps of the 2 ps run in every one of
+# the 40 cycles at tt, with the same decisions and codes (by hand).
+SETTLE_STEP = "10p"
 OFFSET_STEP = "10p"            # offset 0.025 ps and slope 0.5% from the 2 ps run at tt (by hand)
 PORT_STEP = "500p"             # time constant within 0.003% of the 50 ps run at tt (by hand)
 VCM_NOMINAL = 0.29                 # the model's vcm source; only vprop - vcm enters its oscillator
