@@ -450,3 +450,30 @@ Pending rows left after a fix
    Two clean-clone runs failed only because rows that the run met were still listed in signoff/pending (lock,
    lock_typical and loop_correction after the loop bench's new presets, model_agreement after the pump's sink loop
    was stabilised). Fix: the rows were removed from the list once the run showed them met.
+
+CI time
+-------
+
+Block benches at their own supply
+   The BBPD deck set ``.param vdd=0.7 rscale cscale cwire`` after the corner's header, and ngspice keeps the last
+   definition, so its ss and ff figures were taken at 0.7 V with nominal R and C. Fix: the line is removed and the
+   header's parameters stand.
+
+Large time steps across switching edges
+   With the kit's BSIM-CMG models ngspice stopped with "Timestep too small" whenever a step of 3 to 5 ps or more
+   met a switching edge, and did not recover (pfd and pump_settle at 10 ps, bbpd at ff with 2 ps). Fix: a 0 A
+   PWL source from ground to ground sets breakpoints every 2.5 to 4 ps over each edge, with larger steps between.
+   As a voltage source on a node of its own the grid left the pump without an operating point, and as a pulse
+   source it stopped setting breakpoints after some periods, so its corners are written out in full.
+
+Pump charge scatter on a coarse grid
+   A 5 ps grid over the pulses left 0.007 fC of scatter in a cycle's charge. Fix: 2.5 ps over the pulses, 0.001 fC
+   at tt.
+
+PFD pulse counts from a mean
+   Counts computed as a mean times the sample count came out at 0.99999999 on 26905 samples, so 88 pulses read as
+   missing. Fix: the counts are rounded, and a 40 000-sample test fails on the old measurement.
+
+Matrix ordering in the seed sweep
+   The sparse solver spent 100 s of the pump_seeds bench's 160 s nominal run ordering the matrix. Fix: KLU, with
+   the same currents to 3e-8.

@@ -44,8 +44,8 @@ built yet, is listed in `signoff/pending` with its figure.
 | Kvp at vcm, GHz/V | 3.48 | 3.56 | 3.38 | 2.17 to 5.0 | schematic, vco bench |
 | Port slope at vcm against its mean over +/-80 mV, % | 3.0 | 2.3 | 4.2 | at most 10 | schematic, vco bench |
 | Ring and regulator power, mW | 2.50 | 2.03 | 3.10 |  | schematic, vco bench |
-| Pushing, worst of 10, 30 and 100 MHz, GHz/V | 0.139 | 0.123 | 0.147 | at most 0.3 | schematic, pushing bench |
-| Regulator's share of jitter, ps | 0.42 |  |  | at most 0.7 | schematic noise and model transfer, vreg_noise bench |
+| Pushing, worst of 10, 30 and 100 MHz, GHz/V | 0.139 | 0.123 | 0.147 | at most 0.3 | schematic, pushing bench (now part of the vco bench) |
+| Regulator's share of jitter, ps | 0.42 |  |  | at most 0.7 | schematic noise and model transfer, vreg_noise bench (now part of the vco bench) |
 | Regulator loop gain, dB, and phase margin, degrees | 46.7, 80 | 36.9, 88 | 52.6, 67 | at least 30 and 45 | schematic, regulator bench |
 | Regulator start-up to 1%, us | 0.49 | 0.88 | 0.26 | at most 1.0 | schematic, regulator_startup bench |
 | Phase error from cycle 30 on, ps | 3.65 | 3.64 | 4.99 | at most 10 | settling run of the loop bench (behavioural ring and divider, other blocks schematic) |
@@ -106,12 +106,31 @@ ngspice process each. The settling run prints the cycle at which the bang-bang d
 35 and 39 at tt, ss and ff in hand runs) and the model's step runs 200 cycles, where the error swings in a
 limit cycle of +/-3 to 5 ps while the acquisition gear is engaged (row lock_rest_model, from cycle 30 on).
 
-In the clean-clone CI run of a074e77 the loop bench took 33 to 39 minutes a corner (presets about 4 to 8, then
-the settling deck and the transistor deck side by side), the pushing bench 17 to 21, the TDC capture bench 16 to
-19, the vco bench 14 to 17, the model bench 9 to 12, pump_settle 9 to 10, vreg_noise 6, pump_seeds 3 to 6 and every
-other bench 4 minutes or less, with eight benches at a time sharing the 8 cores, so each time counts the load.
-`make test` (15 minutes) and `make model-cal` ran beside the sign-off. The sign-off's benches took 55 minutes and
-its two fault runs 9 more, so the whole CI run took 65 minutes (3880 s), over its 60-minute aim, which is listed.
+### CI time
+
+CI must stay within 60 minutes on 8 cores and 200 CPU-minutes in all (user plus system of `.ci/run`), so that a
+2-core machine still finishes it. Every bench prints its own `cpu_seconds` (a deck through
+`veesample/cpu_time.sh`, a script from its own and its children's usage), `.ci/run` prints the run's total at its
+end, and `doc/tables/cpu_table.py` tables a run's logs by bench and corner.
+
+Before the cuts, a clean-clone `.ci/run` took 101 minutes and 677 CPU-minutes. Each bench run alone at tt under
+`signoff sim`, eight side by side, took these CPU-minutes before and after the cuts (hand runs, the machine
+loaded):
+
+| Bench | Before | After | What changed |
+|---|---|---|---|
+| loop | 41.7 | 26.4 | settling run at up to 10 ps with truncation control, one port curve in the presets, shorter warm-up segments |
+| vco, with pushing and regulator noise | 31.3 | 14.7 | one tuning serves the band table, Kvp, pushing and the regulator's noise |
+| model | 13.0 | 6 to 8 | oscillator runs in three transients at 4 ps, the search's TDC library built once |
+| tdc_capture, tdc, divider, prescaler, buffer | 29.8 | see below | breakpoint combs over the edges, coarser steps between |
+| pump_settle, bbpd, pfd, pump_seeds, vcm_pulse, regulator_startup, bias, regulator, pump_follower | 40.8 | 8.0 | breakpoint grid over each edge, 15 pump cycles, KLU |
+| `make test` | 11.0 | see `ci_time` | the behavioural loop's runs left to `make model-cal` and the model bench |
+
+The pump and block benches' figures moved by less than their tolerance at every corner (for example PFD reset
+pulses by 0.3 ps, the BBPD's decision time by 1 ps, the pump's charge swing by 0.01 fC), and the BBPD's ss and ff
+figures are now taken at the corner's own supply, which the deck's own `.param` line had overridden before. No
+whole clean-clone `.ci/run` of the cut benches finished in this session, so the CI figures stand in
+`signoff/pending` as `ci_time`, and the Results table above still comes from the run of a074e77.
 
 The ring's share of jitter at tt, from .noise at 12 bias points through the impulse sensitivity function of 30
 charge kicks and the linear loop's 1 - T at 8 MHz, is 4.39 ps against its 2 ps budget (schematic estimate,
