@@ -124,7 +124,7 @@ loaded):
 | model | 13.0 | 6 to 8 | oscillator runs in three transients at 4 ps, the search's TDC library built once |
 | tdc_capture, tdc, divider, prescaler, buffer | 29.8 | see below | breakpoint combs over the edges, coarser steps between |
 | pump_settle, bbpd, pfd, pump_seeds, vcm_pulse, regulator_startup, bias, regulator, pump_follower | 40.8 | 8.0 | breakpoint grid over each edge, 15 pump cycles, KLU |
-| `make test` | 11.0 | see `ci_time` | the behavioural loop's runs left to `make model-cal` and the model bench |
+| `make test` | 11.0 | 3.3 | the behavioural loop's runs left to `make model-cal` and the model bench |
 
 The pump and block benches' figures moved by less than their tolerance at every corner (for example PFD reset
 pulses by 0.3 ps, the BBPD's decision time by 1 ps, the pump's charge swing by 0.01 fC), and the BBPD's ss and ff
