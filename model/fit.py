@@ -61,6 +61,7 @@ def from_blocks(work, pool):
     figures["dac_step_measured"] = 1
     figures["dac_step_band"] = lock["step_band"]
     figures["cal_dac_step_mhz"] = cal["hz_per_code"] / 1e6
+    figures["cal_dac_step_band"] = cal["step_band"]
     figures["vcm_v"] = lock["vcm_v"]
     for code in (10, 18, 31):
         row = list(pump["codes"]).index(code)

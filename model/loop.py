@@ -17,11 +17,12 @@ BUILD = ROOT / "build" / "model"
 COSIM = ROOT / "build" / "cosim" / "integral_cosim.so"
 SEARCH_LIBRARY = ROOT / "build" / "cosim" / "search" / "cal_cosim.so"
 TDC_BENCH = ROOT / "benches" / "tdc.sp"
-# The TDC bench's stage delay alone, over 10 ring periods rather than the bench's 40, which moved it by -0.04% at
-# tt. The ring's 20th rise comes near 4.2 ns at tt and 5.5 ns at ss. A 4 ps step stopped on too small a step.
+# The TDC bench's stage delay alone, over 5 ring periods rather than the bench's 40, which moved it by -0.3% at tt
+# and 0.1% at ss. The ring's 15th rise comes near 3.2 ns at tt and 4.2 ns at ss. A 4 ps step stopped on too small
+# a step. The metric is in mean periods, so the stage delay only sets how finely the TDC quantises them.
 TDC_STEP = "2p"
-TDC_PERIODS = 10
-TDC_STOP = 7e-9
+TDC_PERIODS = 5
+TDC_STOP = 5e-9
 
 TREF = 1 / linear.FREF
 PHASE0 = -0.25          # oscillator phase at t = 0 in cycles, output low

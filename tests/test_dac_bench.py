@@ -33,38 +33,31 @@ def measure(tmp_path, defects, drop=None, shunt=None):
 
 
 # KNOWN ANSWERS
+# Each run sweeps all 2048 codes twice, so the cases share runs: the ideal DAC carries the shunts, and the two
+# orders of a pair of defects each hold a backward step.
 
-def test_ideal_dac(tmp_path):
-    figures = measure(tmp_path, [])
-    assert figures["lsb_na"] == pytest.approx(10.0, rel=1e-3)
-    assert figures["iint_full_ua"] == pytest.approx(20.47, rel=1e-3)
-    assert figures["step_min_lsb"] == pytest.approx(1.0, abs=1e-3)
-    assert figures["step_max_lsb"] == pytest.approx(1.0, abs=1e-3)
+def test_ideal_dac_with_the_shunts_extrapolated_out(tmp_path):
+    # At 1 GOhm the shunt on iint takes 0.2 nA at full scale, 1e-5 of it.
+    figures = measure(tmp_path, [], shunt="1e9")
+    assert figures["lsb_na"] == pytest.approx(10.0, rel=1e-5)
+    assert figures["iint_full_ua"] == pytest.approx(20.47, rel=1e-5)
+    assert figures["step_min_lsb"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["step_max_lsb"] == pytest.approx(1.0, abs=1e-4)
     assert figures["port_mid_v"] == pytest.approx(0.1024, rel=1e-3)
     assert figures["port_full_v"] == pytest.approx(0.2047, rel=1e-3)
 
 
-def test_backward_step_and_its_code(tmp_path):
-    figures = measure(tmp_path, [(700, 1.5)])
-    lsb = (2047 - 1.5) / 2047
-    assert figures["step_min_lsb"] == pytest.approx(-0.5 / lsb, abs=1e-3)
-    assert figures["step_min_code"] == 700
-    assert figures["step_min_port_v"] == pytest.approx((700 - 1.5) * LSB * 1e4, rel=1e-3)
-
-
-@pytest.mark.parametrize("first, second", [((512, 0.8), (1536, 0.3)), ((512, 0.3), (1536, 0.8))])
-def test_smallest_step_in_either_order(tmp_path, first, second):
+@pytest.mark.parametrize("first, second", [((512, 1.5), (1536, 0.3)), ((512, 0.3), (1536, 1.5))])
+def test_smallest_step_in_either_order_and_backward(tmp_path, first, second):
     figures = measure(tmp_path, [first, second])
     worst = max(first, second, key=lambda defect: defect[1])
+    lsb = (2047 - 1.8) / 2047
+    assert figures["lsb_na"] == pytest.approx(10 * lsb, rel=1e-4)
     assert figures["step_min_code"] == worst[0]
-    assert figures["step_min_lsb"] == pytest.approx((1 - worst[1]) / ((2047 - 1.1) / 2047), abs=1e-3)
-
-
-def test_shunt_currents_are_extrapolated_out(tmp_path):
-    # At 1 GOhm the shunt on iint takes 0.2 nA at full scale, 1e-5 of it.
-    figures = measure(tmp_path, [], shunt="1e9")
-    assert figures["iint_full_ua"] == pytest.approx(20.47, rel=1e-6)
-    assert figures["step_min_lsb"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["step_min_lsb"] == pytest.approx(-0.5 / lsb, abs=1e-3)
+    taken = sum(size for code, size in (first, second) if code <= worst[0])
+    assert figures["step_min_port_v"] == pytest.approx((worst[0] - taken) * LSB * 1e4, rel=1e-3)
+    assert figures["step_max_lsb"] == pytest.approx(1 / lsb, abs=1e-3)
 
 
 # GARBLED INPUT

@@ -30,11 +30,13 @@ BAND_SETTLE = 2e-9
 SHIFT_LIMIT = 64
 BAND_DWELL = 2e-9               # a band segment, three periods of the slowest band at ss after the skip
 BAND_SKIP = 0.3e-9              # a band step settles within a few periods
-# The model bench's runs. In a run from the operating point at tt the ring came within 0.45, 0.11 and 0.03 MHz of
-# its frequency at 13 ns after 5, 8 and 12 ns. The bands and DAC runs are measured at the same time after their
-# start, so the drift left cancels in the DAC step, and the port run waits longer for its slope.
-QUICK_SETTLE = 6e-9
-MODEL_SETTLE = 9e-9
+SETTLED_SKIP = REGULATOR_SETTLE - BAND_DWELL + BAND_SKIP   # a first segment, measured where the regulator has settled
+# At ss the regulator's output went on falling by 0.13 mV a ns 13 ns after the ring started from the operating
+# point, where the ring draws 80 of its running 240 uA (band 2). The model bench's runs draw the difference from
+# the regulator's output at the operating point and release it over the ring's first periods. The port run at
+# ss was then within 0.1 MHz of its frequency at 5 ns from 2.5 ns on, and vreg within 0.05 mV.
+PRELOAD_RAMP = 0.2e-9
+LOADED_SETTLE = 6e-9
 SKIP = 0.5e-9                   # left out at the start of a segment
 EDGE = 20e-12
 PORT_EDGE = 5e-12               # vprop steps, fast against the port
@@ -66,8 +68,9 @@ def _steps(levels, starts, edge):
 
 # OSCILLATOR CHAIN
 
-def chain_deck(segments, durations, vdd, record, step=MAX_STEP):
-    """One transient through (band, code, offset) segments, each held for its duration.
+def chain_deck(segments, durations, vdd, record, step=MAX_STEP, preload=0.0):
+    """One transient through (band, code, offset) segments, each held for its duration, with preload in A drawn
+    from the regulator's output at the operating point.
 
     The transient runs half a step past the last segment. Runs of the loaded ring at 4 ps that stopped on a
     multiple of the step failed there on too small a step.
@@ -82,9 +85,11 @@ def chain_deck(segments, durations, vdd, record, step=MAX_STEP):
         levels = [bits(code, 11)[10 - index] * vdd for _, code, _ in segments]
         lines += _pwl(f"vcode{index}", f"code{index}", "0", _steps(levels, starts, EDGE), LOGIC_OHMS)
     lines += _pwl("voffset", "prop_source", "vcm", _steps([offset for *_, offset in segments], starts, PORT_EDGE))
+    if preload:
+        lines += [f"ipreload vreg_out 0 pwl(0 {preload:.6e} {PRELOAD_RAMP:.3e} 0)"]
     end = stop + float(step.rstrip("p")) * 0.5e-12
-    lines += ["", ".control", f"tran {step} {end:.6e} 0 {step}", f"wrdata {record} v(out_p) v(vreg) v(vcm)",
-              ".endc", ".end"]
+    lines += ["", ".control", f"tran {step} {end:.6e} 0 {step}",
+              f"wrdata {record} v(out_p) v(vreg) v(vcm) i(vring)", ".endc", ".end"]
     return "\n".join(lines) + "\n", starts, stop
 
 
@@ -101,23 +106,39 @@ def segment_frequencies(time, out, vreg, starts, stop, skip=SKIP):
     return np.array(found)
 
 
-def run_chain(segments, durations, work, name, step=MAX_STEP, skip=SKIP):
-    """Frequency of every segment, with the out_p edges after the first segment and the segment starts."""
+def run_chain(segments, durations, work, name, step=MAX_STEP, skip=SKIP, preload=0.0):
+    """Frequency of every segment, with the out_p edges after the first segment and the segment starts.
+
+    load_a is the ring's current over each segment's measured part less its current at the operating point.
+    """
     for band, code, offset in segments:
         if not (0 <= band < BANDS and 0 <= code < CODES and abs(offset) < 0.3):
             raise ValueError(f"segment {(band, code, offset)} is out of range")
     if len(durations) != len(segments) or np.any(np.asarray(durations) <= skip):
         raise ValueError("every segment needs a duration longer than the part left out")
-    text, starts, stop = chain_deck(segments, durations, ngspice.supply(), f"{name}.dat", step)
-    ngspice.run(text, work, name, minutes=20)
-    time, out, vreg, vcm = ngspice.wrdata(Path(work) / f"{name}.dat", 3)
+    # The operating point with the load drawn failed to converge at some loads and not at others 2% away (tt,
+    # 225 uA), so a failed run is tried again with the load 2% lower and then 2% higher.
+    for factor in (1.0, 0.98, 1.02) if preload else (1.0,):
+        text, starts, stop = chain_deck(segments, durations, ngspice.supply(), f"{name}.dat", step, factor * preload)
+        try:
+            ngspice.run(text, work, name, minutes=20)
+            break
+        except ngspice.SimulationError as error:
+            failed = error
+    else:
+        raise failed
+    time, out, vreg, vcm, ring = ngspice.wrdata(Path(work) / f"{name}.dat", 4)
     # ngspice can write the stop time twice.
     kept = np.concatenate([[True], np.diff(time) > 0])
-    time, out, vreg, vcm = time[kept], out[kept], vreg[kept], vcm[kept]
+    time, out, vreg, vcm, ring = time[kept], out[kept], vreg[kept], vcm[kept], ring[kept]
     settled = time > starts[1] if len(starts) > 1 else time > skip
     edges = measure.crossings(time, out, float(np.mean(vreg[settled])) / 2)
+    ends = np.append(starts[1:], stop)
+    skips = np.broadcast_to(skip, starts.shape)
+    load = [float(np.mean(ring[(time >= start + gap) & (time <= end)])) - ring[0]
+            for start, end, gap in zip(starts, ends, skips)]
     return {"frequencies": segment_frequencies(time, out, vreg, starts, stop, skip), "starts": starts, "stop": stop,
-            "edges": edges, "vcm": float(np.mean(vcm[settled]))}
+            "edges": edges, "vcm": float(np.mean(vcm[settled])), "load_a": np.array(load)}
 
 
 def step_delay(edges, step_time, before, after):
@@ -184,35 +205,40 @@ def oscillator(targets, work, pool, step=MODEL_STEP):
     """
     work = Path(work)
     coarse = [0, 8, 16, 24, BANDS - 1]
-    found = pool.submit(run_chain, [(band, MID_CODE, 0.0) for band in coarse],
+    swept = pool.submit(run_chain, [(band, MID_CODE, 0.0) for band in coarse],
                         [SETTLE] + [BAND_DWELL] * (len(coarse) - 1), work / "coarse", "coarse", step,
-                        BAND_SKIP).result()["frequencies"]
+                        BAND_SKIP).result()
+    found = swept["frequencies"]
     for target in targets:
         if not (found[-1] <= target <= found[0]):
             raise ngspice.SimulationError(f"{target / 1e9:.3f} GHz lies outside {found[-1] / 1e9:.3f} to "
                                           f"{found[0] / 1e9:.3f} GHz at mid code")
 
     # NEAR BANDS AND DAC STEP
-    # Capacitance, so 1/f, is near linear in the band code. The integral port's 5 pF settles over tens of ns
-    # after a code change, so the second DAC code gets a run of its own from the operating point, held as long as
-    # the first band of the bands run and measured over the same last part of it.
+    # Capacitance, so 1/f, is near linear in the band code, so the bands either side of each target's place hold
+    # the nearest. The integral port's 5 pF settles over tens of ns after a code change, so the second DAC code
+    # gets a run of its own from the operating point, held as long as the first band of the bands run and
+    # measured over the same last part of it. Only the first target's band is stepped, since a later target's
+    # step only moves its curve by a few tens of codes. The bands and DAC runs draw the ring's load that the coarse
+    # run found, and the port runs that of the bands run.
     positions = [float(np.interp(1 / target, 1 / found, coarse)) for target in targets]
     centers = [int(round(position)) for position in positions]
-    near = sorted({band for center in centers for band in (center - 1, center, center + 1) if 0 <= band < BANDS})
+    near = sorted({band for position in positions for band in (int(np.floor(position)), int(np.ceil(position)))
+                   if 0 <= band < BANDS})
     first = near.index(centers[0])
     order = [near[first]] + near[:first] + near[first + 1:]
     span = -DAC_SPAN if positions[0] > centers[0] else DAC_SPAN
-    stepped = list(dict.fromkeys(centers))
-    skip = QUICK_SETTLE - BAND_DWELL + BAND_SKIP
+    skip = LOADED_SETTLE - BAND_DWELL + BAND_SKIP
+    load = float(np.interp(centers[0], coarse, swept["load_a"]))
     bands = pool.submit(run_chain, [(band, MID_CODE, 0.0) for band in order],
-                        [QUICK_SETTLE] + [BAND_DWELL] * (len(near) - 1), work / "bands", "bands", step,
-                        [skip] + [BAND_SKIP] * (len(near) - 1))
-    spanned = pool.submit(run_chain, [(band, MID_CODE + span, 0.0) for band in stepped],
-                          [QUICK_SETTLE] + [BAND_DWELL] * (len(stepped) - 1), work / "dac", "dac", step,
-                          [skip] + [BAND_SKIP] * (len(stepped) - 1))
-    at_mid = np.array([bands.result()["frequencies"][order.index(band)] for band in near])
-    at_span = spanned.result()["frequencies"]
-    steps = {band: dac_step(at_mid[near.index(band)], at_span[number], span) for number, band in enumerate(stepped)}
+                        [LOADED_SETTLE] + [BAND_DWELL] * (len(near) - 1), work / "bands", "bands", step,
+                        [skip] + [BAND_SKIP] * (len(near) - 1), load)
+    spanned = pool.submit(run_chain, [(centers[0], MID_CODE + span, 0.0)], [LOADED_SETTLE], work / "dac", "dac",
+                          step, [skip], load)
+    mid = bands.result()
+    at_mid = np.array([mid["frequencies"][order.index(band)] for band in near])
+    loads = {band: mid["load_a"][order.index(band)] for band in near}
+    steps = {centers[0]: dac_step(at_mid[near.index(centers[0])], spanned.result()["frequencies"][0], span)}
 
     # PORT CURVES
     # Each target's code comes from its band's DAC step when that was measured and from the lock band's
@@ -225,8 +251,11 @@ def oscillator(targets, work, pool, step=MODEL_STEP):
     runs = shared_runs(chosen, codes)
 
     def submit(number, leader, members, suffix=""):
+        # The ring's load at the leader's code is taken as at mid code scaled by frequency.
+        band = chosen[leader]
         return pool.submit(curve_run, [chosen[member] for member in members], codes[leader],
-                           work / f"port{number}{suffix}", f"port{number}{suffix}", step, MODEL_SETTLE)
+                           work / f"port{number}{suffix}", f"port{number}{suffix}", step, LOADED_SETTLE,
+                           loads[band] * targets[leader] / at_mid[near.index(band)])
 
     pending = [submit(number, leader, members) for number, (leader, members) in enumerate(runs)]
     curves = [run.result() for run in pending]
@@ -270,7 +299,7 @@ def shared_runs(bands, codes, limit=SHIFT_LIMIT):
     return runs
 
 
-def curve_run(bands, code, work, name, step=PORT_STEP, settle=REGULATOR_SETTLE):
+def curve_run(bands, code, work, name, step=PORT_STEP, settle=REGULATOR_SETTLE, preload=0.0):
     """Port curve, slope at vcm and delay of the port in each band at one code, with vprop stepped about vcm.
 
     The bands follow one another in one transient, since a band step settles within a few periods. Only the
@@ -280,7 +309,7 @@ def curve_run(bands, code, work, name, step=PORT_STEP, settle=REGULATOR_SETTLE):
     for number, band in enumerate(bands):
         segments += [(band, code, 0.0)] + [(band, code, offset) for offset in OFFSETS]
         durations += [settle if number == 0 else BAND_SETTLE] + [DWELL] * len(OFFSETS)
-    result = run_chain(segments, durations, work, name, step=step)
+    result = run_chain(segments, durations, work, name, step=step, preload=preload)
     starts, edges = result["starts"], result["edges"]
     ends = np.append(starts[1:], result["stop"])
     points = []
