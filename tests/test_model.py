@@ -103,7 +103,7 @@ def test_second_differences_garbled_input_raises(samples):
 
 # LINEAR LOOP
 
-# One grid point in eight of the bench's, for the searches over current
+# One grid point in eight of the bench's, for comparisons and searches over current
 COARSE = linear.FREQUENCIES[::8]
 
 
@@ -136,10 +136,10 @@ def test_port_pole_acts_as_the_ripple_pole():
 
 
 def test_delay_raises_peaking_and_bandwidth():
-    plain = linear.bandwidth_and_peaking(bare())
-    sampled = linear.bandwidth_and_peaking(linear.Loop())
-    delayed = linear.bandwidth_and_peaking(linear.Loop(pfd_delay=1e-9))
-    late = linear.bandwidth_and_peaking(linear.Loop(pfd_delay=3e-9, current=3 * linear.CODE * linear.UNIT))
+    plain = linear.bandwidth_and_peaking(bare(), COARSE)
+    sampled = linear.bandwidth_and_peaking(linear.Loop(), COARSE)
+    delayed = linear.bandwidth_and_peaking(linear.Loop(pfd_delay=1e-9), COARSE)
+    late = linear.bandwidth_and_peaking(linear.Loop(pfd_delay=3e-9, current=3 * linear.CODE * linear.UNIT), COARSE)
     assert plain[0] < sampled[0] < delayed[0]
     assert plain[1] == sampled[1] == 0.0
     assert late[1] > 0.5
@@ -193,9 +193,9 @@ def test_integral_rate_sets_the_zero_against_the_current():
 
 def test_integral_path_raises_bandwidth_and_peaking_as_the_error_falls():
     fit = loop.Fit(kint=0.27e6)
-    held = linear.bandwidth_and_peaking(fit.loop(linear.CODE))
-    lock = linear.bandwidth_and_peaking(fit.loop(linear.CODE, rms_error=linear.LOCK_ERROR))
-    cycle = linear.bandwidth_and_peaking(fit.loop(linear.CODE, rms_error=linear.TRACK_ERROR))
+    held = linear.bandwidth_and_peaking(fit.loop(linear.CODE), COARSE)
+    lock = linear.bandwidth_and_peaking(fit.loop(linear.CODE, rms_error=linear.LOCK_ERROR), COARSE)
+    cycle = linear.bandwidth_and_peaking(fit.loop(linear.CODE, rms_error=linear.TRACK_ERROR), COARSE)
     assert held[0] < lock[0] < cycle[0]
     assert held[1] < lock[1] < cycle[1]
 

@@ -218,27 +218,30 @@ def oscillator(targets, work, pool, step=MODEL_STEP):
     # Capacitance, so 1/f, is near linear in the band code, so the bands either side of each target's place hold
     # the nearest. The integral port's 5 pF settles over tens of ns after a code change, so the second DAC code
     # gets a run of its own from the operating point, held as long as the first band of the bands run and
-    # measured over the same last part of it. Only the first target's band is stepped, since a later target's
-    # step only moves its curve by a few tens of codes. The bands and DAC runs draw the ring's load that the coarse
-    # run found, and the port runs that of the bands run.
+    # measured over the same last part of it. Each later run draws the ring's load that the coarse run found in
+    # its first band.
     positions = [float(np.interp(1 / target, 1 / found, coarse)) for target in targets]
     centers = [int(round(position)) for position in positions]
     near = sorted({band for position in positions for band in (int(np.floor(position)), int(np.ceil(position)))
-                   if 0 <= band < BANDS})
+                   if 0 <= band < BANDS} | set(centers))
     first = near.index(centers[0])
     order = [near[first]] + near[:first] + near[first + 1:]
     span = -DAC_SPAN if positions[0] > centers[0] else DAC_SPAN
+    stepped = list(dict.fromkeys(centers))
     skip = LOADED_SETTLE - BAND_DWELL + BAND_SKIP
-    load = float(np.interp(centers[0], coarse, swept["load_a"]))
+    def load(band):
+        return float(np.interp(band, coarse, swept["load_a"]))
+
     bands = pool.submit(run_chain, [(band, MID_CODE, 0.0) for band in order],
                         [LOADED_SETTLE] + [BAND_DWELL] * (len(near) - 1), work / "bands", "bands", step,
-                        [skip] + [BAND_SKIP] * (len(near) - 1), load)
-    spanned = pool.submit(run_chain, [(centers[0], MID_CODE + span, 0.0)], [LOADED_SETTLE], work / "dac", "dac",
-                          step, [skip], load)
+                        [skip] + [BAND_SKIP] * (len(near) - 1), load(centers[0]))
+    spanned = pool.submit(run_chain, [(band, MID_CODE + span, 0.0) for band in stepped],
+                          [LOADED_SETTLE] + [BAND_DWELL] * (len(stepped) - 1), work / "dac", "dac", step,
+                          [skip] + [BAND_SKIP] * (len(stepped) - 1), load(centers[0]))
     mid = bands.result()
     at_mid = np.array([mid["frequencies"][order.index(band)] for band in near])
-    loads = {band: mid["load_a"][order.index(band)] for band in near}
-    steps = {centers[0]: dac_step(at_mid[near.index(centers[0])], spanned.result()["frequencies"][0], span)}
+    at_span = spanned.result()["frequencies"]
+    steps = {band: dac_step(at_mid[near.index(band)], at_span[number], span) for number, band in enumerate(stepped)}
 
     # PORT CURVES
     # Each target's code comes from its band's DAC step when that was measured and from the lock band's
@@ -251,11 +254,9 @@ def oscillator(targets, work, pool, step=MODEL_STEP):
     runs = shared_runs(chosen, codes)
 
     def submit(number, leader, members, suffix=""):
-        # The ring's load at the leader's code is taken as at mid code scaled by frequency.
-        band = chosen[leader]
         return pool.submit(curve_run, [chosen[member] for member in members], codes[leader],
                            work / f"port{number}{suffix}", f"port{number}{suffix}", step, LOADED_SETTLE,
-                           loads[band] * targets[leader] / at_mid[near.index(band)])
+                           load(chosen[leader]))
 
     pending = [submit(number, leader, members) for number, (leader, members) in enumerate(runs)]
     curves = [run.result() for run in pending]
