@@ -477,3 +477,18 @@ PFD pulse counts from a mean
 Matrix ordering in the seed sweep
    The sparse solver spent 100 s of the pump_seeds bench's 160 s nominal run ordering the matrix. Fix: KLU, with
    the same currents to 3e-8.
+
+Prescaler transient run twice
+   With ``.meas`` lines in the deck and ``run`` in its control section, batch ngspice ran the whole transient
+   again after the control section ended. Fix: the measurements are commands in the control section.
+
+NaN from the device model at coarse steps
+   At steps of 3 to 8 ps over a switching edge the BSIM-CMG model returned NaN and every smaller retry failed,
+   because each Newton attempt starts from the last iterate rather than the last accepted point (TDC near 3 ps at
+   the capture edge at ff, divider at 4 to 5 ps at ff, prescaler at 3 ps at tt). KLU, gear, itl4, gmin and rshunt
+   did not help. Fix: 4 ps combs after each en and fb edge, 3 to 4 ps steps elsewhere, 2 ps in the prescaler.
+   This sets how far the digital benches can be cut.
+
+Divider edge loop on a short run
+   After a run cut short the divider deck's fb-edge loop never ended, as its measure kept failing. Fix: the loop
+   stops at the vector's length.
