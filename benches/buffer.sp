@@ -14,7 +14,8 @@ Cload_p out_p 0 40f
 Cload_n out_n 0 40f
 
 .control
-* 4 ps, 55 steps a cycle, moved duty_pct by 0.001 points and the edges by 0.06 ps against 0.5 ps (tt).
+* 4 ps, 55 steps a cycle, moved duty_pct against 0.5 ps by 0.001 points at tt, -0.05 at ss and +0.06 at ff
+* (signoff sim).
 tran 4p 5n 0 4p
 meas tran supply find v(vdd) at=1n
 let half = supply / 2

@@ -50,7 +50,8 @@ cc0 count0 0 0.5f
 
 * The TSPC flip-flops float at DC, so the run starts from zero without an operating point.
 * 3 ps, 74 steps a cycle at 4.5 GHz. At ff the model returned NaN at 0.15 ns with 5 ps and at 15 ns with
-* 4 ps, and ngspice stopped (timestep too small).
+* 4 ps, and ngspice stopped (timestep too small). Against 2 ps and the 140 ns run, held_level_min_pct moved
+* from 97.26 to 97.23 and period_mod1_cycles from 17.001 to 17.000 (tt, signoff sim).
 .tran 3p 127n 0 3p uic
 
 .control

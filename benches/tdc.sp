@@ -19,8 +19,8 @@ Xtdc vdd 0 en fb state8 state7 state6 state5 state4 state3 state2 state1 state0
 .options rshunt=1e9
 
 .control
-* 3 ps, 50 steps of the ring's cycle at ff, moved the stage delay by +0.3% against 2 ps (tt, 10.639 and 10.603
-* ps, signoff sim), and 2 ps moved it by 0.5% against 1 ps.
+* 3 ps, 50 steps of the ring's cycle at ff. Against 2 ps it moved the stage delay from 10.603, 14.44 and 8.21 ps
+* to 10.640, 14.461 and 8.261 ps at tt, ss and ff (signoff sim), and 2 ps moved it by 0.5% against 1 ps.
 tran 3p 22n 0 3p
 meas tran supply find v(vdd) at=1n
 

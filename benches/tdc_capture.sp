@@ -24,7 +24,8 @@ Xtdc vdd 0 en fb state8 state7 state6 state5 state4 state3 state2 state1 state0
 
 .control
 * 4 ps between the combs, 47 steps a ring cycle at tt and 37 at ff. Coarser steps made the model return NaN
-* while fb was low, at 15 ns with 5 ps at ff and at 17.7 ns with 8 ps at tt. The last capture is read at
+* while fb was low, at 15 ns with 5 ps at ff and at 17.7 ns with 8 ps at tt. Against 2 ps the stage delay read
+* here rose 0.8% at tt, and the worst miss was 0.00, 0.88 and 1.71 stages at tt, ss and ff against 1.25 at tt. The last capture is read at
 * 195 ns, and only the vectors read are kept.
 save v(vdd) v(xtdc.n4) v(state8) v(state7) v(state6) v(state5) v(state4) v(state3) v(state2) v(state1) v(state0)
 save v(count_a4) v(count_a3) v(count_a2) v(count_a1) v(count_a0) v(count_b4) v(count_b3) v(count_b2) v(count_b1) v(count_b0)
