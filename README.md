@@ -121,7 +121,7 @@ loaded):
 |---|---|---|---|
 | loop | 41.7 | 26.4 | settling run at up to 10 ps with truncation control, one port curve in the presets, shorter warm-up segments |
 | vco, with pushing and regulator noise | 31.3 | 14.7 | one tuning serves the band table, Kvp, pushing and the regulator's noise |
-| model | 13.0 | 6 to 8 | oscillator runs in three transients at 4 ps, the search's TDC library built once |
+| model | 13.0 | 5.0 | oscillator runs in three transients at 4 ps, the search's TDC library built once |
 | tdc_capture, tdc, divider, prescaler, buffer | 29.8 | 27.8 | combs of 4 ps points after each edge, 3 to 4 ps steps between; the Newton iterations fell to 0.5 to 0.7 of before, but these runs had twice the load |
 | pump_settle, bbpd, pfd, pump_seeds, vcm_pulse, regulator_startup, bias, regulator, pump_follower | 40.8 | 8.0 | breakpoint grid over each edge, 15 pump cycles, KLU |
 | `make test` | 11.0 | 3.3 | the behavioural loop's runs left to `make model-cal` and the model bench |
