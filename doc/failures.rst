@@ -492,3 +492,13 @@ NaN from the device model at coarse steps
 Divider edge loop on a short run
    After a run cut short the divider deck's fb-edge loop never ended, as its measure kept failing. Fix: the loop
    stops at the vector's length.
+
+Decks run outside signoff
+   Bench decks end in ``shell sh $ROOT/veesample/cpu_time.sh``, and only signoff fills in ``$ROOT``, so the
+   model bench's stage-delay run and the tests that take a bench's control section failed. Fix: the model bench
+   runs a control section of its own, and those tests set ROOT.
+
+Loaded ring runs at 4 ps
+   Runs failed with "Timestep too small" when the stop time fell on a multiple of the step, and at ss vreg still
+   fell 0.13 mV/ns 13 ns after the start. Fix: runs end half a step past the last segment and draw the ring's
+   running load from the regulator at the operating point, so they settle within 0.1 MHz by 2.5 ns.
