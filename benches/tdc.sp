@@ -4,13 +4,14 @@ TDC stage delay, captured codes and gating
 
 * SUPPLY AND DRIVE
 * en and fb carry the capture bench's combs, points 4 ps apart for 32 ps after each edge, which hold the step
-* under 2 ps while the capture clock switches.
+* under 2 ps while the capture clock switches. fb runs at the capture bench's 2.4 ns period. en stays high to
+* 14.2 ns, past the 50th ring cycle at ss (13.3 ns), and the gated span from 15.2 ns holds an fb rise and fall.
 Vdd vdd 0 {vdd}
 Ven en 0 pwl(0 0 300p 0 320p {vdd} 324p {vdd} 328p {vdd} 332p {vdd} 336p {vdd} 340p {vdd}
-+ 344p {vdd} 348p {vdd} 352p {vdd} 18n {vdd} 18.02n 0
-+ 18024p 0 18028p 0 18032p 0 18036p 0 18040p 0 18044p 0 18048p 0 18052p 0)
++ 344p {vdd} 348p {vdd} 352p {vdd} 14.2n {vdd} 14.22n 0
++ 14224p 0 14228p 0 14232p 0 14236p 0 14240p 0 14244p 0 14248p 0 14252p 0)
 Vfb fb 0 pwl(0 0 20p {vdd} 24p {vdd} 28p {vdd} 32p {vdd} 36p {vdd} 40p {vdd} 44p {vdd} 48p {vdd} 52p {vdd}
-+ 2000p {vdd} 2020p 0 2024p 0 2028p 0 2032p 0 2036p 0 2040p 0 2044p 0 2048p 0 2052p 0 4000p 0) r=0 td=1n
++ 2020p {vdd} 2040p 0 2044p 0 2048p 0 2052p 0 2056p 0 2060p 0 2064p 0 2068p 0 2072p 0 2400p 0) r=0 td=1n
 
 Xtdc vdd 0 en fb state8 state7 state6 state5 state4 state3 state2 state1 state0
 + count_a4 count_a3 count_a2 count_a1 count_a0 count_b4 count_b3 count_b2 count_b1 count_b0 tdc
@@ -21,7 +22,7 @@ Xtdc vdd 0 en fb state8 state7 state6 state5 state4 state3 state2 state1 state0
 .control
 * 3 ps, 50 steps of the ring's cycle at ff. Against 2 ps it moved the stage delay from 10.603, 14.44 and 8.21 ps
 * to 10.640, 14.461 and 8.261 ps at tt, ss and ff (signoff sim), and 2 ps moved it by 0.5% against 1 ps.
-tran 3p 22n 0 3p
+tran 3p 17.5n 0 3p
 meas tran supply find v(vdd) at=1n
 
 * STAGE DELAY
@@ -35,7 +36,7 @@ echo "stage_delay_ps = $&stage_delay_ps"
 let last = 0
 let capture = 0
 while capture lt 5
-  let read = 3e-9 + capture * 4e-9
+  let read = 3e-9 + capture * 2.4e-9
   meas tran s0 find v(state0) at=$&read
   meas tran s1 find v(state1) at=$&read
   meas tran s2 find v(state2) at=$&read
@@ -97,10 +98,10 @@ while capture lt 5
 end
 
 * GATED OFF
-meas tran ring_high max v(xtdc.n4) from=19n to=22n
-meas tran ring_low min v(xtdc.n4) from=19n to=22n
-meas tran clock_high max v(xtdc.cap) from=19n to=22n
-meas tran supply_current avg i(Vdd) from=19n to=22n
+meas tran ring_high max v(xtdc.n4) from=15.2n to=17.5n
+meas tran ring_low min v(xtdc.n4) from=15.2n to=17.5n
+meas tran clock_high max v(xtdc.cap) from=15.2n to=17.5n
+meas tran supply_current avg i(Vdd) from=15.2n to=17.5n
 let ring_swing_off_mv = (ring_high - ring_low) * 1e3
 let capture_clock_off_mv = clock_high * 1e3
 let idd_off_ua = -supply_current * 1e6

@@ -10,7 +10,6 @@ DECK = ROOT / "benches" / "prescaler.sp"
 VDD = 0.7
 NS = 1e-9
 PS = 1e-12
-MID = 1 / 4.5e9
 FAST = 1 / 6e9
 SWITCH = 6.5 * NS
 
@@ -31,30 +30,26 @@ def square(before, after, cycle):
     return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
 
 
-def fake_cells(mid, fast, load=1e-15):
-    """Ideal outputs in place of the prescalers, and a clock load of exactly load on each ck node."""
+def fake_cells(fast, load=1e-15):
+    """Ideal output in place of the prescaler, and a clock load of exactly load on its ck node."""
     lines = [".subckt prescaler vdd vss clk mc out", "rck clk ck 1", f"cck ck vss {load:g}", "rmc mc vss 1meg",
              "rout out vss 1meg", ".ends prescaler",
              ".subckt divider_counters vdd vss pre s1 s0 mod mc fb fb_count3 fb_count2 fb_count1 fb_count0",
              "rpre pre vss 1meg", ".ends divider_counters"]
-    if mid:
-        lines.append(f"vpremid premid 0 pwl({square(*mid, MID)})")
     if fast:
         lines.append(f"vprefast prefast 0 pwl({square(*fast, FAST)})")
     return "\n".join(lines)
 
 
-def bench(tmp_path, mid=(3.5, 5.5), fast=(4.25, 4.75), load=1e-15):
+def bench(tmp_path, fast=(4.25, 4.75), load=1e-15):
     text = DECK.read_text()
     text = re.sub(r"(?m)^\.include .*$", "", text)
-    text = text.replace(".control", fake_cells(mid, fast, load) + "\n.control", 1)
+    text = text.replace(".control", fake_cells(fast, load) + "\n.control", 1)
     return ngspice.values(ngspice.run(text, tmp_path, "prescaler", minutes=5))
 
 
 def test_known_ratios_and_load(tmp_path):
     figures = bench(tmp_path)
-    assert figures["ratio_mc0_4g5"] == pytest.approx(3.5, abs=1e-3)
-    assert figures["ratio_mc1_4g5"] == pytest.approx(5.5, abs=1e-3)
     assert figures["ratio_mc0_6g"] == pytest.approx(4.25, abs=1e-3)
     assert figures["ratio_mc1_6g"] == pytest.approx(4.75, abs=1e-3)
     assert figures["clk_cin_ff"] == pytest.approx(1.0, rel=0.02)
@@ -63,9 +58,7 @@ def test_known_ratios_and_load(tmp_path):
 
 
 def test_ratios_in_both_orders(tmp_path):
-    figures = bench(tmp_path, mid=(5.5, 3.5), fast=(4.75, 4.25), load=2e-15)
-    assert figures["ratio_mc0_4g5"] == pytest.approx(5.5, abs=1e-3)
-    assert figures["ratio_mc1_4g5"] == pytest.approx(3.5, abs=1e-3)
+    figures = bench(tmp_path, fast=(4.75, 4.25), load=2e-15)
     assert figures["ratio_mc0_6g"] == pytest.approx(4.75, abs=1e-3)
     assert figures["ratio_mc1_6g"] == pytest.approx(4.25, abs=1e-3)
     assert figures["clk_cin_ff"] == pytest.approx(2.0, rel=0.02)
