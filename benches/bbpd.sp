@@ -108,8 +108,9 @@ end
 
 * OFFSET
 * Bisection on delta for the edge where early flips, once from each previous state of early, from the bounds
-* that the edge runs found and down to 0.09 fs, the width that 16 halvings of +/-3 ps left: 12 halvings from
-* +/-0.1 ps. A bisection that ends against an end of its bracket, where the flip lies outside, gives no offset.
+* that the edge runs found and down to 1 fs: 8 halvings from +/-0.1 ps. The balance point is then known to
+* 0.4 fs, which moves the decision time 0.01 ps off it by 0.14 ps, as it grows 7.8 ps a decade of delta (tt).
+* A bisection that ends against an end of its bracket, where the flip lies outside, gives no offset.
 let bracket_low_ps = lead_bound*1e12
 let bracket_high_ps = lag_bound*1e12
 echo "bracket_low_ps = $&bracket_low_ps"
@@ -118,7 +119,7 @@ let outside = 0
 foreach start -200p 200p
   let low = lead_bound
   let high = lag_bound
-  while (high - low) > 0.0916e-15
+  while (high - low) > 1e-15
     let middle = (low + high)/2
     set middle = "$&middle"
     alterparam delta = $middle

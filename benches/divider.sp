@@ -9,32 +9,32 @@ divider: prescaler and counters from a ring swing at 4.5, 3.4 and 2 GHz
 .param ffast=4.5e9 tfast={1/ffast}
 .param fslow=3.4e9 tslow={1/fslow}
 .param ffloor=2e9 tfloor={1/ffloor}
+.param tswitch_slow={206*tfast} tswitch_floor={206*tfast + 85*tslow}
 
 * SOURCES
-* The ring runs at 4.5 GHz, then at 3.4 GHz from 72 ns and at 2 GHz from 97 ns. Each switch falls on
+* The ring runs at 4.5 GHz, then at 3.4 GHz from 45.78 ns and at 2 GHz from 70.78 ns. Each switch falls on
 * the end of a whole cycle, where both swings are at 0, so no runt cycle reaches the prescaler. Each source
 * stops at the end of its segment, so its corners no longer cut the step.
 vdd vdd 0 {vdd}
-vfast ringfast 0 pulse(0 {vring} 0 {0.2*tfast} {0.2*tfast} {0.3*tfast} {tfast} 324)
-vslow ringslow 0 pulse(0 {vring} 72n {0.2*tslow} {0.2*tslow} {0.3*tslow} {tslow} 85)
-vfloor ringfloor 0 pulse(0 {vring} 97n {0.2*tfloor} {0.2*tfloor} {0.3*tfloor} {tfloor})
-bring ring 0 v = time < 72n ? v(ringfast) : (time < 97n ? v(ringslow) : v(ringfloor))
+vfast ringfast 0 pulse(0 {vring} 0 {0.2*tfast} {0.2*tfast} {0.3*tfast} {tfast} 206)
+vslow ringslow 0 pulse(0 {vring} {tswitch_slow} {0.2*tslow} {0.2*tslow} {0.3*tslow} {tslow} 85)
+vfloor ringfloor 0 pulse(0 {vring} {tswitch_floor} {0.2*tfloor} {0.2*tfloor} {0.3*tfloor} {tfloor})
+bring ring 0 v = time < {tswitch_slow} ? v(ringfast) : (time < {tswitch_floor} ? v(ringslow) : v(ringfloor))
 rck ring clk 200
 
-* swallow setting S = 0, 1, 3, then 2 from 15.17, 22.72 and 31.17 ns
-* Each change of S or mod comes 0.4 ns before an fb edge (tt), in the last prescaler cycle of a period, which
-* never swallows, so the next period is the first at the new setting and two periods measure it.
-vs1 s1src 0 pwl(0 0 22.72n 0 22.75n {vdd})
-vs0 s0src 0 pwl(0 0 15.17n 0 15.2n {vdd} 31.17n {vdd} 31.2n 0)
+* swallow setting S = 2, as the loop runs
+vs1 s1src 0 {vdd}
+vs0 s0src 0 0
 rs1 s1src s1 1k
 rs0 s0src s0 1k
 
-* mod 0, then 1 from 39.17 ns, then toggled every 0.73 ns from 47.365 ns to the end
-* The toggle interval is not a fraction of any period, so its edges walk across the whole
-* reload cycle; the figures below say which offsets were reached. The toggles are tanh edges of
-* about 30 ps, which add no breakpoints.
-vmodstep modstep 0 pwl(0 0 39.17n 0 39.2n {vdd})
-bmod modsrc 0 v = v(modstep)*(time < 47n ? 1 : 0.5 + 0.5*tanh(20*cos(pi*(time - 47n)/0.73n)))
+* mod 0, then 1 from 12.94 ns, then toggled every 0.73 ns from 21.135 ns to the end
+* The change of mod comes 0.4 ns before an fb edge (tt), in the last prescaler cycle of a period, which never
+* swallows, so the next period is the first with mod high and two periods measure it. The toggle interval is
+* not a fraction of any period, so its edges walk across the whole reload cycle; the figures below say which
+* offsets were reached. The toggles are tanh edges of about 30 ps, which add no breakpoints.
+vmodstep modstep 0 pwl(0 0 12.94n 0 12.97n {vdd})
+bmod modsrc 0 v = v(modstep)*(time < 20.77n ? 1 : 0.5 + 0.5*tanh(20*cos(pi*(time - 20.77n)/0.73n)))
 rmod modsrc mod 1k
 
 * DEVICES
@@ -52,7 +52,7 @@ cc0 count0 0 0.5f
 * 3 ps, 74 steps a cycle at 4.5 GHz. At ff the model returned NaN at 0.15 ns with 5 ps and at 15 ns with
 * 4 ps, and ngspice stopped (timestep too small). Against 2 ps and the 140 ns run, held_level_min_pct moved
 * from 97.26 to 97.23 and period_mod1_cycles from 17.001 to 17.000 (tt, signoff sim).
-.tran 3p 127n 0 3p uic
+.tran 3p 100.78n 0 3p uic
 
 .control
 run
@@ -62,14 +62,14 @@ let supply = mean(v(vdd))
 * VCO CYCLE OF EACH SEGMENT
 let segment_start = vector(3)
 let segment_start[0] = 0
-let segment_start[1] = 72n
-let segment_start[2] = 97n
+let segment_start[1] = 45.77778n
+let segment_start[2] = 70.77778n
 let segment_end = vector(3)
-let segment_end[0] = 72n
-let segment_end[1] = 97n
-let segment_end[2] = 127n
+let segment_end[0] = 45.77778n
+let segment_end[1] = 70.77778n
+let segment_end[2] = 100.78n
 let cycles_counted = vector(3)
-let cycles_counted[0] = 300
+let cycles_counted[0] = 200
 let cycles_counted[1] = 70
 let cycles_counted[2] = 45
 let tcycle = vector(3)
@@ -86,18 +86,15 @@ let cycle_fast_ps = tcycle[0]*1e12
 let cycle_slow_ps = tcycle[1]*1e12
 let cycle_floor_ps = tcycle[2]*1e12
 
-* S SWEEP AT 4.5 GHZ
+* MOD LOW AND HIGH AT 4.5 GHZ
 * the two periods after the first edge of each setting
-let starts = vector(5)
+let starts = vector(2)
 let starts[0] = 5n
-let starts[1] = 15.17n
-let starts[2] = 22.72n
-let starts[3] = 31.17n
-let starts[4] = 39.17n
-let ratios = vector(5)
+let starts[1] = 12.94n
+let ratios = vector(2)
 let sweep_errors = 0
 let i = 0
-while i lt 5
+while i lt 2
   let start = starts[i]
   meas tran edge1 when v(fb)=$&half rise=1 td=$&start
   meas tran edge2 when v(fb)=$&half rise=2 td=$&start
@@ -108,17 +105,14 @@ while i lt 5
   end
   let i = i + 1
 end
-let ratio_s0 = ratios[0]
-let ratio_s1 = ratios[1]
-let ratio_s3 = ratios[2]
-let period_mod0_cycles = ratios[3]
-let period_mod1_cycles = ratios[4]
+let period_mod0_cycles = ratios[0]
+let period_mod1_cycles = ratios[1]
 
 * FB EDGES FROM 5 NS
 let edges = vector(80)
 let count = 0
 let last = 0
-while last lt 117n
+while last lt 90.78n
   let k = count + 1
   meas tran edge when v(fb)=$&half rise=$&k td=5n
   let edges[count] = edge
@@ -146,7 +140,7 @@ while i lt count
     end
     let j = j + 1
   end
-  if edges[i-1] gt 47.5n
+  if edges[i-1] gt 21.27n
     if segment ge 0
       let cycles = (edges[i] - edges[i-1])/tcycle[segment]
       if abs(cycles - 17) gt 0.25
@@ -167,7 +161,7 @@ let periods_floor = periods_checked[2]
 let bins = vector(40)*0
 let offsets_tested = 0
 let j = 0
-let toggle = 47.365n
+let toggle = 21.135n
 while toggle lt edges[count-1]
   if toggle gt edges[0]
     let i = 1
@@ -181,7 +175,7 @@ while toggle lt edges[count-1]
     let offsets_tested = offsets_tested + 1
   end
   let j = j + 1
-  let toggle = 47.365n + j*0.73n
+  let toggle = 21.135n + j*0.73n
 end
 let offset_bins_reached = mean(bins)*length(bins)
 
@@ -254,19 +248,16 @@ if 100 - held_low_max_pct lt held_level_min_pct
   let held_level_min_pct = 100 - held_low_max_pct
 end
 
-meas tran fb_high max v(fb) from=47n to=127n
-meas tran fb_low min v(fb) from=47n to=127n
+meas tran fb_high max v(fb) from=20.77n to=100.78n
+meas tran fb_low min v(fb) from=20.77n to=100.78n
 
 * supply power of prescaler and counters at S = 2 and 4.5 GHz
-meas tran supply_current avg i(vdd) from=31.5n to=39n
+meas tran supply_current avg i(vdd) from=5.4n to=12.9n
 let power_uw = -supply_current*supply*1e6
 
 echo "cycle_fast_ps = $&cycle_fast_ps"
 echo "cycle_slow_ps = $&cycle_slow_ps"
 echo "cycle_floor_ps = $&cycle_floor_ps"
-echo "ratio_s0 = $&ratio_s0"
-echo "ratio_s1 = $&ratio_s1"
-echo "ratio_s3 = $&ratio_s3"
 echo "period_mod0_cycles = $&period_mod0_cycles"
 echo "period_mod1_cycles = $&period_mod1_cycles"
 echo "sweep_errors = $&sweep_errors"

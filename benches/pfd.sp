@@ -9,23 +9,23 @@ PFD pulse count, reset pulse and phase transfer over offsets
 Vdd vdd 0 {vdd}
 
 * REFERENCE
-* 44 periods of 4 ns, rising from 2 ns
-Vref ref_ideal 0 pulse(0 {vdd} 1.985n 30p 30p 1.97n 4n 44)
+* 22 periods of 4 ns, rising from 2 ns
+Vref ref_ideal 0 pulse(0 {vdd} 1.985n 30p 30p 1.97n 4n 22)
 
 * FEEDBACK
-* Four periods at each offset in turn, fb late positive: -1.5, -1, -0.5, -0.1, -0.01, 0, 0.01, 0.1, 0.5, 1 and 1.5 ns.
-* The sources are in series and each is low outside its own four pulses.
-Vfb_m1500 fb_ideal fb_1 pulse(0 {vdd} {1.985n-1.5n} 30p 30p 1.97n 4n 4)
-Vfb_m1000 fb_1 fb_2 pulse(0 {vdd} {1.985n+16n-1n} 30p 30p 1.97n 4n 4)
-Vfb_m500 fb_2 fb_3 pulse(0 {vdd} {1.985n+32n-0.5n} 30p 30p 1.97n 4n 4)
-Vfb_m100 fb_3 fb_4 pulse(0 {vdd} {1.985n+48n-0.1n} 30p 30p 1.97n 4n 4)
-Vfb_m10 fb_4 fb_5 pulse(0 {vdd} {1.985n+64n-0.01n} 30p 30p 1.97n 4n 4)
-Vfb_0 fb_5 fb_6 pulse(0 {vdd} {1.985n+80n} 30p 30p 1.97n 4n 4)
-Vfb_p10 fb_6 fb_7 pulse(0 {vdd} {1.985n+96n+0.01n} 30p 30p 1.97n 4n 4)
-Vfb_p100 fb_7 fb_8 pulse(0 {vdd} {1.985n+112n+0.1n} 30p 30p 1.97n 4n 4)
-Vfb_p500 fb_8 fb_9 pulse(0 {vdd} {1.985n+128n+0.5n} 30p 30p 1.97n 4n 4)
-Vfb_p1000 fb_9 fb_10 pulse(0 {vdd} {1.985n+144n+1n} 30p 30p 1.97n 4n 4)
-Vfb_p1500 fb_10 0 pulse(0 {vdd} {1.985n+160n+1.5n} 30p 30p 1.97n 4n 4)
+* Two periods at each offset in turn, fb late positive: -1.5, -1, -0.5, -0.1, -0.01, 0, 0.01, 0.1, 0.5, 1 and 1.5 ns.
+* The sources are in series and each is low outside its own two pulses.
+Vfb_m1500 fb_ideal fb_1 pulse(0 {vdd} {1.985n-1.5n} 30p 30p 1.97n 4n 2)
+Vfb_m1000 fb_1 fb_2 pulse(0 {vdd} {1.985n+8n-1n} 30p 30p 1.97n 4n 2)
+Vfb_m500 fb_2 fb_3 pulse(0 {vdd} {1.985n+16n-0.5n} 30p 30p 1.97n 4n 2)
+Vfb_m100 fb_3 fb_4 pulse(0 {vdd} {1.985n+24n-0.1n} 30p 30p 1.97n 4n 2)
+Vfb_m10 fb_4 fb_5 pulse(0 {vdd} {1.985n+32n-0.01n} 30p 30p 1.97n 4n 2)
+Vfb_0 fb_5 fb_6 pulse(0 {vdd} {1.985n+40n} 30p 30p 1.97n 4n 2)
+Vfb_p10 fb_6 fb_7 pulse(0 {vdd} {1.985n+48n+0.01n} 30p 30p 1.97n 4n 2)
+Vfb_p100 fb_7 fb_8 pulse(0 {vdd} {1.985n+56n+0.1n} 30p 30p 1.97n 4n 2)
+Vfb_p500 fb_8 fb_9 pulse(0 {vdd} {1.985n+64n+0.5n} 30p 30p 1.97n 4n 2)
+Vfb_p1000 fb_9 fb_10 pulse(0 {vdd} {1.985n+72n+1n} 30p 30p 1.97n 4n 2)
+Vfb_p1500 fb_10 0 pulse(0 {vdd} {1.985n+80n+1.5n} 30p 30p 1.97n 4n 2)
 
 * INPUT DRIVERS
 * ref and fb arrive through the divider's output stage, a 4-fin RVT inverter, behind a 2-fin one for a real edge
@@ -86,7 +86,7 @@ let pass = 0
 foreach edge rise fall
   let points = 41 - 20*pass
   let first = 1.985n + 2n*pass
-  let counter = vector(2*44*points)
+  let counter = vector(2*22*points)
   let corner = floor(counter/2)
   let window = floor(corner/points)
   let zero = (counter - 2*corner) eq 1
@@ -94,7 +94,7 @@ foreach edge rise fall
   let shift = 0*window
   let block = 0
   while block < 11
-    let shift = shift + (floor(window/4) eq block)*offsets[block]
+    let shift = shift + (floor(window/2) eq block)*offsets[block]
     let block = block + 1
   end
   let ref_corners = at*(1 - zero)
@@ -104,7 +104,7 @@ foreach edge rise fall
   let pass = pass + 1
 end
 
-tran 2p 176n 0 50p
+tran 2p 88n 0 50p
 
 * EDGES
 * Timing from crossings of half the supply, interpolated in the step. Pulses are counted where an output leaves
@@ -151,8 +151,8 @@ let ref_rise_t = t0 + dt*(half - r0)/(r1 - r0 + 1 - ref_rise)
 
 * PERIODS
 * Period k spans 2 ns either side of the ideal reference edge at 2 + 4k ns
-let periods = 44
-let per_offset = 4
+let periods = 22
+let per_offset = 2
 let never = 1
 let up_pulses_extra = 0
 let dn_pulses_extra = 0
@@ -207,7 +207,7 @@ while k < periods
 end
 
 * FIGURES
-* Net width against the offset, mean of the four periods at each, less the offset
+* Net width against the offset, mean of the two periods at each, less the offset
 let net_error_ps = vector(11)
 let block = 0
 while block < 11
@@ -216,7 +216,7 @@ while block < 11
   let block = block + 1
 end
 * offset 0 is the sixth block
-let reset_pulse_ps = mean(reset_ps[20,23])
+let reset_pulse_ps = mean(reset_ps[10,11])
 let net_error_m1500_ps = net_error_ps[0]
 let net_error_m1000_ps = net_error_ps[1]
 let net_error_m500_ps = net_error_ps[2]

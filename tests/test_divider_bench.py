@@ -10,7 +10,7 @@ DECK = ROOT / "benches" / "divider.sp"
 VDD = 0.7
 NS = 1e-9
 PS = 1e-12
-SEGMENTS = [(72 * NS, 1 / 4.5e9), (97 * NS, 1 / 3.4e9), (1.0, 1 / 2e9)]
+SEGMENTS = [(206 / 4.5e9, 1 / 4.5e9), (206 / 4.5e9 + 85 / 3.4e9, 1 / 3.4e9), (1.0, 1 / 2e9)]
 HELD = ["g0", "g0b", "g1", "g1b", "g2", "g2b", "g3", "g3b", "modb", "modr"]
 
 
@@ -21,7 +21,7 @@ def cycle_at(time):
 def fb_edges(long_period_at=None):
     """Rising fb edges 18 VCO cycles apart, or 19 for the period that starts at long_period_at."""
     edges = [2 * NS]
-    while edges[-1] < 126 * NS:
+    while edges[-1] < 100 * NS:
         cycles = 19 if long_period_at is not None and abs(edges[-1] - long_period_at) < 1 * PS else 18
         edges.append(edges[-1] + cycles * cycle_at(edges[-1]))
     return edges
@@ -107,8 +107,8 @@ def test_quiet_levels_and_counts(tmp_path):
 def test_worst_of_high_dip_and_low_bump(tmp_path, high, low, worst):
     edges = fb_edges()
     held = quiet_nodes(edges)
-    held["g2"] = with_pulse(held["g2"], 100 * NS, high * VDD)
-    held["g2b"] = with_pulse(held["g2b"], 60 * NS, low * VDD)
+    held["g2"] = with_pulse(held["g2"], 80 * NS, high * VDD)
+    held["g2b"] = with_pulse(held["g2b"], 40 * NS, low * VDD)
     figures = bench(tmp_path, held, edges)
     assert figures["held_high_min_pct"] == pytest.approx(100 * high, abs=0.5)
     assert figures["held_low_max_pct"] == pytest.approx(100 * low, abs=0.5)
@@ -118,14 +118,14 @@ def test_worst_of_high_dip_and_low_bump(tmp_path, high, low, worst):
 def test_dip_at_an_edge_counts_only_when_held(tmp_path):
     edges = fb_edges()
     held = quiet_nodes(edges)
-    held["modr"] = with_pulse(held["modr"], edges[20] + 20 * PS, 0.5 * VDD)
+    held["modr"] = with_pulse(held["modr"], edges[17] + 20 * PS, 0.5 * VDD)
     assert bench(tmp_path, held, edges)["held_level_min_pct"] == pytest.approx(50, abs=0.5)
 
 
 def test_long_period_and_skipped_code(tmp_path):
-    edges = fb_edges(long_period_at=fb_edges()[24])
+    edges = fb_edges(long_period_at=fb_edges()[14])
     counts = [gray(k % 16) for k in range(len(edges))]
-    counts[15:] = [gray((k + 1) % 16) for k in range(15, len(edges))]
+    counts[10:] = [gray((k + 1) % 16) for k in range(10, len(edges))]
     figures = bench(tmp_path, edges=edges, counts=counts)
     assert figures["bad_periods"] == 1
     assert figures["gray_errors"] == 1

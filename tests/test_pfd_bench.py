@@ -6,11 +6,11 @@ from veesample.ngspice import ROOT, SimulationError, run, values
 BENCH = ROOT / "benches" / "pfd.sp"
 VDD = 0.7
 OFFSETS_PS = [-1500, -1000, -500, -100, -10, 0, 10, 100, 500, 1000, 1500]
-PER_OFFSET = 4
+PER_OFFSET = 2
 PERIOD_PS = 4000
 FIRST_EDGE_PS = 2000
 EDGE_PS = 20
-STOP_PS = 176000
+STOP_PS = 88000
 
 
 def measurement():
@@ -112,35 +112,35 @@ def test_counts_stay_whole_over_a_long_record(tmp_path):
 
 def test_second_pair_after_each_edge_is_counted(tmp_path):
     up, dn = ideal_pulses()
-    for period in range(20, 24):
+    for period in range(10, 12):
         edge = FIRST_EDGE_PS + PERIOD_PS * period
         up[period].append((edge + 1570, edge + 1670))
         dn[period].append((edge + 1570, edge + 1640))
     figures = measure(tmp_path, up, dn)
-    assert figures["up_pulses_extra"] == 4
-    assert figures["dn_pulses_extra"] == 4
+    assert figures["up_pulses_extra"] == 2
+    assert figures["dn_pulses_extra"] == 2
     assert figures["missing_pulses"] == 0
     assert figures["net_error_0_ps"] == pytest.approx(30, abs=0.01)
 
 
 def test_wrong_sign_pulse_cuts_the_net_width(tmp_path):
     up, dn = ideal_pulses()
-    for period in range(36, 40):
+    for period in range(18, 20):
         edge = FIRST_EDGE_PS + PERIOD_PS * period
         dn[period].append((edge + 1500, edge + 1938))
     figures = measure(tmp_path, up, dn)
-    assert figures["dn_pulses_extra"] == 4
+    assert figures["dn_pulses_extra"] == 2
     assert figures["up_pulses_extra"] == 0
     assert figures["net_error_p1000_ps"] == pytest.approx(-438, abs=0.01)
 
 
 def test_runt_is_counted(tmp_path):
     up, dn = ideal_pulses()
-    for period in range(40, 44):
+    for period in range(20, 22):
         edge = FIRST_EDGE_PS + PERIOD_PS * period
         up[period].append((edge + 1700, edge + 1800, 0.25))
     figures = measure(tmp_path, up, dn)
-    assert figures["up_pulses_extra"] == 4
+    assert figures["up_pulses_extra"] == 2
     assert figures["dn_pulses_extra"] == 0
     assert figures["missing_pulses"] == 0
     assert figures["net_error_p1500_ps"] == pytest.approx(0, abs=0.01)
@@ -148,11 +148,11 @@ def test_runt_is_counted(tmp_path):
 
 def test_pulse_held_across_a_period_boundary(tmp_path):
     up, dn = ideal_pulses()
-    edge = FIRST_EDGE_PS + PERIOD_PS * 15
-    up[15] = [(edge + 40, edge + 2400)]
+    edge = FIRST_EDGE_PS + PERIOD_PS * 7
+    up[7] = [(edge + 40, edge + 2400)]
     figures = measure(tmp_path, up, dn)
-    assert figures["net_error_m100_ps"] == pytest.approx((2000 - 75) / 4, abs=0.01)
-    assert figures["net_error_m10_ps"] == pytest.approx(400 / 4, abs=0.01)
+    assert figures["net_error_m100_ps"] == pytest.approx((2000 - 75) / 2, abs=0.01)
+    assert figures["net_error_m10_ps"] == pytest.approx(400 / 2, abs=0.01)
 
 
 def test_swapped_outputs_turn_the_sign(tmp_path):
@@ -168,7 +168,7 @@ def test_swapped_outputs_turn_the_sign(tmp_path):
 @pytest.mark.parametrize("first, last", [(30, 50), (50, 30)])
 def test_reset_pulse_extremes(tmp_path, first, last):
     def reset(period):
-        return first if period < 4 else last if period >= 40 else 40
+        return first if period < 2 else last if period >= 20 else 40
     figures = measure(tmp_path, *ideal_pulses(reset_ps=reset))
     assert figures["reset_pulse_min_ps"] == pytest.approx(30, abs=0.01)
     assert figures["reset_pulse_max_ps"] == pytest.approx(50, abs=0.01)
@@ -178,7 +178,7 @@ def test_reset_pulse_extremes(tmp_path, first, last):
 @pytest.mark.parametrize("first, last", [(40, 60), (60, 40)])
 def test_delay_worst(tmp_path, first, last):
     def delay(period):
-        return first if period < 4 else last if period >= 40 else 45
+        return first if period < 2 else last if period >= 20 else 45
     figures = measure(tmp_path, *ideal_pulses(delay_ps=delay))
     assert figures["delay_ref_up_ps"] == pytest.approx(60, abs=0.01)
 
@@ -188,7 +188,7 @@ def test_delay_worst(tmp_path, first, last):
 def test_missing_pulses_are_counted(tmp_path):
     up, dn = ideal_pulses()
     dn[5] = []
-    up[30] = []
+    up[15] = []
     figures = measure(tmp_path, up, dn)
     assert figures["missing_pulses"] == 2
     assert figures["up_pulses_extra"] == 0
@@ -198,7 +198,7 @@ def test_missing_pulses_are_counted(tmp_path):
 def test_silent_outputs_fail(tmp_path):
     up, dn = ideal_pulses()
     figures = measure(tmp_path, [[] for _ in up], dn)
-    assert figures["missing_pulses"] == 44
+    assert figures["missing_pulses"] == 22
     assert figures["delay_ref_up_ps"] > 1e9
 
 
