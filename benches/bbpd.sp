@@ -108,8 +108,8 @@ end
 
 * OFFSET
 * Bisection on delta for the edge where early flips, once from each previous state of early, from the bounds
-* that the edge runs found and down to 1 fs: 8 halvings from +/-0.1 ps. The balance point is then known to
-* 0.4 fs, which moves the decision time 0.01 ps off it by 0.14 ps, as it grows 7.8 ps a decade of delta (tt).
+* that the edge runs found and down to 1 fs: 8 halvings from +/-0.1 ps. Against 0.09 fs this moved the offset
+* by at most 0.2 fs and the decision times 0.01 ps off the balance point by at most 0.3 ps (ff, signoff sim).
 * A bisection that ends against an end of its bracket, where the flip lies outside, gives no offset.
 let bracket_low_ps = lead_bound*1e12
 let bracket_high_ps = lag_bound*1e12
