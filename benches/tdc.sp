@@ -3,9 +3,9 @@ TDC stage delay, captured codes and gating
 .include ../circuits/tdc.sp
 
 * SUPPLY AND DRIVE
-* en and fb carry the capture bench's combs, points 4 ps apart for 32 ps after each edge, which hold the step
-* under 2 ps while the capture clock switches. fb runs at the capture bench's 2.4 ns period. en stays high to
-* 14.2 ns, past the 50th ring cycle at ss (13.3 ns), and the gated span from 15.2 ns holds an fb rise and fall.
+* en and fb carry combs of points 4 ps apart for 32 ps after each edge, which hold the step under 2 ps while
+* the capture clock switches. fb runs at the capture bench's 2.4 ns period. en stays high to 14.2 ns, past the
+* 50th ring cycle at ss (13.3 ns), and the gated span from 15.2 ns holds an fb rise and fall.
 Vdd vdd 0 {vdd}
 Ven en 0 pwl(0 0 300p 0 320p {vdd} 324p {vdd} 328p {vdd} 332p {vdd} 336p {vdd} 340p {vdd}
 + 344p {vdd} 348p {vdd} 352p {vdd} 14.2n {vdd} 14.22n 0

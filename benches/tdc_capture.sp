@@ -7,29 +7,48 @@ TDC capture at 81 fb edges against the free-running ring
 * for the masters to follow, since nothing is read while it is low. Where a capture lands on the ring and the
 * counters depends on the period against the stage delay, not on its length, so 81 captures at 2.4 ns spread
 * over them as 81 at 4.05 ns did.
-* en and fb are written out point by point so that a comb of points 4 ps apart follows each edge for 32 ps.
-* The points hold the step under 2 ps while the capture clock and the flip-flops switch. Steps near 3 ps there
-* made the model return NaN (timestep too small) at ff, and without the combs a 4 ps step did so at tt.
 Vdd vdd 0 {vdd}
-Ven en 0 pwl(0 0 300p 0 320p {vdd} 324p {vdd} 328p {vdd} 332p {vdd} 336p {vdd} 340p {vdd}
-+ 344p {vdd} 348p {vdd} 352p {vdd})
-Vfb fb 0 pwl(0 0 20p {vdd} 24p {vdd} 28p {vdd} 32p {vdd} 36p {vdd} 40p {vdd} 44p {vdd} 48p {vdd} 52p {vdd}
-+ 2020p {vdd} 2040p 0 2044p 0 2048p 0 2052p 0 2056p 0 2060p 0 2064p 0 2068p 0 2072p 0 2400p 0) r=0 td=1n
+Ven en 0 pwl(0 0 300p 0 320p {vdd})
+Vfb fb 0 pwl(0 0 20p {vdd} 2020p {vdd} 2040p 0 2400p 0) r=0 td=1n
 
 Xtdc vdd 0 en fb state8 state7 state6 state5 state4 state3 state2 state1 state0
 + count_a4 count_a3 count_a2 count_a1 count_a0 count_b4 count_b3 count_b2 count_b1 count_b0 tdc
+
+* READERS
+* Each output drives a flop of the calibration datapath, 0.5 fF as the divider bench loads its counts. Left
+* bare, an output had only its own drains, and a Newton iterate there at the en edge went far enough off the
+* rails for the model to return NaN (8 ps steps, tt).
+Cstate8 state8 0 0.5f
+Cstate7 state7 0 0.5f
+Cstate6 state6 0 0.5f
+Cstate5 state5 0 0.5f
+Cstate4 state4 0 0.5f
+Cstate3 state3 0 0.5f
+Cstate2 state2 0 0.5f
+Cstate1 state1 0 0.5f
+Cstate0 state0 0 0.5f
+Ccount_a4 count_a4 0 0.5f
+Ccount_a3 count_a3 0 0.5f
+Ccount_a2 count_a2 0 0.5f
+Ccount_a1 count_a1 0 0.5f
+Ccount_a0 count_a0 0 0.5f
+Ccount_b4 count_b4 0 0.5f
+Ccount_b3 count_b3 0 0.5f
+Ccount_b2 count_b2 0 0.5f
+Ccount_b1 count_b1 0 0.5f
+Ccount_b0 count_b0 0 0.5f
 
 * The flip-flops' stored nodes float at the operating point, so they take a shunt as in the loop deck.
 .options rshunt=1e9
 
 .control
-* 4 ps between the combs, 47 steps a ring cycle at tt and 37 at ff. Coarser steps made the model return NaN
-* while fb was low, at 15 ns with 5 ps at ff and at 17.7 ns with 8 ps at tt. Against 2 ps the stage delay read
-* here rose 0.8% at tt, and the worst miss was 0.00, 0.88 and 1.71 stages at tt, ss and ff against 1.25 at tt. The last capture is read at
-* 195 ns, and only the vectors read are kept.
+* 5 ps, 38 steps a ring cycle at tt and 30 at ff. Against 4 ps with combs of 4 ps points after each edge, the
+* stage delay read here rose 0.7%, 0.3% and 1.2% at tt, ss and ff, and the worst miss went from 0.00, 0.88 and
+* 1.71 stages to 1.46, 1.57 and 1.00 (signoff sim). At 6 ps the model returned NaN at the en edge at ff. The
+* last capture is read at 195 ns, and only the vectors read are kept.
 save v(vdd) v(xtdc.n4) v(state8) v(state7) v(state6) v(state5) v(state4) v(state3) v(state2) v(state1) v(state0)
 save v(count_a4) v(count_a3) v(count_a2) v(count_a1) v(count_a0) v(count_b4) v(count_b3) v(count_b2) v(count_b1) v(count_b0)
-tran 4p 195n 0 4p
+tran 5p 195n 0 5p
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 
