@@ -15,9 +15,8 @@ Xtdc vdd 0 en fb state8 state7 state6 state5 state4 state3 state2 state1 state0
 + count_a4 count_a3 count_a2 count_a1 count_a0 count_b4 count_b3 count_b2 count_b1 count_b0 tdc
 
 * READERS
-* Each output drives a flop of the calibration datapath, 0.5 fF as the divider bench loads its counts. Left
-* bare, an output had only its own drains, and a Newton iterate there at the en edge went far enough off the
-* rails for the model to return NaN (8 ps steps, tt).
+* Each output drives a flop of the calibration datapath, 0.5 fF as the divider bench loads its counts. With
+* the outputs bare, 8 ps steps made the model return NaN at the en edge (tt), and with these loads they did not.
 Cstate8 state8 0 0.5f
 Cstate7 state7 0 0.5f
 Cstate6 state6 0 0.5f
