@@ -72,6 +72,12 @@ foreach edge -100p -10p -1p -0.1p 0.1p 1p 10p 100p
   reset
   alter @igrid[pwl] = corners
   tran 0.5p 8.95n 0 50p
+  * A transient stopped by too small a step still runs the lines below, so its end is checked.
+  let tend = time[length(time) - 1]
+  if tend < 8.95n * 0.999999
+    echo "error: the transient stopped at $&tend s"
+    quit 1
+  end
   meas tran decision trig v(ref) val=$half rise=2 targ v(early) val=$half td=5n cross=1
   meas tran held find v(early) at=8.95n
   let decision_ps = decision*1e12
@@ -127,6 +133,11 @@ foreach start -200p 200p
     reset
     alter @igrid[pwl] = corners
     tran 0.5p 8.95n 0 50p
+    let tend = time[length(time) - 1]
+    if tend < 8.95n * 0.999999
+      echo "error: the transient stopped at $&tend s"
+      quit 1
+    end
     meas tran held find v(early) at=8.95n
     let level = held/(2*$half)
     set level = "$&level"
@@ -173,6 +184,11 @@ alterparam prime = 200p
 reset
 alter @igrid[pwl] = corners
 tran 0.5p 8.95n 0 50p
+let tend = time[length(time) - 1]
+if tend < 8.95n * 0.999999
+  echo "error: the transient stopped at $&tend s"
+  quit 1
+end
 meas tran decision trig v(ref) val=$half rise=2 targ v(early) val=$half td=5n cross=1
 meas tran held find v(early) at=8.95n
 let decision_ps = decision*1e12
@@ -184,6 +200,11 @@ alterparam prime = -200p
 reset
 alter @igrid[pwl] = corners
 tran 0.5p 8.95n 0 50p
+let tend = time[length(time) - 1]
+if tend < 8.95n * 0.999999
+  echo "error: the transient stopped at $&tend s"
+  quit 1
+end
 meas tran decision trig v(ref) val=$half rise=2 targ v(early) val=$half td=5n cross=1
 meas tran held find v(early) at=8.95n
 let decision_ps = decision*1e12

@@ -17,6 +17,12 @@ Cload_n out_n 0 40f
 * 4 ps, 55 steps a cycle, moved duty_pct against 0.5 ps by 0.001 points at tt, -0.05 at ss and +0.06 at ff
 * (signoff sim).
 tran 4p 5n 0 4p
+* A transient stopped by too small a step still runs the lines below, so its end is checked.
+let tend = time[length(time) - 1]
+if tend < 5n * 0.999999
+  echo "error: the transient stopped at $&tend s"
+  quit 1
+end
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 let low = supply * 0.2

@@ -56,6 +56,12 @@ cc0 count0 0 0.5f
 
 .control
 run
+* A transient stopped by too small a step still runs the lines below, so its end is checked.
+let tend = time[length(time) - 1]
+if tend < 100.78n * 0.999999
+  echo "error: the transient stopped at $&tend s"
+  quit 1
+end
 let half = mean(v(vdd))/2
 let supply = mean(v(vdd))
 

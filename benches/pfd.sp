@@ -105,6 +105,12 @@ foreach edge rise fall
 end
 
 tran 2p 88n 0 50p
+* A transient stopped by too small a step still runs the lines below, so its end is checked.
+let tend = time[length(time) - 1]
+if tend < 88n * 0.999999
+  echo "error: the transient stopped at $&tend s"
+  quit 1
+end
 
 * EDGES
 * Timing from crossings of half the supply, interpolated in the step. Pulses are counted where an output leaves

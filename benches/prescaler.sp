@@ -32,6 +32,12 @@ xdfast vdd 0 prefast vdd 0 0 mcfast fbfast f3 f2 f1 f0 divider_counters
 * whole transient a second time after the control section had ended.
 .control
 run
+* A transient stopped by too small a step still runs the lines below, so its end is checked.
+let tend = time[length(time) - 1]
+if tend < 11.6n * 0.999999
+  echo "error: the transient stopped at $&tend s"
+  quit 1
+end
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 

@@ -102,6 +102,12 @@ print mismatch_c10_pct mismatch_c18_pct mismatch_c31_pct mismatch_pct
 
 * CHARGE IN THE THIRD CYCLE IN FC
 tran 1p 12.5n
+* A transient stopped by too small a step still runs the lines below, so its end is checked.
+let tend = time[length(time) - 1]
+if tend < 12.5n * 0.999999
+  echo "error: the transient stopped at $&tend s"
+  quit 1
+end
 meas tran q_lag integ i(vcharge_lag) from=8.2n to=12.2n
 meas tran q_zero integ i(vcharge_zero) from=8.2n to=12.2n
 let q_lag_fc = q_lag*1e15

@@ -44,6 +44,12 @@ echo "regulator_phase_margin_deg = $&phase_margin_deg"
 * Up to 50 ps a step: the regulator has no switching edge, and the step's figures moved by under 1 uV from
 * 5 ps steps (tt).
 tran 5p 60n 0 50p
+* A transient stopped by too small a step still runs the lines below, so its end is checked.
+let tend = time[length(time) - 1]
+if tend < 60n * 0.999999
+  echo "error: the transient stopped at $&tend s"
+  quit 1
+end
 meas tran vreg_v avg v(vreg) from=10n to=20n
 meas tran set_v avg v(xregulator.set) from=10n to=20n
 meas tran vreg_after_v avg v(vreg) from=50n to=60n

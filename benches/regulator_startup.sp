@@ -37,6 +37,12 @@ alter @igrid[pwl] = corners
 
 * START-UP
 tran 10p 3u 0 100p
+* A transient stopped by too small a step still runs the lines below, so its end is checked.
+let tend = time[length(time) - 1]
+if tend < 3u * 0.999999
+  echo "error: the transient stopped at $&tend s"
+  quit 1
+end
 
 * SETTLING
 * The final value is the average over the last 0.5 us, after the bypass has opened at every corner, and times

@@ -23,6 +23,12 @@ Xtdc vdd 0 en fb state8 state7 state6 state5 state4 state3 state2 state1 state0
 * 3 ps, 50 steps of the ring's cycle at ff. Against 2 ps it moved the stage delay from 10.603, 14.44 and 8.21 ps
 * to 10.640, 14.461 and 8.261 ps at tt, ss and ff (signoff sim), and 2 ps moved it by 0.5% against 1 ps.
 tran 3p 17.5n 0 3p
+* A transient stopped by too small a step still runs the lines below, so its end is checked.
+let tend = time[length(time) - 1]
+if tend < 17.5n * 0.999999
+  echo "error: the transient stopped at $&tend s"
+  quit 1
+end
 meas tran supply find v(vdd) at=1n
 
 * STAGE DELAY

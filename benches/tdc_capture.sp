@@ -48,6 +48,12 @@ Ccount_b0 count_b0 0 0.5f
 save v(vdd) v(xtdc.n4) v(state8) v(state7) v(state6) v(state5) v(state4) v(state3) v(state2) v(state1) v(state0)
 save v(count_a4) v(count_a3) v(count_a2) v(count_a1) v(count_a0) v(count_b4) v(count_b3) v(count_b2) v(count_b1) v(count_b0)
 tran 5p 195n 0 5p
+* A transient stopped by too small a step still runs the lines below, so its end is checked.
+let tend = time[length(time) - 1]
+if tend < 195n * 0.999999
+  echo "error: the transient stopped at $&tend s"
+  quit 1
+end
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 
