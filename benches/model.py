@@ -28,8 +28,9 @@ CHECK_WINDOW = 2000            # reference cycles, so the DAC's limit cycle move
 # so that each run's init file, header and cells copy, named by process id, is its own.
 WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
 # The search run is the bench's longest. At 10 ps the metric at tt, code 14 moved by 0.07% against the 5 ps of
-# the other calibration runs, against about 5% between neighbouring codes, and the run took a third less time.
-SEARCH_STEP = "10p"
+# the other calibration runs. At 20 ps the metrics of codes 18 to 13 at tt moved by -0.8 to +1.1% against 10 ps,
+# against about 6% between neighbouring codes, the search ended on the same code and the run took 38% less time.
+SEARCH_STEP = "20p"
 
 
 def folder():

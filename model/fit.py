@@ -7,8 +7,8 @@ from veesample import blocks, ngspice
 
 LOCK_FREQUENCY = linear.F0
 # Codes of the pump at vcm: every bit alone over code 16, and the ends. The mean current that the bit currents of
-# these give at every code agreed with that of all 22 codes within 0.02% at tt. The ends alone are run over the
-# swing, since the up current moved by 0.65 to 0.67% over it at every code (tt).
+# these give at every code agreed with that of all 22 codes within 0.02% at tt. The swing's figure is taken at the
+# ends, since the up current moved by 0.65 to 0.67% over it at every code (tt).
 PUMP_CODES = (10, 16, 17, 18, 20, 24, 31)
 SWING_CODES = (10, 31)
 # A 1 ps step moved the PFD's delay and reset by 0.02 and 0.05 ps against 0.5 ps (tt).
@@ -16,8 +16,9 @@ PFD_STEP = "1p"
 
 
 def pump_and_pfd(work):
-    swing = blocks.pump(work / "pump_swing", SWING_CODES, (-blocks.SWING, 0.0, blocks.SWING))
-    return blocks.pump(work / "pump", PUMP_CODES, (0.0,)), swing, blocks.pfd(work / "pfd", PFD_STEP)
+    """The pump at every code over the swing, in one DC sweep a code and side, and the PFD."""
+    pump = blocks.pump(work / "pump", PUMP_CODES, (-blocks.SWING, 0.0, blocks.SWING), sweep=True)
+    return pump, blocks.pfd(work / "pfd", PFD_STEP)
 
 
 def from_blocks(work, pool):
@@ -28,7 +29,7 @@ def from_blocks(work, pool):
     """
     side = pool.submit(pump_and_pfd, Path(work))
     oscillator = blocks.oscillator([LOCK_FREQUENCY, loop.CAL_FREQUENCY], work, pool)
-    pump, swing, pfd = side.result()
+    pump, pfd = side.result()
     resistor, crip = blocks.filter_values(ngspice.netlist().read_text(), float(ngspice.header_value("rscale")),
                                           float(ngspice.header_value("cscale")))
     at_vcm = list(pump["offsets_v"]).index(0.0)
@@ -67,8 +68,9 @@ def from_blocks(work, pool):
         row = list(pump["codes"]).index(code)
         figures[f"pump_up_ua_code{code}"] = pump["up_a"][row, at_vcm] * 1e6
         figures[f"pump_dn_ua_code{code}"] = pump["dn_a"][row, at_vcm] * 1e6
-    centre = list(swing["offsets_v"]).index(0.0)
-    figures["pump_change_over_swing_pct"] = 100 * np.max(np.abs(swing["up_a"] / swing["up_a"][:, [centre]] - 1))
+    ends = [list(pump["codes"]).index(code) for code in SWING_CODES]
+    swing = pump["up_a"][ends]
+    figures["pump_change_over_swing_pct"] = 100 * np.max(np.abs(swing / swing[:, [at_vcm]] - 1))
     figures["pump_bit_residual_pct"] = 100 * max(up_residual, down_residual)
     figures["pfd_delay_ps"] = pfd["delay_s"] * 1e12
     figures["pfd_reset_ps"] = pfd["reset_s"] * 1e12

@@ -19,8 +19,9 @@ SEARCH_LIBRARY = ROOT / "build" / "cosim" / "search" / "cal_cosim.so"
 TDC_BENCH = ROOT / "benches" / "tdc.sp"
 # The TDC bench's stage delay alone, over 5 ring periods rather than the bench's 40, which moved it by -0.3% at tt
 # and 0.1% at ss. The ring's 15th rise comes near 3.2 ns at tt and 4.2 ns at ss. A 4 ps step stopped on too small
-# a step. The metric is in mean periods, so the stage delay only sets how finely the TDC quantises them.
-TDC_STEP = "2p"
+# a step, and 3 ps moved the stage delay by +0.3% against 2 ps (tt). The metric is in mean periods, so the stage
+# delay only sets how finely the TDC quantises them.
+TDC_STEP = "3p"
 TDC_PERIODS = 5
 TDC_STOP = 5e-9
 
@@ -242,6 +243,19 @@ abridge_done [done] [done_a] to_analog
     supply = ngspice.supply()
     code_sum = "\n".join(f"Gcode{bit} 0 code b{bit} 0 {2 ** bit / 1024e6 / supply:.9e}" for bit in range(11))
     lag = f"Ccode code 0 {fit.integral_tau / 1e6:.6e}" if fit.integral_tau > 0 else ""
+    dac = f"""{code_sum}
+Rcode code 0 1meg
+{lag}"""
+    dac_drive = f"""Gexcess_code 0 excess code 0 {1e-12 * 1024 * fit.kint:.9e}
+Iexcess_preset excess 0 {1e-12 * fit.kint * preset:.9e}"""
+    dac_bridge = f"abridge_code [{code_bits}] [{code_nodes}] to_analog"
+    initial = f"v(code)={preset / 1024:.9f} {initial}"
+    # HELD CODE
+    # Without the integral path's library the code is the preset's ties throughout, and its current into the
+    # excess node cancels the preset's, so the DAC's bridges and sum are left out. They took a fifth of a search
+    # run's time, whose events were the same without them (tt, 20 ps, 5 us).
+    if not cosim:
+        dac = dac_drive = dac_bridge = initial = ""
     pieces = [(f"v(port) > {fit.swing}", fit.proportional_hz(fit.swing),
                fit.kvp + 2 * fit.kvp2 * fit.swing + 3 * fit.kvp3 * fit.swing ** 2, f"v(port) - {fit.swing}"),
               (f"v(port) < {-fit.swing}", fit.proportional_hz(-fit.swing),
@@ -293,12 +307,9 @@ as0 s0 {'tie_high' if SWALLOW & 1 else 'tie_low'}
 Eport port_drive 0 vprop vcm 1
 Rport port_drive port 1k
 Cport port 0 {fit.port_tau / 1e3:.4e}
-{code_sum}
-Rcode code 0 1meg
-{lag}
+{dac}
 Bexcess 0 excess I=1e-12*({proportional})
-Gexcess_code 0 excess code 0 {1e-12 * 1024 * fit.kint:.9e}
-Iexcess_preset excess 0 {1e-12 * fit.kint * preset:.9e}
+{dac_drive}
 Cexcess excess 0 1p
 Rexcess excess 0 1e15
 Bvco vco_out 0 V={{vdd}}/2*(1 + sin(6.283185307179586*({fit.f0:.9e}*time + v(excess) + {PHASE0})))
@@ -342,8 +353,8 @@ abbpd fb ref low low early early_bar flop
 aacquire acquire {'tie_high' if acquire else 'tie_low'}
 ahold hold {'tie_high' if hold else 'tie_low'}
 {integral}
-abridge_code [{code_bits}] [{code_nodes}] to_analog
-.ic v(vprop)={fit.vcm + offset:.6f} v(code)={preset / 1024:.9f} {initial}
+{dac_bridge}
+.ic v(vprop)={fit.vcm + offset:.6f} {initial}
 
 .control
 {stop_when}tran 1p {stop:.6e} 0 {max_step} uic
@@ -458,8 +469,23 @@ def stage_delay(folder=None):
     if len(starts) != 1:
         raise ngspice.SimulationError(f"{TDC_BENCH.relative_to(ROOT)} has no single control section")
     last = 10 + TDC_PERIODS
+    # STOP
+    # A ripple counter of the ring's rises stops the transient at the first power of two past the last rise
+    # measured, a ring period after it, rather than at TDC_STOP. Its bridge reads the measure's own crossing, and
+    # the primitives' delays are set, since their defaults are 1 ns. The stage delay was the same to 1 fs (tt).
+    stages = int(np.ceil(np.log2(last + 1))) + 1
+    fast = "rise_delay=1e-12 fall_delay=1e-12"
+    counter = [f"acount{stage} stop_high {'ring_rise' if stage == 0 else f'count{stage - 1}_bar'} stop_low stop_low "
+               f"count{stage} count{stage}_bar stop_toggle" for stage in range(stages)]
     body = body[:starts[0]] + [
-        ".control", f"tran {TDC_STEP} {TDC_STOP:.3e}",
+        "abridge_ring [xtdc.n4] [ring_rise] ring_bridge",
+        f".model ring_bridge adc_bridge(in_low=0.35 in_high=0.35 {fast})",
+        "ahigh_stop stop_high stop_pullup", ".model stop_pullup d_pullup(load=1f)",
+        "alow_stop stop_low stop_pulldown", ".model stop_pulldown d_pulldown(load=1f)", *counter,
+        f".model stop_toggle d_tff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 {fast} ic=0)",
+        f"abridge_stop [count{stages - 1}] [stop_a] stop_dac",
+        ".model stop_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1e-12 t_fall=1e-12)", "",
+        ".control", "stop when v(stop_a) > 0.75", f"tran {TDC_STEP} {TDC_STOP:.3e}",
         "meas tran ring_first when v(xtdc.n4)=0.35 rise=10",
         f"meas tran ring_last when v(xtdc.n4)=0.35 rise={last}",
         f"let stage_delay_ps = (ring_last - ring_first) / {TDC_PERIODS} / 18 * 1e12",

@@ -91,7 +91,7 @@ def fit_for(presets, parts=Blocks()):
                     vcm=presets.vcm, integral_tau=presets.integral_tau, pfd_skew=presets.pump_offset)
 
 
-def step_errors(presets, parts=Blocks(), folder=None, step=loop.STEP, cycles=loop.STEP_CYCLES):
+def step_errors(presets, parts=Blocks(), folder=None, step=loop.STEP, cycles=loop.STEP_CYCLES, max_step="1p"):
     """Per-cycle phase error, fb minus ref, of the model after a phase step from the loop bench's presets.
 
     The reference comes from the same edges as the transistor run's, its first edge step ahead of the first fb
@@ -99,4 +99,4 @@ def step_errors(presets, parts=Blocks(), folder=None, step=loop.STEP, cycles=loo
     """
     fit = fit_for(presets, parts)
     return loop.step_response(fit, fit.f0, presets.pump_code, preset=presets.dac_preset, step=step, cycles=cycles,
-                              folder=folder, name="model_step")
+                              folder=folder, name="model_step", max_step=max_step)

@@ -85,6 +85,32 @@ def test_shared_runs_join_the_first_run_with_room():
     assert blocks.shared_runs([9, 9, 10], [1000, 1010, 1020]) == [(0, [0, 2]), (1, [1])]
 
 
+# DAC STEP RUNS
+# The lock target above its band's mid code and the calibration target below its own, as at ff, and both above.
+
+def test_step_runs_take_each_target_toward_its_own_side():
+    at_mid = {20: 4466e6, 21: 4403e6}
+    assert blocks.step_runs([4.5e9, 4.375e9], [20, 21], at_mid) == ([1, -1], {1: [20], -1: [21]})
+    assert blocks.step_runs([4.375e9, 4.5e9], [21, 20], at_mid) == ([-1, 1], {-1: [21], 1: [20]})
+
+
+def test_step_runs_share_a_side():
+    at_mid = {9: 4482e6, 10: 4360e6}
+    assert blocks.step_runs([4.5e9, 4.375e9], [9, 10], at_mid) == ([1, 1], {1: [9, 10]})
+    assert blocks.step_runs([4.46e9, 4.375e9], [9, 10], at_mid) == ([-1, 1], {-1: [9], 1: [10]})
+
+
+def test_step_runs_keep_one_band_on_both_sides():
+    assert blocks.step_runs([4.5e9, 4.4e9], [9, 9], {9: 4.45e9}) == ([1, -1], {1: [9], -1: [9]})
+
+
+def test_step_runs_refuse_a_band_without_its_frequency():
+    with pytest.raises(ValueError):
+        blocks.step_runs([4.5e9, 4.375e9], [9, 10], {9: 4482e6})
+    with pytest.raises(ValueError):
+        blocks.step_runs([4.5e9], [9, 10], {9: 4482e6, 10: 4360e6})
+
+
 # SEGMENTS
 
 def test_segment_frequencies_of_a_stepped_clock():
@@ -129,6 +155,27 @@ def test_parse_pump_signs_and_order():
 def test_parse_pump_missing_line_fails():
     with pytest.raises(ngspice.SimulationError, match="code 31"):
         blocks.parse_pump(pump_log([10, 31], [0.0], drop=(31, 0.0)), [10, 31], [0.0])
+
+
+def test_pump_sweep_reads_each_offset_of_its_own_sweep():
+    # One sweep a code and side, each offset's echo taken from its own point, in the lines that parse_pump reads.
+    control = blocks.pump_deck(0.7, [10, 31], [-0.08, 0.0, 0.08], sweep=True).split(".control")[1].splitlines()
+    sweeps = [number for number, line in enumerate(control) if line.startswith("dc ")]
+    assert [control[number] for number in sweeps] == ["dc vout -0.08 0.08 0.08"] * 4
+    assert not [line for line in control if line in ("op",) or line.startswith("alter vout")]
+    for number, (side, code) in zip(sweeps, [("up", 10), ("dn", 10), ("up", 31), ("dn", 31)]):
+        for point, offset in enumerate([-0.08, 0.0, 0.08]):
+            assert control[number + 1 + 2 * point] == f"let current = i(vmeter)[{point}]"
+            assert control[number + 2 + 2 * point] == f"echo pump {side} {code} {offset} $&current"
+    for number, (up, down) in zip(sweeps, [(0.7, 0.0), (0.0, 0.7)] * 2):
+        assert [line for line in control[number - 4:number] if line.startswith(("alter vup ", "alter vdn "))] == \
+            [f"alter vup {up}", f"alter vdn {down}"]
+
+
+@pytest.mark.parametrize("offsets", [[0.0], [-0.08, 0.0, 0.04], [0.08, 0.0, -0.08]])
+def test_pump_sweep_refuses_offsets_it_cannot_step(offsets):
+    with pytest.raises(ValueError):
+        blocks.pump_deck(0.7, [10], offsets, sweep=True)
 
 
 def test_bit_currents_recover_the_units():

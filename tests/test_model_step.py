@@ -4,6 +4,9 @@ import pytest
 from model import linear, loop, step
 from veesample import ngspice
 
+# The step runs' largest step. Against 1 ps the first error (101 ps), the tail (3 ps) and the first step's
+# difference were the same, and the lag's mean difference moved from 3.50 to 3.47 ps.
+TEST_STEP = "2p"
 PRESETS = step.Presets(preset_frequency_hz=4.4976e9, kvp_samples_hz=(4.4376e9, 4.4976e9, 4.5576e9),
                        dac_step_hz=0.3e6, dac_preset=1016, dac_code=1024, vcm=0.29)
 
@@ -43,7 +46,7 @@ def test_fit_refuses_a_preset_frequency_that_the_codes_do_not_give(codes):
 def test_step_from_the_presets_starts_at_the_step_and_settles(tmp_path):
     if not loop.COSIM.exists():
         pytest.fail(f"{loop.COSIM} is not built (make cosim)")
-    errors = step.step_errors(PRESETS, folder=tmp_path, cycles=40)
+    errors = step.step_errors(PRESETS, folder=tmp_path, cycles=40, max_step=TEST_STEP)
     assert errors[0] == pytest.approx(100e-12, abs=5e-12)
     assert np.max(np.abs(errors[-10:])) < 10e-12
     assert np.all(np.isfinite(errors))
@@ -93,8 +96,8 @@ def test_port_lag_slows_the_step(tmp_path):
     if not loop.COSIM.exists():
         pytest.fail(f"{loop.COSIM} is not built (make cosim)")
     lagging = step.Presets(**{**PRESETS.__dict__, "integral_tau": 25e-9})
-    quick = step.step_errors(PRESETS, folder=tmp_path / "quick", cycles=24)
-    slow = step.step_errors(lagging, folder=tmp_path / "slow", cycles=24)
+    quick = step.step_errors(PRESETS, folder=tmp_path / "quick", cycles=24, max_step=TEST_STEP)
+    slow = step.step_errors(lagging, folder=tmp_path / "slow", cycles=24, max_step=TEST_STEP)
     assert slow[0] == pytest.approx(quick[0], abs=1e-12)
     assert np.mean(slow[8:20] - quick[8:20]) > 1e-12
 
@@ -128,6 +131,25 @@ def test_oscillator_source_follows_the_port_curve(tmp_path):
         assert level * 1e12 == pytest.approx(expected, abs=10e3)
 
 
+def test_held_code_leaves_the_dac_out(tmp_path):
+    # Without the integral path's library the deck has no DAC path, and its drive gives the port curve alone.
+    fit = loop.Fit(kvp=3.4e9, kvp2=-1.8e8, kvp3=-1.7e10, kint=0.27e6, integral_tau=20e-9)
+    held = loop.deck(fit, 3e-9, "5p", linear.CODE, np.array([1e-9]), preset=1016, cosim=False)
+    tracking = loop.deck(fit, 3e-9, "5p", linear.CODE, np.array([1e-9]), preset=1016)
+    names = ("Gcode", "Rcode", "Ccode", "Gexcess_code", "Iexcess_preset", "abridge_code")
+    assert not [line for line in held.splitlines() if line.startswith(names)]
+    assert len([line for line in tracking.splitlines() if line.startswith(names)]) == 11 + 5
+    assert "v(code)" not in held and "v(code)=0.992187500" in tracking
+    assert all(f"abuffer{bit} p{bit} d{bit} buffer" in held for bit in range(11))
+    drive = [line for line in held.splitlines() if line.startswith("Bexcess")]
+    deck = "\n".join(["held excess drive", f".include {ngspice.header()}", "Vport port 0 0", *drive,
+                      "Rexcess excess 0 1", ".control", "dc Vport -0.2 0.2 0.001", "wrdata drive.dat v(excess)",
+                      ".endc", ".end", ""])
+    ngspice.run(deck, tmp_path, "drive")
+    swept, level = ngspice.wrdata(tmp_path / "drive.dat", 1)
+    assert level * 1e12 == pytest.approx([fit.proportional_hz(offset) for offset in swept], abs=10e3)
+
+
 def test_pump_sources_carry_each_bit_into_and_out_of_vprop():
     fit = loop.Fit(up=(5e-6, 10e-6, 20e-6, 40e-6, 80e-6), down=(6e-6, 12e-6, 24e-6, 48e-6, 96e-6))
     lines = [line.split() for line in loop.deck(fit, 3e-9, "5p", 21, np.array([1e-9])).splitlines()]
@@ -140,3 +162,21 @@ def test_pump_sources_carry_each_bit_into_and_out_of_vprop():
         assert [line[1:4] for line in gates] == [[f"[{side}", f"pc{bit}]", f"{side}{bit}"] for bit in range(5)]
     ties = {line[0]: line[2] for line in lines if line[:1] and line[0].startswith("apcode")}
     assert ties == {f"apcode{bit}": "tie_high" if (21 >> bit) & 1 else "tie_low" for bit in range(5)}
+
+
+def test_stage_delay_run_stops_at_the_sixteenth_rise(monkeypatch, tmp_path):
+    # The counter's stages ripple from the ring's bridge, each clocked by the one before's inverted output, so the
+    # fifth rises at the 16th rise, one past the last one measured. Defaults of 1 ns would delay the stop.
+    decks = []
+    monkeypatch.setattr(ngspice, "run", lambda text, *args, **options: decks.append(text) or "stage_delay_ps = 10.6")
+    assert loop.stage_delay(tmp_path) == pytest.approx(10.6e-12)
+    lines = decks[0].splitlines()
+    counter = [line.split() for line in lines if line.startswith("acount")]
+    assert [fields[2] for fields in counter] == ["ring_rise", "count0_bar", "count1_bar", "count2_bar", "count3_bar"]
+    assert [fields[5] for fields in counter] == [f"count{stage}" for stage in range(5)]
+    assert "abridge_stop [count4] [stop_a] stop_dac" in lines
+    assert "abridge_ring [xtdc.n4] [ring_rise] ring_bridge" in lines
+    assert "meas tran ring_last when v(xtdc.n4)=0.35 rise=15" in lines
+    assert lines.index("stop when v(stop_a) > 0.75") + 1 == lines.index(f"tran {loop.TDC_STEP} {loop.TDC_STOP:.3e}")
+    models = [line for line in lines if line.startswith(".model") and ("bridge" in line or "d_tff" in line)]
+    assert len(models) == 3 and all("1e-12" in line for line in models)

@@ -21,6 +21,9 @@ PORT_STEP = "2p"
 # The model bench's oscillator runs. Against 2 ps at tt, band 9 and code 1076, the port slope moved by -0.26%, the
 # frequency at vcm by -0.09% and the port delay by -1 ps.
 MODEL_STEP = "4p"
+# The coarse run only places the targets among the bands. At 6 ps their places moved by -0.05 band against 4 ps
+# and the ring's load by 0.3% (tt). 8 ps stopped on too small a step.
+COARSE_STEP = "6p"
 DWELL = 1.5e-9                  # a vprop segment
 # A band step within a port run. The slope in band 10 after one from band 9 was 0.06% from that of a run of its
 # own, and the frequency at vcm 0.01 MHz (tt, 4 ps, code 1076).
@@ -34,9 +37,11 @@ SETTLED_SKIP = REGULATOR_SETTLE - BAND_DWELL + BAND_SKIP   # a first segment, me
 # At ss the regulator's output went on falling by 0.13 mV a ns 13 ns after the ring started from the operating
 # point, where the ring draws 80 of its running 240 uA (band 2). The model bench's runs draw the difference from
 # the regulator's output at the operating point and release it over the ring's first periods. The port run at
-# ss was then within 0.1 MHz of its frequency at 5 ns from 2.5 ns on, and vreg within 0.05 mV.
+# ss was then within 0.1 MHz of its frequency at 5 ns from 2.5 ns on, and vreg within 0.05 mV. A first band
+# measured from 2.3 to 4 ns rather than from 4.3 to 6 ns was 0.36, 0.50 and 0.14 MHz higher at tt, ss and ff, and
+# the DAC step, a difference of two such runs, moved by 0.03% (CI runs of the 6 ns bench).
 PRELOAD_RAMP = 0.2e-9
-LOADED_SETTLE = 6e-9
+LOADED_SETTLE = 4e-9
 SKIP = 0.5e-9                   # left out at the start of a segment
 EDGE = 20e-12
 PORT_EDGE = 5e-12               # vprop steps, fast against the port
@@ -206,7 +211,7 @@ def oscillator(targets, work, pool, step=MODEL_STEP):
     work = Path(work)
     coarse = [0, 8, 16, 24, BANDS - 1]
     swept = pool.submit(run_chain, [(band, MID_CODE, 0.0) for band in coarse],
-                        [SETTLE] + [BAND_DWELL] * (len(coarse) - 1), work / "coarse", "coarse", step,
+                        [SETTLE] + [BAND_DWELL] * (len(coarse) - 1), work / "coarse", "coarse", COARSE_STEP,
                         BAND_SKIP).result()
     found = swept["frequencies"]
     for target in targets:
@@ -214,41 +219,47 @@ def oscillator(targets, work, pool, step=MODEL_STEP):
             raise ngspice.SimulationError(f"{target / 1e9:.3f} GHz lies outside {found[-1] / 1e9:.3f} to "
                                           f"{found[0] / 1e9:.3f} GHz at mid code")
 
-    # NEAR BANDS AND DAC STEP
+    # NEAR BANDS
     # Capacitance, so 1/f, is near linear in the band code, so the bands either side of each target's place hold
-    # the nearest. The integral port's 5 pF settles over tens of ns after a code change, so the second DAC code
-    # gets a run of its own from the operating point, held as long as the first band of the bands run and
-    # measured over the same last part of it. Each later run draws the ring's load that the coarse run found in
-    # its first band.
+    # the nearest. Each later run draws the ring's load that the coarse run found in its first band.
     positions = [float(np.interp(1 / target, 1 / found, coarse)) for target in targets]
     centers = [int(round(position)) for position in positions]
     near = sorted({band for position in positions for band in (int(np.floor(position)), int(np.ceil(position)))
                    if 0 <= band < BANDS} | set(centers))
     first = near.index(centers[0])
     order = [near[first]] + near[:first] + near[first + 1:]
-    span = -DAC_SPAN if positions[0] > centers[0] else DAC_SPAN
-    stepped = list(dict.fromkeys(centers))
     skip = LOADED_SETTLE - BAND_DWELL + BAND_SKIP
+
     def load(band):
         return float(np.interp(band, coarse, swept["load_a"]))
 
-    bands = pool.submit(run_chain, [(band, MID_CODE, 0.0) for band in order],
-                        [LOADED_SETTLE] + [BAND_DWELL] * (len(near) - 1), work / "bands", "bands", step,
-                        [skip] + [BAND_SKIP] * (len(near) - 1), load(centers[0]))
-    spanned = pool.submit(run_chain, [(band, MID_CODE + span, 0.0) for band in stepped],
-                          [LOADED_SETTLE] + [BAND_DWELL] * (len(stepped) - 1), work / "dac", "dac", step,
-                          [skip] + [BAND_SKIP] * (len(stepped) - 1), load(centers[0]))
-    mid = bands.result()
+    mid = pool.submit(run_chain, [(band, MID_CODE, 0.0) for band in order],
+                      [LOADED_SETTLE] + [BAND_DWELL] * (len(near) - 1), work / "bands", "bands", step,
+                      [skip] + [BAND_SKIP] * (len(near) - 1), load(centers[0])).result()
     at_mid = np.array([mid["frequencies"][order.index(band)] for band in near])
-    at_span = spanned.result()["frequencies"]
-    steps = {band: dac_step(at_mid[near.index(band)], at_span[number], span) for number, band in enumerate(stepped)}
+    chosen = [band_for(target, near, at_mid) for target in targets]
+
+    # DAC STEP
+    # The step is taken in each target's own band, from mid code toward the target, since the DAC's step differs
+    # by about 10% either side of mid code (ff). The integral port's 5 pF settles over tens of ns after a code
+    # change, so each second DAC code gets a run of its own from the operating point, held as long as the first
+    # band of the bands run and measured over the same last part of it.
+    sides, stepped = step_runs(targets, chosen, dict(zip(near, at_mid)))
+    spanned = {}
+    for side, bands in stepped.items():
+        name = "dac" if side > 0 else "dac_below"
+        spanned[side] = bands, pool.submit(run_chain, [(band, MID_CODE + side * DAC_SPAN, 0.0) for band in bands],
+                                           [LOADED_SETTLE] + [BAND_DWELL] * (len(bands) - 1), work / name, name,
+                                           step, [skip] + [BAND_SKIP] * (len(bands) - 1), load(bands[0]))
+    steps = {}
+    for side, (bands, run) in spanned.items():
+        for band, frequency in zip(bands, run.result()["frequencies"]):
+            steps[band, side] = dac_step(at_mid[near.index(band)], frequency, side * DAC_SPAN)
 
     # PORT CURVES
-    # Each target's code comes from its band's DAC step when that was measured and from the lock band's
-    # otherwise. Targets go into port runs by shared_runs, and a run is made again once when its own target lands
-    # more than PRESET_TOLERANCE away.
-    chosen = [band_for(target, near, at_mid) for target in targets]
-    used = [steps.get(band, steps[centers[0]]) for band in chosen]
+    # Each target's code comes from its own band's DAC step. Targets go into port runs by shared_runs, and a run
+    # is made again once when its own target lands more than PRESET_TOLERANCE away.
+    used = [steps[band, side] for band, side in zip(chosen, sides)]
     codes = [int(np.clip(round(MID_CODE + (target - at_mid[near.index(band)]) / step_hz), 0, CODES - 1))
              for target, band, step_hz in zip(targets, chosen, used)]
     runs = shared_runs(chosen, codes)
@@ -280,10 +291,21 @@ def oscillator(targets, work, pool, step=MODEL_STEP):
                          frequency_hz=point["frequency_hz"] + shift, curve_hz=point["curve_hz"] + shift,
                          cubic=point["cubic"] + np.array([0, 0, 0, shift]))
             point["hz_per_code"] = used[member]
-            point["step_band"] = chosen[member] if chosen[member] in steps else centers[0]
+            point["step_band"] = chosen[member]
             point["band_mid_code_hz"] = float(at_mid[near.index(chosen[member])])
             results[targets[member]] = point
     return results
+
+
+def step_runs(targets, bands, at_mid):
+    """Each target's side of its band's mid-code frequency, 1 above and -1 below, and the DAC step's runs as
+    {side: bands}, the first target's side first. at_mid maps a band to its frequency at mid code."""
+    if len(targets) != len(bands) or not set(bands) <= set(at_mid):
+        raise ValueError("every target needs a band with its frequency at mid code")
+    sides = [1 if target > at_mid[band] else -1 for target, band in zip(targets, bands)]
+    runs = {side: list(dict.fromkeys(band for band, own in zip(bands, sides) if own == side))
+            for side in dict.fromkeys(sides)}
+    return sides, runs
 
 
 def shared_runs(bands, codes, limit=SHIFT_LIMIT):
@@ -337,7 +359,16 @@ def port_run(band, code, work, name):
 
 # PUMP
 
-def pump_deck(vdd, codes, offsets):
+def pump_deck(vdd, codes, offsets, sweep=False):
+    """Operating points of the pump at each code, side and offset, or with sweep one DC sweep over the offsets
+    at each code and side.
+
+    A sweep's later points start from the one before, while every op starts afresh and steps gmin, so a sweep
+    of three offsets took about a third of the time of three ops (tt), and the currents agreed within 1e-5.
+    """
+    steps = np.diff(offsets)
+    if sweep and (len(offsets) < 2 or not np.allclose(steps, steps[0]) or steps[0] <= 0):
+        raise ValueError(f"a pump sweep needs evenly rising offsets, got {offsets}")
     lines = [
         "* charge pump currents",
         f".include {ngspice.header()}",
@@ -361,11 +392,20 @@ def pump_deck(vdd, codes, offsets):
     ]
     lines += [f"vcode{index} code{index} 0 0" for index in range(5)]
     lines += ["", ".control", "let run = 0"]
+    sides = (("up", (1, 0)), ("dn", (0, 1)))
     for code in codes:
         lines += [f"alter vcode{index} {level * vdd}" for index, level in zip(reversed(range(5)), bits(code, 5))]
+        if sweep:
+            for side, (up, dn) in sides:
+                lines += [f"alter vup {up * vdd}", f"alter vupb {(1 - up) * vdd}", f"alter vdn {dn * vdd}",
+                          f"alter vdnb {(1 - dn) * vdd}", f"dc vout {offsets[0]} {offsets[-1]} {steps[0]:.6g}"]
+                for point, offset in enumerate(offsets):
+                    lines += [f"let current = i(vmeter)[{point}]", f"echo pump {side} {code} {offset} $&current"]
+                lines.append("destroy all")
+            continue
         for offset in offsets:
             lines.append(f"alter vout {offset}")
-            for side, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+            for side, (up, dn) in sides:
                 lines += [f"alter vup {up * vdd}", f"alter vupb {(1 - up) * vdd}", f"alter vdn {dn * vdd}",
                           f"alter vdnb {(1 - dn) * vdd}", "op",
                           "let current = i(vmeter)", f"echo pump {side} {code} {offset} $&current", "destroy all"]
@@ -395,10 +435,10 @@ def parse_pump(log, codes, offsets):
     return -currents["up"], currents["dn"]
 
 
-def pump(work, codes=PUMP_CODES, offsets=(-SWING, 0.0, SWING)):
+def pump(work, codes=PUMP_CODES, offsets=(-SWING, 0.0, SWING), sweep=False):
     """Up and down currents at every code with out at vcm and at the ends of the swing."""
     codes, offsets = list(codes), list(offsets)
-    log = ngspice.run(pump_deck(ngspice.supply(), codes, offsets), work, "pump", minutes=10)
+    log = ngspice.run(pump_deck(ngspice.supply(), codes, offsets, sweep), work, "pump", minutes=10)
     up, down = parse_pump(log, codes, offsets)
     if np.any(up[:, offsets.index(0.0)] <= 0) or np.any(down[:, offsets.index(0.0)] <= 0):
         raise ngspice.SimulationError("the pump sources or sinks no current at some code")
