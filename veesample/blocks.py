@@ -240,10 +240,11 @@ def oscillator(targets, work, pool, step=MODEL_STEP):
     chosen = [band_for(target, near, at_mid) for target in targets]
 
     # DAC STEP
-    # The step is taken in each target's own band, from mid code toward the target, since the DAC's step differs
-    # by about 10% either side of mid code (ff). The integral port's 5 pF settles over tens of ns after a code
-    # change, so each second DAC code gets a run of its own from the operating point, held as long as the first
-    # band of the bands run and measured over the same last part of it.
+    # The step is taken in each target's own band, from mid code toward the target. At ff the step of band 19
+    # below mid code, 0.300 MHz, was 15% above that of the lock band 20 from mid code to its code 1151. The
+    # integral port's 5 pF settles over tens of ns after a code change, so each second DAC code gets a run of its
+    # own from the operating point, held as long as the first band of the bands run and measured over the same
+    # last part of it.
     sides, stepped = step_runs(targets, chosen, dict(zip(near, at_mid)))
     spanned = {}
     for side, bands in stepped.items():
