@@ -21,9 +21,6 @@ PORT_STEP = "2p"
 # The model bench's oscillator runs. Against 2 ps at tt, band 9 and code 1076, the port slope moved by -0.26%, the
 # frequency at vcm by -0.09% and the port delay by -1 ps.
 MODEL_STEP = "4p"
-# The coarse run only places the targets among the bands. At 6 ps their places moved by -0.05 band against 4 ps
-# and the ring's load by 0.3% (tt). 8 ps stopped on too small a step.
-COARSE_STEP = "6p"
 DWELL = 1.5e-9                  # a vprop segment
 # A band step within a port run. The slope in band 10 after one from band 9 was 0.06% from that of a run of its
 # own, and the frequency at vcm 0.01 MHz (tt, 4 ps, code 1076).
@@ -211,7 +208,7 @@ def oscillator(targets, work, pool, step=MODEL_STEP):
     work = Path(work)
     coarse = [0, 8, 16, 24, BANDS - 1]
     swept = pool.submit(run_chain, [(band, MID_CODE, 0.0) for band in coarse],
-                        [SETTLE] + [BAND_DWELL] * (len(coarse) - 1), work / "coarse", "coarse", COARSE_STEP,
+                        [SETTLE] + [BAND_DWELL] * (len(coarse) - 1), work / "coarse", "coarse", step,
                         BAND_SKIP).result()
     found = swept["frequencies"]
     for target in targets:
