@@ -85,6 +85,49 @@ def test_shared_runs_join_the_first_run_with_room():
     assert blocks.shared_runs([9, 9, 10], [1000, 1010, 1020]) == [(0, [0, 2]), (1, [1])]
 
 
+# PORT RUN
+# run_chain stands in for the transient: a clock whose frequency follows the port curve through a first-order lag
+# gives the edges, and each segment's frequency is the curve at its offset, the held segment's 1 MHz apart.
+
+def chain_of_curve(captured, kvp=3.5e9, f0=4.5e9, tau=40 * PS):
+    def run_chain(segments, durations, work, name, step, skip, preload):
+        captured.update(segments=segments, durations=list(durations), skip=list(skip))
+        starts = np.concatenate([[0.0], np.cumsum(durations)[:-1]])
+        stop = float(np.sum(durations))
+        time = np.arange(0, stop, 0.05 * PS)
+        level = np.array([f0 + kvp * offset for *_, offset in segments])
+        frequency = level[0] + np.zeros_like(time)
+        for start, before, after in zip(starts[1:], level[:-1], level[1:]):
+            late = time >= start
+            frequency[late] += (after - before) * (1 - np.exp(-(time[late] - start) / tau))
+        phase = np.cumsum(frequency) * 0.05 * PS
+        index = np.flatnonzero(np.diff(np.floor(phase)) > 0)
+        found = level.copy()
+        found[[number for number, segment in enumerate(segments) if number == 0 or segments[number - 1][0] !=
+               segment[0]]] += 1e6
+        return {"frequencies": found, "starts": starts, "stop": stop, "edges": time[index + 1], "vcm": 0.27}
+    return run_chain
+
+
+@pytest.mark.parametrize("held", [False, True])
+def test_port_run_takes_its_centre_from_the_held_segment_when_asked(monkeypatch, held):
+    captured = {}
+    monkeypatch.setattr(blocks, "run_chain", chain_of_curve(captured))
+    points = blocks.curve_run([9, 10], 1088, "unused", "port", "4p", 4 * NS, 0.0, held_centre=held)
+    steps = [offset for offset in blocks.OFFSETS if not held or offset != 0.0]
+    assert [offset for *_, offset in captured["segments"]] == ([0.0] + steps) * 2
+    assert captured["durations"] == [4 * NS] + [blocks.DWELL] * len(steps) + [blocks.BAND_SETTLE] + \
+        [blocks.DWELL] * len(steps)
+    first = 4 * NS - blocks.DWELL + blocks.SKIP if held else blocks.SKIP
+    assert captured["skip"][0] == pytest.approx(first)
+    for point, band in zip(points, [9, 10]):
+        assert point["band"] == band
+        assert point["curve_hz"] == pytest.approx(4.5e9 + 3.5e9 * np.array(blocks.OFFSETS) +
+                                                 (1e6 * (np.array(blocks.OFFSETS) == 0) if held else 0))
+        assert point["kvp_hz_per_v"] == pytest.approx(3.5e9, rel=1e-6)
+        assert point["port_delay_s"] == pytest.approx(40 * PS, abs=2 * PS)
+
+
 # DAC STEP RUNS
 # The lock target above its band's mid code and the calibration target below its own, as at ff, and both above.
 

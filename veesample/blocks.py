@@ -19,7 +19,9 @@ DAC_SPAN = 256                  # codes from mid to the second DAC code of the s
 PRESET_TOLERANCE = 3e6          # Hz, a target's code is corrected beyond this
 PORT_STEP = "2p"
 # The model bench's oscillator runs. Against 2 ps at tt, band 9 and code 1076, the port slope moved by -0.26%, the
-# frequency at vcm by -0.09% and the port delay by -1 ps.
+# frequency at vcm by -0.09% and the port delay by -1 ps. Their port runs take the point at vcm from the settling
+# segment, which moved the slope by +0.19 and +0.24% in bands 9 and 10 and the port delay from 137 to 142 ps, and
+# took 3 of 21 ns off the run (tt, code 1088).
 MODEL_STEP = "4p"
 DWELL = 1.5e-9                  # a vprop segment
 # A band step within a port run. The slope in band 10 after one from band 9 was 0.06% from that of a run of its
@@ -265,7 +267,7 @@ def oscillator(targets, work, pool, step=MODEL_STEP):
     def submit(number, leader, members, suffix=""):
         return pool.submit(curve_run, [chosen[member] for member in members], codes[leader],
                            work / f"port{number}{suffix}", f"port{number}{suffix}", step, LOADED_SETTLE,
-                           load(chosen[leader]))
+                           load(chosen[leader]), held_centre=True)
 
     pending = [submit(number, leader, members) for number, (leader, members) in enumerate(runs)]
     curves = [run.result() for run in pending]
@@ -320,26 +322,33 @@ def shared_runs(bands, codes, limit=SHIFT_LIMIT):
     return runs
 
 
-def curve_run(bands, code, work, name, step=PORT_STEP, settle=REGULATOR_SETTLE, preload=0.0):
+def curve_run(bands, code, work, name, step=PORT_STEP, settle=REGULATOR_SETTLE, preload=0.0, held_centre=False):
     """Port curve, slope at vcm and delay of the port in each band at one code, with vprop stepped about vcm.
 
     The bands follow one another in one transient, since a band step settles within a few periods. Only the
-    first waits settle for the regulator.
+    first waits settle for the regulator. With held_centre the last DWELL of each band's settling segment, held
+    at vcm, gives the curve's point at vcm, and the offsets either side follow it.
     """
-    segments, durations = [], []
+    steps = [offset for offset in OFFSETS if not held_centre or offset != 0.0]
+    segments, durations, skips = [], [], []
     for number, band in enumerate(bands):
-        segments += [(band, code, 0.0)] + [(band, code, offset) for offset in OFFSETS]
-        durations += [settle if number == 0 else BAND_SETTLE] + [DWELL] * len(OFFSETS)
-    result = run_chain(segments, durations, work, name, step=step, preload=preload)
+        hold = settle if number == 0 else BAND_SETTLE
+        segments += [(band, code, 0.0)] + [(band, code, offset) for offset in steps]
+        durations += [hold] + [DWELL] * len(steps)
+        skips += [hold - DWELL + SKIP if held_centre else SKIP] + [SKIP] * len(steps)
+    result = run_chain(segments, durations, work, name, step=step, skip=np.array(skips), preload=preload)
     starts, edges = result["starts"], result["edges"]
     ends = np.append(starts[1:], result["stop"])
     points = []
     for number, band in enumerate(bands):
-        held = number * (len(OFFSETS) + 1)
-        curve = result["frequencies"][held + 1:held + 1 + len(OFFSETS)]
+        held = number * (len(steps) + 1)
+        measured = dict(zip(steps, result["frequencies"][held + 1:held + 1 + len(steps)]))
+        if held_centre:
+            measured[0.0] = result["frequencies"][held]
+        curve = np.array([measured[offset] for offset in OFFSETS])
         slope, coefficients, residual = port_curve(OFFSETS, curve)
         delays = []
-        for index in range(held + 1, held + 1 + len(OFFSETS)):
+        for index in range(held + 1, held + 1 + len(steps)):
             before = (max(starts[index - 1], ends[index - 1] - DWELL) + SKIP, starts[index] - 20e-12)
             after = (starts[index] + DWELL / 3, ends[index])
             delays.append(step_delay(edges, starts[index], before, after))
