@@ -85,6 +85,75 @@ def test_shared_runs_join_the_first_run_with_room():
     assert blocks.shared_runs([9, 9, 10], [1000, 1010, 1020]) == [(0, [0, 2]), (1, [1])]
 
 
+# PORT RUN
+# run_chain stands in for the transient: a clock whose frequency follows the port curve through a first-order lag
+# gives the edges, and each segment's frequency is the curve at its offset, the held segment's 1 MHz apart.
+
+def chain_of_curve(captured, kvp=3.5e9, f0=4.5e9, tau=40 * PS):
+    def run_chain(segments, durations, work, name, step, skip, preload):
+        captured.update(segments=segments, durations=list(durations), skip=list(skip))
+        starts = np.concatenate([[0.0], np.cumsum(durations)[:-1]])
+        stop = float(np.sum(durations))
+        time = np.arange(0, stop, 0.05 * PS)
+        level = np.array([f0 + kvp * offset for *_, offset in segments])
+        frequency = level[0] + np.zeros_like(time)
+        for start, before, after in zip(starts[1:], level[:-1], level[1:]):
+            late = time >= start
+            frequency[late] += (after - before) * (1 - np.exp(-(time[late] - start) / tau))
+        phase = np.cumsum(frequency) * 0.05 * PS
+        index = np.flatnonzero(np.diff(np.floor(phase)) > 0)
+        found = level.copy()
+        found[[number for number, segment in enumerate(segments) if number == 0 or segments[number - 1][0] !=
+               segment[0]]] += 1e6
+        return {"frequencies": found, "starts": starts, "stop": stop, "edges": time[index + 1], "vcm": 0.27}
+    return run_chain
+
+
+@pytest.mark.parametrize("held", [False, True])
+def test_port_run_takes_its_centre_from_the_held_segment_when_asked(monkeypatch, held):
+    captured = {}
+    monkeypatch.setattr(blocks, "run_chain", chain_of_curve(captured))
+    points = blocks.curve_run([9, 10], 1088, "unused", "port", "4p", 4 * NS, 0.0, held_centre=held)
+    steps = [offset for offset in blocks.OFFSETS if not held or offset != 0.0]
+    assert [offset for *_, offset in captured["segments"]] == ([0.0] + steps) * 2
+    assert captured["durations"] == [4 * NS] + [blocks.DWELL] * len(steps) + [blocks.BAND_SETTLE] + \
+        [blocks.DWELL] * len(steps)
+    first = 4 * NS - blocks.DWELL + blocks.SKIP if held else blocks.SKIP
+    assert captured["skip"][0] == pytest.approx(first)
+    for point, band in zip(points, [9, 10]):
+        assert point["band"] == band
+        assert point["curve_hz"] == pytest.approx(4.5e9 + 3.5e9 * np.array(blocks.OFFSETS) +
+                                                 (1e6 * (np.array(blocks.OFFSETS) == 0) if held else 0))
+        assert point["kvp_hz_per_v"] == pytest.approx(3.5e9, rel=1e-6)
+        assert point["port_delay_s"] == pytest.approx(40 * PS, abs=2 * PS)
+
+
+# DAC STEP RUNS
+# The lock target above its band's mid code and the calibration target below its own, as at ff, and both above.
+
+def test_step_runs_take_each_target_toward_its_own_side():
+    at_mid = {20: 4466e6, 21: 4403e6}
+    assert blocks.step_runs([4.5e9, 4.375e9], [20, 21], at_mid) == ([1, -1], {1: [20], -1: [21]})
+    assert blocks.step_runs([4.375e9, 4.5e9], [21, 20], at_mid) == ([-1, 1], {-1: [21], 1: [20]})
+
+
+def test_step_runs_share_a_side():
+    at_mid = {9: 4482e6, 10: 4360e6}
+    assert blocks.step_runs([4.5e9, 4.375e9], [9, 10], at_mid) == ([1, 1], {1: [9, 10]})
+    assert blocks.step_runs([4.46e9, 4.375e9], [9, 10], at_mid) == ([-1, 1], {-1: [9], 1: [10]})
+
+
+def test_step_runs_keep_one_band_on_both_sides():
+    assert blocks.step_runs([4.5e9, 4.4e9], [9, 9], {9: 4.45e9}) == ([1, -1], {1: [9], -1: [9]})
+
+
+def test_step_runs_refuse_a_band_without_its_frequency():
+    with pytest.raises(ValueError):
+        blocks.step_runs([4.5e9, 4.375e9], [9, 10], {9: 4482e6})
+    with pytest.raises(ValueError):
+        blocks.step_runs([4.5e9], [9, 10], {9: 4482e6, 10: 4360e6})
+
+
 # SEGMENTS
 
 def test_segment_frequencies_of_a_stepped_clock():
@@ -129,6 +198,27 @@ def test_parse_pump_signs_and_order():
 def test_parse_pump_missing_line_fails():
     with pytest.raises(ngspice.SimulationError, match="code 31"):
         blocks.parse_pump(pump_log([10, 31], [0.0], drop=(31, 0.0)), [10, 31], [0.0])
+
+
+def test_pump_sweep_reads_each_offset_of_its_own_sweep():
+    # One sweep a code and side, each offset's echo taken from its own point, in the lines that parse_pump reads.
+    control = blocks.pump_deck(0.7, [10, 31], [-0.08, 0.0, 0.08], sweep=True).split(".control")[1].splitlines()
+    sweeps = [number for number, line in enumerate(control) if line.startswith("dc ")]
+    assert [control[number] for number in sweeps] == ["dc vout -0.08 0.08 0.08"] * 4
+    assert not [line for line in control if line in ("op",) or line.startswith("alter vout")]
+    for number, (side, code) in zip(sweeps, [("up", 10), ("dn", 10), ("up", 31), ("dn", 31)]):
+        for point, offset in enumerate([-0.08, 0.0, 0.08]):
+            assert control[number + 1 + 2 * point] == f"let current = i(vmeter)[{point}]"
+            assert control[number + 2 + 2 * point] == f"echo pump {side} {code} {offset} $&current"
+    for number, (up, down) in zip(sweeps, [(0.7, 0.0), (0.0, 0.7)] * 2):
+        assert [line for line in control[number - 4:number] if line.startswith(("alter vup ", "alter vdn "))] == \
+            [f"alter vup {up}", f"alter vdn {down}"]
+
+
+@pytest.mark.parametrize("offsets", [[0.0], [-0.08, 0.0, 0.04], [0.08, 0.0, -0.08]])
+def test_pump_sweep_refuses_offsets_it_cannot_step(offsets):
+    with pytest.raises(ValueError):
+        blocks.pump_deck(0.7, [10], offsets, sweep=True)
 
 
 def test_bit_currents_recover_the_units():
