@@ -18,8 +18,11 @@ STEP = "4p"
 
 # The warm-up holds band 0 at code 0 from the operating point and measures its frequency, which sets each table
 # run's step to give 50 steps a cycle, with 2% to spare, at the fastest band it visits. The top code adds at most
-# 20% (the DAC spans 15 to 17%). The warm-up's coarse step reads 0.4% low at ff's 6.5 GHz.
-WARM_STEP = "5p"
+# 20% (the DAC spans 15 to 17%). The warm-up's coarse step reads 0.26% low at ff's 6.5 GHz.
+# At 5 ps the ff warm-up stopped 131 ps after the start with a time step too small, in the first cycle the
+# prescaler's flops clock from the kick; without the prescaler the same deck ran to its end. At 4 ps it runs to its
+# end at tt, ss and ff (runs by hand).
+WARM_STEP = "4p"
 WARM_WINDOW = 0.75e-9          # three periods of band 0 at code 0 at ss
 CYCLE_STEPS = 50 * 1.02
 TOP_SPAN = 1.2
