@@ -29,35 +29,49 @@ TOP_SPAN = 1.2
 # The low code's run starts in the band and at the code where the warm-up ended, so only the step changes. That
 # alone leaves the ring 6 MHz off 1.5 ns after the start and 2 MHz off after 3 ns (tt and ss, runs by hand).
 LOW_HOLD = 3e-9
-# Each window holds 3.1 periods of its band, the period taken as linear in the band code from band 0's at code 0
+# Each window holds 2.1 periods of its band, the period taken as linear in the band code from band 0's at code 0
 # to 2.24 times it at band 31 (4.39 and 1.96 GHz at ss, the widest ratio of the three corners), and a tenth less
-# at the top code.
-WINDOW_PERIODS = 3.1
+# at the top code. A window so holds two rising crossings, one period, and starts 0.25 ns after its band step.
+# Against 3.1 periods and 0.3 ns every band of both tables moved by at most 0.026% at tt and ss (the CI's records
+# of 4b50b32, measured again), within the table's 0.05%.
+WINDOW_PERIODS = 2.1
+WINDOW_CROSSINGS = 2
+TABLE_SKIP = 0.25e-9
 PERIOD_RATIO = 2.24
 TOP_WINDOWS = 1 / 1.1
 
-# The ripple run starts from the operating point, and its window is a whole number of periods of every tone, so the
-# fit keeps them apart. The record starts once vreg has settled to about 1 mV, and late enough that iint's 23 ns
-# settle after the tones' onset has mostly passed: from a restart at tt the 10 MHz tone read 0.106 GHz/V with the
-# record from 4 ns, 0.122 from 15 ns and 0.123 from 20 ns (runs by hand).
-RIPPLE_START = 20e-9
+# The ripple run starts from the tuned state, and its window is a whole number of periods of every tone, so the fit
+# keeps them apart. The record starts late enough that iint's settle after the tones' onset has mostly passed. From
+# that restart the 10 MHz tone read 0.1205 GHz/V at tt and 0.1227 at ss with the record from 10 ns, against 0.1238
+# and 0.1246 from 24 ns, and 0.1224 and 0.1233 from 20 ns after the operating point (the CI's runs of 4b50b32). The
+# 30 and 100 MHz tones moved by at most 1.5% (runs by hand from the CI's secant states, record from 0 to 125 ns).
+RIPPLE_START = 10e-9
 RIPPLE_WINDOW = 100e-9
 RIPPLE_STEP = "4.4p"           # 50 steps a cycle at 4.5 GHz, every tone within 1% of 2 ps at tt
+
+# The secant runs measure over 1 ns in place of 2 ns, which moved the DAC step by 0.02% at tt and 0.07% at ss (the
+# CI's secant records of 4b50b32).
+SECANT_WINDOW = 1e-9
 
 # The port sweep's first point follows an 80 mV step of vprop and a code change from the state it starts from. Three
 # ns after each later step the ring lies within 0.5 MHz of where it is at 6 ns at ss (0.3 MHz at tt). Against a
 # start from the operating point with 4 ns skips and 2 ns windows this moved the port's slope figure by -0.17
-# points and Kvp by 0.02% at ss (runs by hand).
-PORT_SETTLE = 8e-9
-PORT_SKIP = 3e-9
+# points and Kvp by 0.02% at ss (runs by hand). Two ns after each later step in place of three moved Kvp by 0.01%
+# and the slope figure by -0.02 points at tt and -0.06 at ss (the CI's port records of 4b50b32). At tt the first
+# point's window from 5 ns lies 0.2 MHz from the one from 8 ns, which moves the slope figure by 0.04 points (run by
+# hand from the CI's secant state).
+PORT_SETTLE = 6e-9
+PORT_SKIP = 2e-9
 PORT_WINDOW = 1e-9
 
 # The forced runs start from the operating point, as a restart from the chain with its regulator left the ring 4 MHz
 # off for 5 ns. After the 4 ns settle the first level lies 0.45 MHz off at ss, 0.15% of the gain (runs by hand).
+# One ns windows, the second 1.5 ns after its step, against 2 ns windows 2 ns after it moved the gain by -0.01% at tt
+# and -0.04% at ss (the CI's forced records of 4b50b32).
 FORCE_OFFSET = 0.01            # vreg forced either side of its operating value for the gain
 FORCE_SETTLE = 4e-9
-FORCE_SKIP = 2e-9
-FORCE_WINDOW = 2e-9
+FORCE_SKIP = 1.5e-9
+FORCE_WINDOW = 1e-9
 NOISE_POINTS = (1e6, 10e6, 100e6)
 
 
@@ -76,9 +90,11 @@ def windows_for(frequency):
 # SUPPLY AND REGULATOR
 
 def ripple(tuned, vdd, work):
-    """Mean frequency and pushing_tones at the operating point, every tone on both supplies in one run."""
+    """Mean frequency and pushing_tones at the operating point, every tone on both supplies in one run from the
+    tuned state."""
     stop = RIPPLE_START + RIPPLE_WINDOW + 1e-9
-    deck = vco.ripple_deck(tuned["band"], tuned["dac_code"], vdd, RIPPLE_START, stop, "ripple.dat", RIPPLE_STEP)
+    deck = vco.ripple_deck(tuned["band"], tuned["dac_code"], vdd, RIPPLE_START, stop, "ripple.dat", RIPPLE_STEP,
+                           tuned["start"])
     ngspice.run(deck, work, "ripple", minutes=30)
     time, out_p, vreg = ngspice.wrdata(work / "ripple.dat", 2)
     if time[-1] < stop - 1e-12:
@@ -125,12 +141,12 @@ def main():
     warm, settle = vco.sweep_settle([0], [LOW_CODE], work, vco.TABLE_HOLD, WARM_WINDOW + vco.BAND_SKIP, name="warm",
                                     step=WARM_STEP, tolerance=vco.TABLE_HZ, states=states, nodes=nodes)
     low_step = step_for(warm[0, 0])
-    low = vco.sweep(every, [LOW_CODE], work, LOW_HOLD, windows_for(warm[0, 0]) + vco.BAND_SKIP, name="table_low",
-                    step=low_step, start=states[-1], states=states)
+    low = vco.sweep(every, [LOW_CODE], work, LOW_HOLD, windows_for(warm[0, 0]) + TABLE_SKIP, name="table_low",
+                    step=low_step, start=states[-1], states=states, skip=TABLE_SKIP, crossings=WINDOW_CROSSINGS)
     high_step = step_for(TOP_SPAN * low[0, 0])
-    high_dwell = TOP_WINDOWS * windows_for(low[0, 0]) + vco.BAND_SKIP
+    high_dwell = TOP_WINDOWS * windows_for(low[0, 0]) + TABLE_SKIP
     high = vco.sweep(every[::-1], [HIGH_CODE], work, vco.RESTART_HOLD, high_dwell[::-1], name="table_high",
-                     step=high_step, start=states[-1], states=states)
+                     step=high_step, start=states[-1], states=states, skip=TABLE_SKIP, crossings=WINDOW_CROSSINGS)
     table = np.array([low[0], high[0][::-1]])
     low, high = table / 1e9
     print(f"table_settle_ns = {settle * 1e9:.1f}")
@@ -160,8 +176,9 @@ def main():
 
     # OPERATING POINT
     # The band table gives the bands tried at mid code. The port sweep's centre is the operating point, and the
-    # ripple run starts from the operating point beside it.
-    tuned = vco.tune(TARGET, work, step=STEP, final=False, table=table, table_settle=settle, start=states[-1])
+    # ripple run starts from the same tuned state beside it.
+    tuned = vco.tune(TARGET, work, step=STEP, final=False, table=table, table_settle=settle, start=states[-1],
+                     window=SECANT_WINDOW)
     offsets = np.array(vco.PORT_OFFSETS)
     with ThreadPoolExecutor(max_workers=vco.PROCESSES) as pool:
         rippled = pool.submit(ripple, tuned, vdd, work)

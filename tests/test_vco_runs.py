@@ -76,6 +76,27 @@ def test_window_figures_average_whole_cycles():
     assert found[0, 2] == pytest.approx(1e-3, rel=1e-3)
 
 
+def test_window_figures_from_one_period():
+    # 4.0 GHz before 5 ns and 4.5 GHz after, each window a tenth of a period wider than one period
+    time, out, vreg = ring(lambda t: np.where(t < 5 * NS, 4.0e9, 4.5e9), 10 * NS)
+    edges = measure.crossings(time, out, 0.21)
+    first, second = edges[edges > 2 * NS][0], edges[edges > 7 * NS][0]
+    windows = [(first - 0.05 / 4.0e9, first + 1.05 / 4.0e9), (second - 0.05 / 4.5e9, second + 1.05 / 4.5e9)]
+    found = vco.window_figures(time, out, vreg, [], windows, crossings=2)
+    assert found[:, 0] == pytest.approx([4.0e9, 4.5e9], rel=1e-3)
+    with pytest.raises(ValueError):
+        vco.window_figures(time, out, vreg, [], windows)
+    with pytest.raises(ValueError):
+        vco.window_figures(time, out, vreg, [], [(2 * NS, 2 * NS + 0.9 / 4.0e9)], crossings=2)
+    with pytest.raises(ValueError):
+        vco.window_figures(time, out, vreg, [], [(2 * NS, 2 * NS + 0.9 / 4.0e9)], crossings=1)
+
+
+def test_sweep_deck_leaves_out_its_skip():
+    text, windows = vco.sweep_deck([0, 1], 0, 0.7, 3 * NS, 0.6 * NS, "sweep0.dat", "3p", skip=0.25 * NS)
+    assert windows == pytest.approx(np.array([[3.25, 3.6], [3.85, 4.2]]) * NS)
+
+
 def test_window_figures_garbled_raise():
     time, out, vreg = ring(lambda t: np.full(t.size, 4.5e9), 5 * NS)
     with pytest.raises(ValueError):
@@ -331,13 +352,15 @@ def restarted_tune(monkeypatch, mid):
         states.append({"out_p": 0.3})
         return np.array([mid])
 
-    def frequencies(points, work, settle, name, step, start, states):
+    def frequencies(points, work, settle, window, name, step, start, states):
+        assert window == 1 * NS
         calls.append(("secant", [code for _, code in points], settle, start))
         states += [{"out_p": 0.4}, {"out_p": 0.5}]
         return np.array([4.49e9, 4.49e9 + 128 * 0.3e6])
     monkeypatch.setattr(vco, "sweep", sweep)
     monkeypatch.setattr(vco, "frequencies", frequencies)
-    tuned = vco.tune(4.5e9, "unused", final=False, table=TABLE, table_settle=5 * NS, start={"out_p": 0.2})
+    tuned = vco.tune(4.5e9, "unused", final=False, table=TABLE, table_settle=5 * NS, start={"out_p": 0.2},
+                     window=1 * NS)
     return tuned, calls
 
 

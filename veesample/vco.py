@@ -232,11 +232,11 @@ def run_decks(decks, work, minutes=30):
         return list(pool.map(lambda item: ngspice.run(item[1], work, item[0], minutes), decks))
 
 
-def window_figures(time, out, vreg, currents, windows):
+def window_figures(time, out, vreg, currents, windows, crossings=3):
     """Frequency of out, and the mean of vreg and of each current over whole cycles, in each (start, stop) window.
 
-    The frequency is taken at half the window's mean vreg, first to last rising crossing. Returns an array of
-    shape (windows, 2 + currents).
+    The frequency is taken at half the window's mean vreg, first to last rising crossing, from at least crossings
+    of them. Returns an array of shape (windows, 2 + currents).
     """
     found = []
     for start, stop in windows:
@@ -247,9 +247,12 @@ def window_figures(time, out, vreg, currents, windows):
             raise ValueError(f"the record from {time[0]:.4g} to {time[-1]:.4g} s does not hold {start:.4g} to "
                              f"{stop:.4g} s")
         level = measure.time_average(time, vreg, start, stop) / 2
-        frequency = measure.frequency(time, out, level, start, stop)
         edges = measure.crossings(time, out, level, "rise", minimum=0)
         edges = edges[(edges >= start) & (edges <= stop)]
+        if edges.size < max(crossings, 2):
+            raise ValueError(f"{edges.size} rising crossings in {start:.4g} to {stop:.4g} s, at least "
+                             f"{max(crossings, 2)} are needed")
+        frequency = (edges.size - 1) / (edges[-1] - edges[0])
         found.append([frequency] + [measure.time_average(time, values, edges[0], edges[-1]) for values in [vreg, *currents]])
     return np.array(found)
 
@@ -316,12 +319,13 @@ def probed(start, states, nodes=None):
 
 
 def sweep(bands, codes, work=None, settle=SETTLE, dwell=DWELL, name="sweep", step=MAX_STEP, records=None,
-          start=None, states=None, nodes=None):
+          start=None, states=None, nodes=None, skip=BAND_SKIP, crossings=3):
     """Frequency in Hz of every band at every code, shape (codes, bands), stepping bands within one transient.
 
     Each code is one transient in its own ngspice process: the regulator settles once, while the first band is
     held for settle, and the ring current, so vreg, hardly moves from band to band. dwell is one for all bands or
-    one a band. A list given as records gets each code's (time, out_p, vreg). start and states are as for simulate;
+    one a band, and each band's window leaves out skip after its step and holds at least crossings rising
+    crossings. A list given as records gets each code's (time, out_p, vreg). start and states are as for simulate;
     without start, states needs the chain's nodes.
     """
     bands = [int(band) for band in bands]
@@ -334,14 +338,14 @@ def sweep(bands, codes, work=None, settle=SETTLE, dwell=DWELL, name="sweep", ste
     work = Path(work) if work else folder()
     vdd = ngspice.supply()
     probe = probed(start, states, nodes)
-    decks = [(f"{name}{run}", sweep_deck(bands, code, vdd, settle, dwell, f"{name}{run}.dat", step, start=start,
-                                         probe=probe))
+    decks = [(f"{name}{run}", sweep_deck(bands, code, vdd, settle, dwell, f"{name}{run}.dat", step, skip, start,
+                                         probe))
              for run, code in enumerate(codes)]
     logs = run_decks([(deck_name, text) for deck_name, (text, _) in decks], work)
     table = np.empty((len(codes), len(bands)))
     for run, (deck_name, (_, windows)) in enumerate(decks):
         record = ngspice.wrdata(work / f"{deck_name}.dat", 2)
-        table[run] = window_figures(*record, [], windows)[:, 0]
+        table[run] = window_figures(*record, [], windows, crossings)[:, 0]
         if records is not None:
             records.append(record)
     if states is not None:
@@ -396,15 +400,16 @@ def secant(target, lower, low_hz, high_hz, span=SLOPE_CODES):
     return int(np.clip(round(lower + (target - low_hz) / slope), 0, CODES - 1)), float(slope)
 
 
-def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SETTLE, table_settle=HOLD, start=None):
+def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SETTLE, table_settle=HOLD, start=None,
+         window=WINDOW):
     """Band and DAC code that put the loaded chain nearest target, with Kvp and the local DAC step there.
 
     The band is the one whose frequency at mid code is nearest target, of three measured at mid code around a
     guess in one run that holds the first and so measures the settle of the later runs. The guess comes from a
     band table at codes 0 and CODES - 1 (shape (2, BANDS), with the settle to TABLE_HZ that sweep_settle gave
     with it) when one is given, and otherwise from five coarse bands at mid code. Two runs SLOPE_CODES apart then
-    find the code on their secant, and two more across that code when it lies outside them. Without final, the
-    closing run at the code (frequency, Kvp, vreg and currents) is left to the caller.
+    find the code on their secant, and two more across that code when it lies outside them, each measured over
+    window. Without final, the closing run at the code (frequency, Kvp, vreg and currents) is left to the caller.
 
     With start, the end state of an earlier run, and a table, every run starts from the end of the one before
     rather than from the operating point. The three bands are held for RESTART_HOLD and end on the one nearest
@@ -456,7 +461,7 @@ def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SET
         lower = int(np.clip(centre - SLOPE_CODES // 2, 0, CODES - 1 - SLOPE_CODES))
         ends = None if states is None else []
         low_hz, high_hz = frequencies([(band, lower), (band, lower + SLOPE_CODES)], work, settle=settle,
-                                      name=f"secant{attempt}_", step=step, start=start, states=ends)
+                                      window=window, name=f"secant{attempt}_", step=step, start=start, states=ends)
         if ends is not None:
             start, settle = ends[0], RESTART_SETTLE
         code, slope = secant(target, lower, low_hz, high_hz)
@@ -470,8 +475,8 @@ def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SET
         tuned["start"] = start
     if not final:
         return tuned
-    final = simulate([(band, code)], work, offsets=(-KVP_OFFSET, 0.0, KVP_OFFSET), settle=settle, name="final",
-                     step=step, skip=skip, start=start)[0]
+    final = simulate([(band, code)], work, offsets=(-KVP_OFFSET, 0.0, KVP_OFFSET), settle=settle, window=window,
+                     name="final", step=step, skip=skip, start=start)[0]
     return tuned | {
         "frequency_hz": final[1, 0],
         "kvp_hz_per_v": (final[2, 0] - final[0, 0]) / (2 * KVP_OFFSET),
