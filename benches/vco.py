@@ -47,7 +47,10 @@ TOP_WINDOWS = 1 / 1.1
 # 30 and 100 MHz tones moved by at most 1.5% (runs by hand from the CI's secant states, record from 0 to 125 ns).
 RIPPLE_START = 10e-9
 RIPPLE_WINDOW = 100e-9
-RIPPLE_STEP = "4.4p"           # 50 steps a cycle at 4.5 GHz, every tone within 1% of 2 ps at tt
+# 56 steps a cycle at 4.5 GHz. At 4.4 ps every tone lay within 1% of 2 ps at tt, but at ff the run stopped with a time
+# step too small 32 ns in, and at 4.3 ps 12 ns in (runs by hand from the ff state), as the prescaler's flops do at
+# coarse steps. At 4 ps it ran to its end at ff.
+RIPPLE_STEP = "4p"
 
 # The secant runs measure over 1 ns in place of 2 ns, which moved the DAC step by 0.02% at tt and 0.07% at ss (the
 # CI's secant records of 4b50b32).
