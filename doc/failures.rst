@@ -502,3 +502,40 @@ Loaded ring runs at 4 ps
    Runs failed with "Timestep too small" when the stop time fell on a multiple of the step, and at ss vreg still
    fell 0.13 mV/ns 13 ns after the start. Fix: runs end half a step past the last segment and draw the ring's
    running load from the regulator at the operating point, so they settle within 0.1 MHz by 2.5 ns.
+
+Retries from the failed iterate
+   In every digital deck that stopped on too small a step, the first attempt failed after 100 iterations and all
+   14 step cuts down to 1e-23 s failed too. ngspice's OSDI load evaluates each device at the last iterate and
+   does not take the predictor, so every retry starts where the failed solve ended. A single-device scan gives
+   NaN from BSIM-CMG only at 300 to 600 V across a device, so one diverging Newton solve makes it. A 1 uS shunt
+   on the TDC's 118 flop nodes lifted it at 8 ps (20 ns at tt), on the stack or storage nodes alone it did not,
+   and chgtol 1e-16, gear, itl4=400, newtrunc, xmu and vntol did not. The steps stay where each deck ran at every
+   corner, and a fix in the simulator, restoring the last accepted solution before a retry, would lift the limit.
+
+TDC capture outputs bare
+   With no load on its 19 outputs the capture deck stopped at the en edge at 8 ps. Fix: 0.5 fF on each output, as
+   the datapath reads them, and a 5 ps step without combs, which ran at every corner (6 ps stopped at ff).
+
+Figures printed after a stopped transient
+   A transient stopped by too small a step still ran the deck's control section, which printed figures such as
+   capture_errors = 0 from the part that had run. Fix: every deck bench checks after each transient that it
+   reached its stop time and exits with 1 if not, and a test holds every deck to it.
+
+vco runs at ff above 4 ps
+   At ff the vco bench's warm-up at 5 ps (band 0, code 0, from the operating point) stopped 131 ps in, in the
+   prescaler's first clocked cycle, naming iint. The node named is only the first to fail the convergence test:
+   with other shunts it named xbias.stage or vref, and without the prescaler the deck ran to its end. The
+   ripple run stopped 32 ns in at 4.4 ps and 12 ns in at 4.3 ps. Fix: both at 4 ps, which ran at tt, ss and ff.
+
+Model DAC step from the wrong band at ff
+   The model bench took the DAC step from the coarse run before the band run chose the band. At ff that was band 19
+   below mid code, 0.3005 MHz a code, while the loop locks in band 20 at code 1151, where the step is 0.262, so
+   the integral gain was 15 to 18% high. Fix: the step is measured after the band run, in each target's own band,
+   from mid code toward the target (0.2553 MHz a code at ff, lock code 1156). tt and ss were unchanged.
+
+Coarser model runs
+   The model bench's coarse band run stopped at 6 ps at ff (vref, 0.31 ns) and at 8 ps at tt, so it stays at 4 ps.
+   The TDC run's stop counter never fired at first, as the XSPICE bridges and toggle flops default to 1 ns
+   delays; they are set to 1 ps. A port run whose settling segment sat at -80 mV moved the port delay from 137
+   to 128 ps at tt, so the segment sits at vcm and gives the vcm point. The pump as one nested DC sweep over
+   every code took 66 s against 4 s for op runs, so each code has its own sweep over the offsets.
