@@ -57,10 +57,10 @@ def measure_blocks(work, band=None, dac_code=None):
     """Pump bit currents, PFD timing and the filter of this corner's cells, and the port pole when band and
     dac_code are given (one more run of about a minute)."""
     work = Path(work)
-    pump = blocks.pump(work)
-    at_vcm = list(pump["offsets_v"]).index(0.0)
-    up, _ = blocks.bit_currents(pump["codes"], pump["up_a"][:, at_vcm])
-    down, _ = blocks.bit_currents(pump["codes"], pump["dn_a"][:, at_vcm])
+    # The model takes the bit currents at vcm alone, so the pump runs there alone.
+    pump = blocks.pump(work, offsets=(0.0,))
+    up, _ = blocks.bit_currents(pump["codes"], pump["up_a"][:, 0])
+    down, _ = blocks.bit_currents(pump["codes"], pump["dn_a"][:, 0])
     pfd = blocks.pfd(work)
     resistor, crip = blocks.filter_values(ngspice.netlist().read_text(), float(ngspice.header_value("rscale")),
                                           float(ngspice.header_value("cscale")))
