@@ -28,8 +28,8 @@ REST_CYCLES = 64               # last cycles of the model's step, more than a pe
 RUNS = 3                       # ngspice processes at once
 LOCKED_STEP = 20e-12           # fb lagging at the first edge of the transistor run
 LOCKED_CYCLES = 10             # reference cycles of the transistor run
-# The warm-up starts from the end of the lower secant run, so the regulator has settled and the DAC code moves by
-# at most 128. From the operating point it took 12 ns, two segments at ss (-0.30 MHz in the second's last 2 ns).
+# The warm-up starts from the end of the secant run nearer the target code, so the regulator has settled and the
+# DAC code moves by at most 64. From the operating point it took 12 ns, two segments at ss (-0.30 MHz in the second's last 2 ns).
 # Its second fb edge comes 7 ns after the start from the operating point, and 9 ns leaves a prescaler cycle for
 # the prescaler's phase in the state it starts from.
 WARM_UP = 9e-9
@@ -99,8 +99,8 @@ def bits(value, width):
 def tune(work):
     """Band and DAC code that put the loaded chain nearest TARGET, found as vco.tune finds them without a band
     table, but with every run after the coarse one started where the run before it ended. Only the coarse run
-    waits for the regulator to settle from the operating point. tuned gains "start", the end state of the lower
-    secant run, from which the preset runs and the warm-up start."""
+    waits for the regulator to settle from the operating point. tuned gains "start", the end state of the secant
+    run nearer the code, from which the preset runs and the warm-up start."""
     nodes = vco.chain_nodes(work)
     states = []
     coarse = [0, 8, 16, 24, vco.BANDS - 1]
@@ -127,8 +127,8 @@ def tune(work):
         ends = []
         low_hz, high_hz = vco.frequencies([(band, lower), (band, lower + vco.SLOPE_CODES)], work, settle=settle,
                                           name=f"secant{attempt}_", step=CHAIN_STEP, start=start, states=ends)
-        start, settle = ends[0], vco.RESTART_SETTLE
         code, slope = vco.secant(TARGET, lower, low_hz, high_hz)
+        start, settle = ends[int(code - lower > vco.SLOPE_CODES // 2)], vco.RESTART_SETTLE
         if lower <= code <= lower + vco.SLOPE_CODES:
             break
         centre = code
@@ -624,7 +624,11 @@ def closing(preset, vdd, stop, record, probes, step, charge=None, start=0.0, det
 
 TRANSISTOR_PROBES = ["v(ref)", "v(fb)", "v(vprop)", "i(vdd)", "i(vpump)", "v(out_p)"] + \
     [f"v(fb_count{index})" for index in reversed(range(4))]
-CHAIN_ONLY = {"vreg_out"}         # the regulator's output ahead of vco.chain's current meter
+# A warm-up takes the ring, regulator, prescaler and buffer from a chain run's end state, and the bias from the
+# operating point. Carried over, the chain's ibias_cp, which feeds a diode there and the pump here, started 0.14 V
+# off, and vprop fell 23 mV and the ring 44 MHz over two 9 ns segments (tt, signoff sim).
+CHAIN_BLOCKS = ("xvco.", "xreg.", "xpre.", "xbuffer.")
+CHAIN_NODES = {"out_p", "out_n", "vreg", "pre", "clk_p", "clk_n"}
 SETTLE_PROBES = ["v(ref)", "v(fb)", "v(vprop)", "i(vdd)", "i(vpump)", "v(vcm)", "v(sense)", "v(early)"] + \
     [f"v(code{index})" for index in reversed(range(11))]
 
@@ -633,8 +637,8 @@ def transistor_deck(tuned, vdd, first_edge, stop, record, preset, acquire, warm=
                     chain_state=None):
     """The chain on transistors. warm holds the PFD's fb input low and writes every node over the last
     SNAPSHOT_WINDOW to a raw file named after record; snapshot, a {node: volts} map, starts the run from those
-    voltages. chain_state, the end state of a chain run of vco.simulate, starts the ring, regulator, prescaler,
-    buffer and bias from that state and the rest as without a snapshot."""
+    voltages. chain_state, the end state of a chain run of vco.simulate, starts the ring, regulator, prescaler and
+    buffer from that state and the rest as without a snapshot."""
     lines = common(vdd, first_edge, stop, "closed loop on transistors") + controls(tuned, vdd) + [
         "",
         "* ANALOG BLOCKS",
@@ -655,10 +659,10 @@ def transistor_deck(tuned, vdd, first_edge, stop, record, preset, acquire, warm=
                   "* come from the operating point."]
         lines += [f".ic v({node})={value:.9g}" for node, value in snapshot.items()]
     elif chain_state:
-        lines += ["* The ring, regulator, prescaler, buffer and bias start where a chain run of the tuning ended. The",
+        lines += ["* The ring, regulator, prescaler and buffer start where a chain run of the tuning ended. The",
                   "* program counter starts just after its reload and the PFD and the BBPD's hold latch idle."]
         lines += [f".ic v({node})={value:.9g}" for node, value in chain_state.items()
-                  if node not in CHAIN_ONLY]
+                  if node in CHAIN_NODES or node.startswith(CHAIN_BLOCKS)]
         lines.append(".ic v(xdiv.c1)=0 v(xdiv.c0)=0")
     else:
         lines += [

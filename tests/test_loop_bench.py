@@ -214,11 +214,14 @@ def test_snapshot_time_fails_without_a_long_low_phase():
 
 def test_warm_up_deck_starts_from_a_chain_state():
     tuned = {"band": 9, "dac_code": 1087}
-    start = {"vreg": 0.43, "vreg_out": 0.43, "xvco.p1": 0.21, "out_p": 0.05}
+    start = {"vreg": 0.43, "vreg_out": 0.43, "xvco.p1": 0.21, "out_p": 0.05, "xpre.n1": 0.6, "vcm": 0.29,
+             "xbias.stage": 0.3, "ibias_cp": 0.41}
     text = loop.transistor_deck(tuned, 0.7, None, 8 * NS, "warm0.dat", 1087, False, warm=True,
                                 chain_state=start)
     assert ".ic v(vreg)=0.43" in text and ".ic v(xvco.p1)=0.21" in text and ".ic v(out_p)=0.05" in text
-    assert "v(vreg_out)" not in text
+    assert ".ic v(xpre.n1)=0.6" in text
+    assert "v(vreg_out)" not in text and "v(vcm)" not in text and "v(xbias." not in text
+    assert "v(ibias_cp)" not in text
     assert ".ic v(xdiv.c1)=0 v(xdiv.c0)=0" in text
     assert ".ic v(xpfd.up_x)=0" in text and ".ic v(early)=0" in text
     assert "v(xvco.n1)=0" not in text
@@ -264,13 +267,20 @@ def test_tune_restarts_every_run_after_the_coarse_one(monkeypatch, tmp_path):
     assert tuned["start"] == {"after": "secant0_0"} and tuned["settle_s"] == loop.vco.RESTART_SETTLE
 
 
+def test_tune_starts_later_runs_from_the_secant_run_nearer_the_code(monkeypatch, tmp_path):
+    at_mid = {15: 4.55e9, 16: 4.49e9, 17: 4.43e9}
+    tuned, runs = run_tune(monkeypatch, tmp_path, at_mid, [(4.47e9, 4.51e9)])
+    assert tuned["dac_code"] == 960 + 96
+    assert tuned["start"] == {"after": "secant0_1"}
+
+
 def test_tune_waits_longer_after_a_band_change_and_re_runs_a_missed_secant(monkeypatch, tmp_path):
     at_mid = {15: 4.505e9, 16: 4.48e9, 17: 4.43e9}
     secant_hz = [(4.42e9, 4.46e9), (4.49e9, 4.53e9)]
     tuned, runs = run_tune(monkeypatch, tmp_path, at_mid, secant_hz)
     assert [run[0] for run in runs] == ["coarse", "bands", "secant0_", "secant1_"]
     assert runs[2][1][0][0] == 15 and runs[2][2] == loop.vco.RESTART_BAND_SETTLE
-    assert runs[3][2] == loop.vco.RESTART_SETTLE and runs[3][3] == {"after": "secant0_0"}
+    assert runs[3][2] == loop.vco.RESTART_SETTLE and runs[3][3] == {"after": "secant0_1"}
     assert tuned["start"] == {"after": "secant1_0"}
 
 
