@@ -57,7 +57,8 @@ def measure_blocks(work, band=None, dac_code=None):
     """Pump bit currents, PFD timing and the filter of this corner's cells, and the port pole when band and
     dac_code are given (one more run of about a minute)."""
     work = Path(work)
-    # The model takes the bit currents at vcm alone, so the pump runs there alone.
+    # The model takes the bit currents at vcm alone, so the pump runs there alone, 44 operating points in place of
+    # 132 (46 s at tt, signoff sim).
     pump = blocks.pump(work, offsets=(0.0,))
     up, _ = blocks.bit_currents(pump["codes"], pump["up_a"][:, 0])
     down, _ = blocks.bit_currents(pump["codes"], pump["dn_a"][:, 0])
