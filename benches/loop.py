@@ -64,15 +64,19 @@ LOGIC_OHMS = 1e3
 # (by hand), which moves the tuned code and the preset alike, so the measured static error keeps its meaning.
 CHAIN_STEP = "4p"
 # A transistor run at 4 ps ended in "timestep too small" at a reference edge at tt, so it holds 3 ps, 74 steps a
-# cycle. The decks without a ring stopped the same way with 5 to 10 ps steps into a PFD edge. They take their
-# steps from the truncation error at 0.1 fC instead of the default 10 fC, which holds their edges below 1 ps and
-# lets the steps between edges grow.
+# cycle. The locked decks of signoff run at 4b50b32 stopped the same way at their first reference edge, while the
+# BBPD's latch resolved, at 4.4 ps at tt with trap or gear and at 3.5 ps at ff. With 0.1 fC they ran at 4.4 ps
+# but took 80% more time points (tt, 6 ns, by hand). The decks without a ring stopped the same way with 5 to 10 ps
+# steps into a PFD edge. They take their steps from the truncation error at 0.1 fC instead of the default 10 fC,
+# which holds their edges below 1 ps and lets the steps between edges grow.
 RING_STEP = "3p"
 EDGE_CHARGE = 1e-16
 # The settling run's fb edges carry no breakpoint. At 50 ps it stopped at the start of an fb edge at ff, after
-# steps of 12 ps, while 10 ps ran at every corner. 10 ps stays within 0.032 ps of the 2 ps run in every one of
-# the 40 cycles at tt, with the same decisions and codes (by hand).
-SETTLE_STEP = "10p"
+# steps of 12 ps, and 20 ps with 0.3 fC stopped at the first fb edge at tt. 10 ps stays within 0.032 ps of the
+# 2 ps run in every one of the 40 cycles at tt, with the same decisions and codes (by hand). 20 ps stays within
+# 0.008, 0.025 and 0.010 ps of 10 ps in every cycle at tt, ss and ff with a third fewer time points (the settle
+# decks of signoff run at 4b50b32, by hand).
+SETTLE_STEP = "20p"
 OFFSET_STEP = "10p"            # offset 0.025 ps and slope 0.5% from the 2 ps run at tt (by hand)
 PORT_STEP = "500p"             # time constant within 0.003% of the 50 ps run at tt (by hand)
 VCM_NOMINAL = 0.29                 # the model's vcm source; only vprop - vcm enters its oscillator
