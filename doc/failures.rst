@@ -539,3 +539,20 @@ Coarser model runs
    delays; they are set to 1 ps. A port run whose settling segment sat at -80 mV moved the port delay from 137
    to 128 ps at tt, so the segment sits at vcm and gives the vcm point. The pump as one nested DC sweep over
    every code took 66 s against 4 s for op runs, so each code has its own sweep over the offsets.
+
+Loop bench restarted from its tuning
+   Chain runs restarted from the run before them and a warm-up from the tuning's end state cut the loop bench by
+   250 CPU-s at tt and 730 at ss, but at ff the settling deck's operating point went to NaN on every node: with
+   the filter-load resistor at 1442 ohm it fails and at 1441.96 ohm it converges, at 10 and 20 ps alike. The
+   copied ``ibias_cp`` also started the pump 0.14 V off, so vprop fell 23 mV and the ring 44 MHz. Fix: tuning
+   and warm-up start from the operating point again.
+
+Loop transistor run above 3 ps
+   The lock run stopped on too small a step at a reference edge, while the BBPD's latch resolved, at 3 ps at ff
+   in the restarted version, at 3.5 ps at ff and at 4.4 ps at tt on the CI's decks. 4.4 ps ran with the
+   truncation charge at 0.1 fC but took 80% more time points. Fix: 3 ps stays, with little margin.
+
+Settling run at 20 ps
+   At 20 ps with 0.3 fC of truncation charge the settling run stopped at its first fb edge at tt. With 0.1 fC it
+   ran at every corner and stayed within 0.008, 0.025 and 0.010 ps of the 10 ps run in every one of the 40
+   cycles at tt, ss and ff, with a third fewer time points.

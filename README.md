@@ -31,53 +31,53 @@ helpers are the Python package `veesample/`.
 "Schematic" means the transistor subcircuits with 0.15 fF of wire load on every local net, and "model" the
 behavioural loop fitted to block runs of the schematic at the same corner. No layout exists, and nothing here is
 extracted. Unless the last column says otherwise, every figure comes from `signoff run signoff/pll.toml` on a
-clean clone of commit a074e77 with an empty HOME (the CI run), tabled by `doc/tables/readme_table.py` from its logs. Every row that is not met, and every part not
+clean clone of commit f1362cd with an empty HOME (the CI run), tabled by `doc/tables/readme_table.py` from its logs. Every row that is not met, and every part not
 built yet, is listed in `signoff/pending` with its figure.
 
 | Quantity | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Lowest and highest frequency, GHz | 2.564, 6.122 | 1.962, 5.026 | 3.418, 7.488 | at most 4.0, at least 4.75 | schematic, vco bench |
-| Range margin below 4.0 and above 4.75 GHz, % | 35.9, 28.9 | 50.9, 5.8 | 14.6, 57.6 | at least 5 | schematic, vco bench |
-| Least band overlap in 4.0 to 4.75 GHz, % | 10.13 | 11.67 | 9.35 | at least 3 | schematic, vco bench |
-| DAC span less the largest band step, points | 11.0 | 12.4 | 10.2 | at least 5 | schematic, vco bench |
-| DAC step at 4.5 GHz, MHz | 0.285 | 0.302 | 0.259 | at most 0.5 | schematic, vco bench |
-| Kvp at vcm, GHz/V | 3.48 | 3.56 | 3.38 | 2.17 to 5.0 | schematic, vco bench |
-| Port slope at vcm against its mean over +/-80 mV, % | 3.0 | 2.3 | 4.2 | at most 10 | schematic, vco bench |
-| Ring and regulator power, mW | 2.50 | 2.03 | 3.10 |  | schematic, vco bench |
-| Pushing, worst of 10, 30 and 100 MHz, GHz/V | 0.139 | 0.123 | 0.147 | at most 0.3 | schematic, pushing bench (now part of the vco bench) |
-| Regulator's share of jitter, ps | 0.42 |  |  | at most 0.7 | schematic noise and model transfer, vreg_noise bench (now part of the vco bench) |
+| Lowest and highest frequency, GHz | 2.563, 6.119 | 1.962, 5.022 | 3.417, 7.487 | at most 4.0, at least 4.75 | schematic, vco bench |
+| Range margin below 4.0 and above 4.75 GHz, % | 35.9, 28.8 | 50.9, 5.7 | 14.6, 57.6 | at least 5 | schematic, vco bench |
+| Least band overlap in 4.0 to 4.75 GHz, % | 10.14 | 11.69 | 9.35 | at least 3 | schematic, vco bench |
+| DAC span less the largest band step, points | 11.1 | 12.5 | 10.2 | at least 5 | schematic, vco bench |
+| DAC step at 4.5 GHz, MHz | 0.282 | 0.300 | 0.257 | at most 0.5 | schematic, vco bench |
+| Kvp at vcm, GHz/V | 3.47 | 3.55 | 3.37 | 2.17 to 5.0 | schematic, vco bench |
+| Port slope at vcm against its mean over +/-80 mV, % | 2.9 | 2.0 | 4.2 | at most 10 | schematic, vco bench |
+| Ring and regulator power, mW | 2.50 | 2.03 | 3.11 |  | schematic, vco bench |
+| Pushing, worst of 10, 30 and 100 MHz, GHz/V | 0.140 | 0.122 | 0.147 | at most 0.3 | schematic, vco bench |
+| Regulator's share of jitter, ps | 0.42 |  |  | at most 0.7 | schematic noise and model transfer, vco bench |
 | Regulator loop gain, dB, and phase margin, degrees | 46.7, 80 | 36.9, 88 | 52.6, 67 | at least 30 and 45 | schematic, regulator bench |
 | Regulator start-up to 1%, us | 0.49 | 0.88 | 0.26 | at most 1.0 | schematic, regulator_startup bench |
-| Phase error from cycle 30 on, ps | 3.65 | 3.64 | 4.99 | at most 10 | settling run of the loop bench (behavioural ring and divider, other blocks schematic) |
-| Static error of the DAC preset with the pump's offset, ps | 16.0 | 15.0 | 16.1 | at least 15 | schematic, loop bench presets |
-| PFD and pump offset in the preset, ps | 1.2 | 10.9 | 0.8 |  | schematic, loop bench presets |
+| Phase error from cycle 30 on, ps | 4.16 | 2.97 | 5.01 | at most 10 | settling run of the loop bench (behavioural ring and divider, other blocks schematic) |
+| Static error of the DAC preset with the pump's offset, ps | 15.4 | 16.1 | 15.8 | at least 15 | schematic, loop bench presets |
+| PFD and pump offset in the preset, ps | 1.1 | 10.7 | 0.8 |  | schematic, loop bench presets |
 | fb count and Gray errors in ten locked cycles | 0, 0 | 0, 0 | 0, 0 | 0 | schematic, loop bench transistor run |
-| Transistor run from 20 ps behind lock, first and last error, ps | 22.3, 2.5 | 23.3, 0.4 | 21.6, 2.7 | toward zero | schematic, loop bench transistor run |
+| Transistor run from 20 ps behind lock, first and last error, ps | 22.3, 2.6 | 23.1, 1.0 | 21.6, 2.4 | toward zero | schematic, loop bench transistor run |
 | Power in lock, TDC off, mW | 3.17 | 2.59 | 3.92 | at most 20 at tt | schematic, loop bench transistor run |
-| Fitted model's worst error from cycle 30 to 200, ps | 4 | 5 | 5 | at most 10 | model, loop bench |
-| Model against the settling run, % | 1.9 | 3.8 | 1.8 | at most 20 | model and settling run, loop bench |
+| Fitted model's worst error from cycle 30 to 200, ps | 4 | 4 | 5 | at most 10 | model, loop bench |
+| Model against the settling run, % | 2.1 | 3.5 | 1.7 | at most 20 | model and settling run, loop bench |
 | Calibrated pump code | 14 | 13 | 14 |  | model, model bench with the RTL search |
-| Calibrated bandwidth, MHz, and peaking, dB | 8.45, 1.22 | 8.65, 1.40 | 8.14, 1.36 | 6.8 to 9.2, at most 2 | model, model bench |
-| Default-code bandwidth, MHz, and peaking, dB | 10.71, 0.81 | 11.79, 0.83 | 10.11, 0.91 | locks, at most 3 | model, model bench |
-| vprop swing either side of vcm during calibration, mV | 53.0 | 47.5 | 61.4 |  | model, model bench |
-| PFD reset pulse, shortest and longest, ps | 38.6, 41.9 | 47.7, 52.3 | 33.0, 35.9 | 30 to 60 | schematic, pfd bench |
-| PFD net width error against the offset, and at zero offset, ps | 1.70, 0.37 | 2.00, 0.57 | 1.57, 0.23 | at most 5, within 1 | schematic, pfd bench into the real pump |
+| Calibrated bandwidth, MHz, and peaking, dB | 8.45, 1.22 | 8.64, 1.40 | 7.89, 1.17 | 6.8 to 9.2, at most 2 | model, model bench |
+| Default-code bandwidth, MHz, and peaking, dB | 10.71, 0.81 | 11.84, 0.83 | 9.89, 0.78 | locks, at most 3 | model, model bench |
+| vprop swing either side of vcm during calibration, mV | 52.7 | 47.0 | 61.5 |  | model, model bench |
+| PFD reset pulse, shortest and longest, ps | 38.5, 41.8 | 47.7, 52.4 | 33.1, 35.6 | 30 to 60 | schematic, pfd bench |
+| PFD net width error against the offset, and at zero offset, ps | 1.75, 0.36 | 2.05, 0.59 | 1.61, 0.22 | at most 5, within 1 | schematic, pfd bench into the real pump |
 | PFD pulses beyond one a period, up and dn, or missing | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | schematic, pfd bench over offsets to +/-1.5 ns |
 | Pump mismatch, nominal and worst of 10 seeds, % | 0.22, 3.77 | 1.72, 3.28 | 0.11, 4.19 | at most 5 | schematic, pump_seeds bench |
-| Pump current between pulses, uA, and charge swing a cycle, fC | 0.022, 0.010 | 0.219, 0.042 | 0.014, 0.003 | at most 0.5 and 0.1 | schematic, pump_settle bench |
+| Pump current between pulses, uA, and charge swing a cycle, fC | 0.021, 0.011 | 0.219, 0.044 | 0.014, 0.006 | at most 0.5 and 0.1 | schematic, pump_settle bench |
 | Pump follower's phase margin, degrees | 75 | 68 | 83 | at least 45 | schematic, pump_follower bench |
 | vcm, V, and its movement at a pump pulse, mV | 0.274, 0.59 | 0.267, 0.87 | 0.277, 1.03 | at most 2 mV | schematic, bias and vcm_pulse benches |
 | Bias copy error, nominal and worst of 10 seeds, % | 0.08, 2.45 | 0.29, 2.35 | 0.06, 2.55 | 2 and 5 | schematic, bias bench |
-| BBPD offset, ps, and slowest decision, ps | 0.003, 67 | 0.003, 92 | 0.002, 50 | 1, 1000 | schematic, bbpd bench |
-| TDC stage delay, ps | 10.60 | 14.44 | 8.21 | 8 to 15 | schematic, tdc bench |
+| BBPD offset, ps, and slowest decision, ps | 0.003, 66 | 0.004, 92 | 0.003, 50 | 1, 1000 | schematic, bbpd bench |
+| TDC stage delay, ps | 10.62 | 14.42 | 8.26 | 8 to 15 | schematic, tdc bench |
 | TDC capture errors over 81 captures | 0 | 0 | 0 | 0 | schematic, tdc_capture bench |
 | Divider held level, % of vdd | 97.3 | 97.4 | 97.0 | at least 90 | schematic, divider bench at 4.5, 3.4 and 2 GHz |
 | Divider periods other than 17 or 18 with mod toggled | 0 | 0 | 0 | 0 | schematic, divider bench |
-| Output buffer duty cycle, % | 51.8 | 50.6 | 52.1 | 47 to 53 | schematic, buffer bench |
+| Output buffer duty cycle, % | 51.8 | 50.5 | 52.1 | 47 to 53 | schematic, buffer bench |
 
 Bandwidth is the closed-loop -3 dB of the phase transfer at N = 18 with the ripple pole, the PFD's sampling, the
 port pole and the integral path linearised at the lock budget's 2.59 ps rms error, with the DAC step that the
-model bench measures in the lock band (0.27, 0.29 and 0.31 MHz a code at tt, ss and ff). A_target (0.3969) is the
+model bench measures in the lock band (0.27, 0.29 and 0.26 MHz a code at tt, ss and ff). A_target (0.3969) is the
 fitted model's metric at 8 MHz at tt. With the integral path held, the calibrated bandwidth is 7.12, 7.23 and
 6.62 MHz, and at the 1.4 ps limit cycle alone peaking reaches 2.06 dB at tt, 2.40 dB at ss and 2.25 dB at ff
 (listed as the linear model's tracking check). The calibration at 0.65 and 1.5 times the tt Kvp ended at codes 26
@@ -96,7 +96,7 @@ preset holds 15 to 17 ps of static error measured at the corner: the chain's fre
 the port's measured curve, plus the PFD and pump's own offset from a short run with fb on the reference and 20 ps
 behind it. The behavioural ring takes the DAC current through a copy of the port's diode and its 5 pF, and the
 bench measures that time constant; the fitted model carries it and the pump's offset, and runs the same step from
-the same presets. The ten transistor cycles start in lock: a warm-up with the PFD idle runs in 20 ns segments until
+the same presets. The ten transistor cycles start in lock: a warm-up with the PFD idle runs in 12 ns segments until
 the ring moves less than 0.3 MHz in 2 ns, every node starts where the warm-up left it, the DAC sits at the code
 that puts the settled ring on 4.5 GHz, and fb lags by 20 ps. The pump code is the register's default of 18,
 because the lock row must hold whether or not calibration has run. The presets try two DAC codes at once and
@@ -106,6 +106,16 @@ ngspice process each. The settling run prints the cycle at which the bang-bang d
 35 and 39 at tt, ss and ff in hand runs) and the model's step runs 200 cycles, where the error swings in a
 limit cycle of +/-3 to 5 ps while the acquisition gear is engaged (row lock_rest_model, from cycle 30 on).
 
+The loop bench's steps, each with its effect in `benches/loop.py`:
+
+| Run | Step |
+|---|---|
+| Tuning and preset chains | 4 ps, 55 steps a cycle |
+| Warm-up and transistor run | 3 ps, 74 steps a cycle (4.4 ps stopped at a reference edge at tt, 3.5 ps at ff) |
+| Settling run | up to 20 ps with 0.1 fC of truncation charge |
+| Pump offset run | up to 10 ps with 0.1 fC |
+| Port lag run | 500 ps |
+
 ### CI time
 
 CI must stay within 60 minutes on 8 cores and 200 CPU-minutes in all (user plus system of `.ci/run`), so that a
@@ -113,31 +123,48 @@ CI must stay within 60 minutes on 8 cores and 200 CPU-minutes in all (user plus 
 `veesample/cpu_time.sh`, a script from its own and its children's usage), `.ci/run` prints the run's total at its
 end, and `doc/tables/cpu_table.py` tables a run's logs by bench and corner.
 
-Before the cuts, a clean-clone `.ci/run` took 101 minutes and 677 CPU-minutes. Each bench run alone at tt under
-`signoff sim`, eight side by side, took these CPU-minutes before and after the cuts (hand runs, the machine
-loaded):
+A clean-clone `.ci/run` with an empty HOME on this 8-core machine, otherwise idle, took:
 
-| Bench | Before | After | What changed |
+| Commit | Wall | CPU, user plus system | Notes |
 |---|---|---|---|
-| loop | 41.7 | 26.4 | settling run at up to 10 ps with truncation control, one port curve in the presets, shorter warm-up segments |
-| vco, with pushing and regulator noise | 31.3 | 14.7 | one tuning serves the band table, Kvp, pushing and the regulator's noise |
-| model | 13.0 | 5.0 | oscillator runs in three transients at 4 ps, the search's TDC library built once |
-| tdc_capture, tdc, divider, prescaler, buffer | 29.8 | 27.8 | combs of 4 ps points after each edge, 3 to 4 ps steps between; the Newton iterations fell to 0.5 to 0.7 of before, but these runs had twice the load |
-| pump_settle, bbpd, pfd, pump_seeds, vcm_pulse, regulator_startup, bias, regulator, pump_follower | 40.8 | 8.0 | breakpoint grid over each edge, 15 pump cycles, KLU |
-| `make test` | 11.0 | 3.3 | the behavioural loop's runs left to `make model-cal` and the model bench |
+| before the cuts | 101 min | 677 min | |
+| 4b50b32 | 44.8 min | 293.5 min | the vco bench stopped at ff, so about 310 in full |
+| f1362cd | 31.1 min | 213.6 min | green; the Results table comes from this run |
 
-The pump and block benches' figures moved by less than their tolerance at every corner (for example PFD reset
-pulses by 0.3 ps, the BBPD's decision time by 1 ps, the pump's charge swing by 0.01 fC), and the BBPD's ss and ff
-figures are now taken at the corner's own supply, which the deck's own `.param` line had overridden before. No
-whole clean-clone `.ci/run` of the cut benches finished in this session, so the CI figures stand in
-`signoff/pending` as `ci_time`, and the Results table above still comes from the run of a074e77.
+So the 60-minute figure is met and the 200 CPU-minute figure is not yet: the run of f1362cd is 13.6 CPU-minutes
+over, and the gap stands in `signoff/pending` as `ci_time`. That run's CPU-seconds by bench, from each bench's
+own `cpu_seconds` (`doc/tables/cpu_table.py`), against the run of 4b50b32:
+
+| Bench | tt | ss | ff | All corners | At 4b50b32 | What changed |
+|---|---|---|---|---|---|---|
+| loop | 1438 | 1865 | 1572 | 4875 | 6132 | settling run at up to 20 ps, the model step's pump at vcm alone |
+| vco, with pushing and regulator noise | 709 | 678 | 723 | 2110 | about 2820 | ripple run from the tuned state, table windows of 2.1 periods, shorter port, forced and secant windows |
+| tdc_capture | 521 | 477 | 542 | 1540 | 2203 | 5 ps steps with the outputs loaded as read, no combs |
+| divider | 329 | 329 | 336 | 994 | 1581 | S = 2 alone, the loop's setting |
+| model | 222 | 222 | 247 | 691 | 1267 | DAC step in each target's own band, 20 ps search runs, shorter block runs |
+| pump_settle, vcm_pulse, pump_seeds, regulator_startup, bias, pump_follower, regulator | | | | 808 | 932 | none |
+| prescaler, bbpd, tdc, pfd, buffer | | | | 631 | 1436 | prescaler at 6 GHz alone, TDC at the 2.4 ns period, PFD at two periods an offset, BBPD bisection to 1 fs |
+| logic | 105 | | | 105 | 127 | none |
+| all benches | 3807 | 4026 | 3921 | 11754 | about 16500 | |
+
+The two faults took 737 CPU-seconds (the model bench again at each corner, and the logic bench), `make test`
+about 130 (531 tests) and `make model-cal` about 140. Every row's figure moved by less than the tolerance stated
+beside each step in the benches (for example the settling run's phase error by at most 0.025 ps a cycle, the
+band table by 0.03%, pushing by 3%). The model's ff figures moved more, from 8.10 MHz and 1.35 dB to 7.89 MHz
+and 1.17 dB calibrated, because its DAC step is now measured in the lock band (`doc/failures.rst`). The steps of
+the loop's transistor run (3 ps), the TDC capture (5 ps), the divider (3 ps) and the prescaler (2 ps) sit at the
+coarsest that ran at every corner, since coarser ones stop on a Newton solve that BSIM-CMG turns to NaN and that
+every retry starts from again.
 
 The ring's share of jitter at tt, from .noise at 12 bias points through the impulse sensitivity function of 30
 charge kicks and the linear loop's 1 - T at 8 MHz, is 4.39 ps against its 2 ps budget (schematic estimate,
 `benches/ring_jitter.py` by hand, `doc/ring_noise.rst`). The proportional port's devices give most of it, and a
 copy with the port at 16 times its current and the stages at twice their size estimates 1.71 ps, which the
-seeded-noise cross-check puts near 2.1 ps. That copy met the loop and model rows at tt by hand but has not run them at ss and ff, so
-it is not in the netlists, and the row is listed.
+seeded-noise cross-check puts near 2.1 ps. That copy met the loop and model rows at tt by hand but has not run them at ss and ff. A third
+copy, the whole ring at ten times its fins with the port's input side at sixteen and the regulator scaled to
+match, estimates 1.32 ps, or 1.51 ps with the cross-check's ratio, at 1.11 mW of ring power (`benches/ring_jitter.py`
+by hand on the branch ring-noise). Neither copy has run the vco, loop and model benches at every corner, so the
+netlists keep the first ring and the row is listed with its 4.39 ps.
 
 With the detector's hold latch reversed (`tests/faults/bbpd_swapped.patch`, applied to a copy and run once at tt
 outside CI, before the pump's sink loop was stabilised), the settling run gives 43.5 ps from cycle 30 on and ends
