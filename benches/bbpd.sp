@@ -56,8 +56,9 @@ while window < 5
 end
 
 * LEADING AND LAGGING EDGES
-* delta is the fb edge minus the ref edge, so a negative delta means fb leads and early must be 1. The lead
-* nearest zero with early high, from 100 ps in, and the first lag with early low bound the bisection below.
+* delta is the fb edge minus the ref edge, so a negative delta means fb leads and early must be 1. The negative
+* delta nearest zero with early high, from 100 ps in, and the first positive delta with early low bound the
+* bisection below.
 let lead_bound = -3e-12
 let lag_bound = 3e-12
 let leads_right = 1
