@@ -28,7 +28,11 @@ REST_CYCLES = 64               # last cycles of the model's step, more than a pe
 RUNS = 3                       # ngspice processes at once
 LOCKED_STEP = 20e-12           # fb lagging at the first edge of the transistor run
 LOCKED_CYCLES = 10             # reference cycles of the transistor run
-WARM_UP = 12e-9                # the ring moved 0.06 MHz in the segment's last 2 ns at tt (signoff sim, 3 ps)
+# The warm-up starts from the end of the secant run nearer the target code, so the regulator has settled and the
+# DAC code moves by at most 64. From the operating point it took 12 ns, two segments at ss (-0.30 MHz in the second's last 2 ns).
+# Its second fb edge comes 7 ns after the start from the operating point, and 9 ns leaves a prescaler cycle for
+# the prescaler's phase in the state it starts from.
+WARM_UP = 9e-9
 WARM_SEGMENTS = 5
 WARM_DRIFT = 0.3e6             # Hz in 2 ns, a settling tail worth a few ps of static error
 SNAPSHOT_WINDOW = 6e-9         # last part of the warm-up written whole, holding a low fb phase and its edge
@@ -92,13 +96,55 @@ def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
+# TUNING
+
+def tune(work):
+    """Band and DAC code that put the loaded chain nearest TARGET, found as vco.tune finds them without a band
+    table, but with every run after the coarse one started where the run before it ended. Only the coarse run
+    waits for the regulator to settle from the operating point. tuned gains "start", the end state of the secant
+    run nearer the code, from which the preset runs and the warm-up start."""
+    nodes = vco.chain_nodes(work)
+    states = []
+    coarse = [0, 8, 16, 24, vco.BANDS - 1]
+    found = vco.sweep(coarse, [vco.MID_CODE], work, vco.TABLE_HOLD, name="coarse", step=CHAIN_STEP, states=states,
+                      nodes=nodes)[0]
+    if not (found[-1] <= TARGET <= found[0]):
+        raise ngspice.SimulationError(f"{TARGET / 1e9:.3f} GHz lies outside {found[-1] / 1e9:.3f} to "
+                                      f"{found[0] / 1e9:.3f} GHz at mid code")
+
+    # The guess goes last, so the secant runs most often start in the band of the state they start from.
+    guess = int(round(np.interp(1 / TARGET, 1 / found, coarse)))
+    near = [band for band in (guess - 1, guess + 1) if 0 <= band < vco.BANDS] + [guess]
+    dwell = vco.BAND_SKIP + vco.NEAR_PERIODS / (0.9 * TARGET)
+    at_mid = vco.sweep(near, [vco.MID_CODE], work, vco.RESTART_HOLD, dwell=dwell, name="bands", step=CHAIN_STEP,
+                       start=states[-1], states=states)[0]
+    nearest = int(np.argmin(np.abs(at_mid - TARGET)))
+    band = near[nearest]
+    start = states[-1]
+    settle = vco.RESTART_SETTLE if band == near[-1] else vco.RESTART_BAND_SETTLE
+
+    centre = vco.MID_CODE
+    for attempt in range(2):
+        lower = int(np.clip(centre - vco.SLOPE_CODES // 2, 0, vco.CODES - 1 - vco.SLOPE_CODES))
+        ends = []
+        low_hz, high_hz = vco.frequencies([(band, lower), (band, lower + vco.SLOPE_CODES)], work, settle=settle,
+                                          name=f"secant{attempt}_", step=CHAIN_STEP, start=start, states=ends)
+        code, slope = vco.secant(TARGET, lower, low_hz, high_hz)
+        start, settle = ends[int(code - lower > vco.SLOPE_CODES // 2)], vco.RESTART_SETTLE
+        if lower <= code <= lower + vco.SLOPE_CODES:
+            break
+        centre = code
+    return {"band": band, "dac_code": code, "band_mid_code_hz": float(at_mid[nearest]), "hz_per_code": slope,
+            "settle_s": settle, "step_settle_s": vco.STEP_SETTLE, "start": start}
+
+
 # PRESET CODES
 
 def preset_chain(tuned, code, work, name, offsets=PORT_OFFSETS):
     """The chain's figures at code at each vprop offset from vcm (vco.simulate's frequency, vreg and currents),
     one row an offset."""
     return vco.simulate([(tuned["band"], code)], work / "presets", offsets=offsets, name=name, step=CHAIN_STEP,
-                        settle=tuned["settle_s"], skip=tuned["step_settle_s"])[0]
+                        settle=tuned["settle_s"], skip=tuned["step_settle_s"], start=tuned.get("start"))[0]
 
 
 def on_curve(curve, row):
@@ -580,14 +626,21 @@ def closing(preset, vdd, stop, record, probes, step, charge=None, start=0.0, det
 
 TRANSISTOR_PROBES = ["v(ref)", "v(fb)", "v(vprop)", "i(vdd)", "i(vpump)", "v(out_p)"] + \
     [f"v(fb_count{index})" for index in reversed(range(4))]
+# A warm-up takes the ring, regulator, prescaler and buffer from a chain run's end state, and the bias from the
+# operating point. Carried over, the chain's ibias_cp, which feeds a diode there and the pump here, started 0.14 V
+# off, and vprop fell 23 mV and the ring 44 MHz over two 9 ns segments (tt, signoff sim).
+CHAIN_BLOCKS = ("xvco.", "xreg.", "xpre.", "xbuffer.")
+CHAIN_NODES = {"out_p", "out_n", "vreg", "pre", "clk_p", "clk_n"}
 SETTLE_PROBES = ["v(ref)", "v(fb)", "v(vprop)", "i(vdd)", "i(vpump)", "v(vcm)", "v(sense)", "v(early)"] + \
     [f"v(code{index})" for index in reversed(range(11))]
 
 
-def transistor_deck(tuned, vdd, first_edge, stop, record, preset, acquire, warm=False, snapshot=None):
+def transistor_deck(tuned, vdd, first_edge, stop, record, preset, acquire, warm=False, snapshot=None,
+                    chain_state=None):
     """The chain on transistors. warm holds the PFD's fb input low and writes every node over the last
     SNAPSHOT_WINDOW to a raw file named after record; snapshot, a {node: volts} map, starts the run from those
-    voltages."""
+    voltages. chain_state, the end state of a chain run of vco.simulate, starts the ring, regulator, prescaler and
+    buffer from that state and the rest as without a snapshot."""
     lines = common(vdd, first_edge, stop, "closed loop on transistors") + controls(tuned, vdd) + [
         "",
         "* ANALOG BLOCKS",
@@ -607,6 +660,12 @@ def transistor_deck(tuned, vdd, first_edge, stop, record, preset, acquire, warm=
         lines += ["* The nodes start where the warm-up left them, the ring running and the PFD idle. Nodes left out",
                   "* come from the operating point."]
         lines += [f".ic v({node})={value:.9g}" for node, value in snapshot.items()]
+    elif chain_state:
+        lines += ["* The ring, regulator, prescaler and buffer start where a chain run of the tuning ended. The",
+                  "* program counter starts just after its reload and the PFD and the BBPD's hold latch idle."]
+        lines += [f".ic v({node})={value:.9g}" for node, value in chain_state.items()
+                  if node in CHAIN_NODES or node.startswith(CHAIN_BLOCKS)]
+        lines.append(".ic v(xdiv.c1)=0 v(xdiv.c0)=0")
     else:
         lines += [
             "* The rings start in antiphase and the BBPD's hold latch in one state, not at their metastable points.",
@@ -660,6 +719,15 @@ def snapshot_nodes(names, row, exclude):
     return state
 
 
+# The settling deck's operating point starts its search at the bias and regulator voltages where the tuning's last
+# chain run ended. From the default start it went to NaN on every node at ff with the ring load at 1410, 1430 or
+# 1442 Ohm and converged at 1380, 1436, 1448, 1455, 1470 and 1500 Ohm. From the chain's voltages it converged at
+# all nine, in 2 to 3 s in place of 3 to 5 s, and at 1441.96 Ohm on the same voltages within 0.1 uV (ff, settle
+# deck, by hand). The chain's ibias_cp feeds a diode there and the pump here, so it is left out.
+OPERATING_BLOCKS = ("xbias.", "xreg.")
+OPERATING_NODES = {"vreg", "vcm", "ibias_dac", "ibias_reg"}
+
+
 def settle_deck(tuned, fit, vdd, first_edge, stop, record):
     model = " ".join(f"{name}={fit[name]:.9e}" for name in
                      ("f0", "kvp", "kvp2", "swing", "hz_per_amp", "current0", "delay", "phase0"))
@@ -677,7 +745,12 @@ def settle_deck(tuned, fit, vdd, first_edge, stop, record):
         "",
         "* PRESET VOLTAGES",
         "* The BBPD's hold latch starts in one state and the PFD idle. vprop and vcm are left to the operating point.",
-    ] + closing(tuned["dac_preset"], vdd, stop, record, SETTLE_PROBES, SETTLE_STEP, EDGE_CHARGE)
+    ]
+    if tuned.get("start"):
+        lines += ["* The bias and regulator start the operating point's search where the tuning's chain run ended."]
+        lines += [f".nodeset v({node})={value:.9g}" for node, value in tuned["start"].items()
+                  if node in OPERATING_NODES or node.startswith(OPERATING_BLOCKS)]
+    lines += closing(tuned["dac_preset"], vdd, stop, record, SETTLE_PROBES, SETTLE_STEP, EDGE_CHARGE)
     return "\n".join(lines) + "\n"
 
 
@@ -811,13 +884,14 @@ def ring_frequency(time_axis, out_p, start, stop):
 
 def warm_up(tuned, vdd, work):
     """The chain on transistors at the target code with the reference held low and the PFD idle, in segments of
-    WARM_UP each started from the last one's snapshot, until the ring's frequency moves less than WARM_DRIFT
-    over 2 ns. Returns that frequency, the snapshot of every node and the time from it to the next fb edge."""
+    WARM_UP, the first started from the tuning's end state and each later one from the last one's snapshot, until
+    the ring's frequency moves less than WARM_DRIFT over 2 ns. Returns that frequency, the snapshot of every node
+    and the time from it to the next fb edge."""
     state = None
     for segment in range(WARM_SEGMENTS):
         name = f"warm{segment}"
         ngspice.run(transistor_deck(tuned, vdd, None, WARM_UP, f"{name}.dat", tuned["dac_code"], False, warm=True,
-                                    snapshot=state), work, name, minutes=30)
+                                    snapshot=state, chain_state=tuned.get("start")), work, name, minutes=30)
         table = ngspice.wrdata(work / f"{name}.dat", len(TRANSISTOR_PROBES))
         time_axis, feedback, out_p = table[0], table[2], table[6]
         end = time_axis[-1]
@@ -950,16 +1024,16 @@ def main():
     os.environ["SIGNOFF_NETLIST"] = str(ngspice.netlist())
 
     # RUNS
-    # The pump's offset needs neither band nor code, so it runs beside the tuning. The transistor run needs band
-    # and code alone and starts at once, as the longest run; the preset codes take the two other processes. The
-    # settling run and the model step start once the preset and the fit exist. Every ngspice process runs in
-    # the pool, so no more than RUNS run at once.
+    # The pump's offset needs neither band nor code, so it runs beside the tuning. The transistor run needs band,
+    # code and the tuning's end state alone and starts at once, as the longest run; the preset codes take the two
+    # other processes. The settling run and the model step start once the preset and the fit exist. Every ngspice
+    # process runs in the pool, so no more than RUNS run at once.
     with ThreadPoolExecutor(max_workers=RUNS) as pool:
         if options.fit:
             tuned, fit = (json.loads(options.fit.read_text())[key] for key in ("tuned", "fit"))
         else:
             pumping = pool.submit(pump_offset, vdd, work / "presets")
-            tuned = pool.submit(vco.tune, TARGET, work / "presets", step=CHAIN_STEP, final=False).result()
+            tuned = pool.submit(tune, work / "presets").result()
             print(f"tune_minutes = {(time.time() - started) / 60:.1f}")
         locked = None if options.settle_only else pool.submit(transistor_run, tuned, vdd, work / "transistor")
         if not options.fit:

@@ -212,6 +212,101 @@ def test_snapshot_time_fails_without_a_long_low_phase():
         loop.snapshot_time(time, np.where(time > 1 * NS, 0.7, 0.0), 0.7)
 
 
+def test_warm_up_deck_starts_from_a_chain_state():
+    tuned = {"band": 9, "dac_code": 1087}
+    start = {"vreg": 0.43, "vreg_out": 0.43, "xvco.p1": 0.21, "out_p": 0.05, "xpre.n1": 0.6, "vcm": 0.29,
+             "xbias.stage": 0.3, "ibias_cp": 0.41}
+    text = loop.transistor_deck(tuned, 0.7, None, 8 * NS, "warm0.dat", 1087, False, warm=True,
+                                chain_state=start)
+    assert ".ic v(vreg)=0.43" in text and ".ic v(xvco.p1)=0.21" in text and ".ic v(out_p)=0.05" in text
+    assert ".ic v(xpre.n1)=0.6" in text
+    assert "v(vreg_out)" not in text and "v(vcm)" not in text and "v(xbias." not in text
+    assert "v(ibias_cp)" not in text
+    assert ".ic v(xdiv.c1)=0 v(xdiv.c0)=0" in text
+    assert ".ic v(xpfd.up_x)=0" in text and ".ic v(early)=0" in text
+    assert "v(xvco.n1)=0" not in text
+    snapshot = {"vreg": 0.44, "fb": 0.0}
+    text = loop.transistor_deck(tuned, 0.7, None, 8 * NS, "warm1.dat", 1087, False, warm=True, snapshot=snapshot,
+                                chain_state=start)
+    assert ".ic v(vreg)=0.44" in text and "v(xvco.p1)" not in text and "v(xdiv.c1)" not in text
+
+
+def test_settle_deck_starts_the_bias_and_regulator_from_a_chain_state():
+    tuned = {"band": 9, "dac_preset": 1062, "vreg_v": 0.43, "ring_supply_a": 0.3e-3}
+    fit = {"f0": 4.5e9, "kvp": 3.3e9, "kvp2": 0.3e9, "swing": 0.02, "hz_per_amp": 2e13, "current0": 14e-6,
+           "delay": 0.0, "phase0": -13.5}
+    text = loop.settle_deck(tuned, fit, 0.7, 3 * NS, 20 * NS, "settle.dat")
+    assert ".nodeset" not in text
+    start = {"vreg": 0.43, "vcm": 0.29, "ibias_dac": 0.36, "ibias_reg": 0.37, "ibias_cp": 0.41,
+             "xbias.stage": 0.4, "xreg.set": 0.44, "xvco.p1": 0.21, "out_p": 0.05, "xpre.ck": 0.7}
+    text = loop.settle_deck(tuned | {"start": start}, fit, 0.7, 3 * NS, 20 * NS, "settle.dat")
+    assert ".nodeset v(vreg)=0.43" in text and ".nodeset v(vcm)=0.29" in text
+    assert ".nodeset v(ibias_dac)=0.36" in text and ".nodeset v(ibias_reg)=0.37" in text
+    assert ".nodeset v(xbias.stage)=0.4" in text and ".nodeset v(xreg.set)=0.44" in text
+    assert "v(ibias_cp)" not in text and "v(xvco.p1)" not in text and "v(out_p)" not in text
+    assert "v(xpre.ck)" not in text
+    assert text.index(".nodeset") < text.index(".tran")
+
+
+def run_tune(monkeypatch, tmp_path, at_mid, secant_hz):
+    """loop.tune with the coarse bands at 4.9 to 4.1 GHz, at_mid {band: Hz} for the bands run and secant_hz
+    [(low, high)] for the secant runs. Returns tuned and each run's (name, bands or points, settle, start)."""
+    runs = []
+    monkeypatch.setattr(loop.vco, "chain_nodes", lambda work: ["vreg", "out_p"])
+
+    def sweep(bands, codes, work, settle, dwell=None, name="", step=None, start=None, states=None, nodes=None):
+        runs.append((name, list(bands), settle, start))
+        states.append({"after": name})
+        if name == "coarse":
+            return np.array([np.linspace(4.9e9, 4.1e9, len(bands))])
+        return np.array([[at_mid[band] for band in bands]])
+
+    def frequencies(points, work, settle=None, name="", step=None, start=None, states=None):
+        runs.append((name, points, settle, start))
+        states += [{"after": f"{name}{number}"} for number in range(len(points))]
+        return np.array(secant_hz[len(runs) - 3])
+    monkeypatch.setattr(loop.vco, "sweep", sweep)
+    monkeypatch.setattr(loop.vco, "frequencies", frequencies)
+    return loop.tune(tmp_path), runs
+
+
+def test_tune_restarts_every_run_after_the_coarse_one(monkeypatch, tmp_path):
+    # 4.5 GHz lies halfway down the coarse bands, so the guess is band 16, run last among its neighbours.
+    at_mid = {15: 4.55e9, 16: 4.49e9, 17: 4.43e9}
+    tuned, runs = run_tune(monkeypatch, tmp_path, at_mid, [(4.48e9, 4.52e9)])
+    assert [run[0] for run in runs] == ["coarse", "bands", "secant0_"]
+    assert runs[0][3] is None and runs[0][2] == loop.vco.TABLE_HOLD
+    assert runs[1][1] == [15, 17, 16] and runs[1][3] == {"after": "coarse"}
+    assert runs[2][1] == [(16, 960), (16, 1088)]
+    assert runs[2][2] == loop.vco.RESTART_SETTLE and runs[2][3] == {"after": "bands"}
+    assert tuned["band"] == 16 and tuned["dac_code"] == 960 + 64
+    assert tuned["hz_per_code"] == pytest.approx(0.04e9 / 128)
+    assert tuned["start"] == {"after": "secant0_0"} and tuned["settle_s"] == loop.vco.RESTART_SETTLE
+
+
+def test_tune_starts_later_runs_from_the_secant_run_nearer_the_code(monkeypatch, tmp_path):
+    at_mid = {15: 4.55e9, 16: 4.49e9, 17: 4.43e9}
+    tuned, runs = run_tune(monkeypatch, tmp_path, at_mid, [(4.47e9, 4.51e9)])
+    assert tuned["dac_code"] == 960 + 96
+    assert tuned["start"] == {"after": "secant0_1"}
+
+
+def test_tune_waits_longer_after_a_band_change_and_re_runs_a_missed_secant(monkeypatch, tmp_path):
+    at_mid = {15: 4.505e9, 16: 4.48e9, 17: 4.43e9}
+    secant_hz = [(4.42e9, 4.46e9), (4.49e9, 4.53e9)]
+    tuned, runs = run_tune(monkeypatch, tmp_path, at_mid, secant_hz)
+    assert [run[0] for run in runs] == ["coarse", "bands", "secant0_", "secant1_"]
+    assert runs[2][1][0][0] == 15 and runs[2][2] == loop.vco.RESTART_BAND_SETTLE
+    assert runs[3][2] == loop.vco.RESTART_SETTLE and runs[3][3] == {"after": "secant0_1"}
+    assert tuned["start"] == {"after": "secant1_0"}
+
+
+def test_tune_fails_when_the_target_lies_outside_the_coarse_bands(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "TARGET", 5.2e9)
+    with pytest.raises(loop.ngspice.SimulationError):
+        run_tune(monkeypatch, tmp_path, {}, [])
+
+
 # PUMP OFFSET
 
 def pump_record(offset, gain, lag, cycles=6):
@@ -478,7 +573,7 @@ def test_main_runs_the_three_runs_and_prints_their_figures(tmp_path, monkeypatch
     monkeypatch.setenv("SIGNOFF_HEADER", str(loop.ngspice.header()))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(loop.ngspice.netlist()))
     monkeypatch.setattr(loop.sys, "argv", ["loop.py"])
-    monkeypatch.setattr(loop.vco, "tune", lambda *args, **options: dict(tuned))
+    monkeypatch.setattr(loop, "tune", lambda work: dict(tuned))
     monkeypatch.setattr(loop, "pump_offset", lambda vdd, work: (1.1e-12, 92e-6))
     monkeypatch.setattr(loop, "presets", lambda given, work, pool, pump: preset | {"pump_offset": pump[0]})
     monkeypatch.setattr(loop, "fit_chain", lambda given, vdd, work, pool: fit)
