@@ -28,11 +28,11 @@ REST_CYCLES = 64               # last cycles of the model's step, more than a pe
 RUNS = 3                       # ngspice processes at once
 LOCKED_STEP = 20e-12           # fb lagging at the first edge of the transistor run
 LOCKED_CYCLES = 10             # reference cycles of the transistor run
-# The warm-up starts from the end of the secant run nearer the target code, so the regulator has settled and the
-# DAC code moves by at most 64. From the operating point it took 12 ns, two segments at ss (-0.30 MHz in the second's last 2 ns).
-# Its second fb edge comes 7 ns after the start from the operating point, and 9 ns leaves a prescaler cycle for
-# the prescaler's phase in the state it starts from.
-WARM_UP = 9e-9
+# The warm-up starts from the operating point. Started from the tuning's last chain run for 9 ns, it led at ff to a
+# transistor run that stopped in "timestep too small" at 21.2 ns, as the BBPD's latch resolved at a reference edge.
+# The same deck stopped there with gmin at 1e-11, and at the first reference edge with gear, with chgtol at 1 fC or
+# with 2.5 ps steps (by hand).
+WARM_UP = 12e-9                # the ring moved 0.06 MHz in the segment's last 2 ns at tt (signoff sim, 3 ps)
 WARM_SEGMENTS = 5
 WARM_DRIFT = 0.3e6             # Hz in 2 ns, a settling tail worth a few ps of static error
 SNAPSHOT_WINDOW = 6e-9         # last part of the warm-up written whole, holding a low fb phase and its edge
@@ -626,21 +626,14 @@ def closing(preset, vdd, stop, record, probes, step, charge=None, start=0.0, det
 
 TRANSISTOR_PROBES = ["v(ref)", "v(fb)", "v(vprop)", "i(vdd)", "i(vpump)", "v(out_p)"] + \
     [f"v(fb_count{index})" for index in reversed(range(4))]
-# A warm-up takes the ring, regulator, prescaler and buffer from a chain run's end state, and the bias from the
-# operating point. Carried over, the chain's ibias_cp, which feeds a diode there and the pump here, started 0.14 V
-# off, and vprop fell 23 mV and the ring 44 MHz over two 9 ns segments (tt, signoff sim).
-CHAIN_BLOCKS = ("xvco.", "xreg.", "xpre.", "xbuffer.")
-CHAIN_NODES = {"out_p", "out_n", "vreg", "pre", "clk_p", "clk_n"}
 SETTLE_PROBES = ["v(ref)", "v(fb)", "v(vprop)", "i(vdd)", "i(vpump)", "v(vcm)", "v(sense)", "v(early)"] + \
     [f"v(code{index})" for index in reversed(range(11))]
 
 
-def transistor_deck(tuned, vdd, first_edge, stop, record, preset, acquire, warm=False, snapshot=None,
-                    chain_state=None):
+def transistor_deck(tuned, vdd, first_edge, stop, record, preset, acquire, warm=False, snapshot=None):
     """The chain on transistors. warm holds the PFD's fb input low and writes every node over the last
     SNAPSHOT_WINDOW to a raw file named after record; snapshot, a {node: volts} map, starts the run from those
-    voltages. chain_state, the end state of a chain run of vco.simulate, starts the ring, regulator, prescaler and
-    buffer from that state and the rest as without a snapshot."""
+    voltages."""
     lines = common(vdd, first_edge, stop, "closed loop on transistors") + controls(tuned, vdd) + [
         "",
         "* ANALOG BLOCKS",
@@ -660,12 +653,6 @@ def transistor_deck(tuned, vdd, first_edge, stop, record, preset, acquire, warm=
         lines += ["* The nodes start where the warm-up left them, the ring running and the PFD idle. Nodes left out",
                   "* come from the operating point."]
         lines += [f".ic v({node})={value:.9g}" for node, value in snapshot.items()]
-    elif chain_state:
-        lines += ["* The ring, regulator, prescaler and buffer start where a chain run of the tuning ended. The",
-                  "* program counter starts just after its reload and the PFD and the BBPD's hold latch idle."]
-        lines += [f".ic v({node})={value:.9g}" for node, value in chain_state.items()
-                  if node in CHAIN_NODES or node.startswith(CHAIN_BLOCKS)]
-        lines.append(".ic v(xdiv.c1)=0 v(xdiv.c0)=0")
     else:
         lines += [
             "* The rings start in antiphase and the BBPD's hold latch in one state, not at their metastable points.",
@@ -884,14 +871,13 @@ def ring_frequency(time_axis, out_p, start, stop):
 
 def warm_up(tuned, vdd, work):
     """The chain on transistors at the target code with the reference held low and the PFD idle, in segments of
-    WARM_UP, the first started from the tuning's end state and each later one from the last one's snapshot, until
-    the ring's frequency moves less than WARM_DRIFT over 2 ns. Returns that frequency, the snapshot of every node
-    and the time from it to the next fb edge."""
+    WARM_UP each started from the last one's snapshot, until the ring's frequency moves less than WARM_DRIFT
+    over 2 ns. Returns that frequency, the snapshot of every node and the time from it to the next fb edge."""
     state = None
     for segment in range(WARM_SEGMENTS):
         name = f"warm{segment}"
         ngspice.run(transistor_deck(tuned, vdd, None, WARM_UP, f"{name}.dat", tuned["dac_code"], False, warm=True,
-                                    snapshot=state, chain_state=tuned.get("start")), work, name, minutes=30)
+                                    snapshot=state), work, name, minutes=30)
         table = ngspice.wrdata(work / f"{name}.dat", len(TRANSISTOR_PROBES))
         time_axis, feedback, out_p = table[0], table[2], table[6]
         end = time_axis[-1]
@@ -1024,10 +1010,10 @@ def main():
     os.environ["SIGNOFF_NETLIST"] = str(ngspice.netlist())
 
     # RUNS
-    # The pump's offset needs neither band nor code, so it runs beside the tuning. The transistor run needs band,
-    # code and the tuning's end state alone and starts at once, as the longest run; the preset codes take the two
-    # other processes. The settling run and the model step start once the preset and the fit exist. Every ngspice
-    # process runs in the pool, so no more than RUNS run at once.
+    # The pump's offset needs neither band nor code, so it runs beside the tuning. The transistor run needs band
+    # and code alone and starts at once, as the longest run; the preset codes take the two other processes. The
+    # settling run and the model step start once the preset and the fit exist. Every ngspice process runs in
+    # the pool, so no more than RUNS run at once.
     with ThreadPoolExecutor(max_workers=RUNS) as pool:
         if options.fit:
             tuned, fit = (json.loads(options.fit.read_text())[key] for key in ("tuned", "fit"))

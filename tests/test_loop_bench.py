@@ -212,25 +212,6 @@ def test_snapshot_time_fails_without_a_long_low_phase():
         loop.snapshot_time(time, np.where(time > 1 * NS, 0.7, 0.0), 0.7)
 
 
-def test_warm_up_deck_starts_from_a_chain_state():
-    tuned = {"band": 9, "dac_code": 1087}
-    start = {"vreg": 0.43, "vreg_out": 0.43, "xvco.p1": 0.21, "out_p": 0.05, "xpre.n1": 0.6, "vcm": 0.29,
-             "xbias.stage": 0.3, "ibias_cp": 0.41}
-    text = loop.transistor_deck(tuned, 0.7, None, 8 * NS, "warm0.dat", 1087, False, warm=True,
-                                chain_state=start)
-    assert ".ic v(vreg)=0.43" in text and ".ic v(xvco.p1)=0.21" in text and ".ic v(out_p)=0.05" in text
-    assert ".ic v(xpre.n1)=0.6" in text
-    assert "v(vreg_out)" not in text and "v(vcm)" not in text and "v(xbias." not in text
-    assert "v(ibias_cp)" not in text
-    assert ".ic v(xdiv.c1)=0 v(xdiv.c0)=0" in text
-    assert ".ic v(xpfd.up_x)=0" in text and ".ic v(early)=0" in text
-    assert "v(xvco.n1)=0" not in text
-    snapshot = {"vreg": 0.44, "fb": 0.0}
-    text = loop.transistor_deck(tuned, 0.7, None, 8 * NS, "warm1.dat", 1087, False, warm=True, snapshot=snapshot,
-                                chain_state=start)
-    assert ".ic v(vreg)=0.44" in text and "v(xvco.p1)" not in text and "v(xdiv.c1)" not in text
-
-
 def test_settle_deck_starts_the_bias_and_regulator_from_a_chain_state():
     tuned = {"band": 9, "dac_preset": 1062, "vreg_v": 0.43, "ring_supply_a": 0.3e-3}
     fit = {"f0": 4.5e9, "kvp": 3.3e9, "kvp2": 0.3e9, "swing": 0.02, "hz_per_amp": 2e13, "current0": 14e-6,
