@@ -49,12 +49,15 @@ cc1 count1 0 0.5f
 cc0 count0 0 0.5f
 
 * The TSPC flip-flops float at DC, so the run starts from zero without an operating point.
-* 3 ps, 74 steps a cycle at 4.5 GHz. At ff the model returned NaN at 0.15 ns with 5 ps and at 15 ns with
-* 4 ps, and ngspice stopped (timestep too small). Against 2 ps and the 140 ns run, held_level_min_pct moved
-* from 97.26 to 97.23 and period_mod1_cycles from 17.001 to 17.000 (tt, signoff sim).
-.tran 3p 100.78n 0 3p uic
+* 3.5 ps, 63 steps a cycle at 4.5 GHz. At ff the model returned NaN at 0.15 ns with 5 ps and at 15 ns with
+* 4 ps, and ngspice stopped (timestep too small). Against 3 ps, held_level_min_pct moved from 97.28, 97.44 and
+* 97.01 to 97.37, 97.39 and 97.11 at tt, ss and ff, and both period figures by at most 0.0001 (signoff sim).
+* Only the vectors read are kept.
+.tran 3p 100.78n 0 3.5p uic
 
 .control
+save v(vdd) i(vdd) v(ring) v(fb) v(count3) v(count2) v(count1) v(count0)
+save v(xdiv.g0) v(xdiv.g0b) v(xdiv.g1) v(xdiv.g1b) v(xdiv.g2) v(xdiv.g2b) v(xdiv.g3) v(xdiv.g3b) v(xdiv.modb) v(xdiv.modr)
 run
 * A transient stopped by too small a step still runs the lines below, so its end is checked.
 let tend = time[length(time) - 1]
