@@ -13,12 +13,15 @@ PUMP_CODES = (10, 16, 17, 18, 20, 24, 31)
 SWING_CODES = (10, 31)
 # A 1 ps step moved the PFD's delay and reset by 0.02 and 0.05 ps against 0.5 ps (tt).
 PFD_STEP = "1p"
+# Edges 1 ns apart rather than 4 ns, since the PFD is idle between its pulses. The delay moved by -0.05 ps and the
+# reset by -0.02 ps, and the run took 3.9 s for 7.6 s (tt, 1 ps).
+PFD_PERIOD = 1e-9
 
 
 def pump_and_pfd(work):
     """The pump at every code over the swing, in one DC sweep a code and side, and the PFD."""
     pump = blocks.pump(work / "pump", PUMP_CODES, (-blocks.SWING, 0.0, blocks.SWING), sweep=True)
-    return pump, blocks.pfd(work / "pfd", PFD_STEP)
+    return pump, blocks.pfd(work / "pfd", PFD_STEP, PFD_PERIOD)
 
 
 def from_blocks(work, pool):

@@ -24,6 +24,10 @@ TDC_BENCH = ROOT / "benches" / "tdc.sp"
 TDC_STEP = "3p"
 TDC_PERIODS = 5
 TDC_STOP = 5e-9
+# The periods from the 5th rise on, after fb's first edge near 1 ns, which lengthened the ring's first four periods
+# by 0.5%. From the 5th rather than the 10th rise the stage delay moved by +0.01% and the run took 8.6 s for 12.4 s
+# (tt, 3 ps).
+TDC_FIRST = 5
 
 TREF = 1 / linear.FREF
 PHASE0 = -0.25          # oscillator phase at t = 0 in cycles, output low
@@ -463,30 +467,33 @@ def stage_delay(folder=None):
         return bool(names) and set(names) <= given
 
     # The bench's circuit and drive run with a control section of the stage delay alone, over ring periods from
-    # the 10th rise as in the bench, and the transient stops once they are done.
+    # TDC_FIRST, and the transient stops once they are done.
     body = [line for line in lines[1:] if not own(line)]
     starts = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
     if len(starts) != 1:
         raise ngspice.SimulationError(f"{TDC_BENCH.relative_to(ROOT)} has no single control section")
-    last = 10 + TDC_PERIODS
+    last = TDC_FIRST + TDC_PERIODS
     # STOP
-    # A ripple counter of the ring's rises stops the transient at the first power of two past the last rise
-    # measured, a ring period after it, rather than at TDC_STOP. Its bridge reads the measure's own crossing, and
-    # the primitives' delays are set, since their defaults are 1 ns. The stage delay was the same to 1 fs (tt).
-    stages = int(np.ceil(np.log2(last + 1))) + 1
+    # A ripple counter of the ring's rises stops the transient at the rise after the last one measured, rather
+    # than at TDC_STOP, once every stage that is set in that rise's count is high. Its bridge reads the measure's
+    # own crossing, and the primitives' delays are set, since their defaults are 1 ns.
+    stop = last + 1
+    stages = stop.bit_length()
     fast = "rise_delay=1e-12 fall_delay=1e-12"
     counter = [f"acount{stage} stop_high {'ring_rise' if stage == 0 else f'count{stage - 1}_bar'} stop_low stop_low "
                f"count{stage} count{stage}_bar stop_toggle" for stage in range(stages)]
+    set_stages = " ".join(f"count{stage}" for stage in range(stages) if stop >> stage & 1)
     body = body[:starts[0]] + [
         "abridge_ring [xtdc.n4] [ring_rise] ring_bridge",
         f".model ring_bridge adc_bridge(in_low=0.35 in_high=0.35 {fast})",
         "ahigh_stop stop_high stop_pullup", ".model stop_pullup d_pullup(load=1f)",
         "alow_stop stop_low stop_pulldown", ".model stop_pulldown d_pulldown(load=1f)", *counter,
         f".model stop_toggle d_tff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 {fast} ic=0)",
-        f"abridge_stop [count{stages - 1}] [stop_a] stop_dac",
+        f"astop [{set_stages}] stop_count stop_and", f".model stop_and d_and({fast} input_load=1f)",
+        "abridge_stop [stop_count] [stop_a] stop_dac",
         ".model stop_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1e-12 t_fall=1e-12)", "",
         ".control", "stop when v(stop_a) > 0.75", f"tran {TDC_STEP} {TDC_STOP:.3e}",
-        "meas tran ring_first when v(xtdc.n4)=0.35 rise=10",
+        f"meas tran ring_first when v(xtdc.n4)=0.35 rise={TDC_FIRST}",
         f"meas tran ring_last when v(xtdc.n4)=0.35 rise={last}",
         f"let stage_delay_ps = (ring_last - ring_first) / {TDC_PERIODS} / 18 * 1e12",
         'echo "stage_delay_ps = $&stage_delay_ps"', ".endc", ".end"]

@@ -215,6 +215,11 @@ def test_pump_sweep_reads_each_offset_of_its_own_sweep():
             [f"alter vup {up}", f"alter vdn {down}"]
 
 
+def test_only_the_pump_sweep_skips_the_plain_newton_solve():
+    assert ".options noopiter" in blocks.pump_deck(0.7, [10], [-0.08, 0.0, 0.08], sweep=True).splitlines()
+    assert "noopiter" not in blocks.pump_deck(0.7, [10], [0.0])
+
+
 @pytest.mark.parametrize("offsets", [[0.0], [-0.08, 0.0, 0.04], [0.08, 0.0, -0.08]])
 def test_pump_sweep_refuses_offsets_it_cannot_step(offsets):
     with pytest.raises(ValueError):
@@ -247,6 +252,19 @@ def test_pfd_timing_reads_overlap_and_delay():
     reset, delay = blocks.pfd_timing(time, ref, ref, up, down, 0.7)
     assert reset == pytest.approx(53 * PS, abs=0.1 * PS)
     assert delay == pytest.approx(40 * PS, abs=0.1 * PS)
+
+
+def test_pfd_deck_spaces_its_edges_a_period_apart():
+    def lines(*period):
+        return blocks.pfd_deck(0.7, 0.0, "pfd.dat", "1p", *period).splitlines()
+
+    short = lines(1e-9)
+    assert "vref ref_source 0 pulse(0 0.7 1n 2e-11 2e-11 4.8e-10 1e-09)" in short
+    assert "vfb fb_source 0 pulse(0 0.7 1.000000e-09 2e-11 2e-11 4.8e-10 1e-09)" in short
+    assert "tran 0.5p 2.2n 0 1p" in short
+    default = lines()
+    assert "vref ref_source 0 pulse(0 0.7 1n 2e-11 2e-11 1.98e-09 4e-09)" in default
+    assert "tran 0.5p 6n 0 1p" in default
 
 
 def test_pfd_timing_without_overlap_fails():

@@ -164,19 +164,22 @@ def test_pump_sources_carry_each_bit_into_and_out_of_vprop():
     assert ties == {f"apcode{bit}": "tie_high" if (21 >> bit) & 1 else "tie_low" for bit in range(5)}
 
 
-def test_stage_delay_run_stops_at_the_sixteenth_rise(monkeypatch, tmp_path):
-    # The counter's stages ripple from the ring's bridge, each clocked by the one before's inverted output, so the
-    # fifth rises at the 16th rise, one past the last one measured. Defaults of 1 ns would delay the stop.
+def test_stage_delay_run_stops_at_the_eleventh_rise(monkeypatch, tmp_path):
+    # The counter's stages ripple from the ring's bridge, each clocked by the one before's inverted output, and the
+    # stages set in 11 (0b1011) first go high together at the 11th rise, one past the last one measured. Defaults
+    # of 1 ns would delay the stop.
     decks = []
     monkeypatch.setattr(ngspice, "run", lambda text, *args, **options: decks.append(text) or "stage_delay_ps = 10.6")
     assert loop.stage_delay(tmp_path) == pytest.approx(10.6e-12)
     lines = decks[0].splitlines()
     counter = [line.split() for line in lines if line.startswith("acount")]
-    assert [fields[2] for fields in counter] == ["ring_rise", "count0_bar", "count1_bar", "count2_bar", "count3_bar"]
-    assert [fields[5] for fields in counter] == [f"count{stage}" for stage in range(5)]
-    assert "abridge_stop [count4] [stop_a] stop_dac" in lines
+    assert [fields[2] for fields in counter] == ["ring_rise", "count0_bar", "count1_bar", "count2_bar"]
+    assert [fields[5] for fields in counter] == [f"count{stage}" for stage in range(4)]
+    assert "astop [count0 count1 count3] stop_count stop_and" in lines
+    assert "abridge_stop [stop_count] [stop_a] stop_dac" in lines
     assert "abridge_ring [xtdc.n4] [ring_rise] ring_bridge" in lines
-    assert "meas tran ring_last when v(xtdc.n4)=0.35 rise=15" in lines
+    assert "meas tran ring_first when v(xtdc.n4)=0.35 rise=5" in lines
+    assert "meas tran ring_last when v(xtdc.n4)=0.35 rise=10" in lines
     assert lines.index("stop when v(stop_a) > 0.75") + 1 == lines.index(f"tran {loop.TDC_STEP} {loop.TDC_STOP:.3e}")
     models = [line for line in lines if line.startswith(".model") and ("bridge" in line or "d_tff" in line)]
     assert len(models) == 3 and all("1e-12" in line for line in models)

@@ -32,6 +32,9 @@ BAND_SETTLE = 2e-9
 SHIFT_LIMIT = 64
 BAND_DWELL = 2e-9               # a band segment, three periods of the slowest band at ss after the skip
 BAND_SKIP = 0.3e-9              # a band step settles within a few periods
+# A later band segment of the band and DAC step runs, whose bands lie near the targets, so the 1 ns after the skip
+# holds four periods at 4.1 GHz.
+NEAR_DWELL = 1.3e-9
 SETTLED_SKIP = REGULATOR_SETTLE - BAND_DWELL + BAND_SKIP   # a first segment, measured where the regulator has settled
 # At ss the regulator's output went on falling by 0.13 mV a ns 13 ns after the ring started from the operating
 # point, where the ring draws 80 of its running 240 uA (band 2). The model bench's runs draw the difference from
@@ -233,7 +236,7 @@ def oscillator(targets, work, pool, step=MODEL_STEP):
         return float(np.interp(band, coarse, swept["load_a"]))
 
     mid = pool.submit(run_chain, [(band, MID_CODE, 0.0) for band in order],
-                      [LOADED_SETTLE] + [BAND_DWELL] * (len(near) - 1), work / "bands", "bands", step,
+                      [LOADED_SETTLE] + [NEAR_DWELL] * (len(near) - 1), work / "bands", "bands", step,
                       [skip] + [BAND_SKIP] * (len(near) - 1), load(centers[0])).result()
     at_mid = np.array([mid["frequencies"][order.index(band)] for band in near])
     chosen = [band_for(target, near, at_mid) for target in targets]
@@ -249,7 +252,7 @@ def oscillator(targets, work, pool, step=MODEL_STEP):
     for side, bands in stepped.items():
         name = "dac" if side > 0 else "dac_below"
         spanned[side] = bands, pool.submit(run_chain, [(band, MID_CODE + side * DAC_SPAN, 0.0) for band in bands],
-                                           [LOADED_SETTLE] + [BAND_DWELL] * (len(bands) - 1), work / name, name,
+                                           [LOADED_SETTLE] + [NEAR_DWELL] * (len(bands) - 1), work / name, name,
                                            step, [skip] + [BAND_SKIP] * (len(bands) - 1), load(bands[0]))
     steps = {}
     for side, (bands, run) in spanned.items():
@@ -398,6 +401,10 @@ def pump_deck(vdd, codes, offsets, sweep=False):
         f"vdnb dnb 0 {vdd}",
     ]
     lines += [f"vcode{index} code{index} 0 0" for index in range(5)]
+    # Every sweep's first point failed its plain Newton solve and went on to gmin stepping, so a sweep goes there
+    # at once. That took the pump run from 11.2 to 8.4 s and moved no current by more than 0.05% (tt, 7 codes).
+    if sweep:
+        lines.append(".options noopiter")
     lines += ["", ".control", "let run = 0"]
     sides = (("up", (1, 0)), ("dn", (0, 1)))
     for code in codes:
@@ -486,16 +493,20 @@ def filter_values(text, rscale, cscale):
 
 # PFD
 
-def pfd_deck(vdd, offset, record, step="0.5p"):
-    """PFD with both pump switch loads, ref and fb through 500 ohm, fb late by offset."""
+def pfd_deck(vdd, offset, record, step="0.5p", period=4e-9):
+    """PFD with both pump switch loads, ref and fb through 500 ohm, fb late by offset, edges a period apart.
+
+    The transient ends 1 ns past the second edge for the 4 ns period and 0.2 ns past it for shorter ones.
+    """
+    stop = 1e-9 + period + (1e-9 if period >= 4e-9 else 0.2e-9)
     return "\n".join([
         "* pfd reset pulse and delay",
         f".include {ngspice.header()}",
         f".include {ngspice.netlist()}",
         "",
         f"vdd vdd 0 {vdd}",
-        f"vref ref_source 0 pulse(0 {vdd} 1n {EDGE} {EDGE} 1.98n 4n)",
-        f"vfb fb_source 0 pulse(0 {vdd} {1e-9 + offset:.6e} {EDGE} {EDGE} 1.98n 4n)",
+        f"vref ref_source 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {period / 2 - EDGE:.6g} {period:.6g})",
+        f"vfb fb_source 0 pulse(0 {vdd} {1e-9 + offset:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6g} {period:.6g})",
         "rref ref_source ref 500",
         "rfb fb_source fb 500",
         "xpfd vdd 0 ref fb up upb dn dnb pfd",
@@ -505,8 +516,8 @@ def pfd_deck(vdd, offset, record, step="0.5p"):
         f"cdnb dnb 0 {PFD_LOAD}",
         ".options rshunt=1e9",
         ".control",
-        "* The second cycle's pulses end by 5.1 ns.",
-        f"tran 0.5p 6n 0 {step}",
+        f"* The second cycle's pulses end by {(1.1e-9 + period) * 1e9:g} ns.",
+        f"tran 0.5p {stop * 1e9:g}n 0 {step}",
         f"wrdata {record} v(ref_source) v(fb_source) v(up) v(dn)",
         ".endc",
         ".end",
@@ -543,9 +554,9 @@ def pfd_timing(time, ref, fb, up, down, vdd):
     return reset, delay
 
 
-def pfd(work, step="0.5p"):
+def pfd(work, step="0.5p", period=4e-9):
     vdd = ngspice.supply()
-    ngspice.run(pfd_deck(vdd, 0.0, "pfd.dat", step), work, "pfd", minutes=5)
+    ngspice.run(pfd_deck(vdd, 0.0, "pfd.dat", step, period), work, "pfd", minutes=5)
     time, ref, fb, up, down = ngspice.wrdata(Path(work) / "pfd.dat", 4)
     reset, delay = pfd_timing(time, ref, fb, up, down, vdd)
     return {"reset_s": reset, "delay_s": delay}
