@@ -71,6 +71,30 @@ def test_band_for_picks_the_nearest_in_either_order():
 
 # PORT RUNS
 
+def test_band_places_interpolate_in_one_over_f():
+    # 1/f straight in the band code, 1/(5 GHz) at band 0 and 1/(2.5 GHz) at band 31
+    bands = np.array([0, 8, 16, 24])
+    inverse = 1 / 5e9 + bands * (1 / 2.5e9 - 1 / 5e9) / 31
+    targets = [1 / (1 / 5e9 + 9.5 * (1 / 2.5e9 - 1 / 5e9) / 31), 1 / (1 / 5e9 + 28 * (1 / 2.5e9 - 1 / 5e9) / 31)]
+    assert blocks.band_places(targets, bands, 1 / inverse) == pytest.approx([9.5, 28], abs=1e-9)
+    assert blocks.band_places([4.9999e9, 2.5001e9], bands, 1 / inverse) == pytest.approx([0, 31], abs=0.01)
+
+
+@pytest.mark.parametrize("target", [5.1e9, 2.45e9])
+def test_band_places_refuse_a_target_past_either_end(target):
+    bands = np.array([0, 8, 16, 24])
+    inverse = 1 / 5e9 + bands * (1 / 2.5e9 - 1 / 5e9) / 31
+    with pytest.raises(ngspice.SimulationError, match="lies outside"):
+        blocks.band_places([target], bands, 1 / inverse)
+
+
+def test_band_places_refuse_garbled_bands():
+    with pytest.raises(ValueError):
+        blocks.band_places([4.5e9], [0, 8], [4e9, 5e9])
+    with pytest.raises(ValueError):
+        blocks.band_places([4.5e9], [0], [5e9])
+
+
 def test_shared_runs_put_a_second_band_into_the_first_run():
     assert blocks.shared_runs([9, 10], [1076, 1048]) == [(0, [0, 1])]
 
@@ -213,11 +237,6 @@ def test_pump_sweep_reads_each_offset_of_its_own_sweep():
     for number, (up, down) in zip(sweeps, [(0.7, 0.0), (0.0, 0.7)] * 2):
         assert [line for line in control[number - 4:number] if line.startswith(("alter vup ", "alter vdn "))] == \
             [f"alter vup {up}", f"alter vdn {down}"]
-
-
-def test_only_the_pump_sweep_skips_the_plain_newton_solve():
-    assert ".options noopiter" in blocks.pump_deck(0.7, [10], [-0.08, 0.0, 0.08], sweep=True).splitlines()
-    assert "noopiter" not in blocks.pump_deck(0.7, [10], [0.0])
 
 
 @pytest.mark.parametrize("offsets", [[0.0], [-0.08, 0.0, 0.04], [0.08, 0.0, -0.08]])

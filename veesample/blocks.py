@@ -33,7 +33,8 @@ SHIFT_LIMIT = 64
 BAND_DWELL = 2e-9               # a band segment, three periods of the slowest band at ss after the skip
 BAND_SKIP = 0.3e-9              # a band step settles within a few periods
 # A later band segment of the band and DAC step runs, whose bands lie near the targets, so the 1 ns after the skip
-# holds four periods at 4.1 GHz.
+# holds four periods at 4.1 GHz. Their first segment is measured over the same 1 ns, from where the regulator has
+# settled, and ends there.
 NEAR_DWELL = 1.3e-9
 SETTLED_SKIP = REGULATOR_SETTLE - BAND_DWELL + BAND_SKIP   # a first segment, measured where the regulator has settled
 # At ss the regulator's output went on falling by 0.13 mV a ns 13 ns after the ring started from the operating
@@ -203,6 +204,23 @@ def dac_step(at_mid, at_span, span):
     return float(step)
 
 
+def band_places(targets, bands, frequencies):
+    """Fractional band of each target from the coarse run's bands at mid code, in 1/f, which is near linear in the
+    band code. Past the highest band measured the line through the last two is carried on to the last band, and
+    a target outside band 0 to the last band fails."""
+    bands = np.asarray(bands, dtype=float)
+    inverse = 1 / np.asarray(frequencies, dtype=float)
+    if bands.size != inverse.size or bands.size < 2 or np.any(np.diff(bands) <= 0) or np.any(np.diff(inverse) <= 0):
+        raise ValueError("the coarse bands need at least two rising bands whose frequency falls")
+    last = inverse[-1] + (inverse[-1] - inverse[-2]) / (bands[-1] - bands[-2]) * (BANDS - 1 - bands[-1])
+    bands, inverse = np.append(bands, BANDS - 1), np.append(inverse, last)
+    for target in targets:
+        if not inverse[0] <= 1 / target <= inverse[-1]:
+            raise ngspice.SimulationError(f"{target / 1e9:.3f} GHz lies outside {1 / inverse[-1] / 1e9:.3f} to "
+                                          f"{1 / inverse[0] / 1e9:.3f} GHz at mid code")
+    return [float(np.interp(1 / target, inverse, bands)) for target in targets]
+
+
 def oscillator(targets, work, pool, step=MODEL_STEP):
     """Band, DAC code, DAC step and port curve of the loaded ring at each target frequency.
 
@@ -211,32 +229,31 @@ def oscillator(targets, work, pool, step=MODEL_STEP):
     each other go to pool together, each in its own folder.
     """
     work = Path(work)
-    coarse = [0, 8, 16, 24, BANDS - 1]
+    # The last band is left out of the coarse run and its frequency carried on from bands 16 and 24, since the
+    # targets lay below band 22 at every corner. As the last segment it moved no earlier band's reading, and its
+    # line put band 31 0.9% below its measured 2820 MHz (tt, CI coarse run).
+    coarse = [0, 8, 16, 24]
     swept = pool.submit(run_chain, [(band, MID_CODE, 0.0) for band in coarse],
                         [SETTLE] + [BAND_DWELL] * (len(coarse) - 1), work / "coarse", "coarse", step,
                         BAND_SKIP).result()
-    found = swept["frequencies"]
-    for target in targets:
-        if not (found[-1] <= target <= found[0]):
-            raise ngspice.SimulationError(f"{target / 1e9:.3f} GHz lies outside {found[-1] / 1e9:.3f} to "
-                                          f"{found[0] / 1e9:.3f} GHz at mid code")
 
     # NEAR BANDS
-    # Capacitance, so 1/f, is near linear in the band code, so the bands either side of each target's place hold
-    # the nearest. Each later run draws the ring's load that the coarse run found in its first band.
-    positions = [float(np.interp(1 / target, 1 / found, coarse)) for target in targets]
+    # The bands either side of each target's place hold the nearest. Each later run draws the ring's load that
+    # the coarse run found in its first band.
+    positions = band_places(targets, coarse, swept["frequencies"])
     centers = [int(round(position)) for position in positions]
     near = sorted({band for position in positions for band in (int(np.floor(position)), int(np.ceil(position)))
                    if 0 <= band < BANDS} | set(centers))
     first = near.index(centers[0])
     order = [near[first]] + near[:first] + near[first + 1:]
     skip = LOADED_SETTLE - BAND_DWELL + BAND_SKIP
+    opening = skip + NEAR_DWELL - BAND_SKIP
 
     def load(band):
         return float(np.interp(band, coarse, swept["load_a"]))
 
     mid = pool.submit(run_chain, [(band, MID_CODE, 0.0) for band in order],
-                      [LOADED_SETTLE] + [NEAR_DWELL] * (len(near) - 1), work / "bands", "bands", step,
+                      [opening] + [NEAR_DWELL] * (len(near) - 1), work / "bands", "bands", step,
                       [skip] + [BAND_SKIP] * (len(near) - 1), load(centers[0])).result()
     at_mid = np.array([mid["frequencies"][order.index(band)] for band in near])
     chosen = [band_for(target, near, at_mid) for target in targets]
@@ -252,7 +269,7 @@ def oscillator(targets, work, pool, step=MODEL_STEP):
     for side, bands in stepped.items():
         name = "dac" if side > 0 else "dac_below"
         spanned[side] = bands, pool.submit(run_chain, [(band, MID_CODE + side * DAC_SPAN, 0.0) for band in bands],
-                                           [LOADED_SETTLE] + [NEAR_DWELL] * (len(bands) - 1), work / name, name,
+                                           [opening] + [NEAR_DWELL] * (len(bands) - 1), work / name, name,
                                            step, [skip] + [BAND_SKIP] * (len(bands) - 1), load(bands[0]))
     steps = {}
     for side, (bands, run) in spanned.items():
@@ -401,10 +418,6 @@ def pump_deck(vdd, codes, offsets, sweep=False):
         f"vdnb dnb 0 {vdd}",
     ]
     lines += [f"vcode{index} code{index} 0 0" for index in range(5)]
-    # Every sweep's first point failed its plain Newton solve and went on to gmin stepping, so a sweep goes there
-    # at once. That took the pump run from 11.2 to 8.4 s and moved no current by more than 0.05% (tt, 7 codes).
-    if sweep:
-        lines.append(".options noopiter")
     lines += ["", ".control", "let run = 0"]
     sides = (("up", (1, 0)), ("dn", (0, 1)))
     for code in codes:
