@@ -182,8 +182,9 @@ def divider_tables():
 
 
 def deck(fit, stop, max_step, code, ref_rising, release=None, cosim=True, acquire=False, hold=True,
-         preset=linear.DAC_MID, offset=0.0, watch=None, search=None):
+         preset=linear.DAC_MID, offset=0.0, watch=None, search=None, pulse=False):
     """The behavioural loop. offset is vprop - vcm at the start; watch = (start, stop) records vprop's range.
+    With pulse the reference is one pulse source, for evenly spaced edges.
 
     With search = (library, tdc_enable_time, a_target, window, stage_delay) the RTL code search drives mod and
     the pump code, and the run stops when the search raises done.
@@ -235,7 +236,8 @@ abridge_done [done] [done_a] to_analog
         # stop's node is saved, since every node over a whole search run takes gigabytes and slows the run.
         stop_when = f"save done_a\nstop when v(done_a) > {0.75 * ngspice.supply():.4f}\n"
     else:
-        clock, stop_when = reference.source("Vref", "ref_a", ref_rising, "{vdd}"), ""
+        source = reference_pulse if pulse else reference.source
+        clock, stop_when = source("Vref", "ref_a", ref_rising, "{vdd}"), ""
     if cosim:
         integral = (f"acos [{bits} acquire hold early ref rst_n] [{code_bits}] integral\n"
                     f".model integral d_cosim simulation=\"{COSIM}\" delay={GATE_DELAY}")
@@ -409,7 +411,7 @@ def simulate(name, text, folder=None, minutes=15):
 # PHASE STEP
 
 def step_response(fit, frequency, pump_code, preset=linear.DAC_MID, step=STEP, cycles=STEP_CYCLES, acquire=True,
-                  folder=None, name="step", max_step="1p"):
+                  folder=None, name="step", max_step="1p", pulse=False):
     """Per-cycle phase error, fb minus ref, from presets and a phase step, on the transistor bench's stimulus.
 
     frequency is the oscillator's at the preset DAC code with vprop at vcm, from the fitted band and DAC figures.
@@ -423,7 +425,7 @@ def step_response(fit, frequency, pump_code, preset=linear.DAC_MID, step=STEP, c
     rising_edges = reference.edges(first_feedback(frequency) - step, cycles)
     stop = rising_edges[-1] + TREF / 2
     events, _, _ = simulate(name, deck(fitted, stop, max_step, pump_code, rising_edges, acquire=acquire, hold=False,
-                                       preset=preset), folder)
+                                       preset=preset, pulse=pulse), folder)
     return measure.phase_error(rising(events, "ref"), rising(events, "fb"))
 
 
@@ -528,7 +530,7 @@ def rtl_metric(stream):
     return found["metric"]
 
 
-def calibration_deck(fit, code, periods, max_step, cosim=True):
+def calibration_deck(fit, code, periods, max_step, cosim=True, pulse=False):
     """Deck of the calibration at one pump code over periods of modulation, with its TDC enable time.
 
     The oscillator runs at its calibration preset, 17.5 fref with vprop at vcm, and the loop starts in lock at
@@ -541,7 +543,8 @@ def calibration_deck(fit, code, periods, max_step, cosim=True):
     rising_edges = reference.edges(start, cycles + 1)
     release = rising_edges[mod_start - 1] + TREF / 2
     watch = (rising_edges[mod_start + 2 * linear.MOD_HALF], rising_edges[-1])
-    text = deck(fit, rising_edges[-1], max_step, code, rising_edges, release, cosim=cosim, offset=offset, watch=watch)
+    text = deck(fit, rising_edges[-1], max_step, code, rising_edges, release, cosim=cosim, offset=offset, watch=watch,
+                pulse=pulse)
     return text, rising_edges[ENABLE_CYCLE] - TREF / 2
 
 
@@ -574,7 +577,7 @@ def swing_run(fit, code, folder=None, periods=SWING_PERIODS, max_step=SWING_STEP
     The integral path is held, so its code comes from the preset ties.
     """
     name = f"swing_code{code}"
-    text, _ = calibration_deck(fit, code, periods, max_step, cosim=False)
+    text, _ = calibration_deck(fit, code, periods, max_step, cosim=False, pulse=True)
     _, found, elapsed = simulate(name, text, folder)
     return {"seconds": elapsed, **vprop_range(fit, name, found)}
 

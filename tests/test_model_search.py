@@ -61,6 +61,28 @@ def test_other_decks_keep_the_pwl_reference_and_run_to_the_end():
     assert "stop when" not in text and "done_a" not in text and "save" not in text
 
 
+def test_pulse_reference_runs_to_the_end_without_the_search():
+    rising = reference.edges(1e-9, 40)
+    text = loop.deck(loop.Fit(), rising[-1], "5p", linear.CODE, rising, pulse=True)
+    assert re.search(r"^Vref ref_a 0 pulse\(", text, re.M) and not re.search(r"^Vref ref_a 0 pwl\(", text, re.M)
+    assert "stop when" not in text and "done_a" not in text
+
+
+def test_swing_and_default_lock_runs_take_the_pulse_reference(monkeypatch):
+    decks = []
+
+    def simulate(name, text, folder=None, minutes=15):
+        decks.append(text)
+        return {}, {"vprop_high": 0.4, "vprop_low": 0.3}, 1.0
+
+    monkeypatch.setattr(loop, "simulate", simulate)
+    loop.swing_run(loop.Fit(f0=loop.CAL_FREQUENCY), 14)
+    with pytest.raises(KeyError):
+        loop.step_response(loop.Fit(), linear.F0, linear.CODE, cycles=10, pulse=True)
+    assert len(decks) == 2
+    assert all(re.search(r"^Vref ref_a 0 pulse\(", text, re.M) for text in decks)
+
+
 def test_search_run_reaches_either_end_code_with_one_to_spare():
     assert loop.SEARCH_MEASUREMENTS == loop.CODE_HIGH - linear.CODE + 2
     assert loop.SEARCH_MEASUREMENTS >= linear.CODE - loop.CODE_LOW + 2

@@ -33,8 +33,9 @@ SHIFT_LIMIT = 64
 BAND_DWELL = 2e-9               # a band segment, three periods of the slowest band at ss after the skip
 BAND_SKIP = 0.3e-9              # a band step settles within a few periods
 # A later band segment of the band and DAC step runs, whose bands lie near the targets, so the 1 ns after the skip
-# holds four periods at 4.1 GHz. Their first segment is measured over the same 1 ns, from where the regulator has
-# settled, and ends there.
+# holds four periods at 4.1 GHz. Their first segment, and the port runs' settling segment that gives the point at
+# vcm, are measured over the same 1 ns from where the regulator has settled, and end there. The odd part of the
+# port curve, so the slope at vcm, does not depend on that point.
 NEAR_DWELL = 1.3e-9
 SETTLED_SKIP = REGULATOR_SETTLE - BAND_DWELL + BAND_SKIP   # a first segment, measured where the regulator has settled
 # At ss the regulator's output went on falling by 0.13 mV a ns 13 ns after the ring started from the operating
@@ -286,7 +287,7 @@ def oscillator(targets, work, pool, step=MODEL_STEP):
 
     def submit(number, leader, members, suffix=""):
         return pool.submit(curve_run, [chosen[member] for member in members], codes[leader],
-                           work / f"port{number}{suffix}", f"port{number}{suffix}", step, LOADED_SETTLE,
+                           work / f"port{number}{suffix}", f"port{number}{suffix}", step, opening,
                            load(chosen[leader]), held_centre=True)
 
     pending = [submit(number, leader, members) for number, (leader, members) in enumerate(runs)]
