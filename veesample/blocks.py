@@ -11,7 +11,9 @@ MID_CODE = 1024
 PUMP_CODES = range(10, 32)
 SWING = 0.08                    # V either side of vcm, the calibration swing
 OFFSETS = (-0.08, -0.04, 0.0, 0.04, 0.08)
-SETTLE = 5e-9                   # ring start for the coarse band run
+# Ring start for the coarse band run. vreg had settled by 3 ns at tt and by 6 ns at ff and fell 0.5 mV a ns at
+# ss from 5 ns on (CI coarse runs of the 5 ns start), so a 3 ns start moves a band's place by about 0.1 band.
+SETTLE = 3e-9
 # The regulator starts from an operating point with the ring stopped and settles with about 5 ns once it runs,
 # which moved the frequency by 76 MHz at tt, within 1 MHz after 12 ns.
 REGULATOR_SETTLE = 14e-9
