@@ -32,10 +32,9 @@ WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
 # The search run is the bench's longest. At 10 ps the metric at tt, code 14 moved by 0.07% against the 5 ps of
 # the other calibration runs. At 20 ps the metrics of codes 18 to 13 at tt moved by -0.8 to +1.1% against 10 ps,
 # against about 6% between neighbouring codes, the search ended on the same code and the run took 38% less time.
-# At 35 ps they moved by -0.6 to +1.4% against 20 ps, the search ended on the same code at the same time, and the
-# run took 37% fewer time points and 23% fewer iterations (tt, the CI's search deck). At 40 ps code 14 moved by
-# +1.7%, toward the target.
-SEARCH_STEP = "35p"
+# At 25 to 40 ps the tt search ended on the same code, but at ff the metric at code 18 fell from 0.315 to 0.140 at
+# 35 ps and the search failed at 30 ps, so 20 ps stays.
+SEARCH_STEP = "20p"
 
 
 def folder():
