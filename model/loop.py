@@ -25,8 +25,8 @@ TDC_STEP = "3p"
 TDC_PERIODS = 5
 TDC_STOP = 5e-9
 # The periods from the 5th rise on, after fb's first edge near 1 ns, which lengthened the ring's first four periods
-# by 0.5%. From the 5th rather than the 10th rise the stage delay moved by +0.01% and the run took 8 to 9 s for
-# 14 s (tt, signoff sim).
+# by 0.5%. From the 5th rather than the 10th rise the stage delay moved by +0.01% and the ring runs to about 2.3 ns
+# rather than 3.2 ns (tt).
 TDC_FIRST = 5
 
 TREF = 1 / linear.FREF
