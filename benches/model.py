@@ -20,7 +20,9 @@ BANDWIDTH_TOLERANCE = 0.05
 LOCK_LIMIT = 10e-12            # worst error over the last cycles of the default-code run
 LOCK_TAIL = 20
 LOCK_CYCLES = 120
-# The lock run's step. Edges fall on its grid, so the tail error moved from 2 to 1 ps against 1 ps (tt fit).
+# The lock run's step. Edges fall on its grid, so the tail error moved from 2 to 1 ps against 1 ps (tt fit), and it
+# is 1 or 3 ps at every corner as the fit moves slightly. Its reference and the swing run's are pulse sources,
+# which took 13% off each run and moved the tail error by 0.001 ps and vprop's range by 0.02 mV (the CI's tt fit).
 LOCK_STEP = "2p"
 CHECK_AMPLITUDE = 1.8e-12      # each tone, so the BBPD sees about the lock budget's rms error
 CHECK_WINDOW = 2000            # reference cycles, so the DAC's limit cycle moves each tone by under 3%
@@ -30,6 +32,8 @@ WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))
 # The search run is the bench's longest. At 10 ps the metric at tt, code 14 moved by 0.07% against the 5 ps of
 # the other calibration runs. At 20 ps the metrics of codes 18 to 13 at tt moved by -0.8 to +1.1% against 10 ps,
 # against about 6% between neighbouring codes, the search ended on the same code and the run took 38% less time.
+# At 25 to 40 ps the tt search ended on the same code, but at ff the metric at code 18 fell from 0.315 to 0.140 at
+# 35 ps and the search failed at 30 ps, so 20 ps stays.
 SEARCH_STEP = "20p"
 
 
@@ -140,7 +144,7 @@ def default_lock(lock_fit, work):
     """Worst error over the last cycles of the run from the default code, or None when the run does not lock."""
     try:
         errors = loop.step_response(lock_fit, linear.F0, linear.CODE, cycles=LOCK_CYCLES, folder=work, name="default",
-                                    max_step=LOCK_STEP)
+                                    max_step=LOCK_STEP, pulse=True)
     except ValueError as error:
         print(f"default code: {error}", file=sys.stderr)
         return None

@@ -71,6 +71,30 @@ def test_band_for_picks_the_nearest_in_either_order():
 
 # PORT RUNS
 
+def test_band_places_interpolate_in_one_over_f():
+    # 1/f straight in the band code, 1/(5 GHz) at band 0 and 1/(2.5 GHz) at band 31
+    bands = np.array([0, 8, 16, 24])
+    inverse = 1 / 5e9 + bands * (1 / 2.5e9 - 1 / 5e9) / 31
+    targets = [1 / (1 / 5e9 + 9.5 * (1 / 2.5e9 - 1 / 5e9) / 31), 1 / (1 / 5e9 + 28 * (1 / 2.5e9 - 1 / 5e9) / 31)]
+    assert blocks.band_places(targets, bands, 1 / inverse) == pytest.approx([9.5, 28], abs=1e-9)
+    assert blocks.band_places([4.9999e9, 2.5001e9], bands, 1 / inverse) == pytest.approx([0, 31], abs=0.01)
+
+
+@pytest.mark.parametrize("target", [5.1e9, 2.45e9])
+def test_band_places_refuse_a_target_past_either_end(target):
+    bands = np.array([0, 8, 16, 24])
+    inverse = 1 / 5e9 + bands * (1 / 2.5e9 - 1 / 5e9) / 31
+    with pytest.raises(ngspice.SimulationError, match="lies outside"):
+        blocks.band_places([target], bands, 1 / inverse)
+
+
+def test_band_places_refuse_garbled_bands():
+    with pytest.raises(ValueError):
+        blocks.band_places([4.5e9], [0, 8], [4e9, 5e9])
+    with pytest.raises(ValueError):
+        blocks.band_places([4.5e9], [0], [5e9])
+
+
 def test_shared_runs_put_a_second_band_into_the_first_run():
     assert blocks.shared_runs([9, 10], [1076, 1048]) == [(0, [0, 1])]
 
@@ -247,6 +271,19 @@ def test_pfd_timing_reads_overlap_and_delay():
     reset, delay = blocks.pfd_timing(time, ref, ref, up, down, 0.7)
     assert reset == pytest.approx(53 * PS, abs=0.1 * PS)
     assert delay == pytest.approx(40 * PS, abs=0.1 * PS)
+
+
+def test_pfd_deck_spaces_its_edges_a_period_apart():
+    def lines(*period):
+        return blocks.pfd_deck(0.7, 0.0, "pfd.dat", "1p", *period).splitlines()
+
+    short = lines(1e-9)
+    assert "vref ref_source 0 pulse(0 0.7 1n 2e-11 2e-11 4.8e-10 1e-09)" in short
+    assert "vfb fb_source 0 pulse(0 0.7 1.000000e-09 2e-11 2e-11 4.8e-10 1e-09)" in short
+    assert "tran 0.5p 2.2n 0 1p" in short
+    default = lines()
+    assert "vref ref_source 0 pulse(0 0.7 1n 2e-11 2e-11 1.98e-09 4e-09)" in default
+    assert "tran 0.5p 6n 0 1p" in default
 
 
 def test_pfd_timing_without_overlap_fails():

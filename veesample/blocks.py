@@ -11,7 +11,9 @@ MID_CODE = 1024
 PUMP_CODES = range(10, 32)
 SWING = 0.08                    # V either side of vcm, the calibration swing
 OFFSETS = (-0.08, -0.04, 0.0, 0.04, 0.08)
-SETTLE = 5e-9                   # ring start for the coarse band run
+# Ring start for the coarse band run. vreg had settled by 3 ns at tt and by 6 ns at ff and fell 0.5 mV a ns at
+# ss from 5 ns on (CI coarse runs of the 5 ns start), so a 3 ns start moves a band's place by about 0.1 band.
+SETTLE = 3e-9
 # The regulator starts from an operating point with the ring stopped and settles with about 5 ns once it runs,
 # which moved the frequency by 76 MHz at tt, within 1 MHz after 12 ns.
 REGULATOR_SETTLE = 14e-9
@@ -32,6 +34,11 @@ BAND_SETTLE = 2e-9
 SHIFT_LIMIT = 64
 BAND_DWELL = 2e-9               # a band segment, three periods of the slowest band at ss after the skip
 BAND_SKIP = 0.3e-9              # a band step settles within a few periods
+# A later band segment of the band and DAC step runs, whose bands lie near the targets, so the 1 ns after the skip
+# holds four periods at 4.1 GHz. Their first segment, and the port runs' settling segment that gives the point at
+# vcm, are measured over the same 1 ns from where the regulator has settled, and end there. The odd part of the
+# port curve, so the slope at vcm, does not depend on that point.
+NEAR_DWELL = 1.3e-9
 SETTLED_SKIP = REGULATOR_SETTLE - BAND_DWELL + BAND_SKIP   # a first segment, measured where the regulator has settled
 # At ss the regulator's output went on falling by 0.13 mV a ns 13 ns after the ring started from the operating
 # point, where the ring draws 80 of its running 240 uA (band 2). The model bench's runs draw the difference from
@@ -200,6 +207,23 @@ def dac_step(at_mid, at_span, span):
     return float(step)
 
 
+def band_places(targets, bands, frequencies):
+    """Fractional band of each target from the coarse run's bands at mid code, in 1/f, which is near linear in the
+    band code. Past the highest band measured the line through the last two is carried on to the last band, and
+    a target outside band 0 to the last band fails."""
+    bands = np.asarray(bands, dtype=float)
+    inverse = 1 / np.asarray(frequencies, dtype=float)
+    if bands.size != inverse.size or bands.size < 2 or np.any(np.diff(bands) <= 0) or np.any(np.diff(inverse) <= 0):
+        raise ValueError("the coarse bands need at least two rising bands whose frequency falls")
+    last = inverse[-1] + (inverse[-1] - inverse[-2]) / (bands[-1] - bands[-2]) * (BANDS - 1 - bands[-1])
+    bands, inverse = np.append(bands, BANDS - 1), np.append(inverse, last)
+    for target in targets:
+        if not inverse[0] <= 1 / target <= inverse[-1]:
+            raise ngspice.SimulationError(f"{target / 1e9:.3f} GHz lies outside {1 / inverse[-1] / 1e9:.3f} to "
+                                          f"{1 / inverse[0] / 1e9:.3f} GHz at mid code")
+    return [float(np.interp(1 / target, inverse, bands)) for target in targets]
+
+
 def oscillator(targets, work, pool, step=MODEL_STEP):
     """Band, DAC code, DAC step and port curve of the loaded ring at each target frequency.
 
@@ -208,32 +232,31 @@ def oscillator(targets, work, pool, step=MODEL_STEP):
     each other go to pool together, each in its own folder.
     """
     work = Path(work)
-    coarse = [0, 8, 16, 24, BANDS - 1]
+    # The last band is left out of the coarse run and its frequency carried on from bands 16 and 24, since the
+    # targets lay below band 22 at every corner. As the last segment it moved no earlier band's reading, and its
+    # line put band 31 0.9% below its measured 2820 MHz (tt, CI coarse run).
+    coarse = [0, 8, 16, 24]
     swept = pool.submit(run_chain, [(band, MID_CODE, 0.0) for band in coarse],
                         [SETTLE] + [BAND_DWELL] * (len(coarse) - 1), work / "coarse", "coarse", step,
                         BAND_SKIP).result()
-    found = swept["frequencies"]
-    for target in targets:
-        if not (found[-1] <= target <= found[0]):
-            raise ngspice.SimulationError(f"{target / 1e9:.3f} GHz lies outside {found[-1] / 1e9:.3f} to "
-                                          f"{found[0] / 1e9:.3f} GHz at mid code")
 
     # NEAR BANDS
-    # Capacitance, so 1/f, is near linear in the band code, so the bands either side of each target's place hold
-    # the nearest. Each later run draws the ring's load that the coarse run found in its first band.
-    positions = [float(np.interp(1 / target, 1 / found, coarse)) for target in targets]
+    # The bands either side of each target's place hold the nearest. Each later run draws the ring's load that
+    # the coarse run found in its first band.
+    positions = band_places(targets, coarse, swept["frequencies"])
     centers = [int(round(position)) for position in positions]
     near = sorted({band for position in positions for band in (int(np.floor(position)), int(np.ceil(position)))
                    if 0 <= band < BANDS} | set(centers))
     first = near.index(centers[0])
     order = [near[first]] + near[:first] + near[first + 1:]
     skip = LOADED_SETTLE - BAND_DWELL + BAND_SKIP
+    opening = skip + NEAR_DWELL - BAND_SKIP
 
     def load(band):
         return float(np.interp(band, coarse, swept["load_a"]))
 
     mid = pool.submit(run_chain, [(band, MID_CODE, 0.0) for band in order],
-                      [LOADED_SETTLE] + [BAND_DWELL] * (len(near) - 1), work / "bands", "bands", step,
+                      [opening] + [NEAR_DWELL] * (len(near) - 1), work / "bands", "bands", step,
                       [skip] + [BAND_SKIP] * (len(near) - 1), load(centers[0])).result()
     at_mid = np.array([mid["frequencies"][order.index(band)] for band in near])
     chosen = [band_for(target, near, at_mid) for target in targets]
@@ -249,7 +272,7 @@ def oscillator(targets, work, pool, step=MODEL_STEP):
     for side, bands in stepped.items():
         name = "dac" if side > 0 else "dac_below"
         spanned[side] = bands, pool.submit(run_chain, [(band, MID_CODE + side * DAC_SPAN, 0.0) for band in bands],
-                                           [LOADED_SETTLE] + [BAND_DWELL] * (len(bands) - 1), work / name, name,
+                                           [opening] + [NEAR_DWELL] * (len(bands) - 1), work / name, name,
                                            step, [skip] + [BAND_SKIP] * (len(bands) - 1), load(bands[0]))
     steps = {}
     for side, (bands, run) in spanned.items():
@@ -266,7 +289,7 @@ def oscillator(targets, work, pool, step=MODEL_STEP):
 
     def submit(number, leader, members, suffix=""):
         return pool.submit(curve_run, [chosen[member] for member in members], codes[leader],
-                           work / f"port{number}{suffix}", f"port{number}{suffix}", step, LOADED_SETTLE,
+                           work / f"port{number}{suffix}", f"port{number}{suffix}", step, opening,
                            load(chosen[leader]), held_centre=True)
 
     pending = [submit(number, leader, members) for number, (leader, members) in enumerate(runs)]
@@ -486,16 +509,20 @@ def filter_values(text, rscale, cscale):
 
 # PFD
 
-def pfd_deck(vdd, offset, record, step="0.5p"):
-    """PFD with both pump switch loads, ref and fb through 500 ohm, fb late by offset."""
+def pfd_deck(vdd, offset, record, step="0.5p", period=4e-9):
+    """PFD with both pump switch loads, ref and fb through 500 ohm, fb late by offset, edges a period apart.
+
+    The transient ends 1 ns past the second edge for the 4 ns period and 0.2 ns past it for shorter ones.
+    """
+    stop = 1e-9 + period + (1e-9 if period >= 4e-9 else 0.2e-9)
     return "\n".join([
         "* pfd reset pulse and delay",
         f".include {ngspice.header()}",
         f".include {ngspice.netlist()}",
         "",
         f"vdd vdd 0 {vdd}",
-        f"vref ref_source 0 pulse(0 {vdd} 1n {EDGE} {EDGE} 1.98n 4n)",
-        f"vfb fb_source 0 pulse(0 {vdd} {1e-9 + offset:.6e} {EDGE} {EDGE} 1.98n 4n)",
+        f"vref ref_source 0 pulse(0 {vdd} 1n {EDGE} {EDGE} {period / 2 - EDGE:.6g} {period:.6g})",
+        f"vfb fb_source 0 pulse(0 {vdd} {1e-9 + offset:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6g} {period:.6g})",
         "rref ref_source ref 500",
         "rfb fb_source fb 500",
         "xpfd vdd 0 ref fb up upb dn dnb pfd",
@@ -505,8 +532,8 @@ def pfd_deck(vdd, offset, record, step="0.5p"):
         f"cdnb dnb 0 {PFD_LOAD}",
         ".options rshunt=1e9",
         ".control",
-        "* The second cycle's pulses end by 5.1 ns.",
-        f"tran 0.5p 6n 0 {step}",
+        f"* The second cycle's pulses end by {(1.1e-9 + period) * 1e9:g} ns.",
+        f"tran 0.5p {stop * 1e9:g}n 0 {step}",
         f"wrdata {record} v(ref_source) v(fb_source) v(up) v(dn)",
         ".endc",
         ".end",
@@ -543,9 +570,9 @@ def pfd_timing(time, ref, fb, up, down, vdd):
     return reset, delay
 
 
-def pfd(work, step="0.5p"):
+def pfd(work, step="0.5p", period=4e-9):
     vdd = ngspice.supply()
-    ngspice.run(pfd_deck(vdd, 0.0, "pfd.dat", step), work, "pfd", minutes=5)
+    ngspice.run(pfd_deck(vdd, 0.0, "pfd.dat", step, period), work, "pfd", minutes=5)
     time, ref, fb, up, down = ngspice.wrdata(Path(work) / "pfd.dat", 4)
     reset, delay = pfd_timing(time, ref, fb, up, down, vdd)
     return {"reset_s": reset, "delay_s": delay}
