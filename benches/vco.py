@@ -40,13 +40,17 @@ TABLE_SKIP = 0.25e-9
 PERIOD_RATIO = 2.24
 TOP_WINDOWS = 1 / 1.1
 
-# The ripple run starts from the tuned state, and its window is a whole number of periods of every tone, so the fit
-# keeps them apart. The record starts late enough that iint's settle after the tones' onset has mostly passed. From
-# that restart the 10 MHz tone read 0.1205 GHz/V at tt and 0.1227 at ss with the record from 10 ns, against 0.1238
-# and 0.1246 from 24 ns, and 0.1224 and 0.1233 from 20 ns after the operating point (the CI's runs of 4b50b32). The
-# 30 and 100 MHz tones moved by at most 1.5% (runs by hand from the CI's secant states, record from 0 to 125 ns).
+# The ripple run starts from the tuned state. The record starts late enough that iint's settle after the tones' onset
+# has mostly passed. From that restart the 10 MHz tone read 0.1205 GHz/V at tt and 0.1227 at ss with the record from
+# 10 ns, against 0.1238 and 0.1246 from 24 ns, and 0.1224 and 0.1233 from 20 ns after the operating point (the CI's
+# runs of 4b50b32). The 30 and 100 MHz tones moved by at most 1.5% (runs by hand from the CI's secant states, record
+# from 0 to 125 ns).
 RIPPLE_START = 10e-9
-RIPPLE_WINDOW = 100e-9
+# The window holds 0.7 of the 10 MHz tone's period, 2.1 of the 30 MHz tone's and 7 of the 100 MHz tone's, and the
+# fit's drift term takes up what is left of the settle. Refits of the CI's ripple records of f1362cd from 10 to 81 ns
+# in place of 10 to 111 ns moved pushing_max by -0.1% at tt, -0.7% at ss and -1.8% at ff, and each tone by at most
+# 1.8% but the 10 MHz tone at tt, which read 6.1% low (0.1130 against 0.1204 GHz/V, where 100 MHz is the worst).
+RIPPLE_WINDOW = 70e-9
 # 56 steps a cycle at 4.5 GHz. At 4.4 ps every tone lay within 1% of 2 ps at tt, but at ff the run stopped with a time
 # step too small 32 ns in, and at 4.3 ps 12 ns in (runs by hand from the ff state), as the prescaler's flops do at
 # coarse steps. At 4 ps it ran to its end at ff.
@@ -62,9 +66,10 @@ SECANT_WINDOW = 1e-9
 # points and Kvp by 0.02% at ss (runs by hand). Two ns after each later step in place of three moved Kvp by 0.01%
 # and the slope figure by -0.02 points at tt and -0.06 at ss (the CI's port records of 4b50b32). At tt the first
 # point's window from 5 ns lies 0.2 MHz from the one from 8 ns, which moves the slope figure by 0.04 points (run by
-# hand from the CI's secant state).
+# hand from the CI's secant state). One ns after each later step in place of two moved Kvp by at most 0.03% and the
+# slope figure by at most 0.09 points at tt, ss and ff (the CI's port records of f1362cd, measured again).
 PORT_SETTLE = 6e-9
-PORT_SKIP = 2e-9
+PORT_SKIP = 1e-9
 PORT_WINDOW = 1e-9
 
 # The forced runs start from the operating point, as a restart from the chain with its regulator left the ring 4 MHz

@@ -15,10 +15,9 @@ SPEC.loader.exec_module(bench)
 NS = 1e-9
 
 
-def test_ripple_window_holds_whole_periods_of_every_tone():
-    for tone in vco.RIPPLES:
-        assert bench.RIPPLE_WINDOW * tone == pytest.approx(round(bench.RIPPLE_WINDOW * tone), abs=1e-9)
-    assert bench.RIPPLE_WINDOW * min(vco.RIPPLES) >= 1
+def test_ripple_window_holds_enough_of_every_tone():
+    assert bench.RIPPLE_WINDOW * min(vco.RIPPLES) >= vco.TONE_PERIODS
+    assert bench.RIPPLE_WINDOW * sorted(vco.RIPPLES)[1] >= 2
 
 
 def test_table_step_known_answer():

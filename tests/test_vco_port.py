@@ -54,8 +54,8 @@ def test_tone_on_uneven_samples_with_drift():
     assert phase == pytest.approx(-0.6, abs=1e-3)
 
 
-def test_tone_needs_a_whole_period():
-    times = np.linspace(0, 50e-9, 200)
+def test_tone_needs_most_of_a_period():
+    times = np.linspace(0, 60e-9, 200)
     with pytest.raises(ValueError):
         vco.tone(times, np.sin(2 * np.pi * 10e6 * times), 10e6)
 
@@ -143,10 +143,21 @@ def test_tones_garbled_frequencies_raise(frequencies):
         vco.tones(times, np.sin(2 * np.pi * 10e6 * times), frequencies)
 
 
-def test_tones_need_a_whole_period_of_the_lowest():
-    times = np.linspace(0, 80e-9, 500)
+def test_tones_need_most_of_a_period_of_the_lowest():
+    times = np.linspace(0, 60e-9, 500)
     with pytest.raises(ValueError):
         vco.tones(times, np.sin(2 * np.pi * 30e6 * times), (10e6, 30e6))
+
+
+def test_tones_on_part_of_the_lowest_period_with_drift():
+    rng = np.random.default_rng(5)
+    times = np.sort(rng.uniform(10e-9, 81e-9, 3000))
+    values = 0.44 - 3e3 * times
+    for frequency, amplitude, phase in zip(TONES, (1e-3, 3e-3, 0.5e-3), (2.2, 0.3, -1.4)):
+        values = values + amplitude * np.cos(2 * np.pi * frequency * times + phase)
+    found = vco.tones(times, values, TONES)
+    assert [amplitude for amplitude, _ in found] == pytest.approx([1e-3, 3e-3, 0.5e-3], rel=1e-3)
+    assert [phase for _, phase in found] == pytest.approx([2.2, 0.3, -1.4], abs=1e-2)
 
 
 def modulated(deviations, ratios, amplitude=10e-3, carrier=4.5e9, start=19e-9, stop=121e-9):

@@ -532,12 +532,17 @@ def port_sweep(band, code, work=None, offsets=PORT_OFFSETS, step=MAX_STEP, settl
 
 # SUPPLY
 
+# The fit's drift takes up part of a tone of which the record holds little. Over half the 10 MHz tone's period the
+# refits of the CI's ripple records of f1362cd moved that tone by up to 10%, over 0.7 of it by up to 6%.
+TONE_PERIODS = 0.65
+
+
 def tones(times, values, frequencies):
     """Amplitude and phase of the component of values at each of frequencies, by one least-squares fit.
 
     The fit carries an offset and a straight-line drift beside a sine and cosine for each frequency, so a slow
     settling tail does not leak into the tones, and tones that share the record are separated from each other.
-    Needs at least one whole period of the lowest frequency, and the samples may be unevenly spaced. Returns a
+    Needs TONE_PERIODS of a period of the lowest frequency, and the samples may be unevenly spaced. Returns a
     list of (amplitude, phase), one for each frequency.
     """
     times = np.asarray(times, dtype=float)
@@ -552,8 +557,8 @@ def tones(times, values, frequencies):
         raise ValueError(f"the frequencies must be positive, got {frequencies}")
     if np.unique(frequencies).size != frequencies.size:
         raise ValueError(f"the frequencies repeat: {frequencies}")
-    if (times[-1] - times[0]) * frequencies.min() < 1:
-        raise ValueError("the samples cover less than one period of the lowest tone")
+    if (times[-1] - times[0]) * frequencies.min() < TONE_PERIODS:
+        raise ValueError(f"the samples cover less than {TONE_PERIODS:g} of a period of the lowest tone")
     middle = times - times.mean()
     columns = [np.ones_like(times), middle]
     for frequency in frequencies:
