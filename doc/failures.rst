@@ -544,8 +544,18 @@ Loop bench restarted from its tuning
    Chain runs restarted from the run before them and a warm-up from the tuning's end state cut the loop bench by
    250 CPU-s at tt and 730 at ss, but at ff the settling deck's operating point went to NaN on every node: with
    the filter-load resistor at 1442 ohm it fails and at 1441.96 ohm it converges, at 10 and 20 ps alike. The
-   copied ``ibias_cp`` also started the pump 0.14 V off, so vprop fell 23 mV and the ring 44 MHz. Fix: tuning
-   and warm-up start from the operating point again.
+   copied ``ibias_cp`` also started the pump 0.14 V off, so vprop fell 23 mV and the ring 44 MHz. Fix: the
+   warm-up starts from the operating point again, and the settling deck's operating point is searched from the
+   chain's voltages (next note).
+
+Settling deck's operating point from the chain
+   With the chain runs restarted from the tuning, the settling deck's operating point at ff went to NaN at three
+   of nine filter-load values from 1380 to 1500 ohm. Fix: a .nodeset from the bias and regulator nodes, vreg,
+   vcm, ibias_dac and ibias_reg where the tuning's last chain run ended, which converged at all nine. ibias_cp
+   is left out, as it feeds a diode in the chain and the pump in the settling deck. The warm-up still starts
+   from the operating point, because from the tuning's end state the ff transistor run stopped at a reference
+   edge while the BBPD's latch resolved, also with gmin at 1e-11, with gear, with 1 fC of truncation charge and
+   with 2.5 ps steps.
 
 Loop transistor run above 3 ps
    The lock run stopped on too small a step at a reference edge, while the BBPD's latch resolved, at 3 ps at ff
@@ -556,3 +566,38 @@ Settling run at 20 ps
    At 20 ps with 0.3 fC of truncation charge the settling run stopped at its first fb edge at tt. With 0.1 fC it
    ran at every corner and stayed within 0.008, 0.025 and 0.010 ps of the 10 ps run in every one of the 40
    cycles at tt, ss and ff, with a third fewer time points.
+
+TDC capture above 5 ps
+   The capture run stopped at ff at 1.14 ns with 8 ps, 1.78 ns with 7 ps and 1.35 ns with 6 ps, each time while
+   fb held the masters closed, so breakpoints at the edges cannot carry it. A 0.01 fF node shunt and itl4=8
+   did not help. 5.5 ps ran at ff with 4.6% fewer iterations, too near the 6 ps stop to take. Device load is 90%
+   of the run at 4.3 iterations a point, KLU was no faster than the default solver, and looser reltol or vntol
+   cut iterations by under 2% (11% only at reltol 1e-2). Fix: none, 5 ps stays.
+
+Divider clock without breakpoints
+   Pulse sources replaced by behavioural trapezoids of the same shape removed 14% of the divider's points at
+   tt, but at ff the run stopped at 1.4 ns at 3 ps, because the short steps after each pulse corner carry the
+   prescaler there. Fix: the pulse sources stay, and the step goes from 3 to 3.5 ps, which ran at every corner
+   (4 ps stops at ff at 15 ns).
+
+Model search run above 20 ps
+   At 35 ps the ff search read metrics of 0.140 to 0.398 for codes 18 to 14, against 0.315 to 0.394 at 20 ps. At
+   30 ps it failed at code 17, and at 25 ps it stopped one measurement early. At tt, 25 to 40 ps ended on the
+   right code. Fix: 20 ps stays.
+
+TDC ring's first periods in the model bench
+   With the stage delay read from the first rises, the ring's first four periods ran 0.5% long, because fb's
+   first edge comes near 1 ns. Fix: the stage delay is read from the fifth rise to the tenth and the run stops
+   at the eleventh.
+
+CPU time of one bench beside others
+   On a shared machine the same pump deck took 7.2 to 12.8 s and the port run 36 to 63 s, so single runs could
+   not show a 10% cut. Fix: cuts are judged by time points and iterations from `rusage all`, or by the old and
+   new bench run side by side as a pair.
+
+vco ripple run above 4 ps and its window
+   At 4.44 ps the ff ripple run stopped on too small a step at vref, 5.2 ns in with itl4=100 and 0.96 ns in with
+   gear. A window of half the 10 MHz tone's period (50 ns) moved that tone by up to 10% in refits of the CI's
+   records, with or without a drift term or an exponential settle. Fix: the step stays at 4 ps and the window is
+   70 ns, 0.65 of the lowest tone's period, which moves pushing by at most 1.8%. A band-table skip of 0.15 ns in
+   place of 0.25 ns moved bands by up to 0.11% at ss, beyond the table's 0.05%, so it stays.

@@ -31,7 +31,7 @@ helpers are the Python package `veesample/`.
 "Schematic" means the transistor subcircuits with 0.15 fF of wire load on every local net, and "model" the
 behavioural loop fitted to block runs of the schematic at the same corner. No layout exists, and nothing here is
 extracted. Unless the last column says otherwise, every figure comes from `signoff run signoff/pll.toml` on a
-clean clone of commit f1362cd with an empty HOME (the CI run), tabled by `doc/tables/readme_table.py` from its logs. Every row that is not met, and every part not
+clean clone of commit f9c718e with an empty HOME (the CI run), tabled by `doc/tables/readme_table.py` from its logs. Every row that is not met, and every part not
 built yet, is listed in `signoff/pending` with its figure.
 
 | Quantity | tt | ss | ff | Limit | Source |
@@ -41,25 +41,25 @@ built yet, is listed in `signoff/pending` with its figure.
 | Least band overlap in 4.0 to 4.75 GHz, % | 10.14 | 11.69 | 9.35 | at least 3 | schematic, vco bench |
 | DAC span less the largest band step, points | 11.1 | 12.5 | 10.2 | at least 5 | schematic, vco bench |
 | DAC step at 4.5 GHz, MHz | 0.282 | 0.300 | 0.257 | at most 0.5 | schematic, vco bench |
-| Kvp at vcm, GHz/V | 3.47 | 3.55 | 3.37 | 2.17 to 5.0 | schematic, vco bench |
+| Kvp at vcm, GHz/V | 3.47 | 3.56 | 3.37 | 2.17 to 5.0 | schematic, vco bench |
 | Port slope at vcm against its mean over +/-80 mV, % | 2.9 | 2.0 | 4.2 | at most 10 | schematic, vco bench |
-| Ring and regulator power, mW | 2.50 | 2.03 | 3.11 |  | schematic, vco bench |
-| Pushing, worst of 10, 30 and 100 MHz, GHz/V | 0.140 | 0.122 | 0.147 | at most 0.3 | schematic, vco bench |
+| Ring and regulator power, mW | 2.50 | 2.02 | 3.11 |  | schematic, vco bench |
+| Pushing, worst of 10, 30 and 100 MHz, GHz/V | 0.139 | 0.121 | 0.144 | at most 0.3 | schematic, vco bench |
 | Regulator's share of jitter, ps | 0.42 |  |  | at most 0.7 | schematic noise and model transfer, vco bench |
 | Regulator loop gain, dB, and phase margin, degrees | 46.7, 80 | 36.9, 88 | 52.6, 67 | at least 30 and 45 | schematic, regulator bench |
 | Regulator start-up to 1%, us | 0.49 | 0.88 | 0.26 | at most 1.0 | schematic, regulator_startup bench |
-| Phase error from cycle 30 on, ps | 4.16 | 2.97 | 5.01 | at most 10 | settling run of the loop bench (behavioural ring and divider, other blocks schematic) |
-| Static error of the DAC preset with the pump's offset, ps | 15.4 | 16.1 | 15.8 | at least 15 | schematic, loop bench presets |
+| Phase error from cycle 30 on, ps | 3.77 | 2.80 | 4.44 | at most 10 | settling run of the loop bench (behavioural ring and divider, other blocks schematic) |
+| Static error of the DAC preset with the pump's offset, ps | 16.0 | 15.8 | 15.3 | at least 15 | schematic, loop bench presets |
 | PFD and pump offset in the preset, ps | 1.1 | 10.7 | 0.8 |  | schematic, loop bench presets |
 | fb count and Gray errors in ten locked cycles | 0, 0 | 0, 0 | 0, 0 | 0 | schematic, loop bench transistor run |
 | Transistor run from 20 ps behind lock, first and last error, ps | 22.3, 2.6 | 23.1, 1.0 | 21.6, 2.4 | toward zero | schematic, loop bench transistor run |
 | Power in lock, TDC off, mW | 3.17 | 2.59 | 3.92 | at most 20 at tt | schematic, loop bench transistor run |
-| Fitted model's worst error from cycle 30 to 200, ps | 4 | 4 | 5 | at most 10 | model, loop bench |
-| Model against the settling run, % | 2.1 | 3.5 | 1.7 | at most 20 | model and settling run, loop bench |
+| Fitted model's worst error from cycle 30 to 200, ps | 4 | 5 | 4 | at most 10 | model, loop bench |
+| Model against the settling run, % | 2.4 | 3.4 | 1.7 | at most 20 | model and settling run, loop bench |
 | Calibrated pump code | 14 | 13 | 14 |  | model, model bench with the RTL search |
-| Calibrated bandwidth, MHz, and peaking, dB | 8.45, 1.22 | 8.64, 1.40 | 7.89, 1.17 | 6.8 to 9.2, at most 2 | model, model bench |
+| Calibrated bandwidth, MHz, and peaking, dB | 8.45, 1.22 | 8.65, 1.41 | 7.89, 1.17 | 6.8 to 9.2, at most 2 | model, model bench |
 | Default-code bandwidth, MHz, and peaking, dB | 10.71, 0.81 | 11.84, 0.83 | 9.89, 0.78 | locks, at most 3 | model, model bench |
-| vprop swing either side of vcm during calibration, mV | 52.7 | 47.0 | 61.5 |  | model, model bench |
+| vprop swing either side of vcm during calibration, mV | 52.8 | 47.1 | 61.5 |  | model, model bench |
 | PFD reset pulse, shortest and longest, ps | 38.5, 41.8 | 47.7, 52.4 | 33.1, 35.6 | 30 to 60 | schematic, pfd bench |
 | PFD net width error against the offset, and at zero offset, ps | 1.75, 0.36 | 2.05, 0.59 | 1.61, 0.22 | at most 5, within 1 | schematic, pfd bench into the real pump |
 | PFD pulses beyond one a period, up and dn, or missing | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0 | schematic, pfd bench over offsets to +/-1.5 ns |
@@ -71,7 +71,7 @@ built yet, is listed in `signoff/pending` with its figure.
 | BBPD offset, ps, and slowest decision, ps | 0.003, 66 | 0.004, 92 | 0.003, 50 | 1, 1000 | schematic, bbpd bench |
 | TDC stage delay, ps | 10.62 | 14.42 | 8.26 | 8 to 15 | schematic, tdc bench |
 | TDC capture errors over 81 captures | 0 | 0 | 0 | 0 | schematic, tdc_capture bench |
-| Divider held level, % of vdd | 97.3 | 97.4 | 97.0 | at least 90 | schematic, divider bench at 4.5, 3.4 and 2 GHz |
+| Divider held level, % of vdd | 97.4 | 97.4 | 97.1 | at least 90 | schematic, divider bench at 4.5, 3.4 and 2 GHz |
 | Divider periods other than 17 or 18 with mod toggled | 0 | 0 | 0 | 0 | schematic, divider bench |
 | Output buffer duty cycle, % | 51.8 | 50.5 | 52.1 | 47 to 53 | schematic, buffer bench |
 
@@ -100,7 +100,10 @@ the same presets. The ten transistor cycles start in lock: a warm-up with the PF
 the ring moves less than 0.3 MHz in 2 ns, every node starts where the warm-up left it, the DAC sits at the code
 that puts the settled ring on 4.5 GHz, and fb lags by 20 ps. The pump code is the register's default of 18,
 because the lock row must hold whether or not calibration has run. The presets try two DAC codes at once and
-keep the one whose measured static error lies nearest 15.6 ps in the 15 to 17 ps window. The transistor run
+keep the one whose measured static error lies nearest 15.6 ps in the 15 to 17 ps window. Every tuning and
+preset run of the chain after the first starts where the run before it ended, so only the first waits for the
+regulator to settle, and the settling deck's operating point is searched from the bias and regulator voltages
+where the last of them ended. The warm-up still starts from an operating point. The transistor run
 starts as soon as the band and code are tuned, and the settling run and the model's step follow the presets, one
 ngspice process each. The settling run prints the cycle at which the bang-bang decision first changes sign (33,
 35 and 39 at tt, ss and ff in hand runs) and the model's step runs 200 cycles, where the error swings in a
@@ -129,32 +132,55 @@ A clean-clone `.ci/run` with an empty HOME on this 8-core machine, otherwise idl
 |---|---|---|---|
 | before the cuts | 101 min | 677 min | |
 | 4b50b32 | 44.8 min | 293.5 min | the vco bench stopped at ff, so about 310 in full |
-| f1362cd | 31.1 min | 213.6 min | green; the Results table comes from this run |
+| f1362cd | 31.1 min | 213.6 min | green |
+| f9c718e | 27.2 min | 188.3 min | green (186.8 user, 1.5 system); the Results table comes from this run |
 
-So the 60-minute figure is met and the 200 CPU-minute figure is not yet: the run of f1362cd is 13.6 CPU-minutes
-over, and the gap stands in `signoff/pending` as `ci_time`. That run's CPU-seconds by bench, from each bench's
-own `cpu_seconds` (`doc/tables/cpu_table.py`), against the run of 4b50b32:
+So both figures are met, with 11.7 CPU-minutes to spare. That run's CPU-seconds by bench, from each bench's own
+`cpu_seconds` (`doc/tables/cpu_table.py`), against the run of f1362cd:
 
-| Bench | tt | ss | ff | All corners | At 4b50b32 | What changed |
+| Bench | tt | ss | ff | All corners | At f1362cd | What changed |
 |---|---|---|---|---|---|---|
-| loop | 1438 | 1865 | 1572 | 4875 | 6132 | settling run at up to 20 ps, the model step's pump at vcm alone |
-| vco, with pushing and regulator noise | 709 | 678 | 723 | 2110 | about 2820 | ripple run from the tuned state, table windows of 2.1 periods, shorter port, forced and secant windows |
-| tdc_capture | 521 | 477 | 542 | 1540 | 2203 | 5 ps steps with the outputs loaded as read, no combs |
-| divider | 329 | 329 | 336 | 994 | 1581 | S = 2 alone, the loop's setting |
-| model | 222 | 222 | 247 | 691 | 1267 | DAC step in each target's own band, 20 ps search runs, shorter block runs |
-| pump_settle, vcm_pulse, pump_seeds, regulator_startup, bias, pump_follower, regulator | | | | 808 | 932 | none |
-| prescaler, bbpd, tdc, pfd, buffer | | | | 631 | 1436 | prescaler at 6 GHz alone, TDC at the 2.4 ns period, PFD at two periods an offset, BBPD bisection to 1 fs |
-| logic | 105 | | | 105 | 127 | none |
-| all benches | 3807 | 4026 | 3921 | 11754 | about 16500 | |
+| loop | 1391 | 1476 | 1476 | 4343 | 4875 | chain runs restart from the run before them, the settling deck's operating point searched from the chain's bias and regulator voltages |
+| vco, with pushing and regulator noise | 666 | 646 | 675 | 1987 | 2110 | ripple window of 70 ns in place of 100, port windows from 1 ns after each step |
+| tdc_capture | 463 | 399 | 437 | 1299 | 1540 | none |
+| model | 227 | 234 | 248 | 710 | 691 | shorter PFD, TDC, coarse, band and port runs, a pulse reference in the lock and swing runs |
+| divider | 193 | 195 | 198 | 586 | 994 | 3.5 ps steps, only the vectors read kept |
+| pump_settle, vcm_pulse, pump_seeds, regulator_startup, bias, pump_follower, regulator | | | | 703 | 808 | none |
+| prescaler, bbpd, tdc, pfd, buffer | | | | 494 | 631 | none |
+| logic | 110 | | | 110 | 105 | none |
+| all benches | 3430 | 3344 | 3458 | 10231 | 11754 | |
 
-The two faults took 737 CPU-seconds (the model bench again at each corner, and the logic bench), `make test`
-about 130 (531 tests) and `make model-cal` about 140. Every row's figure moved by less than the tolerance stated
-beside each step in the benches (for example the settling run's phase error by at most 0.025 ps a cycle, the
-band table by 0.03%, pushing by 3%). The model's ff figures moved more, from 8.10 MHz and 1.35 dB to 7.89 MHz
-and 1.17 dB calibrated, because its DAC step is now measured in the lock band (`doc/failures.rst`). The steps of
-the loop's transistor run (3 ps), the TDC capture (5 ps), the divider (3 ps) and the prescaler (2 ps) sit at the
-coarsest that ran at every corner, since coarser ones stop on a Newton solve that BSIM-CMG turns to NaN and that
-every retry starts from again.
+A bench's CPU-seconds move with the load beside it. The unchanged tdc_capture deck took 16% less than in the run
+of f1362cd, and the model bench's cuts, which take 15% at tt and 8% at ff when the old and new bench run side by
+side, do not show here. Time points from ngspice's `rusage` are the steadier measure: the vco bench's fell by 14%
+at each corner and the divider's by 12%. The two faults took 705 CPU-seconds (the model bench again at each
+corner, 629, and the logic bench, 77), and `make test` (544 tests), `make model-cal`, the build and signoff
+itself about 360 together.
+
+Each row's figure against the run of f1362cd, and the tolerance of the change that moved it:
+
+| Row | f1362cd, tt / ss / ff | f9c718e | Tolerance of the change |
+|---|---|---|---|
+| Band table, overlap, DAC span and step | as in the table | the same | the same decks |
+| Kvp at vcm, GHz/V | 3.47 / 3.55 / 3.37 | 3.47 / 3.56 / 3.37 | 0.15%, port windows from 1 ns |
+| Port slope against its mean, % | 2.9 / 2.0 / 4.2 | 2.9 / 2.0 / 4.2 | 0.1 points |
+| Ring and regulator power, mW | 2.50 / 2.03 / 3.11 | 2.50 / 2.02 / 3.11 | 0.1% (2.0253 to 2.0237 at ss), port windows from 1 ns |
+| Pushing, GHz/V | 0.140 / 0.122 / 0.147 | 0.139 / 0.121 / 0.144 | 2%, refits of the f1362cd records over 70 ns against 100 |
+| Phase error from cycle 30 on, ps | 4.16 / 2.97 / 5.01 | 3.77 / 2.80 / 4.44 | none claimed, see below |
+| Static error of the preset, ps | 15.4 / 16.1 / 15.8 | 16.0 / 15.8 / 15.3 | within the 15 to 17 ps window the presets choose in |
+| Fitted model's worst error from cycle 30, ps | 4 / 4 / 5 | 4 / 5 / 4 | none claimed, see below |
+| Model against the settling run, % | 2.1 / 3.5 / 1.7 | 2.4 / 3.4 / 1.7 | none claimed, see below |
+| Calibrated bandwidth, MHz, and peaking, dB | 8.45, 1.22 / 8.64, 1.40 / 7.89, 1.17 | 8.45, 1.22 / 8.65, 1.41 / 7.89, 1.17 | 0.1% and 0.01 dB at an unchanged code |
+| vprop swing during calibration, mV | 52.7 / 47.0 / 61.5 | 52.8 / 47.1 / 61.5 | 0.2% |
+| Divider held level, % | 97.3 / 97.4 / 97.0 | 97.4 / 97.4 / 97.1 | 0.2 points, and 0.001 cycles on the periods |
+| Every other row | | the same | the same decks |
+
+The loop's settling figures moved because its presets now run from the end state of the tuning's chain in
+place of an operating point, which moves the preset's static error and the fitted oscillator (at ff the fitted
+kvp2 went from -0.274 to -0.191 GHz/V^2). The settling run itself is unchanged, and every loop row stays met at
+every corner. The steps of the loop's transistor run (3 ps), the TDC capture (5 ps), the divider (3.5 ps) and the
+prescaler (2 ps) sit at the coarsest that ran at every corner, since coarser ones stop on a Newton solve that
+BSIM-CMG turns to NaN and that every retry starts from again (`doc/failures.rst`).
 
 The ring's share of jitter at tt, from .noise at 12 bias points through the impulse sensitivity function of 30
 charge kicks and the linear loop's 1 - T at 8 MHz, is 4.39 ps against its 2 ps budget (schematic estimate,
