@@ -556,6 +556,10 @@ Settling deck's operating point from the chain
    from the operating point, because from the tuning's end state the ff transistor run stopped at a reference
    edge while the BBPD's latch resolved, also with gmin at 1e-11, with gear, with 1 fC of truncation charge and
    with 2.5 ps steps.
+   With the presets run from the chain's end state, the fitted oscillator moved (kvp2 at ff from -0.274 to
+   -0.191 GHz/V^2), so the settling run's phase error from cycle 30 went from 4.16, 2.97 and 5.01 ps to 3.77,
+   2.80 and 4.44 ps at tt, ss and ff, and the preset's static error from 15.4, 16.1 and 15.8 ps to 16.0, 15.8
+   and 15.3 ps (clean-clone CI of f1362cd and of f9c718e).
 
 Loop transistor run above 3 ps
    The lock run stopped on too small a step at a reference edge, while the BBPD's latch resolved, at 3 ps at ff
@@ -578,7 +582,7 @@ Divider clock without breakpoints
    Pulse sources replaced by behavioural trapezoids of the same shape removed 14% of the divider's points at
    tt, but at ff the run stopped at 1.4 ns at 3 ps, because the short steps after each pulse corner carry the
    prescaler there. Fix: the pulse sources stay, and the step goes from 3 to 3.5 ps, which ran at every corner
-   (4 ps stops at ff at 15 ns).
+   (4 ps stops at ff at 15 ns) and moved the held level by at most 0.2 points and the periods by 0.001 cycles.
 
 Model search run above 20 ps
    At 35 ps the ff search read metrics of 0.140 to 0.398 for codes 18 to 14, against 0.315 to 0.394 at 20 ps. At
