@@ -96,48 +96,6 @@ def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
-# TUNING
-
-def tune(work):
-    """Band and DAC code that put the loaded chain nearest TARGET, found as vco.tune finds them without a band
-    table, but with every run after the coarse one started where the run before it ended. Only the coarse run
-    waits for the regulator to settle from the operating point. tuned gains "start", the end state of the secant
-    run nearer the code, from which the preset runs and the warm-up start."""
-    nodes = vco.chain_nodes(work)
-    states = []
-    coarse = [0, 8, 16, 24, vco.BANDS - 1]
-    found = vco.sweep(coarse, [vco.MID_CODE], work, vco.TABLE_HOLD, name="coarse", step=CHAIN_STEP, states=states,
-                      nodes=nodes)[0]
-    if not (found[-1] <= TARGET <= found[0]):
-        raise ngspice.SimulationError(f"{TARGET / 1e9:.3f} GHz lies outside {found[-1] / 1e9:.3f} to "
-                                      f"{found[0] / 1e9:.3f} GHz at mid code")
-
-    # The guess goes last, so the secant runs most often start in the band of the state they start from.
-    guess = int(round(np.interp(1 / TARGET, 1 / found, coarse)))
-    near = [band for band in (guess - 1, guess + 1) if 0 <= band < vco.BANDS] + [guess]
-    dwell = vco.BAND_SKIP + vco.NEAR_PERIODS / (0.9 * TARGET)
-    at_mid = vco.sweep(near, [vco.MID_CODE], work, vco.RESTART_HOLD, dwell=dwell, name="bands", step=CHAIN_STEP,
-                       start=states[-1], states=states)[0]
-    nearest = int(np.argmin(np.abs(at_mid - TARGET)))
-    band = near[nearest]
-    start = states[-1]
-    settle = vco.RESTART_SETTLE if band == near[-1] else vco.RESTART_BAND_SETTLE
-
-    centre = vco.MID_CODE
-    for attempt in range(2):
-        lower = int(np.clip(centre - vco.SLOPE_CODES // 2, 0, vco.CODES - 1 - vco.SLOPE_CODES))
-        ends = []
-        low_hz, high_hz = vco.frequencies([(band, lower), (band, lower + vco.SLOPE_CODES)], work, settle=settle,
-                                          name=f"secant{attempt}_", step=CHAIN_STEP, start=start, states=ends)
-        code, slope = vco.secant(TARGET, lower, low_hz, high_hz)
-        start, settle = ends[int(code - lower > vco.SLOPE_CODES // 2)], vco.RESTART_SETTLE
-        if lower <= code <= lower + vco.SLOPE_CODES:
-            break
-        centre = code
-    return {"band": band, "dac_code": code, "band_mid_code_hz": float(at_mid[nearest]), "hz_per_code": slope,
-            "settle_s": settle, "step_settle_s": vco.STEP_SETTLE, "start": start}
-
-
 # PRESET CODES
 
 def preset_chain(tuned, code, work, name, offsets=PORT_OFFSETS):
@@ -1019,7 +977,7 @@ def main():
             tuned, fit = (json.loads(options.fit.read_text())[key] for key in ("tuned", "fit"))
         else:
             pumping = pool.submit(pump_offset, vdd, work / "presets")
-            tuned = pool.submit(tune, work / "presets").result()
+            tuned = pool.submit(vco.tune, TARGET, work / "presets", step=CHAIN_STEP, final=False, restart=True).result()
             print(f"tune_minutes = {(time.time() - started) / 60:.1f}")
         locked = None if options.settle_only else pool.submit(transistor_run, tuned, vdd, work / "transistor")
         if not options.fit:

@@ -283,7 +283,7 @@ def test_pfd_deck_spaces_its_edges_a_period_apart():
     assert "tran 0.5p 2.2n 0 1p" in short
     default = lines()
     assert "vref ref_source 0 pulse(0 0.7 1n 2e-11 2e-11 1.98e-09 4e-09)" in default
-    assert "tran 0.5p 6n 0 1p" in default
+    assert "tran 0.5p 5.2n 0 1p" in default
 
 
 def test_pfd_timing_without_overlap_fails():

@@ -229,65 +229,6 @@ def test_settle_deck_starts_the_bias_and_regulator_from_a_chain_state():
     assert text.index(".nodeset") < text.index(".tran")
 
 
-def run_tune(monkeypatch, tmp_path, at_mid, secant_hz):
-    """loop.tune with the coarse bands at 4.9 to 4.1 GHz, at_mid {band: Hz} for the bands run and secant_hz
-    [(low, high)] for the secant runs. Returns tuned and each run's (name, bands or points, settle, start)."""
-    runs = []
-    monkeypatch.setattr(loop.vco, "chain_nodes", lambda work: ["vreg", "out_p"])
-
-    def sweep(bands, codes, work, settle, dwell=None, name="", step=None, start=None, states=None, nodes=None):
-        runs.append((name, list(bands), settle, start))
-        states.append({"after": name})
-        if name == "coarse":
-            return np.array([np.linspace(4.9e9, 4.1e9, len(bands))])
-        return np.array([[at_mid[band] for band in bands]])
-
-    def frequencies(points, work, settle=None, name="", step=None, start=None, states=None):
-        runs.append((name, points, settle, start))
-        states += [{"after": f"{name}{number}"} for number in range(len(points))]
-        return np.array(secant_hz[len(runs) - 3])
-    monkeypatch.setattr(loop.vco, "sweep", sweep)
-    monkeypatch.setattr(loop.vco, "frequencies", frequencies)
-    return loop.tune(tmp_path), runs
-
-
-def test_tune_restarts_every_run_after_the_coarse_one(monkeypatch, tmp_path):
-    # 4.5 GHz lies halfway down the coarse bands, so the guess is band 16, run last among its neighbours.
-    at_mid = {15: 4.55e9, 16: 4.49e9, 17: 4.43e9}
-    tuned, runs = run_tune(monkeypatch, tmp_path, at_mid, [(4.48e9, 4.52e9)])
-    assert [run[0] for run in runs] == ["coarse", "bands", "secant0_"]
-    assert runs[0][3] is None and runs[0][2] == loop.vco.TABLE_HOLD
-    assert runs[1][1] == [15, 17, 16] and runs[1][3] == {"after": "coarse"}
-    assert runs[2][1] == [(16, 960), (16, 1088)]
-    assert runs[2][2] == loop.vco.RESTART_SETTLE and runs[2][3] == {"after": "bands"}
-    assert tuned["band"] == 16 and tuned["dac_code"] == 960 + 64
-    assert tuned["hz_per_code"] == pytest.approx(0.04e9 / 128)
-    assert tuned["start"] == {"after": "secant0_0"} and tuned["settle_s"] == loop.vco.RESTART_SETTLE
-
-
-def test_tune_starts_later_runs_from_the_secant_run_nearer_the_code(monkeypatch, tmp_path):
-    at_mid = {15: 4.55e9, 16: 4.49e9, 17: 4.43e9}
-    tuned, runs = run_tune(monkeypatch, tmp_path, at_mid, [(4.47e9, 4.51e9)])
-    assert tuned["dac_code"] == 960 + 96
-    assert tuned["start"] == {"after": "secant0_1"}
-
-
-def test_tune_waits_longer_after_a_band_change_and_re_runs_a_missed_secant(monkeypatch, tmp_path):
-    at_mid = {15: 4.505e9, 16: 4.48e9, 17: 4.43e9}
-    secant_hz = [(4.42e9, 4.46e9), (4.49e9, 4.53e9)]
-    tuned, runs = run_tune(monkeypatch, tmp_path, at_mid, secant_hz)
-    assert [run[0] for run in runs] == ["coarse", "bands", "secant0_", "secant1_"]
-    assert runs[2][1][0][0] == 15 and runs[2][2] == loop.vco.RESTART_BAND_SETTLE
-    assert runs[3][2] == loop.vco.RESTART_SETTLE and runs[3][3] == {"after": "secant0_1"}
-    assert tuned["start"] == {"after": "secant1_0"}
-
-
-def test_tune_fails_when_the_target_lies_outside_the_coarse_bands(monkeypatch, tmp_path):
-    monkeypatch.setattr(loop, "TARGET", 5.2e9)
-    with pytest.raises(loop.ngspice.SimulationError):
-        run_tune(monkeypatch, tmp_path, {}, [])
-
-
 # PUMP OFFSET
 
 def pump_record(offset, gain, lag, cycles=6):
@@ -554,7 +495,7 @@ def test_main_runs_the_three_runs_and_prints_their_figures(tmp_path, monkeypatch
     monkeypatch.setenv("SIGNOFF_HEADER", str(loop.ngspice.header()))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(loop.ngspice.netlist()))
     monkeypatch.setattr(loop.sys, "argv", ["loop.py"])
-    monkeypatch.setattr(loop, "tune", lambda work: dict(tuned))
+    monkeypatch.setattr(loop.vco, "tune", lambda *args, **options: dict(tuned))
     monkeypatch.setattr(loop, "pump_offset", lambda vdd, work: (1.1e-12, 92e-6))
     monkeypatch.setattr(loop, "presets", lambda given, work, pool, pump: preset | {"pump_offset": pump[0]})
     monkeypatch.setattr(loop, "fit_chain", lambda given, vdd, work, pool: fit)

@@ -510,11 +510,8 @@ def filter_values(text, rscale, cscale):
 # PFD
 
 def pfd_deck(vdd, offset, record, step="0.5p", period=4e-9):
-    """PFD with both pump switch loads, ref and fb through 500 ohm, fb late by offset, edges a period apart.
-
-    The transient ends 1 ns past the second edge for the 4 ns period and 0.2 ns past it for shorter ones.
-    """
-    stop = 1e-9 + period + (1e-9 if period >= 4e-9 else 0.2e-9)
+    """PFD with both pump switch loads, ref and fb through 500 ohm, fb late by offset, edges a period apart."""
+    stop = period + 1.2e-9
     return "\n".join([
         "* pfd reset pulse and delay",
         f".include {ngspice.header()}",

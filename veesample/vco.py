@@ -401,7 +401,7 @@ def secant(target, lower, low_hz, high_hz, span=SLOPE_CODES):
 
 
 def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SETTLE, table_settle=HOLD, start=None,
-         window=WINDOW):
+         window=WINDOW, restart=False):
     """Band and DAC code that put the loaded chain nearest target, with Kvp and the local DAC step there.
 
     The band is the one whose frequency at mid code is nearest target, of three measured at mid code around a
@@ -412,19 +412,26 @@ def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SET
     window. Without final, the closing run at the code (frequency, Kvp, vreg and currents) is left to the caller.
 
     With start, the end state of an earlier run, and a table, every run starts from the end of the one before
-    rather than from the operating point. The three bands are held for RESTART_HOLD and end on the one nearest
-    target at MID_SHARE of its span, the secant runs wait RESTART_SETTLE when they start in the band of the state they start from and
-    RESTART_BAND_SETTLE when not, and tuned gains "start", the end state of the lower secant run, from which later
-    runs wait settle_s.
+    rather than from the operating point. With restart and no table, so does every run after the coarse one, which
+    holds its first band for TABLE_HOLD from the operating point. The three bands are held for RESTART_HOLD and end
+    on the one nearest target, at MID_SHARE of its span by the table or the guess without one. The secant runs wait
+    RESTART_SETTLE when they start in the band of the state they start from and RESTART_BAND_SETTLE when not, and
+    tuned gains "start", the end state of the secant run nearer the code, from which later runs wait settle_s.
     """
     work = Path(work) if work else folder()
     if start is not None and table is None:
         raise ValueError("a tune from an end state needs the band table")
+    states = [] if restart or start is not None else None
     if table is None:
         coarse = [0, 8, 16, 24, BANDS - 1]
-        found, table_settle = sweep_settle(coarse, [MID_CODE], work, TABLE_HOLD, name="coarse", step=step,
-                                           tolerance=TABLE_HZ)
-        found = found[0]
+        if restart:
+            found = sweep(coarse, [MID_CODE], work, TABLE_HOLD, name="coarse", step=step, states=states,
+                          nodes=chain_nodes(work))[0]
+            start = states[-1]
+        else:
+            found, table_settle = sweep_settle(coarse, [MID_CODE], work, TABLE_HOLD, name="coarse", step=step,
+                                               tolerance=TABLE_HZ)
+            found = found[0]
         if not (found[-1] <= target <= found[0]):
             raise ngspice.SimulationError(f"{target / 1e9:.3f} GHz lies outside {found[-1] / 1e9:.3f} to "
                                           f"{found[0] / 1e9:.3f} GHz at mid code")
@@ -433,17 +440,19 @@ def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SET
         near = [guess] + [band for band in (guess - 1, guess + 1) if 0 <= band < BANDS]
     else:
         near = near_bands(target, table)
-    states = None
     dwell = BAND_SKIP + NEAR_PERIODS / (0.9 * target)
     if start is None:
         hold = min(HOLD, 2 * table_settle + HOLD_MARGIN)
         at_mid, settle = sweep_settle(near, [MID_CODE], work, hold, dwell=dwell, name="bands", step=step)
     else:
-        # The band that the table puts nearest target at mid code goes last, so the secant runs most often start
-        # in the band of the state they start from.
-        states = []
-        low, high = np.asarray(table, dtype=float)[:, near]
-        near = [near[index] for index in np.argsort(-np.abs(low + MID_SHARE * (high - low) - target), kind="stable")]
+        # The band nearest target at mid code goes last, so the secant runs most often start in the band of the
+        # state they start from.
+        if table is None:
+            near = near[1:] + near[:1]
+        else:
+            low, high = np.asarray(table, dtype=float)[:, near]
+            near = [near[index] for index in np.argsort(-np.abs(low + MID_SHARE * (high - low) - target),
+                                                        kind="stable")]
         at_mid = sweep(near, [MID_CODE], work, RESTART_HOLD, dwell=dwell, name="bands", step=step, start=start,
                        states=states)
     nearest = int(np.argmin(np.abs(at_mid[0] - target)))
@@ -462,9 +471,9 @@ def tune(target, work=None, step=MAX_STEP, final=True, table=None, skip=STEP_SET
         ends = None if states is None else []
         low_hz, high_hz = frequencies([(band, lower), (band, lower + SLOPE_CODES)], work, settle=settle,
                                       window=window, name=f"secant{attempt}_", step=step, start=start, states=ends)
-        if ends is not None:
-            start, settle = ends[0], RESTART_SETTLE
         code, slope = secant(target, lower, low_hz, high_hz)
+        if ends is not None:
+            start, settle = ends[int(code - lower > SLOPE_CODES // 2)], RESTART_SETTLE
         if lower <= code <= lower + SLOPE_CODES:
             break
         centre = code
