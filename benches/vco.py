@@ -67,7 +67,9 @@ SECANT_WINDOW = 1e-9
 # and the slope figure by -0.02 points at tt and -0.06 at ss (the CI's port records of 4b50b32). At tt the first
 # point's window from 5 ns lies 0.2 MHz from the one from 8 ns, which moves the slope figure by 0.04 points (run by
 # hand from the CI's secant state). One ns after each later step in place of two moved Kvp by at most 0.03% and the
-# slope figure by at most 0.09 points at tt, ss and ff (the CI's port records of f1362cd, measured again).
+# slope figure by at most 0.09 points at tt, ss and ff (the CI's port records of f1362cd, measured again). Started
+# from the secant run nearer the code in place of the lower one, Kvp moved by at most 0.03%, the slope figure by
+# 0.02 points and pushing by 0.3% (signoff sim at tt, ss and ff, against the CI of f9c718e).
 PORT_SETTLE = 6e-9
 PORT_SKIP = 1e-9
 PORT_WINDOW = 1e-9
