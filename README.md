@@ -31,7 +31,7 @@ helpers are the Python package `veesample/`.
 "Schematic" means the transistor subcircuits with 0.15 fF of wire load on every local net, and "model" the
 behavioural loop fitted to block runs of the schematic at the same corner. No layout exists, and nothing here is
 extracted. Unless the last column says otherwise, every figure comes from `signoff run signoff/pll.toml` on a
-clean clone of commit f9c718e with an empty HOME (the CI run), tabled by `doc/tables/readme_table.py` from its logs. Every row that is not met, and every part not
+clean clone of commit 0c8c654 (`time bash .ci/run` in the clone, the last CI run), tabled by `doc/tables/readme_table.py` from its logs. Every row that is not met, and every part not
 built yet, is listed in `signoff/pending` with its figure.
 
 | Quantity | tt | ss | ff | Limit | Source |
@@ -42,9 +42,9 @@ built yet, is listed in `signoff/pending` with its figure.
 | DAC span less the largest band step, points | 11.1 | 12.5 | 10.2 | at least 5 | schematic, vco bench |
 | DAC step at 4.5 GHz, MHz | 0.282 | 0.300 | 0.257 | at most 0.5 | schematic, vco bench |
 | Kvp at vcm, GHz/V | 3.47 | 3.56 | 3.37 | 2.17 to 5.0 | schematic, vco bench |
-| Port slope at vcm against its mean over +/-80 mV, % | 2.9 | 2.0 | 4.2 | at most 10 | schematic, vco bench |
+| Port slope at vcm against its mean over +/-80 mV, % | 2.9 | 2.0 | 4.3 | at most 10 | schematic, vco bench |
 | Ring and regulator power, mW | 2.50 | 2.02 | 3.11 |  | schematic, vco bench |
-| Pushing, worst of 10, 30 and 100 MHz, GHz/V | 0.139 | 0.121 | 0.144 | at most 0.3 | schematic, vco bench |
+| Pushing, worst of 10, 30 and 100 MHz, GHz/V | 0.139 | 0.122 | 0.144 | at most 0.3 | schematic, vco bench |
 | Regulator's share of jitter, ps | 0.42 |  |  | at most 0.7 | schematic noise and model transfer, vco bench |
 | Regulator loop gain, dB, and phase margin, degrees | 46.7, 80 | 36.9, 88 | 52.6, 67 | at least 30 and 45 | schematic, regulator bench |
 | Regulator start-up to 1%, us | 0.49 | 0.88 | 0.26 | at most 1.0 | schematic, regulator_startup bench |
@@ -133,39 +133,45 @@ A clean-clone `.ci/run` with an empty HOME on this 8-core machine, otherwise idl
 | before the cuts | 101 min | 677 min | |
 | 4b50b32 | 44.8 min | 293.5 min | the vco bench stopped at ff, so about 310 in full |
 | f1362cd | 31.1 min | 213.6 min | green |
-| f9c718e | 27.2 min | 188.3 min | green (186.8 user, 1.5 system); the Results table comes from this run |
+| f9c718e | 27.2 min | 188.3 min | green (186.8 user, 1.5 system) |
+| 0c8c654 | 24.7 min | 167.8 min | green (166.5 user, 1.3 system); the Results table comes from this run |
 
-So both figures are met, with 11.7 CPU-minutes to spare. That run's CPU-seconds by bench, from each bench's own
-`cpu_seconds` (`doc/tables/cpu_table.py`), against the run of f1362cd:
+So both figures are met. The run of 0c8c654 was started as `time bash .ci/run` in a clean clone with this
+machine's HOME and without the shared folder beside it, so signoff's lock item was not applicable there; the run of
+f9c718e had an empty HOME and the shared folder, and its lock item passed. Between the two runs only the loop
+bench's tuning moved into `vco.tune` (the same decks, and every loop figure the same to the last digit) and the vco
+bench's port run starts from the other secant run. CPU-seconds by bench, from each bench's own `cpu_seconds`
+(`doc/tables/cpu_table.py`):
 
-| Bench | tt | ss | ff | All corners | At f1362cd | What changed |
-|---|---|---|---|---|---|---|
-| loop | 1391 | 1476 | 1476 | 4343 | 4875 | chain runs restart from the run before them, the settling deck's operating point searched from the chain's bias and regulator voltages |
-| vco, with pushing and regulator noise | 666 | 646 | 675 | 1987 | 2110 | ripple window of 70 ns in place of 100, port windows from 1 ns after each step |
-| tdc_capture | 463 | 399 | 437 | 1299 | 1540 | none |
-| model | 227 | 234 | 248 | 710 | 691 | shorter PFD, TDC, coarse, band and port runs, a pulse reference in the lock and swing runs |
-| divider | 193 | 195 | 198 | 586 | 994 | 3.5 ps steps, only the vectors read kept |
-| pump_settle, vcm_pulse, pump_seeds, regulator_startup, bias, pump_follower, regulator | | | | 703 | 808 | none |
-| prescaler, bbpd, tdc, pfd, buffer | | | | 494 | 631 | none |
-| logic | 110 | | | 110 | 105 | none |
-| all benches | 3430 | 3344 | 3458 | 10231 | 11754 | |
+| Bench | tt | ss | ff | All corners | At f9c718e | At f1362cd | What changed after f1362cd |
+|---|---|---|---|---|---|---|---|
+| loop | 1251 | 1274 | 1293 | 3818 | 4343 | 4875 | chain runs restart from the run before them, the settling deck's operating point searched from the chain's bias and regulator voltages |
+| vco, with pushing and regulator noise | 548 | 527 | 564 | 1638 | 1987 | 2110 | ripple window of 70 ns in place of 100, port windows from 1 ns after each step |
+| tdc_capture | 468 | 394 | 405 | 1267 | 1299 | 1540 | none |
+| divider | 205 | 207 | 210 | 622 | 586 | 994 | 3.5 ps steps, only the vectors read kept |
+| model | 164 | 171 | 188 | 523 | 710 | 691 | shorter PFD, TDC, coarse, band and port runs, a pulse reference in the lock and swing runs |
+| pump_settle, vcm_pulse, pump_seeds, regulator_startup, bias, pump_follower, regulator | | | | 678 | 703 | 808 | none |
+| prescaler, bbpd, tdc, pfd, buffer | | | | 488 | 494 | 631 | none |
+| logic | 80 | | | 80 | 110 | 105 | none |
+| all benches | 3101 | 2934 | 3078 | 9113 | 10231 | 11754 | |
 
-A bench's CPU-seconds move with the load beside it. The unchanged tdc_capture deck took 16% less than in the run
-of f1362cd, and the model bench's cuts, which take 15% at tt and 8% at ff when the old and new bench run side by
-side, do not show here. Time points from ngspice's `rusage` are the steadier measure: the vco bench's fell by 14%
-at each corner and the divider's by 12%. The two faults took 705 CPU-seconds (the model bench again at each
-corner, 629, and the logic bench, 77), and `make test` (544 tests), `make model-cal`, the build and signoff
-itself about 360 together.
+A bench's CPU-seconds move with the load beside it: the unchanged tdc_capture deck took 1540, 1299 and 1267 in the
+three runs, and the model bench 523 to 710. Time points from ngspice's `rusage` are the steadier measure: the vco
+bench's fell by 14% at each corner and the divider's by 12%, and the model bench took 15% less at tt and 8% less at
+ff than the old bench run beside it. In the run of 0c8c654 the two faults took 668 CPU-seconds (the model bench
+again at each corner, 597, and the logic bench, 70), and `make test` (544 tests), `make model-cal`, the build and
+signoff itself about 290 together.
 
-Each row's figure against the run of f1362cd, and the tolerance of the change that moved it:
+Each row's figure against the run of f1362cd, and the tolerance of the change that moved it (the figures of
+0c8c654 are those of f9c718e but where the table gives both):
 
-| Row | f1362cd, tt / ss / ff | f9c718e | Tolerance of the change |
+| Row | f1362cd, tt / ss / ff | f9c718e and 0c8c654 | Tolerance of the change |
 |---|---|---|---|
 | Band table, overlap, DAC span and step | as in the table | the same | the same decks |
 | Kvp at vcm, GHz/V | 3.47 / 3.55 / 3.37 | 3.47 / 3.56 / 3.37 | 0.15%, port windows from 1 ns |
-| Port slope against its mean, % | 2.9 / 2.0 / 4.2 | 2.9 / 2.0 / 4.2 | 0.1 points |
+| Port slope against its mean, % | 2.9 / 2.0 / 4.2 | 2.9 / 2.0 / 4.2, and 4.3 at ff in 0c8c654 | 0.1 points, and 0.02 from the other secant start |
 | Ring and regulator power, mW | 2.50 / 2.03 / 3.11 | 2.50 / 2.02 / 3.11 | 0.1% (2.0253 to 2.0237 at ss), port windows from 1 ns |
-| Pushing, GHz/V | 0.140 / 0.122 / 0.147 | 0.139 / 0.121 / 0.144 | 2%, refits of the f1362cd records over 70 ns against 100 |
+| Pushing, GHz/V | 0.140 / 0.122 / 0.147 | 0.139 / 0.121 / 0.144, and 0.122 at ss in 0c8c654 | 2%, refits of the f1362cd records over 70 ns against 100, and 0.3% from the other secant start |
 | Phase error from cycle 30 on, ps | 4.16 / 2.97 / 5.01 | 3.77 / 2.80 / 4.44 | none claimed, see below |
 | Static error of the preset, ps | 15.4 / 16.1 / 15.8 | 16.0 / 15.8 / 15.3 | within the 15 to 17 ps window the presets choose in |
 | Fitted model's worst error from cycle 30, ps | 4 / 4 / 5 | 4 / 5 / 4 | none claimed, see below |
@@ -202,7 +208,7 @@ bench's shorter fb period, so they are not current. After the gate balance the P
 pump's worst seed stays at 5.97%, which is listed (pfd and pump_seeds benches by `signoff sim ... --corner ff --at
 vdd=0.665 --at temp=125`, before the sink loop's new compensation).
 `doc/plots/tuning.png` shows the band table at tt, ss and ff, drawn by `doc/plots/tuning.py` from the vco bench's
-logs of the CI run of a074e77. `doc/plots/lock_tt.png` shows that run's settling run at tt with the fitted model's
+logs of the CI run of 0c8c654. `doc/plots/lock_tt.png` shows that run's settling run at tt with the fitted model's
 200-cycle step, drawn by `doc/plots/lock.py` from its `settle_errors.txt` and `model_errors.txt`.
 
 ## Logic
