@@ -42,7 +42,7 @@ rows = [
  row("Pushing, worst of 10, 30 and 100 MHz, GHz/V", [("vco.pushing_max_ghz_per_v", 3, None, 0.3)], "at most 0.3", "schematic, vco bench"),
  row("Regulator's share of jitter, ps", [("vco.regulator_jitter_ps", 2, None, 0.7)], "at most 0.7", "schematic noise and model transfer, vco bench", ("tt",)),
  row("Regulator loop gain, dB, and phase margin, degrees", [("regulator.regulator_loop_gain_db", 1, 30), ("regulator.regulator_phase_margin_deg", 0, 45)], "at least 30 and 45", "schematic, regulator bench"),
- row("Regulator start-up to 1%, us", [("regulator_startup.startup_us", 2, None, 1.0)], "at most 1.0", "schematic, regulator_startup bench"),
+ row("Regulator start-up to 1% from en, supply settled, us", [("regulator_startup.startup_us", 2, None, 1.0)], "at most 1.0", "schematic, regulator_startup bench"),
  row("Phase error from cycle 30 to its first turn after the hand-over, ps", [("loop.phase_error_ps", 2, None, 10)], "at most 10", "settling run of the loop bench (behavioural ring and divider, other blocks schematic)"),
  row("Static error of the DAC preset with the pump's offset, ps", [("loop.preset_static_error_ps", 1, 15)], "at least 15", "schematic, loop bench presets"),
  row("PFD and pump offset in the preset, ps", [("loop.pump_offset_ps", 1)], "", "schematic, loop bench presets"),

@@ -22,6 +22,9 @@ Bandwidth Calibration Unit for a PLL" (chapters 3 and 4).
  vref ─► bias ─► pump, DAC and regulator currents, vcm          output_buffer ─► 40 fF per side
 ```
 
+vref is 0.35 V, applied through 1 kohm in every bench. Each of the bias block's copies carries vref over 35 kohm,
+10 uA at tt.
+
 Each analog block is one subcircuit in `circuits/`, with the reason for each size beside the device. The logic
 is SystemVerilog in `rtl/`. The behavioural model is in `model/`, and the measurements, fits and simulation
 helpers are the Python package `veesample/`.
@@ -47,7 +50,7 @@ built yet, is listed in `signoff/pending` with its figure.
 | Pushing, worst of 10, 30 and 100 MHz, GHz/V | 0.139 | 0.122 | 0.144 | at most 0.3 | schematic, vco bench |
 | Regulator's share of jitter, ps | 0.42 |  |  | at most 0.7 | schematic noise and model transfer, vco bench |
 | Regulator loop gain, dB, and phase margin, degrees | 46.7, 80 | 36.9, 88 | 52.6, 67 | at least 30 and 45 | schematic, regulator bench |
-| Regulator start-up to 1%, us | 0.49 | 0.88 | 0.26 | at most 1.0 | schematic, regulator_startup bench |
+| Regulator start-up to 1% from en, supply settled, us | 0.49 | 0.88 | 0.26 | at most 1.0 | schematic, regulator_startup bench |
 | Phase error from cycle 30 to its first turn after the hand-over, ps | 4.69 | 3.97 | 4.44 | at most 10 | settling run of the loop bench (behavioural ring and divider, other blocks schematic) |
 | Static error of the DAC preset with the pump's offset, ps | 16.0 | 15.8 | 15.3 | at least 15 | schematic, loop bench presets |
 | PFD and pump offset in the preset, ps | 1.1 | 10.7 | 0.8 |  | schematic, loop bench presets |
@@ -251,13 +254,15 @@ run's 56-cycle settling run at tt with the fitted model's 200-cycle step, drawn 
 The logic is `rtl/pll_ctrl.sv`, clocked by clk_ref and, for the TDC datapath, clk_fb. After reset the sequencer
 enables bias and regulator, waits 1 us, searches the band at N = 18 over 64-cycle windows with the pump code at 0,
 recounts the two bracketing bands over 512 cycles and keeps the nearer, then searches the DAC's upper bits over
-256-cycle windows and closes the loop in the acquisition gear. Lock needs 256 cycles without a count error and a
-change of sign of the bang-bang decision within the last 16. Before calibration the band and DAC are searched
-again for 17.5 fref with the DAC then held, so the modulated swing is centred on vcm. Calibration runs at N = 18
-with the TDC on and the integral path held, one pump code a step from the default toward A_target, and keeps the
-code of least |A - A_target|. The operating S is then set, the code is scaled by N/18, band and DAC are searched
-again and the loop relocks, and only then does `locked` rise. A count error, 255 cycles with the DAC in its outer
-10% or a SWALLOW write restarts the band search with the calibrated code kept.
+256-cycle windows and closes the loop in the acquisition gear. rst_n must be held low until vdd and vref have
+settled. If it is released during the supply ramp, the regulator's set node charges only through its 1 Mohm and
+200 pF filter, and vreg takes hundreds of microseconds to reach its value. Lock needs 256 cycles without a count
+error and a change of sign of the bang-bang decision within the last 16. Before calibration the band and DAC are
+searched again for 17.5 fref with the DAC then held, so the modulated swing is centred on vcm. Calibration runs at
+N = 18 with the TDC on and the integral path held, one pump code a step from the default toward A_target, and
+keeps the code of least |A - A_target|. The operating S is then set, the code is scaled by N/18, band and DAC are
+searched again and the loop relocks, and only then does `locked` rise. A count error, 255 cycles with the DAC in
+its outer 10% or a SWALLOW write restarts the band search with the calibrated code kept.
 
 fb_count and early are sampled on the falling edge of clk_ref. A calibration request crosses to clk_fb as a step
 of a 2-bit Gray sequence and its answer comes back the same way, so a one-cycle restart is never lost, and a
@@ -266,7 +271,7 @@ DAC preset and the gates to the registers, which the transistor loop bench uses.
 
 | Port | Width | Direction | Use |
 |---|---|---|---|
-| clk_ref, rst_n | 1 | in | reference clock, asynchronous reset |
+| clk_ref, rst_n | 1 | in | reference clock, asynchronous reset held low until vdd and vref have settled |
 | clk_fb | 1 | in | feedback clock; the TDC outputs are captured on its falling edge |
 | early | 1 | in | BBPD decision, 1 when the fb edge comes before the reference edge (oscillator fast) |
 | fb_count | 4 | in | Gray-coded count of fb edges |
