@@ -187,9 +187,8 @@ Regulator start-up with rst_n released during the supply ramp
    through the 1 Mohm and 200 pF filter alone; 4 us after the ramp vreg was 0.048 V at tt against about 0.43 V
    (supply-ramp decks of bias, regulator, DAC, idle pump and filter with the ring as its mean current, run by hand
    at tt, ss, ff and both crossings and not committed; not rerun for this note). With en raised 1 us after the
-   ramp they settled within 1 us. No requirement sets the start-up, so the circuit stands. Fix: the README states
-   that rst_n is held low until vdd and vref have settled, and the start-up row is from en with the supply
-   settled.
+   ramp they settled within 1 us. No requirement sets the start-up, so the circuit stands. Fix: the power-up
+   order is a stated condition of the IP (README, Logic).
 
 Regulator start-up bench never ran
    With 1 ns steps the start-up run stopped with "timestep too small" just after en's edge. Fix: 10 ps steps.
