@@ -34,7 +34,8 @@ helpers are the Python package `veesample/`.
 "Schematic" means the transistor subcircuits with 0.15 fF of wire load on every local net, and "model" the
 behavioural loop fitted to block runs of the schematic at the same corner. No layout exists, and nothing here is
 extracted. Unless the last column says otherwise, every figure comes from `signoff run signoff/pll.toml` on a
-clean clone of commit 6a435a2 (`.ci/run` in the clone with an empty HOME, the last CI run), tabled by `doc/tables/readme_table.py` from its logs. Every row that is not met, and every part not
+clean clone of commit 6a435a2 (`.ci/run` in the clone with an empty HOME), tabled by `doc/tables/readme_table.py` from its logs;
+the same script on the logs of the clean-clone CI of 534519a, the last CI run, gives the same table. Every row that is not met, and every part not
 built yet, is listed in `signoff/pending` with its figure.
 
 | Quantity | tt | ss | ff | Limit | Source |
@@ -183,9 +184,12 @@ A clean-clone `.ci/run` with an empty HOME on this 8-core machine, otherwise idl
 | f121047 | 29.8 min | 193.2 min | the hand-over run at ss restarted on the rail (191.6 user, 1.5 system) |
 | 6a435a2 | 31.7 min | 208.2 min | green (206.5 user, 1.7 system); the Results table comes from this run |
 | db0379d | 33.8 min | 220.7 min | green (218.9 user, 1.8 system), `time bash .ci/run` with this machine's HOME and no shared folder, so the lock item was not applicable; every figure of the Results table the same as in the run of 6a435a2 |
+| 4f7f592 | 34.7 min | 240.2 min | green (238.3 user, 1.9 system), empty HOME and the shared folder beside the clone, lock item passed; only documents changed after db0379d |
+| 534519a | 27.0 min | 184.2 min | green (182.9 user, 1.3 system), `time bash .ci/run` with this machine's HOME and no shared folder, so the lock item was not applicable; only documents changed after db0379d, and its Results table is the same as that of 6a435a2 |
 
-So the wall figure is met and the CPU figure is not: 208.2 and 220.7 CPU-minutes stand against 200, and `signoff/pending`
-lists it (ci_time). Against the run of 0c8c654 the benches that this change touched grew by about 20 CPU-minutes
+So the wall figure is met and the CPU figure is not: 208.2, 220.7 and 240.2 CPU-minutes stand against 200, and
+`signoff/pending` lists it (ci_time). The same decks took 184.2 and 240.2 CPU-minutes in the runs of 534519a and
+4f7f592, so a run's CPU figure moves by about 30% with the machine, and one run under 200 does not meet the budget. Against the run of 0c8c654 the benches that this change touched grew by about 20 CPU-minutes
 (loop +631 s, the model bench +248 s and its three fault reruns +293 s, logic +26 s), and the benches that it did
 not touch took 15 to 48% more than in that run (divider 918 against 622 s, vco 1872 against 1638, tdc_capture
 1451 against 1267) on the same decks. Both runs of this change had an empty HOME and the shared folder beside the
